@@ -1,0 +1,112 @@
+* Nerquad bias testbench
+
+.param tenable=200n tstop=3u
+.csparam tenable={tenable} tstop={tstop}
+
+* supply and enable
+vsupply vdd 0 {vdd}
+ven en 0 dc 0 pwl(0 0 {tenable} 0 {tenable+1n} {vdd})
+
+xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
+
+* sink the 20 uA outputs as their consumers do
+vmvco ibias_vco dvco 0
+xdvco dvco dvco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vmdiv ibias_div ddiv 0
+xddiv ddiv ddiv 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vmbufi ibias_bufi dbufi 0
+xdbufi dbufi dbufi 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vmbufq ibias_bufq dbufq 0
+xdbufq dbufq dbufq 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* sink icp in a copy of the pump's reference diode
+vmicp icp dicp 0
+xdicp dicp dicp 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+
+* load vpark with the loop filter through the calibration gate
+rgate vpark cpark 1k
+cpark cpark 0 51p
+
+* copy R1 to measure its value at this corner
+itest 0 rtest 50u
+xrtest1 rtest rtmid 0 sky130_fd_pr__res_high_po w=1 l=5
+xrtest2 rtmid 0 0 sky130_fd_pr__res_high_po w=1 l=5
+
+.options method=trap
+
+.control
+* measure leakage with en low
+echo "bias: operating point with en low"
+op
+let off_current_na = -i(vsupply)*1e9
+echo "off_current_na = $&off_current_na"
+
+* raise en and let every output settle
+echo "bias: transient with en rising at $&tenable s"
+tran 1n $&tstop 0 2n
+let ivco = i(vmvco)
+let idiv = i(vmdiv)
+let ibufi = i(vmbufi)
+let ibufq = i(vmbufq)
+let iref = i(vmicp)
+let ipark = (v(vpark) - v(cpark))/1k
+let isupply = -i(vsupply)
+
+* average the last 400 ns
+let window = time ge (tstop - 400n)
+let vco_end = mean(ivco*window)/mean(window)
+let div_end = mean(idiv*window)/mean(window)
+let bufi_end = mean(ibufi*window)/mean(window)
+let bufq_end = mean(ibufq*window)/mean(window)
+let icp_end = mean(iref*window)/mean(window)
+let park_end = mean(v(vpark)*window)/mean(window)
+let supply_end = mean(isupply*window)/mean(window)
+let delivered = vco_end + div_end + bufi_end + bufq_end + icp_end + mean(ipark*window)/mean(window)
+
+* pick the extremes of the 20 uA outputs
+let ibias_low = vco_end
+let ibias_high = vco_end
+foreach output div_end bufi_end bufq_end
+  let value = $output
+  if value < ibias_low
+    let ibias_low = value
+  end
+  if value > ibias_high
+    let ibias_high = value
+  end
+end
+
+* find the last sample outside 1 % of each final value
+let late_vco = vecmax((abs(ivco/vco_end - 1) gt 0.01)*time)
+let late_div = vecmax((abs(idiv/div_end - 1) gt 0.01)*time)
+let late_bufi = vecmax((abs(ibufi/bufi_end - 1) gt 0.01)*time)
+let late_bufq = vecmax((abs(ibufq/bufq_end - 1) gt 0.01)*time)
+let late_icp = vecmax((abs(iref/icp_end - 1) gt 0.01)*time)
+let late_park = vecmax((abs(v(vpark)/park_end - 1) gt 0.01)*time)
+let latest = late_vco
+foreach output late_div late_bufi late_bufq late_icp late_park
+  let value = $output
+  if value > latest
+    let latest = value
+  end
+end
+
+* scale and print the figures
+let r1_ohm = v(rtest)/50u
+let ibias_min_ua = ibias_low*1e6
+let ibias_max_ua = ibias_high*1e6
+let icp_ua = icp_end*1e6
+let icp_r1_v = icp_end*r1_ohm[length(r1_ohm)-1]
+let vpark_v = park_end
+let startup_ns = (latest - tenable)*1e9
+let bias_current_ua = (supply_end - delivered)*1e6
+echo "ibias_min_ua = $&ibias_min_ua"
+echo "ibias_max_ua = $&ibias_max_ua"
+echo "icp_ua = $&icp_ua"
+echo "icp_r1_v = $&icp_r1_v"
+echo "vpark_v = $&vpark_v"
+echo "startup_ns = $&startup_ns"
+echo "bias_current_ua = $&bias_current_ua"
+.endc
+
+.end

@@ -1,0 +1,44 @@
+* Nerquad loop filter impedance for the loop model
+
+* supply and bias
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
+xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* idle pump on the pump port
+.param band=3 vlock=0.9
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vcal cal 0 0
+xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
+
+* filter with the oscillator's control input on vctrl
+xlf vdd 0 vpump vctrl vpark cal loop_filter
+vb0 band0 0 {vdd*(band-2*floor(band/2))}
+vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 band2 0 {vdd*floor(band/4)}
+xvco vdd 0 osc_p osc_n vctrl band0 band1 band2 en ibias_vco vco
+xcoil osc_p osc_n 0 coil
+
+* Hold the DC level at the lock point through a resistor far above every impedance in the band of interest.
+rhold vpump vhold 1e12
+vhold vhold 0 {vlock}
+iin 0 vpump dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1e4 1e9
+let zin_re = real(v(vpump))
+let zin_im = imag(v(vpump))
+let zt_re = real(v(vctrl))
+let zt_im = imag(v(vctrl))
+wrdata filter_ac.txt zin_re zin_im zt_re zt_im
+quit
+.endc
+.end

@@ -1,0 +1,33 @@
+* Nerquad PFD both-on time for the loop model
+
+* supply and bias
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
+xload1 ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reference and feedback edges together, each through a kit buffer
+.param offset=0
+vref refsrc 0 pulse(0 {vdd} {5n} 100p 100p 5n 10n)
+vfb fbsrc 0 pulse(0 {vdd} {5n+offset} 100p 100p 5n 10n)
+xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xbfb fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+
+* detector loaded by the pump, output held mid window
+xpfd vdd 0 ref fb up upb dn dnb up_late dn_late pfd
+vcal cal 0 0
+xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
+vout vpump 0 {vdd/2}
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 40n 0 2p
+wrdata pfd_edges.txt v(ref) v(fb) v(up) v(dn)
+quit
+.endc
+.end

@@ -1,0 +1,41 @@
+* Nerquad pump currents for the loop model
+
+* supply and bias
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
+
+* consumers of the unused bias outputs
+xload1 ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pump with static inputs, output forced
+xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
+* up_on and dn_on select the branch that drives vpump
+.param up_on=0 dn_on=0
+vup up 0 {vdd*up_on}
+vupb upb 0 {vdd*(1-up_on)}
+vdn dn 0 {vdd*dn_on}
+vdnb dnb 0 {vdd*(1-dn_on)}
+vcal cal 0 0
+vout vpump 0 0.9
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(vpark)
+alterparam up_on=1
+reset
+dc vout 0 1.9 0.02
+wrdata pump_up.txt i(vout)
+alterparam up_on=0
+alterparam dn_on=1
+reset
+dc vout 0 1.9 0.02
+wrdata pump_dn.txt i(vout)
+quit
+.endc
+.end

@@ -1,0 +1,24 @@
+"""Command benches of the sign-off configuration."""
+
+import importlib
+import sys
+
+BENCHES = {
+    "osc": "nerquad.osc",
+    "pump": "nerquad.pump",
+    "match": "nerquad.pump",
+    "model": "nerquad.characterise",
+    "loop": "nerquad.loop",
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: python3 -m nerquad {" + ",".join(BENCHES) + "}", file=sys.stderr)
+        return 2
+    module = importlib.import_module(BENCHES[argv[1]])
+    return module.main(argv[1])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

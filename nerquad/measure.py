@@ -1,0 +1,182 @@
+"""Waveform measurements of the benches."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The input cannot give the figure asked for."""
+
+
+def _waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be equal one-dimensional arrays")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("the waveform holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly")
+    return time, value
+
+
+def edge_times(time, value, level, direction="rise", start=0.0):
+    """Times at which a waveform crosses a level, by linear interpolation."""
+    time, value = _waveform(time, value)
+    if direction not in ("rise", "fall"):
+        raise MeasurementError(f"direction {direction!r} is neither rise nor fall")
+    above = value >= level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    edges = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return edges[edges >= start]
+
+
+def frequency(edges):
+    """Mean frequency of a train of like edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("a frequency needs at least two edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edges must rise strictly")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def paired_phase_errors(reference_edges, feedback_edges):
+    """Reference edges that have a feedback edge within half a period, and the error at each.
+
+    The error is the feedback edge minus the reference edge, so a positive
+    value means that the feedback clock lags the reference.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasurementError("phase error needs two reference edges and a feedback edge")
+    period = np.median(np.diff(reference))
+    times, errors = [], []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) <= period / 2:
+            times.append(edge)
+            errors.append(nearest - edge)
+    if not errors:
+        raise MeasurementError("no feedback edge lies within half a period of a reference edge")
+    return np.asarray(times), np.asarray(errors)
+
+
+def phase_error_per_cycle(reference_edges, feedback_edges):
+    """Feedback edge minus the nearest reference edge, one value a reference cycle."""
+    return paired_phase_errors(reference_edges, feedback_edges)[1]
+
+
+def frequency_error_ppm(edges, target_hz):
+    """Deviation of a mean frequency from its target, in ppm."""
+    if target_hz <= 0:
+        raise MeasurementError("the target frequency must be positive")
+    return (frequency(edges) / target_hz - 1.0) * 1e6
+
+
+def band_overlap_pct(bands):
+    """Overlap of adjacent bands, each as a share of the narrower band.
+
+    bands holds (low, high) frequency pairs in band-code order.
+    """
+    bands = np.asarray(bands, dtype=float)
+    if bands.ndim != 2 or bands.shape[1] != 2 or bands.shape[0] < 2:
+        raise MeasurementError("bands must be two or more (low, high) pairs")
+    if np.any(bands[:, 1] <= bands[:, 0]):
+        raise MeasurementError("every band needs its high edge above its low edge")
+    overlaps = []
+    for (low_a, high_a), (low_b, high_b) in zip(bands[:-1], bands[1:]):
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        narrower = min(high_a - low_a, high_b - low_b)
+        overlaps.append(100.0 * shared / narrower)
+    return np.asarray(overlaps)
+
+
+def slope_spread_pct(control, freq, middle=0.8):
+    """Largest departure of the local tuning slope from the band's mean slope.
+
+    The mean slope is taken between the ends of the sweep, and local slopes
+    between neighbouring points whose midpoints lie in the middle share of it.
+    """
+    control, freq = _waveform(control, freq)
+    if control.size < 3:
+        raise MeasurementError("a slope spread needs at least three points")
+    nominal = (freq[-1] - freq[0]) / (control[-1] - control[0])
+    if nominal == 0:
+        raise MeasurementError("the band does not tune")
+    local = np.diff(freq) / np.diff(control)
+    centres = 0.5 * (control[1:] + control[:-1])
+    span = control[-1] - control[0]
+    margin = 0.5 * (1.0 - middle) * span
+    inside = (centres >= control[0] + margin - 1e-12) & (centres <= control[-1] - margin + 1e-12)
+    if not np.any(inside):
+        raise MeasurementError("no slope lies in the middle of the sweep")
+    return 100.0 * np.max(np.abs(local[inside] / nominal - 1.0))
+
+
+def tone_amplitude(time, value, freq, periods=None):
+    """Amplitude of one tone in a waveform, over a whole number of its periods."""
+    time, value = _waveform(time, value)
+    if freq <= 0:
+        raise MeasurementError("the tone frequency must be positive")
+    whole = int(np.floor((time[-1] - time[0]) * freq + 1e-9))
+    if periods is not None:
+        whole = min(whole, periods)
+    if whole < 1:
+        raise MeasurementError("the waveform is shorter than one period of the tone")
+    stop = time[-1]
+    grid = np.linspace(stop - whole / freq, stop, 64 * whole, endpoint=False)
+    sampled = np.interp(grid, time, value)
+    phasor = np.mean(sampled * np.exp(-2j * np.pi * freq * grid))
+    return 2.0 * abs(phasor)
+
+
+def spur_dbc(ripple_volts, gain_hz_per_volt, offset_hz):
+    """Narrow-band FM sideband of a control-voltage tone, relative to the carrier."""
+    if ripple_volts < 0 or offset_hz <= 0:
+        raise MeasurementError("ripple must be positive and the offset above zero")
+    modulation_index = abs(gain_hz_per_volt) * ripple_volts / offset_hz
+    if modulation_index == 0:
+        return -np.inf
+    return 20.0 * np.log10(modulation_index / 2.0)
+
+
+def zero_crossing(offsets, values):
+    """Offset at which a monotonic measured quantity passes through zero."""
+    offsets = np.asarray(offsets, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if offsets.shape != values.shape or offsets.size < 2:
+        raise MeasurementError("zero crossing needs two or more matched points")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(values))):
+        raise MeasurementError("the points hold values that are not finite")
+    order = np.argsort(offsets)
+    offsets, values = offsets[order], values[order]
+    sign = np.sign(values)
+    change = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if change.size == 0:
+        raise MeasurementError("the quantity never changes sign over the offsets")
+    index = change[0]
+    x0, x1, y0, y1 = offsets[index], offsets[index + 1], values[index], values[index + 1]
+    if y1 == y0:
+        return 0.5 * (x0 + x1)
+    return x0 - y0 * (x1 - x0) / (y1 - y0)
+
+
+def static_phase_error(offsets, net_charge):
+    """Static phase error: the reference-to-feedback offset at which net charge per cycle is zero."""
+    return zero_crossing(offsets, net_charge)
+
+
+def worst(values, key=abs):
+    """The value of largest magnitude, signed as measured."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("nothing to take the worst of")
+    return max(values, key=key)

@@ -1,0 +1,83 @@
+"""Plots of the typical-corner runs."""
+
+import json
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def _figure():
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.grid(True, alpha=0.3)
+    return figure, axes
+
+
+def tuning(summary, path):
+    figure, axes = _figure()
+    for band, (vctrl, freq) in sorted(summary["tuning"].items(), key=lambda item: int(item[0])):
+        axes.plot(vctrl, [f / 1e9 for f in freq], marker="o", markersize=3, label=f"band {band}")
+    low, high = summary["window"]
+    axes.axvspan(low, high, color="0.9", zorder=0)
+    axes.axhline(2.4, color="k", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Oscillator tuning, schematic, {summary['corner']}")
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def lock(summary, path):
+    figure, axes = _figure()
+    times = [t * 1e6 for t in summary["vctrl"]["times"]]
+    axes.plot(times, summary["vctrl"]["values"], linewidth=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("vctrl (V)")
+    axes.set_title(f"Lock transient, schematic, {summary['corner']}, band {summary['band']}")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def step(summary, path):
+    figure, axes = _figure()
+    for name, style in (("transistor", "o"), ("model", "-")):
+        record = summary[name]
+        axes.plot([t * 1e9 for t in record["times"]], [e * 1e12 for e in record["errors"]],
+                  style, markersize=2.5, label=f"{name}s" if name == "transistor" else "event-driven model")
+    axes.set_xlabel("time from the first reference edge (ns)")
+    axes.set_ylabel("phase error at the PFD (ps)")
+    axes.set_title(f"Phase-step response, schematic and model, {summary['corner']}")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m nerquad.plots RUN_FOLDER PLOT_FOLDER", file=sys.stderr)
+        return 2
+    found = sorted(pathlib.Path(argv[1]).glob("loop/*/loop_summary.json"))
+    if not found:
+        print(f"no loop summary under {argv[1]}", file=sys.stderr)
+        return 1
+    output = pathlib.Path(argv[2])
+    output.mkdir(parents=True, exist_ok=True)
+    for path in found:
+        summary = json.loads(path.read_text())
+        corner = summary["corner"]
+        print(f"drawing the plots of {path}", flush=True)
+        tuning(summary, output / f"tuning_{corner}.png")
+        lock(summary, output / f"lock_{corner}.png")
+        step(summary, output / f"step_{corner}.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

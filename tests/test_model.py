@@ -1,0 +1,304 @@
+# Loop model tests
+
+import math
+import time
+
+import numpy as np
+import pytest
+
+from nerquad import model
+from nerquad.model import Filter, Loop, ModelError, Pump, Tuning
+
+F_REF = 100e6
+N_DIV = 24
+F_LOCK = N_DIV * F_REF
+ICP = 500e-6
+KVCO = 62e6
+V_LOCK = 0.9
+
+
+def nominal_filter():
+    return Filter(r1=10e3, c1=50e-12, c2=1e-12, r3=3e3, c3=2e-12)
+
+
+def straight_tuning(f_lock=F_LOCK, v_lock=V_LOCK, kvco=KVCO):
+    vctrl = np.linspace(0.2, 1.6, 15)
+    return Tuning(vctrl, f_lock - kvco * (vctrl - v_lock))
+
+
+def even_pump(icp=ICP):
+    return Pump([0.4, 0.9, 1.4], [icp] * 3, [icp] * 3)
+
+
+def nominal_loop(pump=None):
+    return Loop(nominal_filter(), pump or even_pump(), straight_tuning(), n_div=N_DIV, f_ref=F_REF)
+
+
+def nodal_impedances(network, f):
+    """V(vpump) and V(vctrl) for 1 A into vpump, by nodal analysis of (C1 top, vpump, vctrl)."""
+    s = 2j * np.pi * f
+    g1, g3 = 1 / network.r1, 1 / network.r3
+    admittance = np.array([
+        [s * network.c1 + g1, -g1, 0],
+        [-g1, g1 + g3 + s * network.c2, -g3],
+        [0, -g3, g3 + s * network.c3],
+    ])
+    voltages = np.linalg.solve(admittance, np.array([0, 1, 0], dtype=complex))
+    return voltages[1], voltages[2]
+
+
+def test_transimpedance_against_nodal_analysis():
+    network = nominal_filter()
+    a, b, c = network.state_space()
+    for f in (10e3, 300e3, 2e6, 30e6, 300e6):
+        z_in, z_trans = nodal_impedances(network, f)
+        from_state = (c @ np.linalg.solve(2j * np.pi * f * np.eye(3) - a, b))[0, 0]
+        print(f"  {f / 1e6:8.3f} MHz  |Z_trans| = {abs(z_trans):10.1f} ohm  "
+              f"arg = {math.degrees(np.angle(z_trans)):7.2f} deg")
+        assert network.input_impedance(f) == pytest.approx(z_in, rel=1e-12)
+        assert network.transimpedance(f) == pytest.approx(z_trans, rel=1e-12)
+        assert from_state == pytest.approx(z_trans, rel=1e-9)
+
+    # Check the low-frequency limit, a plain capacitor of C1 + C2 + C3
+    f = 1e3
+    total = network.c1 + network.c2 + network.c3
+    assert abs(network.transimpedance(f)) == pytest.approx(1 / (2 * np.pi * f * total), rel=1e-3)
+
+    # Check that A conserves charge and is singular
+    print("  charge rows of A:", np.array([network.c1, network.c2, network.c3]) @ a)
+    assert np.allclose(np.array([network.c1, network.c2, network.c3]) @ a, 0, atol=1e-6)
+    assert np.linalg.matrix_rank(a) == 2
+
+
+def test_bandwidth_and_margin_of_second_order_loop():
+    network = Filter(r1=10e3, c1=50e-12, c2=1e-18, r3=1e-3, c3=1e-18)
+    loop = Loop(network, even_pump(), straight_tuning())
+
+    # Solve |K (1 + s tau) / (s^2 C1)| = 1 by hand
+    gain = ICP * KVCO / N_DIV
+    tau = network.r1 * network.c1
+    omega_squared = (gain ** 2 * tau ** 2
+                     + math.sqrt(gain ** 4 * tau ** 4 + 4 * network.c1 ** 2 * gain ** 2)) / (2 * network.c1 ** 2)
+    omega = math.sqrt(omega_squared)
+    expected_fc = omega / (2 * math.pi)
+    expected_margin = math.degrees(math.atan(omega * tau))
+
+    fc, margin = loop.bandwidth_and_margin(V_LOCK)
+    print(f"  second order: fc = {fc / 1e6:.4f} MHz (hand {expected_fc / 1e6:.4f}), "
+          f"margin = {margin:.3f} deg (hand {expected_margin:.3f})")
+    assert fc == pytest.approx(expected_fc, rel=1e-4)
+    assert margin == pytest.approx(expected_margin, abs=0.01)
+
+    s = 1j * omega
+    hand = gain * (1 + s * tau) / (s ** 2 * network.c1)
+    assert loop.open_loop(expected_fc, V_LOCK) == pytest.approx(hand, rel=1e-5)
+
+
+def test_nominal_loop_figures():
+    fc, margin = nominal_loop().bandwidth_and_margin(V_LOCK)
+    print(f"  nominal loop: fc = {fc / 1e6:.3f} MHz, margin = {margin:.2f} deg")
+    assert 1.6e6 < fc < 2.0e6
+    assert 55 < margin < 62
+
+
+def test_fit_filter_recovers_known_values():
+    truth = nominal_filter()
+    freq = np.logspace(3, 9, 61)
+    z_in = truth.input_impedance(freq)
+    z_trans = truth.transimpedance(freq)
+    for guess in ((15e3, 30e-12, 2e-12, 2e3, 1e-12), (5e3, 100e-12, 0.4e-12, 8e3, 4e-12)):
+        fitted, worst = model.fit_filter(freq, z_in, z_trans, Filter(*guess))
+        print(f"  from {guess}: {fitted}, worst error {worst:.2e}")
+        for name, value in zip(Filter.NAMES, truth.values()):
+            assert getattr(fitted, name) == pytest.approx(value, rel=1e-6)
+        assert worst < 1e-9
+
+    # Check that a distorted curve shows in the worst error
+    _, worst = model.fit_filter(freq, z_in * (1 + 0.02 * np.sin(np.arange(freq.size))), z_trans, truth)
+    print(f"  distorted Z_in: worst error {worst:.3f}")
+    assert worst > 0.005
+
+    with pytest.raises(ModelError):
+        model.fit_filter(freq[:10], z_in, z_trans, truth)
+
+
+def test_tuning_on_straight_line():
+    vctrl = np.linspace(0.3, 1.5, 7)
+    tuning = Tuning(vctrl, 2.5e9 - 60e6 * vctrl)
+    lock = tuning.lock_point(2.44e9)
+    print(f"  lock point {lock:.9f} V, gain {tuning.gain(0.77) / 1e6:.3f} MHz/V")
+    assert lock == pytest.approx(1.0, abs=1e-9)
+    assert tuning.gain(0.77) == pytest.approx(60e6, rel=1e-9)
+    assert tuning.slope(0.77) == pytest.approx(-60e6, rel=1e-9)
+
+    # Extrapolate a little beyond the ends, and no further
+    assert tuning.frequency(1.6) == pytest.approx(2.5e9 - 96e6, rel=1e-12)
+    assert np.allclose(tuning.frequency([0.25, 0.8]), 2.5e9 - 60e6 * np.array([0.25, 0.8]), rtol=1e-12)
+    with pytest.raises(ModelError):
+        tuning.frequency(2.5)
+    with pytest.raises(ModelError):
+        tuning.lock_point(2.6e9)
+    with pytest.raises(ModelError):
+        Tuning(vctrl, 2.5e9 + 60e6 * vctrl)
+
+
+def test_pump_quadratic_and_polarity():
+    pump = Pump([0.4, 0.9, 1.4], [520e-6, 500e-6, 470e-6], [470e-6, 500e-6, 540e-6])
+    print(f"  up(1.15) = {pump.up(1.15) * 1e6:.2f} uA, dn(1.15) = {pump.dn(1.15) * 1e6:.2f} uA")
+    assert pump.up(0.4) == pytest.approx(520e-6, rel=1e-12)
+    assert pump.dn(1.4) == pytest.approx(540e-6, rel=1e-12)
+    assert pump.icp(0.9) == pytest.approx(500e-6, rel=1e-12)
+    assert pump.output(0.9, True, False) == pytest.approx(-500e-6, rel=1e-12)
+    assert pump.output(0.4, False, True) == pytest.approx(470e-6, rel=1e-12)
+    assert pump.output(1.4, True, True) == pytest.approx(70e-6, rel=1e-9)
+
+
+def unequal_bands():
+    """Eight bands with unequal steps and gains, code 0 the highest."""
+    steps = [0.012, 0.019, 0.014, 0.017, 0.013, 0.018, 0.015]
+    gains = [70e6, 66e6, 63e6, 61e6, 58e6, 57e6, 55e6, 52e6]
+    vctrl = np.linspace(0.2, 1.6, 15)
+    top = 2.4e9 * 1.045
+    tunings = []
+    for code in range(8):
+        f_centre = top * np.prod([1 - step for step in steps[:code]])
+        tunings.append(Tuning(vctrl, f_centre - gains[code] * (vctrl - V_LOCK)))
+    return tunings
+
+
+def test_band_search_both_outcomes_of_each_bit():
+    tunings = unequal_bands()
+    v_park = 0.6
+    for code in range(1, 8):
+        edge = tunings[code].frequency(v_park)
+        below = model.search_band(tunings, edge * (1 - 1e-6), v_park)
+        above = model.search_band(tunings, edge * (1 + 1e-6), v_park)
+        print(f"  band {code} edge {edge / 1e9:.5f} GHz: just below picks {below}, just above picks {above}")
+        assert below == code
+        assert above == code - 1
+
+
+def test_band_search_lands_nearest_the_centre():
+    tunings = unequal_bands()
+    centre = V_LOCK
+    for f_target in np.linspace(2.25e9, 2.49e9, 25):
+        locks = {}
+        for code, tuning in enumerate(tunings):
+            try:
+                locks[code] = tuning.lock_point(f_target)
+            except ModelError:
+                continue
+
+        # Park half of the local band step below the centre
+        lower = max(v for v in locks.values() if v < centre)
+        upper = min(v for v in locks.values() if v >= centre)
+        v_park = centre - 0.5 * (upper - lower)
+        nearest = min(locks, key=lambda code: abs(locks[code] - centre))
+        code = model.search_band(tunings, f_target, v_park)
+        print(f"  {f_target / 1e9:.3f} GHz: park {v_park:.3f} V, code {code} locks at {locks[code]:.3f} V, "
+              f"nearest code {nearest}")
+        assert code == nearest
+
+
+def test_band_search_needs_every_band():
+    with pytest.raises(ModelError):
+        model.search_band(unequal_bands()[:7], 2.4e9, 0.6)
+
+
+def test_simulation_speed():
+    loop = nominal_loop()
+    start = time.perf_counter()
+    trace = model.simulate(loop, 2e-6)
+    elapsed = time.perf_counter() - start
+    print(f"  2 us at lock: {elapsed:.3f} s, {trace.ref_edges.size} reference and {trace.fb_edges.size} feedback edges, "
+          f"worst error {np.max(np.abs(trace.phase_error)) * 1e15:.3f} fs")
+    assert elapsed < 1.0
+    assert trace.ref_edges.size == 200
+    assert np.max(np.abs(trace.phase_error)) < 1e-15
+
+
+def test_step_response_against_linear_model():
+    loop = nominal_loop()
+    step = 20e-12
+    times, errors = model.phase_step_response(loop, step, cycles=200)
+    assert errors[0] == pytest.approx(-step, rel=1e-9)
+
+    # Compare half a period later as well, because the pump delivers each
+    # cycle's charge at its start while the linear model spreads it over the cycle
+    linear = loop.closed_loop_step(times, step, V_LOCK)
+    shifted = loop.closed_loop_step(times + 0.5 / F_REF, step, V_LOCK)
+    plain_pct = model.model_error_pct(times, errors, times, linear, step)
+    shifted_pct = model.model_error_pct(times, errors, times, shifted, step)
+    print(f"  {step * 1e12:.0f} ps step: {plain_pct:.2f} % of the step from the linear model, "
+          f"{shifted_pct:.2f} % half a period later")
+    assert plain_pct < 6.0
+    assert shifted_pct < 1.0
+
+
+def test_open_loop_edge_count_over_long_run():
+    loop = Loop(nominal_filter(), Pump([0.9], [0.0], [0.0]), straight_tuning())
+
+    # Run 600 ppm fast so that the count ends mid-way between two edges
+    f_osc = F_LOCK * (1 + 600e-6)
+    vctrl0 = V_LOCK - (f_osc - F_LOCK) / KVCO
+    phase0 = 0.3
+    t_stop = 20e-6
+    trace = model.simulate(loop, t_stop, vctrl0=vctrl0, fb_phase0=phase0, max_step=1e-6)
+
+    expected = math.floor(phase0 + f_osc * t_stop / N_DIV)
+    last = (expected - phase0) * N_DIV / f_osc
+    print(f"  {trace.fb_edges.size} feedback edges (expected {expected}), "
+          f"last edge off by {(trace.fb_edges[-1] - last) * 1e18:.2f} as")
+    assert trace.fb_edges.size == expected
+    assert trace.fb_edges[-1] == pytest.approx(last, abs=1e-16)
+    assert np.allclose(np.diff(trace.fb_edges), N_DIV / f_osc, rtol=0, atol=1e-17)
+
+
+def test_late_feedback_gives_positive_error_and_is_pulled_back():
+    loop = nominal_loop()
+    for offset in (1e-9, -1e-9):
+        # Start the oscillator so that the first feedback edge lands offset after the first reference edge
+        first_ref = 5e-9
+        phase0 = 1 - (first_ref + offset) * F_LOCK / N_DIV
+        trace = model.simulate(loop, 1.5e-6, ref_first_edge=first_ref, fb_phase0=phase0)
+        error = trace.phase_error
+        print(f"  feedback {offset * 1e9:+.0f} ns: errors {error[0] * 1e12:+.1f}, {error[1] * 1e12:+.1f}, "
+              f"{error[10] * 1e12:+.1f} ps ... {error[-1] * 1e12:+.3f} ps, "
+              f"vctrl after one cycle {trace.vctrl[1]:.4f} V")
+        # Allow a little for the up pulse speeding the oscillator before a late feedback edge
+        assert error[0] == pytest.approx(offset, abs=1e-12)
+        assert abs(error[-1]) < 0.02 * abs(offset)
+        if offset > 0:
+            assert trace.vctrl[1] < V_LOCK and trace.osc_freq[1] > F_LOCK
+        else:
+            assert trace.vctrl[1] > V_LOCK and trace.osc_freq[1] < F_LOCK
+
+
+def test_model_error_pct_known_gap():
+    times = np.arange(50) / F_REF
+    errors_a = np.zeros(50)
+    errors_b = np.zeros(50)
+    errors_b[7] = -3e-12
+    gap = model.model_error_pct(times, errors_a, times + 5e-12, errors_b, 20e-12)
+    print(f"  3 ps gap on a 20 ps step: {gap:.3f} %")
+    assert gap == pytest.approx(15.0, rel=1e-9)
+
+    # Compare only where both records run
+    assert model.model_error_pct(times, errors_a, times[:5], errors_b[:5], 20e-12) == 0.0
+
+
+@pytest.mark.parametrize("case", ["empty", "lengths", "nan", "shifted", "unsorted", "zero step"])
+def test_model_error_pct_refuses_bad_records(case):
+    times = np.arange(20) / F_REF
+    errors = np.zeros(20)
+    arguments = {
+        "empty": ([], [], times, errors, 1e-12),
+        "lengths": (times, errors[:-1], times, errors, 1e-12),
+        "nan": (times, np.where(times > 5e-8, np.nan, 0.0), times, errors, 1e-12),
+        "shifted": (times, errors, times + 0.5 / F_REF, errors, 1e-12),
+        "unsorted": (times[::-1], errors, times, errors, 1e-12),
+        "zero step": (times, errors, times, errors, 0.0),
+    }[case]
+    print(f"  {case} record is refused")
+    with pytest.raises(ModelError):
+        model.model_error_pct(*arguments)
