@@ -1,0 +1,21 @@
+* Nerquad divide-by-3 counter
+
+.subckt div3 vdd vss clk rst_n fb
+
+* count 00, 01, 10 with q1 following q0
+* _1 cells: a 3.3 ns period leaves ample slack
+xbit0 clk next0 rst_n vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
+xbit1 clk q0 rst_n vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+xnext q0 q1 vss vss vdd vdd next0 sky130_fd_sc_hd__nor2_1
+
+* retime the output
+* This flop copies q1 so that the PFD and its wiring load a net outside the counter loop.
+xout clk q0 rst_n vss vss vdd vdd fb sky130_fd_sc_hd__dfrtp_1
+
+* estimated wire load
+cq0 q0 vss 2f
+cq1 q1 vss 1f
+cnext next0 vss 1f
+cfb fb vss 5f
+
+.ends div3
