@@ -9,12 +9,11 @@ xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reference and feedback edges together, each through a kit buffer
-.param offset=0
-vref refsrc 0 pulse(0 {vdd} {5n} 100p 100p 5n 10n)
-vfb fbsrc 0 pulse(0 {vdd} {5n+offset} 100p 100p 5n 10n)
-xbref refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xbfb fbsrc 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
+* reference and feedback edges together, each through a source impedance
+vref refsrc 0 pulse(0 {vdd} 5n 80p 80p 5n 10n)
+vfb fbsrc 0 pulse(0 {vdd} 5n 80p 80p 5n 10n)
+rref refsrc ref 200
+rfb fbsrc fb 200
 
 * detector loaded by the pump, output held mid window
 xpfd vdd 0 ref fb up upb dn dnb up_late dn_late pfd

@@ -29,7 +29,7 @@ FAILURE_PATTERNS = [
 SPICEINIT = """set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+set numdgt=15
 """
 
 
@@ -132,13 +132,18 @@ def read_table(path):
         raise SimulationError(f"{path} is empty or garbled")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} holds values that are not finite")
+
+    # Drop repeated time points, which ngspice writes at some breakpoints
+    if names[0] == "time":
+        keep = np.concatenate([np.diff(data[:, 0]) > 0, [True]])
+        data = data[keep]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def measures(log):
     """Values of .meas and print lines of the form 'name = number'."""
     found = {}
-    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.()#\[\]@]*)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
         try:
             found[match.group(1).lower()] = float(match.group(2))
         except ValueError:
