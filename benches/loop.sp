@@ -26,7 +26,7 @@ cload_q clk_q 0 100f
 * start at the lock point with the tank kicked
 .ic v(xpll.vpump)={vlock} v(xpll.vctrl)={vlock} v(xpll.osc_p)={vdd/2+0.3} v(xpll.osc_n)={vdd/2-0.3} v(xpll.up)=0 v(xpll.dn)=0
 
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -26,7 +26,8 @@ FAILURE_PATTERNS = [
     r"fatal",
 ]
 
-SPICEINIT = """set num_threads=1
+SPICEINIT = """set ngbehavior=hsa
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

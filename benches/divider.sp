@@ -1,0 +1,104 @@
+* Nerquad divider quadrature
+
+* The tank swing follows the supply, from 0.4 V peak at ss_hot to 0.8 V at ff_cold, the ends of the oscillator's
+* specified range, so the slow corner sees the smallest clock.
+.param fosc=2.4g
+.param swing={0.4 + (vdd - 1.71)*0.4/0.18}
+.param rtank=226 ltank=1.5n
+.param ctank={1/(39.4784176*fosc*fosc*ltank)}
+.param tskip=8n cycles=12
+.csparam tout={2/fosc}
+.csparam vmid={vdd/2}
+.csparam tskip={tskip}
+.csparam cycles={cycles}
+
+* supplies and bias currents
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vmid cm 0 {vdd/2}
+idiv vdd ibias_div dc 20u
+ibufi vdd ibias_bufi dc 20u
+ibufq vdd ibias_bufq dc 20u
+
+* tank, one resonator a side at fosc, driven through its parallel loss
+vdrive_p drive_p 0 sin({vdd/2} {swing} {fosc} 0 0 0)
+vdrive_n drive_n 0 sin({vdd/2} {-swing} {fosc} 0 0 0)
+rtank_p drive_p osc_p {rtank}
+rtank_n drive_n osc_n {rtank}
+ltank_p osc_p cm {ltank}
+ltank_n osc_n cm {ltank}
+ctank_p osc_p 0 {ctank}
+ctank_n osc_n 0 {ctank}
+
+* divider, buffers and pin loads
+xdiv vdd vss osc_p osc_n i_p i_n q_p q_n ibias_div cml_div2
+xbufi vdd vss i_p i_n clk_i ibias_bufi out_buffer
+xbufq vdd vss q_p q_n clk_q ibias_bufq out_buffer
+cpin_i clk_i 0 100f
+cpin_q clk_q 0 100f
+xtspci vdd vss clk_i div_i tspc_div2
+xtspcq vdd vss clk_q div_q tspc_div2
+
+* Kick the master latch at the start, as noise would, because the symmetric bench can otherwise sit metastable.
+ikick i_p 0 pulse(0 200u 0 10p 10p 100p 1)
+
+.options method=trap
+.tran 2p {tskip + (cycles + 1.5)*2/fosc} 0 2p
+
+.control
+run
+let vi = v(i_p) - v(i_n)
+let vq = v(q_p) - v(q_n)
+let ci = v(clk_i) - vmid
+let cq = v(clk_q) - vmid
+
+* find the worst quadrature error, core and pins
+let worst = 0
+let worst_out = 0
+* Each meas goes to /dev/null because signoff would take every printed value as a figure.
+let k = 1
+while k <= cycles
+  let ti = -1
+  let tq = -1
+  meas tran ti when vi=0 rise=$&k td=$&tskip > /dev/null
+  if ti < 0
+    echo "error: no I edge in cycle $&k"
+    quit 1
+  end
+  meas tran tq when vq=0 rise=1 td=$&ti > /dev/null
+  if tq < 0
+    echo "error: no Q edge after I edge $&k"
+    quit 1
+  end
+  let skew = abs(tq - ti - tout/4)
+  if skew > worst
+    let worst = skew
+  end
+
+  let tci = -1
+  let tcq = -1
+  meas tran tci when ci=0 rise=$&k td=$&tskip > /dev/null
+  if tci < 0
+    echo "error: no clk_i edge in cycle $&k"
+    quit 1
+  end
+  meas tran tcq when cq=0 rise=1 td=$&tci > /dev/null
+  if tcq < 0
+    echo "error: no clk_q edge after clk_i edge $&k"
+    quit 1
+  end
+  let skew = abs(tcq - tci - tout/4)
+  if skew > worst_out
+    let worst_out = skew
+  end
+  let k = k + 1
+end
+
+* report in ps
+let quad = worst*1e12
+let quad_out = worst_out*1e12
+echo "quad_error_ps = $&quad"
+echo "quad_error_out_ps = $&quad_out"
+.endc
+
+.end

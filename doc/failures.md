@@ -33,3 +33,47 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Missing-reference timer too slow.** A 105 kOhm timer resistor gave 67 ns at ss_hot, too close to the 100 ns limit. An 80 kOhm resistor gives 29 to 50 ns over the corners.
 
 **Glitch count blind to a stuck-low ref_ok.** With ref_ok never rising, the glitch count reads 0. The fall and rise measures then fail, which voids the run instead of passing it.
+
+## Oscillator
+
+**Parallel devices through mult.** As in the bias block, mult= changed only the mismatch term, so the tail first carried 1/200 of its current. Wide multi-finger devices and repeated instances are used instead.
+
+**Conditional decks.** `.if` and `.else` in a deck that includes the kit's combined models fail with "Undefined parameter rrdl". The divider's `.ac` deck of the osc bench is therefore a template in nerquad/osc.py.
+
+**Too little tank capacitance.** The first draft oscillated at 5.3 GHz because the devices gave only 0.2 pF differential. Wider long-channel pairs made the frequency move 6% per 0.15 V of swing. Fixed nfet gate capacitors and a pair of L = 0.3 um fixed both.
+
+**Varactor slope.** A pfet_01v8 varactor with its gate biased at vss was flat at the low end of the window (70% slope spread). A pfet_01v8_lvt varactor with 0.12·vdd of gate bias and a 1.8 pF coupling MIM gives 17 to 21% over the corners.
+
+**Tuning history.** Stepping vctrl through one long transient gave curves that depended on the step history by 3 to 4 MHz, because a vctrl step couples onto the varactor gates, which recover through 200 kOhm in about 0.4 us. Every tuning point now starts from its own operating point.
+
+**Bank off-state bias.** Plates of off units biased at vdd put 2.45 V across the off switch. They now sit at vdd/2 with clamps for fast turn-on, and each bit's divider has its own en return switch, because a shared one joined the dividers.
+
+## Behavioural closure
+
+**XSPICE stall.** A first behavioural loop built from XSPICE digital models stopped advancing at 125.42 ns without an error. The stall moved with the time step, which points to an event landing within rounding on an analog time point. Every behavioural block is now built from B-sources and state capacitors.
+
+**Counter stuck at mid levels.** Without regeneration, a reset release left intermediate values in the behavioural div3 that decayed and stopped fb. Latch data now passes through a clamp of 2x - 0.5, which restores rail levels.
+
+**Advanced PFD edges.** The behavioural PFD's state began to move during the input edge, which moved up and dn by about 1 ps. The state is now set only once the input is fully high.
+
+**Repeated time points.** Steps of a few fs near 2 us printed as equal times with eight digits, and the measurement refused the table. Every run now writes 15 digits, and the reader drops time points that are still repeated.
+
+## Quadrature divider and output buffers
+
+**Parallel devices through mult.** The first divider drew 59 uA because mult= only scales mismatch. Total width with fingers is used instead.
+
+**Fingered devices of 6 um.** A total width of 6 um with more than one finger stops ngspice at ff_cold with a model parameter error (u0 not positive in that bin at -40 C). That width is avoided with fingers.
+
+**Divider stuck balanced.** At ss_hot with a 0.4 V clock, the symmetric bench started balanced and never toggled. The bench kicks i_p with 200 uA for 100 ps at the start.
+
+**Starved tail at ss_hot.** A clock pair of regular nfets 8 um wide at the tank's common mode pushed the tail into triode, with 1.2 mA and a small swing. An lvt pair 12 um wide cured it, but its mismatch gave 3.3 ps of quadrature error at ss_hot, so the pair is now regular nfets 24 um wide.
+
+**Latching keepers.** Keepers on the buffer's first-stage outputs overpowered inverters driven by a ±0.24 V input, and clk_i stuck. Weak keepers now sit after the second stage only.
+
+**Glitch in the duty cycle.** The AC-coupled single-ended input saw the divider's clock-overlap glitch, which spread the duty cycle over 45.2 to 54.6% in the mismatch run. A limiting preamp before the coupling brought it to 47.5 to 51.6%.
+
+**Buffer delay tracking its bias.** The buffer delay moved 0.7 ps per mV of bias-unit offset, so the bias unit was made larger.
+
+**Mismatch results that differed.** Scratch runs without ngspice's HSPICE-compatible mode gave other mismatch samples than signoff's runs (0.35 ps against 2.57 ps for one seed). Every run of the project now sets `ngbehavior=hsa`, as signoff does for this kit.
+
+**Measure results read as figures.** Every `meas` in a control section prints `name = value`, which signoff took as figures. The benches send those lines to /dev/null, and a failed measure leaves a sentinel that stops the run with an error.
