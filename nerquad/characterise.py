@@ -9,7 +9,7 @@ import numpy as np
 from nerquad import measure, model, osc, spice
 
 F_TARGET = 2.4e9
-FIRST_CUT = model.Filter(10e3, 50e-12, 1e-12, 3e3, 2e-12)
+FIRST_CUT = model.Filter(10e3, 60e-12, 1.2e-12, 6e3, 1.2e-12)
 
 
 @dataclasses.dataclass
@@ -131,9 +131,10 @@ def report(result):
     # Step response of the event-driven model
     step = 300e-12
     times, errors = model.phase_step_response(result.loop, step, cycles=200, v_lock=result.v_lock)
-    settled = np.nonzero(np.abs(errors) > 0.05 * step)[0]
-    spice.emit("step_settle_ns", (times[settled[-1] + 1] if settled.size else times[0]) * 1e9)
-    spice.emit("step_peak_pct", 100 * np.max(np.abs(errors)) / step)
+    outside = np.nonzero(np.abs(errors) > 0.05 * step)[0]
+    if outside.size and outside[-1] + 1 >= times.size:
+        raise model.ModelError("the step response does not settle within 5% in 200 cycles")
+    spice.emit("step_settle_ns", (times[outside[-1] + 1] if outside.size else times[0]) * 1e9)
 
 
 def main(bench):

@@ -8,21 +8,20 @@ import time
 
 import numpy as np
 
-from nerquad import characterise, measure, model, spice
+from nerquad import characterise, measure, model, osc, spice
 
 TOP = "spice/nerquad_pll.spice"
 RELEASE = 3e-9
 PRERUN = 60e-9
 OFFSET = 300e-12
 STOP = 2e-6
-MAX_STEP = 1 / (50 * 2.4e9)
 TAIL_CYCLES = 20
 F_REF = 100e6
 
 
 def _deck(corner, band, v_lock, tref, tstop):
     params = {"band": band, "vlock": v_lock, "trel": RELEASE, "tref": tref,
-              "tstop": tstop, "tmax": MAX_STEP}
+              "tstop": tstop, "tmax": osc.MAX_STEP}
     return spice.render("loop", corner, params=params, includes=[TOP])
 
 
@@ -103,9 +102,7 @@ def lock_figures(corner, table):
     window_start = reference[-TAIL_CYCLES - 1]
     clock = _edges(table, "v(clk_i)", level, window_start)
     ppm = measure.frequency_error_ppm(clock, 1.2e9)
-    inside = table["time"] >= window_start
-    current = -np.trapezoid(table["i(vsup)"][inside], table["time"][inside]) / (
-        table["time"][inside][-1] - table["time"][inside][0])
+    current = -measure.cycle_average(table["time"], table["i(vsup)"], window_start, table["time"][-1])
     return reference, feedback, errors, np.max(np.abs(last)), ppm, current * corner.vdd
 
 

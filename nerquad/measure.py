@@ -121,9 +121,17 @@ def slope_spread_pct(control, freq, middle=0.8):
     return 100.0 * np.max(np.abs(local[inside] / nominal - 1.0))
 
 
-def tone_amplitude(time, value, freq, periods=None):
-    """Amplitude of one tone in a waveform, over a whole number of its periods."""
-    time, value = _waveform(time, value)
+def phasor(time, value, freq, periods=None):
+    """Complex amplitude of one tone over the whole periods at the end of a waveform.
+
+    The waveform is resampled on a uniform grid, so uneven simulator steps
+    carry no weight. value(t) holds Re(phasor * exp(j*2*pi*freq*t)) plus
+    its other tones.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal arrays of two or more points")
     if freq <= 0:
         raise MeasurementError("the tone frequency must be positive")
     whole = int(np.floor((time[-1] - time[0]) * freq + 1e-9))
@@ -131,11 +139,40 @@ def tone_amplitude(time, value, freq, periods=None):
         whole = min(whole, periods)
     if whole < 1:
         raise MeasurementError("the waveform is shorter than one period of the tone")
-    stop = time[-1]
-    grid = np.linspace(stop - whole / freq, stop, 64 * whole, endpoint=False)
+    grid = np.linspace(time[-1] - whole / freq, time[-1], 64 * whole, endpoint=False)
     sampled = np.interp(grid, time, value)
-    phasor = np.mean(sampled * np.exp(-2j * np.pi * freq * grid))
-    return 2.0 * abs(phasor)
+    return 2.0 * np.mean(sampled * np.exp(-2j * np.pi * freq * grid))
+
+
+def swing(value):
+    """Single-ended peak swing, half the peak-to-peak excursion."""
+    value = np.asarray(value, dtype=float)
+    if value.size < 2:
+        raise MeasurementError("a swing needs at least two points")
+    return 0.5 * (value.max() - value.min())
+
+
+def tone_amplitude(time, value, freq, periods=None):
+    """Amplitude of one tone in a waveform, over the whole periods at its end (at most periods)."""
+    _waveform(time, value)
+    return abs(phasor(time, value, freq, periods))
+
+
+def cycle_average(time, value, start, stop):
+    """Time average of a waveform between two instants, by the trapezoid rule on its own steps."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the averaging span must lie inside the waveform")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(span, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span)) / (stop - start))
+
+
+def stored_energy(voltage, current, freq):
+    """C |V|^2 of a capacitive element from its voltage and current phasors at one tone."""
+    return float(np.imag(np.conj(voltage) * current)) / (2 * np.pi * freq)
 
 
 def spur_dbc(ripple_volts, gain_hz_per_volt, offset_hz):

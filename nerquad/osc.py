@@ -11,7 +11,7 @@ from nerquad.spice import Corner, SimulationError, emit, read_table, render, run
 F_LOCK = 2.4e9
 SETTLE = 3e-9
 MEASURE = 6e-9
-MAX_STEP = 7.5e-12
+MAX_STEP = 1 / (50 * 2.4e9)
 CURVE_POINTS = 11
 PROBE = 0.1
 MIN_CYCLES = 10
@@ -28,35 +28,6 @@ class Point:
         self.amplitude = amplitude
         self.current = current
         self.vcm = vcm
-
-
-def phasor(time, value, freq):
-    """Complex amplitude of one tone over the whole periods at the end of a waveform.
-
-    The waveform is resampled on a uniform grid, so uneven simulator steps
-    carry no weight. value(t) holds Re(phasor * exp(j*2*pi*freq*t)) plus
-    its other tones.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise measure.MeasurementError("time and value must be equal arrays of two or more points")
-    if freq <= 0:
-        raise measure.MeasurementError("the tone frequency must be positive")
-    whole = int(np.floor((time[-1] - time[0]) * freq + 1e-9))
-    if whole < 1:
-        raise measure.MeasurementError("the waveform is shorter than one period of the tone")
-    grid = np.linspace(time[-1] - whole / freq, time[-1], 64 * whole, endpoint=False)
-    sampled = np.interp(grid, time, value)
-    return 2.0 * np.mean(sampled * np.exp(-2j * np.pi * freq * grid))
-
-
-def swing(value):
-    """Single-ended peak swing, half the peak-to-peak excursion."""
-    value = np.asarray(value, dtype=float)
-    if value.size < 2:
-        raise measure.MeasurementError("a swing needs at least two points")
-    return 0.5 * (value.max() - value.min())
 
 
 def lock_point(vctrl, freq, target, window):
@@ -80,23 +51,6 @@ def nearest_centre(points, window):
     if not found:
         raise measure.MeasurementError("no band has its lock point inside the window")
     return min(found, key=lambda key: abs(found[key] - centre))
-
-
-def cycle_average(time, value, start, stop):
-    """Time average of a waveform between two instants, by the trapezoid rule on its own steps."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or not time[0] <= start < stop <= time[-1]:
-        raise measure.MeasurementError("the averaging span must lie inside the waveform")
-    inside = (time > start) & (time < stop)
-    span = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(span, time, value)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span)) / (stop - start))
-
-
-def stored_energy(voltage, current, freq):
-    """C |V|^2 of a capacitive element from its voltage and current phasors at one tone."""
-    return float(np.imag(np.conj(voltage) * current)) / (2 * np.pi * freq)
 
 
 def _read_runs(path, count):
@@ -155,12 +109,12 @@ def _points(corner, folder, name, count, tank=False, **steps):
             raise SimulationError(f"{name}: {edges.size} cycles at point {index}, the oscillator has stopped")
 
         def average(vector):
-            return cycle_average(time, table[vector], edges[0], edges[-1])
+            return measure.cycle_average(time, table[vector], edges[0], edges[-1])
 
         points.append(Point(code=int(round(table["band_code"][-1])),
                             vctrl=average("v(vctrl)"),
                             freq=measure.frequency(edges),
-                            amplitude=min(swing(positive), swing(negative)),
+                            amplitude=min(measure.swing(positive), measure.swing(negative)),
                             current=average("i(vivco)"),
                             vcm=0.5 * (average("v(osc_p)") + average("v(osc_n)"))))
     return points, tables
@@ -304,7 +258,7 @@ def _tank(corner, folder, table, freq, vcm):
     omega = 2 * np.pi * freq
 
     def tone(name):
-        return phasor(time[inside], table[name][inside], freq)
+        return measure.phasor(time[inside], table[name][inside], freq)
 
     differential = tone("v(osc_p)") - tone("v(osc_n)")
 
@@ -326,7 +280,7 @@ def _tank(corner, folder, table, freq, vcm):
     for unit in BANK_UNITS:
         mims.append(("v(osc_p)", f"v(xvco.{unit}.plate_p)", f"@c.xvco.{unit}.xcp.c1[i]"))
         mims.append(("v(osc_n)", f"v(xvco.{unit}.plate_n)", f"@c.xvco.{unit}.xcn.c1[i]"))
-    mim = sum(stored_energy(tone(top) - tone(bottom), tone(current), freq) for top, bottom, current in mims)
+    mim = sum(measure.stored_energy(tone(top) - tone(bottom), tone(current), freq) for top, bottom, current in mims)
     parts["mim_pct"] = 100 * mim / (parts["total"] * abs(differential) ** 2)
     return parts
 

@@ -20,8 +20,8 @@ FAILURE_PATTERNS = [
     r"unknown subckt",
     r"unable to find definition",
     r"singular matrix",
-    r"gmin stepping failed",
-    r"source stepping failed",
+    r"^\s*warning: source stepping failed",
+    r"transient op failed",
     r"measure .* failed",
     r"fatal",
 ]

@@ -256,3 +256,54 @@ def test_worst_picks_the_largest_magnitude_in_either_order():
     assert measure.worst([5.0, 3.0, 7.5]) == 7.5
     with pytest.raises(MeasurementError):
         measure.worst([])
+
+
+# Phasors, swing, averages and stored energy
+
+def test_phasor_gives_amplitude_and_phase_of_a_cosine():
+    print("0.3 V cosine at 2.4 GHz, 40 degrees ahead")
+    time = np.linspace(0.0, 5e-9, 6001)
+    value = 0.9 + 0.3 * np.cos(2 * np.pi * 2.4e9 * time + np.radians(40))
+    result = measure.phasor(time, value, 2.4e9)
+    assert abs(result) == pytest.approx(0.3, rel=1e-3)
+    assert np.degrees(np.angle(result)) == pytest.approx(40.0, abs=0.1)
+    lagging = measure.phasor(time, 0.3 * np.cos(2 * np.pi * 2.4e9 * time - np.radians(40)), 2.4e9)
+    assert np.degrees(np.angle(lagging)) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_phasor_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.phasor([0.0, 1e-10], [0.0, 1.0], 2.4e9)
+    with pytest.raises(MeasurementError):
+        measure.phasor([0.0, 1.0], [0.0, 1.0], 0.0)
+    with pytest.raises(MeasurementError):
+        measure.phasor([0.0], [0.0], 1.0)
+
+
+def test_swing_is_half_the_excursion():
+    assert measure.swing([0.5, 1.3, 0.9, 0.4]) == pytest.approx(0.45)
+    with pytest.raises(MeasurementError):
+        measure.swing([1.0])
+
+
+def test_cycle_average_of_a_ramp_on_uneven_steps():
+    print("mean of t over 2 to 6 on uneven steps is 4")
+    time = np.array([0.0, 1.0, 1.5, 4.0, 7.0, 8.0])
+    assert measure.cycle_average(time, time, 2.0, 6.0) == pytest.approx(4.0)
+    assert measure.cycle_average(time, 3 * np.ones(6), 0.5, 7.5) == pytest.approx(3.0)
+
+
+def test_cycle_average_refuses_a_span_outside_the_waveform():
+    with pytest.raises(MeasurementError):
+        measure.cycle_average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+    with pytest.raises(MeasurementError):
+        measure.cycle_average([0.0, 1.0], [0.0, 1.0], 0.8, 0.2)
+
+
+def test_stored_energy_of_a_capacitor_and_its_sign_for_an_inductor():
+    print("1 pF at 2.4 GHz with 0.5 V across it stores C|V|^2 = 0.25 pJ in these units")
+    omega = 2 * np.pi * 2.4e9
+    voltage = 0.5 * np.exp(1j * 0.3)
+    current = 1j * omega * 1e-12 * voltage
+    assert measure.stored_energy(voltage, current, 2.4e9) == pytest.approx(1e-12 * 0.25, rel=1e-9)
+    assert measure.stored_energy(voltage, -current, 2.4e9) == pytest.approx(-1e-12 * 0.25, rel=1e-9)
