@@ -23,8 +23,9 @@ xpll vdd 0 ref_in rst_n en cal band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_l
 cload_i clk_i 0 100f
 cload_q clk_q 0 100f
 
-* start at the lock point with the tank kicked
-.ic v(xpll.vpump)={vlock} v(xpll.vctrl)={vlock} v(xpll.osc_p)={vdd/2+0.3} v(xpll.osc_n)={vdd/2-0.3} v(xpll.up)=0 v(xpll.dn)=0
+* start at the lock point with the tank kicked gently, because a larger .ic
+* across the coil starts it with a large current and stalls the first steps
+.ic v(xpll.vpump)={vlock} v(xpll.vctrl)={vlock} v(xpll.osc_p)={vdd/2+0.01} v(xpll.osc_n)={vdd/2-0.01} v(xpll.up)=0 v(xpll.dn)=0
 
 .options method=trap klu
 .control

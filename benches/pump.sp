@@ -1,0 +1,45 @@
+* Nerquad pump testbench
+.param offset=0 vstart=0.9 stop_time=85n max_step=8p band0=0 band1=0 band2=0
+
+* supply, enable and cal
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vcal cal 0 0
+
+* bias, unused outputs sunk as their consumers would
+xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
+xsinkdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference and feedback, 100 MHz edges of about 100 ps through 100 Ohm
+* A tanh of a sine gives real edges without breakpoints. A pulse source with a fixed step can land a step
+* just short of its edge and stop the run. The feedback lags the reference by offset.
+bref refsource 0 v={vdd/2}*(1+tanh(35*sin(2*pi*100e6*time-pi/2)))
+bfb fbsource 0 v={vdd/2}*(1+tanh(35*sin(2*pi*100e6*(time-offset)-pi/2)))
+rref refsource ref 100
+rfb fbsource fb 100
+
+* detector, pump and filter
+xpfd vdd 0 ref fb up upb dn dnb up_late dn_late pfd
+xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
+xlf vdd 0 vpump vctrl vpark cal loop_filter
+
+* oscillator control input, from pump_vco.sp or pump_cap.sp
+vband0 band0 0 {vdd*band0}
+vband1 band1 0 {vdd*band1}
+vband2 band2 0 {vdd*band2}
+xload vdd 0 vctrl en ibias_vco band0 band1 band2 pump_bench_load
+
+* filter preset to the control point
+.ic v(vpump)={vstart} v(xlf.c1top)={vstart} v(vctrl)={vstart}
+
+.options method=trap
+.tran {max_step} {stop_time} 0 {max_step}
+
+.control
+run
+wrdata pump_wave.txt v(ref) v(fb) v(up) v(dn) v(up_late) v(dn_late) v(vpump) v(vctrl) v(xlf.c1top)
+.endc
+
+.end

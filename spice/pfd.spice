@@ -1,0 +1,163 @@
+* Nerquad phase-frequency detector
+
+.subckt pfd vdd vss ref fb up upb dn dnb up_late dn_late
+
+* state flip-flops, D tied high
+* smallest resettable flop, it only holds the state
+xflopu ref vdd resetb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
+xflopd fb vdd resetb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
+
+* end of both pulses, one net for up and dn
+* the delay cell keeps both outputs on for about 0.4 ns at tt, which closes the dead zone
+xboth qup qdn vss vss vdd vdd bothn sky130_fd_sc_hd__nand2_1
+xend bothn vss vss vdd vdd endb sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* flop reset, after the outputs have ended
+xreset endb vss vss vdd vdd resetb sky130_fd_sc_hd__buf_2
+
+* up output
+* The kit flop's clock-to-Q delay varies by 15 ps or more from sample to sample at ss_hot, so up starts
+* on a delayed copy of ref instead, and ends on endb. qup only enables the gate.
+* four slow inverters delay ref by 0.6 ns at tt, 0.3 ns beyond clock-to-Q at every corner
+xruc1n rud1 ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xruc1p rud1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xruc2n rud2 rud1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xruc2p rud2 rud1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xruc3n rud3 rud2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xruc3p rud3 rud2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xruc4n rulate rud3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xruc4p rulate rud3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* NAND3, wide for low delay mismatch
+xun1 upx rulate un1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xun2 un1 qup un2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xun3 un2 endb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xup1 upx rulate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup2 upx qup vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup3 upx endb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* upq high through the pulse, as a flop output would be
+xuqn upq upx vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xuqp upq upx vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* two inverters make up, and a pass gate and one inverter make upb, so that the pair crosses
+* at the same delay on both edges
+xuan ui upq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xuap ui upq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xugn ut vdd upq vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xugp ut vss upq vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xuon up ui vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xuop up ui vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xubn upb ut vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xubp upb ut vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* dn output, as for up
+xfdc1n fdd1 fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfdc1p fdd1 fb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfdc2n fdd2 fdd1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfdc2p fdd2 fdd1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfdc3n fdd3 fdd2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfdc3p fdd3 fdd2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xfdc4n fdlate fdd3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfdc4p fdlate fdd3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn1 dnx fdlate dn1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdn2 dn1 qdn dn2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdn3 dn2 endb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdp1 dnx fdlate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp2 dnx qdn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp3 dnx endb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dnq high through the pulse, as a flop output would be
+xdqn dnq dnx vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdqp dnq dnx vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* two inverters make dn, and a pass gate and one inverter make dnb, so that the pair crosses
+* at the same delay on both edges
+xdan di dnq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdap di dnq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdgn dt vdd dnq vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xdgp dt vss dnq vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xdon dn di vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdop dn di vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdbn dnb dt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdbp dnb dt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* lock window sampler, up side
+* A NAND and the end delay cell copy the end path, and slow delay cells add the window.
+xsnu ref vdd vss vss vdd vdd sampleu0 sky130_fd_sc_hd__nand2_1
+xseu sampleu0 vss vss vdd vdd sampleu2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswu1 sampleu2 vss vss vdd vdd sampleu3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswu2 sampleu3 vss vss vdd vdd sampleu4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswu3 sampleu4 vss vss vdd vdd sampleu5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswu4 sampleu5 vss vss vdd vdd sampleu6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswu5 sampleu6 vss vss vdd vdd sampleu7 sky130_fd_sc_hd__clkdlybuf4s25_1
+xswu6 sampleu7 vss vss vdd vdd sampleu8 sky130_fd_sc_hd__clkdlybuf4s25_1
+xsiu sampleu8 vss vss vdd vdd clocku sky130_fd_sc_hd__inv_1
+xlateu clocku up vss vss vdd vdd up_late sky130_fd_sc_hd__dfxtp_1
+
+* lock window sampler, dn side, as for up
+xsnd fb vdd vss vss vdd vdd sampled0 sky130_fd_sc_hd__nand2_1
+xsed sampled0 vss vss vdd vdd sampled2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswd1 sampled2 vss vss vdd vdd sampled3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswd2 sampled3 vss vss vdd vdd sampled4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswd3 sampled4 vss vss vdd vdd sampled5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswd4 sampled5 vss vss vdd vdd sampled6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xswd5 sampled6 vss vss vdd vdd sampled7 sky130_fd_sc_hd__clkdlybuf4s25_1
+xswd6 sampled7 vss vss vdd vdd sampled8 sky130_fd_sc_hd__clkdlybuf4s25_1
+xsid sampled8 vss vss vdd vdd clockd sky130_fd_sc_hd__inv_1
+xlated clockd dn vss vss vdd vdd dn_late sky130_fd_sc_hd__dfxtp_1
+
+* estimated wire load
+cwqup qup vss 2f
+* estimated wire load
+cwqdn qdn vss 2f
+* estimated wire load
+cwbothn bothn vss 1f
+* estimated wire load
+cwendb endb vss 3f
+* estimated wire load
+cwresetb resetb vss 2f
+* estimated wire load
+cwup up vss 5f
+* estimated wire load
+cwupb upb vss 5f
+* estimated wire load
+cwdn dn vss 5f
+* estimated wire load
+cwdnb dnb vss 5f
+* estimated wire load
+cwsampleu0 sampleu0 vss 1f
+* estimated wire load
+cwsampleu2 sampleu2 vss 1f
+* estimated wire load
+cwsampleu3 sampleu3 vss 1f
+* estimated wire load
+cwsampleu4 sampleu4 vss 1f
+* estimated wire load
+cwsampleu5 sampleu5 vss 1f
+* estimated wire load
+cwsampleu6 sampleu6 vss 1f
+* estimated wire load
+cwsampleu7 sampleu7 vss 1f
+* estimated wire load
+cwsampleu8 sampleu8 vss 1f
+* estimated wire load
+cwclocku clocku vss 1f
+* estimated wire load
+cwsampled0 sampled0 vss 1f
+* estimated wire load
+cwsampled2 sampled2 vss 1f
+* estimated wire load
+cwsampled3 sampled3 vss 1f
+* estimated wire load
+cwsampled4 sampled4 vss 1f
+* estimated wire load
+cwsampled5 sampled5 vss 1f
+* estimated wire load
+cwsampled6 sampled6 vss 1f
+* estimated wire load
+cwsampled7 sampled7 vss 1f
+* estimated wire load
+cwsampled8 sampled8 vss 1f
+* estimated wire load
+cwclockd clockd vss 1f
+* estimated wire load
+cwuplate up_late vss 2f
+* estimated wire load
+cwdnlate dn_late vss 2f
+.ends pfd

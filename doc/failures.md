@@ -77,3 +77,13 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Mismatch results that differed.** Scratch runs without ngspice's HSPICE-compatible mode gave other mismatch samples than signoff's runs (0.35 ps against 2.57 ps for one seed). Every run of the project now sets `ngbehavior=hsa`, as signoff does for this kit.
 
 **Measure results read as figures.** Every `meas` in a control section prints `name = value`, which signoff took as figures. The benches send those lines to /dev/null, and a failed measure leaves a sentinel that stops the run with an error.
+
+## Loop
+
+**Filter values of the plan loaded by R3 and C3.** With the plan's values (R1 21 kOhm, C1 14 pF, C2 0.6 pF, R3 5 kOhm, C3 1.9 pF, 200 uA, 62 MHz/V), the model gives 1.43 MHz and 44 degrees with the whole network solved, and 1.72 MHz and 65 degrees only when C3 is left out. The filter now has separate vpump and vctrl ports, the pump runs at 500 uA, and the values were chosen on the loaded network.
+
+**Bandwidth below the row with the first-cut filter.** R1 came out as two res_high_po units of 2.0 kOhm, 4 kOhm in all, so Icp·R1 was 2 V. With the measured 60 MHz/V the model bench gave 0.98 MHz and 46 degrees at tt. R1 is now five units (10 kOhm), C1 60 pF, C2 0.7 pF, R3 6 kOhm and C3 0.6 pF of MIM, which the model bench puts at 1.87 MHz and 63 degrees at tt (run: `signoff sim signoff/nerquad.toml model --corner tt`, model fitted to schematic benches).
+
+**Stalled start of the whole transistor deck.** An `.ic` of ±0.3 V across the tank starts the coil with 130 mA through its 4.6 ohm series resistance, and the first transient steps failed with "timestep too small" in the pump and then in the bias. A kick of ±10 mV starts the oscillator within a few nanoseconds and no step fails.
+
+**Slow transistor runs.** With transistor PFD and pump and behavioural oscillator the 2 us run took 1445 CPU s, against 148 s with every block behavioural. Each iteration loads about 1.2 ms of device models, most of it in the kit's flip-flops and delay cells of the PFD and the counter. KLU as the matrix solver saves about 10%; the run's length is set by the 50 steps a cycle that the oscillator needs.
