@@ -31,9 +31,9 @@ cload_q clk_q 0 100f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xpll.ref) v(xpll.fb) v(clk_i) v(xpll.vctrl) v(xpll.vpump) i(vsup)
+save v(xpll.ref) v(xpll.fb) v(clk_i) v(xpll.xlf.c1top) v(xpll.vctrl) v(xpll.vpump) i(vsup)
 tran $&tmax $&tstop 0 $&tmax
-wrdata loop_waves.txt v(xpll.ref) v(xpll.fb) v(clk_i) v(xpll.vctrl) v(xpll.vpump) i(vsup)
+wrdata loop_waves.txt v(xpll.ref) v(xpll.fb) v(clk_i) v(xpll.xlf.c1top) v(xpll.vctrl) v(xpll.vpump) i(vsup)
 quit
 .endc
 .end

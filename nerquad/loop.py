@@ -17,6 +17,8 @@ OFFSET = 300e-12
 STOP = 2e-6
 TAIL_CYCLES = 20
 F_REF = 100e6
+STATE = ("v(xpll.xlf.c1top)", "v(xpll.vpump)", "v(xpll.vctrl)")
+SAVED = ("v(xpll.ref)", "v(xpll.fb)", "v(clk_i)", "i(vsup)") + STATE
 
 
 def _deck(corner, band, v_lock, tref, tstop):
@@ -43,7 +45,13 @@ def place_reference(corner, folder, band, v_lock):
     folder = pathlib.Path(folder)
     level = corner.vdd / 2
     spice.run(_deck(corner, band, v_lock, 1.0, RELEASE + PRERUN), "loop_first_edge", folder)
-    feedback = _edges(spice.read_table(folder / "loop_waves.txt"), "v(xpll.fb)", level, RELEASE)
+    table = spice.read_table(folder / "loop_waves.txt")
+
+    # Stop before the long run if the deck does not save what the bench reads
+    missing = [name for name in SAVED if name not in table]
+    if missing:
+        raise spice.SimulationError(f"the loop deck does not save {', '.join(missing)}")
+    feedback = _edges(table, "v(xpll.fb)", level, RELEASE)
     if feedback.size == 0:
         raise spice.SimulationError("no feedback edge after reset release")
     first = feedback[0]
@@ -68,8 +76,7 @@ def transistor_run(corner, folder, band, v_lock, tref):
 def model_run(result, table, start, first_reference):
     """The event-driven model started from the transistors' state at `start`."""
     time_axis = table["time"]
-    state = [float(np.interp(start, time_axis, table[name]))
-             for name in ("v(xpll.xlf.c1top)", "v(xpll.vpump)", "v(xpll.vctrl)")]
+    state = [float(np.interp(start, time_axis, table[name])) for name in STATE]
 
     # Take the feedback phase from the first feedback edge, which follows start
     level = result.corner.vdd / 2
@@ -149,6 +156,7 @@ def main(bench):
         "tuning": {str(band): [tuning.vctrl.tolist(), tuning.freq.tolist()]
                    for band, tuning in enumerate(result.tunings)},
         "window": list(corner.window),
+        "cpu_s": {"ngspice": ngspice_cpu, "model": model_cpu},
     }
     (folder / "loop_summary.json").write_text(json.dumps(summary))
     return 0

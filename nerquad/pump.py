@@ -54,8 +54,8 @@ def charge_per_cycle(sample_times, time, voltages, capacitances, cycles, span=0.
 def ripple_tone(time, value, freq, periods, span=0.0):
     """Amplitude of the tone at freq over the last whole periods, with the drift taken out first.
 
-    The mean of each period, interpolated linearly between the period centres,
-    is subtracted before the tone is measured, so that a filter still settling
+    The mean of each period, interpolated linearly between the period centres
+    and extrapolated beyond them, is subtracted before the tone is measured, so that a filter still settling
     does not read as ripple. With span > 0, the waveform is first averaged
     over a sliding span, which keeps ripple far above freq out of the result.
     """
@@ -77,7 +77,12 @@ def ripple_tone(time, value, freq, periods, span=0.0):
         grid = grid[width:]
     means = sampled.reshape(periods, points).mean(axis=1)
     centres = start + period * (np.arange(periods) + 0.5)
+    # Linear between the centres, and carried on along the nearest pair of
+    # centres beyond them, since holding the end means would read a ramp as ripple
     drift = np.interp(grid, centres, means)
+    before, after = grid < centres[0], grid > centres[-1]
+    drift[before] = means[0] + (grid[before] - centres[0]) * (means[1] - means[0]) / period
+    drift[after] = means[-1] + (grid[after] - centres[-1]) * (means[-1] - means[-2]) / period
     return measure.tone_amplitude(grid, sampled - drift, freq, periods)
 
 

@@ -78,28 +78,34 @@ xdbn dnb dt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xdbp dnb dt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * lock window sampler, up side
-* A NAND and the end delay cell copy the end path, and slow delay cells add the window.
+* A NAND and the end delay cell copy the end path, and four slow inverters add the window.
+* Inverters take a quarter of the devices of kit delay cells, which the whole-loop run pays for at every step.
 xsnu ref vdd vss vss vdd vdd sampleu0 sky130_fd_sc_hd__nand2_1
 xseu sampleu0 vss vss vdd vdd sampleu2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswu1 sampleu2 vss vss vdd vdd sampleu3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswu2 sampleu3 vss vss vdd vdd sampleu4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswu3 sampleu4 vss vss vdd vdd sampleu5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswu4 sampleu5 vss vss vdd vdd sampleu6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswu5 sampleu6 vss vss vdd vdd sampleu7 sky130_fd_sc_hd__clkdlybuf4s25_1
-xswu6 sampleu7 vss vss vdd vdd sampleu8 sky130_fd_sc_hd__clkdlybuf4s25_1
-xsiu sampleu8 vss vss vdd vdd clocku sky130_fd_sc_hd__inv_1
+* l = 0.9 matches the six kit delay cells that these replace within 4% at every corner
+xwu1n sampleu3 sampleu2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwu1p sampleu3 sampleu2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xwu2n sampleu4 sampleu3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwu2p sampleu4 sampleu3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xwu3n sampleu5 sampleu4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwu3p sampleu5 sampleu4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xwu4n sampleu6 sampleu5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwu4p sampleu6 sampleu5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsiu sampleu6 vss vss vdd vdd clocku sky130_fd_sc_hd__inv_1
 xlateu clocku up vss vss vdd vdd up_late sky130_fd_sc_hd__dfxtp_1
 
 * lock window sampler, dn side, as for up
 xsnd fb vdd vss vss vdd vdd sampled0 sky130_fd_sc_hd__nand2_1
 xsed sampled0 vss vss vdd vdd sampled2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswd1 sampled2 vss vss vdd vdd sampled3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswd2 sampled3 vss vss vdd vdd sampled4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswd3 sampled4 vss vss vdd vdd sampled5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswd4 sampled5 vss vss vdd vdd sampled6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xswd5 sampled6 vss vss vdd vdd sampled7 sky130_fd_sc_hd__clkdlybuf4s25_1
-xswd6 sampled7 vss vss vdd vdd sampled8 sky130_fd_sc_hd__clkdlybuf4s25_1
-xsid sampled8 vss vss vdd vdd clockd sky130_fd_sc_hd__inv_1
+xwd1n sampled3 sampled2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwd1p sampled3 sampled2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xwd2n sampled4 sampled3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwd2p sampled4 sampled3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xwd3n sampled5 sampled4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwd3p sampled5 sampled4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xwd4n sampled6 sampled5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwd4p sampled6 sampled5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.9 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsid sampled6 vss vss vdd vdd clockd sky130_fd_sc_hd__inv_1
 xlated clockd dn vss vss vdd vdd dn_late sky130_fd_sc_hd__dfxtp_1
 
 * estimated wire load
@@ -133,10 +139,6 @@ cwsampleu5 sampleu5 vss 1f
 * estimated wire load
 cwsampleu6 sampleu6 vss 1f
 * estimated wire load
-cwsampleu7 sampleu7 vss 1f
-* estimated wire load
-cwsampleu8 sampleu8 vss 1f
-* estimated wire load
 cwclocku clocku vss 1f
 * estimated wire load
 cwsampled0 sampled0 vss 1f
@@ -150,10 +152,6 @@ cwsampled4 sampled4 vss 1f
 cwsampled5 sampled5 vss 1f
 * estimated wire load
 cwsampled6 sampled6 vss 1f
-* estimated wire load
-cwsampled7 sampled7 vss 1f
-* estimated wire load
-cwsampled8 sampled8 vss 1f
 * estimated wire load
 cwclockd clockd vss 1f
 * estimated wire load

@@ -78,6 +78,12 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Measure results read as figures.** Every `meas` in a control section prints `name = value`, which signoff took as figures. The benches send those lines to /dev/null, and a failed measure leaves a sentinel that stops the run with an error.
 
+## Detector and pump
+
+**Flop delay spread in the static phase error.** The kit flip-flop's clock-to-Q delay varies by 15 ps or more between mismatch samples at ss_hot, and up and dn started on it. Each output now starts on a delayed copy of its own input edge through four slow inverters, 0.3 ns beyond clock-to-Q at every corner, and the flop only enables the gate.
+
+**Ripple read at the ends of the spur window.** The ripple measurement took out the filter's drift by interpolating the mean of each reference period between period centres and held the end means flat beyond them, so a settling ramp read as ripple in the first and last half periods: a 0.5 mV tone on a ramp of 1 V/us read 0.45 mV in the pytest case. The drift is now carried on along the nearest pair of centres.
+
 ## Loop
 
 **Filter values of the plan loaded by R3 and C3.** With the plan's values (R1 21 kOhm, C1 14 pF, C2 0.6 pF, R3 5 kOhm, C3 1.9 pF, 200 uA, 62 MHz/V), the model gives 1.43 MHz and 44 degrees with the whole network solved, and 1.72 MHz and 65 degrees only when C3 is left out. The filter now has separate vpump and vctrl ports, the pump runs at 500 uA, and the values were chosen on the loaded network.
@@ -87,3 +93,9 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Stalled start of the whole transistor deck.** An `.ic` of ±0.3 V across the tank starts the coil with 130 mA through its 4.6 ohm series resistance, and the first transient steps failed with "timestep too small" in the pump and then in the bias. A kick of ±10 mV starts the oscillator within a few nanoseconds and no step fails.
 
 **Slow transistor runs.** With transistor PFD and pump and behavioural oscillator the 2 us run took 1445 CPU s, against 148 s with every block behavioural. Each iteration loads about 1.2 ms of device models, most of it in the kit's flip-flops and delay cells of the PFD and the counter. KLU as the matrix solver saves about 10%; the run's length is set by the 50 steps a cycle that the oscillator needs.
+
+**Lock 50 ps off on a slow feedback edge.** The first whole-transistor run at tt with the new filter settled with feedback leading the reference by 52 ps, and by 66 ps at ss_hot, while the pump bench gave 4 ps. The counter's retiming flop (dfrtp_1) drove the PFD's 40 fF input with a 460 ps rise against 160 ps for ref from the receiver, and the two input stages switched at different points of their edges. The retiming flop is now dfrtp_4, which gives fb a 140 ps rise.
+
+**A run lost for a missing vector.** The model is started from the transistors' filter state, including C1's top plate, but the deck did not save that node, and the bench failed after the 52-minute run. The bench now checks the saved vectors on its first short pre-run.
+
+**Loop run near its time limit.** The whole transistor deck took 52 minutes at tt and did not finish in 60 at ff_cold while other benches shared the machine. A 40 ns profile gave 4.0 Newton iterations a step, with 75% of the time in device evaluation, and the PFD's two lock-window chains of kit delay cells and flops were 26% of the deck's 720 transistors (a run without them took 30% less time). Each chain of six kit delay cells is now four inverters of l = 0.9 um, whose delay after the replica cell is within 4% of the old chain at tt, ss_hot and ff_cold.
