@@ -152,7 +152,9 @@ def main(bench):
         "transistor": {"times": (reference - reference[0]).tolist(), "errors": errors.tolist()},
         "model": {"times": (model_times[paired] - reference[0]).tolist(),
                   "errors": trace.phase_error[paired].tolist()},
-        "vctrl": {"times": table["time"][::200].tolist(), "values": table["v(xpll.vctrl)"][::200].tolist()},
+        "vctrl": {"times": (0.5 * (reference[1:] + reference[:-1])).tolist(),
+                  "values": [measure.cycle_average(table["time"], table["v(xpll.vctrl)"], start, stop)
+                             for start, stop in zip(reference[:-1], reference[1:])]},
         "tuning": {str(band): [tuning.vctrl.tolist(), tuning.freq.tolist()]
                    for band, tuning in enumerate(result.tunings)},
         "window": list(corner.window),

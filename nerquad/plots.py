@@ -37,7 +37,7 @@ def lock(summary, path):
     times = [t * 1e6 for t in summary["vctrl"]["times"]]
     axes.plot(times, summary["vctrl"]["values"], linewidth=0.8)
     axes.set_xlabel("time (us)")
-    axes.set_ylabel("vctrl (V)")
+    axes.set_ylabel("vctrl, mean over each reference cycle (V)")
     axes.set_title(f"Lock transient, schematic, {summary['corner']}, band {summary['band']}")
     figure.tight_layout()
     figure.savefig(path)
