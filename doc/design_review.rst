@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R3
      - Static phase error is signed off without mismatch, which dominates it at ss_hot where the both-on time is longest.
      - serious
-     - A project row holds the static phase error over 30 fixed mismatch seeds at ss_hot. The case held: the schematic gave 31.8 ps at worst, with 4 of 30 samples over 20 ps and a sigma of 6.4 ps (run: ``signoff sim signoff/nerquad.toml match --corner ss_hot --samples 30``). No fix is made yet, so the row is listed in signoff/pending.
+     - A project row holds the static phase error over 30 fixed mismatch seeds at ss_hot. The case held: in the CI run of commit e263100 the schematic gave 31.6 ps at worst, with 3 of 30 samples over 20 ps and a sigma of 6.7 ps. No fix is made yet, so the row is listed in signoff/pending.
      - match bench, row static_phase_mismatch
    * - R4
      - A LOCK_COUNT of 255 cannot be reached within the 256-cycle lock wait, so calibration fails on a healthy PLL.

@@ -12,7 +12,49 @@ ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─►
    bias ─► ibias of vco, cml_div2, out_buffers; icp of charge_pump; vpark of loop_filter
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one CI run on this machine (`.ci/run` on a clean clone of commit e263100, 2026-12-20, which runs `signoff run signoff/nerquad.toml`). Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads; figures marked model come from the loop model fitted to those schematic benches at the same corner. No block is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C).
+
+| Row | Limit | tt | ss_hot | ff_cold | Kind | Status |
+|---|---|---|---|---|---|---|
+| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.24 | 2.22 | 2.27 | schematic | met |
+| osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.52 | 2.53 | 2.52 | schematic | met |
+| osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 44.3 | 34.4 | 52.8 | schematic | met |
+| osc_slope, tuning slope spread (stretch) | ≤ 35 % | 19.1 | 17.4 | 21.5 | schematic | met |
+| bandwidth at the lock point | 1 to 3 MHz | 1.87 | 1.96 | 2.18 | model | met |
+| phase_margin at the lock point | ≥ 50° | 63.0 | 59.6 | 63.4 | model | met |
+| spur, reference spur | ≤ −40 dBc | −77.0 | −74.4 | −76.6 | schematic | met |
+| static_phase, worst of three vctrl points | ≤ 20 ps | 4.18 | 5.28 | 3.04 | schematic | met |
+| static_phase_mismatch, 30 mismatch samples (project row) | ≤ 20 ps | | 31.6 | | schematic | missed, listed |
+| lock_window, wrong up_late or dn_late flags (project row) | 0 | 0 | 0 | 0 | schematic | met |
+| quadrature, 30 mismatch samples | ≤ 4 ps | 1.47 | | | schematic | met |
+| quadrature_corners | ≤ 4 ps | 0.066 | 0.035 | 0.104 | schematic | met |
+| quadrature_pins, 30 mismatch samples (stretch) | ≤ 4 ps | 7.43 | | | schematic | missed |
+| duty, 30 mismatch samples | 45 to 55 % | 49.5 to 51.1 | | | schematic | met |
+| duty_corners | 45 to 55 % | 50.3 | 50.8 | 49.7 | schematic | met |
+| divide_chain, clk_i cycles per fb cycle (project row) | 12 | 12 | 12 | 12 | schematic | met |
+| ref_ok_delay (project row) | ≤ 100 ns | 38.0 | 49.6 | 29.4 | schematic | met |
+| ref_ok_steady, ref_ok glitches (project row) | 0 | 0 | 0 | 0 | schematic | met |
+| bias_startup (project row) | ≤ 2000 ns | 642 | 718 | 567 | schematic | met |
+| lock_tt and lock, phase error in lock | ≤ 50 ps | 21.5 | 32.1 | 11.3 | schematic, whole loop | met |
+| lock_tt_freq and lock_freq, frequency error in lock | ≤ 100 ppm | 12.0 | 46.5 | 9.1 | schematic, whole loop | met |
+| agreement, model against transistors after the step | ≤ 20 % | 17.4 | 42.0 | 16.9 | schematic and model | missed at ss_hot, listed |
+| power of the analog blocks in lock | ≤ 36 mW | 14.4 | | | schematic, whole loop | met |
+
+Rows of the specification that are not built yet (jitter, cold start, drift, settling, ten cycles, logic, flow) and every miss above are listed, with their reasons, in `signoff/pending`, which CI prints. Stretch rows are printed and gate nothing.
+
+The whole-loop run starts 300 ps from lock at the band and vctrl that the model picks. The transistors settle with more overshoot and a slower ring near 3.5 MHz than the model predicts (plot below), which is why agreement misses at ss_hot; the cause is not found yet.
+
+The plots are drawn by `python3 -m nerquad.plots` from the loop benches of the same CI run; `make` draws the tt set from its own run.
+
+![Phase-step response at tt, schematic and model](doc/plots/step_tt.png)
+
+![Phase-step response at ss_hot, schematic and model](doc/plots/step_ss_hot.png)
+
+![Lock transient at tt, schematic](doc/plots/lock_tt.png)
+
+![Oscillator tuning curves at tt, schematic](doc/plots/tuning_tt.png)
 
 ## Getting started
 
@@ -20,7 +62,7 @@ You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 and the pack
 
 | Command | What it does |
 |---|---|
-| `make` | runs the model and the whole transistor loop at the typical corner and draws the tuning curves, the lock transient and the step responses into `doc/plots` |
+| `make` | runs the model and the whole transistor loop at the typical corner, draws the tuning curves, the lock transient and the step responses into `doc/plots`, and prints the CPU times of the transistor deck and of the model for the same 2 us as a benchmark |
 | `make test` | the test command of CI: pytest, then `signoff run signoff/nerquad.toml` |
 | `python3 -m nerquad.swap FOLDER BAND [VCTRL] BLOCK ...` | closes the loop at tt with the named blocks as transistors and the rest behavioural |
 | `.ci/run` | builds the Python environment from scratch and runs `make test` |
@@ -71,4 +113,13 @@ The model bench characterises the oscillator (frequency against vctrl for each b
 | tests/ | pytest for the measurements and the model |
 | doc/ | design review, design failures and plots |
 
-TIMES_SECTION
+## Run times
+
+| What | Figure | Run |
+|---|---|---|
+| ngspice CPU time of the 2 us whole-transistor loop run at tt | 2217 s (37 min) | loop bench at tt in the CI run above |
+| CPU time of the event-driven model for the same 2 us at tt | 0.042 s, a ratio of 53 000 | same run |
+| ngspice CPU time of the loop run at ss_hot and ff_cold | 2068 s and 2360 s | same run |
+| CI wall time on this machine (8 cores), `.ci/run` with an empty HOME | 2954 s (49 min) | the CI run above |
+
+The loop bench has a limit of 60 minutes a corner, and CI runs the three corners side by side with the other benches. The CI wall time is set by those three runs, so it is above the 30 minutes that CI aims at. `make` prints the two CPU times of its own tt run as a benchmark.
