@@ -55,8 +55,8 @@ def ripple_tone(time, value, freq, periods, span=0.0):
     """Amplitude of the tone at freq over the last whole periods, with the drift taken out first.
 
     The mean of each period, interpolated linearly between the period centres
-    and extrapolated beyond them, is subtracted before the tone is measured, so that a filter still settling
-    does not read as ripple. With span > 0, the waveform is first averaged
+    and extrapolated beyond them, is subtracted before the tone is measured,
+    so that a filter still settling does not read as ripple. With span > 0, the waveform is first averaged
     over a sliding span, which keeps ripple far above freq out of the result.
     """
     time = np.asarray(time, dtype=float)
