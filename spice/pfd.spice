@@ -79,7 +79,7 @@ xdbp dnb dt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 
 * lock window sampler, up side
 * A NAND and the end delay cell copy the end path, and four slow inverters add the window.
-* Inverters take a quarter of the devices of kit delay cells, which the whole-loop run pays for at every step.
+* Eight devices stand in for the 48 of six kit delay cells, which the whole-loop run pays for at every step.
 xsnu ref vdd vss vss vdd vdd sampleu0 sky130_fd_sc_hd__nand2_1
 xseu sampleu0 vss vss vdd vdd sampleu2 sky130_fd_sc_hd__clkdlybuf4s50_1
 * l = 0.9 matches the six kit delay cells that these replace within 4% at every corner

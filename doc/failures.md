@@ -94,8 +94,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Slow transistor runs.** With transistor PFD and pump and behavioural oscillator the 2 us run took 1445 CPU s, against 148 s with every block behavioural. Each iteration loads about 1.2 ms of device models, most of it in the kit's flip-flops and delay cells of the PFD and the counter. KLU as the matrix solver saves about 10%; the run's length is set by the 50 steps a cycle that the oscillator needs.
 
-**Lock 50 ps off on a slow feedback edge.** The first whole-transistor run at tt with the new filter settled with feedback leading the reference by 52 ps, and by 66 ps at ss_hot, while the pump bench gave 4 ps. The counter's retiming flop (dfrtp_1) drove the PFD's 40 fF input with a 460 ps rise against 160 ps for ref from the receiver, and the two input stages switched at different points of their edges. The retiming flop is now dfrtp_4, which gives fb a 140 ps rise.
+**Lock 50 ps off on a slow feedback edge.** The first whole-transistor run at tt with the new filter (schematic, `signoff sim signoff/nerquad.toml model loop --corner tt`) settled with feedback leading the reference by 52 ps, and by 66 ps at ss_hot, while the pump bench gave 4 ps. The counter's retiming flop (dfrtp_1) drove the PFD's 40 fF input with a 460 ps rise against 160 ps for ref from the receiver, and the two input stages switched at different points of their edges. The retiming flop is now dfrtp_4, which gives fb a 140 ps rise, and the same run gave 21.5 ps.
 
 **A run lost for a missing vector.** The model is started from the transistors' filter state, including C1's top plate, but the deck did not save that node, and the bench failed after the 52-minute run. The bench now checks the saved vectors on its first short pre-run.
 
-**Loop run near its time limit.** The whole transistor deck took 52 minutes at tt and did not finish in 60 at ff_cold while other benches shared the machine. A 40 ns profile gave 4.0 Newton iterations a step, with 75% of the time in device evaluation, and the PFD's two lock-window chains of kit delay cells and flops were 26% of the deck's 720 transistors (a run without them took 30% less time). Each chain of six kit delay cells is now four inverters of l = 0.9 um, whose delay after the replica cell is within 4% of the old chain at tt, ss_hot and ff_cold.
+**Loop run near its time limit.** The whole transistor deck took 52 minutes at tt and did not finish in 60 at ff_cold while other benches shared the machine. A 40 ns profile gave 4.0 Newton iterations a step, with 75% of the time in device evaluation, and the PFD's two lock-window chains of kit delay cells and flops were 26% of the deck's 720 transistors (a run without them took 30% less time). Each chain of six kit delay cells is now four inverters of l = 0.9 um, whose delay after the replica cell is within 4% of the old chain at tt, ss_hot and ff_cold (schematic, a chain deck of both at each corner). The pump bench still gives no window fault at any corner, and the tt loop run's ngspice CPU fell from 2858 s to 2317 s with the same lock figures (schematic, `signoff sim signoff/nerquad.toml loop --corner tt` before and after).
