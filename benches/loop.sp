@@ -19,7 +19,7 @@ rxo xo ref_in 50
 cpad ref_in 0 2p
 
 * the PLL and the pin loads
-xpll vdd 0 ref_in rst_n en cal band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_late dn_late nerquad_pll
+xpll vdd 0 ref_in rst_n en cal 0 band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_late dn_late nerquad_pll
 cload_i clk_i 0 100f
 cload_q clk_q 0 100f
 

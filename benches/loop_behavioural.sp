@@ -37,7 +37,7 @@ vrst rst_n 0 pwl(0 0 {release} 0 {release + 0.1n} {vdd})
 vref source 0 pulse(0 {vdd} {ref_start} 0.1n 0.1n 4.9n 10n)
 rref source ref_in 50
 
-xpll vdd vss ref_in rst_n en cal band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_late dn_late nerquad_pll
+xpll vdd vss ref_in rst_n en cal vss band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_late dn_late nerquad_pll
 
 * user load on the clock pins
 cload_i clk_i 0 100f

@@ -22,7 +22,7 @@ xlf vdd 0 vpump vctrl vpark cal loop_filter
 vb0 band0 0 {vdd*(band-2*floor(band/2))}
 vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 band2 0 {vdd*floor(band/4)}
-xvco vdd 0 osc_p osc_n vctrl band0 band1 band2 en ibias_vco vco
+xvco vdd 0 osc_p osc_n vctrl band0 band1 band2 en 0 ibias_vco vco
 xcoil osc_p osc_n 0 coil
 
 * Hold the DC level at the lock point through a resistor far above every impedance in the band of interest.

@@ -16,7 +16,7 @@ rref refsrc ref 200
 rfb fbsrc fb 200
 
 * detector loaded by the pump, output held mid window
-xpfd vdd 0 ref fb up upb dn dnb up_late dn_late pfd
+xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
 vcal cal 0 0
 xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
 vout vpump 0 {vdd/2}

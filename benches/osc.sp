@@ -33,7 +33,7 @@ cqp q_p 0 {cbuffer}
 cqn q_n 0 {cbuffer}
 
 * oscillator and coil, with the vco supply measured apart
-xvco vdd_vco 0 osc_p osc_n vctrl band0 band1 band2 en ibias_vco vco
+xvco vdd_vco 0 osc_p osc_n vctrl band0 band1 band2 en 0 ibias_vco vco
 xcoil osc_p osc_n 0 coil
 
 * band code, set for each point

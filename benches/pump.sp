@@ -21,7 +21,7 @@ rref refsource ref 100
 rfb fbsource fb 100
 
 * detector, pump and filter
-xpfd vdd 0 ref fb up upb dn dnb up_late dn_late pfd
+xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
 xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
 xlf vdd 0 vpump vctrl vpark cal loop_filter
 

@@ -1,17 +1,17 @@
 * Nerquad PLL top level
 
-.subckt nerquad_pll vdd vss ref_in rst_n en cal band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_late dn_late
+.subckt nerquad_pll vdd vss ref_in rst_n en cal pfd_clear band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_late dn_late
 
 * reference and phase detector
 xrx vdd vss ref_in rst_n ref clk_cfg ref_ok ref_rx
-xpfd vdd vss ref fb up upb dn dnb up_late dn_late pfd
+xpfd vdd vss ref fb pfd_clear up upb dn dnb up_late dn_late pfd
 
 * pump and filter
 xcp vdd vss up upb dn dnb cal icp vpump charge_pump
 xlf vdd vss vpump vctrl vpark cal loop_filter
 
 * oscillator and coil
-xvco vdd vss osc_p osc_n vctrl band0 band1 band2 en ibias_vco vco
+xvco vdd vss osc_p osc_n vctrl band0 band1 band2 en cal ibias_vco vco
 xcoil osc_p osc_n vss coil
 
 * quadrature divider and output buffers

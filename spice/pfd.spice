@@ -1,6 +1,6 @@
 * Nerquad phase-frequency detector
 
-.subckt pfd vdd vss ref fb up upb dn dnb up_late dn_late
+.subckt pfd vdd vss ref fb pfd_clear up upb dn dnb up_late dn_late
 
 * state flip-flops, D tied high
 * smallest resettable flop, it only holds the state
@@ -12,8 +12,8 @@ xflopd fb vdd resetb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 xboth qup qdn vss vss vdd vdd bothn sky130_fd_sc_hd__nand2_1
 xend bothn vss vss vdd vdd endb sky130_fd_sc_hd__clkdlybuf4s50_1
 
-* flop reset, after the outputs have ended
-xreset endb vss vss vdd vdd resetb sky130_fd_sc_hd__buf_2
+* flop reset, after the outputs have ended or while pfd_clear is high
+xreset pfd_clear endb vss vss vdd vdd resetb sky130_fd_sc_hd__and2b_2
 
 * up output
 * The kit flop's clock-to-Q delay varies by 15 ps or more from sample to sample at ss_hot, so up starts

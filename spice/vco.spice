@@ -1,6 +1,6 @@
 * Nerquad LC oscillator
 
-.subckt vco vdd vss osc_p osc_n vctrl band0 band1 band2 en ibias
+.subckt vco vdd vss osc_p osc_n vctrl band0 band1 band2 en cal ibias
 
 * invert enable
 * minimum size, it drives one gate

@@ -1,6 +1,6 @@
 * Nerquad phase-frequency detector, behavioural model
 
-.subckt pfd vdd vss ref fb up upb dn dnb up_late dn_late
+.subckt pfd vdd vss ref fb pfd_clear up upb dn dnb up_late dn_late
 .func clamp(x) {min(max(x, 0), 1)}
 .func ease(x) {0.5 - 0.5*cos(pi*clamp(x))}
 .func snap(x) {ease(2*x - 0.5)}

@@ -5,7 +5,7 @@
 * carries the same line and must be kept equal.
 .param vco_f0=2.4g vco_kvco=62meg vco_band_step=0.015 vco_vmid=0.9
 
-.subckt vco vdd vss osc_p osc_n vctrl band0 band1 band2 en ibias
+.subckt vco vdd vss osc_p osc_n vctrl band0 band1 band2 en cal ibias
 .func clamp(x) {min(max(x, 0), 1)}
 .func bit(x) {clamp(5*x - 2)}
 
