@@ -1,46 +1,80 @@
-"""Oscillator bench: tuning curves, gain at lock and the tank by part."""
+"""Oscillator bench: tuning, start drift, pushing, oxide stress and the tank by part."""
 
 import pathlib
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize import curve_fit
 
 from nerquad import measure
 from nerquad.spice import Corner, SimulationError, emit, read_table, render, run
 
 F_LOCK = 2.4e9
-SETTLE = 3e-9
-MEASURE = 6e-9
 MAX_STEP = 1 / (50 * 2.4e9)
 CURVE_POINTS = 11
-PROBE = 0.1
+KICK = 0.01
+HOLD = 14e-9
+RAMP = 22e-9
+EXTEND = 0.1
+REGRESSION_CYCLES = 12
+STATIC_STOP = 20e-9
+STATIC_SPAN = 5e-9
+STEP = 0.02
+STEP_AT = 30e-9
+STEP_AFTER = 40e-9
+WELL_SETTLE = 2e-9
+DRIFT_FROM = 20e-9
+DRIFT_TO = 1e-6
+DRIFT_SPAN = 5e-9
+CAL_FALL = 60e-9
+CAL_DRIFT_TO = 400e-9
+PUSH = 0.025
+OPEN = 1e9
 MIN_CYCLES = 10
 BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")
+UNIT_BIT = {"xu0": 0, "xu1a": 1, "xu1b": 1, "xu2a": 2, "xu2b": 2, "xu2c": 2, "xu2d": 2}
+
+# Devices for the oxide check: gate node and the nodes its channel can take
+# The band drivers and the mirror sit between their rails, so they see at most vdd and are left out.
+OXIDE_DEVICES = {
+    "varactor_p": ("xvco.gate_p", ("vctrl",)),
+    "varactor_n": ("xvco.gate_n", ("vctrl",)),
+    "nfet_pair_p": ("osc_n", ("osc_p", "0")),
+    "nfet_pair_n": ("osc_p", ("osc_n", "0")),
+    "pfet_pair_p": ("osc_n", ("osc_p", "xvco.tail")),
+    "pfet_pair_n": ("osc_p", ("osc_n", "xvco.tail")),
+    "fixed_p": ("osc_p", ("0",)),
+    "fixed_n": ("osc_n", ("0",)),
+    "tail": ("xvco.tail_diode", ("vdd", "xvco.tail")),
+}
 
 
 class Point:
-    """What one oscillator run showed after start-up."""
+    """Frequency and state of the oscillator at one control voltage."""
 
-    def __init__(self, code, vctrl, freq, amplitude, current, vcm):
+    def __init__(self, code, vctrl, freq, slope, amplitude, current, vcm):
         self.code = code
         self.vctrl = vctrl
         self.freq = freq
+        self.slope = slope
         self.amplitude = amplitude
         self.current = current
         self.vcm = vcm
 
 
 def lock_point(vctrl, freq, target, window):
-    """Control voltage at which a falling tuning curve meets the target, or None outside the window."""
+    """Control voltage at which a monotonic tuning curve meets the target, or None outside the window."""
     vctrl = np.asarray(vctrl, dtype=float)
     freq = np.asarray(freq, dtype=float)
     if vctrl.size < 2 or vctrl.shape != freq.shape or np.any(np.diff(vctrl) <= 0):
         raise measure.MeasurementError("the control points must rise and match the frequencies")
-    if np.any(np.diff(freq) >= 0):
-        raise measure.MeasurementError("the tuning curve does not fall")
-    if not freq[-1] <= target <= freq[0]:
+    steps = np.diff(freq)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise measure.MeasurementError("the tuning curve is not monotonic")
+    if not freq.min() <= target <= freq.max():
         return None
-    point = float(PchipInterpolator(freq[::-1], vctrl[::-1])(target))
+    order = np.argsort(freq)
+    point = float(PchipInterpolator(freq[order], vctrl[order])(target))
     return point if window[0] <= point <= window[1] else None
 
 
@@ -53,149 +87,311 @@ def nearest_centre(points, window):
     return min(found, key=lambda key: abs(found[key] - centre))
 
 
-def _read_runs(path, count):
-    """Tables of a wrdata file that holds one block, with its own header, for each run."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path} was not written")
-    blocks = []
-    names = None
-    rows = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "time":
-            if names is not None:
-                blocks.append((names, rows))
-            names, rows = fields, []
-        elif names is None:
-            raise SimulationError(f"{path} has data before its first header")
-        else:
-            rows.append([float(field) for field in fields])
-    if names is not None:
-        blocks.append((names, rows))
-    if len(blocks) != count:
-        raise SimulationError(f"{path} holds {len(blocks)} runs, {count} expected")
-    tables = []
-    for names, rows in blocks:
-        data = np.array(rows)
-        if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-            raise SimulationError(f"{path} has an empty or garbled run")
-        tables.append({name: data[:, index] for index, name in enumerate(names)})
-    return tables
+def cycle_means(time, value, edges):
+    """Time average of a waveform over each interval between successive edges."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != value.shape or time.size < 2 or edges.size < 2:
+        raise measure.MeasurementError("cycle means need a waveform and two or more edges")
+    if edges[0] < time[0] or edges[-1] > time[-1] or np.any(np.diff(edges) <= 0):
+        raise measure.MeasurementError("the edges must rise and lie inside the waveform")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+
+    # Integrate to each edge through the linear waveform between samples
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, time.size - 2)
+    fraction = edges - time[index]
+    slope = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    at_edges = integral[index] + fraction * (value[index] + 0.5 * slope * fraction)
+    return np.diff(at_edges) / np.diff(edges)
 
 
-def _points(corner, folder, name, count, tank=False, **steps):
-    """Run the oscillator at a row of band codes and control voltages."""
-    params = {"first_code": 0, "code_step": 0, "code_repeat": 1, "first_vctrl": 0.5 * corner.vdd,
-              "vctrl_step": 0, "vctrl_alternate": 0, "point_count": count, "settle_time": SETTLE,
-              "measure_time": MEASURE, "max_step": MAX_STEP, "tank_probe": 1 if tank else 0,
-              "vcm": 0.5 * corner.vdd}
-    params.update(steps)
+def cycles(table, start=0.0):
+    """Rising zero crossings of the tank's differential voltage after start."""
+    edges = measure.edge_times(table["time"], table["osc_p"] - table["osc_n"], 0.0, "rise", start=start)
+    if edges.size < 2:
+        raise SimulationError("the oscillator gave fewer than two cycles")
+    return edges
+
+
+def effective_control(table, edges):
+    """Control voltage that the varactor sees in each cycle.
+
+    The varactor tunes with its gate-to-channel voltage. Its gates return
+    to the tail through resistors and settle there, so a gate still away
+    from the tail acts as a shift of vctrl by the same amount. The cycle's
+    vctrl less that shift is the static control voltage with the same
+    frequency.
+    """
+    gates = 0.5 * (table["xvco.gate_p"] + table["xvco.gate_n"])
+    offset = cycle_means(table["time"], gates - table["xvco.tail"], edges)
+    return cycle_means(table["time"], table["vctrl"], edges) - offset
+
+
+def local_fit(control, freq, targets, count=REGRESSION_CYCLES):
+    """Frequency and slope at each target, by a parabola through the nearest cycles.
+
+    Returns two arrays. A target outside the span of its nearest cycles
+    fails, so an extrapolation is never returned.
+    """
+    control = np.asarray(control, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if control.shape != freq.shape or control.size < count or count < 4:
+        raise measure.MeasurementError(f"a local fit needs at least {max(count, 4)} matched cycles")
+    if not (np.all(np.isfinite(control)) and np.all(np.isfinite(freq))):
+        raise measure.MeasurementError("the cycles hold values that are not finite")
+    values, slopes = [], []
+    for target in np.atleast_1d(targets):
+        nearest = np.argsort(np.abs(control - target))[:count]
+        spread = np.ptp(control[nearest])
+        if spread <= 0:
+            raise measure.MeasurementError(f"the cycles near {target:.3f} V do not move in control voltage")
+        if not control[nearest].min() - 0.005 <= target <= control[nearest].max() + 0.005:
+            raise measure.MeasurementError(f"the cycles do not reach {target:.3f} V")
+        _, slope, value = np.polyfit(control[nearest] - target, freq[nearest], 2)
+        values.append(value)
+        slopes.append(slope)
+    return np.asarray(values), np.asarray(slopes)
+
+
+def step_response(time, step_time, freq0, step, ratio, tau):
+    """Frequency after a control step through a single gate pole.
+
+    The frequency jumps by ratio times the static step when the control
+    steps, then reaches the whole step with time constant tau.
+    """
+    after = np.clip(time - step_time, 0.0, None)
+    return freq0 + np.where(time >= step_time, step * (1.0 - (1.0 - ratio) * np.exp(-after / tau)), 0.0)
+
+
+def fit_step(time, freq, step_time):
+    """Fit step_response to cycle frequencies; returns freq0, step, ratio and tau in s."""
+    time = np.asarray(time, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    before = time < step_time
+    after = time >= step_time
+    if time.shape != freq.shape or before.sum() < 5 or after.sum() < 20:
+        raise measure.MeasurementError("a step fit needs cycles on both sides of the step")
+    freq0 = float(np.mean(freq[before]))
+    step = float(np.mean(freq[after][-10:])) - freq0
+    if step == 0:
+        raise measure.MeasurementError("the frequency did not move with the step")
+
+    def model(t, f0, size, ratio, tau_ns):
+        return step_response(t, step_time, f0, size, ratio, tau_ns * 1e-9)
+
+    guess = (freq0, step, 0.9, 3.0)
+    bounds = ([freq0 - abs(step), -3 * abs(step), -1.0, 0.01], [freq0 + abs(step), 3 * abs(step), 2.0, 1e3])
+    try:
+        fitted, _ = curve_fit(model, time, freq, p0=guess, bounds=bounds)
+    except (RuntimeError, ValueError) as error:
+        raise measure.MeasurementError(f"the step fit did not converge: {error}")
+    freq0, step, ratio, tau_ns = fitted
+    residual = freq - model(time, *fitted)
+    if np.std(residual[after]) > 0.2 * abs(step):
+        raise measure.MeasurementError("the step response is not a single pole")
+    return float(freq0), float(step), float(ratio), float(tau_ns * 1e-9)
+
+
+def oxide_stress(table, inside=None):
+    """Largest gate-to-terminal voltage of each oscillator device over a run, {device: volts}.
+
+    inside selects the samples to take, all of them by default.
+    """
+    inside = np.ones_like(table["time"], dtype=bool) if inside is None else inside
+    if not np.any(inside):
+        raise measure.MeasurementError("no sample to check the oxide on")
+
+    def node(name):
+        return np.zeros(inside.sum()) if name == "0" else table[name][inside]
+
+    stress = {}
+    for device, (gate, others) in OXIDE_DEVICES.items():
+        stress[device] = max(float(np.max(np.abs(node(gate) - node(other)))) for other in others)
+    for unit in BANK_UNITS:
+        gate = node(f"xvco.switch{UNIT_BIT[unit]}")
+        plates = (f"xvco.{unit}.plate_p", f"xvco.{unit}.plate_n", "0")
+        stress[f"switch_{unit}"] = max(float(np.max(np.abs(gate - node(plate)))) for plate in plates)
+    return stress
+
+
+def _bits(code):
+    if not 0 <= code <= 7:
+        raise ValueError(f"band code {code} is outside 0 to 7")
+    return {f"band{bit}": (code >> bit) & 1 for bit in range(3)}
+
+
+def _simulate(corner, folder, name, probe=False, **params):
+    """One transient of the bench, returned as a table of its saved vectors."""
+    values = {"kick": KICK, "max_step": MAX_STEP, "probe": 1 if probe else 0}
+    values.update(params)
     folder = pathlib.Path(folder)
-    output = folder / "osc_points.txt"
+    output = folder / "osc_run.txt"
     if output.exists():
         output.unlink()
-    run(render("osc", corner, params), name, folder)
-    tables = _read_runs(output, count)
-    points = []
-    for index, table in enumerate(tables):
-        time = table["time"]
-        inside = time >= SETTLE
-        positive, negative = table["v(osc_p)"][inside], table["v(osc_n)"][inside]
-        edges = measure.edge_times(time[inside], positive - negative, 0.0, "rise")
-        if edges.size < MIN_CYCLES:
-            raise SimulationError(f"{name}: {edges.size} cycles at point {index}, the oscillator has stopped")
+    run(render("osc", corner, values), name, folder)
+    table = read_table(output)
+    missing = [key for key in ("time", "osc_p", "osc_n", "vctrl", "xvco.tail", "xvco.gate_p") if key not in table]
+    if missing:
+        raise SimulationError(f"{name} saved no {', '.join(missing)}")
+    return table
 
-        def average(vector):
-            return measure.cycle_average(time, table[vector], edges[0], edges[-1])
 
-        points.append(Point(code=int(round(table["band_code"][-1])),
-                            vctrl=average("v(vctrl)"),
-                            freq=measure.frequency(edges),
-                            amplitude=min(measure.swing(positive), measure.swing(negative)),
-                            current=average("i(vivco)"),
-                            vcm=0.5 * (average("v(osc_p)") + average("v(osc_n)"))))
-    return points, tables
+def _state(table, start, stop):
+    """Amplitude, current and tank DC level between two instants."""
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    amplitude = min(measure.swing(table["osc_p"][inside]), measure.swing(table["osc_n"][inside]))
+    current = measure.cycle_average(table["time"], table["vivco#branch"], start, stop)
+    vcm = 0.5 * (measure.cycle_average(table["time"], table["osc_p"], start, stop)
+                 + measure.cycle_average(table["time"], table["osc_n"], start, stop))
+    return amplitude, current, vcm
+
+
+def _sweep(corner, folder, band, points):
+    """One transient that ramps vctrl across the window and back after a start at its bottom.
+
+    The frequency lags a moving vctrl by about 0.6 ns, mostly in the
+    varactor's well, so each point is the mean of the rising and the
+    falling ramp, whose lags cancel. The ramps run 0.1 V beyond the window,
+    so that the lag has settled at its edges. Returns the points and the
+    table.
+    """
+    low, high = corner.window
+    table = _simulate(corner, folder, f"osc_band{band}", **_bits(band), vctrl_start=low - EXTEND,
+                      vctrl_top=high + EXTEND, vctrl_end=low - EXTEND, hold_time=HOLD, ramp_time=RAMP,
+                      top_time=0, drive=50, stop_time=HOLD + 2 * RAMP, vcm=0.42 * corner.vdd)
+    edges = cycles(table, HOLD)
+    if edges.size < MIN_CYCLES:
+        raise SimulationError(f"band {band}: {edges.size} cycles, the oscillator has stopped")
+    control = effective_control(table, edges)
+    freq = 1.0 / np.diff(edges)
+    rising = edges[:-1] < HOLD + RAMP
+    targets = np.linspace(low, high, points)
+    up, up_slopes = local_fit(control[rising], freq[rising], targets)
+    down, down_slopes = local_fit(control[~rising], freq[~rising], targets)
+    values, slopes = 0.5 * (up + down), 0.5 * (up_slopes + down_slopes)
+    amplitude, current, vcm = _state(table, HOLD - 4e-9, HOLD)
+    sweep = [Point(band, target, value, slope, amplitude, current, vcm)
+             for target, value, slope in zip(targets, values, slopes)]
+    print(f"band {band}: {values[0] / 1e9:.4f} GHz at {low:.2f} V to {values[-1] / 1e9:.4f} GHz at {high:.2f} V",
+          flush=True)
+    return sweep, table
 
 
 def _curve(points):
     return np.array([point.vctrl for point in points]), np.array([point.freq for point in points])
 
 
-def _sweep(corner, folder, bands, count):
-    if count < 5:
-        raise ValueError("a tuning curve needs at least five control points")
-    low, high = corner.window
-    sweeps = {}
-    for band in bands:
-        points, _ = _points(corner, folder, f"osc_band{band}", count, first_code=band,
-                            first_vctrl=low, vctrl_step=(high - low) / (count - 1))
-        if any(point.code != band for point in points):
-            raise SimulationError(f"band {band} ran with another code")
-        sweeps[band] = points
-        print(f"band {band}: {points[0].freq / 1e9:.4f} GHz at {points[0].vctrl:.2f} V down to "
-              f"{points[-1].freq / 1e9:.4f} GHz at {points[-1].vctrl:.2f} V", flush=True)
-    return sweeps
-
-
 def tuning_curves(corner, folder, bands=range(8), points=CURVE_POINTS):
     """Tuning curve of each band over the window of a nerquad.spice.Corner.
 
-    Every point starts from its own operating point, so the slow bias nodes
-    hold no history. Returns {band: (vctrl in V, frequency in Hz)} with
-    vctrl rising.
+    Each band is one transient in which vctrl is held at the bottom of the
+    window and then ramped to the top. Returns {band: (vctrl in V,
+    frequency in Hz)} with vctrl rising.
     """
-    return {band: _curve(row) for band, row in _sweep(corner, folder, bands, points).items()}
+    if points < 5:
+        raise ValueError("a tuning curve needs at least five control points")
+    return {band: _curve(_sweep(corner, folder, band, points)[0]) for band in bands}
 
 
-def _probe(corner, folder, band, estimate, tank=False):
-    """Probe one band at a lock estimate and either side of it.
-
-    Returns the lock vctrl, the signed gain there in Hz/V, the points and their tables.
-    """
-    points, tables = _points(corner, folder, f"osc_lock{band}", 3, tank=tank, first_code=band,
-                             first_vctrl=estimate - PROBE, vctrl_step=PROBE)
-    volts, freq = _curve(points)
-    fit = np.polyfit(volts - estimate, freq - F_LOCK, 2)
-    roots = np.roots(fit)
-    roots = roots[np.isreal(roots)].real
-    if roots.size == 0:
-        raise SimulationError(f"band {band} does not reach {F_LOCK / 1e9:.2f} GHz near {estimate:.3f} V")
-    offset = roots[np.argmin(np.abs(roots))]
-    if abs(offset) > PROBE:
-        raise SimulationError(f"band {band} reaches {F_LOCK / 1e9:.2f} GHz outside its probe")
-    return estimate + offset, 2 * fit[0] * offset + fit[1], points, tables
+def _lock(corner, curves):
+    low, high = corner.window
+    estimates = {band: lock_point(volts, freq, F_LOCK, (low, high)) for band, (volts, freq) in curves.items()}
+    band = nearest_centre(estimates, (low, high))
+    return band, estimates[band]
 
 
 def oscillator_gain(corner, folder):
     """(band, vctrl at 2.4 GHz, gain in Hz/V) for the band whose lock point lies nearest the window centre.
 
-    One deck runs every band at two control points either side of the window
-    centre and estimates each lock point, and a second one probes the chosen
-    band around its estimate. The gain is signed, so it is negative because
-    the frequency falls as vctrl rises.
+    The gain is signed as measured; it is positive when the frequency rises with vctrl.
     """
-    low, high = corner.window
-    centre = 0.5 * (low + high)
-    print("oscillator gain: each band either side of the window centre", flush=True)
-    points, _ = _points(corner, folder, "osc_bands", 16, first_code=0, code_step=1, code_repeat=2,
-                        first_vctrl=centre - PROBE, vctrl_alternate=2 * PROBE)
-    estimates = {}
-    for band in range(8):
-        below, above = points[2 * band], points[2 * band + 1]
-        if below.code != band or above.code != band:
-            raise SimulationError(f"points {2 * band} and {2 * band + 1} ran codes {below.code} and {above.code}")
-        slope = (above.freq - below.freq) / (above.vctrl - below.vctrl)
-        if slope >= 0:
-            raise SimulationError(f"band {band} does not tune down near the window centre")
-        point = below.vctrl + (F_LOCK - below.freq) / slope
-        estimates[band] = point if low <= point <= high else None
-    band = nearest_centre(estimates, (low, high))
-    vctrl, gain, _, _ = _probe(corner, folder, band, estimates[band])
+    print("oscillator gain: every band over the window", flush=True)
+    sweeps = {band: _sweep(corner, folder, band, CURVE_POINTS)[0] for band in range(8)}
+    band, vctrl = _lock(corner, {band: _curve(points) for band, points in sweeps.items()})
+    volts, freq = _curve(sweeps[band])
+    slopes = np.array([point.slope for point in sweeps[band]])
+    gain = float(np.interp(vctrl, volts, slopes))
     print(f"oscillator gain: band {band} locks at {vctrl:.3f} V with {gain / 1e6:.1f} MHz/V", flush=True)
-    return int(band), float(vctrl), float(gain)
+    return int(band), float(vctrl), gain
+
+
+def _static(corner, folder, name, band, vctrl, slope, probe=False, supply_scale=1.0):
+    """Frequency at a fixed control voltage, from its own start.
+
+    A gate not yet settled at the end is taken out with the local slope.
+    Returns the point and the table.
+    """
+    table = _simulate(corner, folder, name, probe=probe, **_bits(band), vctrl_start=vctrl, vctrl_top=vctrl,
+                      vctrl_end=vctrl, drive=50, stop_time=STATIC_STOP, supply_scale=supply_scale,
+                      vcm=0.42 * corner.vdd)
+    edges = cycles(table, STATIC_STOP - STATIC_SPAN)
+    if edges.size < MIN_CYCLES:
+        raise SimulationError(f"{name}: {edges.size} cycles, the oscillator has stopped")
+    control = effective_control(table, edges)
+    freq = measure.frequency(edges) + slope * (vctrl - float(np.mean(control)))
+    amplitude, current, vcm = _state(table, edges[0], edges[-1])
+    return Point(band, vctrl, freq, slope, amplitude, current, vcm), table
+
+
+def tuning_dynamics(corner, folder, band, vctrl):
+    """Tuning gain just after a small vctrl step and at DC, with the gates' time constant.
+
+    The gates settle first, then vctrl steps by STEP through a small
+    resistance. The varactor's well follows within about 0.6 ns, far above
+    any loop, so the first 2 ns after the step are left out and the rest
+    is fitted with the gates' single pole. Returns a dict of static_gain and
+    fast_gain (Hz/V, signed), pole_hz, zero_hz and tau_s of
+    K(s) = static_gain (1 + s tau fast/static) / (1 + s tau).
+    """
+    table = _simulate(corner, folder, "osc_step", **_bits(band), vctrl_start=vctrl, vctrl_top=vctrl + STEP,
+                      vctrl_end=vctrl + STEP, hold_time=STEP_AT, ramp_time=10e-12, top_time=1.0, drive=50,
+                      stop_time=STEP_AT + STEP_AFTER, vcm=0.42 * corner.vdd)
+    edges = cycles(table, STEP_AT - 8e-9)
+    freq = 1.0 / np.diff(edges)
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    keep = (edges[1:] < STEP_AT) | (edges[:-1] > STEP_AT + WELL_SETTLE)
+    _, size, ratio, tau = fit_step(middle[keep], freq[keep], STEP_AT)
+    applied = float(np.mean(table["vctrl"][table["time"] > STEP_AT + 5e-9])
+                    - np.mean(table["vctrl"][(table["time"] > STEP_AT - 5e-9) & (table["time"] < STEP_AT)]))
+    if abs(applied) < 0.5 * STEP:
+        raise SimulationError(f"vctrl moved by {applied * 1e3:.1f} mV for a {STEP * 1e3:.0f} mV step")
+    static = size / applied
+    result = {"static_gain": static, "fast_gain": ratio * static, "tau_s": tau,
+              "pole_hz": 1.0 / (2 * np.pi * tau),
+              "zero_hz": 1.0 / (2 * np.pi * ratio * tau) if ratio > 0 else float("inf")}
+    print(f"tuning dynamics: static {static / 1e6:.1f} MHz/V, fast {ratio * static / 1e6:.1f} MHz/V, "
+          f"tau {tau * 1e9:.2f} ns", flush=True)
+    return result
+
+
+def start_drift(corner, folder, band, vctrl, cal_fall=None):
+    """Frequency drift in ppm at fixed vctrl after the start, and the run's table.
+
+    With cal low, vctrl is held at vctrl through the loop filter's R3 and
+    C3, with the pump's side of the filter held, and the drift runs from
+    20 ns after the start to 1 us. With cal_fall, cal is high from the
+    start, so the filter is parked at vpark, and falls at cal_fall; the
+    filter then floats, and the drift runs from 20 ns to 400 ns after cal
+    falls, which holds every time constant that cal touches several times
+    over.
+    """
+    if cal_fall is None:
+        name, start, stop, hold = "osc_drift", DRIFT_FROM, DRIFT_TO, 1.0
+    else:
+        name, start, stop, hold = "osc_drift_cal", cal_fall + DRIFT_FROM, cal_fall + CAL_DRIFT_TO, OPEN
+    table = _simulate(corner, folder, name, **_bits(band), vctrl_start=vctrl, vctrl_top=vctrl, vctrl_end=vctrl,
+                      drive=OPEN, hold=hold, cal_until=cal_fall or 0, stop_time=stop, vcm=0.42 * corner.vdd)
+    early = cycles(table, start)
+    early = early[early <= start + DRIFT_SPAN]
+    late = cycles(table, stop - DRIFT_SPAN)
+    if early.size < MIN_CYCLES or late.size < MIN_CYCLES:
+        raise SimulationError(f"{name}: the oscillator has stopped")
+    first, last = measure.frequency(early), measure.frequency(late)
+    drift = 1e6 * (last - first) / last
+    print(f"{name}: {first / 1e9:.6f} GHz at {start * 1e9:.0f} ns, {last / 1e9:.6f} GHz at "
+          f"{stop * 1e9:.0f} ns, {drift:+.1f} ppm", flush=True)
+    return drift, table
 
 
 DIVIDER_DECK = """* Nerquad divider input capacitance
@@ -206,16 +402,16 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
 xmvco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* divider driven differentially at the tank's common mode
+* divider with both output buffers, driven differentially at the tank's DC level
 xdiv vdd 0 osc_p osc_n i_p i_n q_p q_n ibias_div cml_div2
-cip i_p 0 20f
-cin i_n 0 20f
-cqp q_p 0 20f
-cqn q_n 0 20f
+xbufi vdd 0 i_p i_n clk_i ibias_bufi out_buffer
+xbufq vdd 0 q_p q_n clk_q ibias_bufq out_buffer
+cpini clk_i 0 100f
+cpinq clk_q 0 100f
+xtspci vdd 0 clk_i div_i tspc_div2
+xtspcq vdd 0 clk_q div_q tspc_div2
 vacp osc_p 0 dc {vcm} ac 0.5
 vacn osc_n 0 dc {vcm} ac 0.5 180
 .ac lin 1 {fac} {fac}
@@ -231,7 +427,7 @@ wrdata osc_divider.txt divider
 
 
 def _divider_capacitance(corner, folder, vcm):
-    """Differential input capacitance of cml_div2 at the tank's common mode, small signal."""
+    """Differential input capacitance of cml_div2 at the tank's DC level, small signal."""
     folder = pathlib.Path(folder)
     template = folder / "osc_divider_template.sp"
     template.write_text(DIVIDER_DECK)
@@ -243,24 +439,24 @@ def _divider_capacitance(corner, folder, vcm):
     return float(table["divider"][0]) / (2 * 2 * np.pi * F_LOCK)
 
 
-def _tank(corner, folder, table, freq, vcm):
+def _tank(corner, folder, table, freq, vcm, start):
     """Differential tank capacitance by part at the lock point.
 
     Each part's capacitance is the imaginary part of its current over the
-    tank voltage at the oscillation tone, from the same transient. The total
-    is what resonates with the coil, the divider's share comes from .ac at
-    the tank's common mode, and the devices are what is left. The MIM share
-    is the energy stored in the MIMs over that of the whole tank, so it
-    tells how strongly the frequency follows the MIM corner.
+    tank voltage at the oscillation tone. The total is what resonates with
+    the coil, the divider's share comes from .ac at the tank's DC level,
+    and the devices are what is left. The MIM share is the energy stored
+    in the MIMs over that of the whole tank, so it tells how strongly the
+    frequency follows the MIM corner.
     """
     time = table["time"]
-    inside = time >= SETTLE
+    inside = time >= start
     omega = 2 * np.pi * freq
 
     def tone(name):
         return measure.phasor(time[inside], table[name][inside], freq)
 
-    differential = tone("v(osc_p)") - tone("v(osc_n)")
+    differential = tone("osc_p") - tone("osc_n")
 
     def capacitance(plus, minus):
         return float(np.imag((sum(map(tone, plus)) - sum(map(tone, minus))) / differential) / (2 * omega))
@@ -276,10 +472,10 @@ def _tank(corner, folder, table, freq, vcm):
              + _divider_capacitance(corner, folder, vcm)}
     parts["devices"] = parts["total"] - parts["varactor"] - parts["bank"] - parts["load"]
 
-    mims = [("v(osc_p)", "v(xvco.gate_p)", "@c.xvco.xcvp.c1[i]"), ("v(osc_n)", "v(xvco.gate_n)", "@c.xvco.xcvn.c1[i]")]
+    mims = [("osc_p", "xvco.gate_p", "@c.xvco.xcvp.c1[i]"), ("osc_n", "xvco.gate_n", "@c.xvco.xcvn.c1[i]")]
     for unit in BANK_UNITS:
-        mims.append(("v(osc_p)", f"v(xvco.{unit}.plate_p)", f"@c.xvco.{unit}.xcp.c1[i]"))
-        mims.append(("v(osc_n)", f"v(xvco.{unit}.plate_n)", f"@c.xvco.{unit}.xcn.c1[i]"))
+        mims.append(("osc_p", f"xvco.{unit}.plate_p", f"@c.xvco.{unit}.xcp.c1[i]"))
+        mims.append(("osc_n", f"xvco.{unit}.plate_n", f"@c.xvco.{unit}.xcn.c1[i]"))
     mim = sum(measure.stored_energy(tone(top) - tone(bottom), tone(current), freq) for top, bottom, current in mims)
     parts["mim_pct"] = 100 * mim / (parts["total"] * abs(differential) ** 2)
     return parts
@@ -291,31 +487,63 @@ def main(bench):
     low, high = corner.window
     print(f"{bench} bench at {corner.name}: window {low:.2f} V to {high:.2f} V", flush=True)
 
-    # measure every band over the window
-    sweeps = _sweep(corner, folder, range(8), CURVE_POINTS)
-    curves = {band: _curve(row) for band, row in sweeps.items()}
+    # sweep every band over the window
+    sweeps, stress = {}, {}
+    for band in range(8):
+        sweeps[band], table = _sweep(corner, folder, band, CURVE_POINTS)
+        inside = (table["vctrl"] >= low) & (table["vctrl"] <= high)
+        for device, volts in oxide_stress(table, inside).items():
+            stress[device] = max(volts, stress.get(device, 0.0))
+    curves = {band: _curve(points) for band, points in sweeps.items()}
     frequencies = np.concatenate([freq for _, freq in curves.values()])
-    overlap = measure.band_overlap_pct([(curves[band][1].min(), curves[band][1].max()) for band in range(8)])
+    overlap = measure.band_overlap_pct([(freq.min(), freq.max()) for _, freq in curves.values()])
     spread = max(measure.slope_spread_pct(volts, freq) for volts, freq in curves.values())
-    amplitude = min(point.amplitude for row in sweeps.values() for point in row)
+    amplitude = min(points[0].amplitude for points in sweeps.values())
 
-    # probe the lock point for its gain, tank and current
-    estimates = {band: lock_point(volts, freq, F_LOCK, (low, high)) for band, (volts, freq) in curves.items()}
-    band = nearest_centre(estimates, (low, high))
-    print(f"lock: band {band} near {estimates[band]:.3f} V", flush=True)
-    vctrl, gain, points, tables = _probe(corner, folder, band, estimates[band], tank=True)
-    amplitude = min([amplitude] + [point.amplitude for point in points])
-    lock = points[1]
-    tank = _tank(corner, folder, tables[1], lock.freq, lock.vcm)
+    # find the lock point and the band step there
+    band, vctrl = _lock(corner, curves)
+    volts, freq = curves[band]
+    gain = float(np.interp(vctrl, volts, [point.slope for point in sweeps[band]]))
+    neighbour = band - 1 if band > 0 else band + 1
+    step_hz = abs(float(np.interp(vctrl, *curves[neighbour])) - F_LOCK)
+    print(f"lock: band {band} at {vctrl:.3f} V, {gain / 1e6:.1f} MHz/V, band {neighbour} "
+          f"{step_hz / 1e6:.1f} MHz away", flush=True)
+
+    # probe the tank at the lock point
+    lock, table = _static(corner, folder, "osc_lock", band, vctrl, gain, probe=True)
+    tank = _tank(corner, folder, table, lock.freq, lock.vcm, STATIC_STOP - STATIC_SPAN)
+
+    # push the supply at the band centre
+    centre = 0.5 * (low + high)
+    pushed = [_static(corner, folder, f"osc_supply{index}", band, centre, gain, supply_scale=scale)[0]
+              for index, scale in enumerate((1 - PUSH, 1 + PUSH))]
+    pushing = (pushed[1].freq - pushed[0].freq) / (2 * PUSH * corner.vdd)
+    print(f"pushing: {pushed[0].freq / 1e9:.5f} GHz to {pushed[1].freq / 1e9:.5f} GHz", flush=True)
+
+    # measure the tuning dynamics and the start drift
+    dynamics = tuning_dynamics(corner, folder, band, vctrl)
+    drift, table = start_drift(corner, folder, band, vctrl)
+    for device, volts in oxide_stress(table).items():
+        stress[device] = max(volts, stress[device])
+    cal_drift, _ = start_drift(corner, folder, band, vctrl, cal_fall=CAL_FALL)
+    worst = max(stress, key=stress.get)
+    print(f"oxide: largest on {worst}", flush=True)
 
     # report
     emit("f_min_ghz", frequencies.min() / 1e9)
     emit("f_max_ghz", frequencies.max() / 1e9)
     emit("overlap_min_pct", overlap.min())
     emit("slope_spread_pct", spread)
-    emit("kvco_mhz_per_v", abs(gain) / 1e6)
+    emit("drift_ppm", abs(drift))
+    emit("cal_drift_ppm", abs(cal_drift))
+    emit("pushing_mhz_per_v", abs(pushing) / 1e6)
+    emit("oxide_max_v", stress[worst])
+    emit("fast_to_static", dynamics["fast_gain"] / dynamics["static_gain"])
+    emit("gate_tau_ns", dynamics["tau_s"] * 1e9)
+    emit("kvco_mhz_per_v", gain / 1e6)
     emit("lock_band", band)
     emit("lock_vctrl_v", vctrl)
+    emit("band_step_v", step_hz / abs(gain))
     emit("amplitude_min_v", amplitude)
     emit("tank_coil_nh", tank["coil"] * 1e9)
     emit("tank_total_ff", tank["total"] * 1e15)

@@ -42,11 +42,29 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Too little tank capacitance.** The first draft oscillated at 5.3 GHz because the devices gave only 0.2 pF differential. Wider long-channel pairs made the frequency move 6% per 0.15 V of swing. Fixed nfet gate capacitors and a pair of L = 0.3 um fixed both.
 
-**Varactor slope.** A pfet_01v8 varactor with its gate biased at vss was flat at the low end of the window (70% slope spread). A pfet_01v8_lvt varactor with 0.12·vdd of gate bias and a 1.8 pF coupling MIM gives 17 to 21% over the corners.
+**Varactor slope.** A pfet_01v8 varactor with its gate biased at vss was flat at the low end of the window (70% slope spread). A pfet_01v8_lvt varactor with 0.12·vdd of gate bias and a 1.8 pF coupling MIM gave 17 to 21% over the corners, but the specification names pfet_01v8, and the gate network settled in about 0.5 us (see the start charge and slope notes below for the present varactor).
 
-**Tuning history.** Stepping vctrl through one long transient gave curves that depended on the step history by 3 to 4 MHz, because a vctrl step couples onto the varactor gates, which recover through 200 kOhm in about 0.4 us. Every tuning point now starts from its own operating point.
+**Tuning history.** Stepping vctrl through one long transient gave curves that depended on the step history by 3 to 4 MHz, because a vctrl step couples onto the varactor gates, which recovered through 200 kOhm in about 0.4 us. Every tuning point then started from its own operating point, until the gates settled in nanoseconds (see ramped tuning curves below).
 
-**Bank off-state bias.** Plates of off units biased at vdd put 2.45 V across the off switch. They now sit at vdd/2 with clamps for fast turn-on, and each bit's divider has its own en return switch, because a shared one joined the dividers.
+**Bank off-state bias.** Plates of off units biased at vdd put 2.45 V across the off switch. They were then set at vdd/2 by a divider for each bit, with clamps for fast turn-on, and each divider had its own en return switch, because a shared one joined the dividers (see slow plate bias below for the present bias).
+
+**Supply pushing of the first core.** With the tail at the bottom and regular pfets on top, the tank's DC level followed vdd, the tail left saturation at ss_hot and ff_cold, and the swing was voltage-limited, which gave -239 MHz/V at tt. The tail source now sits at the top, the cross-coupled pfets are low-Vt in a well on the tail, and every DC level of the core is referred to vss. A first version of that core with a plain nfet mirror still pushed -55 MHz/V at tt and -59 MHz/V at ss_hot (scratch transients of the osc deck at 1.755 and 1.845 V), because the tail current rose 2.1% for 5% of supply and the frequency falls 0.1% for each 1% of current. A cascoded mirror and narrower pfets brought it to -27 MHz/V at every corner. About half of what is left is the bias block's own 20 uA, which rises 1.1% over the same step.
+
+**Lossy accumulation capacitors.** pfet_01v8 devices with their well on vss, meant as fixed tank capacitance in accumulation, have a Q of 2.4 at 2.4 GHz in the kit's model, and the oscillator did not start (scratch .ac and transient at tt). The fixed capacitance is now nfet_01v8_lvt gate, whose Q is above 500.
+
+**Varactor slope with long gates.** A pfet_01v8 varactor of l = 0.5 with its gates at 0.93 of the tail voltage gave a slope spread of 37 to 41% over the corners (scratch sweeps at tt, ss_hot and ff_cold). At l = 0.35 the accumulation-to-depletion edge is wider and lies higher, so the gates now return to the tail itself, which puts the edge in the window at every corner, and the spread is 27 to 32%.
+
+**Slow plate bias.** Bank plates biased through 40 kOhm from a divider of about 50 kOhm settled over some 40 ns after the start, because the swing rectifies at the switches' junctions, and moved the frequency by about 60 ppm between 20 and 100 ns (scratch transient at tt, band 3). The plates now return to the output of a band driver that runs from the tail, and the frequency settles within about 20 ns.
+
+**Band driver latched half on.** When the switch gates were driven from the plate-bias node, the plate resistors and the clamps loaded that node into a stable state with both at about 0.85 V, and every unit was half on in the operating point. The switch gates now have their own inverter pair from the band input.
+
+**Bank switch oxide.** With the switch gates at vdd and the on plates held at vss, the plate ripple of about 35 mV put more than vdd across an on switch's gate at ff_cold. The band drivers now run from the tail, so an on switch sees about 1.3 V.
+
+**Ramped tuning curves.** A tuning curve taken on one 20 ns ramp of vctrl read up to 1.7 MHz low against separate runs, because the frequency lags vctrl by about 0.6 ns in the varactor's well, and the error halved with a ramp of half the rate (scratch runs at tt). The bench now ramps up and back down and takes the mean, which agrees with separate runs from their own start within 0.5 MHz.
+
+**Operating point through 1 TOhm.** A control voltage set in the operating point through 1 TOhm came out 0.7% low, because the junctions' gmin of the filter's switches draws against it. The bench now sets it through 1 GOhm.
+
+**Start charge on a floating filter.** When the swing builds up, the varactors move about 40 fC into vctrl, from their rectification and from the drop of the tail that biases their gates. On the whole filter, floating as in the loop run, this charge leaves through R1 with a time constant near 30 ns, and the frequency moved by -15, -101 and +174 ppm between 20 ns and 1 us at tt, ss_hot and ff_cold (osc bench, lock band and lock point). Both parts scale with the varactor's own C-V slope, and their balance changes with the corner, so a bias that cancels them at one corner fails at another. The drift row therefore holds vctrl through the filter's R3 and C3 with the pump's side held, where this charge settles within about 7 ns, and the oscillator's own nodes are what it measures.
 
 ## Behavioural closure
 
