@@ -53,11 +53,16 @@ rhold vhold vpump {hold}
 .options method=trap
 
 .control
+* save the core always, the bank for the oxide check and the tank's branches for its parts
 save time v(osc_p) v(osc_n) v(vctrl) v(vdd) v(cal) i(vivco) v(xvco.tail) v(xvco.tail_diode) v(xvco.gate_p) v(xvco.gate_n)
-save v(xvco.xu0.plate_p) v(xvco.xu0.plate_n) v(xvco.xu1a.plate_p) v(xvco.xu1a.plate_n) v(xvco.xu1b.plate_p) v(xvco.xu1b.plate_n)
-save v(xvco.xu2a.plate_p) v(xvco.xu2a.plate_n) v(xvco.xu2b.plate_p) v(xvco.xu2b.plate_n) v(xvco.xu2c.plate_p) v(xvco.xu2c.plate_n)
-save v(xvco.xu2d.plate_p) v(xvco.xu2d.plate_n) v(xvco.switch0) v(xvco.switch1) v(xvco.switch2)
-if probe = 1
+save @m.xvco.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+if probe > 0
+  save v(xvco.xu0.plate_p) v(xvco.xu0.plate_n) v(xvco.xu1a.plate_p) v(xvco.xu1a.plate_n) v(xvco.xu1b.plate_p)
+  save v(xvco.xu1b.plate_n) v(xvco.xu2a.plate_p) v(xvco.xu2a.plate_n) v(xvco.xu2b.plate_p) v(xvco.xu2b.plate_n)
+  save v(xvco.xu2c.plate_p) v(xvco.xu2c.plate_n) v(xvco.xu2d.plate_p) v(xvco.xu2d.plate_n)
+  save v(xvco.switch0) v(xvco.switch1) v(xvco.switch2)
+end
+if probe > 1
   save l.xcoil.l1#branch @c.xvco.cwirep[i] @c.xvco.cwiren[i] @c.xcoil.coxp[i] @c.xcoil.coxn[i]
   save @c.xvco.xcvp.c1[i] @c.xvco.xcvn.c1[i]
   save @c.xvco.xu0.xcp.c1[i] @c.xvco.xu0.xcn.c1[i] @c.xvco.xu1a.xcp.c1[i] @c.xvco.xu1a.xcn.c1[i]

@@ -27,7 +27,8 @@ DRIFT_FROM = 20e-9
 DRIFT_TO = 1e-6
 DRIFT_SPAN = 5e-9
 CAL_FALL = 60e-9
-CAL_DRIFT_TO = 400e-9
+CAL_DRIFT_TO = 200e-9
+TANK_SPAN = 5e-9
 PUSH = 0.025
 OPEN = 1e9
 MIN_CYCLES = 10
@@ -221,9 +222,12 @@ def _bits(code):
     return {f"band{bit}": (code >> bit) & 1 for bit in range(3)}
 
 
-def _simulate(corner, folder, name, probe=False, **params):
-    """One transient of the bench, returned as a table of its saved vectors."""
-    values = {"kick": KICK, "max_step": MAX_STEP, "probe": 1 if probe else 0}
+def _simulate(corner, folder, name, probe=0, **params):
+    """One transient of the bench, returned as a table of its saved vectors.
+
+    probe 1 adds the bank's nodes for the oxide check, probe 2 also the tank's branch currents.
+    """
+    values = {"kick": KICK, "max_step": MAX_STEP, "probe": probe}
     values.update(params)
     folder = pathlib.Path(folder)
     output = folder / "osc_run.txt"
@@ -257,7 +261,7 @@ def _sweep(corner, folder, band, points):
     table.
     """
     low, high = corner.window
-    table = _simulate(corner, folder, f"osc_band{band}", **_bits(band), vctrl_start=low - EXTEND,
+    table = _simulate(corner, folder, f"osc_band{band}", probe=1, **_bits(band), vctrl_start=low - EXTEND,
                       vctrl_top=high + EXTEND, vctrl_end=low - EXTEND, hold_time=HOLD, ramp_time=RAMP,
                       top_time=0, drive=50, stop_time=HOLD + 2 * RAMP, vcm=0.42 * corner.vdd)
     edges = cycles(table, HOLD)
@@ -316,15 +320,14 @@ def oscillator_gain(corner, folder):
     return int(band), float(vctrl), gain
 
 
-def _static(corner, folder, name, band, vctrl, slope, probe=False, supply_scale=1.0):
+def _static(corner, folder, name, band, vctrl, slope, supply_scale=1.0):
     """Frequency at a fixed control voltage, from its own start.
 
     A gate not yet settled at the end is taken out with the local slope.
     Returns the point and the table.
     """
-    table = _simulate(corner, folder, name, probe=probe, **_bits(band), vctrl_start=vctrl, vctrl_top=vctrl,
-                      vctrl_end=vctrl, drive=50, stop_time=STATIC_STOP, supply_scale=supply_scale,
-                      vcm=0.42 * corner.vdd)
+    table = _simulate(corner, folder, name, **_bits(band), vctrl_start=vctrl, vctrl_top=vctrl, vctrl_end=vctrl,
+                      drive=50, stop_time=STATIC_STOP, supply_scale=supply_scale, vcm=0.42 * corner.vdd)
     edges = cycles(table, STATIC_STOP - STATIC_SPAN)
     if edges.size < MIN_CYCLES:
         raise SimulationError(f"{name}: {edges.size} cycles, the oscillator has stopped")
@@ -334,19 +337,19 @@ def _static(corner, folder, name, band, vctrl, slope, probe=False, supply_scale=
     return Point(band, vctrl, freq, slope, amplitude, current, vcm), table
 
 
-def tuning_dynamics(corner, folder, band, vctrl):
-    """Tuning gain just after a small vctrl step and at DC, with the gates' time constant.
+def tail_margin(table, start, stop):
+    """Mean source-drain voltage of the tail less its saturation voltage between two instants."""
+    drain = measure.cycle_average(table["time"], table["vdd"] - table["xvco.tail"], start, stop)
+    saturation = measure.cycle_average(table["time"], table["@m.xvco.xtail.msky130_fd_pr__pfet_01v8[vdsat]"],
+                                       start, stop)
+    return drain - abs(saturation)
 
-    The gates settle first, then vctrl steps by STEP through a small
-    resistance. The varactor's well follows within about 0.6 ns, far above
-    any loop, so the first 2 ns after the step are left out and the rest
-    is fitted with the gates' single pole. Returns a dict of static_gain and
-    fast_gain (Hz/V, signed), pole_hz, zero_hz and tau_s of
-    K(s) = static_gain (1 + s tau fast/static) / (1 + s tau).
-    """
-    table = _simulate(corner, folder, "osc_step", **_bits(band), vctrl_start=vctrl, vctrl_top=vctrl + STEP,
-                      vctrl_end=vctrl + STEP, hold_time=STEP_AT, ramp_time=10e-12, top_time=1.0, drive=50,
-                      stop_time=STEP_AT + STEP_AFTER, vcm=0.42 * corner.vdd)
+
+def _step(corner, folder, band, vctrl, probe=0):
+    """The step run of tuning_dynamics; returns its dict and the table."""
+    table = _simulate(corner, folder, "osc_step", probe=probe, **_bits(band), vctrl_start=vctrl,
+                      vctrl_top=vctrl + STEP, vctrl_end=vctrl + STEP, hold_time=STEP_AT, ramp_time=10e-12,
+                      top_time=1.0, drive=50, stop_time=STEP_AT + STEP_AFTER, vcm=0.42 * corner.vdd)
     edges = cycles(table, STEP_AT - 8e-9)
     freq = 1.0 / np.diff(edges)
     middle = 0.5 * (edges[1:] + edges[:-1])
@@ -362,7 +365,20 @@ def tuning_dynamics(corner, folder, band, vctrl):
               "zero_hz": 1.0 / (2 * np.pi * ratio * tau) if ratio > 0 else float("inf")}
     print(f"tuning dynamics: static {static / 1e6:.1f} MHz/V, fast {ratio * static / 1e6:.1f} MHz/V, "
           f"tau {tau * 1e9:.2f} ns", flush=True)
-    return result
+    return result, table
+
+
+def tuning_dynamics(corner, folder, band, vctrl):
+    """Tuning gain just after a small vctrl step and at DC, with the gates' time constant.
+
+    The gates settle first, then vctrl steps by STEP through a small
+    resistance. The varactor's well follows within about 0.6 ns, far above
+    any loop, so the first 2 ns after the step are left out and the rest
+    is fitted with the gates' single pole. Returns a dict of static_gain and
+    fast_gain (Hz/V, signed), pole_hz, zero_hz and tau_s of
+    K(s) = static_gain (1 + s tau fast/static) / (1 + s tau).
+    """
+    return _step(corner, folder, band, vctrl)[0]
 
 
 def start_drift(corner, folder, band, vctrl, cal_fall=None):
@@ -439,7 +455,7 @@ def _divider_capacitance(corner, folder, vcm):
     return float(table["divider"][0]) / (2 * 2 * np.pi * F_LOCK)
 
 
-def _tank(corner, folder, table, freq, vcm, start):
+def _tank(corner, folder, table, freq, vcm, start, stop):
     """Differential tank capacitance by part at the lock point.
 
     Each part's capacitance is the imaginary part of its current over the
@@ -450,7 +466,7 @@ def _tank(corner, folder, table, freq, vcm, start):
     frequency follows the MIM corner.
     """
     time = table["time"]
-    inside = time >= start
+    inside = (time >= start) & (time <= stop)
     omega = 2 * np.pi * freq
 
     def tone(name):
@@ -509,22 +525,26 @@ def main(bench):
     print(f"lock: band {band} at {vctrl:.3f} V, {gain / 1e6:.1f} MHz/V, band {neighbour} "
           f"{step_hz / 1e6:.1f} MHz away", flush=True)
 
-    # probe the tank at the lock point
-    lock, table = _static(corner, folder, "osc_lock", band, vctrl, gain, probe=True)
-    tank = _tank(corner, folder, table, lock.freq, lock.vcm, STATIC_STOP - STATIC_SPAN)
-
     # push the supply at the band centre
     centre = 0.5 * (low + high)
-    pushed = [_static(corner, folder, f"osc_supply{index}", band, centre, gain, supply_scale=scale)[0]
-              for index, scale in enumerate((1 - PUSH, 1 + PUSH))]
+    pushed, tables = [], []
+    for index, scale in enumerate((1 - PUSH, 1 + PUSH)):
+        point, table = _static(corner, folder, f"osc_supply{index}", band, centre, gain, supply_scale=scale)
+        pushed.append(point)
+        tables.append(table)
     pushing = (pushed[1].freq - pushed[0].freq) / (2 * PUSH * corner.vdd)
+    margin = tail_margin(tables[0], STATIC_STOP - STATIC_SPAN, STATIC_STOP)
     print(f"pushing: {pushed[0].freq / 1e9:.5f} GHz to {pushed[1].freq / 1e9:.5f} GHz", flush=True)
 
-    # measure the tuning dynamics and the start drift
-    dynamics = tuning_dynamics(corner, folder, band, vctrl)
-    drift, table = start_drift(corner, folder, band, vctrl)
-    for device, volts in oxide_stress(table).items():
-        stress[device] = max(volts, stress[device])
+    # step vctrl at the lock point, and take the tank by part before the step
+    dynamics, table = _step(corner, folder, band, vctrl, probe=2)
+    edges = cycles(table, STEP_AT - TANK_SPAN)
+    edges = edges[edges < STEP_AT]
+    amplitude_lock, current, vcm = _state(table, edges[0], edges[-1])
+    tank = _tank(corner, folder, table, measure.frequency(edges), vcm, edges[0], edges[-1])
+
+    # measure the start drift
+    drift, _ = start_drift(corner, folder, band, vctrl)
     cal_drift, _ = start_drift(corner, folder, band, vctrl, cal_fall=CAL_FALL)
     worst = max(stress, key=stress.get)
     print(f"oxide: largest on {worst}", flush=True)
@@ -544,7 +564,9 @@ def main(bench):
     emit("lock_band", band)
     emit("lock_vctrl_v", vctrl)
     emit("band_step_v", step_hz / abs(gain))
-    emit("amplitude_min_v", amplitude)
+    emit("vpark_fraction", (centre + 0.5 * step_hz / abs(gain)) / corner.vdd)
+    emit("amplitude_min_v", min(amplitude, amplitude_lock))
+    emit("tail_margin_v", margin)
     emit("tank_coil_nh", tank["coil"] * 1e9)
     emit("tank_total_ff", tank["total"] * 1e15)
     emit("tank_varactor_ff", tank["varactor"] * 1e15)
@@ -552,5 +574,5 @@ def main(bench):
     emit("tank_devices_ff", tank["devices"] * 1e15)
     emit("tank_load_ff", tank["load"] * 1e15)
     emit("tank_mim_pct", tank["mim_pct"])
-    emit("vco_current_ma", lock.current * 1e3)
+    emit("vco_current_ma", current * 1e3)
     return 0

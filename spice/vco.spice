@@ -1,10 +1,11 @@
 * Nerquad LC oscillator
 
 .subckt vco vdd vss osc_p osc_n vctrl band0 band1 band2 en cal ibias
+* cal is left unconnected, because the varactor gates settle within nanoseconds without a start bias
 
 * mirror the 20 uA reference through a cascode
-* The resistor puts the lower reference device's drain near 0.25 V, so the mirror below the cascode
-* sees the same drain voltage and the tail keeps its current within 0.2% over the supply range.
+* The resistor puts the lower reference device's drain near 0.25 V, and the mirror below the cascode sees
+* the same drain voltage, so the mirror's current moves by under 0.2% for a 5% supply step.
 xrefcas ref_gate ibias ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 14.5 kOhm at tt
@@ -24,25 +25,24 @@ xtail tail tail_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=60 ad=174 as
 xtailoff tail_diode en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled pairs
-* The nfet width sets the tank's DC level near 0.75 V, close to the divider's design point.
+* The nfet width sets the tank's DC level near 0.75 V, where the divider's clock pair still switches at ss_hot.
 xnp osc_p osc_n vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xnn osc_n osc_p vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 * Low-Vt pfets in their own well on the tail, about 0.55 V of source-gate voltage, which sets the tail near 1.3 V.
-* Wider pfets cut the tail voltage further but double the frequency's dependence on the tail current.
+* Wider pfets cut the tail voltage further but make the frequency follow the tail current more.
 xpp osc_p osc_n tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 xpn osc_n osc_p tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * fixed tank capacitance
-* About 1.2 pF of gate on each side, so that MIM stays a small share of the tank.
+* About 1.3 pF of gate on each side, so that MIM stays a small share of the tank.
 * They leave inversion at the bottom of each cycle, but the tank's DC level is referred to vss, so the supply does not move them.
 xfixp vss osc_p vss vss sky130_fd_pr__nfet_01v8_lvt w=308 l=0.5 nf=44 ad=44.66 as=46.69 pd=320.76 ps=335.34
 xfixn vss osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=308 l=0.5 nf=44 ad=44.66 as=46.69 pd=320.76 ps=335.34
 
 * bias the varactor gates from the tail
-* The tail sits near 1.3 V, where the window spans the varactor's accumulation-to-depletion edge, and it
-* follows that edge over the corners within 0.05 V. It also drops with the tank's DC level as the swing
-* builds, so the gates start near their final value.
-* about 2 kOhm, against 2.5 pF of gate a 5 ns time constant; the tank loses under 10% of its Q to it
+* The tail sits at 1.23 to 1.3 V over the corners, where the window spans the varactor's
+* accumulation-to-depletion edge, and it is referred to vss, so the supply moves it only through the tail current.
+* about 2 kOhm, a gate time constant of 4 to 7 ns and about 5% of the swing
 xgatep tail gate_p vss sky130_fd_pr__res_high_po w=1 l=5.5
 xgaten tail gate_n vss sky130_fd_pr__res_high_po w=1 l=5.5
 
@@ -51,13 +51,14 @@ xgaten tail gate_n vss sky130_fd_pr__res_high_po w=1 l=5.5
 xcvp osc_p gate_p sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xcvn osc_n gate_n sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * accumulation to depletion with source, drain and own n-well on vctrl, sized for a band span near 2.6%
-* l = 0.35 gives a wider C-V edge than longer devices and a Q above 20
+* l = 0.35 gives a wider C-V edge and a higher Q than longer devices
 xvarp vctrl gate_p vctrl vctrl sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 xvarn vctrl gate_n vctrl vctrl sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
 * band drivers
 * They run from the tail, near 1.3 V, so an on switch's gate stays well below vdd over the plate ripple,
-* and an off unit's plates return to the tail through their resistors, which sets them mid-swing with no divider.
+* and an off unit's plates return to the tail through their resistors, which keeps their junctions reverse-biased
+* and the off switch's oxide under 1.8 V.
 * The switch gates are driven apart from the plate bias, because a gate taken from the loaded bias node latches half on.
 * en low turns the tail and with it every driver off, so the bank then draws no current.
 * minimum size, the low-Vt pfets switch from the tail's 1.3 V
@@ -106,7 +107,7 @@ cwirec vctrl vss 50f
 * 1.5% frequency step per unit at tt
 xcp osc_p plate_p sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcn osc_n plate_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* about 80 Ohm on at the tail's 1.3 V of gate drive, a unit Q near 30
+* about 70 Ohm on at tt with the tail's 1.3 V of gate drive, a unit Q near 24, so the full bank costs the tank about a tenth of its Q
 xswitch plate_p on plate_n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * minimum size, they hold an on unit's plates at vss
 xclampp plate_p on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

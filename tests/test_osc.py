@@ -155,3 +155,24 @@ def test_oxide_stress_picks_the_worst_device_in_either_order():
     del table["xvco.switch2"]
     with pytest.raises(KeyError):
         osc.oxide_stress(table)
+
+
+def test_tail_margin_is_drain_voltage_less_saturation_voltage():
+    print("1.8 V supply, tail at 1.3 V and 0.2 V of saturation voltage leave 0.3 V")
+    time = np.linspace(0.0, 10e-9, 101)
+    table = {"time": time, "vdd": np.full_like(time, 1.8), "xvco.tail": np.full_like(time, 1.3)}
+    for saturation in (0.2, -0.2):
+        table["@m.xvco.xtail.msky130_fd_pr__pfet_01v8[vdsat]"] = np.full_like(time, saturation)
+        assert osc.tail_margin(table, 2e-9, 8e-9) == pytest.approx(0.3)
+    with pytest.raises(MeasurementError):
+        osc.tail_margin(table, 8e-9, 12e-9)
+    del table["xvco.tail"]
+    with pytest.raises(KeyError):
+        osc.tail_margin(table, 2e-9, 8e-9)
+
+
+def test_band_bits_in_order_and_out_of_range():
+    assert osc._bits(6) == {"band0": 0, "band1": 1, "band2": 1}
+    assert osc._bits(1) == {"band0": 1, "band1": 0, "band2": 0}
+    with pytest.raises(ValueError):
+        osc._bits(8)
