@@ -1,0 +1,255 @@
+# Random-jitter estimate tests
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from nerquad import noise
+from nerquad.model import Filter, Loop, Pump, Tuning
+from nerquad.noise import NoiseError
+
+DEVICE_COLUMNS = ("frequency", "inoise_spectrum",
+                  "onoise.m.xlf.xtg.msky130_fd_pr__nfet_01v8", "onoise.m.xlf.xtg.msky130_fd_pr__nfet_01v8.id",
+                  "onoise.m.xlf.xtg.msky130_fd_pr__nfet_01v8.1overf",
+                  "onoise_r.xlf.xr1.rbody", "onoise_r.xlf.xr1.rbody_thermal",
+                  "onoise_r.xvco.xgatep.rbody", "onoise_r.xvco.xgatep.rbody_thermal",
+                  "onoise_rdummy", "onoise_rdummy_thermal", "onoise_spectrum")
+
+
+def nominal_loop():
+    vctrl = np.linspace(0.2, 1.6, 15)
+    tuning = Tuning(vctrl, 2.4e9 - 60e6 * (vctrl - 0.9))
+    pump = Pump([0.4, 0.9, 1.4], [500e-6] * 3, [500e-6] * 3)
+    return Loop(Filter(10e3, 60e-12, 1.2e-12, 6e3, 1.2e-12), pump, tuning, both_on=0.5e-9)
+
+
+# Integration and units
+
+def test_flat_floor_integrates_to_its_known_jitter():
+    print("a flat -150 dBc/Hz floor at 1.2 GHz from 10 kHz to 100 MHz is 59.3 fs")
+    f = noise.grid()
+    timing = noise.timing_density(np.full(f.size, 2 * 10 ** (-150 / 10)), 1.2e9)
+    expected = math.sqrt(2e-15 * (100e6 - 10e3)) / (2 * math.pi * 1.2e9)
+    assert noise.integrated_jitter(f, timing) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(59.3e-15, rel=1e-3)
+
+
+def test_falling_density_integrates_to_its_closed_form():
+    print("a 1/f^2 timing density integrates to k (1/f1 - 1/f2)")
+    f = noise.grid()
+    k = 1e-20
+    expected = math.sqrt(k * (1 / 10e3 - 1 / 100e6))
+    assert noise.integrated_jitter(f, k / f ** 2) == pytest.approx(expected, rel=2e-3)
+
+
+def test_phase_noise_and_timing_density_round_trip():
+    print("L = -120 dBc/Hz at 1.2 GHz goes to timing density and back")
+    timing = noise.timing_density(2 * 10 ** (-120 / 10), 1.2e9)
+    assert noise.phase_noise_dbc(timing) == pytest.approx(-120, abs=1e-9)
+
+
+def test_integration_rejects_garbled_spectra():
+    print("a negative density, unsorted or non-finite frequencies and a short grid all fail")
+    f = noise.grid()
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(f, -np.ones(f.size))
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(f[::-1], np.ones(f.size))
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(f, np.full(f.size, np.nan))
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(np.array([1e6, 2e6]), np.ones(2))
+
+
+def test_resample_is_exact_on_a_power_law():
+    print("a 1/f^3 density resampled in log-log stays exact")
+    f = np.logspace(3, 9, 13)
+    points = np.logspace(3.3, 8.7, 7)
+    assert noise.resample(f, 1 / f ** 3, points) == pytest.approx(1 / points ** 3, rel=1e-9)
+
+
+# Reference crystal
+
+def test_crystal_meets_its_figures():
+    print("the crystal model lies within 1 dB of each figure and is flat at -155 dBc/Hz far out")
+    crystal = noise.Crystal()
+    for offset, level in noise.CRYSTAL:
+        print(f"  {offset:9.0f} Hz  {crystal.dbc(offset):8.2f} dBc/Hz against {level}")
+        assert crystal.dbc(offset) == pytest.approx(level, abs=1.0)
+    assert crystal.dbc(100e6) == pytest.approx(-155, abs=0.05)
+
+
+def test_crystal_first_decade_falls_at_thirty_db():
+    print("the 1/f^3 region from 100 Hz to 1 kHz falls close to 30 dB in the decade")
+    crystal = noise.Crystal()
+    assert crystal.dbc(100.0) - crystal.dbc(1e3) == pytest.approx(30, abs=1.5)
+
+
+def test_crystal_segments_alternate_between_forty_and_zero():
+    print("every section falls by no more than 40 dB a decade and the trend never rises")
+    crystal = noise.Crystal()
+    assert np.all(crystal.sections[:, 1] > crystal.sections[:, 0])
+    f = np.logspace(1, 8, 2000)
+    slope = np.diff(crystal.dbc(f)) / np.diff(np.log10(f))
+    assert slope.min() > -40.5
+    assert slope.max() < 0.01
+
+
+def test_crystal_rejects_impossible_figures():
+    print("a rising trend, a fall of 50 dB a decade, unsorted offsets and one figure all fail")
+    with pytest.raises(NoiseError):
+        noise.Crystal(((100, -95), (1e3, -90)))
+    with pytest.raises(NoiseError):
+        noise.Crystal(((100, -95), (1e3, -145)))
+    with pytest.raises(NoiseError):
+        noise.Crystal(((1e3, -125), (100, -95)))
+    with pytest.raises(NoiseError):
+        noise.Crystal(((100, -95),))
+
+
+# Impulse sensitivity
+
+def kicked_waveform(sensitivity, charge, kicks, frequency=2.4e9, drift=2e13, step=2e-12):
+    """Differential tank voltage whose phase jumps by sensitivity(x) * charge at each kick.
+
+    The frequency also drifts linearly, as an oscillator still settling does.
+    """
+    time = np.arange(0, kicks[-1] + 20 / frequency, step)
+    phase = 2 * np.pi * (frequency * time + 0.5 * drift * time ** 2)
+    for kick in kicks:
+        x = float(np.interp(kick, time, phase)) % (2 * np.pi)
+        phase = phase + np.where(time > kick, sensitivity(x) * charge, 0.0)
+    return time, np.sin(phase)
+
+
+def test_kick_response_recovers_a_known_sensitivity():
+    print("kicks on a sine whose phase steps by h(x) q give back h at the kick phases")
+
+    def sensitivity(x):
+        return 3e11 * np.sin(x + 0.3) + 4e10 * np.cos(2 * x)
+
+    period = 1 / 2.4e9
+    kicks = 5e-9 + np.arange(12) * (10 + 7 / 12) * period + 1.3e-12
+    time, wave = kicked_waveform(sensitivity, 10e-15, kicks)
+    phases, values = noise.kick_response(time, wave, kicks, 10e-15)
+    for x, value in zip(phases, values):
+        print(f"  phase {x:6.3f} rad  h {value:10.4g} rad/C  against {sensitivity(x):10.4g}")
+    assert values == pytest.approx(sensitivity(phases), abs=0.01 * 3e11)
+    assert np.ptp(phases) > 4
+
+
+def test_kick_response_sign_follows_the_phase():
+    print("a kick that makes the crossings come earlier has a positive sensitivity, a late one negative")
+    period = 1 / 2.4e9
+    kicks = 5e-9 + np.arange(4) * (10 + 0.25) * period
+    for sign in (1, -1):
+        time, wave = kicked_waveform(lambda x: sign * 2e11, 10e-15, kicks, drift=0)
+        _, values = noise.kick_response(time, wave, kicks, 10e-15)
+        assert np.all(np.sign(values) == sign)
+
+
+def test_kick_response_needs_crossings_around_each_kick():
+    print("kicks closer together than the recovery fail")
+    period = 1 / 2.4e9
+    kicks = 5e-9 + np.arange(4) * 3 * period
+    time, wave = kicked_waveform(lambda x: 2e11, 10e-15, kicks, drift=0)
+    with pytest.raises(NoiseError):
+        noise.kick_response(time, wave, kicks, 10e-15)
+
+
+def test_fourier_fit_recovers_its_coefficients():
+    print("a three-harmonic series sampled at 24 uneven phases is recovered")
+    coefficients = np.array([0.1, 1.0, -0.5, 0.2, 0.0, 0.0, 0.05, 0, 0, 0, 0])
+    phases = np.sort(np.random.default_rng(3).uniform(0, 2 * np.pi, 24))
+    values = noise.fourier_value(coefficients, phases)
+    assert noise.fourier_fit(phases, values) == pytest.approx(coefficients, abs=1e-12)
+    with pytest.raises(NoiseError):
+        noise.fourier_fit(phases[:8], values[:8])
+
+
+def test_isf_of_a_sinusoid_has_the_known_rms():
+    print("h = h0 sin(x) into one node has a mean square of h0^2 / 2 over the cycle")
+    phases = 2 * np.pi * np.arange(16) / 16
+    h = 2e11 * np.sin(phases)
+    rate = noise.phase_rate_density(h, np.zeros(16), np.full(16, 1e-22), np.zeros(16), np.full(16, 1e-22))
+    assert rate == pytest.approx(0.5 * 2e11 ** 2 * 1e-22, rel=1e-12)
+
+
+def test_phase_rate_counts_a_differential_source_once():
+    print("a source from osc_p to osc_n, with h_n(x) = h_p(x + pi), weighs (h_p - h_n)^2")
+    phases = 2 * np.pi * np.arange(16) / 16
+    h_p, h_n = 2e11 * np.sin(phases), 2e11 * np.sin(phases + np.pi)
+    density = np.full(16, 1e-22)
+    rate = noise.phase_rate_density(h_p, h_n, density, density, 4 * density)
+    assert rate == pytest.approx(np.mean((h_p - h_n) ** 2) * 1e-22, rel=1e-12)
+    assert rate == pytest.approx(2 * 2e11 ** 2 * 1e-22, rel=1e-12)
+
+
+def test_phase_rate_rejects_mismatched_points():
+    print("bias points of unequal length fail")
+    with pytest.raises(NoiseError):
+        noise.phase_rate_density(np.ones(16), np.ones(15), np.ones(16), np.ones(16), np.ones(16))
+
+
+# Pump gating
+
+def test_gated_white_noise_scales_by_the_duty():
+    print("white noise flowing 5% of the time has 5% of its density")
+    f = noise.grid()
+    assert noise.gated_density(f, np.full(f.size, 1e-22), 0.05, 100e6) == pytest.approx(0.05e-22, rel=1e-9)
+
+
+def test_gated_slow_noise_scales_by_the_duty_squared():
+    print("noise far below the reference rate, flowing 5% of the time, keeps 0.25% of its density")
+    f = noise.grid()
+    slow = 1e-16 / f
+    gated = noise.gated_density(f, slow, 0.05, 100e6)
+    assert gated[0] == pytest.approx(0.05 ** 2 * slow[0], rel=1e-3)
+    with pytest.raises(NoiseError):
+        noise.gated_density(f, slow, 1.5, 100e6)
+
+
+# Loop shaping
+
+def test_shaping_is_low_pass_for_the_reference_and_high_pass_for_the_oscillator():
+    print("H passes the reference below the loop and stops it above; 1 - H does the opposite")
+    loop = nominal_loop()
+    f = noise.grid()
+    shaping = noise.Shaping(loop, 0.9, f)
+    gain = loop.open_loop(f, 0.9)
+    assert shaping.low == pytest.approx(np.abs(gain / (1 + gain)) ** 2, rel=1e-9)
+    assert shaping.high == pytest.approx(np.abs(1 / (1 + gain)) ** 2, rel=1e-9)
+    assert shaping.low[0] == pytest.approx(1, abs=1e-3) and shaping.low[-1] < 1e-4
+    assert shaping.high[0] < 1e-4 and shaping.high[-1] == pytest.approx(1, abs=1e-3)
+
+
+# Noise files
+
+def device_file(folder, total_scale=1.0):
+    """A noise plot as wrdata writes it: a transistor and a resistor in xlf, a resistor in xvco."""
+    rows = [[1e3, 1.0, 3e-9, 2e-9, 2.2e-9, 4e-9, 4e-9, 6e-9, 6e-9, 0.0, 0.0, math.sqrt(61e-18)],
+            [1e6, 1.0, 1e-9, 1e-9, 0.0, 1e-9, 1e-9, 2e-9, 2e-9, 0.0, 0.0, total_scale * math.sqrt(6e-18)]]
+    path = pathlib.Path(folder) / "noise_devices.txt"
+    path.write_text(" ".join(DEVICE_COLUMNS) + "\n" + "".join(" ".join(f"{value:.15e}" for value in row) + "\n"
+                                                           for row in rows))
+    return path
+
+
+def test_contributions_group_devices_by_block(tmp_path):
+    print("per-device densities add up by top-level instance, parts of a device counted once")
+    f, total, groups = noise.contributions(device_file(tmp_path))
+    assert f == pytest.approx([1e3, 1e6])
+    assert groups["xlf"] == pytest.approx([9e-18 + 16e-18, 1e-18 + 1e-18])
+    assert groups["xvco"] == pytest.approx([36e-18, 4e-18])
+    assert groups[None] == pytest.approx([0, 0])
+    assert total == pytest.approx(groups["xlf"] + groups["xvco"])
+
+
+def test_contributions_that_miss_the_total_fail(tmp_path):
+    print("device densities that do not add up to the total fail, as does a missing file")
+    with pytest.raises(NoiseError):
+        noise.contributions(device_file(tmp_path, total_scale=2.0))
+    with pytest.raises(noise.spice.SimulationError):
+        noise.contributions(tmp_path / "no_such_file.txt")
