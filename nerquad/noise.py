@@ -1,8 +1,11 @@
 # Nerquad random-jitter estimate
 
 import dataclasses
+import json
 import math
 import pathlib
+import resource
+import sys
 
 import control
 import numpy as np
@@ -18,7 +21,7 @@ GRID = (1e3, 1e9, 40)
 CRYSTAL = ((100.0, -95.0), (1e3, -125.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0))
 
 # Oscillator runs
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 10
 KICK_STRIDE = 7
 RECOVERY = 5
@@ -32,6 +35,7 @@ BIAS_CURRENT = 20e-6
 BIAS_POINTS = 16
 HARMONICS = 5
 STEPS_PER_CYCLE = 200
+SUMMARY = "noise_summary.json"
 
 # Shares of the varactor drive, by top-level instance of the baseband deck
 DRIVE_GROUPS = {"xlf": "filter", "xvco": "gate", "xcoil": "gate", "xcp": "pump", "xbias": "bias"}
@@ -39,6 +43,15 @@ DRIVE_GROUPS = {"xlf": "filter", "xvco": "gate", "xcoil": "gate", "xcp": "pump",
 
 class NoiseError(spice.SimulationError):
     """A noise run or fit gave no usable result."""
+
+
+def _run(corner, bench, folder, params=None, includes=()):
+    """Render and run one noise deck, and print the CPU time that ngspice took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(spice.render(bench, corner, params, includes=includes), bench, folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{bench}: {seconds:.1f} CPU s", flush=True)
 
 
 def grid():
@@ -335,7 +348,7 @@ def oscillator_runs(corner, folder, band, v_lock, f_osc):
     for name in ("noise_kicks.txt", "noise_push.txt"):
         if (folder / name).exists():
             (folder / name).unlink()
-    spice.run(spice.render("noise_osc", corner, params), "noise_osc", folder)
+    _run(corner, "noise_osc", folder, params)
     kicked = spice.read_table(folder / "noise_kicks.txt")
     pushed = spice.read_table(folder / "noise_push.txt")
 
@@ -389,8 +402,7 @@ def tank_density(corner, folder, band, v_lock, oscillator, f_osc):
     output = folder / "noise_tank.txt"
     if output.exists():
         output.unlink()
-    text = spice.render("noise_tank", corner, {"band": band, "vlock": v_lock, "fosc": f_osc}, includes=[include])
-    spice.run(text, "noise_tank", folder)
+    _run(corner, "noise_tank", folder, {"band": band, "vlock": v_lock, "fosc": f_osc}, [include])
     values = _blocks(output, 3 * BIAS_POINTS)
     densities = np.asarray(values).reshape(BIAS_POINTS, 3) ** 2
     phases = oscillator.bias_phases()
@@ -398,22 +410,31 @@ def tank_density(corner, folder, band, v_lock, oscillator, f_osc):
                               densities[:, 0], densities[:, 1], densities[:, 2])
 
 
-def _blocks(path, count):
-    """The single noise density of each block that appendwrite left in a wrdata file."""
+def _rows(path, count, width):
+    """The rows of numbers that appendwrite left in a wrdata file, one under each header."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise NoiseError(f"{path} was not written")
-    values = []
+    rows = []
     for line in path.read_text().splitlines():
         fields = line.split()
-        if not fields or fields[0] == "frequency":
+        if not fields:
             continue
-        if len(fields) != 2:
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            continue
+        if len(numbers) != width or not np.all(np.isfinite(numbers)):
             raise NoiseError(f"{path} holds a garbled line: {line.strip()}")
-        values.append(float(fields[1]))
-    if len(values) != count or not np.all(np.isfinite(values)):
-        raise NoiseError(f"{path} holds {len(values)} usable densities, {count} expected")
-    return values
+        rows.append(numbers)
+    if len(rows) != count:
+        raise NoiseError(f"{path} holds {len(rows)} rows, {count} expected")
+    return rows
+
+
+def _blocks(path, count):
+    """The single noise density of each block that appendwrite left in a wrdata file."""
+    return [row[1] for row in _rows(path, count, 2)]
 
 
 def contributions(path):
@@ -450,7 +471,7 @@ def baseband(corner, folder, band, v_lock):
     for name in ("noise_drive.txt", "noise_supply.txt"):
         if (folder / name).exists():
             (folder / name).unlink()
-    spice.run(spice.render("noise_loop", corner, {"band": band, "vlock": v_lock}), "noise_loop", folder)
+    _run(corner, "noise_loop", folder, {"band": band, "vlock": v_lock})
     f, total, groups = contributions(folder / "noise_drive.txt")
     drive = {}
     for instance, density in groups.items():
@@ -473,18 +494,224 @@ def pump_density(corner, folder, v_lock):
     output = folder / "noise_pump.txt"
     if output.exists():
         output.unlink()
-    spice.run(spice.render("noise_pump", corner, {"vlock": v_lock}), "noise_pump", folder)
+    _run(corner, "noise_pump", folder, {"vlock": v_lock})
     table = spice.read_table(output)
     return table["frequency"], table["onoise_spectrum"] ** 2
+
+
+# Edge paths, each from its first switching node to the edge that it ends on.
+# A pair is a differential node that switches where its two halves cross.
+PATH_I = [("i_p", "i_n"), ("xbufi.amp_p", "xbufi.amp_n"), "xbufi.gate_p", "xbufi.first_n",
+          "xbufi.second_p", "xbufi.third_n", "clk_i"]
+PATH_FEEDBACK = PATH_I + ["xtspc1.b", "xtspc1.q", "xtspc1.qb", "div2", "xtspc2.b", "xtspc2.q", "xtspc2.qb", "div4",
+                          "xdiv3.xout.a_27_47#", "xdiv3.xout.a_193_47#", "xdiv3.xout.a_1108_47#",
+                          "xdiv3.xout.a_1283_21#", "fb"]
+PATH_REFERENCE = ["xrx.ref_b", "ref"]
+
+# Nodes held with the switching nodes, so that each switching point keeps the run's state
+STATE = (["osc_p", "osc_n", "q_p", "q_n", "ref_in", "xrx.xinput.up", "xrx.xinput.down", "xdiv3.q0", "xdiv3.q1", "xdiv3.next0"]
+         + [f"xdiv.{latch}.{node}" for latch in ("xmaster", "xslave") for node in ("track", "hold", "tail")]
+         + [f"{buffer}.{node}" for buffer in ("xbufi", "xbufq")
+            for node in ("tail", "trip", "gate_n", "first_p", "second_n", "third_p")]
+         + [f"{stage}.{node}" for stage in ("xtspc1", "xtspc2") for node in ("a", "p1", "n2", "n4")]
+         + [f"xdiv3.xout.{node}" for node in ("a_448_47#", "a_543_47#", "a_639_47#", "a_651_413#", "a_761_289#",
+                                              "a_805_47#", "a_1217_47#", "a_1270_413#", "a_1462_47#")])
+
+# Block of each switching node, for the shares
+EDGE_BLOCKS = (("xbuf", "buffer"), ("clk_", "buffer"), ("xrx", "receiver"), ("ref", "receiver"))
+EDGE_STEPS_PER_CYCLE = 100
+
+
+def _halves(node):
+    return node if isinstance(node, tuple) else (node,)
+
+
+def edge_block(node):
+    """Block that a switching node belongs to: buffer, receiver or divider."""
+    name = _halves(node)[0]
+    for prefix, block in EDGE_BLOCKS:
+        if name.startswith(prefix):
+            return block
+    return "divider"
+
+
+def _waveform(table, node):
+    halves = [table.get(half) for half in _halves(node)]
+    if any(half is None for half in halves):
+        raise NoiseError(f"the edge run saved no {' or '.join(_halves(node))}")
+    return halves[0] - halves[1] if len(halves) == 2 else halves[0]
+
+
+@dataclasses.dataclass
+class Edge:
+    """One switching node at the instant it crosses on its way to a path's last edge."""
+
+    node: object
+    time: float
+    slope: float
+    half_swing: float
+
+
+def walk_path(table, path, longest_delay=3e-9):
+    """Switching instants along a path, from its last rising edge back to its first node.
+
+    Each node's crossing is its last one, in either direction, before the
+    crossing of the node after it, and must lie within longest_delay of
+    it. A single node crosses the middle of its swing over the run's
+    second half, and a pair crosses zero.
+    """
+    time = table["time"]
+    second_half = time >= 0.5 * time[-1]
+    edges = []
+    for node in reversed(path):
+        wave = _waveform(table, node)
+        low, high = float(np.min(wave[second_half])), float(np.max(wave[second_half]))
+        if high - low < 0.05:
+            raise NoiseError(f"{node} swings only {1e3 * (high - low):.0f} mV; its block has stopped")
+        level = 0.0 if isinstance(node, tuple) else 0.5 * (low + high)
+        if edges:
+            crossings = np.concatenate([measure.edge_times(time, wave, level, direction)
+                                        for direction in ("rise", "fall")])
+            crossings = np.sort(crossings[(crossings < edges[-1].time) & (crossings > edges[-1].time - longest_delay)])
+        else:
+            crossings = measure.edge_times(time, wave, level, "rise", start=time[second_half][0])
+        if crossings.size == 0:
+            raise NoiseError(f"{node} does not switch on its way to the path's last edge")
+        instant = float(crossings[-1])
+        slope = abs(float(np.interp(instant, time, np.gradient(wave, time))))
+        edges.append(Edge(node, instant, slope, 0.5 * (high - low)))
+    return edges[::-1]
+
+
+def edge_runs(corner, folder, band, v_lock, f_osc):
+    """Switching instants of the I output, feedback and reference paths from one transient.
+
+    The I path is taken on the clk_i edge that makes the last feedback edge.
+    Returns {path name: [Edge]}, the run's table and the saved nodes.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nodes = sorted({half for path in (PATH_FEEDBACK, PATH_REFERENCE) for node in path
+                    for half in _halves(node)} | set(STATE))
+    saves = folder / "noise_edges_saves.inc"
+    saves.write_text("* nodes of the edge paths and their state\n"
+                     + "".join(f".save v({node})\n" for node in nodes))
+    output = folder / "noise_edges.txt"
+    if output.exists():
+        output.unlink()
+    params = {"band": band, "vlock": v_lock, "vcm": 0.5 * corner.vdd,
+              "max_step": 1 / (EDGE_STEPS_PER_CYCLE * f_osc)}
+    _run(corner, "noise_edges", folder, params, [saves])
+    table = spice.read_table(output)
+    feedback = walk_path(table, PATH_FEEDBACK)
+    paths = {"i": feedback[:len(PATH_I)],
+             "feedback": feedback[len(PATH_I):],
+             "reference": walk_path(table, PATH_REFERENCE)}
+    return paths, table, nodes
+
+
+@dataclasses.dataclass
+class EdgeNoise:
+    """A switching node as it crosses: its conductance (S), capacitance (F) and noise current density (A^2/Hz)."""
+
+    edge: Edge
+    conductance: float
+    capacitance: float
+    frequency: np.ndarray
+    density: np.ndarray
+
+    def timing(self, f, white_at=1e9):
+        """Variance in s^2 of each crossing from white noise, and the timing density of the slower rest on f.
+
+        The node integrates its noise current on C, against its conductance
+        g, for the time t = half swing / slope that it takes to reach the
+        crossing. White noise then leaves a voltage variance
+        S t / (2 C^2) * (1 - exp(-x)) / x with x = 2 g t / C, and noise slower
+        than t moves the node by t di / C * (1 - exp(-x/2)) / (x/2). Both turn
+        into time over the slope.
+        """
+        if self.capacitance <= 0 or self.edge.slope <= 0:
+            raise NoiseError(f"{self.edge.node} shows no capacitance or no slope at its switching point")
+        duration = self.edge.half_swing / self.edge.slope
+        ratio = self.conductance * duration / self.capacitance
+
+        def settled(x):
+            return 1.0 if abs(x) < 1e-9 else -math.expm1(-x) / x
+
+        white = float(resample(self.frequency, self.density, [white_at], str(self.edge.node))[0])
+        slow = np.maximum(resample(self.frequency, self.density, f, str(self.edge.node)) - white, 0.0)
+        voltage = white * duration / (2 * self.capacitance ** 2) * settled(2 * ratio)
+        gain = duration / self.capacitance * settled(ratio) / self.edge.slope
+        return voltage / self.edge.slope ** 2, gain ** 2 * slow
+
+
+def switching_noise(corner, folder, edges, table, nodes):
+    """Charging current and noise density of each switching node with the whole state held as it crosses."""
+    folder = pathlib.Path(folder)
+    time = table["time"]
+    index = {node: position for position, node in enumerate(nodes)}
+    lines = ["* every saved node at each switching point, and the current into each switching node"]
+    for position, node in enumerate(nodes):
+        if node not in table:
+            raise NoiseError(f"the edge run saved no {node}")
+        values = np.interp([edge.time for edge in edges], time, table[node])
+        points = ", ".join(f"{point},{value:.9g}" for point, value in enumerate(values))
+        lines += [f"bforce{position} force{position} 0 v = pwl(v(point), {points})",
+                  f"vsense{position} {node} force{position} 0"]
+    for point, edge in enumerate(edges):
+        halves = [index[half] for half in _halves(edge.node)]
+        if len(halves) == 2:
+            lines.append(f"hedge{point} edge{point} 0 poly(2) vsense{halves[0]} vsense{halves[1]} 0 1 -1")
+        else:
+            lines.append(f"hedge{point} edge{point} 0 vsense{halves[0]} 1")
+        minus = halves[1] if len(halves) == 2 else -1
+        lines += [f".param edge_plus{point}={halves[0]} edge_minus{point}={minus}",
+                  f".csparam edge_plus{point}={{edge_plus{point}}}", f".csparam edge_minus{point}={{edge_minus{point}}}"]
+    include = folder / "noise_edge_points.inc"
+    include.write_text("\n".join(lines) + "\n")
+    for name in ("noise_edge_admittance.txt", "noise_edge_points.txt"):
+        if (folder / name).exists():
+            (folder / name).unlink()
+    _run(corner, "noise_edge_points", folder, {"points": len(edges)}, [include])
+    admittances = _rows(folder / "noise_edge_admittance.txt", len(edges), 3)
+    spectra = _spectra(folder / "noise_edge_points.txt", len(edges))
+    return [EdgeNoise(edge, conductance, capacitance, f, density ** 2)
+            for edge, (_, conductance, capacitance), (f, density) in zip(edges, admittances, spectra)]
+
+
+def _spectra(path, count):
+    """(frequency, density) of each block that appendwrite left in a wrdata file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} was not written")
+    blocks = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "frequency":
+            blocks.append([])
+        elif not blocks or len(fields) != 2:
+            raise NoiseError(f"{path} holds a garbled line: {line.strip()}")
+        else:
+            blocks[-1].append([float(field) for field in fields])
+    if len(blocks) != count:
+        raise NoiseError(f"{path} holds {len(blocks)} spectra, {count} expected")
+    spectra = []
+    for block in blocks:
+        data = np.asarray(block)
+        f, density = _spectrum(data[:, 0], data[:, 1], str(path))
+        spectra.append((f, density))
+    return spectra
 
 
 @dataclasses.dataclass
 class Jitter:
     """Random-jitter estimate at the 1.2 GHz output and its spectra by source.
 
-    spectra holds one-sided timing densities at the output in s^2/Hz on
-    frequency, shares the rms jitter in s of each over BAND, and total
-    their root sum of squares. fits holds the figures that the spectra rest on.
+    spectra holds one-sided timing densities at clk_i in s^2/Hz on
+    frequency, shares the rms jitter in s of each over BAND, and total their
+    root sum of squares. fits holds the figures that the spectra rest on.
     """
 
     corner: str
@@ -504,13 +731,45 @@ class Jitter:
         return phase_noise_dbc(density)
 
 
-def assemble(corner_name, f, loop, v_lock, crystal, oscillator, tank_rate, drive, supply, pump):
-    """Output timing densities of every source and the jitter they give.
+def path_density(f, noises, rate):
+    """Timing density of a path's edges that come at rate, each carrying the noise of every node on the path.
+
+    The white part of each crossing, sampled once an edge, spreads 2 sigma^2 / rate
+    over the offsets below rate / 2; the slow part adds as it is.
+    """
+    density = np.zeros(f.size)
+    for node in noises:
+        variance, slow = node.timing(f)
+        density = density + 2 * variance / rate + slow
+    return density
+
+
+def output_edges(f, shaping, edges, f_ref):
+    """Timing densities at clk_i from the divider, buffer and receiver edges, by block.
+
+    The I path reaches the pin directly at the output rate, and through the
+    loop, as the feedback path and the receiver do, sampled at the reference
+    rate. The two ways add in power, which leaves out their cancellation
+    inside the loop band. The Q path is the mirror of the I path, so clk_q
+    carries the same edge noise.
+    """
+    spectra = {"divider": np.zeros(f.size), "buffer": np.zeros(f.size), "receiver": np.zeros(f.size)}
+    for node in edges["i"]:
+        spectra[edge_block(node.edge.node)] += path_density(f, [node], F_OUT)
+    for name in ("i", "feedback", "reference"):
+        for node in edges[name]:
+            spectra[edge_block(node.edge.node)] += path_density(f, [node], f_ref) * shaping.low
+    return spectra
+
+
+def assemble(corner_name, f, loop, v_lock, crystal, oscillator, tank_rate, drive, supply, pump, edges):
+    """Output timing densities of every source and the jitter they give at clk_i.
 
     Sources that enter at the phase detector (the reference, the pump while
-    it conducts) reach the output low-pass through H. Sources that move the
-    oscillator (its tank, the varactor drive, the tail current) reach it
-    high-pass through 1 - H. Every density is resampled onto f first.
+    it conducts, the feedback edges) reach the output low-pass through H.
+    Sources that move the oscillator (its tank, the varactor drive, the
+    tail current) reach it high-pass through 1 - H. Every density is
+    resampled onto f first.
     """
     f_osc = loop.f_target
     f_ref = loop.f_ref
@@ -537,8 +796,11 @@ def assemble(corner_name, f, loop, v_lock, crystal, oscillator, tank_rate, drive
     spectra["pump"] = (conducting / (icp * f_ref) ** 2 * shaping.low
                        + from_frequency(kvco ** 2 * resample(*drive["pump"], f, "pump")) * shaping.high)
 
+    # Divider, buffer and receiver edges
+    spectra.update(output_edges(f, shaping, edges, f_ref))
     shares = {name: integrated_jitter(f, density) for name, density in spectra.items()}
     total = math.sqrt(sum(share ** 2 for share in shares.values()))
+
     free = (tank_rate / (2 * np.pi * 1e6) ** 2) / 2
     fits = {"osc_white_nv": 1e9 * math.sqrt(tank_rate) / (2 * np.pi * kvco),
             "osc_free_dbc_1mhz": 10 * math.log10(free),
@@ -565,13 +827,17 @@ def jitter_estimate(corner, folder, loop, band, v_lock):
     tank_rate = tank_density(corner, folder / "tank", band, v_lock, oscillator, f_osc)
     drive_f, drive, supply = baseband(corner, folder / "loop", band, v_lock)
     pump = pump_density(corner, folder / "pump", v_lock)
+    paths, table, nodes = edge_runs(corner, folder / "edges", band, v_lock, f_osc)
+    noises = iter(switching_noise(corner, folder / "edges", sum(paths.values(), []), table, nodes))
+    edges = {name: [next(noises) for _ in path] for name, path in paths.items()}
     jitter = assemble(corner.name, f, loop, v_lock, crystal, oscillator, tank_rate,
                       {share: (drive_f, density) for share, density in drive.items()},
-                      (drive_f, supply), pump)
+                      (drive_f, supply), pump, edges)
+    write_summary(jitter, folder / SUMMARY)
     for name, share in sorted(jitter.shares.items(), key=lambda item: -item[1]):
         print(f"  {name:8s} {share * 1e12:7.3f} ps", flush=True)
-    print(f"random-jitter estimate {jitter.total_ps:.3f} ps rms, {BAND[0] / 1e3:.0f} kHz to "
-          f"{BAND[1] / 1e6:.0f} MHz at {F_OUT / 1e9:.1f} GHz", flush=True)
+    print(f"random-jitter estimate {jitter.total_ps:.3f} ps rms at clk_i, {BAND[0] / 1e3:.0f} kHz to "
+          f"{BAND[1] / 1e6:.0f} MHz", flush=True)
     return jitter
 
 
@@ -582,3 +848,70 @@ def report(jitter):
         spice.emit(f"jitter_{name}_ps", share * 1e12)
     for name, value in jitter.fits.items():
         spice.emit(name, value)
+
+
+def write_summary(jitter, path):
+    """Keep an estimate as JSON, for the plots."""
+    summary = {"corner": jitter.corner, "frequency": jitter.frequency.tolist(),
+               "spectra": {name: density.tolist() for name, density in jitter.spectra.items()},
+               "shares": jitter.shares, "total": jitter.total, "fits": jitter.fits}
+    pathlib.Path(path).write_text(json.dumps(summary))
+
+
+def read_summary(path):
+    """An estimate kept by write_summary."""
+    try:
+        summary = json.loads(pathlib.Path(path).read_text())
+        return Jitter(summary["corner"], np.asarray(summary["frequency"], dtype=float),
+                      {name: np.asarray(density, dtype=float) for name, density in summary["spectra"].items()},
+                      {name: float(share) for name, share in summary["shares"].items()},
+                      float(summary["total"]), summary["fits"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise NoiseError(f"{path} holds no noise summary: {error}") from error
+
+
+def plot(jitter, path):
+    """Phase noise at clk_i by source, with the integration band shaded."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7.0, 4.4), dpi=100)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.axvspan(*BAND, color="0.93", zorder=0)
+    order = sorted(jitter.spectra, key=lambda name: -jitter.shares[name])
+    for name in order:
+        axes.semilogx(jitter.frequency, jitter.phase_noise_dbc(name), linewidth=1.0,
+                      label=f"{name}, {jitter.shares[name] * 1e12:.3f} ps")
+    axes.semilogx(jitter.frequency, jitter.phase_noise_dbc(), color="k", linewidth=1.8,
+                  label=f"total, {jitter.total_ps:.3f} ps")
+    total = jitter.phase_noise_dbc()
+    axes.set_ylim(max(total.min() - 10, -190), total.max() + 10)
+    axes.set_xlabel("offset from 1.2 GHz (Hz)")
+    axes.set_ylabel("phase noise at clk_i (dBc/Hz)")
+    axes.set_title(f"Random-jitter estimate by source, model from schematic noise, {jitter.corner}", fontsize=10)
+    axes.legend(fontsize=7, ncol=2, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m nerquad.noise RUN_FOLDER PLOT_FOLDER", file=sys.stderr)
+        return 2
+    found = sorted(pathlib.Path(argv[1]).glob(f"**/{SUMMARY}"))
+    if not found:
+        print(f"no {SUMMARY} under {argv[1]}", file=sys.stderr)
+        return 1
+    output = pathlib.Path(argv[2])
+    output.mkdir(parents=True, exist_ok=True)
+    for path in found:
+        jitter = read_summary(path)
+        print(f"drawing the phase noise of {path}", flush=True)
+        plot(jitter, output / f"phase_noise_{jitter.corner}.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

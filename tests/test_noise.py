@@ -253,3 +253,106 @@ def test_contributions_that_miss_the_total_fail(tmp_path):
         noise.contributions(device_file(tmp_path, total_scale=2.0))
     with pytest.raises(noise.spice.SimulationError):
         noise.contributions(tmp_path / "no_such_file.txt")
+
+
+# Edge noise
+
+def ramp_edge(slope=20e9, half_swing=0.9, capacitance=10e-15, conductance=0.0, white=1e-23, flicker=0.0):
+    """A switching node whose noise current is white plus flicker / f."""
+    f = np.logspace(3, 10, 36)
+    edge = noise.Edge("xstage.out", 1e-9, slope, half_swing)
+    return noise.EdgeNoise(edge, conductance, capacitance, f, white + flicker / f)
+
+
+def test_edge_without_conductance_integrates_its_noise_over_the_ramp():
+    print("white noise on 10 fF for the 45 ps to the crossing gives sigma^2 = S t / (2 C^2 slope^2)")
+    node = ramp_edge()
+    variance, slow = node.timing(noise.grid())
+    duration = 0.9 / 20e9
+    assert variance == pytest.approx(1e-23 * duration / (2 * (10e-15) ** 2 * (20e9) ** 2), rel=1e-6)
+    assert np.max(slow) < 1e-40
+
+
+def test_edge_with_large_conductance_settles_to_its_steady_noise():
+    print("a node held by 10 mS settles to S / (4 g C) before it crosses")
+    node = ramp_edge(conductance=10e-3)
+    variance, _ = node.timing(noise.grid())
+    assert variance == pytest.approx(1e-23 / (4 * 10e-3 * 10e-15) / (20e9) ** 2, rel=1e-3)
+
+
+def test_edge_slow_noise_moves_the_crossing_by_t_over_the_charge():
+    print("flicker far below the edge moves the crossing by t di / (C slope)")
+    node = ramp_edge(flicker=1e-17)
+    f = noise.grid()
+    _, slow = node.timing(f)
+    duration = 0.9 / 20e9
+    expected = (duration / (10e-15 * 20e9)) ** 2 * 1e-17 / f
+    assert slow[f < 1e6] == pytest.approx(expected[f < 1e6], rel=1e-3)
+
+
+def test_edge_without_capacitance_fails():
+    print("a switching node that shows no capacitance fails")
+    with pytest.raises(NoiseError):
+        ramp_edge(capacitance=0.0).timing(noise.grid())
+
+
+def test_path_density_spreads_each_crossing_over_the_edge_rate():
+    print("white crossings sampled at 100 MHz give 2 sigma^2 / 100 MHz")
+    node = ramp_edge()
+    variance, _ = node.timing(noise.grid())
+    density = noise.path_density(noise.grid(), [node, node], 100e6)
+    assert density == pytest.approx(np.full(density.size, 4 * variance / 100e6), rel=1e-9)
+
+
+def stage_table():
+    """Three stages toggling twice: a rises at 15 ns, b falls 40 ps later, c rises 30 ps after b, 20 ps tanh edges."""
+    time = np.arange(0, 20e-9, 1e-12)
+
+    def edge(at, rising):
+        shape = 0.9 * (np.tanh((time - at + 3e-9) / 20e-12) - np.tanh((time - at) / 20e-12))
+        return 1.8 - shape if rising else shape
+
+    return {"time": time, "a": edge(15e-9, True), "b": edge(15.04e-9, False), "c": edge(15.07e-9, True),
+            "flat": np.full(time.size, 0.9)}
+
+
+def test_walk_path_finds_each_stage_before_the_next():
+    print("a chain of three edges is walked back from the last rising edge of c")
+    edges = noise.walk_path(stage_table(), ["a", "b", "c"])
+    assert [edge.time for edge in edges] == pytest.approx([15e-9, 15.04e-9, 15.07e-9], abs=0.5e-12)
+    assert [edge.slope for edge in edges] == pytest.approx([0.9 / 20e-12] * 3, rel=1e-3)
+    assert [edge.half_swing for edge in edges] == pytest.approx([0.9] * 3, rel=1e-3)
+
+
+def test_walk_path_fails_on_a_stalled_or_missing_node():
+    print("a node that never switches, or one the run did not save, fails")
+    with pytest.raises(NoiseError):
+        noise.walk_path(stage_table(), ["a", "flat", "c"])
+    with pytest.raises(NoiseError):
+        noise.walk_path(stage_table(), ["a", "missing", "c"])
+
+
+def test_edge_blocks():
+    print("switching nodes belong to the buffer, the receiver or the divider")
+    assert noise.edge_block(("xbufi.amp_p", "xbufi.amp_n")) == "buffer"
+    assert noise.edge_block("clk_i") == "buffer"
+    assert noise.edge_block("xrx.ref_b") == "receiver"
+    assert noise.edge_block(("i_p", "i_n")) == "divider"
+    assert noise.edge_block("xdiv3.xout.a_27_47#") == "divider"
+
+
+# Summary
+
+def test_summary_round_trip(tmp_path):
+    print("an estimate written and read back is unchanged, and a garbled summary fails")
+    f = noise.grid()
+    jitter = noise.Jitter("tt", f, {"ref": 1e-33 / f, "osc": np.full(f.size, 1e-36)},
+                          {"ref": 1e-13, "osc": 2e-13}, math.sqrt(5) * 1e-13, {"osc_white_nv": 15.0})
+    noise.write_summary(jitter, tmp_path / "summary.json")
+    back = noise.read_summary(tmp_path / "summary.json")
+    assert back.total_ps == pytest.approx(jitter.total_ps)
+    assert back.spectra["ref"] == pytest.approx(jitter.spectra["ref"])
+    assert back.phase_noise_dbc() == pytest.approx(jitter.phase_noise_dbc())
+    (tmp_path / "garbled.json").write_text('{"corner": "tt"}')
+    with pytest.raises(NoiseError):
+        noise.read_summary(tmp_path / "garbled.json")
