@@ -10,6 +10,7 @@ from nerquad import measure, model, osc, spice
 
 F_TARGET = 2.4e9
 FIRST_CUT = model.Filter(10e3, 60e-12, 1.2e-12, 6e3, 1.2e-12)
+FIT_BOUND = 0.05
 
 
 @dataclasses.dataclass
@@ -35,25 +36,19 @@ class Characterisation:
 
 
 def pump_currents(corner, folder):
-    """Up and down currents at the window's ends and centre, and vpark."""
+    """Up and down currents into vpump against vpump, and vpark."""
     folder = pathlib.Path(folder)
     log = spice.run(spice.render("model_pump", corner), "model_pump", folder)
     values = spice.measures(log)
     if "v(vpark)" not in values:
         raise spice.SimulationError("model_pump printed no v(vpark)")
-    low, high = corner.window
-    points = np.array([low, 0.5 * (low + high), high])
-    currents = {}
-    for branch in ("up", "dn"):
-        table = spice.read_table(folder / f"pump_{branch}.txt")
-        sweep = table["v-sweep"]
-        current = np.interp(points, sweep, table["i(vout)"])
+    tables = {branch: spice.read_table(folder / f"pump_{branch}.txt") for branch in ("up", "dn")}
+    sweep = tables["up"]["v-sweep"]
+    if sweep.size != tables["dn"]["v-sweep"].size or np.any(sweep != tables["dn"]["v-sweep"]):
+        raise spice.SimulationError("the up and dn sweeps do not share their points")
 
-        # Convert the source current to the pump's: up sinks from vpump, dn sources into it
-        currents[branch] = -current if branch == "up" else current
-        if np.any(currents[branch] <= 0):
-            raise spice.SimulationError(f"the {branch} current has the wrong sign: {currents[branch]}")
-    return model.Pump(points, currents["up"], currents["dn"]), values["v(vpark)"]
+    # The source's current runs into its positive node, vpump, so it is the pump's current into vpump
+    return model.Pump(sweep, tables["up"]["i(vout)"], tables["dn"]["i(vout)"]), values["v(vpark)"]
 
 
 def both_on_time(corner, folder):
@@ -99,9 +94,11 @@ def characterise(corner, folder):
     v_lock = tunings[band].lock_point(F_TARGET)
     print(f"band {band}, lock at {v_lock:.3f} V", flush=True)
 
-    # Fit the filter to its impedance with the real loads at the lock point
+    # Fit the filter to its impedance with the real loads at the lock point, bounded near crossover
     freq, z_in, z_trans = filter_impedance(corner, folder / "filter", band, v_lock)
-    fitted, fit_error = model.fit_filter(freq, z_in, z_trans, FIRST_CUT)
+    measured = model.Loop(FIRST_CUT, pump, tunings[band], both_on=both_on)
+    crossover, _ = model.margins(freq, measured.open_loop(freq, v_lock, transimpedance=z_trans))
+    fitted, fit_error = model.fit_filter(freq, z_in, z_trans, FIRST_CUT, (crossover / 10, crossover * 10), FIT_BOUND)
     loop = model.Loop(fitted, pump, tunings[band], both_on=both_on)
     return Characterisation(corner, tunings, pump, vpark, both_on, band, v_lock,
                             fitted, fit_error, loop)
@@ -116,7 +113,7 @@ def report(result):
     spice.emit("phase_margin_deg", margin)
     spice.emit("icp_r1_v", icp * result.filter.r1)
     spice.emit("icp_ua", icp * 1e6)
-    spice.emit("pump_mismatch_pct", 100 * (up - dn) / icp)
+    spice.emit("pump_mismatch_pct", 100 * (up + dn) / icp)
     spice.emit("kvco_mhz_per_v", result.loop.kvco(result.v_lock) / 1e6)
     spice.emit("lock_band", result.band)
     spice.emit("lock_vctrl_v", result.v_lock)

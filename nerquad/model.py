@@ -4,6 +4,7 @@ import bisect
 import dataclasses
 import math
 
+import control
 import numpy as np
 import scipy.linalg
 import scipy.optimize
@@ -79,6 +80,11 @@ class Filter:
         c = np.array([[0.0, 0.0, 1.0]])
         return a, b, c
 
+    def system(self):
+        """Z_trans as a control.StateSpace from pump current to vctrl."""
+        a, b, c = self.state_space()
+        return control.ss(a, b, c, 0.0)
+
 
 def _complex_data(freq, z_in, z_trans):
     freq = np.asarray(freq, dtype=float)
@@ -91,18 +97,26 @@ def _complex_data(freq, z_in, z_trans):
     if np.any(z_in == 0) or np.any(z_trans == 0):
         raise ModelError("an impedance of zero has no logarithm")
     _laplace(freq)
+    if np.any(np.diff(freq) <= 0):
+        raise ModelError("the frequencies must rise strictly")
     return freq, z_in, z_trans
 
 
-def fit_filter(freq, z_in, z_trans, guess, max_evaluations=2000):
+def fit_filter(freq, z_in, z_trans, guess, band, bound, max_evaluations=2000):
     """Fit R1, C1, C2, R3, C3 to .ac data of Z_in and Z_trans.
 
     Least squares on log(Z_model / Z_measured), whose real part is the
     log of the magnitude ratio and whose imaginary part is the phase
     difference, so every frequency and both curves weigh alike.
-    Returns the fitted Filter and the worst |Z_model / Z_measured - 1|.
+    Returns the fitted Filter and the worst |Z_model / Z_measured - 1|
+    over the measured points inside band = (low, high) in Hz, which must
+    hold at least five points, and raises if that exceeds bound.
     """
     freq, z_in, z_trans = _complex_data(freq, z_in, z_trans)
+    low, high = band
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 5:
+        raise ModelError(f"fewer than five measured points lie from {low:.3g} Hz to {high:.3g} Hz")
     if not isinstance(guess, Filter):
         guess = Filter(*guess)
 
@@ -121,18 +135,22 @@ def fit_filter(freq, z_in, z_trans, guess, max_evaluations=2000):
         raise ModelError(f"filter fit failed: {result.message}")
     fitted = Filter(*np.exp(result.x))
 
-    # Report the worst relative error over both curves
-    worst = max(np.max(np.abs(fitted.input_impedance(freq) / z_in - 1.0)),
-                np.max(np.abs(fitted.transimpedance(freq) / z_trans - 1.0)))
+    # Worst relative error of both curves inside the band
+    worst = max(np.max(np.abs(fitted.input_impedance(freq[inside]) / z_in[inside] - 1.0)),
+                np.max(np.abs(fitted.transimpedance(freq[inside]) / z_trans[inside] - 1.0)))
+    if not worst <= bound:
+        raise ModelError(f"the filter fit misses the measured impedance by {100 * worst:.1f}% "
+                         f"from {low:.3g} Hz to {high:.3g} Hz, more than {100 * bound:.1f}%")
     return fitted, float(worst)
 
 
 class Tuning:
-    """One band of the oscillator, f(vctrl) from measured points, falling with vctrl.
+    """One band of the oscillator, f(vctrl) from measured points, rising or falling.
 
-    Between the points the curve is a monotone piecewise cubic (PCHIP).
-    Beyond the ends it continues as a straight line with the end slope,
-    for up to reach times the measured span, and raises further out.
+    The sign of the gain is that of the measured curve. Between the points
+    the curve is a monotone piecewise cubic (PCHIP). Beyond the ends it
+    continues as a straight line with the end slope, for up to reach
+    times the measured span, and raises further out.
     """
 
     def __init__(self, vctrl, freq, reach=0.2):
@@ -142,14 +160,18 @@ class Tuning:
             raise ModelError("a tuning curve needs two or more matched (vctrl, freq) points")
         if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
             raise ModelError("the tuning points hold values that are not finite")
+        if np.any(freq <= 0):
+            raise ModelError("the tuning frequencies must be positive")
         order = np.argsort(vctrl)
         vctrl, freq = vctrl[order], freq[order]
         if np.any(np.diff(vctrl) <= 0):
             raise ModelError("the tuning points repeat a vctrl value")
-        if np.any(np.diff(freq) >= 0):
-            raise ModelError("the frequency must fall strictly as vctrl rises")
+        steps = np.diff(freq)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise ModelError("the frequency must rise or fall strictly with vctrl")
         self.vctrl = vctrl
         self.freq = freq
+        self.sign = 1.0 if steps[0] > 0 else -1.0
         self.low, self.high = float(vctrl[0]), float(vctrl[-1])
         self.reach = reach * (self.high - self.low)
         self._curve = PchipInterpolator(vctrl, freq, extrapolate=False)
@@ -162,6 +184,11 @@ class Tuning:
         if not np.all((v >= self.low - self.reach) & (v <= self.high + self.reach)):
             raise ModelError(f"vctrl {v} lies too far outside the tuning curve "
                              f"({self.low:.3f} V to {self.high:.3f} V)")
+
+    @property
+    def span(self):
+        """Lowest and highest frequency of the measured points."""
+        return float(self.freq.min()), float(self.freq.max())
 
     def frequency_and_slope(self, v):
         """f(v) and df/dv at one vctrl, as plain floats for the event loop."""
@@ -187,7 +214,7 @@ class Tuning:
         return self._curve(inside) + end * (v - inside)
 
     def slope(self, v):
-        """Signed df/dv in Hz/V (negative)."""
+        """Signed df/dv in Hz/V, positive when the frequency rises with vctrl."""
         if np.ndim(v) == 0:
             return self.frequency_and_slope(float(v))[1]
         v = np.asarray(v, dtype=float)
@@ -196,80 +223,149 @@ class Tuning:
         return np.where(v < self.low, self._end_slope[0],
                         np.where(v > self.high, self._end_slope[1], self._slope(inside)))
 
-    def gain(self, v):
-        """Oscillator gain kvco = |df/dv| in Hz/V."""
-        return np.abs(self.slope(v))
-
     def lock_point(self, f_target):
         """The vctrl at which f(vctrl) = f_target, inside the measured span."""
-        if not (self.freq[-1] <= f_target <= self.freq[0]):
+        low, high = self.span
+        if not low <= f_target <= high:
             raise ModelError(f"{f_target / 1e9:.6f} GHz lies outside the band "
-                             f"({self.freq[-1] / 1e9:.6f} GHz to {self.freq[0] / 1e9:.6f} GHz)")
+                             f"({low / 1e9:.6f} GHz to {high / 1e9:.6f} GHz)")
         return scipy.optimize.brentq(lambda v: self.frequency(v) - f_target,
                                      self.low, self.high, xtol=1e-15, maxiter=200)
 
 
-def _horner(coefficients, x):
-    total = 0.0
-    for coefficient in coefficients:
-        total = total * x + coefficient
-    return total
+class Dynamics:
+    """Tuning dynamics of the varactor gates, f = f_static(v_eff) with
+
+    V_eff(s) = V(s) (1 + s/wz) / (1 + s/wp),
+
+    so the fast gain is wp/wz of the static one. No pole and zero given
+    means v_eff = vctrl.
+    """
+
+    def __init__(self, pole_hz=None, zero_hz=None):
+        if (pole_hz is None) != (zero_hz is None):
+            raise ModelError("give both the pole and the zero of the tuning, or neither")
+        self.pole_hz = None if pole_hz is None else _positive("pole_hz", pole_hz)
+        self.zero_hz = None if zero_hz is None else _positive("zero_hz", zero_hz)
+
+    @property
+    def ratio(self):
+        """Fast over static gain, wp/wz."""
+        return 1.0 if self.pole_hz is None else self.pole_hz / self.zero_hz
+
+    def response(self, f):
+        s = _laplace(f)
+        if self.pole_hz is None:
+            return np.ones_like(s)
+        return (1.0 + s / (2 * np.pi * self.zero_hz)) / (1.0 + s / (2 * np.pi * self.pole_hz))
+
+    def system(self):
+        if self.pole_hz is None:
+            return control.ss([], [], [], 1.0)
+        wp, wz = 2 * np.pi * self.pole_hz, 2 * np.pi * self.zero_hz
+        return control.ss([[-wp]], [[wp]], [[1.0 - wp / wz]], wp / wz)
 
 
 class Pump:
-    """Up and dn current magnitudes against the pump output voltage.
+    """Pump current into vpump against vpump, with up alone and with dn alone asserted.
 
-    Each is a quadratic through the points (a lower order for fewer points).
-    up sinks current from vpump (lowers vctrl), dn sources it.
+    Both currents are signed as measured: positive flows into vpump. The
+    table is interpolated linearly and held at its end values beyond it.
     """
 
-    def __init__(self, vctrl_points, up_amps, dn_amps):
-        vctrl = np.asarray(vctrl_points, dtype=float)
+    def __init__(self, vpump_points, up_amps, dn_amps):
+        vpump = np.asarray(vpump_points, dtype=float)
         up = np.asarray(up_amps, dtype=float)
         dn = np.asarray(dn_amps, dtype=float)
-        if vctrl.ndim != 1 or vctrl.size < 1 or up.shape != vctrl.shape or dn.shape != vctrl.shape:
-            raise ModelError("vctrl_points, up_amps and dn_amps must be equal one-dimensional arrays")
-        if not all(np.all(np.isfinite(values)) for values in (vctrl, up, dn)):
+        if vpump.ndim != 1 or vpump.size < 1 or up.shape != vpump.shape or dn.shape != vpump.shape:
+            raise ModelError("vpump_points, up_amps and dn_amps must be equal one-dimensional arrays")
+        if not all(np.all(np.isfinite(values)) for values in (vpump, up, dn)):
             raise ModelError("the pump points hold values that are not finite")
-        if np.unique(vctrl).size != vctrl.size:
-            raise ModelError("the pump points repeat a vctrl value")
-        if np.any(up < 0) or np.any(dn < 0):
-            raise ModelError("up and dn are magnitudes and must not be negative")
-        degree = min(2, vctrl.size - 1)
-        self._up = [float(a) for a in (np.polyfit(vctrl, up, degree) if degree else up[:1])]
-        self._dn = [float(a) for a in (np.polyfit(vctrl, dn, degree) if degree else dn[:1])]
+        if np.any(np.diff(vpump) <= 0):
+            raise ModelError("the pump points must rise strictly in vpump")
+        self.vpump = vpump
+        self.up_amps = up
+        self.dn_amps = dn
+        self._points = [float(v) for v in vpump]
+        self._up = [float(a) for a in up]
+        self._dn = [float(a) for a in dn]
+
+    def _lookup(self, table, v):
+        points = self._points
+        if v <= points[0]:
+            return table[0]
+        if v >= points[-1]:
+            return table[-1]
+        index = bisect.bisect_right(points, v) - 1
+        share = (v - points[index]) / (points[index + 1] - points[index])
+        return table[index] + share * (table[index + 1] - table[index])
 
     def up(self, v):
-        """Current sunk from vpump while up is asserted, in A."""
-        return np.polyval(self._up, v)
+        """Current into vpump while up alone is asserted, in A."""
+        if np.ndim(v) == 0:
+            return self._lookup(self._up, float(v))
+        return np.interp(v, self.vpump, self.up_amps)
 
     def dn(self, v):
-        """Current sourced into vpump while dn is asserted, in A."""
-        return np.polyval(self._dn, v)
+        """Current into vpump while dn alone is asserted, in A."""
+        if np.ndim(v) == 0:
+            return self._lookup(self._dn, float(v))
+        return np.interp(v, self.vpump, self.dn_amps)
 
     def icp(self, v):
-        """Pump current icp = (up + dn) / 2, in A."""
-        return 0.5 * (self.up(v) + self.dn(v))
+        """Signed pump gain current (up - dn)/2, positive when up sources current."""
+        return 0.5 * (self.up(v) - self.dn(v))
 
     def output(self, v, up_on, dn_on):
-        """Current into vpump: dn(v)*dn_on - up(v)*up_on, for one vctrl."""
+        """Current into vpump for one vpump and the two switch states."""
         current = 0.0
         if up_on:
-            current -= _horner(self._up, v)
+            current += self._lookup(self._up, v)
         if dn_on:
-            current += _horner(self._dn, v)
+            current += self._lookup(self._dn, v)
         return current
 
 
-class Loop:
-    """Charge-pump loop: pump, filter, oscillator band and a divider by n_div."""
+def detector_current(pump, v, offsets, f_ref, both_on):
+    """Mean pump current of an ideal type-4 detector against feedback-minus-reference offset.
 
-    def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9):
+    A lagging feedback edge leaves up on for the offset plus both_on and
+    dn for both_on, a leading one the reverse.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    up_time = np.maximum(offsets, 0.0) + both_on
+    dn_time = np.maximum(-offsets, 0.0) + both_on
+    return f_ref * (pump.up(v) * up_time + pump.dn(v) * dn_time)
+
+
+def margins(freq, open_loop):
+    """Unity-gain frequency (Hz) and phase margin (deg) of a sampled open loop, through control.
+
+    The highest gain crossing counts, above which the loop has no gain left.
+    A loop of positive feedback gives a negative margin.
+    """
+    freq = np.asarray(freq, dtype=float)
+    open_loop = np.asarray(open_loop, dtype=complex)
+    if freq.ndim != 1 or freq.shape != open_loop.shape or freq.size < 3:
+        raise ModelError("margins need equal one-dimensional frequency and response arrays")
+    response = control.frd(open_loop, 2 * np.pi * freq)
+    _, phase_margins, _, _, crossings, _ = control.stability_margins(response, returnall=True, method="frd")
+    if len(crossings) == 0:
+        raise ModelError(f"the loop gain never passes unity between {freq[0]:.3g} Hz and {freq[-1]:.3g} Hz")
+    index = int(np.argmax(crossings))
+    return float(crossings[index]) / (2 * np.pi), float(phase_margins[index])
+
+
+class Loop:
+    """Charge-pump loop: pump, filter, oscillator band with its dynamics and a divider by n_div."""
+
+    def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9, dynamics=None):
         if int(n_div) != n_div or n_div < 1:
             raise ModelError("n_div must be a positive whole number")
         self.filter = filter
         self.pump = pump
         self.tuning = tuning
+        self.dynamics = dynamics or Dynamics()
         self.n_div = int(n_div)
         self.f_ref = _positive("f_ref", f_ref)
         self.both_on = float(both_on)
@@ -289,58 +385,54 @@ class Loop:
         return float(self.pump.icp(v_lock))
 
     def kvco(self, v_lock):
-        return float(self.tuning.gain(v_lock))
+        """Signed static tuning gain in Hz/V."""
+        return float(self.tuning.slope(v_lock))
 
-    def open_loop(self, f, v_lock):
-        """G(f) = icp * kvco * Z_trans(f) / (n_div * j*2*pi*f).
+    def gain(self, v_lock):
+        """icp * kvco / n_div, positive for negative feedback."""
+        return self.icp(v_lock) * self.kvco(v_lock) / self.n_div
+
+    def open_loop(self, f, v_lock, transimpedance=None):
+        """G(f) = icp * kvco * D(f) * Z_trans(f) / (n_div * j*2*pi*f).
 
         kvco is in Hz/V. The PFD gain icp/(2*pi) and the oscillator gain
-        2*pi*kvco in rad/s/V each carry a 2*pi, and the two cancel. Both
-        polarities are inverted (up sinks, frequency falls with vctrl), so
-        the loop is negative feedback with the magnitudes used here.
+        2*pi*kvco in rad/s/V each carry a 2*pi, and the two cancel. Both are
+        signed, so G is negative feedback when up raises the frequency.
+        transimpedance, if given, replaces the filter's Z_trans at f.
         """
         s = _laplace(f)
-        return self.icp(v_lock) * self.kvco(v_lock) * self.filter.transimpedance(f) / (self.n_div * s)
+        z_trans = self.filter.transimpedance(f) if transimpedance is None else transimpedance
+        return self.gain(v_lock) * self.dynamics.response(f) * z_trans / s
 
-    def bandwidth_and_margin(self, v_lock, points_per_decade=200):
-        """Unity-gain frequency f_c in Hz, where |G(f_c)| = 1, and phase margin 180 + arg G(f_c) in degrees."""
-
-        # Scan from far below to far above the loop for gain crossings
+    def bandwidth_and_margin(self, v_lock, points_per_decade=400):
+        """Unity-gain frequency f_c in Hz and phase margin 180 + arg G(f_c) in degrees."""
         grid = np.logspace(math.log10(self.f_ref) - 6, math.log10(self.f_ref) + 1, 7 * points_per_decade + 1)
-        log_gain = np.log(np.abs(self.open_loop(grid, v_lock)))
-        falling = np.nonzero((log_gain[:-1] >= 0) & (log_gain[1:] < 0))[0]
-        if falling.size == 0:
-            raise ModelError("the loop gain never falls through unity between "
-                             f"{grid[0]:.3g} Hz and {grid[-1]:.3g} Hz")
+        return margins(grid, self.open_loop(grid, v_lock))
 
-        # Refine the highest crossing, above which the loop has no gain left
-        index = falling[-1]
-        log_fc = scipy.optimize.brentq(lambda x: math.log(abs(self.open_loop(10.0 ** x, v_lock))),
-                                       math.log10(grid[index]), math.log10(grid[index + 1]),
-                                       xtol=1e-13, maxiter=200)
-        fc = 10.0 ** log_fc
+    def open_loop_system(self, v_lock):
+        """G(s) as a control.StateSpace."""
+        integrator = control.tf([1.0], [1.0, 0.0])
+        return control.series(self.filter.system(), self.dynamics.system(), integrator) * self.gain(v_lock)
 
-        # Unwrap from low frequency, where Z_trans is a plain capacitor at -90 degrees
-        scan = np.append(grid[:index + 1], fc)
-        phase = np.unwrap(np.angle(self.filter.transimpedance(scan))) - 0.5 * np.pi
-        return fc, 180.0 + math.degrees(phase[-1])
+    def closed_loop(self, v_lock):
+        """Closed-loop transfer functions as control.StateSpace objects.
 
-    def closed_loop_matrices(self, v_lock):
-        """Linear loop with the feedback edge delay tau (s) as a fourth state.
-
-        dx/dt = A x - B icp f_ref (tau - tau_ref) and dtau/dt = kvco vctrl / (n_div f_ref),
-        so that E = tau - tau_ref = -tau_ref / (1 + G).
+        reference: output phase over reference phase, N G/(1 + G), low-pass.
+        oscillator: output phase over free-running oscillator phase, 1/(1 + G), high-pass.
+        pump: output phase (rad) over pump noise current into vpump (A).
+        control: output phase (rad) over a noise voltage in series with vctrl (V).
+        error: phase error at the PFD over reference phase, 1/(1 + G).
         """
-        a, b, c = self.filter.state_space()
-        gain_pump = self.icp(v_lock) * self.f_ref
-        gain_osc = self.kvco(v_lock) / (self.n_div * self.f_ref)
-        a_loop = np.zeros((4, 4))
-        a_loop[:3, :3] = a
-        a_loop[:3, 3] = -b[:, 0] * gain_pump
-        a_loop[3, :3] = c[0] * gain_osc
-        b_loop = np.zeros(4)
-        b_loop[:3] = b[:, 0] * gain_pump
-        return a_loop, b_loop
+        open_loop = self.open_loop_system(v_lock)
+        sensitivity = control.feedback(1.0, open_loop)
+        oscillator_phase = control.series(self.dynamics.system(), control.tf([2 * np.pi * self.kvco(v_lock)], [1.0, 0.0]))
+        return {
+            "reference": control.feedback(open_loop, 1.0) * self.n_div,
+            "oscillator": sensitivity,
+            "pump": control.series(self.filter.system(), oscillator_phase, sensitivity),
+            "control": control.series(oscillator_phase, sensitivity),
+            "error": sensitivity,
+        }
 
     def closed_loop_step(self, t, step_s, v_lock):
         """Phase error e(t) = t_fb - t_ref after the reference edges are delayed by step_s at t = 0.
@@ -350,16 +442,18 @@ class Loop:
         t = np.atleast_1d(np.asarray(t, dtype=float))
         if np.any(t < 0) or not np.all(np.isfinite(t)):
             raise ModelError("step response times must be zero or positive")
-        a_loop, b_loop = self.closed_loop_matrices(v_lock)
+        system = control.ss(self.closed_loop(v_lock)["error"])
+        states = system.A.shape[0]
 
-        # Carry the constant input as a fifth state so that no inverse is needed
-        augmented = np.zeros((5, 5))
-        augmented[:4, :4] = a_loop
-        augmented[:4, 4] = b_loop * step_s
-        start = np.zeros(5)
-        start[4] = 1.0
-        delay = np.array([(scipy.linalg.expm(augmented * time) @ start)[3] for time in t])
-        return delay - step_s
+        # Carry the unit step as an extra state so that no inverse is needed
+        augmented = np.zeros((states + 1, states + 1))
+        augmented[:states, :states] = system.A
+        augmented[:states, states] = system.B[:, 0]
+        start = np.zeros(states + 1)
+        start[states] = 1.0
+        response = [float((system.C @ (scipy.linalg.expm(augmented * time) @ start)[:states])[0] + system.D[0, 0])
+                    for time in t]
+        return -step_s * np.asarray(response)
 
 
 def search_band(tunings, f_target, v_park, bits=3):
@@ -368,9 +462,8 @@ def search_band(tunings, f_target, v_park, bits=3):
     Each bit, highest first, is set in the trial code and cleared again
     when the oscillator at v_park is then slower than f_target, because a
     higher code is a lower band. The search ends in the highest code whose
-    band still reaches f_target at v_park, so the lock point lies at or
-    above v_park and less than one band step above it. With v_park half a
-    band step below the window centre, that is the lock point nearest the centre.
+    band still reaches f_target at v_park, so with a positive gain the
+    lock point lies at or below v_park, less than one band step from it.
     """
     if len(tunings) != 2 ** bits:
         raise ModelError(f"{bits} bits need {2 ** bits} tuning curves, not {len(tunings)}")
@@ -383,32 +476,78 @@ def search_band(tunings, f_target, v_park, bits=3):
 
 
 class _Propagator:
-    """Exact filter step with a constant pump current, from the exponential of
-    [[A, B, 0], [0, 0, 0], [C, 0, 0]] * h (Van Loan), which also gives the integral of vctrl."""
+    """Exact network step with constant inputs, from the exponential of
+    [[A, B, 0], [0, 0, 0], [c, 0, 0]] * h (Van Loan), which also gives the integral of c x."""
 
-    def __init__(self, filter, fixed_step):
-        a, b, c = filter.state_space()
+    def __init__(self, a, b, c, fixed_step):
+        states, inputs = b.shape
 
-        # Scale the input column and the integral row to the size of A, because
+        # Scale the input columns and the integral row to the size of A, because
         # expm loses the small blocks of a badly balanced matrix
         size = np.linalg.norm(a, 1)
-        self.input_scale = np.linalg.norm(b) / size
+        columns = np.linalg.norm(b, axis=0)
+        self.input_scale = np.where(columns > 0, columns / size, 1.0)
         self.area_scale = size / np.linalg.norm(c)
-        self.matrix = np.zeros((5, 5))
-        self.matrix[:3, :3] = a
-        self.matrix[:3, 3] = b[:, 0] / self.input_scale
-        self.matrix[4, :3] = c[0] * self.area_scale
+        self.states = states
+        self.matrix = np.zeros((states + inputs + 1, states + inputs + 1))
+        self.matrix[:states, :states] = a
+        self.matrix[:states, states:states + inputs] = b / self.input_scale
+        self.matrix[-1, :states] = c * self.area_scale
         self.fixed_step = fixed_step
         self.fixed = scipy.linalg.expm(self.matrix * fixed_step)
 
-    def step(self, state, current, h):
-        """Filter state after h seconds and the integral of vctrl over them."""
+    def step(self, state, inputs, h):
+        """Network state after h seconds and the integral of c x over them."""
         exponential = self.fixed if h == self.fixed_step else scipy.linalg.expm(self.matrix * h)
-        start = np.array([state[0], state[1], state[2], current * self.input_scale, 0.0])
+        start = np.concatenate([state, np.asarray(inputs) * self.input_scale, [0.0]])
 
         # Multiply elementwise because a BLAS call this small costs more than the product
         end = (exponential * start).sum(axis=1)
-        return end[:3], end[4] / self.area_scale
+        return end[:self.states], end[-1] / self.area_scale
+
+
+def _parked(a, b, filter, conductance):
+    """Add the park switches from C1 and C2 to vpark, the last input column of b."""
+    a, b = a.copy(), b.copy()
+    for node, capacitance in ((0, filter.c1), (1, filter.c2)):
+        a[node, node] -= conductance / capacitance
+        b[node, -1] = conductance / capacitance
+    return a, b
+
+
+def network(filter, dynamics, park_tau=None):
+    """State matrices of filter and tuning lag, x = (v(C1), vpump, vctrl, v_gate).
+
+    Inputs are the pump current into vpump and vpark. With park_tau, C1 and
+    C2 are each pulled toward vpark through one switch conductance, chosen
+    so that the slowest mode of the parked filter has the time constant
+    park_tau. The output row gives v_eff = r vctrl + (1 - r) v_gate, r the
+    fast-to-static ratio.
+    """
+    a3, b3, _ = filter.state_space()
+    a = np.zeros((4, 4))
+    a[:3, :3] = a3
+    b = np.zeros((4, 2))
+    b[:3, 0] = b3[:, 0]
+    ratio = dynamics.ratio
+    if dynamics.pole_hz is not None:
+        wp = 2 * np.pi * dynamics.pole_hz
+        a[3, 2], a[3, 3] = wp, -wp
+    if park_tau is not None:
+        rate = 1.0 / _positive("park_tau", park_tau)
+
+        def slowest(log_conductance):
+            parked, _ = _parked(a3, b, filter, math.exp(log_conductance))
+            return -np.max(np.linalg.eigvals(parked).real) / rate - 1.0
+
+        # vctrl follows a parked vpump through R3 and C3 at best, so no switch parks faster
+        if rate >= 0.5 / (filter.r3 * filter.c3):
+            raise ModelError(f"no park switch gives a time constant as short as {park_tau:.3g} s")
+        low, high = math.log(filter.c1 * rate * 1e-6), math.log(filter.c1 * rate * 1e6)
+        conductance = math.exp(scipy.optimize.brentq(slowest, low, high, xtol=1e-12))
+        a, b = _parked(a, b, filter, conductance)
+    c = np.array([0.0, 0.0, ratio, 1.0 - ratio])
+    return a, b, c
 
 
 @dataclasses.dataclass
@@ -433,22 +572,23 @@ def _carry(whole, fraction):
     return whole + carry, fraction - carry
 
 
-def _crossing(propagator, state, current, f0, slope, remaining, h, iterations=60):
-    """Time tau in (0, h] at which f0*tau + slope*(integral of vctrl - v0*tau) = remaining.
+def _crossing(propagator, state, inputs, f0, slope, remaining, h, iterations=60):
+    """Time tau in (0, h] at which f0*tau + slope*(integral of v_eff - v0*tau) = remaining.
 
-    Returns tau with the filter state and the integral of vctrl at tau.
+    Returns tau with the network state and the integral of v_eff at tau.
     """
-    v0 = state[2]
+    c = propagator.matrix[-1, :propagator.states] / propagator.area_scale
+    v0 = float(c @ state)
     low, high = 0.0, h
-    tau = min(h, remaining / f0)
+    tau = min(h, remaining / f0) if f0 > 0 else h
     for _ in range(iterations):
-        end, area = propagator.step(state, current, tau)
+        end, area = propagator.step(state, inputs, tau)
         error = f0 * tau + slope * (area - v0 * tau) - remaining
         if error >= 0:
             high = tau
         else:
             low = tau
-        rate = f0 + slope * (end[2] - v0)
+        rate = f0 + slope * (float(c @ end) - v0)
         trial = tau - error / rate if rate > 0 else -1.0
         if abs(trial - tau) < 1e-19:
             return tau, end, area
@@ -458,6 +598,234 @@ def _crossing(propagator, state, current, f0, slope, remaining, h, iterations=60
             trial = 0.5 * (low + high)
         tau = trial
     raise ModelError(f"feedback edge not found in {iterations} iterations")
+
+
+class Core:
+    """Event-driven loop: type-4 PFD with its flag samplers, pump, filter, oscillator and divider.
+
+    Time runs from one event to the next: a reference edge, a feedback edge,
+    the PFD's reset both_on after its second edge, a flag sample, the
+    oscillator's start, or at most max_step. Between events the pump
+    current is held at its value at the interval's start, the network is
+    stepped exactly, and the oscillator is linearised about v_eff at the
+    start, phase += f(v0) h + df/dv(v0) (integral of v_eff - v0 h). The
+    oscillator phase is kept as whole cycles plus a fraction, and a
+    feedback edge is given each time it passes a whole multiple of n_div.
+
+    Inputs are attributes that hold between calls of advance: en, cal,
+    band, pfd_clear and reference (see set_inputs).
+    """
+
+    def __init__(self, filter, pump, tunings, n_div, f_ref, both_on, reference_edge,
+                 dynamics=None, vpark=None, park_tau=None, start_delay=0.0,
+                 sample_delays=(1e-9, 1e-9), state0=None, fb_phase0=0.0, max_step=1e-9):
+        self.pump = pump
+        self.tunings = list(tunings)
+        self.n_div = int(n_div)
+        self.period = 1.0 / _positive("f_ref", f_ref)
+        self.both_on = float(both_on)
+        self.reference_edge = reference_edge
+        self.vpark = vpark
+        self.start_delay = float(start_delay)
+        self.sample_up, self.sample_dn = (float(delay) for delay in sample_delays)
+        if max_step <= 0:
+            raise ModelError("max_step must be positive")
+        self.max_step = max_step
+
+        # Network with and without the park switches
+        dynamics = dynamics or Dynamics()
+        self._propagators = {False: _Propagator(*network(filter, dynamics), max_step)}
+        if park_tau is not None:
+            self._propagators[True] = _Propagator(*network(filter, dynamics, park_tau), max_step)
+        self._output = network(filter, dynamics)[2]
+
+        # Set the network state, gates settled on vctrl
+        state = np.asarray(state0, dtype=float)
+        if state.shape == (3,):
+            state = np.append(state, state[2])
+        if state.shape != (4,):
+            raise ModelError("state0 holds v(C1), vpump, vctrl and optionally v_gate")
+        self.state = state
+
+        # Set the oscillator phase as whole cycles and a fraction
+        if fb_phase0 < 0:
+            raise ModelError("fb_phase0 must not be negative")
+        self.whole, self.fraction = _carry(0, fb_phase0 * self.n_div)
+        self.target = (self.whole // self.n_div + 1) * self.n_div
+
+        self.time = 0.0
+        self.en = True
+        self.cal = False
+        self.band = 0
+        self.pfd_clear = False
+        self.reference = True
+        self.started_at = -math.inf
+        self.up = self.dn = False
+        self.reset_at = math.inf
+        self.up_late = self.dn_late = 0
+        self._samples_up = []
+        self._samples_dn = []
+        self.ref_index = 0
+        self.next_ref = reference_edge(0)
+        self.ref_edges, self.fb_edges, self.vctrl_at_ref, self.freq_at_ref = [], [], [], []
+        self.last_error = math.nan
+        self._unpaired_fb = None
+
+    @property
+    def running(self):
+        """Bias and oscillator up: en high for at least the start delay."""
+        return self.en and self.time >= self.started_at + self.start_delay
+
+    @property
+    def v_eff(self):
+        return float(self._output @ self.state)
+
+    def frequency(self):
+        """Oscillator frequency now, zero while it is not running."""
+        if not self.running:
+            return 0.0
+        return self.tunings[self.band].frequency_and_slope(self.v_eff)[0]
+
+    def set_inputs(self, en=None, cal=None, band=None, pfd_clear=None, reference=None):
+        """Change inputs at the present time; None leaves one as it is."""
+        if en is not None:
+            en = bool(en)
+            if en and not self.en:
+                self.started_at = self.time
+            self.en = en
+        if cal is not None:
+            cal = bool(cal)
+            if cal and True not in self._propagators:
+                raise ModelError("cal needs the park time constant")
+            self.cal = cal
+        if band is not None:
+            if int(band) != band or not 0 <= band < len(self.tunings):
+                raise ModelError(f"band {band} is not one of 0 to {len(self.tunings) - 1}")
+            self.band = int(band)
+        if pfd_clear is not None:
+            self.pfd_clear = bool(pfd_clear)
+            if self.pfd_clear:
+                self.up = self.dn = False
+                self.reset_at = math.inf
+        if reference is not None:
+            reference = bool(reference)
+            if reference and not self.reference:
+                while self.next_ref <= self.time:
+                    self.ref_index += 1
+                    self.next_ref = self.reference_edge(self.ref_index)
+            self.reference = reference
+
+    def _next_event(self):
+        events = [self.reset_at]
+        if self.reference:
+            events.append(self.next_ref)
+        if self._samples_up:
+            events.append(self._samples_up[0])
+        if self._samples_dn:
+            events.append(self._samples_dn[0])
+        if self.en and self.time < self.started_at + self.start_delay:
+            events.append(self.started_at + self.start_delay)
+        return min(events)
+
+    def advance(self, t_end):
+        """Run from self.time to t_end with the inputs held."""
+        if t_end < self.time:
+            raise ModelError(f"time runs forward only: {t_end} is before {self.time}")
+        while self.time < t_end or (self.reference and self.next_ref == self.time == t_end):
+            self._interval(t_end)
+
+    def _interval(self, t_end):
+        t = self.time
+        h, t_next = self.max_step, t + self.max_step
+        for event in (self._next_event(), t_end):
+            if event - t <= h:
+                h, t_next = event - t, event
+        h = max(h, 0.0)
+
+        # Pump current and park input for this interval
+        running = self.running
+        parked = running and self.cal
+        current = self.pump.output(self.state[1], self.up, self.dn) if running and not self.cal else 0.0
+        inputs = (current, self.vpark if parked else 0.0)
+        propagator = self._propagators[parked]
+
+        # Step the network and the oscillator phase
+        end, area = propagator.step(self.state, inputs, h)
+        fb_edge = False
+        if running:
+            v0 = self.v_eff
+            f0, slope = self.tunings[self.band].frequency_and_slope(v0)
+            advance = f0 * h + slope * (area - v0 * h)
+            remaining = (self.target - self.whole) - self.fraction
+
+            # Stop the interval at a feedback edge
+            if advance >= remaining and h > 0:
+                fb_edge = True
+                h, end, area = _crossing(propagator, self.state, inputs, f0, slope, remaining, h)
+                t_next = t + h
+                advance = f0 * h + slope * (area - v0 * h)
+                self.target += self.n_div
+
+            # Carry the root finder's residual on, so that it never accumulates over edges
+            self.whole, self.fraction = _carry(self.whole, self.fraction + advance)
+        self.state = end
+        self.time = t_next
+        self._events(fb_edge)
+
+    def _events(self, fb_edge):
+        t = self.time
+
+        # Clear the PFD before new edges are taken
+        if t >= self.reset_at:
+            self.up = self.dn = False
+            self.reset_at = math.inf
+
+        # Sample the flags
+        while self._samples_up and self._samples_up[0] <= t:
+            self._samples_up.pop(0)
+            self.up_late = int(self.up)
+        while self._samples_dn and self._samples_dn[0] <= t:
+            self._samples_dn.pop(0)
+            self.dn_late = int(self.dn)
+
+        if fb_edge:
+            self.fb_edges.append(t)
+            if not self.pfd_clear:
+                self.dn = True
+            self._samples_dn.append(t + self.sample_dn)
+            self._pair_feedback(t)
+        if self.reference and t >= self.next_ref:
+            self.ref_edges.append(t)
+            self.vctrl_at_ref.append(float(self.state[2]))
+            self.freq_at_ref.append(self.frequency())
+            if not self.pfd_clear:
+                self.up = True
+            self._samples_up.append(t + self.sample_up)
+            self._pair_reference(t)
+            self.ref_index += 1
+            self.next_ref = self.reference_edge(self.ref_index)
+        if self.up and self.dn and self.reset_at == math.inf:
+            self.reset_at = t + self.both_on
+
+    def _pair_feedback(self, t):
+        """Pair a feedback edge with the last reference edge if it lies within half a period."""
+        if self._unpaired_fb is not None:
+            self.last_error = math.nan
+        if self.ref_edges and t - self.ref_edges[-1] <= 0.5 * self.period:
+            self.last_error = t - self.ref_edges[-1]
+            self._unpaired_fb = None
+        else:
+            self._unpaired_fb = t
+
+    def _pair_reference(self, t):
+        """Pair a reference edge with a feedback edge not yet paired that came within half a period."""
+        if self._unpaired_fb is None:
+            return
+        if t - self._unpaired_fb <= 0.5 * self.period:
+            self.last_error = self._unpaired_fb - t
+        else:
+            self.last_error = math.nan
+        self._unpaired_fb = None
 
 
 def _pair_edges(reference, feedback, period):
@@ -477,42 +845,25 @@ def _pair_edges(reference, feedback, period):
 
 def simulate(loop, t_stop, vctrl0=None, state0=None, ref_first_edge=None, fb_phase0=0.0,
              step_at=None, step_s=0.0, max_step=1e-9):
-    """Event-driven run of the loop from t = 0 to t_stop.
+    """Event-driven run of the loop from t = 0 to t_stop, in lock mode (en high, cal low).
 
     The filter starts with every capacitor at vctrl0 (default the lock
-    point), or at state0 = (v(C1), vpump, vctrl). Reference rising edges
-    fall at ref_first_edge + k / f_ref (default first edge one period in),
-    and those due at or after step_at are delayed by step_s. The
-    oscillator starts fb_phase0 feedback cycles into the divider, and a
-    feedback edge is given each time its phase passes a whole multiple
-    of n_div cycles. The PFD is type 4: a reference edge sets up, a feedback
-    edge sets dn, and both clear both_on after the second one sets.
-    Intervals are capped at max_step, over which the oscillator is
-    linearised at the start: phase += f(v0)*h + df/dv(v0)*(integral of vctrl - v0*h).
+    point), or at state0 = (v(C1), vpump, vctrl[, v_gate]). Reference rising
+    edges fall at ref_first_edge + k / f_ref (default first edge one period
+    in), and those due at or after step_at are delayed by step_s. The
+    oscillator starts fb_phase0 feedback cycles into the divider.
     """
     period = 1.0 / loop.f_ref
-    if t_stop <= 0 or max_step <= 0:
-        raise ModelError("t_stop and max_step must be positive")
+    if t_stop <= 0:
+        raise ModelError("t_stop must be positive")
     if abs(step_s) >= period / 2:
         raise ModelError("a reference step must stay within half a period")
     if ref_first_edge is None:
         ref_first_edge = period
-
-    # Set the filter state
     if state0 is not None and vctrl0 is not None:
         raise ModelError("give vctrl0 or state0, not both")
     if state0 is None:
-        state = np.full(3, loop.lock_point() if vctrl0 is None else float(vctrl0))
-    else:
-        state = np.asarray(state0, dtype=float).copy()
-        if state.shape != (3,):
-            raise ModelError("state0 holds v(C1), vpump and vctrl")
-
-    # Set the oscillator phase as whole cycles and a fraction
-    if fb_phase0 < 0:
-        raise ModelError("fb_phase0 must not be negative")
-    whole, fraction = _carry(0, fb_phase0 * loop.n_div)
-    target = (whole // loop.n_div + 1) * loop.n_div
+        state0 = np.full(3, loop.lock_point() if vctrl0 is None else float(vctrl0))
 
     def reference_edge(index):
         nominal = ref_first_edge + index * period
@@ -520,67 +871,19 @@ def simulate(loop, t_stop, vctrl0=None, state0=None, ref_first_edge=None, fb_pha
             return nominal + step_s
         return nominal
 
-    propagator = _Propagator(loop.filter, max_step)
-    pump, tuning = loop.pump, loop.tuning
+    core = Core(loop.filter, loop.pump, [loop.tuning], loop.n_div, loop.f_ref, loop.both_on,
+                reference_edge, dynamics=loop.dynamics, state0=state0, fb_phase0=fb_phase0,
+                max_step=max_step)
 
     # Run half a period past t_stop to find the feedback edge of the last reference edge
-    t_end = t_stop + 0.5 * period
-    t = 0.0
-    up = dn = False
-    reset_at = math.inf
-    ref_index = 0
-    next_ref = reference_edge(0)
-    ref_edges, fb_edges, vctrl, osc_freq = [], [], [], []
-
-    while t < t_end:
-        h, t_next = max_step, t + max_step
-        for event in (next_ref, reset_at, t_end):
-            if event - t <= h:
-                h, t_next = event - t, event
-        v0 = state[2]
-        current = pump.output(state[1], up, dn)
-        f0, slope = tuning.frequency_and_slope(v0)
-        end, area = propagator.step(state, current, h)
-        advance = f0 * h + slope * (area - v0 * h)
-        remaining = (target - whole) - fraction
-
-        # Stop the interval at a feedback edge
-        fb_edge = advance >= remaining
-        if fb_edge:
-            h, end, area = _crossing(propagator, state, current, f0, slope, remaining, h)
-            t_next = t + h
-            advance = f0 * h + slope * (area - v0 * h)
-            target += loop.n_div
-
-        # Carry the root finder's residual on, so that it never accumulates over edges
-        whole, fraction = _carry(whole, fraction + advance)
-        state = end
-        t = t_next
-
-        # Clear the PFD before new edges are taken
-        if t >= reset_at:
-            up = dn = False
-            reset_at = math.inf
-        if fb_edge:
-            fb_edges.append(t)
-            dn = True
-        if t >= next_ref:
-            ref_edges.append(t)
-            vctrl.append(state[2])
-            osc_freq.append(tuning.frequency_and_slope(state[2])[0])
-            up = True
-            ref_index += 1
-            next_ref = reference_edge(ref_index)
-        if up and dn and reset_at == math.inf:
-            reset_at = t + loop.both_on
-
-    ref_edges = np.asarray(ref_edges)
-    fb_edges = np.asarray(fb_edges)
+    core.advance(t_stop + 0.5 * period)
+    ref_edges = np.asarray(core.ref_edges)
+    fb_edges = np.asarray(core.fb_edges)
     errors = _pair_edges(ref_edges, fb_edges, period)
     keep = ref_edges <= t_stop
     return Trace(ref_edges=ref_edges[keep], fb_edges=fb_edges[fb_edges <= t_stop],
-                 phase_error=errors[keep], vctrl=np.asarray(vctrl)[keep],
-                 osc_freq=np.asarray(osc_freq)[keep])
+                 phase_error=errors[keep], vctrl=np.asarray(core.vctrl_at_ref)[keep],
+                 osc_freq=np.asarray(core.freq_at_ref)[keep])
 
 
 def phase_step_response(loop, step_s, cycles=200, v_lock=None, lead_cycles=4, max_step=1e-9):

@@ -3,11 +3,12 @@
 import math
 import time
 
+import control
 import numpy as np
 import pytest
 
 from nerquad import model
-from nerquad.model import Filter, Loop, ModelError, Pump, Tuning
+from nerquad.model import Dynamics, Filter, Loop, ModelError, Pump, Tuning
 
 F_REF = 100e6
 N_DIV = 24
@@ -23,15 +24,17 @@ def nominal_filter():
 
 def straight_tuning(f_lock=F_LOCK, v_lock=V_LOCK, kvco=KVCO):
     vctrl = np.linspace(0.2, 1.6, 15)
-    return Tuning(vctrl, f_lock - kvco * (vctrl - v_lock))
+    return Tuning(vctrl, f_lock + kvco * (vctrl - v_lock))
 
 
 def even_pump(icp=ICP):
-    return Pump([0.4, 0.9, 1.4], [icp] * 3, [icp] * 3)
+    """Up sources icp into vpump and dn sinks it."""
+    return Pump([0.4, 0.9, 1.4], [icp] * 3, [-icp] * 3)
 
 
-def nominal_loop(pump=None):
-    return Loop(nominal_filter(), pump or even_pump(), straight_tuning(), n_div=N_DIV, f_ref=F_REF)
+def nominal_loop(pump=None, tuning=None, dynamics=None):
+    return Loop(nominal_filter(), pump or even_pump(), tuning or straight_tuning(), n_div=N_DIV,
+                f_ref=F_REF, dynamics=dynamics)
 
 
 def nodal_impedances(network, f):
@@ -47,6 +50,8 @@ def nodal_impedances(network, f):
     return voltages[1], voltages[2]
 
 
+# Filter
+
 def test_transimpedance_against_nodal_analysis():
     network = nominal_filter()
     a, b, c = network.state_space()
@@ -58,6 +63,7 @@ def test_transimpedance_against_nodal_analysis():
         assert network.input_impedance(f) == pytest.approx(z_in, rel=1e-12)
         assert network.transimpedance(f) == pytest.approx(z_trans, rel=1e-12)
         assert from_state == pytest.approx(z_trans, rel=1e-9)
+        assert control.evalfr(network.system(), 2j * np.pi * f) == pytest.approx(z_trans, rel=1e-9)
 
     # Check the low-frequency limit, a plain capacitor of C1 + C2 + C3
     f = 1e3
@@ -69,6 +75,110 @@ def test_transimpedance_against_nodal_analysis():
     assert np.allclose(np.array([network.c1, network.c2, network.c3]) @ a, 0, atol=1e-6)
     assert np.linalg.matrix_rank(a) == 2
 
+
+def test_fit_filter_recovers_known_values():
+    truth = nominal_filter()
+    freq = np.logspace(3, 9, 61)
+    z_in = truth.input_impedance(freq)
+    z_trans = truth.transimpedance(freq)
+    for guess in ((15e3, 30e-12, 2e-12, 2e3, 1e-12), (5e3, 100e-12, 0.4e-12, 8e3, 4e-12)):
+        fitted, worst = model.fit_filter(freq, z_in, z_trans, Filter(*guess), (2e5, 2e7), 0.01)
+        print(f"  from {guess}: {fitted}, worst error {worst:.2e}")
+        for name, value in zip(Filter.NAMES, truth.values()):
+            assert getattr(fitted, name) == pytest.approx(value, rel=1e-6)
+        assert worst < 1e-9
+
+
+def test_fit_filter_refuses_doubled_transimpedance():
+    truth = nominal_filter()
+    freq = np.logspace(3, 9, 61)
+    z_in = truth.input_impedance(freq)
+    z_trans = truth.transimpedance(freq)
+    print("  Z_trans doubled: the fit must miss it by more than the bound near crossover")
+    with pytest.raises(ModelError, match="misses the measured impedance"):
+        model.fit_filter(freq, z_in, 2 * z_trans, truth, (2e5, 2e7), 0.05)
+
+    # Check that a 2% ripple passes a 5% bound and fails a 1% one
+    rippled = z_in * (1 + 0.02 * np.sin(np.arange(freq.size)))
+    _, worst = model.fit_filter(freq, rippled, z_trans, truth, (2e5, 2e7), 0.05)
+    print(f"  2% ripple on Z_in: worst error {worst:.3f}")
+    assert 0.005 < worst < 0.05
+    with pytest.raises(ModelError):
+        model.fit_filter(freq, rippled, z_trans, truth, (2e5, 2e7), 0.01)
+
+
+@pytest.mark.parametrize("case", ["short", "band without points", "nan", "unsorted"])
+def test_fit_filter_refuses_bad_data(case):
+    truth = nominal_filter()
+    freq = np.logspace(3, 9, 61)
+    z_in = truth.input_impedance(freq)
+    z_trans = truth.transimpedance(freq)
+    arguments = {
+        "short": (freq[:10], z_in, z_trans, (2e5, 2e7)),
+        "band without points": (freq, z_in, z_trans, (2e10, 3e10)),
+        "nan": (freq, np.where(freq > 1e6, np.nan, z_in), z_trans, (2e5, 2e7)),
+        "unsorted": (freq[::-1], z_in[::-1], z_trans[::-1], (2e5, 2e7)),
+    }[case]
+    print(f"  {case} is refused")
+    with pytest.raises(ModelError):
+        model.fit_filter(*arguments[:3], truth, arguments[3], 0.05)
+
+
+# Tuning and pump
+
+def test_tuning_takes_its_sign_from_the_curve():
+    vctrl = np.linspace(0.3, 1.5, 7)
+    rising = Tuning(vctrl, 2.38e9 + 60e6 * vctrl)
+    falling = Tuning(vctrl, 2.5e9 - 60e6 * vctrl)
+    print(f"  rising slope {rising.slope(0.77) / 1e6:+.3f} MHz/V, falling {falling.slope(0.77) / 1e6:+.3f} MHz/V")
+    assert rising.slope(0.77) == pytest.approx(60e6, rel=1e-9)
+    assert falling.slope(0.77) == pytest.approx(-60e6, rel=1e-9)
+    assert rising.lock_point(2.44e9) == pytest.approx(1.0, abs=1e-9)
+    assert falling.lock_point(2.44e9) == pytest.approx(1.0, abs=1e-9)
+
+    # Extrapolate a little beyond the ends, and no further
+    assert rising.frequency(1.6) == pytest.approx(2.38e9 + 96e6, rel=1e-12)
+    assert np.allclose(rising.frequency([0.25, 0.8]), 2.38e9 + 60e6 * np.array([0.25, 0.8]), rtol=1e-12)
+    with pytest.raises(ModelError):
+        rising.frequency(2.5)
+    with pytest.raises(ModelError):
+        rising.lock_point(2.6e9)
+
+
+@pytest.mark.parametrize("freq", [[2.40e9, 2.41e9, 2.40e9, 2.42e9], [2.4e9] * 4, [2.4e9, np.nan, 2.41e9, 2.42e9]])
+def test_tuning_refuses_curves_that_do_not_tune_one_way(freq):
+    print(f"  {freq} is refused")
+    with pytest.raises(ModelError):
+        Tuning([0.4, 0.7, 1.0, 1.3], freq)
+
+
+def test_pump_signed_table():
+    pump = Pump([0.0, 0.4, 0.9, 1.4, 1.8], [0.0, 520e-6, 500e-6, 470e-6, 0.0],
+                [0.0, -470e-6, -500e-6, -540e-6, -20e-6])
+    print(f"  up(1.15) = {pump.up(1.15) * 1e6:.2f} uA, dn(1.15) = {pump.dn(1.15) * 1e6:.2f} uA")
+    assert pump.up(1.15) == pytest.approx(485e-6, rel=1e-12)
+    assert pump.dn(0.65) == pytest.approx(-485e-6, rel=1e-12)
+    assert pump.icp(0.9) == pytest.approx(500e-6, rel=1e-12)
+    assert pump.output(0.9, True, False) == pytest.approx(500e-6, rel=1e-12)
+    assert pump.output(0.4, False, True) == pytest.approx(-470e-6, rel=1e-12)
+    assert pump.output(1.4, True, True) == pytest.approx(-70e-6, rel=1e-9)
+    assert pump.output(2.5, False, True) == pytest.approx(-20e-6, rel=1e-12)
+    assert np.allclose(pump.up(np.array([0.2, 1.6])), [260e-6, 235e-6], rtol=1e-12)
+    with pytest.raises(ModelError):
+        Pump([0.9, 0.4], [1e-4, 1e-4], [-1e-4, -1e-4])
+
+
+def test_detector_current_of_an_ideal_pfd():
+    pump = Pump([0.9], [520e-6], [-480e-6])
+    offsets = np.array([-5e-9, 0.0, 2e-9])
+    current = model.detector_current(pump, 0.9, offsets, F_REF, 0.5e-9)
+    print("  mean currents (uA):", current * 1e6)
+    assert current == pytest.approx([F_REF * (520e-6 * 0.5e-9 - 480e-6 * 5.5e-9),
+                                     F_REF * 40e-6 * 0.5e-9,
+                                     F_REF * (520e-6 * 2.5e-9 - 480e-6 * 0.5e-9)], rel=1e-12)
+
+
+# Phase domain
 
 def test_bandwidth_and_margin_of_second_order_loop():
     network = Filter(r1=10e3, c1=50e-12, c2=1e-18, r3=1e-3, c3=1e-18)
@@ -101,60 +211,55 @@ def test_nominal_loop_figures():
     assert 55 < margin < 62
 
 
-def test_fit_filter_recovers_known_values():
-    truth = nominal_filter()
-    freq = np.logspace(3, 9, 61)
-    z_in = truth.input_impedance(freq)
-    z_trans = truth.transimpedance(freq)
-    for guess in ((15e3, 30e-12, 2e-12, 2e3, 1e-12), (5e3, 100e-12, 0.4e-12, 8e3, 4e-12)):
-        fitted, worst = model.fit_filter(freq, z_in, z_trans, Filter(*guess))
-        print(f"  from {guess}: {fitted}, worst error {worst:.2e}")
-        for name, value in zip(Filter.NAMES, truth.values()):
-            assert getattr(fitted, name) == pytest.approx(value, rel=1e-6)
-        assert worst < 1e-9
-
-    # Check that a distorted curve shows in the worst error
-    _, worst = model.fit_filter(freq, z_in * (1 + 0.02 * np.sin(np.arange(freq.size))), z_trans, truth)
-    print(f"  distorted Z_in: worst error {worst:.3f}")
-    assert worst > 0.005
-
-    with pytest.raises(ModelError):
-        model.fit_filter(freq[:10], z_in, z_trans, truth)
+def test_swapped_polarity_gives_negative_margin():
+    for name, loop in (("pump swapped", nominal_loop(pump=even_pump(-ICP))),
+                       ("tuning swapped", nominal_loop(tuning=straight_tuning(kvco=-KVCO)))):
+        fc, margin = loop.bandwidth_and_margin(V_LOCK)
+        print(f"  {name}: fc = {fc / 1e6:.3f} MHz, margin = {margin:.1f} deg")
+        assert margin < -90
+    fc, margin = nominal_loop(pump=even_pump(-ICP), tuning=straight_tuning(kvco=-KVCO)).bandwidth_and_margin(V_LOCK)
+    print(f"  both swapped: margin = {margin:.2f} deg")
+    assert 55 < margin < 62
 
 
-def test_tuning_on_straight_line():
-    vctrl = np.linspace(0.3, 1.5, 7)
-    tuning = Tuning(vctrl, 2.5e9 - 60e6 * vctrl)
-    lock = tuning.lock_point(2.44e9)
-    print(f"  lock point {lock:.9f} V, gain {tuning.gain(0.77) / 1e6:.3f} MHz/V")
-    assert lock == pytest.approx(1.0, abs=1e-9)
-    assert tuning.gain(0.77) == pytest.approx(60e6, rel=1e-9)
-    assert tuning.slope(0.77) == pytest.approx(-60e6, rel=1e-9)
-
-    # Extrapolate a little beyond the ends, and no further
-    assert tuning.frequency(1.6) == pytest.approx(2.5e9 - 96e6, rel=1e-12)
-    assert np.allclose(tuning.frequency([0.25, 0.8]), 2.5e9 - 60e6 * np.array([0.25, 0.8]), rtol=1e-12)
-    with pytest.raises(ModelError):
-        tuning.frequency(2.5)
-    with pytest.raises(ModelError):
-        tuning.lock_point(2.6e9)
-    with pytest.raises(ModelError):
-        Tuning(vctrl, 2.5e9 + 60e6 * vctrl)
+def test_tuning_dynamics_cost_margin():
+    dynamics = Dynamics(pole_hz=0.3e6, zero_hz=0.33e6)
+    assert dynamics.ratio == pytest.approx(0.3 / 0.33)
+    assert abs(dynamics.response(1e3)) == pytest.approx(1.0, abs=1e-4)
+    assert abs(dynamics.response(1e9)) == pytest.approx(0.3 / 0.33, rel=1e-4)
+    assert control.evalfr(dynamics.system(), 2j * np.pi * 0.3e6) == pytest.approx(dynamics.response(0.3e6), rel=1e-9)
+    plain = nominal_loop().bandwidth_and_margin(V_LOCK)
+    slowed = nominal_loop(dynamics=dynamics).bandwidth_and_margin(V_LOCK)
+    print(f"  without dynamics {plain[0] / 1e6:.3f} MHz {plain[1]:.2f} deg, "
+          f"with {slowed[0] / 1e6:.3f} MHz {slowed[1]:.2f} deg")
+    assert slowed[0] < plain[0] and slowed[1] < plain[1]
 
 
-def test_pump_quadratic_and_polarity():
-    pump = Pump([0.4, 0.9, 1.4], [520e-6, 500e-6, 470e-6], [470e-6, 500e-6, 540e-6])
-    print(f"  up(1.15) = {pump.up(1.15) * 1e6:.2f} uA, dn(1.15) = {pump.dn(1.15) * 1e6:.2f} uA")
-    assert pump.up(0.4) == pytest.approx(520e-6, rel=1e-12)
-    assert pump.dn(1.4) == pytest.approx(540e-6, rel=1e-12)
-    assert pump.icp(0.9) == pytest.approx(500e-6, rel=1e-12)
-    assert pump.output(0.9, True, False) == pytest.approx(-500e-6, rel=1e-12)
-    assert pump.output(0.4, False, True) == pytest.approx(470e-6, rel=1e-12)
-    assert pump.output(1.4, True, True) == pytest.approx(70e-6, rel=1e-9)
+def test_closed_loop_systems_against_open_loop():
+    loop = nominal_loop(dynamics=Dynamics(pole_hz=1e6, zero_hz=1.2e6))
+    systems = loop.closed_loop(V_LOCK)
+    for f in (1e4, 1e6, 3e6, 1e8):
+        g = loop.open_loop(f, V_LOCK)
+        s = 2j * np.pi * f
+        reference = control.evalfr(systems["reference"], s)
+        oscillator = control.evalfr(systems["oscillator"], s)
+        pump = control.evalfr(systems["pump"], s)
+        print(f"  {f / 1e6:7.2f} MHz: |ref| = {abs(reference):8.3f}, |osc| = {abs(oscillator):.3e}")
+        assert reference == pytest.approx(N_DIV * g / (1 + g), rel=1e-6)
+        assert oscillator == pytest.approx(1 / (1 + g), rel=1e-6)
+        expected = (loop.filter.transimpedance(f) * loop.dynamics.response(f) * 2 * np.pi * KVCO / s / (1 + g))
+        assert pump == pytest.approx(expected, rel=1e-6)
 
+    # Check the shapes: reference low-pass to N, oscillator high-pass
+    assert abs(control.evalfr(systems["reference"], 2j * np.pi * 1e3)) == pytest.approx(N_DIV, rel=1e-3)
+    assert abs(control.evalfr(systems["oscillator"], 2j * np.pi * 1e3)) < 1e-3
+    assert abs(control.evalfr(systems["oscillator"], 2j * np.pi * 1e9)) == pytest.approx(1.0, rel=1e-2)
+
+
+# Band search
 
 def unequal_bands():
-    """Eight bands with unequal steps and gains, code 0 the highest."""
+    """Eight bands with unequal steps and gains, code 0 the highest, rising with vctrl."""
     steps = [0.012, 0.019, 0.014, 0.017, 0.013, 0.018, 0.015]
     gains = [70e6, 66e6, 63e6, 61e6, 58e6, 57e6, 55e6, 52e6]
     vctrl = np.linspace(0.2, 1.6, 15)
@@ -162,13 +267,13 @@ def unequal_bands():
     tunings = []
     for code in range(8):
         f_centre = top * np.prod([1 - step for step in steps[:code]])
-        tunings.append(Tuning(vctrl, f_centre - gains[code] * (vctrl - V_LOCK)))
+        tunings.append(Tuning(vctrl, f_centre + gains[code] * (vctrl - V_LOCK)))
     return tunings
 
 
 def test_band_search_both_outcomes_of_each_bit():
     tunings = unequal_bands()
-    v_park = 0.6
+    v_park = 1.2
     for code in range(1, 8):
         edge = tunings[code].frequency(v_park)
         below = model.search_band(tunings, edge * (1 - 1e-6), v_park)
@@ -189,21 +294,24 @@ def test_band_search_lands_nearest_the_centre():
             except ModelError:
                 continue
 
-        # Park half of the local band step below the centre
-        lower = max(v for v in locks.values() if v < centre)
-        upper = min(v for v in locks.values() if v >= centre)
-        v_park = centre - 0.5 * (upper - lower)
+        # Park half of the local band step above the centre, because the lock lies below vpark
+        lower = max(v for v in locks.values() if v <= centre)
+        upper = min(v for v in locks.values() if v > centre)
+        v_park = centre + 0.5 * (upper - lower)
         nearest = min(locks, key=lambda code: abs(locks[code] - centre))
         code = model.search_band(tunings, f_target, v_park)
         print(f"  {f_target / 1e9:.3f} GHz: park {v_park:.3f} V, code {code} locks at {locks[code]:.3f} V, "
               f"nearest code {nearest}")
         assert code == nearest
+        assert locks[code] <= v_park
 
 
 def test_band_search_needs_every_band():
     with pytest.raises(ModelError):
         model.search_band(unequal_bands()[:7], 2.4e9, 0.6)
 
+
+# Time domain
 
 def test_simulation_speed():
     loop = nominal_loop()
@@ -218,21 +326,22 @@ def test_simulation_speed():
 
 
 def test_step_response_against_linear_model():
-    loop = nominal_loop()
-    step = 20e-12
-    times, errors = model.phase_step_response(loop, step, cycles=200)
-    assert errors[0] == pytest.approx(-step, rel=1e-9)
+    for dynamics in (None, Dynamics(pole_hz=0.35e6, zero_hz=0.39e6)):
+        loop = nominal_loop(dynamics=dynamics)
+        step = 20e-12
+        times, errors = model.phase_step_response(loop, step, cycles=200)
+        assert errors[0] == pytest.approx(-step, rel=1e-9)
 
-    # Compare half a period later as well, because the pump delivers each
-    # cycle's charge at its start while the linear model spreads it over the cycle
-    linear = loop.closed_loop_step(times, step, V_LOCK)
-    shifted = loop.closed_loop_step(times + 0.5 / F_REF, step, V_LOCK)
-    plain_pct = model.model_error_pct(times, errors, times, linear, step)
-    shifted_pct = model.model_error_pct(times, errors, times, shifted, step)
-    print(f"  {step * 1e12:.0f} ps step: {plain_pct:.2f} % of the step from the linear model, "
-          f"{shifted_pct:.2f} % half a period later")
-    assert plain_pct < 6.0
-    assert shifted_pct < 1.0
+        # Compare half a period later as well, because the pump delivers each
+        # cycle's charge at its start while the linear model spreads it over the cycle
+        linear = loop.closed_loop_step(times, step, V_LOCK)
+        shifted = loop.closed_loop_step(times + 0.5 / F_REF, step, V_LOCK)
+        plain_pct = model.model_error_pct(times, errors, times, linear, step)
+        shifted_pct = model.model_error_pct(times, errors, times, shifted, step)
+        print(f"  {step * 1e12:.0f} ps step, dynamics {dynamics and dynamics.ratio}: {plain_pct:.2f} % of the step "
+              f"from the linear model, {shifted_pct:.2f} % half a period later")
+        assert plain_pct < 6.0
+        assert shifted_pct < 1.0
 
 
 def test_open_loop_edge_count_over_long_run():
@@ -240,7 +349,7 @@ def test_open_loop_edge_count_over_long_run():
 
     # Run 600 ppm fast so that the count ends mid-way between two edges
     f_osc = F_LOCK * (1 + 600e-6)
-    vctrl0 = V_LOCK - (f_osc - F_LOCK) / KVCO
+    vctrl0 = V_LOCK + (f_osc - F_LOCK) / KVCO
     phase0 = 0.3
     t_stop = 20e-6
     trace = model.simulate(loop, t_stop, vctrl0=vctrl0, fb_phase0=phase0, max_step=1e-6)
@@ -265,13 +374,13 @@ def test_late_feedback_gives_positive_error_and_is_pulled_back():
         print(f"  feedback {offset * 1e9:+.0f} ns: errors {error[0] * 1e12:+.1f}, {error[1] * 1e12:+.1f}, "
               f"{error[10] * 1e12:+.1f} ps ... {error[-1] * 1e12:+.3f} ps, "
               f"vctrl after one cycle {trace.vctrl[1]:.4f} V")
-        # Allow a little for the up pulse speeding the oscillator before a late feedback edge
+        # Allow a little for the dn pulse slowing the oscillator before a leading feedback edge
         assert error[0] == pytest.approx(offset, abs=1e-12)
         assert abs(error[-1]) < 0.02 * abs(offset)
         if offset > 0:
-            assert trace.vctrl[1] < V_LOCK and trace.osc_freq[1] > F_LOCK
+            assert trace.vctrl[1] > V_LOCK and trace.osc_freq[1] > F_LOCK
         else:
-            assert trace.vctrl[1] > V_LOCK and trace.osc_freq[1] < F_LOCK
+            assert trace.vctrl[1] < V_LOCK and trace.osc_freq[1] < F_LOCK
 
 
 def test_model_error_pct_known_gap():
