@@ -21,6 +21,7 @@ vdn dn 0 {vdd*dn_on}
 vdnb dnb 0 {vdd*(1-dn_on)}
 vcal cal 0 0
 vout vpump 0 0.9
+.csparam vtop={vdd}
 
 .control
 set wr_singlescale
@@ -29,12 +30,12 @@ op
 print v(vpark)
 alterparam up_on=1
 reset
-dc vout 0 1.9 0.02
+dc vout 0 $&vtop 0.05
 wrdata pump_up.txt i(vout)
 alterparam up_on=0
 alterparam dn_on=1
 reset
-dc vout 0 1.9 0.02
+dc vout 0 $&vtop 0.05
 wrdata pump_dn.txt i(vout)
 quit
 .endc

@@ -1,16 +1,36 @@
 """Model bench: block characterisation and loop fit."""
 
 import dataclasses
+import math
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
+import scipy.optimize
 
 from nerquad import measure, model, osc, spice
+from nerquad.plant import PlantCase
 
 F_TARGET = 2.4e9
+F_REF = 100e6
 FIRST_CUT = model.Filter(10e3, 60e-12, 1.2e-12, 6e3, 1.2e-12)
-FIT_BOUND = 0.05
+FIT_DECADES = 1.0
+STEP = 300e-12
+STEP_CYCLES = 200
+
+# Detector timing run: a clean cycle, then lags and leads of rising size in turn
+TIMING_FIRST = 10e-9
+TIMING_LAGS = np.arange(0.5e-9, 1.95e-9, 0.2e-9)
+TIMING_OFFSETS = np.concatenate([[0.0], np.ravel(np.column_stack([TIMING_LAGS, -TIMING_LAGS]))])
+TIMING_EDGE = 80e-12
+TIMING_HIGH = 4e-9
+TIMING_READ = 6e-9
+
+# Start-up run, in step with benches/model_start.sp
+START_ENABLE = 20e-9
+START_CAL = 1.2e-6
+START_SETTLED = 0.01
 
 
 @dataclasses.dataclass
@@ -22,10 +42,18 @@ class Characterisation:
     pump: model.Pump
     vpark: float
     both_on: float
+    sample_delays: tuple
     band: int
     v_lock: float
+    impedance: tuple
     filter: model.Filter
     fit_error: float
+    fit_band: tuple
+    dynamics: dict
+    park_tau: float
+    start_delay: float
+    ref_ok_delay: float
+    source: str
     loop: model.Loop
 
     @property
@@ -43,28 +71,172 @@ def pump_currents(corner, folder):
     if "v(vpark)" not in values:
         raise spice.SimulationError("model_pump printed no v(vpark)")
     tables = {branch: spice.read_table(folder / f"pump_{branch}.txt") for branch in ("up", "dn")}
-    sweep = tables["up"]["v-sweep"]
-    if sweep.size != tables["dn"]["v-sweep"].size or np.any(sweep != tables["dn"]["v-sweep"]):
-        raise spice.SimulationError("the up and dn sweeps do not share their points")
-
-    # The source's current runs into its positive node, vpump, so it is the pump's current into vpump
-    return model.Pump(sweep, tables["up"]["i(vout)"], tables["dn"]["i(vout)"]), values["v(vpark)"]
+    return pump_from_sweeps(tables["up"], tables["dn"]), values["v(vpark)"]
 
 
-def both_on_time(corner, folder):
-    """PFD both-on time with reference and feedback edges together."""
+def pump_from_sweeps(up, dn):
+    """Pump model from the DC sweeps of vpump with up alone and dn alone on.
+
+    The forcing source's current runs into its positive node, vpump, so it
+    is the pump's current into vpump with its sign.
+    """
+    for name, table in (("up", up), ("dn", dn)):
+        if "v-sweep" not in table or "i(vout)" not in table:
+            raise measure.MeasurementError(f"the {name} sweep lacks v-sweep or i(vout)")
+    sweep = up["v-sweep"]
+    if sweep.shape != dn["v-sweep"].shape or np.any(sweep != dn["v-sweep"]):
+        raise measure.MeasurementError("the up and dn sweeps do not share their points")
+    pump = model.Pump(sweep, up["i(vout)"], dn["i(vout)"])
+    middle = 0.5 * (sweep[0] + sweep[-1])
+    if not (pump.up(middle) * pump.dn(middle) < 0):
+        raise measure.MeasurementError(f"up ({pump.up(middle) * 1e6:.1f} uA) and dn ({pump.dn(middle) * 1e6:.1f} uA) "
+                                       f"do not push vpump opposite ways at {middle:.2f} V")
+    return pump
+
+
+def timing_source(vdd, offsets=TIMING_OFFSETS):
+    """Feedback source for the timing run: one edge offset from each reference edge."""
+    points = [(0.0, 0.0)]
+    for index, offset in enumerate(offsets):
+        rise = TIMING_FIRST + index / F_REF + offset
+        fall = rise + TIMING_EDGE + TIMING_HIGH
+        points += [(rise, 0.0), (rise + TIMING_EDGE, vdd), (fall, vdd), (fall + TIMING_EDGE, 0.0)]
+    pairs = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+    return f"vfb fbsrc 0 pwl({pairs})\n"
+
+
+def _pulse(rises, falls, start, stop):
+    """Width of the first pulse that rises between start and stop."""
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size == 0:
+        return None
+    later = falls[falls > inside[0]]
+    return later[0] - inside[0] if later.size else None
+
+
+def _threshold(offsets, flags, name):
+    """Offset between the largest one with the flag low and the smallest with it high."""
+    order = np.argsort(offsets)
+    offsets, flags = offsets[order], flags[order]
+    if not np.any(flags) or np.all(flags):
+        raise measure.MeasurementError(f"{name} does not change over the offsets "
+                                       f"{offsets[0] * 1e9:.2f} to {offsets[-1] * 1e9:.2f} ns")
+    first = np.argmax(flags)
+    if not np.all(flags[first:]):
+        raise measure.MeasurementError(f"{name} falls again as the offset grows")
+    return 0.5 * (offsets[first - 1] + offsets[first])
+
+
+def detector_timing(table, vdd, count=TIMING_OFFSETS.size):
+    """Both-on time and the lock window of each flag from the timing run.
+
+    For each reference edge the feedback edge within 3 ns gives the
+    offset (positive when feedback lags). The later of the up and dn
+    pulses lasts the both-on time. Each flag is read 6 ns after its
+    reference edge, and its window is the offset at which it turns on.
+    Returns both_on and the windows of up_late (lags) and dn_late (leads).
+    """
+    level = vdd / 2
+    names = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "v(up_late)", "v(dn_late)")
+    missing = [name for name in ("time",) + names if name not in table]
+    if missing:
+        raise measure.MeasurementError(f"the timing run lacks {', '.join(missing)}")
+    time = table["time"]
+    edges = {name: (measure.edge_times(time, table[name], level, "rise"),
+                    measure.edge_times(time, table[name], level, "fall")) for name in names[:4]}
+    reference, feedback = edges["v(ref)"][0], edges["v(fb)"][0]
+    if reference.size != count or feedback.size != count:
+        raise measure.MeasurementError(f"{reference.size} reference and {feedback.size} feedback edges, "
+                                       f"{count} expected")
+    offsets = feedback - reference
+    if np.any(np.abs(offsets) > 3e-9):
+        raise measure.MeasurementError("a feedback edge lies more than 3 ns from its reference edge")
+
+    widths, up_flags, dn_flags = [], [], []
+    for ref, offset in zip(reference, offsets):
+        later = "v(dn)" if offset > 0 else "v(up)"
+        width = _pulse(*edges[later], ref + min(offset, 0.0) - 0.2e-9, ref + max(offset, 0.0) + 1.5e-9)
+        if width is None:
+            raise measure.MeasurementError(f"no {later} pulse at the edge pair near {ref * 1e9:.1f} ns")
+        widths.append(width)
+        read = ref + TIMING_READ
+        up_flags.append(np.interp(read, time, table["v(up_late)"]) > level)
+        dn_flags.append(np.interp(read, time, table["v(dn_late)"]) > level)
+    widths, up_flags, dn_flags = np.array(widths), np.array(up_flags), np.array(dn_flags)
+
+    lags, leads = offsets > 0.3e-9, offsets < -0.3e-9
+    if np.any(dn_flags[lags]) or np.any(up_flags[leads]):
+        raise measure.MeasurementError("a flag turned on for an offset of the other sign")
+    return {"both_on": float(np.mean(widths[lags | leads])),
+            "window_up": float(_threshold(offsets[lags], up_flags[lags], "up_late")),
+            "window_dn": float(_threshold(-offsets[leads], dn_flags[leads], "dn_late"))}
+
+
+def timing(corner, folder):
+    """Both-on time and flag sample delays after their edges, from one detector run."""
     folder = pathlib.Path(folder)
-    spice.run(spice.render("model_pfd", corner), "model_pfd", folder)
-    table = spice.read_table(folder / "pfd_edges.txt")
-    level = corner.vdd / 2
-    widths = []
-    for name in ("v(up)", "v(dn)"):
-        rises = measure.edge_times(table["time"], table[name], level, "rise", start=14e-9)
-        falls = measure.edge_times(table["time"], table[name], level, "fall", start=14e-9)
-        if rises.size < 2 or falls.size < 2:
-            raise spice.SimulationError(f"{name} gave no pulses")
-        widths += [fall - rise for rise, fall in zip(rises, falls[falls > rises[0]])]
-    return float(np.mean(widths))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fb_source.inc").write_text(timing_source(corner.vdd))
+    stop = TIMING_FIRST + TIMING_OFFSETS.size / F_REF
+    spice.run(spice.render("model_timing", corner, params={"tstop": stop}), "model_timing", folder)
+    result = detector_timing(spice.read_table(folder / "pfd_timing.txt"), corner.vdd)
+    result["sample_delays"] = (result["window_up"] + result["both_on"], result["window_dn"] + result["both_on"])
+    return result
+
+
+def start_timing(table, vdd, enable=START_ENABLE, cal=START_CAL):
+    """Bias start, park time constant and ref_ok's fall delay from the start-up run.
+
+    The bias has started when the oscillator's bias current last enters 1%
+    of its value at cal. C1 then parks from its value at cal toward vpark,
+    and the park time constant is when it has covered 1 - 1/e of the way.
+    ref_ok's delay runs from the last reference edge to its fall.
+    """
+    names = ("i(vmvco)", "v(vpark)", "v(xlf.c1top)", "v(ref)", "v(ref_ok)")
+    missing = [name for name in ("time",) + names if name not in table]
+    if missing:
+        raise measure.MeasurementError(f"the start-up run lacks {', '.join(missing)}")
+    time = table["time"]
+    if not time[0] <= enable < cal < time[-1]:
+        raise measure.MeasurementError("the start-up run does not span en and cal")
+
+    # Time the bias start
+    current = table["i(vmvco)"]
+    final = np.interp(cal, time, current)
+    if final <= 0:
+        raise measure.MeasurementError("the oscillator's bias carries no current at cal")
+    outside = np.nonzero((time < cal) & (np.abs(current - final) > START_SETTLED * abs(final)))[0]
+    settled = time[outside[-1] + 1] if outside.size else time[0]
+    bias_start = settled - enable
+    if bias_start <= 0:
+        raise measure.MeasurementError("the bias settled before en rose")
+
+    # Time the park from cal
+    after = time >= cal
+    vpark = table["v(vpark)"][-1]
+    start = np.interp(cal, time, table["v(xlf.c1top)"])
+    share = (table["v(xlf.c1top)"][after] - start) / (vpark - start)
+    crossed = np.nonzero(share >= 1 - math.exp(-1))[0]
+    if abs(vpark - start) < 0.1 or crossed.size == 0:
+        raise measure.MeasurementError("C1 does not park toward vpark after cal")
+    park_tau = time[after][crossed[0]] - cal
+
+    # Time ref_ok after the last reference edge
+    level = vdd / 2
+    reference = measure.edge_times(time, table["v(ref)"], level, "rise")
+    if reference.size < 2:
+        raise measure.MeasurementError("the reference gave no edges")
+    falls = measure.edge_times(time, table["v(ref_ok)"], level, "fall", start=reference[0])
+    if np.interp(reference[-1], time, table["v(ref_ok)"]) < level or falls.size == 0:
+        raise measure.MeasurementError("ref_ok was not high at the last reference edge or never fell")
+    return {"bias_start": float(bias_start), "park_tau": float(park_tau),
+            "ref_ok_delay": float(falls[-1] - reference[-1]), "vpark": float(vpark)}
+
+
+def start_up(corner, folder):
+    folder = pathlib.Path(folder)
+    spice.run(spice.render("model_start", corner), "model_start", folder)
+    return start_timing(spice.read_table(folder / "start_waves.txt"), corner.vdd)
 
 
 def filter_impedance(corner, folder, band, v_lock):
@@ -78,66 +250,158 @@ def filter_impedance(corner, folder, band, v_lock):
     return table["frequency"], z_in, z_trans
 
 
+def measured_margins(loop, impedance, v_lock):
+    """Bandwidth and phase margin with the measured transimpedance in place of the fitted filter."""
+    freq, _, z_trans = impedance
+    return model.margins(freq, loop.open_loop(freq, v_lock, transimpedance=z_trans))
+
+
+def _source(corner):
+    """Name of the run that made this characterisation."""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "outside git"
+    return (f"model bench at {corner.name} ({corner.process or 'process unnamed'}, {corner.vdd:g} V, "
+            f"{corner.temp:g} C), commit {commit}, schematic")
+
+
 def characterise(corner, folder):
     """Measure the blocks at this corner and fit the loop model to them."""
     folder = pathlib.Path(folder)
     print(f"characterising at {corner.name}", flush=True)
 
-    # Measure the oscillator, pump and detector
+    # Measure the oscillator, pump, detector and start-up
     curves = osc.tuning_curves(corner, folder / "osc")
     tunings = [model.Tuning(*curves[band]) for band in range(8)]
     pump, vpark = pump_currents(corner, folder / "pump")
-    both_on = both_on_time(corner, folder / "pfd")
+    detector = timing(corner, folder / "timing")
+    start = start_up(corner, folder / "start")
+    print(f"both-on {detector['both_on'] * 1e9:.3f} ns, windows {detector['window_up'] * 1e9:.2f} and "
+          f"{detector['window_dn'] * 1e9:.2f} ns, bias start {start['bias_start'] * 1e9:.0f} ns, "
+          f"park {start['park_tau'] * 1e9:.1f} ns, ref_ok {start['ref_ok_delay'] * 1e9:.1f} ns", flush=True)
 
     # Pick the band as the band search will, then the lock point
     band = model.search_band(tunings, F_TARGET, vpark)
     v_lock = tunings[band].lock_point(F_TARGET)
     print(f"band {band}, lock at {v_lock:.3f} V", flush=True)
+    dynamics = {"pole_hz": None, "zero_hz": None}
 
-    # Fit the filter to its impedance with the real loads at the lock point, bounded near crossover
-    freq, z_in, z_trans = filter_impedance(corner, folder / "filter", band, v_lock)
-    measured = model.Loop(FIRST_CUT, pump, tunings[band], both_on=both_on)
-    crossover, _ = model.margins(freq, measured.open_loop(freq, v_lock, transimpedance=z_trans))
-    fitted, fit_error = model.fit_filter(freq, z_in, z_trans, FIRST_CUT, (crossover / 10, crossover * 10), FIT_BOUND)
-    loop = model.Loop(fitted, pump, tunings[band], both_on=both_on)
-    return Characterisation(corner, tunings, pump, vpark, both_on, band, v_lock,
-                            fitted, fit_error, loop)
+    # Fit the filter to its impedance with the real loads near the crossover
+    impedance = filter_impedance(corner, folder / "filter", band, v_lock)
+    measured = model.Loop(FIRST_CUT, pump, tunings[band], both_on=detector["both_on"])
+    crossover, _ = measured_margins(measured, impedance, v_lock)
+    fit_band = (crossover / 10 ** FIT_DECADES, crossover * 10 ** FIT_DECADES)
+    fitted, fit_error = model.fit_filter(*impedance, FIRST_CUT, fit_band, bound=math.inf)
+    loop = model.Loop(fitted, pump, tunings[band], both_on=detector["both_on"],
+                      dynamics=model.Dynamics(dynamics["pole_hz"], dynamics["zero_hz"]))
+    return Characterisation(corner=corner, tunings=tunings, pump=pump, vpark=vpark,
+                            both_on=detector["both_on"], sample_delays=detector["sample_delays"],
+                            band=band, v_lock=v_lock, impedance=impedance, filter=fitted,
+                            fit_error=fit_error, fit_band=fit_band, dynamics=dynamics,
+                            park_tau=start["park_tau"], start_delay=start["bias_start"],
+                            ref_ok_delay=start["ref_ok_delay"], source=_source(corner), loop=loop)
+
+
+def _meeting_point(tuning, f):
+    """vctrl at which a band meets f, extrapolated as far as the tuning allows."""
+    low, high = tuning.low - tuning.reach, tuning.high + tuning.reach
+    if (tuning.frequency(low) - f) * (tuning.frequency(high) - f) > 0:
+        raise model.ModelError(f"the band does not reach {f / 1e9:.4f} GHz")
+    return scipy.optimize.brentq(lambda v: tuning.frequency(v) - f, low, high, xtol=1e-12)
+
+
+def lock_range(tunings, vpark, f_target=F_TARGET):
+    """Lowest and highest lock point that the band search can leave, for any target near f_target.
+
+    The search ends in the lowest band that is still fast at vpark. For a
+    target between the next band's frequency at vpark and this band's, the
+    lock point lies between vpark and where this band meets the next one's
+    frequency, below vpark for a positive gain. Only the pairs of bands
+    whose boundary lies within 2.5% of f_target count.
+    """
+    points = [vpark]
+    for code in range(len(tunings) - 1):
+        boundary = tunings[code + 1].frequency(vpark)
+        if abs(boundary / f_target - 1) <= 0.025:
+            points.append(_meeting_point(tunings[code], boundary))
+    if len(points) == 1:
+        raise model.ModelError("no band boundary lies within 2.5% of the target at vpark")
+    return min(points), max(points)
+
+
+def step_figures(times, errors, step):
+    """Overshoot as a share of the step, and the last time the error lies 10% of the step from its final mean."""
+    times, errors = np.asarray(times), np.asarray(errors)
+    if times.size < 40 or times.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("a step response needs 40 or more finite cycles")
+    final = np.mean(errors[-20:])
+    sign = math.copysign(1.0, -errors[0]) if errors[0] else 1.0
+    overshoot = 100.0 * max(0.0, np.max(sign * (errors - final))) / abs(step)
+    outside = np.nonzero(np.abs(errors - final) > 0.1 * abs(step))[0]
+    settle = times[outside[-1] + 1] if outside.size and outside[-1] + 1 < times.size else (
+        times[-1] if outside.size else times[0])
+    return overshoot, settle
 
 
 def report(result):
     """Print the model's figures for signoff."""
-    bandwidth, margin = result.loop.bandwidth_and_margin(result.v_lock)
-    icp = result.pump.icp(result.v_lock)
-    up, dn = result.pump.up(result.v_lock), result.pump.dn(result.v_lock)
+    loop, v_lock = result.loop, result.v_lock
+    bandwidth, margin = measured_margins(loop, result.impedance, v_lock)
+    fit_bandwidth, fit_margin = loop.bandwidth_and_margin(v_lock)
+    icp = result.pump.icp(v_lock)
+    up, dn = result.pump.up(v_lock), result.pump.dn(v_lock)
+    low, high = lock_range(result.tunings, result.vpark)
+    window_low, window_high = result.corner.window
+    centre = 0.5 * (window_low + window_high)
+
+    # Loop rows
     spice.emit("bandwidth_mhz", bandwidth / 1e6)
     spice.emit("phase_margin_deg", margin)
-    spice.emit("icp_r1_v", icp * result.filter.r1)
+    spice.emit("filter_fit_error_pct", 100 * result.fit_error)
+    spice.emit("fit_bandwidth_mhz", fit_bandwidth / 1e6)
+    spice.emit("fit_phase_margin_deg", fit_margin)
+
+    # Gains at lock
     spice.emit("icp_ua", icp * 1e6)
-    spice.emit("pump_mismatch_pct", 100 * (up + dn) / icp)
-    spice.emit("kvco_mhz_per_v", result.loop.kvco(result.v_lock) / 1e6)
+    spice.emit("icp_r1_v", icp * result.filter.r1)
+    spice.emit("pump_mismatch_pct", 100 * (up + dn) / (2 * icp))
+    spice.emit("kvco_mhz_per_v", loop.kvco(v_lock) / 1e6)
     spice.emit("lock_band", result.band)
-    spice.emit("lock_vctrl_v", result.v_lock)
+    spice.emit("lock_vctrl_v", v_lock)
     spice.emit("lock_window_pct", 100 * result.window_position)
+
+    # Park voltage against the lock points the search can leave
     spice.emit("vpark_v", result.vpark)
+    spice.emit("lock_range_low_v", low)
+    spice.emit("lock_range_high_v", high)
+    spice.emit("lock_range_centre_offset_mv", 1e3 * (0.5 * (low + high) - centre))
+    spice.emit("lock_range_margin_mv", 1e3 * min(low - window_low, window_high - high))
+
+    # Detector, start-up and filter
     spice.emit("both_on_ns", result.both_on * 1e9)
+    spice.emit("window_up_ns", (result.sample_delays[0] - result.both_on) * 1e9)
+    spice.emit("window_dn_ns", (result.sample_delays[1] - result.both_on) * 1e9)
+    spice.emit("start_delay_ns", result.start_delay * 1e9)
+    spice.emit("park_tau_ns", result.park_tau * 1e9)
+    spice.emit("ref_ok_delay_ns", result.ref_ok_delay * 1e9)
     for name, value, scale in zip(("r1_kohm", "c1_pf", "c2_pf", "r3_kohm", "c3_pf"),
                                   result.filter.values(), (1e-3, 1e12, 1e12, 1e-3, 1e12)):
         spice.emit(name, value * scale)
-    spice.emit("filter_fit_error_pct", 100 * result.fit_error)
 
     # Step response of the event-driven model
-    step = 300e-12
-    times, errors = model.phase_step_response(result.loop, step, cycles=200, v_lock=result.v_lock)
-    outside = np.nonzero(np.abs(errors) > 0.05 * step)[0]
-    if outside.size and outside[-1] + 1 >= times.size:
-        raise model.ModelError("the step response does not settle within 5% in 200 cycles")
-    spice.emit("step_settle_ns", (times[outside[-1] + 1] if outside.size else times[0]) * 1e9)
+    times, errors = model.phase_step_response(loop, STEP, cycles=STEP_CYCLES, v_lock=v_lock)
+    overshoot, settle = step_figures(times, errors, STEP)
+    spice.emit("step_overshoot_pct", overshoot)
+    spice.emit("step_settle_ns", settle * 1e9)
 
 
 def main(bench):
     corner = spice.Corner()
     try:
         result = characterise(corner, corner.folder)
+        PlantCase.from_characterisation(result).save(corner.folder / "plant_case.json")
         report(result)
     except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -217,3 +217,45 @@ def worst(values, key=abs):
     if not values:
         raise MeasurementError("nothing to take the worst of")
     return max(values, key=key)
+
+
+def lock_figures(reference_edges, feedback_edges, clock_edges, stop, clock_hz, count=20):
+    """Phase and frequency error over the last count reference edges before a run's stop.
+
+    The reference edges taken are the last count that lie at least half a
+    reference period before stop, and each must have a feedback edge within
+    half a period. The feedback must run to within 1.5 reference periods of
+    stop, and the clock to within two of its own periods, so a stalled
+    divider or oscillator fails. Returns the largest |feedback - reference|
+    (s), the clock's frequency error over the span from the first of those
+    reference edges to the stop (ppm), and the span's start.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    clock = np.asarray(clock_edges, dtype=float)
+    for name, edges in (("reference", reference), ("feedback", feedback), ("clock", clock)):
+        if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError(f"the {name} edges must be two or more finite times that rise strictly")
+    if not (np.isfinite(stop) and clock_hz > 0 and count >= 2):
+        raise MeasurementError("the stop, clock frequency and count must be finite and positive")
+    period = float(np.median(np.diff(reference)))
+
+    # Require every edge train to run up to the stop
+    if stop < reference[-1]:
+        raise MeasurementError("a reference edge lies after the stop")
+    if stop - feedback[-1] > 1.5 * period:
+        raise MeasurementError(f"the feedback stops {(stop - feedback[-1]) * 1e9:.1f} ns before the run does")
+    if stop - clock[-1] > 2.0 / clock_hz:
+        raise MeasurementError(f"the clock stops {(stop - clock[-1]) * 1e9:.1f} ns before the run does")
+
+    # Pair the last reference edges with their feedback edges
+    taken = reference[reference <= stop - 0.5 * period][-count:]
+    if taken.size < count:
+        raise MeasurementError(f"only {taken.size} reference edges before the stop, {count} needed")
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - taken[:, None]), axis=1)]
+    errors = nearest - taken
+    if np.any(np.abs(errors) > 0.5 * period):
+        raise MeasurementError(f"{np.count_nonzero(np.abs(errors) > 0.5 * period)} of the last {count} "
+                               "reference edges have no feedback edge within half a period")
+    span = clock[clock >= taken[0]]
+    return float(np.max(np.abs(errors))), frequency_error_ppm(span, clock_hz), float(taken[0])

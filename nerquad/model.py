@@ -102,7 +102,7 @@ def _complex_data(freq, z_in, z_trans):
     return freq, z_in, z_trans
 
 
-def fit_filter(freq, z_in, z_trans, guess, band, bound, max_evaluations=2000):
+def fit_filter(freq, z_in, z_trans, guess, band, bound=math.inf, max_evaluations=2000):
     """Fit R1, C1, C2, R3, C3 to .ac data of Z_in and Z_trans.
 
     Least squares on log(Z_model / Z_measured), whose real part is the

@@ -1,4 +1,4 @@
-* Nerquad PFD both-on time for the loop model
+* Nerquad detector timing for the loop model
 
 * supply and bias
 vsup vdd 0 {vdd}
@@ -9,9 +9,11 @@ xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reference and feedback edges together, each through a source impedance
-vref refsrc 0 pulse(0 {vdd} 5n 80p 80p 5n 10n)
-vfb fbsrc 0 pulse(0 {vdd} 5n 80p 80p 5n 10n)
+* reference every 10 ns, feedback from the generated edge list, each through a source impedance
+.param tstop=200n
+.csparam tstop={tstop}
+vref refsrc 0 pulse(0 {vdd} 10n 80p 80p 4.92n 10n)
+.include fb_source.inc
 rref refsrc ref 200
 rfb fbsrc fb 200
 
@@ -25,8 +27,8 @@ vout vpump 0 {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 40n 0 2p
-wrdata pfd_edges.txt v(ref) v(fb) v(up) v(dn)
+tran 20p $&tstop 0 20p
+wrdata pfd_timing.txt v(ref) v(fb) v(up) v(dn) v(up_late) v(dn_late)
 quit
 .endc
 .end
