@@ -2,6 +2,7 @@
 
 import json
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -224,3 +225,15 @@ def test_search_then_lock_is_deterministic():
     assert abs(error) < 1e-12 and (up_late, dn_late) == (0, 0)
     assert frequency == pytest.approx(2.4e9, rel=1e-7)
     assert outputs[0] == outputs[1]
+
+
+def test_committed_cases_load_and_run():
+    paths = sorted((pathlib.Path(__file__).parent / "cases").glob("plant_*.json"))
+    assert paths, "no committed plant case"
+    for path in paths:
+        case = PlantCase.load(path)
+        plant = Plant(case)
+        run(plant, 3e-6, en=1, cal=1, band=3)
+        print(f"  {path.name}: {case.source}; parked at {plant.vctrl:.3f} V, {plant.frequency / 1e9:.4f} GHz")
+        assert plant.vctrl == pytest.approx(case.vpark, abs=1e-3)
+        assert plant.frequency > 0

@@ -1,0 +1,111 @@
+# Lock point drift over temperature
+
+import copy
+import dataclasses
+import pathlib
+import re
+
+import numpy as np
+import scipy.optimize
+
+from nerquad import model, spice
+
+COLD, HOT = -40.0, 85.0
+OFFSET = 1e6
+COVERAGE = (2.34e9, 2.46e9)
+RAMP_STEPS = 11
+
+
+def at_temperature(corner, temp, folder):
+    """A copy of the corner whose header sets another temperature, same process and supply."""
+    text = corner.header.read_text()
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise spice.SimulationError(f"{corner.header} sets the temperature {count} times, once expected")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"header_{temp:g}C.spice"
+    header.write_text(text)
+    other = copy.copy(corner)
+    other.header = header
+    other.temp = float(temp)
+    other.name = f"{corner.name}_at_{temp:g}C"
+    return other
+
+
+def vpark_at(corner, folder):
+    """vpark from the bias block's operating point."""
+    log = spice.run(spice.render("model_vpark", corner), "model_vpark", folder)
+    values = spice.measures(log)
+    if "v(vpark)" not in values:
+        raise spice.SimulationError("model_vpark printed no v(vpark)")
+    return values["v(vpark)"]
+
+
+def _extended(curve, v):
+    """f(v) on the measured curve, continued beyond it as a straight line with the end slope."""
+    inside = min(max(v, curve.low), curve.high)
+    frequency, slope = curve.frequency_and_slope(inside)
+    return frequency + slope * (v - inside)
+
+
+def _lock(curve_start, curve_end, share, target):
+    """vctrl where (1 - share) f_start(v) + share f_end(v) = target.
+
+    A lock point beyond the measured curves is where their end slopes
+    carry them, so a band that has left the window gives a negative margin.
+    """
+    def error(v):
+        return (1 - share) * _extended(curve_start, v) + share * _extended(curve_end, v) - target
+
+    low, high = min(curve_start.low, curve_end.low) - 10.0, max(curve_start.high, curve_end.high) + 10.0
+    if error(low) * error(high) > 0:
+        raise model.ModelError(f"the band does not tune through {target / 1e9:.4f} GHz")
+    return scipy.optimize.brentq(error, low, high, xtol=1e-9)
+
+
+@dataclasses.dataclass
+class Drift:
+    margin: float
+    calibrated: float
+    drifted: float
+    target: float
+    band: int
+    lock: float
+    cases: int
+
+
+def drift_margin(tunings, vparks, window, offset=OFFSET, coverage=COVERAGE, steps=RAMP_STEPS):
+    """Smallest distance from the window's edges of the lock point while the temperature ramps.
+
+    tunings and vparks hold the eight bands and vpark at each temperature
+    end. For each end, every band boundary (the next band's frequency at
+    vpark) inside the coverage gives two targets, offset either side. The
+    band search picks the band at that end, and the lock point then
+    follows the band as its curve moves linearly to the other end. The
+    loop follows a thermal ramp quasi-statically, so the lock point is
+    where the moving curve meets the target. Returns the worst case.
+    """
+    if set(tunings) != set(vparks) or len(tunings) != 2:
+        raise model.ModelError("drift needs the bands and vpark at two temperatures")
+    low, high = window
+    worst = None
+    cases = 0
+    for calibrated, drifted in (tuple(tunings), tuple(tunings)[::-1]):
+        start, end = tunings[calibrated], tunings[drifted]
+        vpark = vparks[calibrated]
+        boundaries = [start[code].frequency(vpark) for code in range(1, len(start))]
+        targets = [boundary + sign * offset for boundary in boundaries if coverage[0] <= boundary <= coverage[1]
+                   for sign in (-1, 1)]
+        for target in targets:
+            band = model.search_band(start, target, vpark)
+            for share in np.linspace(0, 1, steps):
+                lock = _lock(start[band], end[band], share, target)
+                margin = min(lock - low, high - lock)
+                cases += 1
+                if worst is None or margin < worst.margin:
+                    worst = Drift(margin, calibrated, drifted, target, band, lock, 0)
+    if worst is None:
+        raise model.ModelError("no band boundary lies inside the coverage")
+    worst.cases = cases
+    return worst
