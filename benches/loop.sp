@@ -1,6 +1,6 @@
 * Nerquad whole loop on transistors
 
-.param band=3 vlock=0.9 trel=3n tref=1 tstop=2u tmax=8.33p
+.param band=3 vlock=0.9 trel=3n tref=1 tstop=2u tmax=8.33p clear=0
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 
@@ -8,6 +8,7 @@
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vcal cal 0 0
+vclear pfd_clear 0 {vdd*clear}
 vb0 band0 0 {vdd*(band-2*floor(band/2))}
 vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 band2 0 {vdd*floor(band/4)}
@@ -19,7 +20,7 @@ rxo xo ref_in 50
 cpad ref_in 0 2p
 
 * the PLL and the pin loads
-xpll vdd 0 ref_in rst_n en cal 0 band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_late dn_late nerquad_pll
+xpll vdd 0 ref_in rst_n en cal pfd_clear band0 band1 band2 clk_i clk_q clk_cfg ref_ok up_late dn_late nerquad_pll
 cload_i clk_i 0 100f
 cload_q clk_q 0 100f
 

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import scipy.optimize
 
-from nerquad import measure, model, osc, spice
+from nerquad import drift, measure, model, osc, spice
 from nerquad.plant import PlantCase
 
 F_TARGET = 2.4e9
@@ -50,11 +50,11 @@ class Characterisation:
     fit_error: float
     fit_band: tuple
     dynamics: dict
-    park_tau: float
-    start_delay: float
-    ref_ok_delay: float
     source: str
     loop: model.Loop
+    park_tau: float = None
+    start_delay: float = None
+    ref_ok_delay: float = None
 
     @property
     def window_position(self):
@@ -267,20 +267,18 @@ def _source(corner):
             f"{corner.temp:g} C), commit {commit}, schematic")
 
 
-def characterise(corner, folder):
-    """Measure the blocks at this corner and fit the loop model to them."""
+def fit_loop(corner, folder):
+    """Measure what the loop model needs at this corner and fit it: tuning, pump, detector and filter."""
     folder = pathlib.Path(folder)
     print(f"characterising at {corner.name}", flush=True)
 
-    # Measure the oscillator, pump, detector and start-up
+    # Measure the oscillator, pump and detector
     curves = osc.tuning_curves(corner, folder / "osc")
     tunings = [model.Tuning(*curves[band]) for band in range(8)]
     pump, vpark = pump_currents(corner, folder / "pump")
     detector = timing(corner, folder / "timing")
-    start = start_up(corner, folder / "start")
     print(f"both-on {detector['both_on'] * 1e9:.3f} ns, windows {detector['window_up'] * 1e9:.2f} and "
-          f"{detector['window_dn'] * 1e9:.2f} ns, bias start {start['bias_start'] * 1e9:.0f} ns, "
-          f"park {start['park_tau'] * 1e9:.1f} ns, ref_ok {start['ref_ok_delay'] * 1e9:.1f} ns", flush=True)
+          f"{detector['window_dn'] * 1e9:.2f} ns", flush=True)
 
     # Pick the band as the band search will, then the lock point
     band = model.search_band(tunings, F_TARGET, vpark)
@@ -293,15 +291,27 @@ def characterise(corner, folder):
     measured = model.Loop(FIRST_CUT, pump, tunings[band], both_on=detector["both_on"])
     crossover, _ = measured_margins(measured, impedance, v_lock)
     fit_band = (crossover / 10 ** FIT_DECADES, crossover * 10 ** FIT_DECADES)
-    fitted, fit_error = model.fit_filter(*impedance, FIRST_CUT, fit_band, bound=math.inf)
+    fitted, fit_error = model.fit_filter(*impedance, FIRST_CUT, fit_band)
     loop = model.Loop(fitted, pump, tunings[band], both_on=detector["both_on"],
                       dynamics=model.Dynamics(dynamics["pole_hz"], dynamics["zero_hz"]))
     return Characterisation(corner=corner, tunings=tunings, pump=pump, vpark=vpark,
                             both_on=detector["both_on"], sample_delays=detector["sample_delays"],
                             band=band, v_lock=v_lock, impedance=impedance, filter=fitted,
                             fit_error=fit_error, fit_band=fit_band, dynamics=dynamics,
-                            park_tau=start["park_tau"], start_delay=start["bias_start"],
-                            ref_ok_delay=start["ref_ok_delay"], source=_source(corner), loop=loop)
+                            source=_source(corner), loop=loop)
+
+
+def characterise(corner, folder):
+    """The loop model's fit with the start-up and park timing that the plant needs."""
+    folder = pathlib.Path(folder)
+    result = fit_loop(corner, folder)
+    start = start_up(corner, folder / "start")
+    print(f"bias start {start['bias_start'] * 1e9:.0f} ns, park {start['park_tau'] * 1e9:.1f} ns, "
+          f"ref_ok {start['ref_ok_delay'] * 1e9:.1f} ns", flush=True)
+    result.start_delay = start["bias_start"]
+    result.park_tau = start["park_tau"]
+    result.ref_ok_delay = start["ref_ok_delay"]
+    return result
 
 
 def _meeting_point(tuning, f):
@@ -397,12 +407,22 @@ def report(result):
     spice.emit("step_settle_ns", settle * 1e9)
 
 
+def drift_report(result, folder):
+    """Print the window left when calibration at one temperature end drifts to the other."""
+    worst = drift.measure_drift(result.corner, folder, result.tunings, result.vpark)
+    print(f"worst drift: calibrated at {worst.calibrated:g} C for {worst.target / 1e9:.4f} GHz in band "
+          f"{worst.band}, lock at {worst.lock:.3f} V after drifting to {worst.drifted:g} C, "
+          f"{worst.cases} cases", flush=True)
+    spice.emit("drift_margin_mv", worst.margin * 1e3)
+
+
 def main(bench):
     corner = spice.Corner()
     try:
         result = characterise(corner, corner.folder)
         PlantCase.from_characterisation(result).save(corner.folder / "plant_case.json")
         report(result)
+        drift_report(result, corner.folder / "drift")
     except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

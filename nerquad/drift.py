@@ -8,7 +8,7 @@ import re
 import numpy as np
 import scipy.optimize
 
-from nerquad import model, spice
+from nerquad import model, osc, spice
 
 COLD, HOT = -40.0, 85.0
 OFFSET = 1e6
@@ -109,3 +109,24 @@ def drift_margin(tunings, vparks, window, offset=OFFSET, coverage=COVERAGE, step
         raise model.ModelError("no band boundary lies inside the coverage")
     worst.cases = cases
     return worst
+
+
+def measure_drift(corner, folder, tunings, vpark, points=6):
+    """Drift margin at this corner's process and supply, from bands and vpark measured at both ends.
+
+    The corner's own tunings and vpark serve at its own temperature if that
+    is one of the ends.
+    """
+    folder = pathlib.Path(folder)
+    curves, parks = {}, {}
+    for temp in (COLD, HOT):
+        if corner.temp == temp:
+            curves[temp], parks[temp] = tunings, vpark
+            continue
+        other = at_temperature(corner, temp, folder)
+        measured = osc.tuning_curves(other, folder / f"osc_{temp:g}C", points=points)
+        curves[temp] = [model.Tuning(*measured[band]) for band in range(len(tunings))]
+        parks[temp] = vpark_at(other, folder / f"vpark_{temp:g}C")
+        print(f"at {temp:g} C: vpark {parks[temp]:.3f} V, band 0 from {curves[temp][0].span[0] / 1e9:.4f} GHz, "
+              f"band 7 to {curves[temp][-1].span[1] / 1e9:.4f} GHz", flush=True)
+    return drift_margin(curves, parks, corner.window)

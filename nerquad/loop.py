@@ -12,18 +12,21 @@ from nerquad import characterise, measure, model, osc, spice
 
 TOP = "spice/nerquad_pll.spice"
 RELEASE = 3e-9
-PRERUN = 60e-9
+PRERUN = 25e-9
+PRERUN_SOURCE = 2e-9
 OFFSET = 300e-12
-STOP = 2e-6
-TAIL_CYCLES = 20
 F_REF = 100e6
+F_CLOCK = 1.2e9
+TAIL_CYCLES = 20
+STOP_SHORTEST = 600e-9
+STOP_LONGEST = 1.2e-6
 STATE = ("v(xpll.xlf.c1top)", "v(xpll.vpump)", "v(xpll.vctrl)")
 SAVED = ("v(xpll.ref)", "v(xpll.fb)", "v(clk_i)", "i(vsup)") + STATE
 
 
-def _deck(corner, band, v_lock, tref, tstop):
+def _deck(corner, band, v_lock, tref, tstop, clear=0):
     params = {"band": band, "vlock": v_lock, "trel": RELEASE, "tref": tref,
-              "tstop": tstop, "tmax": osc.MAX_STEP}
+              "tstop": tstop, "tmax": osc.MAX_STEP, "clear": clear}
     return spice.render("loop", corner, params=params, includes=[TOP])
 
 
@@ -36,15 +39,35 @@ def _child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def place_reference(corner, folder, band, v_lock):
-    """Reference edge at the receiver input that lands OFFSET after the first feedback edge.
+def reference_time(feedback_edge, source_starts, reference_edges, offset=OFFSET):
+    """Start of the reference source's first edge that puts the reference at the PFD offset after feedback_edge.
 
-    A first short run without reference finds the first feedback edge after
-    reset; a second finds the receiver's delay, which is then taken off.
+    source_starts are the pre-run's source edge starts and reference_edges
+    its edges at the PFD, the first of them following the first start. Their
+    difference is the delay of the source, the pad and the receiver, which
+    must be one steady value, and the run's source edge starts that much
+    before the wanted edge.
+    """
+    source_starts = np.asarray(source_starts, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if source_starts.size == 0 or reference_edges.size == 0:
+        raise measure.MeasurementError("the reference did not pass the receiver")
+    count = min(source_starts.size, reference_edges.size)
+    delays = reference_edges[:count] - source_starts[:count]
+    if np.any(delays <= 0) or np.any(delays > 5e-9) or np.ptp(delays) > 20e-12:
+        raise measure.MeasurementError(f"reference delays {np.round(delays * 1e12)} ps are not one steady delay")
+    return feedback_edge + offset - float(np.mean(delays))
+
+
+def place_reference(corner, folder, band, v_lock):
+    """Reference source edge time that lands OFFSET after the first feedback edge at the PFD.
+
+    One short pre-run with pfd_clear held high, so that the pump stays idle,
+    finds the first feedback edge after reset release and the receiver's delay.
     """
     folder = pathlib.Path(folder)
     level = corner.vdd / 2
-    spice.run(_deck(corner, band, v_lock, 1.0, RELEASE + PRERUN), "loop_first_edge", folder)
+    spice.run(_deck(corner, band, v_lock, PRERUN_SOURCE, RELEASE + PRERUN, clear=1), "loop_first_edge", folder)
     table = spice.read_table(folder / "loop_waves.txt")
 
     # Stop before the long run if the deck does not save what the bench reads
@@ -54,26 +77,34 @@ def place_reference(corner, folder, band, v_lock):
     feedback = _edges(table, "v(xpll.fb)", level, RELEASE)
     if feedback.size == 0:
         raise spice.SimulationError("no feedback edge after reset release")
-    first = feedback[0]
-    spice.run(_deck(corner, band, v_lock, first + OFFSET, first + OFFSET + 5e-9), "loop_receiver", folder)
-    reference = _edges(spice.read_table(folder / "loop_waves.txt"), "v(xpll.ref)", level, first)
-    if reference.size == 0:
-        raise spice.SimulationError("the reference did not pass the receiver")
-    delay = reference[0] - (first + OFFSET)
-    print(f"first feedback edge {first * 1e9:.3f} ns, receiver delay {delay * 1e12:.0f} ps", flush=True)
-    return first + OFFSET - delay
+    starts = PRERUN_SOURCE + np.arange(int((RELEASE + PRERUN - PRERUN_SOURCE) * F_REF) + 1) / F_REF
+    tref = reference_time(feedback[0], starts, _edges(table, "v(xpll.ref)", level, PRERUN_SOURCE))
+    print(f"first feedback edge {feedback[0] * 1e9:.3f} ns, reference source edge at {tref * 1e9:.3f} ns",
+          flush=True)
+    return tref
 
 
-def transistor_run(corner, folder, band, v_lock, tref):
-    """The 2 us run of the whole deck; returns its waveforms and ngspice's CPU seconds."""
+def stop_time(result):
+    """Run length: twice the model's settling from a 300 ps step, plus the 20 cycles the figures take.
+
+    Never shorter than STOP_SHORTEST nor longer than STOP_LONGEST.
+    """
+    times, errors = model.phase_step_response(result.loop, OFFSET, cycles=characterise.STEP_CYCLES,
+                                              v_lock=result.v_lock)
+    _, settle = characterise.step_figures(times, errors, OFFSET)
+    return float(np.clip(2 * settle + (TAIL_CYCLES + 5) / F_REF, STOP_SHORTEST, STOP_LONGEST))
+
+
+def transistor_run(corner, folder, band, v_lock, tref, stop):
+    """The run of the whole deck; returns its waveforms and ngspice's CPU seconds."""
     folder = pathlib.Path(folder)
     before = _child_cpu()
-    spice.run(_deck(corner, band, v_lock, tref, STOP), "loop", folder)
+    spice.run(_deck(corner, band, v_lock, tref, stop), "loop", folder)
     cpu = _child_cpu() - before
     return spice.read_table(folder / "loop_waves.txt"), cpu
 
 
-def model_run(result, table, start, first_reference):
+def model_run(result, table, start, first_reference, stop):
     """The event-driven model started from the transistors' state at `start`."""
     time_axis = table["time"]
     state = [float(np.interp(start, time_axis, table[name])) for name in STATE]
@@ -86,63 +117,63 @@ def model_run(result, table, start, first_reference):
     if not 0 <= fb_phase0 < 1:
         raise spice.SimulationError(f"feedback phase {fb_phase0:.3f} at the model's start is not one cycle")
     before = time.process_time()
-    trace = model.simulate(result.loop, STOP - start, state0=state,
+    trace = model.simulate(result.loop, stop - start, state0=state,
                            ref_first_edge=first_reference - start, fb_phase0=fb_phase0)
     cpu = time.process_time() - before
     return trace, cpu
 
 
-def tail(values, count=TAIL_CYCLES):
-    values = np.asarray(values)
-    if values.size < count:
-        raise measure.MeasurementError(f"only {values.size} cycles, not {count}")
-    return values[-count:]
-
-
-def lock_figures(corner, table):
-    """Phase and frequency error over the last 20 reference cycles, and supply power."""
+def lock_figures(corner, table, stop):
+    """Phase errors of every reference edge, the lock figures of the last 20 before stop, and supply power."""
     level = corner.vdd / 2
     reference = _edges(table, "v(xpll.ref)", level)
     feedback = _edges(table, "v(xpll.fb)", level)
-    reference, errors = measure.paired_phase_errors(reference, feedback)
-    last = tail(errors)
-    window_start = reference[-TAIL_CYCLES - 1]
-    clock = _edges(table, "v(clk_i)", level, window_start)
-    ppm = measure.frequency_error_ppm(clock, 1.2e9)
-    current = -measure.cycle_average(table["time"], table["i(vsup)"], window_start, table["time"][-1])
-    return reference, feedback, errors, np.max(np.abs(last)), ppm, current * corner.vdd
+    clock = _edges(table, "v(clk_i)", level)
+    lock_phase, ppm, window_start = measure.lock_figures(reference, feedback, clock, stop, F_CLOCK,
+                                                         count=TAIL_CYCLES)
+    reference, errors = measure.paired_phase_errors(reference[reference <= stop - 0.5 / F_REF], feedback)
+    current = -measure.cycle_average(table["time"], table["i(vsup)"], window_start, stop)
+    return reference, feedback, errors, lock_phase, ppm, current * corner.vdd
 
 
 def main(bench):
     corner = spice.Corner()
     folder = corner.folder
     try:
-        result = characterise.characterise(corner, folder / "model")
-        characterise.report(result)
+        result = characterise.fit_loop(corner, folder / "model")
+        stop = stop_time(result)
+        print(f"band {result.band}, vctrl {result.v_lock:.3f} V, run to {stop * 1e9:.0f} ns", flush=True)
         tref = place_reference(corner, folder / "loop", result.band, result.v_lock)
-        table, ngspice_cpu = transistor_run(corner, folder / "loop", result.band, result.v_lock, tref)
-        reference, feedback, errors, lock_phase, ppm, power = lock_figures(corner, table)
+        table, ngspice_cpu = transistor_run(corner, folder / "loop", result.band, result.v_lock, tref, stop)
+        stop = float(table["time"][-1])
+        reference, feedback, errors, lock_phase, ppm, power = lock_figures(corner, table, stop)
 
         # Compare with the model from the state just before the first feedback edge
         start = feedback[0] - 0.5e-9
-        trace, model_cpu = model_run(result, table, start, reference[0])
+        trace, model_cpu = model_run(result, table, start, reference[0], stop)
         model_times = trace.ref_edges + start
         step = errors[0]
         paired = np.isfinite(trace.phase_error)
         agreement = model.model_error_pct(reference, errors, model_times[paired],
                                           trace.phase_error[paired], step)
+        overshoot, settle = characterise.step_figures(reference - reference[0], errors, step)
+        if settle > stop - reference[0] - TAIL_CYCLES / F_REF:
+            raise measure.MeasurementError(f"the phase error has not settled within 10% of the step "
+                                           f"{TAIL_CYCLES} cycles before the run's end")
     except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
     spice.emit("initial_offset_ps", step * 1e12)
+    spice.emit("overshoot_pct", overshoot)
+    spice.emit("settle_ns", settle * 1e9)
     spice.emit("lock_phase_ps", lock_phase * 1e12)
     spice.emit("lock_freq_ppm", abs(ppm))
     spice.emit("power_mw", power * 1e3)
     spice.emit("model_error_pct", agreement)
+    spice.emit("run_ns", stop * 1e9)
     spice.emit("ngspice_cpu_s", ngspice_cpu)
     spice.emit("model_cpu_s", model_cpu)
-    spice.emit("cpu_ratio", ngspice_cpu / max(model_cpu, 1e-6))
 
     # Keep a small summary for the plots
     summary = {
@@ -159,6 +190,7 @@ def main(bench):
                    for band, tuning in enumerate(result.tunings)},
         "window": list(corner.window),
         "cpu_s": {"ngspice": ngspice_cpu, "model": model_cpu},
+        "run_s": stop,
     }
     (folder / "loop_summary.json").write_text(json.dumps(summary))
     return 0

@@ -9,6 +9,8 @@ from nerquad import loop, measure, spice
 BLOCKS = ["loop_filter", "bias", "pfd", "charge_pump", "ref_rx", "div3", "tspc_div2",
           "out_buffer", "cml_div2", "vco", "coil"]
 
+STOP = 2e-6
+
 # Behavioural tuning law, as in spice/behavioural/vco.spice
 F0, KVCO, BAND_STEP, VMID = 2.4e9, 62e6, 0.015, 0.9
 
@@ -44,8 +46,8 @@ def step(folder, transistors, band, v_lock):
                            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt",
                            "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
     tref = loop.place_reference(corner, folder, band, v_lock)
-    table, cpu = loop.transistor_run(corner, folder, band, v_lock, tref)
-    _, _, errors, lock_phase, ppm, power = loop.lock_figures(corner, table)
+    table, cpu = loop.transistor_run(corner, folder, band, v_lock, tref, STOP)
+    _, _, errors, lock_phase, ppm, power = loop.lock_figures(corner, table, STOP)
     return errors[0], lock_phase, ppm, power, cpu
 
 
