@@ -11,6 +11,8 @@ import numpy as np
 
 from nerquad.model import Core, Dynamics, Filter, ModelError, Pump, Tuning
 
+RAIL_REACH = 0.1
+
 BANDS = 8
 
 
@@ -94,7 +96,12 @@ class PlantCase:
         self.build_dynamics()
 
     def build_tunings(self):
-        """Tuning curves that reach from 0 V to vdd, beyond the window by their end slopes."""
+        """Tuning curves that reach RAIL_REACH beyond 0 V and vdd, outside the window by their end slopes.
+
+        A loop that cannot lock rails, and the core holds the pump current
+        over steps of up to a nanosecond, so vctrl can pass a rail by a few mV
+        before the pump's own table stops it.
+        """
         curves = []
         for band, curve in enumerate(self.tunings):
             if not isinstance(curve, (list, tuple)) or len(curve) != 2:
@@ -102,8 +109,8 @@ class PlantCase:
             vctrl = _array(curve[0], f"tunings[{band}] vctrl")
             freq = _array(curve[1], f"tunings[{band}] frequency")
             span = vctrl.max() - vctrl.min()
-            reach = max(vctrl.min(), self.vdd - vctrl.max()) / span if span > 0 else 0.0
-            curves.append(Tuning(vctrl, freq, reach=reach + 1e-9))
+            reach = (max(vctrl.min(), self.vdd - vctrl.max()) + RAIL_REACH) / span if span > 0 else 0.0
+            curves.append(Tuning(vctrl, freq, reach=reach))
         return curves
 
     def build_pump(self):
