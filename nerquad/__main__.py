@@ -9,6 +9,7 @@ BENCHES = {
     "match": "nerquad.pump",
     "model": "nerquad.characterise",
     "loop": "nerquad.loop",
+    "logic": "nerquad.logic",
 }
 
 

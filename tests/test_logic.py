@@ -1,0 +1,133 @@
+# Logic bench tests: results file, missing tools, reset test on the RTL
+
+import json
+import shutil
+
+import pytest
+
+from nerquad import icarus, logic
+from nerquad.logic import ResultError, read_results
+
+
+def write_lines(path, records):
+    path.write_text("".join(json.dumps(record) + "\n" for record in records))
+    return path
+
+
+def case(name, failures=(), checks=10):
+    return {"case": name, "checks": checks, "failures": list(failures), "notes": {}, "finished": True}
+
+
+def reset(unknown=0):
+    return {"case": "reset", "unknown_outputs": unknown, "failures": [], "samples": 100, "finished": True}
+
+
+# Results file
+
+def test_results_give_each_case_and_its_failures(tmp_path):
+    print("two cases with 0 and 2 failures and a reset test with 3 unknown bits")
+    path = write_lines(tmp_path / "results.jsonl", [reset(3), case("a"), case("b", ["x", "y"])])
+    records = read_results(path, ("reset", "a", "b"))
+    assert [len(records[name]["failures"]) for name in ("a", "b")] == [0, 2]
+    assert records["reset"]["unknown_outputs"] == 3
+
+
+def test_a_missing_case_fails(tmp_path):
+    print("case b never wrote its line")
+    path = write_lines(tmp_path / "results.jsonl", [reset(), case("a")])
+    with pytest.raises(ResultError, match="no result for b"):
+        read_results(path, ("reset", "a", "b"))
+
+
+def test_an_unfinished_case_fails(tmp_path):
+    print("case a wrote a line without finishing")
+    unfinished = case("a")
+    unfinished["finished"] = False
+    path = write_lines(tmp_path / "results.jsonl", [reset(), unfinished])
+    with pytest.raises(ResultError, match="did not finish"):
+        read_results(path, ("reset", "a"))
+
+
+def test_a_case_written_twice_fails(tmp_path):
+    print("case a appears twice, once clean and once failed")
+    path = write_lines(tmp_path / "results.jsonl", [reset(), case("a", ["x"]), case("a")])
+    with pytest.raises(ResultError, match="twice"):
+        read_results(path, ("reset", "a"))
+
+
+def test_an_unexpected_case_fails(tmp_path):
+    path = write_lines(tmp_path / "results.jsonl", [reset(), case("a"), case("z")])
+    with pytest.raises(ResultError, match="unexpected"):
+        read_results(path, ("reset", "a"))
+
+
+def test_a_garbled_line_fails(tmp_path):
+    print("a line cut short")
+    path = tmp_path / "results.jsonl"
+    path.write_text(json.dumps(reset()) + "\n" + '{"case": "a", "checks": 1, "fail')
+    with pytest.raises(ResultError, match="line 2"):
+        read_results(path, ("reset", "a"))
+
+
+@pytest.mark.parametrize("unknown", [-1, None, "0", 1.5])
+def test_a_bad_unknown_count_fails(tmp_path, unknown):
+    path = write_lines(tmp_path / "results.jsonl", [reset(unknown)])
+    with pytest.raises(ResultError, match="unknown_outputs"):
+        read_results(path, ("reset",))
+
+
+def test_a_missing_results_file_fails(tmp_path):
+    with pytest.raises(ResultError, match="no results file"):
+        read_results(tmp_path / "none.jsonl", ("reset",))
+
+
+# Tools and inputs
+
+def test_missing_icarus_fails(tmp_path, monkeypatch):
+    print("PATH without iverilog")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(icarus.SimulationError, match="iverilog"):
+        icarus.build(tmp_path / "sim")
+
+
+def test_missing_plant_case_stops_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic, "CASE", tmp_path / "plant_tt.json")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert logic.main() != 0
+    output = capsys.readouterr()
+    assert "failures =" not in output.out
+    assert "no plant case" in output.err
+
+
+# Reset test on the RTL
+
+def run_reset(folder, sources):
+    results = folder / "results.jsonl"
+    runner = icarus.build(folder / "sim", sources)
+    icarus.run(runner, folder / "sim", "reset", {"NERQUAD_RESULTS": str(results)})
+    return read_results(results, ("reset",))["reset"]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_reset_test_passes_the_logic(tmp_path):
+    print("the logic as written: no unknown output bit after reset")
+    record = run_reset(tmp_path, icarus.RTL)
+    assert record["unknown_outputs"] == 0
+    assert record["failures"] == []
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_reset_test_finds_a_band_register_without_reset(tmp_path):
+    print("the band register's reset removed: its three bits are unknown in reset")
+    sources = []
+    for source in icarus.RTL:
+        copy = tmp_path / source.name
+        text = source.read_text()
+        if source.name == "sequencer.sv":
+            assert "      band      <= '0;\n" in text
+            text = text.replace("      band      <= '0;\n", "", 1)
+        copy.write_text(text)
+        sources.append(copy)
+    record = run_reset(tmp_path, sources)
+    assert record["unknown_outputs"] >= 3
+    assert any(message.startswith("band is") for message in record["failures"])

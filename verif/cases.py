@@ -1,0 +1,431 @@
+# Logic bench cases
+
+import copy
+
+import cocotb
+
+from harness import (AUTO_RECAL, BAND, CAL_DONE, CAL_FAIL, CTRL, DCC, ENABLE, LOCK, LOCK_COUNT, LOL,
+                     MANUAL_BAND, RESTART, SEARCH_TOLERANCE, STATUS, Harness, Record, band_frequencies,
+                     load_case, search_result)
+
+START_CYCLES = 100
+TRIAL_CYCLES = 1 + 160 + 64
+LOCK_WAIT = 192
+PHASES = (0.2, 0.4, 0.6, 0.8)
+
+
+def retuned(case, shift):
+    """Copy of case with each band's frequencies moved by shift(band, frequency)."""
+    changed = copy.deepcopy(case)
+    changed.tuning = [(list(vctrl), [shift(band, f) for f in freq])
+                      for band, (vctrl, freq) in enumerate(case.tuning)]
+    return changed
+
+
+def cycles(seconds, case):
+    return round(seconds * case.f_ref / 2)
+
+
+async def begin(dut, case, name, ref_phase=0.0):
+    record = Record(name)
+    harness = Harness(dut, case, record, ref_phase)
+    harness.start()
+    await harness.reset()
+    return harness, record
+
+
+def check_lock(harness, record, allowed, label):
+    """Lock came, in an allowed band, with vctrl inside the window."""
+    sample = harness.first(lambda s: s.lock, after=harness.release)
+    if not record.check(sample is not None, f"{label}: no lock"):
+        return None
+    record.check(sample.band in allowed,
+                 f"{label}: locked in band {sample.band}, search should give {sorted(allowed)}")
+    record.check(harness.low <= sample.vctrl <= harness.high,
+                 f"{label}: vctrl {sample.vctrl:.3f} V at lock lies outside the window")
+    return sample
+
+
+def check_search(harness, record, frequencies, after, label):
+    """Three trials, highest bit first, each 225 cycles, each decided by the flag counts."""
+    case = harness.case
+    target = case.n_div * case.f_ref
+    trials = harness.trials(after)
+    if not record.check(len(trials) == 3, f"{label}: {len(trials)} search trials, not 3"):
+        return
+    code = 0
+    for index, (time, band) in enumerate(trials):
+        bit = 1 << (2 - index)
+        record.check(band == code | bit, f"{label}: trial {index} tried band {band}, not {code | bit}")
+        if index:
+            spacing = cycles(time - trials[index - 1][0], case)
+            record.check(spacing == TRIAL_CYCLES, f"{label}: trial {index} began {spacing} cycles "
+                         f"after the last, not {TRIAL_CYCLES}")
+
+        # The next trial or the closed loop shows the decision
+        if index + 1 < len(trials):
+            following = trials[index + 1][1]
+        else:
+            following = harness.first(lambda s: not s.cal, after=time).band
+        kept = bool(following & bit)
+        fast = frequencies[band] >= target
+        near = abs(frequencies[band] / target - 1) < SEARCH_TOLERANCE
+        record.check(near or kept == fast,
+                     f"{label}: band {band} is {'fast' if fast else 'slow'} at vpark "
+                     f"but the search {'kept' if kept else 'cleared'} its bit")
+        code = band if kept else band & ~bit
+
+
+@cocotb.test()
+async def cold_start(dut):
+    case = load_case()
+    frequencies = band_frequencies(case)
+    best, allowed = search_result(case, frequencies)
+    harness, record = await begin(dut, case, "cold_start")
+    record.note("band_mhz", [round(f / 1e6, 1) for f in frequencies])
+
+    status = await harness.calibrate()
+    sample = check_lock(harness, record, allowed, "cold start")
+    record.check(status & CAL_DONE and not status & CAL_FAIL, f"STATUS {status:#04x} after lock")
+    if sample is not None:
+        record.note("lock_us", round((sample.time - harness.release) * 1e6, 3))
+        record.note("lock_band", sample.band)
+        record.note("lock_vctrl", round(sample.vctrl, 4))
+
+    # Start-up with cal high
+    en = harness.first(lambda s: s.en, after=harness.release)
+    record.check(en is not None and en.time - harness.release < 4 * harness.cycle,
+                 "en did not rise within four cycles of reset release")
+    trials = harness.trials(harness.release)
+    if en is not None and trials:
+        wait = cycles(trials[0][0] - en.time, case)
+        record.check(START_CYCLES <= wait <= START_CYCLES + 4,
+                     f"first trial {wait} cycles after en, not {START_CYCLES}")
+        before = harness.samples(harness.release, trials[0][0])
+        record.check(all(s.cal and s.pfd_clear for s in before), "cal or pfd_clear dropped during start-up")
+    check_search(harness, record, frequencies, harness.release, "cold start")
+
+    # Hold lock
+    await harness.run(5e-6)
+    status = await harness.read(STATUS)
+    record.check(status & LOCK and not status & LOL, f"STATUS {status:#04x} after 5 us in lock")
+    record.check((status >> 4) & 7 == harness.last.band, f"STATUS band {(status >> 4) & 7} is not the band in use")
+    record.check(abs(harness.plant.phase_error) < 1e-9,
+                 f"phase error {harness.plant.phase_error * 1e12:.0f} ps after 5 us in lock")
+    harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def phase_sweep(dut):
+    case = load_case()
+    frequencies = band_frequencies(case)
+    best, allowed = search_result(case, frequencies)
+    record = Record("phase_sweep")
+    for phase in PHASES:
+        harness = Harness(dut, case, record, ref_phase=phase)
+        harness.start()
+        await harness.reset()
+        await harness.calibrate()
+        sample = check_lock(harness, record, allowed, f"phase {phase}")
+        if sample is not None:
+            record.note(f"phase_{phase}", {"band": sample.band, "vctrl": round(sample.vctrl, 4),
+                                          "lock_us": round((sample.time - harness.release) * 1e6, 3)})
+            await harness.run(2e-6)
+            record.check(harness.last.lock, f"phase {phase}: lock lost within 2 us")
+            record.check(harness.low <= harness.last.vctrl <= harness.high,
+                         f"phase {phase}: vctrl {harness.last.vctrl:.3f} V outside the window after 2 us")
+        harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def no_band(dut):
+    case = load_case()
+    target = case.n_div * case.f_ref
+    record = Record("no_band")
+
+    # Every band too slow, then every band too fast
+    for label, scale, end_band in (("slow", 0.85, 0), ("fast", 1.15, 7)):
+        plant = retuned(case, lambda band, f: f * scale)
+        harness = Harness(dut, plant, record)
+        harness.start()
+        await harness.reset()
+        status = await harness.calibrate(40e-6)
+        record.check(status & CAL_FAIL and status & CAL_DONE, f"{label}: STATUS {status:#04x}, no cal_fail")
+        record.check(harness.first(lambda s: s.lock, after=harness.release) is None, f"{label}: lock asserted")
+        record.check(harness.last.band == end_band, f"{label}: ended in band {harness.last.band}, not {end_band}")
+        record.check(harness.last.cal and harness.last.pfd_clear, f"{label}: cal and pfd_clear not high after cal_fail")
+
+        # One lock wait only, since no neighbour exists
+        opened = harness.rising("cal", harness.release)
+        closed = [s for s in harness.samples(harness.release) if not s.cal]
+        record.check(len(opened) == 1, f"{label}: {len(opened)} lock waits, not 1")
+        wait = round(len(closed) / 2)
+        record.check(wait == LOCK_WAIT + 64, f"{label}: lock wait of {wait} cycles, not {LOCK_WAIT + 64}")
+        harness.stop()
+
+    # A gap between two bands that holds the target, so the neighbour is tried too
+    frequencies = band_frequencies(case)
+    best, _ = search_result(case, frequencies)
+    gap = 0.06 * target
+
+    def split(band, f):
+        return f + gap - (frequencies[best] - target) if band <= best else f - gap
+    plant = retuned(case, split)
+    harness = Harness(dut, plant, record)
+    harness.start()
+    await harness.reset()
+    status = await harness.calibrate(60e-6)
+    record.check(status & CAL_FAIL, f"gap: STATUS {status:#04x}, no cal_fail")
+    record.check(harness.first(lambda s: s.lock, after=harness.release) is None, "gap: lock asserted")
+    waits = [s.band for s in harness.samples(harness.release) if not s.cal]
+    bands = sorted(set(waits))
+    record.check(bands == [best, best + 1], f"gap: lock waits in bands {bands}, not {[best, best + 1]}")
+    harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def lock_count_255(dut):
+    case = load_case()
+    _, allowed = search_result(case, band_frequencies(case))
+    harness, record = await begin(dut, case, "lock_count_255")
+    await harness.write(LOCK_COUNT, 255)
+    value = await harness.read(LOCK_COUNT)
+    record.check(value == 255, f"LOCK_COUNT reads {value}")
+    await harness.calibrate()
+    sample = check_lock(harness, record, allowed, "LOCK_COUNT 255")
+    if sample is not None:
+        closed = harness.first(lambda s: not s.cal, after=harness.release)
+        took = cycles(sample.time - closed.time, case)
+        record.note("cycles_to_lock", took)
+        record.check(255 <= took <= LOCK_WAIT + 255 + 2, f"lock {took} cycles after cal fell")
+        flagged = [s for s in harness.samples(closed.time, sample.time) if s.up_late or s.dn_late]
+        if flagged:
+            clean = cycles(sample.time - flagged[-1].time, case)
+            record.check(clean >= 255, f"lock after {clean} clean cycles")
+    harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def reference_lost(dut):
+    case = load_case()
+    _, allowed = search_result(case, band_frequencies(case))
+    harness, record = await begin(dut, case, "reference_lost")
+    await harness.write(DCC, 0x5A)
+    await harness.write(LOCK_COUNT, 72)
+    await harness.calibrate()
+    check_lock(harness, record, allowed, "before the loss")
+    await harness.run(2e-6)
+
+    # Stop the reference and clk_cfg for 1 us
+    lost = harness.now
+    await harness.lose_reference(1e-6)
+    during = harness.samples(lost + 100e-9, harness.now)
+    record.check(during and not any(s.lock for s in during), "lock held with the reference lost")
+    record.check(during and not any(s.ref_ok for s in during), "ref_ok high with the reference lost")
+    record.check(len({s.clock for s in during}) == 1, "clk_cfg ran with the reference lost")
+    record.check(all(s.en for s in during), "en fell with the reference lost")
+
+    # Back: lol set, settings kept, calibration again
+    back = harness.now
+    status = await harness.read(STATUS)
+    record.check(status & LOL, f"STATUS {status:#04x}, lol not set")
+    for address, expected in ((CTRL, ENABLE), (DCC, 0x5A), (LOCK_COUNT, 72)):
+        value = await harness.read(address)
+        record.check(value == expected, f"register {address} reads {value:#04x} after the loss, not {expected:#04x}")
+    restart = harness.first(lambda s: s.cal, after=back)
+    record.check(restart is not None and restart.time - back < 6 * harness.cycle,
+                 "cal did not rise within six cycles of the reference's return")
+    early = harness.samples(back, back + 2e-6)
+    record.check(not any(s.lock for s in early), "lock asserted right after the return")
+    status = await harness.calibrate()
+    record.check(status & LOCK, f"STATUS {status:#04x}, no lock after the return")
+    check_search(harness, record, band_frequencies(case), back, "after the return")
+
+    # Write 1 to clear
+    await harness.write(STATUS, ~LOL & 0xFF)
+    status = await harness.read(STATUS)
+    record.check(status & LOL, "lol cleared by a write of 0")
+    await harness.write(STATUS, LOL)
+    status = await harness.read(STATUS)
+    record.check(not status & LOL, "lol not cleared by a write of 1")
+    harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def enable_low_return(dut):
+    case = load_case()
+    _, allowed = search_result(case, band_frequencies(case))
+    harness, record = await begin(dut, case, "enable_low_return")
+    await harness.calibrate()
+    check_lock(harness, record, allowed, "first")
+    band = harness.last.band
+
+    # Disable, then lose the reference and get it back
+    await harness.write(CTRL, 0)
+    off = harness.now
+    await harness.run(200e-9)
+    record.check(not harness.last.en and harness.last.cal and not harness.last.lock,
+                 "en, cal and lock did not follow enable low")
+    await harness.lose_reference(1e-6)
+    back = harness.now
+    await harness.run(6e-6)
+    after = harness.samples(back)
+    record.check(not any(s.en for s in after), "en rose after the return with enable low")
+    record.check(all(s.cal for s in after), "cal fell after the return with enable low")
+    record.check(all(s.band == band for s in harness.samples(off)), "band moved with enable low")
+    status = await harness.read(STATUS)
+    record.check(not status & (LOL | LOCK), f"STATUS {status:#04x} with enable low")
+    value = await harness.read(CTRL)
+    record.check(value == 0, f"CTRL reads {value:#04x} after the return")
+
+    # Enable again
+    await harness.write(CTRL, ENABLE)
+    again = harness.now
+    status = await harness.calibrate()
+    record.check(status & LOCK, f"STATUS {status:#04x}, no lock after enable")
+    record.check(len(harness.trials(again)) == 3, "no band search after enable")
+    harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def manual_band(dut):
+    case = load_case()
+    frequencies = band_frequencies(case)
+    best, allowed = search_result(case, frequencies)
+    record = Record("manual_band")
+
+    # The search's own band, set by hand
+    far = 7 if best < 4 else 0
+    for label, code, locks in (("reachable", best, True), ("unreachable", far, False)):
+        harness = Harness(dut, case, record)
+        harness.start()
+        await harness.reset()
+        await harness.write(BAND, code)
+        await harness.write(CTRL, ENABLE | MANUAL_BAND)
+        status = await harness.calibrate()
+        bands = {s.band for s in harness.samples(harness.release)}
+        record.check(bands <= {0, code}, f"{label}: bands {sorted(bands)} used, not only {code}")
+        record.check(not harness.trials(harness.release), f"{label}: a search ran in manual mode")
+        if locks:
+            check_lock(harness, record, {code}, label)
+        else:
+            record.check(status & CAL_FAIL, f"{label}: STATUS {status:#04x}, no cal_fail")
+            record.check(harness.first(lambda s: s.lock, after=harness.release) is None, f"{label}: lock asserted")
+            record.check(len(harness.rising("cal", harness.release)) == 1, f"{label}: more than one lock wait")
+        harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def auto_recal(dut):
+    case = load_case()
+    _, allowed = search_result(case, band_frequencies(case))
+    record = Record("auto_recal")
+
+    # The bench holds a flag high, as a disturbance would, for three cycles and then four
+    for label, control, flag in (("auto_recal", ENABLE | AUTO_RECAL, "up_late"),
+                                 ("no auto_recal", ENABLE, "dn_late")):
+        harness = Harness(dut, case, record)
+        harness.start()
+        await harness.reset()
+        await harness.write(CTRL, control)
+        await harness.calibrate()
+        check_lock(harness, record, allowed, label)
+        await harness.run(1e-6)
+
+        short = harness.now
+        await harness.force(flag, 3)
+        await harness.run(200e-9)
+        record.check(all(s.lock for s in harness.samples(short)), f"{label}: lock dropped after three samples")
+        status = await harness.read(STATUS)
+        record.check(not status & LOL, f"{label}: STATUS {status:#04x}, lol set after three samples")
+
+        hit = harness.now
+        await harness.force(flag, 4)
+        await harness.run(200e-9)
+        unlocked = harness.first(lambda s: not s.lock, after=hit)
+        record.check(unlocked is not None, f"{label}: lock held after four samples")
+        status = await harness.read(STATUS)
+        record.check(status & LOL, f"{label}: STATUS {status:#04x}, lol not set")
+
+        recal = harness.first(lambda s: s.cal, after=hit)
+        if control & AUTO_RECAL:
+            record.check(recal is not None, f"{label}: no calibration after the loss")
+            status = await harness.calibrate()
+            record.check(status & LOCK, f"{label}: STATUS {status:#04x}, no lock after recalibration")
+            record.check(len(harness.trials(hit)) == 3, f"{label}: no band search after the loss")
+        else:
+            await harness.run(3e-6)
+            record.check(harness.first(lambda s: s.cal, after=hit) is None, f"{label}: cal rose after the loss")
+            relock = harness.first(lambda s: s.lock, after=unlocked.time if unlocked else hit)
+            record.check(relock is not None, f"{label}: lock did not come back in the same band")
+            if relock is not None and unlocked is not None:
+                took = cycles(relock.time - unlocked.time, case)
+                record.check(64 <= took <= 70, f"{label}: lock back {took} cycles after the loss")
+        harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def registers(dut):
+    case = load_case()
+    harness, record = await begin(dut, case, "registers")
+
+    # Reset values
+    expected = {CTRL: ENABLE, BAND: 0, STATUS: 0, LOCK_COUNT: 64, DCC: 0}
+    for address in range(16):
+        value = await harness.read(address)
+        record.check(value == expected.get(address, 0),
+                     f"register {address:#x} reads {value:#04x} after reset, not {expected.get(address, 0):#04x}")
+
+    # Read and write, reserved bits read 0
+    for address, written, read in ((BAND, 0xFF, 0x07), (BAND, 0x02, 0x02), (LOCK_COUNT, 0xC3, 0xC3),
+                                   (LOCK_COUNT, 0x3C, 0x3C), (DCC, 0xA5, 0xA5), (DCC, 0x5A, 0x5A),
+                                   (CTRL, 0xF5, 0x05), (CTRL, ENABLE | MANUAL_BAND, 0x09),
+                                   (CTRL, ENABLE, ENABLE)):
+        await harness.write(address, written)
+        value = await harness.read(address)
+        record.check(value == read, f"register {address:#x} written {written:#04x} reads {value:#04x}, not {read:#04x}")
+
+    # Unused addresses and read-only bits
+    before = [await harness.read(address) for address in range(5)]
+    for address in range(5, 16):
+        await harness.write(address, 0xFF)
+        value = await harness.read(address)
+        record.check(value == 0, f"unused address {address:#x} reads {value:#04x}")
+    after = [await harness.read(address) for address in range(5)]
+    record.check(before[:2] + before[3:] == after[:2] + after[3:], "a write to an unused address moved a register")
+    await harness.write(STATUS, 0xFF & ~LOL)
+    status = await harness.read(STATUS)
+    record.check(not status & (LOCK | CAL_DONE | CAL_FAIL), f"STATUS {status:#04x} after writing read-only bits")
+
+    # DCC drives nothing
+    await harness.write(CTRL, 0)
+    await harness.run(200e-9)
+    steady = harness.now
+    await harness.write(DCC, 0xFF)
+    await harness.write(DCC, 0x00)
+    moved = {(s.en, s.cal, s.band, s.pfd_clear) for s in harness.samples(steady)}
+    record.check(len(moved) == 1, "a DCC write moved an analog control")
+    await harness.write(CTRL, ENABLE)
+
+    # Restart clears itself and starts the sequence again
+    await harness.run_until(lambda s: not s.pfd_clear, 10e-6)
+    await harness.write(CTRL, ENABLE | RESTART)
+    restarted = harness.now
+    value = await harness.read(CTRL)
+    record.check(value == ENABLE, f"CTRL reads {value:#04x} after restart")
+    await harness.run(3e-6)
+    trials = harness.trials(restarted)
+    record.check(trials and trials[0][1] == 4, "no search from the top bit after restart")
+    if trials:
+        wait = cycles(trials[0][0] - restarted, case)
+        record.check(START_CYCLES <= wait <= START_CYCLES + 6, f"search began {wait} cycles after restart")
+    harness.stop()
+    record.write()

@@ -1,0 +1,31 @@
+# Cold start run
+
+import os
+
+import cocotb
+
+from harness import CAL_FAIL, LOCK, Harness, Record, load_case
+
+
+@cocotb.test()
+async def cold_start(dut):
+    case = load_case()
+    record = Record("cold_start")
+    harness = Harness(dut, case, record, ref_phase=float(os.environ.get("NERQUAD_REF_PHASE", "0")))
+    harness.start()
+    await harness.reset()
+    status = await harness.calibrate(float(os.environ.get("NERQUAD_LIMIT", "60e-6")))
+
+    # Lock as the pin shows it, with vctrl where it rose
+    sample = harness.first(lambda s: s.lock, after=harness.release)
+    locked = bool(status & LOCK) and sample is not None and harness.last.lock
+    if sample is not None:
+        record.check(harness.low <= sample.vctrl <= harness.high,
+                     f"vctrl {sample.vctrl:.3f} V at lock lies outside the window")
+    record.note("locked", locked)
+    record.note("lock_time_s", sample.time - harness.release if sample is not None else None)
+    record.note("band", harness.last.band)
+    record.note("vctrl", sample.vctrl if sample is not None else harness.last.vctrl)
+    record.note("cal_fail", bool(status & CAL_FAIL))
+    harness.stop()
+    record.write()

@@ -1,0 +1,311 @@
+# Plant harness
+
+import dataclasses
+import json
+import math
+import os
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from nerquad.plant import Plant, PlantCase
+
+CTRL, BAND, STATUS, LOCK_COUNT, DCC = range(5)
+ENABLE, RESTART, AUTO_RECAL, MANUAL_BAND = 0x01, 0x02, 0x04, 0x08
+LOCK, LOL, CAL_DONE, CAL_FAIL = 0x01, 0x02, 0x04, 0x08
+
+FLAG_DELAY_PS = 2000
+OUTPUTS = ("en", "cal", "pfd_clear", "band", "lock", "reg_rdata")
+
+# A trial within this share of the target may be decided either way
+SEARCH_TOLERANCE = 0.003
+
+
+def load_case():
+    return PlantCase.load(os.environ["NERQUAD_CASE"])
+
+
+@dataclasses.dataclass
+class Sample:
+    time: float
+    clock: int
+    en: int
+    cal: int
+    pfd_clear: int
+    band: int
+    lock: int
+    vctrl: float
+    frequency: float
+    up_late: int
+    dn_late: int
+    ref_ok: int
+    phase_error: float
+    reference: int
+
+
+class Record:
+    """Checks of one case, written as one line of the results file."""
+
+    def __init__(self, name):
+        self.name = name
+        self.checks = 0
+        self.failures = []
+        self.notes = {}
+        self._failed_keys = set()
+        cocotb.log.info("case %s", name)
+
+    def check(self, condition, message, key=None):
+        self.checks += 1
+        condition = bool(condition)
+        if not condition and (key is None or key not in self._failed_keys):
+            self._failed_keys.add(key)
+            self.failures.append(message)
+            cocotb.log.error("%s: %s", self.name, message)
+        return condition
+
+    def note(self, key, value):
+        self.notes[key] = value
+        cocotb.log.info("%s: %s %s", self.name, key, value)
+
+    def write(self):
+        line = {"case": self.name, "checks": self.checks, "failures": self.failures,
+                "notes": self.notes, "finished": True}
+        with open(os.environ["NERQUAD_RESULTS"], "a") as f:
+            f.write(json.dumps(line) + "\n")
+        cocotb.log.info("case %s: %d checks, %d failed", self.name, self.checks, len(self.failures))
+
+
+def band_frequencies(case, settle_s=3e-6):
+    """Oscillator frequency of each band with the filter parked, from a probe plant."""
+    probe = Plant(case, 0.0)
+    frequencies = []
+    t = 0.0
+    for band in range(8):
+        t += settle_s if band == 0 else 0.2e-6
+        probe.advance(t, en=1, cal=1, band=band, pfd_clear=1, reference=1)
+        frequencies.append(probe.frequency)
+    return frequencies
+
+
+def search_result(case, frequencies):
+    """Bands that the search may end in: the lowest band still fast at vpark, and a
+    neighbour where a trial lies within the tolerance of the target."""
+    target = case.n_div * case.f_ref
+    fast = [band for band in range(8) if frequencies[band] >= target]
+    best = max(fast) if fast else 0
+    allowed = {best}
+    if best + 1 < 8 and abs(frequencies[best + 1] / target - 1) < SEARCH_TOLERANCE:
+        allowed.add(best + 1)
+    if abs(frequencies[best] / target - 1) < SEARCH_TOLERANCE and best > 0:
+        allowed.add(best - 1)
+    return best, allowed
+
+
+class Harness:
+    """Drives clk_cfg with the reference and closes the logic's loops around the plant."""
+
+    def __init__(self, dut, case, record, ref_phase=0.0):
+        self.dut = dut
+        self.case = case
+        self.record = record
+        self.ref_phase = ref_phase
+        self.plant = Plant(case, ref_phase)
+        self.period_ps = 1e12 / case.f_ref
+        self.origin_ps = get_sim_time("ps")
+        self.low, self.high = case.window
+        self.reference = 1
+        self.forced = {}
+        self.trace = []
+        self.clock = 0
+        self.held = {"en": 0, "cal": 1, "band": 0, "pfd_clear": 1}
+        self.release = None
+        self._task = None
+
+    @property
+    def now(self):
+        return (get_sim_time("ps") - self.origin_ps) * 1e-12
+
+    @property
+    def last(self):
+        return self.trace[-1]
+
+    @property
+    def cycle(self):
+        return 2.0 / self.case.f_ref
+
+    # Start and stop
+    def start(self):
+        dut = self.dut
+        dut.clk_cfg.value = 0
+        dut.rst_n.value = 0
+        dut.ref_ok.value = 1
+        dut.up_late.value = 0
+        dut.dn_late.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        self._task = cocotb.start_soon(self._ticks())
+
+    def stop(self):
+        if self._task is not None:
+            self._task.cancel()
+            self._task = None
+
+    async def reset(self, cycles=5):
+        self.dut.rst_n.value = 0
+        await Timer(round(cycles * self.cycle * 1e12 + 3000), "ps")
+        self.dut.rst_n.value = 1
+        self.release = self.now
+
+        # The bus takes writes once the reset synchroniser has let go
+        await Timer(round(3 * self.cycle * 1e12), "ps")
+
+    # Clock and plant, one step each reference edge
+    async def _ticks(self):
+        dut = self.dut
+        k = 0
+        while True:
+            edge = self.origin_ps + round((self.ref_phase + k) * self.period_ps)
+            wait = edge - get_sim_time("ps")
+            if wait > 0:
+                await Timer(wait, "ps")
+            reference = self.reference
+            if reference:
+                self.clock ^= 1
+                dut.clk_cfg.value = self.clock
+            await Timer(FLAG_DELAY_PS, "ps")
+
+            outputs = self._outputs()
+            self.plant.advance(self.now, reference=reference, **self.held)
+            dut.up_late.value = int(self.plant.up_late or self.forced.get("up_late", 0) > self.now)
+            dut.dn_late.value = int(self.plant.dn_late or self.forced.get("dn_late", 0) > self.now)
+            dut.ref_ok.value = int(self.plant.ref_ok)
+            self.held = {name: outputs[name] for name in ("en", "cal", "band", "pfd_clear")}
+
+            sample = Sample(self.now, self.clock, outputs["en"], outputs["cal"], outputs["pfd_clear"],
+                            outputs["band"], outputs["lock"], self.plant.vctrl, self.plant.frequency,
+                            int(self.plant.up_late), int(self.plant.dn_late), int(self.plant.ref_ok),
+                            self.plant.phase_error, reference)
+            self._watch(sample)
+            self.trace.append(sample)
+            k += 1
+
+    def _outputs(self):
+        values = {}
+        for name in OUTPUTS:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                self.record.check(False, f"{name} is {value} at {self.now * 1e6:.3f} us", key="unknown " + name)
+                values[name] = 0
+            else:
+                values[name] = int(value)
+        return values
+
+    # Rules that hold in every case
+    def _watch(self, sample):
+        record = self.record
+        if self.trace:
+            previous = self.trace[-1]
+            if sample.band != previous.band:
+                record.check(sample.cal and previous.cal,
+                             f"band moved from {previous.band} to {sample.band} with cal low "
+                             f"at {sample.time * 1e6:.3f} us", key="band with cal low")
+        if sample.lock:
+            record.check(not sample.cal, f"lock with cal high at {sample.time * 1e6:.3f} us",
+                         key="lock with cal")
+        if sample.lock and not (self.trace and self.trace[-1].lock):
+            record.check(self.low <= sample.vctrl <= self.high,
+                         f"lock with vctrl {sample.vctrl:.3f} V outside the window "
+                         f"{self.low:.2f} to {self.high:.2f} V at {sample.time * 1e6:.3f} us",
+                         key="lock outside window")
+
+    # Register bus
+    async def write(self, address, data):
+        dut = self.dut
+        await RisingEdge(dut.clk_cfg)
+        await Timer(1, "ns")
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await RisingEdge(dut.clk_cfg)
+        await Timer(1, "ns")
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await RisingEdge(dut.clk_cfg)
+        await Timer(1, "ns")
+        dut.reg_addr.value = address
+        await RisingEdge(dut.clk_cfg)
+        await Timer(1, "ns")
+        value = dut.reg_rdata.value
+        if not value.is_resolvable:
+            self.record.check(False, f"reg_rdata is {value} reading {address:#x}", key="unknown read")
+            return 0
+        return int(value)
+
+    # Waiting
+    async def run(self, seconds):
+        await Timer(round(seconds * 1e12), "ps")
+
+    async def run_until(self, predicate, limit_s, step_s=100e-9):
+        end = self.now + limit_s
+        while self.now < end:
+            await Timer(round(step_s * 1e12), "ps")
+            if self.trace and predicate(self.last):
+                return True
+        return False
+
+    async def calibrate(self, limit_s=40e-6):
+        """Run until lock or cal_fail; return the STATUS register at the end."""
+        end = self.now + limit_s
+        while self.now < end:
+            await self.run_until(lambda sample: sample.lock, min(2e-6, end - self.now))
+            status = await self.read(STATUS)
+            if status & (LOCK | CAL_FAIL):
+                return status
+        return await self.read(STATUS)
+
+    # Disturbances
+    async def force(self, flag, cycles):
+        """Hold a lock-window flag high for whole clk_cfg cycles, as a disturbance would."""
+        await RisingEdge(self.dut.clk_cfg)
+        self.forced[flag] = self.now + cycles * self.cycle
+        await Timer(round(cycles * self.cycle * 1e12), "ps")
+
+    async def lose_reference(self, seconds):
+        self.reference = 0
+        await self.run(seconds)
+        self.reference = 1
+
+    # Trace queries
+    def first(self, predicate, after=0.0):
+        for sample in self.trace:
+            if sample.time >= after and predicate(sample):
+                return sample
+        return None
+
+    def samples(self, after=0.0, before=math.inf):
+        return [sample for sample in self.trace if after <= sample.time < before]
+
+    def rising(self, name, after=0.0):
+        """Times at which an output rose, on clock samples."""
+        times = []
+        previous = None
+        for sample in self.trace:
+            value = getattr(sample, name)
+            if sample.time >= after and previous is not None and value and not previous:
+                times.append(sample.time)
+            previous = value
+        return times
+
+    def trials(self, after=0.0):
+        """Band of each search trial and the time at which its PFD clear ended."""
+        found = []
+        previous = None
+        for sample in self.samples(after):
+            if previous is not None and previous.pfd_clear and not sample.pfd_clear and sample.cal:
+                found.append((sample.time, sample.band))
+            previous = sample
+        return found
