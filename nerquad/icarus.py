@@ -1,5 +1,6 @@
 """Icarus and cocotb runs of the calibration logic."""
 
+import os
 import pathlib
 import shutil
 import sys
@@ -51,6 +52,9 @@ def run(runner, folder, module, environment):
     """Run one cocotb module on the built logic; return (tests, failed)."""
     from cocotb_tools.runner import get_results
 
+    # The plant's small matrix steps run far slower spread over threads
+    for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ.setdefault(variable, "1")
     _paths()
     folder = pathlib.Path(folder).resolve()
     log = folder / f"{module}.log"

@@ -1,7 +1,5 @@
 # Logic bench cases
 
-import copy
-
 import cocotb
 
 from harness import (AUTO_RECAL, BAND, CAL_DONE, CAL_FAIL, CTRL, DCC, ENABLE, LOCK, LOCK_COUNT, LOL,
@@ -11,15 +9,24 @@ from harness import (AUTO_RECAL, BAND, CAL_DONE, CAL_FAIL, CTRL, DCC, ENABLE, LO
 START_CYCLES = 100
 TRIAL_CYCLES = 1 + 160 + 64
 LOCK_WAIT = 192
-PHASES = (0.2, 0.4, 0.6, 0.8)
+PHASES = (0.125, 0.375, 0.625, 0.875)
 
 
-def retuned(case, shift):
+def retuned(case, shift, note):
     """Copy of case with each band's frequencies moved by shift(band, frequency)."""
-    changed = copy.deepcopy(case)
-    changed.tuning = [(list(vctrl), [shift(band, f) for f in freq])
-                      for band, (vctrl, freq) in enumerate(case.tuning)]
-    return changed
+    record = case.to_json()
+    record["tunings"] = [[vctrl, [shift(band, f) for f in freq]]
+                         for band, (vctrl, freq) in enumerate(record["tunings"])]
+    record["source"] = f"{case.source}, {note}"
+    return type(case)(**record)
+
+
+def delayed(case, phase):
+    """Copy of case whose oscillator starts a share of a reference period later."""
+    record = case.to_json()
+    record["start_delay"] = case.start_delay + phase / case.f_ref
+    record["source"] = f"{case.source}, oscillator start {phase:g} of a reference period later"
+    return type(case)(**record)
 
 
 def cycles(seconds, case):
@@ -80,7 +87,7 @@ def check_search(harness, record, frequencies, after, label):
 async def cold_start(dut):
     case = load_case()
     frequencies = band_frequencies(case)
-    best, allowed = search_result(case, frequencies)
+    _, allowed = search_result(case, frequencies)
     harness, record = await begin(dut, case, "cold_start")
     record.note("band_mhz", [round(f / 1e6, 1) for f in frequencies])
 
@@ -119,23 +126,36 @@ async def cold_start(dut):
 @cocotb.test()
 async def phase_sweep(dut):
     case = load_case()
+    target = case.n_div * case.f_ref
     frequencies = band_frequencies(case)
-    best, allowed = search_result(case, frequencies)
+    best, _ = search_result(case, frequencies)
     record = Record("phase_sweep")
-    for phase in PHASES:
-        harness = Harness(dut, case, record, ref_phase=phase)
-        harness.start()
-        await harness.reset()
-        await harness.calibrate()
-        sample = check_lock(harness, record, allowed, f"phase {phase}")
-        if sample is not None:
-            record.note(f"phase_{phase}", {"band": sample.band, "vctrl": round(sample.vctrl, 4),
-                                          "lock_us": round((sample.time - harness.release) * 1e6, 3)})
-            await harness.run(2e-6)
-            record.check(harness.last.lock, f"phase {phase}: lock lost within 2 us")
-            record.check(harness.low <= harness.last.vctrl <= harness.high,
-                         f"phase {phase}: vctrl {harness.last.vctrl:.3f} V outside the window after 2 us")
-        harness.stop()
+
+    # The case as it is, then every band moved so the target lies 1 MHz either side of a band edge
+    plants = [("as measured", case)]
+    for offset in (1e6, -1e6):
+        shift = target + offset - frequencies[best]
+        plants.append((f"edge {offset / 1e6:+.0f} MHz",
+                       retuned(case, lambda band, f: f + shift, f"every band moved by {shift / 1e6:+.1f} MHz")))
+
+    for label, plant in plants:
+        _, allowed = search_result(plant, band_frequencies(plant))
+        # clk_cfg and en follow the reference, so only the oscillator's own start moves the phase
+        for phase in PHASES:
+            name = f"{label}, phase {phase}"
+            harness = Harness(dut, delayed(plant, phase), record, ref_phase=phase)
+            harness.start()
+            await harness.reset()
+            await harness.calibrate()
+            sample = check_lock(harness, record, allowed, name)
+            if sample is not None:
+                record.note(name, {"band": sample.band, "vctrl": round(sample.vctrl, 4),
+                                   "lock_us": round((sample.time - harness.release) * 1e6, 3)})
+                await harness.run(2e-6)
+                record.check(harness.last.lock, f"{name}: lock lost within 2 us")
+                record.check(harness.low <= harness.last.vctrl <= harness.high,
+                             f"{name}: vctrl {harness.last.vctrl:.3f} V outside the window after 2 us")
+            harness.stop()
     record.write()
 
 
@@ -147,7 +167,7 @@ async def no_band(dut):
 
     # Every band too slow, then every band too fast
     for label, scale, end_band in (("slow", 0.85, 0), ("fast", 1.15, 7)):
-        plant = retuned(case, lambda band, f: f * scale)
+        plant = case.scaled(scale)
         harness = Harness(dut, plant, record)
         harness.start()
         await harness.reset()
@@ -172,7 +192,7 @@ async def no_band(dut):
 
     def split(band, f):
         return f + gap - (frequencies[best] - target) if band <= best else f - gap
-    plant = retuned(case, split)
+    plant = retuned(case, split, f"bands split {gap / 1e6:.0f} MHz either side of the target")
     harness = Harness(dut, plant, record)
     harness.start()
     await harness.reset()

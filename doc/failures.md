@@ -99,3 +99,9 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **A run lost for a missing vector.** The model is started from the transistors' filter state, including C1's top plate, but the deck did not save that node, and the bench failed after the 52-minute run. The bench now checks the saved vectors on its first short pre-run.
 
 **Loop run near its time limit.** The whole transistor deck took 52 minutes at tt and did not finish in 60 at ff_cold while other benches shared the machine. A 40 ns profile gave 4.0 Newton iterations a step, with 75% of the time in device evaluation, and the PFD's two lock-window chains of kit delay cells and flops were 26% of the deck's 720 transistors (a run without them took 30% less time). Each chain of six kit delay cells is now four inverters of l = 0.9 um, whose delay after the replica cell is within 4% of the old chain at tt, ss_hot and ff_cold (schematic, a chain deck of both at each corner). The pump bench still gives no window fault at any corner, and the tt loop run's ngspice CPU fell from 2858 s to 2317 s with the same lock figures (schematic, `signoff sim signoff/nerquad.toml loop --corner tt` before and after).
+
+## Calibration logic
+
+**Lock with cal high for one cycle.** Clearing enable in lock sent the sequencer to idle and raised cal at once, but the lock detector cleared one cycle later, so the lock pin and cal were high together for one clk_cfg cycle. The enable_low_return case of the logic bench showed it (cocotb in Icarus around a scratch plant with straight tuning lines). The detector is now held clear by enable as well as by the sequencer's state, so lock falls on the same edge as cal rises.
+
+**Reference phase that moves nothing.** A sweep of ref_phase alone gave the same band and the same vctrl at lock (0.7109 V) in every run of the phase_sweep case, because clk_cfg and en follow the reference and the oscillator therefore starts at the same phase to it every time. The sweep now also delays the oscillator's start by the same share of a reference period. With the target 1 MHz below a band edge the search then ends in either neighbour, depending on the phase, and both lock inside the window (0.62 V and 1.21 V in the same runs).
