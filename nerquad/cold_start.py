@@ -21,7 +21,9 @@ class ColdStart:
 def cold_start(case, folder, ref_phase=0.0, limit_s=60e-6):
     """Release reset with the plant from case and run to lock, cal_fail or limit_s.
 
-    locked needs the lock pin held at the end with vctrl inside the control
+    ref_phase places the first reference edge and delays the oscillator's
+    start by the same share of a reference period, because clk_cfg and en
+    follow the reference and the phase would otherwise move nothing. locked needs the lock pin held at the end with vctrl inside the control
     window when it rose; lock_time_s runs from reset release and is NaN
     without lock. Raises icarus.SimulationError when Icarus or cocotb cannot run.
     """

@@ -55,6 +55,10 @@ def run(runner, folder, module, environment):
     # The plant's small matrix steps run far slower spread over threads
     for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ.setdefault(variable, "1")
+
+    # The tests use no assert, and rewriting every imported module for one
+    # costs about 7 s of start-up
+    os.environ.setdefault("COCOTB_REWRITE_ASSERTION_FILES", "")
     _paths()
     folder = pathlib.Path(folder).resolve()
     log = folder / f"{module}.log"

@@ -1,7 +1,8 @@
 # Logic bench tests: results file, missing tools, reset test on the RTL
 
 import json
-import shutil
+import os
+import subprocess
 
 import pytest
 
@@ -108,7 +109,6 @@ def run_reset(folder, sources):
     return read_results(results, ("reset",))["reset"]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_reset_test_passes_the_logic(tmp_path):
     print("the logic as written: no unknown output bit after reset")
     record = run_reset(tmp_path, icarus.RTL)
@@ -116,7 +116,6 @@ def test_reset_test_passes_the_logic(tmp_path):
     assert record["failures"] == []
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_reset_test_finds_a_band_register_without_reset(tmp_path):
     print("the band register's reset removed: its three bits are unknown in reset")
     sources = []
@@ -131,3 +130,15 @@ def test_reset_test_finds_a_band_register_without_reset(tmp_path):
     record = run_reset(tmp_path, sources)
     assert record["unknown_outputs"] >= 3
     assert any(message.startswith("band is") for message in record["failures"])
+
+
+# Synthesis
+
+def test_logic_synthesises_without_latches(tmp_path):
+    print("Yosys reads the RTL with slang and maps it with no latch and no problem")
+    script = f"read_slang {' '.join(str(path) for path in icarus.RTL)}; synth -top {icarus.TOP}; check -assert; stat"
+    result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True,
+                            env=dict(os.environ, TMPDIR=str(tmp_path)))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "$_DLATCH" not in result.stdout
+    assert "_DFF" in result.stdout

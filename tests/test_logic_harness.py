@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "verif"))
 
-from harness import Harness, Sample, band_frequencies, search_result  # noqa: E402
-from cases import check_search, cycles, delayed, retuned  # noqa: E402
+from harness import Harness, Sample, band_frequencies, delayed, search_result  # noqa: E402
+from cases import check_search, cycles, retuned  # noqa: E402
 from nerquad.plant import PlantCase  # noqa: E402
 
 TARGET = 2.4e9

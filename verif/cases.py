@@ -4,7 +4,7 @@ import cocotb
 
 from harness import (AUTO_RECAL, BAND, CAL_DONE, CAL_FAIL, CTRL, DCC, ENABLE, LOCK, LOCK_COUNT, LOL,
                      MANUAL_BAND, RESTART, SEARCH_TOLERANCE, STATUS, Harness, Record, band_frequencies,
-                     load_case, search_result)
+                     delayed, load_case, search_result)
 
 START_CYCLES = 100
 TRIAL_CYCLES = 1 + 160 + 64
@@ -18,14 +18,6 @@ def retuned(case, shift, note):
     record["tunings"] = [[vctrl, [shift(band, f) for f in freq]]
                          for band, (vctrl, freq) in enumerate(record["tunings"])]
     record["source"] = f"{case.source}, {note}"
-    return type(case)(**record)
-
-
-def delayed(case, phase):
-    """Copy of case whose oscillator starts a share of a reference period later."""
-    record = case.to_json()
-    record["start_delay"] = case.start_delay + phase / case.f_ref
-    record["source"] = f"{case.source}, oscillator start {phase:g} of a reference period later"
     return type(case)(**record)
 
 

@@ -4,14 +4,15 @@ import os
 
 import cocotb
 
-from harness import CAL_FAIL, LOCK, Harness, Record, load_case
+from harness import CAL_FAIL, LOCK, Harness, Record, delayed, load_case
 
 
 @cocotb.test()
 async def cold_start(dut):
-    case = load_case()
+    # clk_cfg and en follow the reference, so the oscillator's start moves with it
+    phase = float(os.environ.get("NERQUAD_REF_PHASE", "0"))
     record = Record("cold_start")
-    harness = Harness(dut, case, record, ref_phase=float(os.environ.get("NERQUAD_REF_PHASE", "0")))
+    harness = Harness(dut, delayed(load_case(), phase), record, ref_phase=phase)
     harness.start()
     await harness.reset()
     status = await harness.calibrate(float(os.environ.get("NERQUAD_LIMIT", "60e-6")))

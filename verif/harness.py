@@ -18,12 +18,21 @@ LOCK, LOL, CAL_DONE, CAL_FAIL = 0x01, 0x02, 0x04, 0x08
 FLAG_DELAY_PS = 2000
 OUTPUTS = ("en", "cal", "pfd_clear", "band", "lock", "reg_rdata")
 
-# A trial within this share of the target may be decided either way
+# Near the target the phase left at a trial's start decides its count, so a
+# trial within this share of the target (7 MHz at 2.4 GHz) may go either way
 SEARCH_TOLERANCE = 0.003
 
 
 def load_case():
     return PlantCase.load(os.environ["NERQUAD_CASE"])
+
+
+def delayed(case, phase):
+    """Copy of case whose oscillator starts a share of a reference period later."""
+    record = case.to_json()
+    record["start_delay"] = case.start_delay + phase / case.f_ref
+    record["source"] = f"{case.source}, oscillator start {phase:g} of a reference period later"
+    return type(case)(**record)
 
 
 @dataclasses.dataclass
