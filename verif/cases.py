@@ -312,7 +312,7 @@ async def manual_band(dut):
     best, allowed = search_result(case, frequencies)
     record = Record("manual_band")
 
-    # The search's own band, set by hand
+    # The search's own band set by hand, then a band four or more codes away
     far = 7 if best < 4 else 0
     for label, code, locks in (("reachable", best, True), ("unreachable", far, False)):
         harness = Harness(dut, case, record)
