@@ -11,7 +11,7 @@ import numpy as np
 
 from nerquad.model import Core, Dynamics, Filter, ModelError, Pump, Tuning
 
-RAIL_REACH = 0.1
+RAIL_REACH = 0.5
 
 BANDS = 8
 
@@ -99,8 +99,9 @@ class PlantCase:
         """Tuning curves that reach RAIL_REACH beyond 0 V and vdd, outside the window by their end slopes.
 
         A loop that cannot lock rails, and the core holds the pump current
-        over steps of up to a nanosecond, so vctrl can pass a rail by a few mV
-        before the pump's own table stops it.
+        over steps of up to a nanosecond, which moves the 0.7 pF of C2 by up
+        to half a volt, so vpump can pass a rail before the pump's own table
+        stops it.
         """
         curves = []
         for band, curve in enumerate(self.tunings):
