@@ -1,5 +1,5 @@
 * Nerquad divider, buffer and receiver noise at their switching points
-.param points=1
+.param points=1 pfd_ref_c=20f pfd_fb_c=20f
 .csparam points={points}
 
 * supply and enable
@@ -26,8 +26,10 @@ xdiv3 vdd 0 div4 rst_n fb div3
 * receiver, its input held with the rest of the state
 xrx vdd 0 ref_in rst_n ref clk_cfg ref_ok ref_rx
 
-* detector as the load of ref and fb
-xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
+* detector's input capacitance as the load of ref and fb
+* Its own state would cost four times the operating-point time of the rest, so only its pins are kept.
+cpfd_ref ref 0 {pfd_ref_c}
+cpfd_fb fb 0 {pfd_fb_c}
 
 * The run's own include holds every saved node at its value at each switching point
 * (bforce and vsense for each node), senses the current into each switching node as v(edgeN), 1 V per A,

@@ -1,5 +1,5 @@
 * Nerquad divider, buffer and receiver edges
-.param band=3 vlock=0.9 vcm=0.9 release=1n stop=22n max_step=4.17p
+.param band=3 vlock=0.9 release=1n stop=22n max_step=4.17p
 .csparam stop={stop}
 .csparam max_step={max_step}
 
@@ -45,8 +45,9 @@ xrx vdd 0 ref_in rst_n ref clk_cfg ref_ok ref_rx
 * No path runs through its outputs, so they drive nothing here.
 xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
 
-* start the tank off its balance point
-.ic v(osc_p)={vcm + 0.2} v(osc_n)={vcm - 0.2}
+* start the tank with a 240 fC kick
+* An .ic on the tank stalled ngspice at 87 ps at ss_hot once the bias current was raised, so a pulse starts it.
+istart osc_n osc_p pulse(0 2m 20p 20p 20p 100p 1)
 .options method=trap
 
 * The nodes to save come from the run's own include.

@@ -1,5 +1,5 @@
 * Nerquad oscillator impulse sensitivity and tail sensitivity
-.param band=3 vlock=0.9 vcm=0.9
+.param band=3 vlock=0.9
 .param kick_current=0 kick_start=12n kick_edge=2p kick_width=6p kick_period=4.2n kick_stop=100n
 .param push_current=1u push_stop=12n max_step=2.08p
 .csparam kick_current={kick_current}
@@ -45,23 +45,26 @@ ikick 0 osc_p pulse(0 {kick_current} {kick_start} {kick_edge} {kick_edge} {kick_
 * extra reference current into the oscillator's bias input, second run only
 ipush 0 ibias_vco dc 0
 
-* start the tank off its balance point
-.ic v(osc_p)={vcm + 0.2} v(osc_n)={vcm - 0.2}
+* start the tank with a 240 fC kick
+* An .ic on the tank stalled ngspice at 87 ps at ss_hot once the bias current was raised, so a pulse starts it.
+istart osc_n osc_p pulse(0 2m 20p 20p 20p 100p 1)
 .options method=trap
 
 .control
 save time v(osc_p) v(osc_n) i(vivco)
 
-* kicks at the lock point
+* kicks at the lock point, none when kick_current is zero
 tran $&max_step $&kick_stop 0 $&max_step
 wrdata noise_kicks.txt v(osc_p) v(osc_n) i(vivco)
 destroy all
 
 * same start with more tail current and no kicks
-alter @ikick[pulse] = [ 0 0 1 1p 1p 1p 1 ]
-alter ipush dc = $&push_current
-tran $&max_step $&push_stop 0 $&max_step
-wrdata noise_push.txt v(osc_p) v(osc_n) i(vivco)
+if push_current > 0
+  alter @ikick[pulse] = [ 0 0 1 1p 1p 1p 1 ]
+  alter ipush dc = $&push_current
+  tran $&max_step $&push_stop 0 $&max_step
+  wrdata noise_push.txt v(osc_p) v(osc_n) i(vivco)
+end
 quit
 .endc
 

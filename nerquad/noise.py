@@ -20,7 +20,7 @@ GRID = (1e3, 1e9, 40)
 # Reference crystal, (offset in Hz, single-sideband phase noise in dBc/Hz), flat above the last
 CRYSTAL = ((100.0, -95.0), (1e3, -125.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0))
 
-# Oscillator runs
+# Oscillator runs, kicks after start-up and bias points on the last cycle before them
 KICKS = 20
 KICK_SPACING = 10
 KICK_STRIDE = 7
@@ -33,7 +33,7 @@ PUSH_WINDOW = (6e-9, 12e-9)
 PUSH_SHARE = 0.05
 BIAS_CURRENT = 20e-6
 BIAS_POINTS = 16
-HARMONICS = 5
+HARMONICS = 3
 STEPS_PER_CYCLE = 200
 SUMMARY = "noise_summary.json"
 
@@ -180,15 +180,17 @@ class Crystal:
         return 2 * 10 ** (self.dbc(f) / 10)
 
 
-def kick_response(time, differential, kicks, charge, recovery=RECOVERY, window=KICK_SPACING - RECOVERY):
+def kick_response(time, differential, kicks, charge, lead=0.0, recovery=RECOVERY, window=KICK_SPACING - RECOVERY):
     """Phase of each kick in the cycle and the phase it adds per coulomb.
 
     Up to window rising zero crossings of the differential tank voltage on
     each side of a kick, less the recovery crossings that follow it, are
-    fitted with a quadratic in the crossing count plus a step at the kick. The step over
-    the local period is the phase shift in cycles, positive when the
-    crossings come earlier. The kick's phase is taken from the same fit,
-    in radians after the last rising crossing before it.
+    fitted with a quadratic in the crossing count plus a step at the kick.
+    A crossing less than lead before the kick's centre falls inside the
+    pulse and counts as after it. The step over the local period is the
+    phase shift in cycles, positive when the crossings come earlier. The
+    kick's phase is taken from the same fit, in radians after the last
+    rising crossing before it.
     """
     edges = measure.edge_times(time, differential, 0.0, "rise")
     kicks = np.asarray(kicks, dtype=float)
@@ -197,7 +199,7 @@ def kick_response(time, differential, kicks, charge, recovery=RECOVERY, window=K
     if charge <= 0:
         raise NoiseError("the kick charge must be positive")
     count = np.arange(edges.size)
-    after = np.searchsorted(edges, kicks)
+    after = np.searchsorted(edges, kicks - lead)
     phases, sensitivities = [], []
     for index, (kick, first) in enumerate(zip(kicks, after)):
         previous = after[index - 1] + recovery if index else 0
@@ -214,8 +216,7 @@ def kick_response(time, differential, kicks, charge, recovery=RECOVERY, window=K
             raise NoiseError(f"kick {index}: the crossings do not advance")
 
         # Cycles from the crossing before the kick, on the fitted line
-        cycles = (kick - start) / period + 1
-        phases.append(2 * np.pi * (cycles % 1.0))
+        phases.append(2 * np.pi * (((kick - start) / period) % 1.0))
         sensitivities.append(-2 * np.pi * step / period / charge)
     return np.asarray(phases), np.asarray(sensitivities)
 
@@ -333,21 +334,32 @@ def _window_figures(table, window):
 
 
 def oscillator_runs(corner, folder, band, v_lock, f_osc):
-    """Impulse sensitivity, the cycle's bias points and the tail sensitivity from one deck."""
+    """Impulse sensitivity, the cycle's bias points and the tail sensitivity.
+
+    A first run without kicks finds the oscillator's own period. The
+    second spaces the kicks KICK_SPACING + KICK_STRIDE / KICKS of that
+    period apart, so that they step evenly through the cycle, and then
+    starts again with more bias current for the tail sensitivity.
+    """
     folder = pathlib.Path(folder)
-    # Step each kick KICK_STRIDE / KICKS of a cycle on, so that the kicks cover the cycle
-    # even when the oscillator runs a little off f_osc
-    period = 1 / f_osc
-    kick_period = (KICK_SPACING + KICK_STRIDE / KICKS) * period
-    kick_stop = SETTLE + KICKS * kick_period
-    params = {"band": band, "vlock": v_lock, "vcm": 0.5 * corner.vdd,
-              "kick_current": KICK_CHARGE / (KICK_WIDTH + KICK_EDGE), "kick_start": SETTLE,
-              "kick_edge": KICK_EDGE, "kick_width": KICK_WIDTH, "kick_period": kick_period,
-              "kick_stop": kick_stop, "push_current": PUSH_SHARE * BIAS_CURRENT,
-              "push_stop": PUSH_WINDOW[1], "max_step": period / STEPS_PER_CYCLE}
     for name in ("noise_kicks.txt", "noise_push.txt"):
         if (folder / name).exists():
             (folder / name).unlink()
+
+    # Find the period without kicks
+    step = 1 / (STEPS_PER_CYCLE * f_osc)
+    _run(corner, "noise_osc", folder, {"band": band, "vlock": v_lock, "kick_current": 0, "kick_stop": SETTLE,
+                                       "push_current": 0, "max_step": step})
+    nominal = spice.read_table(folder / "noise_kicks.txt")
+    frequency, current = _window_figures(nominal, PUSH_WINDOW)
+    period = 1 / frequency
+
+    # Kick through the cycle, then start again with more bias current
+    kick_period = (KICK_SPACING + KICK_STRIDE / KICKS) * period
+    params = {"band": band, "vlock": v_lock, "kick_current": KICK_CHARGE / (KICK_WIDTH + KICK_EDGE),
+              "kick_start": SETTLE, "kick_edge": KICK_EDGE, "kick_width": KICK_WIDTH,
+              "kick_period": kick_period, "kick_stop": SETTLE + KICKS * kick_period,
+              "push_current": PUSH_SHARE * BIAS_CURRENT, "push_stop": PUSH_WINDOW[1], "max_step": step}
     _run(corner, "noise_osc", folder, params)
     kicked = spice.read_table(folder / "noise_kicks.txt")
     pushed = spice.read_table(folder / "noise_push.txt")
@@ -356,13 +368,22 @@ def oscillator_runs(corner, folder, band, v_lock, f_osc):
     time = kicked["time"]
     differential = kicked["v(osc_p)"] - kicked["v(osc_n)"]
     centres = SETTLE + np.arange(KICKS) * kick_period + KICK_EDGE + 0.5 * KICK_WIDTH
-    phases, sensitivities = kick_response(time, differential, centres, KICK_CHARGE)
+    phases, sensitivities = kick_response(time, differential, centres, KICK_CHARGE, lead=KICK_EDGE + 0.5 * KICK_WIDTH)
+    gap = np.max(np.diff(np.sort(np.append(phases, phases.min() + 2 * np.pi))))
+    if gap > 3 * 2 * np.pi / KICKS:
+        raise NoiseError(f"the kicks leave {gap:.2f} rad of the cycle uncovered")
     isf = fourier_fit(phases, sensitivities)
     residual = np.max(np.abs(fourier_value(isf, phases) - sensitivities)) / np.max(np.abs(sensitivities))
     print(f"impulse sensitivity: {KICKS} kicks, peak {np.max(np.abs(sensitivities)):.3g} rad/C, "
           f"Fourier fit within {100 * residual:.1f}% of the peak", flush=True)
     if residual > 0.1:
         raise NoiseError(f"the impulse sensitivity does not fit {HARMONICS} harmonics ({100 * residual:.0f}% off)")
+
+    # Check the series between the kicks against the kicks' own mean square
+    even = 2 * np.pi * np.arange(4 * KICKS) / (4 * KICKS)
+    spread = np.mean(fourier_value(isf, even) ** 2) / np.mean(sensitivities ** 2)
+    if not 0.8 < spread < 1.25:
+        raise NoiseError(f"the Fourier series swings between the kicks ({spread:.2f} of their mean square)")
 
     # Tank voltages over the last cycle before the first kick
     edges = measure.edge_times(time, differential, 0.0, "rise")
@@ -373,8 +394,7 @@ def oscillator_runs(corner, folder, band, v_lock, f_osc):
     tank_p = np.interp(points, time, kicked["v(osc_p)"])
     tank_n = np.interp(points, time, kicked["v(osc_n)"])
 
-    # Tail sensitivity from the same start with more bias current
-    frequency, current = _window_figures(kicked, PUSH_WINDOW)
+    # Tail sensitivity against the run without kicks
     pushed_frequency, pushed_current = _window_figures(pushed, PUSH_WINDOW)
     if abs(pushed_current - current) < 1e-3 * current:
         raise NoiseError("the extra bias current did not reach the oscillator's tail")
@@ -446,13 +466,30 @@ def contributions(path):
     (.id, _thermal) is a part of that device's total and is not counted
     again. Elements of the bench itself sit under None.
     """
-    table = spice.read_table(path)
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} was not written")
+    names = path.read_text().split("\n", 1)[0].split()
+    data = np.genfromtxt(path, skip_header=1, ndmin=2)
+    if not names or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise NoiseError(f"{path} is empty or garbled")
+    table = {name: data[:, index] for index, name in enumerate(names)}
     for name in ("frequency", "onoise_spectrum"):
         if name not in table:
             raise NoiseError(f"{path} holds no {name}")
     names = [name for name in table if name.startswith("onoise") and name != "onoise_spectrum"]
     totals = [name for name in names
               if not any(other != name and name.startswith((other + ".", other + "_")) for other in names)]
+
+    # The kit gives some fully-on switches a thermal part that reads NaN, and ngspice counts it as nothing
+    unread = sorted({name for name in names if name not in totals and not np.all(np.isfinite(table[name]))})
+    if unread:
+        print(f"{path.name}: {len(unread)} device noise parts read NaN and count as none, "
+              f"for example {unread[0]}", flush=True)
+    for name in totals + ["frequency", "onoise_spectrum"]:
+        if not np.all(np.isfinite(table[name])):
+            raise NoiseError(f"{path}: {name} holds values that are not finite")
+
     groups = {}
     for name in totals:
         element = name[len("onoise") + 1:]
@@ -599,8 +636,7 @@ def edge_runs(corner, folder, band, v_lock, f_osc):
     output = folder / "noise_edges.txt"
     if output.exists():
         output.unlink()
-    params = {"band": band, "vlock": v_lock, "vcm": 0.5 * corner.vdd,
-              "max_step": 1 / (EDGE_STEPS_PER_CYCLE * f_osc)}
+    params = {"band": band, "vlock": v_lock, "max_step": 1 / (EDGE_STEPS_PER_CYCLE * f_osc)}
     _run(corner, "noise_edges", folder, params, [saves])
     table = spice.read_table(output)
     feedback = walk_path(table, PATH_FEEDBACK)
@@ -646,7 +682,10 @@ class EdgeNoise:
 
 
 def switching_noise(corner, folder, edges, table, nodes):
-    """Charging current and noise density of each switching node with the whole state held as it crosses."""
+    """Conductance, capacitance and noise density of each switching node with the whole state held as it crosses.
+
+    The detector stands as its pin capacitance, from its own small deck.
+    """
     folder = pathlib.Path(folder)
     time = table["time"]
     index = {node: position for position, node in enumerate(nodes)}
@@ -669,10 +708,16 @@ def switching_noise(corner, folder, edges, table, nodes):
                   f".csparam edge_plus{point}={{edge_plus{point}}}", f".csparam edge_minus{point}={{edge_minus{point}}}"]
     include = folder / "noise_edge_points.inc"
     include.write_text("\n".join(lines) + "\n")
-    for name in ("noise_edge_admittance.txt", "noise_edge_points.txt"):
+    for name in ("noise_pfd_load.txt", "noise_edge_admittance.txt", "noise_edge_points.txt"):
         if (folder / name).exists():
             (folder / name).unlink()
-    _run(corner, "noise_edge_points", folder, {"points": len(edges)}, [include])
+
+    # Take the detector's pin capacitance, then hold each switching point
+    _run(corner, "noise_pfd_load", folder)
+    ref_c, fb_c = (row[1] for row in _rows(folder / "noise_pfd_load.txt", 2, 2))
+    if not (0 < ref_c < 1e-12 and 0 < fb_c < 1e-12):
+        raise NoiseError(f"the detector's pins show {ref_c * 1e15:.1f} fF and {fb_c * 1e15:.1f} fF")
+    _run(corner, "noise_edge_points", folder, {"points": len(edges), "pfd_ref_c": ref_c, "pfd_fb_c": fb_c}, [include])
     admittances = _rows(folder / "noise_edge_admittance.txt", len(edges), 3)
     spectra = _spectra(folder / "noise_edge_points.txt", len(edges))
     return [EdgeNoise(edge, conductance, capacitance, f, density ** 2)
@@ -773,8 +818,8 @@ def assemble(corner_name, f, loop, v_lock, crystal, oscillator, tank_rate, drive
     """
     f_osc = loop.f_target
     f_ref = loop.f_ref
-    kvco = loop.kvco(v_lock)
-    icp = loop.icp(v_lock)
+    kvco = abs(loop.kvco(v_lock))
+    icp = abs(loop.icp(v_lock))
     shaping = Shaping(loop, v_lock, f)
 
     # Convert a frequency density at the oscillator (Hz^2/Hz) to its timing density

@@ -20,8 +20,8 @@ DEVICE_COLUMNS = ("frequency", "inoise_spectrum",
 
 def nominal_loop():
     vctrl = np.linspace(0.2, 1.6, 15)
-    tuning = Tuning(vctrl, 2.4e9 - 60e6 * (vctrl - 0.9))
-    pump = Pump([0.4, 0.9, 1.4], [500e-6] * 3, [500e-6] * 3)
+    tuning = Tuning(vctrl, 2.4e9 + 60e6 * (vctrl - 0.9))
+    pump = Pump([0.4, 0.9, 1.4], [500e-6] * 3, [-500e-6] * 3)
     return Loop(Filter(10e3, 60e-12, 1.2e-12, 6e3, 1.2e-12), pump, tuning, both_on=0.5e-9)
 
 
@@ -133,7 +133,7 @@ def test_kick_response_recovers_a_known_sensitivity():
     period = 1 / 2.4e9
     kicks = 5e-9 + np.arange(12) * (10 + 7 / 12) * period + 1.3e-12
     time, wave = kicked_waveform(sensitivity, 10e-15, kicks)
-    phases, values = noise.kick_response(time, wave, kicks, 10e-15)
+    phases, values = noise.kick_response(time, wave, kicks, 10e-15, lead=5e-12)
     for x, value in zip(phases, values):
         print(f"  phase {x:6.3f} rad  h {value:10.4g} rad/C  against {sensitivity(x):10.4g}")
     assert values == pytest.approx(sensitivity(phases), abs=0.01 * 3e11)
@@ -160,13 +160,13 @@ def test_kick_response_needs_crossings_around_each_kick():
 
 
 def test_fourier_fit_recovers_its_coefficients():
-    print("a three-harmonic series sampled at 24 uneven phases is recovered")
-    coefficients = np.array([0.1, 1.0, -0.5, 0.2, 0.0, 0.0, 0.05, 0, 0, 0, 0])
-    phases = np.sort(np.random.default_rng(3).uniform(0, 2 * np.pi, 24))
+    print("a three-harmonic series sampled at 20 uneven phases is recovered")
+    coefficients = np.array([0.1, 1.0, -0.5, 0.2, 0.0, 0.0, 0.05])
+    phases = np.sort(np.random.default_rng(3).uniform(0, 2 * np.pi, 20))
     values = noise.fourier_value(coefficients, phases)
-    assert noise.fourier_fit(phases, values) == pytest.approx(coefficients, abs=1e-12)
+    assert noise.fourier_fit(phases, values, 3) == pytest.approx(coefficients, abs=1e-12)
     with pytest.raises(NoiseError):
-        noise.fourier_fit(phases[:8], values[:8])
+        noise.fourier_fit(phases[:7], values[:7], 3)
 
 
 def test_isf_of_a_sinusoid_has_the_known_rms():
@@ -227,9 +227,9 @@ def test_shaping_is_low_pass_for_the_reference_and_high_pass_for_the_oscillator(
 
 # Noise files
 
-def device_file(folder, total_scale=1.0):
+def device_file(folder, total_scale=1.0, id_part=2e-9, transistor=3e-9):
     """A noise plot as wrdata writes it: a transistor and a resistor in xlf, a resistor in xvco."""
-    rows = [[1e3, 1.0, 3e-9, 2e-9, 2.2e-9, 4e-9, 4e-9, 6e-9, 6e-9, 0.0, 0.0, math.sqrt(61e-18)],
+    rows = [[1e3, 1.0, transistor, id_part, 2.2e-9, 4e-9, 4e-9, 6e-9, 6e-9, 0.0, 0.0, math.sqrt(61e-18)],
             [1e6, 1.0, 1e-9, 1e-9, 0.0, 1e-9, 1e-9, 2e-9, 2e-9, 0.0, 0.0, total_scale * math.sqrt(6e-18)]]
     path = pathlib.Path(folder) / "noise_devices.txt"
     path.write_text(" ".join(DEVICE_COLUMNS) + "\n" + "".join(" ".join(f"{value:.15e}" for value in row) + "\n"
@@ -245,6 +245,18 @@ def test_contributions_group_devices_by_block(tmp_path):
     assert groups["xvco"] == pytest.approx([36e-18, 4e-18])
     assert groups[None] == pytest.approx([0, 0])
     assert total == pytest.approx(groups["xlf"] + groups["xvco"])
+
+
+def test_contributions_count_an_unread_part_as_nothing(tmp_path):
+    print("a device part that reads NaN, as a fully-on switch's can, leaves the totals as they are")
+    _, total, groups = noise.contributions(device_file(tmp_path, id_part=float("nan")))
+    assert groups["xlf"] == pytest.approx([9e-18 + 16e-18, 2e-18])
+
+
+def test_contributions_with_an_unread_total_fail(tmp_path):
+    print("a device total that reads NaN fails")
+    with pytest.raises(NoiseError):
+        noise.contributions(device_file(tmp_path, transistor=float("nan")))
 
 
 def test_contributions_that_miss_the_total_fail(tmp_path):

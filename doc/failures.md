@@ -105,3 +105,15 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Lock with cal high for one cycle.** Clearing enable in lock sent the sequencer to idle and raised cal at once, but the lock detector cleared one cycle later, so the lock pin and cal were high together for one clk_cfg cycle. The enable_low_return case of the logic bench showed it (cocotb in Icarus around a scratch plant with straight tuning lines). The detector is now held clear by enable as well as by the sequencer's state, so lock falls on the same edge as cal rises.
 
 **Reference phase that moves nothing.** A sweep of ref_phase alone gave the same band and the same vctrl at lock (0.7109 V) in every run of the phase_sweep case, because clk_cfg and en follow the reference and the oscillator therefore starts at the same phase to it every time. The sweep now also delays the oscillator's start by the same share of a reference period. With the target 1 MHz below a band edge the search then ends in either neighbour, depending on the phase, and both lock inside the window (0.62 V and 1.21 V in the same runs).
+
+## Noise
+
+**Kicks bunched in one part of the cycle.** The first impulse-sensitivity run at tt (band 3, 0.9 V) stepped each kick 1/24 of a nominal 2.4 GHz cycle on, but the oscillator ran at 2.3905 GHz, 0.4% slow, which over 10 cycles took back almost the whole step. All 24 kicks fell within 0.08 of a cycle and the Fourier fit missed by 36%. A stride of 7/20 of a cycle helped until a run at tt with the oscillator at 2.39725 GHz stepped 0.338 of a cycle a kick, near a third, so the kicks fell in three clusters, the series swung between them, and the estimate read 0.45 ps for the oscillator against 0.065 ps. A first run without kicks now measures the oscillator's own period, the kicks are spaced on it, and the run fails if they leave more than three kick steps of the cycle uncovered or if the series between them departs from their mean square by more than 25%.
+
+**Crossing inside the kick.** At ss_hot one kick's centre fell 0.8 ps after a zero crossing, so the 10 ps pulse had already moved the crossing that the fit took as the last one before it, and that kick read a third of its neighbours. The fit missed by 20% and the run failed. A crossing within the pulse's lead now counts as after the kick, and a series of three harmonics in place of five lies within 4% of the kicks at the three corners.
+
+**Stalled start at ss_hot.** With the bias current raised 5% for the tail sensitivity, ngspice stalled at 87 ps of the run at ss_hot, with steps near 1e-16 s, after an .ic had set the tank 0.4 V apart. A 240 fC current pulse across the tank now starts every run.
+
+**Hold resistor in the noise.** The 1 GOhm resistor that holds the filter's DC level in the baseband deck set 4.8% of the varactor drive's noise at 1 kHz at tt, because C1's impedance there is a few MOhm. It is now noiseless (noisy=0), and every element of a noise bench outside the blocks must stay below 0.1% of the output noise or the run fails.
+
+**Charging current from the operating point.** Taking each switching node's charging current from the DC current at its switching point gave 1 uA for the buffer's AC-coupled gate (tt), which its coupling capacitor charges and no device does, and so 4 ps for that one edge. The charge per volt now comes from the node's capacitance at 1 GHz times the slope of the run, with the node's conductance from the same small-signal run.
