@@ -849,7 +849,7 @@ def assemble(corner_name, f, loop, v_lock, crystal, oscillator, tank_rate, drive
     free = (tank_rate / (2 * np.pi * 1e6) ** 2) / 2
     fits = {"osc_white_nv": 1e9 * math.sqrt(tank_rate) / (2 * np.pi * kvco),
             "osc_free_dbc_1mhz": 10 * math.log10(free),
-            "osc_isf_peak": float(np.max(np.abs(oscillator.kick_sensitivities))),
+            "osc_isf_peak_rad_per_pc": 1e-12 * float(np.max(np.abs(oscillator.kick_sensitivities))),
             "tail_mhz_per_ma": oscillator.tail_sensitivity / 1e9,
             "pump_duty_pct": 100 * duty,
             "crystal_fit_db": crystal.fit_error_db}
