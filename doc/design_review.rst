@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added five cases (R1 to R5). This table keeps each case, its fix and what covers it now. Runs named "every corner" are the sign-off benches at tt, ss_hot and ff_cold.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added five cases (R1 to R5). The first transistor loop was then read and simulated as it landed, which gave cases L1 to L14, and the plan changed for them was reviewed once more, which gave P1 to P5. This table keeps each case, its fix and what covers it now. Runs named "every corner" are the sign-off benches at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +65,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R1
      - The PFD keeps the previous trial's phase through the band search, so the count after a slow trial can clear a bit wrongly and leave lock outside the window.
      - serious
-     - Not built yet. The logic will wait long enough for the PFD to forget before each count, and its bench will sweep the starting phase and fail any lock whose vctrl is outside the window.
-     - listed in signoff/pending until the logic exists
+     - Each search trial clears the PFD with pfd_clear and waits 160 cycles before it counts (P5). The logic bench sweeps the starting phase and fails any lock whose vctrl lies outside the window.
+     - logic bench, row logic_bench; model bench, row cold_start at every corner
    * - R2
      - ref_ok resetting the whole logic clears the sticky lol flag and the user's registers, and a returning reference restarts a PLL that was disabled.
      - serious
-     - Not built yet. ref_ok will reset only the sequencer, search and lock detector, set lol when it falls during lock, and restart only when enable is set.
-     - listed in signoff/pending until the logic exists
+     - ref_ok's falling edge sets lol if lock was held (P4). Once ref_ok and the clock are back, only the sequencer, search and lock detector are reset, the registers keep their values, and calibration restarts only if enable is set.
+     - logic bench cases of a reference lost for 1 us and of enable low while the reference returns (row logic_bench)
    * - R3
      - Static phase error is signed off without mismatch, which dominates it at ss_hot where the both-on time is longest.
      - serious
@@ -80,10 +80,105 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R4
      - A LOCK_COUNT of 255 cannot be reached within the 256-cycle lock wait, so calibration fails on a healthy PLL.
      - moderate
-     - Not built yet. The lock wait will be 192 + LOCK_COUNT cycles, and the logic bench will test LOCK_COUNT = 255.
-     - listed in signoff/pending until the logic exists
+     - The lock wait is 192 + LOCK_COUNT cycles.
+     - logic bench case with LOCK_COUNT = 255 (row logic_bench)
    * - R5
      - R3 and C3 load R1, so the plan's values give 1.43 MHz and 44° (model run below), not 1.7 MHz and 59°, and a single vctrl port left no place for the series pole.
      - serious
      - loop_filter has separate vpump and vctrl ports, and the values are set on the whole loaded network with a larger pump current.
      - model bench, rows bandwidth and phase_margin, from the .ac of the filter with its real loads
+   * - L1
+     - The varactor was pfet_01v8_lvt, where the specification names pfet_01v8. The standard device's threshold is near 0.99 V at tt, so in inversion mode with its gates at or above vss it reaches only the top of the window.
+     - serious
+     - The varactor is pfet_01v8 run between accumulation and depletion, with its gates biased near the top of the window. The tuning gain turns positive, so the pump sources on up, vpark moves to about two thirds of vdd and the model takes the sign from the measured curves.
+     - osc bench rows osc_low, osc_high, osc_overlap and osc_slope at every corner; L6; the model bench's vpark against the range of lock points
+   * - L2
+     - The transistor loop rang near 3.6 MHz at tt and 2.6 MHz at ss_hot, with a damping factor near 0.1, against 60 to 63 degrees in the model. The pump's source followed dvpump/dt through the replica amplifier's Miller capacitor, about 40 pF at 1 MHz on vpump while dn was on.
+     - serious
+     - The source's gate is held quiet in the loop band, and the pump's remaining output admittance is measured by .ac at vpump and carried in the model.
+     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner; agreement
+   * - L3
+     - The varactor gates settled through 200 kOhm with a time constant near 0.47 us after start-up, which moved the frequency by -680 ppm at tt while the loop run was stepping, and gave the tuning gain a pole and zero near 0.3 to 0.4 MHz that the model did not carry.
+     - serious
+     - The gates settle in nanoseconds and stay put, with a low-impedance bias while cal is high and a bias impedance in operation low enough against the swing's rectification. The pole, zero and fast-to-static ratio are fitted from one vctrl step at each corner and carried in the model.
+     - project row osc_drift (at most 100 ppm from 20 ns to 1 us) at every corner; osc bench's fast_to_static and gate_tau_ns; agreement
+   * - L4
+     - up and dn were NAND3 gates of the delayed clocks, the flip-flops and the end signal, so each pulse ended when its own clock fell. The detector's range was about -120 to +180 degrees and pull-in had at most Icp/2 up and Icp/3 down.
+     - serious
+     - The flip-flops alone end the pulses. pfd_clear holds both flip-flops reset at the start of each search trial.
+     - pump bench's detector characteristic over ±10 ns, checked against the model's detector in the model bench
+   * - L5
+     - vdd from 1.75 to 1.85 V moved the oscillator by -239 MHz/V at tt, four times the tuning gain, because the swing was voltage-limited, the tail was in triode at ss_hot and ff_cold, and the fixed nfet capacitors left inversion at the bottom of each cycle.
+     - serious
+     - A current-limited core with the tail above its saturation voltage at ss_hot, and fixed capacitance kept off its C-V edge.
+     - project row osc_pushing (at most 60 MHz/V from ±2.5% supply at the band centre) at every corner
+   * - L6
+     - At ff_cold, band 0 and vctrl 1.49 V the varactor gate swung to -0.53 V against a channel at 1.49 V, 2.02 V across a 1.8 V oxide.
+     - serious
+     - Swing, coupling and gate bias set so that no oscillator device sees more than the highest supply across its oxide.
+     - project row osc_oxide (at most 1.89 V over the window and the bands) at every corner
+   * - L7
+     - The lock figures took the last 20 paired edges, so a run whose fb and clk_i stopped at 1.5 us of 2 us gave 10 ps and 0 ppm and passed.
+     - serious
+     - The lock figures take the last 20 reference edges before the stop, each with its partner, and require clk_i edges up to the stop.
+     - pytest case of a stalled divider in tests/cases, which must fail; rows lock, lock_freq, settle and settle_freq
+   * - L8
+     - The filter fit accepted a doubled transimpedance with 44% error, and its printed fit error bounded nothing.
+     - moderate
+     - The fit is bounded near the crossover and the bench fails beyond the bound.
+     - pytest case with a doubled transimpedance, which must fail; project row filter_fit
+   * - L9
+     - Measurement code of the oscillator, pump, loop and ngspice readers had no tests.
+     - moderate
+     - Each measurement has tests with known answers, both orders where a worst is picked, and garbled input that must fail.
+     - pytest
+   * - L10
+     - tspc_div2 had no wire loads, and the chain, reference receiver and oscillator benches loaded their blocks with less than the next stage.
+     - moderate
+     - Wire loads in tspc_div2, and every bench loaded with its real next block.
+     - rows divide_chain, ref_ok_delay, ref_ok_steady and the osc rows at every corner
+   * - L11
+     - Static phase error over 30 mismatch samples at ss_hot was 31.6 ps at worst, with 3 samples over 20 ps (second review R3).
+     - serious
+     - The pump's matching is mended at its cause.
+     - project row static_phase_mismatch
+   * - L12
+     - Pending reasons claimed attempts that the failure notes did not hold and used tt evidence for an ss_hot miss, python-control was installed but never imported, and comments contradicted the circuit.
+     - moderate
+     - Pending reasons restated from what the runs show, the phase-domain model taken through python-control, and the comments mended.
+     - signoff/pending; tests of the model
+   * - L13
+     - CI took 49 minutes on 8 cores in its own run and 71 minutes and 330 CPU-minutes at the review, where the loop at tt passed its 60-minute limit and the run ended SIGNOFF FAIL.
+     - serious
+     - The loop run stops on settling and characterises only what it uses, the match bench runs fewer transients, and .ci/run prints its CPU time. Budget: about 30 minutes on 8 cores and 200 CPU-minutes in all, 20 CPU-minutes a loop run.
+     - .ci/run's wall and CPU times, recorded in the README
+   * - L14
+     - The R1 and slave-latch faults tested parts that already existed but were not planted.
+     - moderate
+     - Both faults are patches in tests/faults that signoff applies to a copy.
+     - signoff faults r1_small (phase_margin) and slave_phase (quadrature_corners)
+   * - P1
+     - With a positive gain the lock point lies up to one band step below vpark. At the bias block's vdd/3, 66% of band alignments locked below 0.4 V.
+     - serious
+     - vpark at about two thirds of vdd from the measured band step.
+     - model bench's vpark against the range of lock points at every corner; cold_start
+   * - P2
+     - An overshoot row of 25% asks for 53 degrees, and a 10% settling band about zero fails on a static offset.
+     - moderate
+     - Overshoot at most 28% of the step, and settling within 10% of the step about the mean of the last 20 cycles by 1000 ns.
+     - project rows loop_overshoot and loop_settle
+   * - P3
+     - Settling the varactor gates through 200 kOhm takes 1.5 us, which makes every tuning point and the loop run too long for the budget.
+     - serious
+     - Gates that settle in nanoseconds and stay put (L3).
+     - project row osc_drift; the loop run's CPU time
+   * - P4
+     - clk_cfg stops with the reference, so a synchronous lol and restart on ref_ok never act.
+     - serious
+     - lol is captured by ref_ok's falling edge as an asynchronous sticky flag, and the reset and restart are applied synchronously once ref_ok and the clock are back.
+     - logic bench case of a reference lost for 1 us with clk_cfg stopped (row logic_bench)
+   * - P5
+     - Within about 6 MHz of a band boundary a leftover lag from the previous trial had not unwound by mid-count, so the decision followed the previous trial.
+     - moderate
+     - pfd_clear holds both PFD flip-flops reset for one cycle at the start of each trial, and a tie keeps the bit.
+     - logic bench phase sweep with the target 1 MHz either side of a band edge (row logic_bench); cold_start
