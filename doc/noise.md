@@ -27,7 +27,7 @@ The crystal is a 100 MHz oscillator of −95, −125, −140, −150 and −155 
 
 ## Oscillator
 
-A first transient at 200 steps a cycle, without kicks, finds the oscillator's own period at the lock point. A second one kicks osc_p with 10 fC 20 times after 12 ns of start-up, 10.35 of those periods apart, so that the kicks step evenly through the cycle. The zero crossings of osc_p − osc_n on either side of each kick, less the five that follow it while the amplitude recovers, give the phase step, and a Fourier series of five harmonics through the 20 steps is the impulse sensitivity h(x) in rad/C. By the tank's symmetry, a kick into osc_n at phase x acts as one into osc_p at x + π.
+A first transient at 200 steps a cycle, without kicks, finds the oscillator's own period at the lock point. A second one kicks osc_p with 10 fC 20 times after 12 ns of start-up, 10.35 of those periods apart, so that the kicks step evenly through the cycle. The zero crossings of osc_p − osc_n on either side of each kick, less the five that follow it while the amplitude recovers, give the phase step, and a Fourier series of three harmonics through the 20 steps is the impulse sensitivity h(x) in rad/C, whose peak is printed as `osc_isf_peak_rad_per_pc`. The run fails if the kicks leave more than three kick steps of the cycle uncovered, or if the series misses a kick by more than 10% of the peak. By the tank's symmetry, a kick into osc_n at phase x acts as one into osc_p at x + π.
 
 A second deck holds osc_p and osc_n at their voltages at 16 points of the same cycle and takes the noise currents into them at 2.4 GHz. The mean over the cycle of (h_p i_p + h_n i_n)² is the density of the phase rate, so the free-running phase noise falls at 20 dB/decade. It is printed as `osc_free_dbc_1mhz` at 2.4 GHz and as the equivalent white source at vctrl, `osc_white_nv` in nV/√Hz. Flicker noise that the core up-converts is not counted.
 
