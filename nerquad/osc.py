@@ -254,9 +254,8 @@ def _state(table, start, stop):
 def _sweep(corner, folder, band, points):
     """One transient that ramps vctrl across the window and back after a start at its bottom.
 
-    The frequency lags a moving vctrl by about 0.6 ns, mostly in the
-    varactor's well, so each point is the mean of the rising and the
-    falling ramp, whose lags cancel. The ramps run 0.1 V beyond the window,
+    The frequency lags a moving vctrl by about 0.6 ns, so each point is the
+    mean of the rising and the falling ramp, whose lags cancel. The ramps run 0.1 V beyond the window,
     so that the lag has settled at its edges. Returns the points and the
     table.
     """
@@ -289,9 +288,9 @@ def _curve(points):
 def tuning_curves(corner, folder, bands=range(8), points=CURVE_POINTS):
     """Tuning curve of each band over the window of a nerquad.spice.Corner.
 
-    Each band is one transient in which vctrl is held at the bottom of the
-    window and then ramped to the top. Returns {band: (vctrl in V,
-    frequency in Hz)} with vctrl rising.
+    Each band is one transient in which vctrl starts below the window and
+    ramps across it and back. Returns {band: (vctrl in V, frequency in Hz)}
+    with vctrl rising; the frequency rises or falls as measured.
     """
     if points < 5:
         raise ValueError("a tuning curve needs at least five control points")
@@ -372,9 +371,9 @@ def tuning_dynamics(corner, folder, band, vctrl):
     """Tuning gain just after a small vctrl step and at DC, with the gates' time constant.
 
     The gates settle first, then vctrl steps by STEP through a small
-    resistance. The varactor's well follows within about 0.6 ns, far above
-    any loop, so the first 2 ns after the step are left out and the rest
-    is fitted with the gates' single pole. Returns a dict of static_gain and
+    resistance. Most of the step reaches the frequency within about 0.6 ns,
+    far above any loop, so the first 2 ns after the step are left out and
+    the rest is fitted with the gates' single pole. Returns a dict of static_gain and
     fast_gain (Hz/V, signed), pole_hz, zero_hz and tau_s of
     K(s) = static_gain (1 + s tau fast/static) / (1 + s tau).
     """

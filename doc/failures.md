@@ -48,7 +48,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Bank off-state bias.** Plates of off units biased at vdd put 2.45 V across the off switch. They were then set at vdd/2 by a divider for each bit, with clamps for fast turn-on, and each divider had its own en return switch, because a shared one joined the dividers (see slow plate bias below for the present bias).
 
-**Supply pushing of the first core.** With the tail at the bottom and regular pfets on top, the tank's DC level followed vdd, the tail left saturation at ss_hot and ff_cold, and the swing was voltage-limited, which gave -239 MHz/V at tt. The tail source now sits at the top, the cross-coupled pfets are low-Vt in a well on the tail, and every DC level of the core is referred to vss. A first version of that core with a plain nfet mirror still pushed -55 MHz/V at tt and -59 MHz/V at ss_hot (scratch transients of the osc deck at 1.755 and 1.845 V), because the tail current rose 2.1% for 5% of supply and the frequency falls 0.1% for each 1% of current. A cascoded mirror and narrower pfets brought it to -27 MHz/V at every corner. About half of what is left is the bias block's own 20 uA, which rises 1.1% over the same step.
+**Supply pushing of the first core.** With the tail at the bottom and regular pfets on top, the tank's DC level followed vdd, the tail left saturation at ss_hot and ff_cold, and the swing was voltage-limited, which gave -239 MHz/V at tt. The tail source now sits at the top, the cross-coupled pfets are low-Vt in a well on the tail, and every DC level of the core is referred to vss. A first version of that core with a plain nfet mirror still pushed -55 MHz/V at tt and -59 MHz/V at ss_hot (scratch transients of the osc deck at 1.755 and 1.845 V), because the tail current rose 2.1% for 5% of supply and the frequency falls 0.1% for each 1% of current. A cascoded mirror and narrower pfets brought it to -29 to -33 MHz/V over the corners (osc bench). Most of what is left comes through the bias block's own 20 uA, which rises 1.1% over the same step.
 
 **Lossy accumulation capacitors.** pfet_01v8 devices with their well on vss, meant as fixed tank capacitance in accumulation, have a Q of 2.4 at 2.4 GHz in the kit's model, and the oscillator did not start (scratch .ac and transient at tt). The fixed capacitance is now nfet_01v8_lvt gate, whose Q is above 500.
 
@@ -60,7 +60,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Bank switch oxide.** With the switch gates at vdd and the on plates held at vss, the plate ripple of about 35 mV put more than vdd across an on switch's gate at ff_cold. The band drivers now run from the tail, so an on switch sees about 1.3 V.
 
-**Ramped tuning curves.** A tuning curve taken on one 20 ns ramp of vctrl read up to 1.7 MHz low against separate runs, because the frequency lags vctrl by about 0.6 ns in the varactor's well, and the error halved with a ramp of half the rate (scratch runs at tt). The bench now ramps up and back down and takes the mean, which agrees with separate runs from their own start within 0.5 MHz.
+**Ramped tuning curves.** A tuning curve taken on one 20 ns ramp of vctrl read up to 1.7 MHz low against separate runs, because the frequency lags vctrl by about 0.6 ns, and the error halved with a ramp of half the rate (scratch runs at tt). The bench now ramps up and back down and takes the mean, which agrees with separate runs from their own start within 0.5 MHz.
 
 **Operating point through 1 TOhm.** A control voltage set in the operating point through 1 TOhm came out 0.7% low, because the junctions' gmin of the filter's switches draws against it. The bench now sets it through 1 GOhm.
 
