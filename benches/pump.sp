@@ -1,5 +1,6 @@
 * Nerquad pump testbench
-.param offset=0 vstart=0.9 stop_time=85n max_step=8p band0=0 band1=0 band2=0
+.param offset=0 first=2.5n vstart=0.9 stop_time=22n max_step=8p band0=0 band1=0 band2=0
+.param tref={first+max(-offset, 0)} tfb={tref+offset}
 
 * supply, enable and cal
 vsupply vdd 0 {vdd}
@@ -12,34 +13,36 @@ xsinkdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xsinkbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* clear the detector until 1 ns before the first edge
+vclear clearsource 0 pwl(0 {vdd} {first-1.1n} {vdd} {first-1n} 0)
+rclear clearsource clear 1k
+
 * reference and feedback, 100 MHz edges of about 100 ps through 100 Ohm
 * A tanh of a sine gives real edges without breakpoints. A pulse source with a fixed step can land a step
-* just short of its edge and stop the run. The feedback lags the reference by offset.
-bref refsource 0 v={vdd/2}*(1+tanh(35*sin(2*pi*100e6*time-pi/2)))
-bfb fbsource 0 v={vdd/2}*(1+tanh(35*sin(2*pi*100e6*(time-offset)-pi/2)))
+* just short of its edge and stop the run. Each clock is held low until its first rising edge, which comes
+* at tref for the reference and offset later for the feedback.
+bref refsource 0 v=(time > tref - 2.5n ? {vdd/2}*(1+tanh(35*sin(2*pi*100e6*(time-tref)))) : 0)
+bfb fbsource 0 v=(time > tfb - 2.5n ? {vdd/2}*(1+tanh(35*sin(2*pi*100e6*(time-tfb)))) : 0)
 rref refsource ref 100
 rfb fbsource fb 100
 
-* detector, pump and filter
-xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
-xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
-xlf vdd 0 vpump vctrl vpark cal loop_filter
+* detector and pump, with the pump's output current sensed
+xpfd vdd 0 ref fb clear up upb dn dnb up_late dn_late pfd
+xcp vdd 0 up upb dn dnb cal icp pumpout charge_pump
+vsense pumpout vpump 0
 
-* oscillator control input, from pump_vco.sp or pump_cap.sp
+* filter and oscillator input, or the output held, from pump_cap.sp, pump_vco.sp or pump_hold.sp
 vband0 band0 0 {vdd*band0}
 vband1 band1 0 {vdd*band1}
 vband2 band2 0 {vdd*band2}
-xload vdd 0 vctrl en ibias_vco band0 band1 band2 pump_bench_load
-
-* filter preset to the control point
-.ic v(vpump)={vstart} v(xlf.c1top)={vstart} v(vctrl)={vstart}
+xload vdd 0 vpump vpark cal en ibias_vco band0 band1 band2 pump_bench_load
 
 .options method=trap
 .tran {max_step} {stop_time} 0 {max_step}
 
 .control
 run
-wrdata pump_wave.txt v(ref) v(fb) v(up) v(dn) v(up_late) v(dn_late) v(vpump) v(vctrl) v(xlf.c1top)
+wrdata pump_wave.txt v(ref) v(fb) v(up) v(dn) v(up_late) v(dn_late) v(vpump) v(xload.vctrl) i(vsense)
 .endc
 
 .end

@@ -1,5 +1,6 @@
 * Nerquad pump currents
-.param up_on=0 dn_on=0
+.param first=0.5 step=0.4 count=3
+.csparam first={first} step={step} count={count} vdd={vdd}
 
 * supply and bias, unused outputs sunk as their consumers would
 vsupply vdd 0 {vdd}
@@ -10,25 +11,52 @@ xsinkdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xsinkbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pump held in one state, output forced
-vup up 0 {vdd*up_on}
-vupb upb 0 {vdd*(1-up_on)}
-vdn dn 0 {vdd*dn_on}
-vdnb dnb 0 {vdd*(1-dn_on)}
+* pump held in one state, output held
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
 vcal cal 0 0
 xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
 vforce vpump 0 0.9
 
+* hold the source trim where the servo leaves it in idle
+* In a static up or dn state the servo sees one current alone on dump and runs to a rail, while in
+* operation it moves only over microseconds, so each state is measured with the idle trim.
+rtrimhold xcp.vtrim trimheld 1e12
+vtrimheld trimheld 0 0.5
+
 .control
-alterparam up_on=1
-reset
-dc vforce 0.3 1.6 0.01
-wrdata pump_up.txt i(vforce)
-alterparam up_on=0
-alterparam dn_on=1
-reset
-dc vforce 0.3 1.6 0.01
-wrdata pump_dn.txt i(vforce)
+* each point: idle, then up alone and dn alone with the idle trim held
+let index = 0
+while index < $&count
+  let point = $&first + $&step*index
+  set point = $&point
+  alter vforce dc = $point
+  alter rtrimhold resistance = 1e12
+  alter vup dc = 0
+  alter vupb dc = $&vdd
+  alter vdn dc = 0
+  alter vdnb dc = $&vdd
+  op
+  let trim = v(xcp.vtrim)
+  set trim = $&trim
+  alter vtrimheld dc = $trim
+  alter rtrimhold resistance = 1
+  alter vup dc = $&vdd
+  alter vupb dc = 0
+  op
+  let upcurrent = i(vforce)
+  set upcurrent = $&upcurrent
+  alter vup dc = 0
+  alter vupb dc = $&vdd
+  alter vdn dc = $&vdd
+  alter vdnb dc = 0
+  op
+  let dncurrent = -i(vforce)
+  echo "pump_point $point $upcurrent $&dncurrent $trim"
+  let index = index + 1
+end
 .endc
 
 .end

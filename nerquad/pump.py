@@ -1,4 +1,7 @@
-"""Pump bench: static phase error, reference spur, lock window and pump currents."""
+"""Pump bench: static phase error, detector characteristic, lock window, admittance and spur."""
+
+import pathlib
+import re
 
 import numpy as np
 
@@ -9,46 +12,84 @@ from nerquad.spice import Corner, SimulationError, emit, read_table, render, run
 F_REF = 100e6
 PERIOD = 1.0 / F_REF
 MAX_STEP = 8e-12
-CYCLES = 6
-MEASURED = 2
-SAMPLE_LEAD = 1e-9
-SAMPLE_SPAN = 2e-9
+FIRST_EDGE = 1.5e-9
+CYCLE_START = 1e-9
 SEARCH_RUNS = 4
-PROBE = 5e-12
-NOMINAL_ICP = 500e-6
-WINDOW_CYCLES = 2.2
+MATCH_RUNS = 2
+CHARGE_TOLERANCE = 0.15e-15
+LATE_START = 5e-9
 FLAG_DELAY = 4e-9
 SPUR_CYCLES = 6
 SPUR_PERIODS = 4
 SPUR_SPAN = 1e-9
-WINDOW_CASES = ((0.5e-9, 0, 0), (-0.5e-9, 0, 0), (1.5e-9, 1, 0), (-1.5e-9, 0, 1))
+DETECTOR_OFFSETS = (-9e-9, -5e-9, -1.5e-9, -0.5e-9, 0.0, 0.5e-9, 1.5e-9, 5e-9, 9e-9)
+WINDOW_CASES = {0.0: (0, 0), 0.5e-9: (0, 0), -0.5e-9: (0, 0), 1.5e-9: (1, 0), -1.5e-9: (0, 1)}
+SHORT_PULSE = 4e-9
+LOOP_BAND = (0.3e6, 10e6)
+NUMBER = r"([-+0-9.eE]+)"
+POINT_LINE = re.compile(r"^pump_point " + r"\s+".join([NUMBER] * 4) + r"\s*$", re.MULTILINE)
 
-# Capacitance at each filter node: C1, then C2 with the pump output, then C3 with the oscillator input
-NODE_CAPACITANCE = (("v(xlf.c1top)", 60e-12), ("v(vpump)", 1.2e-12), ("v(vctrl)", 1.2e-12))
+
+def cycle_charge(time, current, start, period=PERIOD):
+    """Charge that a current carries over one period from start, by the trapezoid rule."""
+    return measure.cycle_average(time, current, start, start + period) * period
 
 
-def charge_per_cycle(sample_times, time, voltages, capacitances, cycles, span=0.0):
-    """Mean net charge that the pump leaves in the filter each cycle, over the last cycles.
+def secant_zero(offsets, charges):
+    """Offset at which the line through two (offset, charge) points crosses zero."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != (2,) or charges.shape != (2,):
+        raise measure.MeasurementError("the zero needs exactly two runs")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise measure.MeasurementError("the runs hold values that are not finite")
+    if offsets[1] == offsets[0] or charges[1] == charges[0]:
+        if charges[0] == 0:
+            return float(offsets[0])
+        raise measure.MeasurementError("the two runs do not set a slope")
+    slope = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    if slope <= 0:
+        raise measure.MeasurementError("the charge does not rise with the offset")
+    return float(offsets[1] - charges[1] / slope)
 
-    The filter holds sum(C * V) at each sample, so charge that moves between
-    its capacitors through R1 and R3 cancels. Samples must fall at the same
-    phase of each reference cycle. With span > 0, each voltage is averaged
-    over the span that ends at the sample, which suppresses ripple far above
-    the reference frequency.
+
+def zero_offset(charge, up_current, dn_current):
+    """Offset at which the net charge a cycle would be zero, from the charge at zero offset.
+
+    The feedback lags the reference by the offset. A later feedback edge
+    lengthens up, which adds up_current for each second of offset, and an
+    earlier one lengthens dn, which takes away dn_current, so the slope
+    depends on the side on which the zero lies.
     """
-    sample_times = np.asarray(sample_times, dtype=float)
-    if len(voltages) != len(capacitances):
-        raise measure.MeasurementError("every voltage needs its capacitance")
-    if cycles < 1 or sample_times.size < cycles + 1:
-        raise measure.MeasurementError(f"{cycles} cycles need {cycles + 1} samples")
-    time = np.asarray(time, dtype=float)
-    if sample_times[0] - span < time[0] or sample_times[-1] > time[-1]:
-        raise measure.MeasurementError("a sample lies outside the waveform")
-    offsets = np.linspace(-span, 0.0, 65)
-    grid = sample_times[:, None] + offsets[None, :]
-    held = sum(capacitance * np.interp(grid, time, np.asarray(voltage, dtype=float)).mean(axis=1)
-               for voltage, capacitance in zip(voltages, capacitances))
-    return float(np.mean(np.diff(held)[-cycles:]))
+    values = np.array([charge, up_current, dn_current], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("the charge and currents must be finite")
+    if up_current <= 0 or dn_current <= 0:
+        raise measure.MeasurementError("up and dn currents must be positive magnitudes")
+    return -charge / (up_current if charge < 0 else dn_current)
+
+
+def overlap_time(time, first, second, level, start=0.0):
+    """Mean length of the pulses during which both waveforms lie above level, from start on."""
+    both = np.minimum(np.asarray(first, dtype=float), np.asarray(second, dtype=float))
+    rises = measure.edge_times(time, both, level, "rise", start)
+    falls = measure.edge_times(time, both, level, "fall", start)
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise measure.MeasurementError("the waveforms are never high together")
+    return float(np.mean(widths))
+
+
+def flags_after(time, flag, edges, delay, level):
+    """Logic value (0 or 1) of a flag a fixed delay after each edge."""
+    times = np.asarray(edges, dtype=float) + delay
+    if times.size == 0 or times[-1] > time[-1]:
+        raise measure.MeasurementError("a flag sample lies outside the waveform")
+    return (np.interp(times, time, flag) > level).astype(int)
 
 
 def ripple_tone(time, value, freq, periods, span=0.0):
@@ -86,176 +127,221 @@ def ripple_tone(time, value, freq, periods, span=0.0):
     return measure.tone_amplitude(grid, sampled - drift, freq, periods)
 
 
-def overlap_time(time, first, second, level, start=0.0):
-    """Mean length of the pulses during which both waveforms lie above level, from start on."""
-    both = np.minimum(np.asarray(first, dtype=float), np.asarray(second, dtype=float))
-    rises = measure.edge_times(time, both, level, "rise", start)
-    falls = measure.edge_times(time, both, level, "fall", start)
-    widths = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            widths.append(later[0] - rise)
-    if not widths:
-        raise measure.MeasurementError("the waveforms are never high together")
-    return float(np.mean(widths))
-
-
-def flags_after(time, flag, edges, delay, level):
-    """Logic value (0 or 1) of a flag a fixed delay after each edge."""
-    times = np.asarray(edges, dtype=float) + delay
-    if times.size == 0 or times[-1] > time[-1]:
-        raise measure.MeasurementError("a flag sample lies outside the waveform")
-    return (np.interp(times, time, flag) > level).astype(int)
+def peak_admittance(freq, admittance, band=LOOP_BAND):
+    """Largest magnitude of an admittance between the edges of a band."""
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freq.shape != admittance.shape or freq.size < 2:
+        raise measure.MeasurementError("frequencies and admittances must be equal arrays")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if freq[0] > band[0] or freq[-1] < band[1] or not np.any(inside):
+        raise measure.MeasurementError("the sweep does not cover the band")
+    return float(np.max(np.abs(admittance[inside])))
 
 
 class Testbench:
-    """Detector, pump and filter with bench edges, at one corner."""
+    """Detector and pump with bench edges and one output load, at one corner."""
 
-    def __init__(self, corner, load, band=0):
+    def __init__(self, corner, load, band=0, folder=None):
         self.corner = corner
         self.load = load
         self.bits = {f"band{index}": (band >> index) & 1 for index in range(3)}
+        self.folder = pathlib.Path(folder) if folder is not None else corner.folder
+        self.folder.mkdir(parents=True, exist_ok=True)
 
-    def transient(self, name, offset, vstart, cycles):
-        params = {"offset": offset, "vstart": vstart, "stop_time": (cycles + 0.5) * PERIOD,
+    def transient(self, name, offset, vstart, stop_time):
+        """One run from a cleared detector, with the earlier of the first edges at FIRST_EDGE."""
+        params = {"offset": offset, "first": FIRST_EDGE, "vstart": vstart, "stop_time": stop_time,
                   "max_step": MAX_STEP, **self.bits}
-        output = self.corner.folder / "pump_wave.txt"
+        output = self.folder / "pump_wave.txt"
         if output.exists():
             output.unlink()
-        run(render("pump", self.corner, params, includes=(self.load,)), name, self.corner.folder)
+        run(render("pump", self.corner, params, includes=(self.load,)), name, self.folder)
         table = read_table(output)
-        table["ref_edges"] = measure.edge_times(table["time"], table["v(ref)"], 0.5 * self.corner.vdd)
-        if table["ref_edges"].size < int(cycles):
-            raise SimulationError(f"{name}: {table['ref_edges'].size} reference edges in {cycles} cycles")
+        level = 0.5 * self.corner.vdd
+        table["ref_edges"] = measure.edge_times(table["time"], table["v(ref)"], level)
+        table["fb_edges"] = measure.edge_times(table["time"], table["v(fb)"], level)
+        if table["ref_edges"].size < 1 or table["fb_edges"].size < 1:
+            raise SimulationError(f"{name}: a clock has no edge")
         return table
 
-    def net_charge(self, table, cycles=CYCLES):
-        first = table["ref_edges"][0]
-        samples = first + PERIOD * np.arange(1, cycles + 1) - SAMPLE_LEAD
-        return charge_per_cycle(samples, table["time"], [table[name] for name, _ in NODE_CAPACITANCE],
-                                [capacitance for _, capacitance in NODE_CAPACITANCE], MEASURED, SAMPLE_SPAN)
-
-    def static_phase_error(self, label, vstart, icp=NOMINAL_ICP):
-        """Offset at which the pump leaves no net charge, and the run at zero offset.
-
-        The first run sits at zero offset. Each further run aims a little past
-        the zero that the last charge and the pump current predict, until two
-        runs bracket it.
-        """
-        offsets, charges, first = [], [], None
-        offset = 0.0
-        for attempt in range(SEARCH_RUNS):
-            table = self.transient(f"pump_{label}_{attempt}", offset, vstart, CYCLES)
-            first = table if first is None else first
-            charge = self.net_charge(table)
-            print(f"{label} point, {vstart:.3f} V: offset {offset * 1e12:+.2f} ps leaves "
-                  f"{charge * 1e15:+.3f} fC a cycle", flush=True)
-            if charge == 0:
-                return offset, first
-            offsets.append(offset)
-            charges.append(charge)
-            if min(charges) < 0 < max(charges):
-                return measure.static_phase_error(offsets, charges), first
-            offset += 1.3 * charge / icp + np.sign(charge) * PROBE
-        raise SimulationError(f"{label} point: no zero of the net charge in {SEARCH_RUNS} runs")
-
-    def window_flags(self, table, cycles=2):
+    def window_flags(self, table):
+        """up_late and dn_late read FLAG_DELAY after the last reference edge that allows it."""
         edges = table["ref_edges"]
-        edges = edges[edges + FLAG_DELAY <= table["time"][-1]][-cycles:]
+        edges = edges[edges + FLAG_DELAY <= table["time"][-1]][-1:]
         level = 0.5 * self.corner.vdd
-        return (flags_after(table["time"], table["v(up_late)"], edges, FLAG_DELAY, level),
-                flags_after(table["time"], table["v(dn_late)"], edges, FLAG_DELAY, level))
+        return (int(flags_after(table["time"], table["v(up_late)"], edges, FLAG_DELAY, level)[0]),
+                int(flags_after(table["time"], table["v(dn_late)"], edges, FLAG_DELAY, level)[0]))
 
 
-def pump_currents(corner):
-    """Up (sink) and dn (source) currents over vpump, from the pump held in each state."""
-    folder = corner.folder
-    for branch in ("up", "dn"):
-        path = folder / f"pump_{branch}.txt"
-        if path.exists():
-            path.unlink()
-    run(render("pump_dc", corner), "pump_dc", folder)
-    up = read_table(folder / "pump_up.txt")
-    dn = read_table(folder / "pump_dn.txt")
-    vpump = up[next(iter(up))]
-    # The forcing source takes current in at its positive end, so up reads negative
-    return vpump, -up["i(vforce)"], dn["i(vforce)"]
+def pump_currents(corner, points=None):
+    """Control points, and the up (source) and dn (sink) current magnitudes at each.
+
+    The pump is held in each state with its output on a source and its trim
+    held where the servo leaves it in idle.
+    """
+    points = list(control_points(corner).values()) if points is None else list(points)
+    step = points[1] - points[0] if len(points) > 1 else 0.0
+    if len(points) < 2 or not np.allclose(np.diff(points), step) or step <= 0:
+        raise SimulationError("the current points must rise in equal steps")
+    log = run(render("pump_dc", corner, {"first": points[0], "step": step, "count": len(points)}),
+              "pump_dc", corner.folder)
+    rows = [[float(field) for field in match.groups()] for match in POINT_LINE.finditer(log)]
+    if len(rows) != len(points):
+        raise SimulationError(f"pump_dc printed {len(rows)} of {len(points)} points")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1], table[:, 2]
 
 
 def control_points(corner):
     return {"lo": 0.5, "mid": 0.5 * corner.vdd, "hi": corner.vdd - 0.5}
 
 
-def static_errors(bench, corner):
-    errors, runs = {}, {}
-    for label, vstart in control_points(corner).items():
-        errors[label], runs[label] = bench.static_phase_error(label, vstart)
-    return errors, runs
+def static_errors(corner, currents, load="benches/pump_cap.sp", runs=SEARCH_RUNS):
+    """Static phase error and the last run at each control point.
+
+    Each run starts from a cleared detector with the output load preset to
+    its point, and takes the charge of the first cycle from the pump's own
+    output current. The first run sits at zero offset and the second where
+    the measured up and dn currents put the zero. With the filter on the
+    output, vpump moves during the pulses and the charge follows the offset
+    less steeply and not quite on a line, so further runs step along the
+    line through the last two until the charge is below CHARGE_TOLERANCE.
+    Near the zero the pulses leave the filter as they found it, so the
+    first cycle there stands for the locked one.
+    """
+    vpump, up, dn = currents
+    bench = Testbench(corner, load)
+    errors, last = {}, {}
+    for label, point in control_points(corner).items():
+        offsets, charges = [0.0], []
+        for attempt in range(runs):
+            table = bench.transient(f"pump_{label}_{attempt}", offsets[-1], point, CYCLE_START + PERIOD + 0.1e-9)
+            charges.append(cycle_charge(table["time"], table["i(vsense)"], CYCLE_START))
+            print(f"{label} point, {point:.3f} V: offset {offsets[-1] * 1e12:+.2f} ps leaves "
+                  f"{charges[-1] * 1e15:+.3f} fC", flush=True)
+            if abs(charges[-1]) < CHARGE_TOLERANCE or attempt == runs - 1:
+                break
+            if attempt == 0:
+                offsets.append(zero_offset(charges[0], np.interp(point, vpump, up), np.interp(point, vpump, dn)))
+            else:
+                offsets.append(secant_zero(offsets[-2:], charges[-2:]))
+        if len(charges) == 1:
+            errors[label] = zero_offset(charges[0], np.interp(point, vpump, up), np.interp(point, vpump, dn))
+        else:
+            errors[label] = secant_zero(offsets[-2:], charges[-2:])
+        last[label] = table
+        print(f"{label} point: static phase error {errors[label] * 1e12:+.2f} ps", flush=True)
+    return errors, last
+
+
+def detector_characteristic(corner, folder=None, vhold=None):
+    """Offsets in s and the pump's average output current in A at each, with vpump held.
+
+    A positive offset means that the feedback lags the reference. Offsets
+    up to SHORT_PULSE take the first cycle after the detector is cleared.
+    Longer ones run a second cycle and average one period from LATE_START
+    after the first edge, where the run has become periodic.
+    """
+    vhold = 0.5 * corner.vdd if vhold is None else vhold
+    bench = Testbench(corner, "benches/pump_hold.sp", folder=folder)
+    currents, runs = [], {}
+    for offset in DETECTOR_OFFSETS:
+        start = CYCLE_START if abs(offset) <= SHORT_PULSE else FIRST_EDGE + LATE_START
+        table = bench.transient(f"pump_detector_{offset * 1e9:+.1f}ns", offset, vhold, start + PERIOD + 0.5e-9)
+        currents.append(measure.cycle_average(table["time"], table["i(vsense)"], start, start + PERIOD))
+        runs[offset] = table
+        print(f"detector: offset {offset * 1e9:+.1f} ns gives {currents[-1] * 1e6:+.2f} uA", flush=True)
+    return np.array(DETECTOR_OFFSETS), np.array(currents), runs
+
+
+def output_admittance(corner, folder=None, vpump=None):
+    """Frequencies, and the pump's output admittance while up is on and while dn is on, at vpump."""
+    folder = pathlib.Path(folder) if folder is not None else corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    vpump = 0.5 * corner.vdd if vpump is None else vpump
+    for branch in ("up", "dn"):
+        path = folder / f"pump_ac_{branch}.txt"
+        if path.exists():
+            path.unlink()
+    run(render("pump_ac", corner, {"vhold": vpump}), "pump_ac", folder)
+    tables = {branch: read_table(folder / f"pump_ac_{branch}.txt") for branch in ("up", "dn")}
+    freq = tables["up"]["frequency"]
+    if not np.array_equal(freq, tables["dn"]["frequency"]):
+        raise SimulationError("the up and dn sweeps have different frequencies")
+    admittance = {branch: table["yr"] + 1j * table["yi"] for branch, table in tables.items()}
+    return freq, admittance["up"], admittance["dn"]
 
 
 def main(bench_name):
     corner = Corner()
     print(f"{bench_name} bench at {corner.name}, vdd {corner.vdd} V", flush=True)
 
-    # Static phase error with the 1 pF stand-in for the oscillator input
-    # The oscillator takes no DC current from vctrl, so its load cannot move the static phase error,
-    # and its 2.4 GHz ripple would double the run time.
-    bench = Testbench(corner, "benches/pump_cap.sp")
+    # Static phase error over the window
+    currents = pump_currents(corner)
     if bench_name == "match":
-        errors, _ = static_errors(bench, corner)
+        errors, _ = static_errors(corner, currents, runs=MATCH_RUNS)
         emit("static_phase_error_ps", abs(measure.worst(errors.values())) * 1e12)
         return 0
 
-    # Pump currents over the window
-    vpump, up, dn = pump_currents(corner)
+    # Pump currents at the control points
+    vpump, up, dn = currents
     points = control_points(corner)
     up_at = {label: float(np.interp(point, vpump, up)) for label, point in points.items()}
     dn_at = {label: float(np.interp(point, vpump, dn)) for label, point in points.items()}
     if min(up_at.values()) <= 0 or min(dn_at.values()) <= 0:
-        raise SimulationError("the pump does not sink on up and source on dn")
-    mismatch = [100 * (dn_at[label] - up_at[label]) / (0.5 * (dn_at[label] + up_at[label])) for label in points]
+        raise SimulationError("the pump does not source on up and sink on dn")
+    mismatch = [100 * (up_at[label] - dn_at[label]) / (0.5 * (up_at[label] + dn_at[label])) for label in points]
     print("pump currents, up / dn: " + ", ".join(f"{label} {up_at[label] * 1e6:.1f} / {dn_at[label] * 1e6:.1f} uA"
                                                  for label in points), flush=True)
+    errors, _ = static_errors(corner, currents)
 
-    # Static phase error at the three control points
-    errors, runs = static_errors(bench, corner)
+    # Output admittance in the loop band
+    freq, admittance_up, admittance_dn = output_admittance(corner, vpump=points["mid"])
+    peak_up = peak_admittance(freq, admittance_up)
+    peak_dn = peak_admittance(freq, admittance_dn)
+    print(f"admittance: largest |Y| from 0.3 to 10 MHz is {peak_up * 1e6:.1f} uS with up on, "
+          f"{peak_dn * 1e6:.1f} uS with dn on", flush=True)
 
-    # Both-on time and window flags at zero offset, from the middle point's first run
-    middle = runs["mid"]
-    start = middle["ref_edges"][-MEASURED]
-    both_on = overlap_time(middle["time"], middle["v(up)"], middle["v(dn)"], 0.5 * corner.vdd, start)
-    up_late, dn_late = bench.window_flags(middle)
-    faults = int(np.any(up_late != 0) or np.any(dn_late != 0))
-    print(f"window: offset +0.0 ns gives up_late {up_late[-1]}, dn_late {dn_late[-1]}", flush=True)
-
-    # Lock window flags
-    for offset, up_expected, dn_expected in WINDOW_CASES:
-        table = bench.transient(f"pump_window_{offset * 1e9:+.1f}ns", offset, points["mid"], WINDOW_CYCLES)
-        up_late, dn_late = bench.window_flags(table, cycles=1)
-        wrong = np.any(up_late != up_expected) or np.any(dn_late != dn_expected)
+    # Detector characteristic, lock window and both-on time
+    offsets, average, runs = detector_characteristic(corner, vhold=points["mid"])
+    gain = (np.interp(0.5e-9, offsets, average) - np.interp(-0.5e-9, offsets, average)) / 1e-9
+    faults = 0
+    for offset, expected in WINDOW_CASES.items():
+        flags = Testbench(corner, "benches/pump_hold.sp").window_flags(runs[offset])
+        wrong = flags != expected
         faults += int(wrong)
-        print(f"window: offset {offset * 1e9:+.1f} ns gives up_late {up_late[-1]}, dn_late {dn_late[-1]}"
+        print(f"window: offset {offset * 1e9:+.1f} ns gives up_late {flags[0]}, dn_late {flags[1]}"
               + (" (wrong)" if wrong else ""), flush=True)
+    middle = runs[0.0]
+    both_on = overlap_time(middle["time"], middle["v(up)"], middle["v(dn)"], 0.5 * corner.vdd,
+                           CYCLE_START)
 
     # Oscillator gain and band at this corner
-    band, _, gain = oscillator_gain(corner, corner.folder / "osc")
+    band, _, kvco = oscillator_gain(corner, corner.folder / "osc")
 
     # Reference spur at the static offset, middle of the window, with the oscillator running on vctrl
-    table = Testbench(corner, "benches/pump_vco.sp", band).transient("pump_spur", errors["mid"], points["mid"],
-                                                                    SPUR_CYCLES)
-    ripple = ripple_tone(table["time"], table["v(vctrl)"], F_REF, SPUR_PERIODS, SPUR_SPAN)
-    spur = measure.spur_dbc(ripple, gain, F_REF)
+    spur_bench = Testbench(corner, "benches/pump_vco.sp", band)
+    table = spur_bench.transient("pump_spur", errors["mid"], points["mid"], (SPUR_CYCLES + 0.5) * PERIOD)
+    ripple = ripple_tone(table["time"], table["v(xload.vctrl)"], F_REF, SPUR_PERIODS, SPUR_SPAN)
+    spur = measure.spur_dbc(ripple, kvco, F_REF)
     print(f"spur: {ripple * 1e6:.1f} uV at {F_REF / 1e6:.0f} MHz on vctrl", flush=True)
 
     emit("static_phase_error_ps", abs(measure.worst(errors.values())) * 1e12)
     for label, error in errors.items():
         emit(f"static_phase_error_{label}_ps", error * 1e12)
     emit("spur_dbc", spur)
-    emit("kvco_mhz_per_v", abs(gain) / 1e6)
+    emit("kvco_mhz_per_v", abs(kvco) / 1e6)
     emit("window_faults", faults)
     emit("up_ua", up_at["mid"] * 1e6)
     emit("dn_ua", dn_at["mid"] * 1e6)
     emit("mismatch_pct", measure.worst(mismatch))
     emit("both_on_ns", both_on * 1e9)
+    emit("admittance_up_us", peak_up * 1e6)
+    emit("admittance_dn_us", peak_dn * 1e6)
+    emit("detector_gain_ua_per_ns", gain * 1e-3)
+    for offset, current in zip(offsets, average):
+        if abs(offset) in (5e-9, 9e-9):
+            side = "plus" if offset > 0 else "minus"
+            emit(f"detector_{side}{abs(offset) * 1e9:.0f}ns_ua", current * 1e6)
     return 0

@@ -94,13 +94,15 @@ xpo icp vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=10 ad=14.5 as=17.4 
 xoffi vbi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * divide vdd for vpark
-* wide, about 100 Ohm on, which puts vpark 1 % below vdd/3
+* Two thirds of vdd, because with a rising tuning curve the band search leaves the lock point up to
+* one band step below vpark.
+* wide, about 100 Ohm on, which puts vpark 0.5 % below 2 vdd/3
 xpsw ptop enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 3.0 kOhm units, 200 uA and a 2.0 kOhm Thevenin resistance at tt
 * With 1 kOhm of gate and 51 pF this settles with a 153 ns time constant.
-xpr1 ptop pr1 vss sky130_fd_pr__res_high_po w=1 l=8
-xpr2 pr1 vpark vss sky130_fd_pr__res_high_po w=1 l=8
-xpr3 vpark vss vss sky130_fd_pr__res_high_po w=1 l=8
+xpr1 ptop vpark vss sky130_fd_pr__res_high_po w=1 l=8
+xpr2 vpark pr2 vss sky130_fd_pr__res_high_po w=1 l=8
+xpr3 pr2 vss vss sky130_fd_pr__res_high_po w=1 l=8
 
 * add output wiring
 * estimated wire load

@@ -1,67 +1,133 @@
-# Pump bench measurement tests: charge per cycle, ripple tone, both-on time, window flags
+# Pump bench measurement tests
 
 import numpy as np
 import pytest
 
 from nerquad.measure import MeasurementError
-from nerquad.pump import charge_per_cycle, flags_after, overlap_time, ripple_tone
+from nerquad.pump import (cycle_charge, flags_after, overlap_time, peak_admittance, ripple_tone, secant_zero,
+                          zero_offset)
 
 PERIOD = 10e-9
 
 
-def staircase(step_volts, cycles, points_per_cycle=400):
-    """A node that jumps by step_volts at the start of every cycle, with a ramp 1 ns long."""
+# Charge of one cycle
+
+def pulse_train(amplitude, width, delay, cycles=3, points_per_cycle=2000):
+    """A current of amplitude for width at delay into every 10 ns cycle, with 20 ps edges."""
     time = np.linspace(0.0, cycles * PERIOD, cycles * points_per_cycle + 1)
-    cycle = np.floor(time / PERIOD)
-    ramp = np.clip((time - cycle * PERIOD) / 1e-9, 0.0, 1.0)
-    return time, step_volts * (cycle + ramp)
+    phase = np.mod(time - delay, PERIOD)
+    rise = np.clip(phase / 20e-12, 0.0, 1.0)
+    fall = np.clip((width - phase) / 20e-12 + 1.0, 0.0, 1.0)
+    return time, amplitude * np.minimum(rise, fall)
 
 
-# Charge per cycle
-
-def test_charge_per_cycle_is_the_step_times_the_capacitance():
-    print("60 pF node rising 1 mV a cycle leaves 60 fC a cycle")
-    time, volts = staircase(1e-3, 8)
-    samples = PERIOD * np.arange(1, 8) - 2e-9
-    charge = charge_per_cycle(samples, time, [volts], [60e-12], cycles=3)
-    assert charge == pytest.approx(60e-15, rel=1e-6)
+def test_cycle_charge_is_the_pulse_area():
+    print("500 uA for 1 ns each cycle carries 0.5 pC")
+    time, current = pulse_train(500e-6, 1e-9, 2e-9)
+    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(0.5e-12, rel=2e-3)
+    assert cycle_charge(time, current, 11.5e-9) == pytest.approx(0.5e-12, rel=2e-3)
 
 
-def test_charge_moving_between_capacitors_cancels():
-    print("charge moving from a 60 pF node to a 1.2 pF node is no net charge")
-    time, volts = staircase(1e-3, 8)
-    samples = PERIOD * np.arange(1, 8) - 2e-9
-    charge = charge_per_cycle(samples, time, [volts, -volts * 50.0], [1.2e-12 * 50.0, 1.2e-12], cycles=3)
-    assert charge == pytest.approx(0.0, abs=1e-21)
+def test_cycle_charge_keeps_the_sign_of_a_sink():
+    print("-250 uA for 2 ns each cycle carries -0.5 pC, from any start one period long")
+    time, current = pulse_train(-250e-6, 2e-9, 2e-9)
+    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(-0.5e-12, rel=2e-3)
+    assert cycle_charge(time, current, 7.0e-9) == pytest.approx(-0.5e-12, rel=2e-3)
 
 
-def test_falling_node_gives_negative_charge():
-    print("a node falling 2 mV a cycle on 1.2 pF gives -2.4 fC")
-    time, volts = staircase(-2e-3, 8)
-    samples = PERIOD * np.arange(1, 8) - 2e-9
-    charge = charge_per_cycle(samples, time, [volts], [1.2e-12], cycles=2, span=0.5e-9)
-    assert charge == pytest.approx(-2.4e-15, rel=1e-6)
-
-
-def test_charge_averages_only_the_last_cycles():
-    print("first steps of 5 mV, last steps of 1 mV, three cycles counted")
-    time, volts = staircase(1e-3, 8)
-    volts = volts + np.where(time < 3 * PERIOD, 4e-3 * np.floor(time / PERIOD), 12e-3)
-    samples = PERIOD * np.arange(1, 8) - 2e-9
-    charge = charge_per_cycle(samples, time, [volts], [1e-12], cycles=3)
-    assert charge == pytest.approx(1e-15, rel=1e-6)
-
-
-@pytest.mark.parametrize("samples, voltages, capacitances, cycles", [
-    ([1e-9, 2e-9], [[0.0, 1.0]], [1e-12, 2e-12], 1),
-    ([1e-9], [[0.0, 1.0]], [1e-12], 1),
-    ([1e-9, 2e-9, 3e-9], [[0.0, 1.0]], [1e-12], 0),
-    ([1e-9, 2e-9, 11e-9], [[0.0, 1.0]], [1e-12], 1),
-])
-def test_charge_refuses_bad_input(samples, voltages, capacitances, cycles):
-    print("refused:", samples, capacitances, cycles)
+def test_cycle_charge_refuses_a_window_past_the_end():
+    time, current = pulse_train(500e-6, 1e-9, 2e-9, cycles=1)
     with pytest.raises(MeasurementError):
-        charge_per_cycle(samples, [0.0, 10e-9], voltages, capacitances, cycles)
+        cycle_charge(time, current, 1.5e-9)
+
+
+# Zero of the net charge
+
+def test_zero_offset_lies_on_the_up_side_for_a_net_sink():
+    print("-5 fC a cycle with 500 uA up and 250 uA dn needs the feedback 10 ps later")
+    assert zero_offset(-5e-15, 500e-6, 250e-6) == pytest.approx(10e-12, rel=1e-9)
+
+
+def test_zero_offset_lies_on_the_dn_side_for_a_net_source():
+    print("+5 fC a cycle with 500 uA up and 250 uA dn needs the feedback 20 ps earlier")
+    assert zero_offset(5e-15, 500e-6, 250e-6) == pytest.approx(-20e-12, rel=1e-9)
+    assert zero_offset(5e-15, 250e-6, 500e-6) == pytest.approx(-10e-12, rel=1e-9)
+
+
+def test_zero_offset_of_a_balanced_pump_is_zero():
+    assert zero_offset(0.0, 500e-6, 500e-6) == 0.0
+
+
+@pytest.mark.parametrize("charge, up, dn", [
+    (float("nan"), 500e-6, 500e-6),
+    (1e-15, 0.0, 500e-6),
+    (1e-15, 500e-6, -500e-6),
+    (1e-15, float("inf"), 500e-6),
+])
+def test_zero_offset_refuses_bad_input(charge, up, dn):
+    print("refused:", charge, up, dn)
+    with pytest.raises(MeasurementError):
+        zero_offset(charge, up, dn)
+
+
+def test_zero_offset_matches_a_simulated_detector():
+    print("charge from pulse trains: 500 uA up for 1.01 ns against 490 uA dn for 1 ns")
+    time, up = pulse_train(500e-6, 1.01e-9, 2e-9)
+    _, dn = pulse_train(490e-6, 1.0e-9, 2e-9)
+    charge = cycle_charge(time, up - dn, 1.5e-9)
+    # 0.505 pC against 0.490 pC leaves 15 fC, which dn at 490 uA takes out in 30.6 ps
+    assert zero_offset(charge, 500e-6, 490e-6) == pytest.approx(-15e-15 / 490e-6, rel=0.02)
+
+
+def test_secant_zero_of_a_line():
+    print("2 fC at 0 ps and 0.5 fC at -5 ps put the zero at -6.67 ps, in either order")
+    assert secant_zero([0.0, -5e-12], [2e-15, 0.5e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9)
+    assert secant_zero([-5e-12, 0.0], [0.5e-15, 2e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9)
+
+
+def test_secant_zero_beyond_a_bracket():
+    print("-1 fC at 10 ps and +3 fC at 30 ps put the zero at 15 ps")
+    assert secant_zero([10e-12, 30e-12], [-1e-15, 3e-15]) == pytest.approx(15e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([0.0, 1e-12], [1e-15, -1e-15]),
+    ([0.0, 0.0], [1e-15, 2e-15]),
+    ([0.0, 1e-12], [1e-15, 1e-15]),
+    ([0.0, 1e-12, 2e-12], [1e-15, 2e-15, 3e-15]),
+    ([0.0, float("nan")], [1e-15, 2e-15]),
+])
+def test_secant_zero_refuses_bad_runs(offsets, charges):
+    print("refused:", offsets, charges)
+    with pytest.raises(MeasurementError):
+        secant_zero(offsets, charges)
+
+
+# Peak admittance in the loop band
+
+def test_peak_admittance_of_a_capacitor_is_at_the_top_of_the_band():
+    print("10 pF reads 628 uS at 10 MHz, the top of the band")
+    freq = np.logspace(4, 8, 81)
+    admittance = 2j * np.pi * freq * 10e-12
+    assert peak_admittance(freq, admittance) == pytest.approx(2 * np.pi * 10e6 * 10e-12, rel=1e-6)
+
+
+def test_peak_admittance_finds_a_resonance_inside_the_band():
+    print("a 500 uS peak at 4 MHz over a 20 uS floor")
+    freq = np.logspace(4, 8, 401)
+    admittance = 20e-6 + 480e-6 / (1 + 1j * 8 * (freq / 4e6 - 4e6 / freq))
+    assert peak_admittance(freq, admittance) == pytest.approx(500e-6, rel=1e-2)
+    assert peak_admittance(freq, admittance, band=(0.3e6, 1e6)) < 100e-6
+
+
+@pytest.mark.parametrize("freq, admittance", [
+    (np.logspace(6, 8, 21), np.ones(21)),
+    (np.logspace(4, 6.5, 21), np.ones(21)),
+    (np.logspace(4, 8, 21), np.ones(20)),
+])
+def test_peak_admittance_refuses_a_sweep_that_misses_the_band(freq, admittance):
+    with pytest.raises(MeasurementError):
+        peak_admittance(freq, admittance)
 
 
 # Ripple tone

@@ -16,9 +16,9 @@ bcal calon 0 v = clamp(v(cal, vss)/v(vdd, vss))
 bhead headroom 0 v = ease(v(vdd, vpump)/0.1)
 bfoot footroom 0 v = ease(v(vpump, vss)/0.1)
 
-* source on dn, sink on up
-bsource vdd vpump i = current*v(dnon)*v(headroom)
-bsink vpump vss i = current*v(upon)*v(footroom)
+* source on up, sink on dn
+bsource vdd vpump i = current*v(upon)*v(headroom)
+bsink vpump vss i = current*v(dnon)*v(footroom)
 
 * load reference input
 * 14 kOhm puts the pin near 0.7 V, where the diode-connected nfet would hold it.

@@ -27,20 +27,23 @@ cfb_timer fb_timer 0 1p
 * edge, once the state node has taken over.
 bup_arm up_arm 0 v = 1 - ease((v(ref_timer) - 0.1)/0.05)
 bdn_arm dn_arm 0 v = 1 - ease((v(fb_timer) - 0.1)/0.05)
-bup_pass up_pass 0 v = v(ref_level)*v(up_arm)
-bdn_pass dn_pass 0 v = v(fb_level)*v(dn_arm)
+bup_pass up_pass 0 v = v(ref_level)*v(up_arm)*(1 - v(clear))
+bdn_pass dn_pass 0 v = v(fb_level)*v(dn_arm)*(1 - v(clear))
 bup_set up_set 0 v = clamp(20*v(ref_level) - 19)*v(up_arm)
 bdn_set dn_set 0 v = clamp(20*v(fb_level) - 19)*v(dn_arm)
 
 * hold up and dn states
 * Each state node has a 10 ps time constant and is forced to zero in the
 * operating point.
-bup_state 0 up_state i = 100m*(time > 0 ? v(up_set)*(1 - v(up_state)) - 3*v(reset)*v(up_state)
+bup_state 0 up_state i = 100m*(time > 0 ? v(up_set)*(1 - v(clear))*(1 - v(up_state)) - 3*max(v(reset), v(clear))*v(up_state)
 + + (1 - v(up_set))*(1 - v(reset))*0.2*(snap(v(up_state)) - v(up_state)) : -v(up_state))
 cup_state up_state 0 1p
-bdn_state 0 dn_state i = 100m*(time > 0 ? v(dn_set)*(1 - v(dn_state)) - 3*v(reset)*v(dn_state)
+bdn_state 0 dn_state i = 100m*(time > 0 ? v(dn_set)*(1 - v(clear))*(1 - v(dn_state)) - 3*max(v(reset), v(clear))*v(dn_state)
 + + (1 - v(dn_set))*(1 - v(reset))*0.2*(snap(v(dn_state)) - v(dn_state)) : -v(dn_state))
 cdn_state dn_state 0 1p
+
+* clear both states while pfd_clear is high
+bclear clear 0 v = clamp(v(pfd_clear, vss)/v(vdd, vss))
 
 * reset both states
 * The reset latches when the timer passes 0.46 ns, which gives a both-on time

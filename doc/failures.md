@@ -16,6 +16,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Leaking divider switch.** A low-threshold pfet as the divider switch raised the power-down current to 110 nA at ss_hot. A standard-threshold pfet brought it back to 17 nA.
 
+**Park voltage for a rising tuning curve.** With the oscillator's gain now positive, a band search that ends in the lowest band still fast at vdd/3 left most lock points below the window. The park divider now taps two thirds of vdd (1.189 V at tt, 1.130 V at ss_hot and 1.249 V at ff_cold, schematic, bias bench).
+
 ## Loop model
 
 **Cached step never used.** The model compared the interval with the cached step after a subtraction that rounding made unequal, so every interval recomputed the matrix exponential and a 2 us run took 0.5 s. The step length is now taken directly and lands exactly on event times.
@@ -83,6 +85,16 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Flop delay spread in the static phase error.** The kit flip-flop's clock-to-Q delay varies by 15 ps or more between mismatch samples at ss_hot, and up and dn started on it. Each output now starts on a delayed copy of its own input edge through four slow inverters, 0.3 ns beyond clock-to-Q at every corner, and the flop only enables the gate.
 
 **Ripple read at the ends of the spur window.** The ripple measurement took out the filter's drift by interpolating the mean of each reference period between period centres and held the end means flat beyond them, so a settling ramp read as ripple in the first and last half periods: a 0.5 mV tone on a ramp of 1 V/us read 0.45 mV in the pytest case. The drift is now carried on along the nearest pair of centres.
+
+**Pulses cut by the clocks.** up was NAND3(rulate, qup, endb), so it ended when the delayed reference fell 5 ns after its edge, and dn 3.3 ns after the feedback edge. Each gate now starts on its delayed clock and then holds on its own output until the common end, so only the flip-flops end a pulse. The detector runs stay linear to ±5 ns (240 uA at +5 ns and -242 uA at -5 ns at tt, 48 uA/ns near zero) and lose the edge that falls in the reset at ±9 ns (schematic, `signoff sim signoff/nerquad.toml pump --corner tt`).
+
+**Compensation of the old pump's skew.** After the pump was turned round so that up drives the source, the static phase error with the output held was 12 ps at tt. The dn delay chain's last pfet was 4 um against 5 um on the up side, which had balanced the old pump's slower source path. Both chains now match, and the sink path has three stages as the source path has.
+
+**Static phase error over mismatch at ss_hot.** The second review's 31.6 ps came from three causes, found by shifting each device's threshold by 5 mV in a held-output run at ss_hot and weighting by its mismatch sigma (scratch decks, schematic). The replica pairs' ratio (xrsink 4.2 ps, xrsource 3.6 ps sigma) acted through the dump follower, whose 0.35 mS turned the idle difference of sink and source into an offset of dump from vpump that every switch transfer carried into vpump. The slow edge of the end delay cell made each output's end depend on its own pfet (2.8 ps each side). The start chains added 2.2 ps each side. A servo now trims the source until both currents cancel on dump, the end is sharpened by two inverters shared by both outputs, and the start chains and output stages are wider on the edges that set the pulse. The 30 fixed seeds of the match bench then gave 13.4 ps at worst (sample 9, mean 5.8 ps, sigma of each point 3.3 to 4.1 ps; schematic, `signoff sim signoff/nerquad.toml match --corner ss_hot`).
+
+**Wider switches against the filter.** Doubling the steering switches halved their mismatch term, but their gate charge dipped the filter's 0.7 pF C2 by 13 mV during each pulse, and at the top of the window the source's current follows vpump, so the static phase error with the filter at tt reached -15 ps against about 0 with the output held (scratch runs of 150 and 400 ns). The switches are back at 40 and 10 um, and half-size dummies on vpump, driven with the dump switches, take back the gate charge. The dip fell to 4 mV and the error to -6.4 ps.
+
+**Servo too fast.** With 5 pF on the trim node the servo settled a 2 uA step in about 0.35 us, a unity gain near 450 kHz and inside the low end of the loop band. 20 pF puts it near 100 kHz (2 to 4 us at the three corners, scratch step decks).
 
 ## Loop
 
