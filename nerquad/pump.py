@@ -236,12 +236,20 @@ def static_errors(corner, currents, load="benches/pump_cap.sp", runs=SEARCH_RUNS
 
 
 def detector_characteristic(corner, folder=None, vhold=None):
-    """Offsets in s and the pump's average output current in A at each, with vpump held.
+    """Offsets in s and the pump's average output current in A at each, with vpump held."""
+    offsets, currents, _ = detector_runs(corner, folder, vhold)
+    return offsets, currents
+
+
+def detector_runs(corner, folder=None, vhold=None):
+    """Offsets, average output currents and the run at each offset, with vpump held at vhold.
 
     A positive offset means that the feedback lags the reference. Offsets
     up to SHORT_PULSE take the first cycle after the detector is cleared.
     Longer ones run a second cycle and average one period from LATE_START
-    after the first edge, where the run has become periodic.
+    after the first edge, where the run has become periodic. A clock edge
+    that falls in the reset after the previous pulse is lost, so near ±9 ns
+    the average shows where the detector's range ends.
     """
     vhold = 0.5 * corner.vdd if vhold is None else vhold
     bench = Testbench(corner, "benches/pump_hold.sp", folder=folder)
@@ -304,7 +312,7 @@ def main(bench_name):
           f"{peak_dn * 1e6:.1f} uS with dn on", flush=True)
 
     # Detector characteristic, lock window and both-on time
-    offsets, average, runs = detector_characteristic(corner, vhold=points["mid"])
+    offsets, average, runs = detector_runs(corner, vhold=points["mid"])
     gain = (np.interp(0.5e-9, offsets, average) - np.interp(-0.5e-9, offsets, average)) / 1e-9
     faults = 0
     for offset, expected in WINDOW_CASES.items():
