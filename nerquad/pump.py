@@ -16,6 +16,8 @@ FIRST_EDGE = 1.5e-9
 CYCLE_START = 1e-9
 SEARCH_RUNS = 4
 MATCH_RUNS = 2
+FILTER_LOAD = "benches/pump_cap.sp"
+FILTER_SLOPE = 0.6
 CHARGE_TOLERANCE = 0.15e-15
 LATE_START = 5e-9
 FLAG_DELAY = 4e-9
@@ -186,34 +188,51 @@ def pump_currents(corner, points=None):
         raise SimulationError("the current points must rise in equal steps")
     log = run(render("pump_dc", corner, {"first": points[0], "step": step, "count": len(points)}),
               "pump_dc", corner.folder)
-    rows = [[float(field) for field in match.groups()] for match in POINT_LINE.finditer(log)]
-    if len(rows) != len(points):
-        raise SimulationError(f"pump_dc printed {len(rows)} of {len(points)} points")
-    table = np.array(rows)
+    table = read_points(log, points)
     return table[:, 0], table[:, 1], table[:, 2]
+
+
+def read_points(log, points):
+    """Rows of point, up current, dn current and trim from the pump_point lines of a pump_dc log."""
+    rows = []
+    for match in POINT_LINE.finditer(log):
+        try:
+            rows.append([float(field) for field in match.groups()])
+        except ValueError:
+            raise measure.MeasurementError(f"garbled line: {match.group(0)!r}") from None
+    if len(rows) != len(points):
+        raise measure.MeasurementError(f"pump_dc printed {len(rows)} of {len(points)} points")
+    table = np.array(rows)
+    if not np.allclose(table[:, 0], points, atol=1e-6) or not np.all(np.isfinite(table)):
+        raise measure.MeasurementError("the printed points are not the ones asked for")
+    return table
 
 
 def control_points(corner):
     return {"lo": 0.5, "mid": 0.5 * corner.vdd, "hi": corner.vdd - 0.5}
 
 
-def static_errors(corner, currents, load="benches/pump_cap.sp", runs=SEARCH_RUNS):
+def static_errors(corner, currents, load=FILTER_LOAD, runs=SEARCH_RUNS):
     """Static phase error and the last run at each control point.
 
     Each run starts from a cleared detector with the output load preset to
     its point, and takes the charge of the first cycle from the pump's own
-    output current. The first run sits at zero offset and the second where
-    the measured up and dn currents put the zero. With the filter on the
-    output, vpump moves during the pulses and the charge follows the offset
-    less steeply and not quite on a line, so further runs step along the
-    line through the last two until the charge is below CHARGE_TOLERANCE.
-    Near the zero the pulses leave the filter as they found it, so the
-    first cycle there stands for the locked one.
+    output current. The first run sits at zero offset. With the filter on
+    the output, vpump moves during the pulses, and the charge follows the
+    offset at only 0.55 to 0.65 times the up or dn current (pump bench
+    searches at the three corners), and not quite on a line. The second run
+    therefore goes where FILTER_SLOPE times the measured currents put the
+    zero, and further runs step along the line through the last two until
+    the charge is below CHARGE_TOLERANCE. Near the zero the pulses leave
+    the filter as they found it, so the first cycle there stands for the
+    locked one.
     """
     vpump, up, dn = currents
+    slope = FILTER_SLOPE if load == FILTER_LOAD else 1.0
     bench = Testbench(corner, load)
     errors, last = {}, {}
     for label, point in control_points(corner).items():
+        up_at, dn_at = slope * np.interp(point, vpump, up), slope * np.interp(point, vpump, dn)
         offsets, charges = [0.0], []
         for attempt in range(runs):
             table = bench.transient(f"pump_{label}_{attempt}", offsets[-1], point, CYCLE_START + PERIOD + 0.1e-9)
@@ -223,11 +242,11 @@ def static_errors(corner, currents, load="benches/pump_cap.sp", runs=SEARCH_RUNS
             if abs(charges[-1]) < CHARGE_TOLERANCE or attempt == runs - 1:
                 break
             if attempt == 0:
-                offsets.append(zero_offset(charges[0], np.interp(point, vpump, up), np.interp(point, vpump, dn)))
+                offsets.append(zero_offset(charges[0], up_at, dn_at))
             else:
                 offsets.append(secant_zero(offsets[-2:], charges[-2:]))
         if len(charges) == 1:
-            errors[label] = zero_offset(charges[0], np.interp(point, vpump, up), np.interp(point, vpump, dn))
+            errors[label] = zero_offset(charges[0], up_at, dn_at)
         else:
             errors[label] = secant_zero(offsets[-2:], charges[-2:])
         last[label] = table

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from nerquad.measure import MeasurementError
-from nerquad.pump import (cycle_charge, flags_after, overlap_time, peak_admittance, ripple_tone, secant_zero,
-                          zero_offset)
+from nerquad.pump import (cycle_charge, flags_after, overlap_time, peak_admittance, read_points, ripple_tone,
+                          secant_zero, zero_offset)
 
 PERIOD = 10e-9
 
@@ -197,3 +197,32 @@ def test_flags_refuse_a_sample_past_the_end():
     time = np.linspace(0.0, 30e-9, 3001)
     with pytest.raises(MeasurementError):
         flags_after(time, np.zeros_like(time), [0.0, 28e-9], 4e-9, 0.9)
+
+
+# Pump currents from the pump_dc log
+
+LOG = """Circuit: * Nerquad pump currents
+pump_point 0.5 0.000489028 0.000490214 0.54869
+ Reference value :  0.00000e+00
+pump_point 0.9 0.000501232 0.000501184 0.487859
+pump_point 1.3 0.000503432 0.000502855 0.368204
+"""
+
+
+def test_points_are_read_in_order():
+    print("three points with their up and dn currents")
+    table = read_points(LOG, [0.5, 0.9, 1.3])
+    assert table[:, 0] == pytest.approx([0.5, 0.9, 1.3])
+    assert table[:, 1] == pytest.approx([489.028e-6, 501.232e-6, 503.432e-6])
+    assert table[:, 2] == pytest.approx([490.214e-6, 501.184e-6, 502.855e-6])
+
+
+@pytest.mark.parametrize("log, points", [
+    (LOG.replace("pump_point 0.9 0.000501232 0.000501184 0.487859\n", ""), [0.5, 0.9, 1.3]),
+    (LOG.replace("0.000501232", "0.0005.01232"), [0.5, 0.9, 1.3]),
+    (LOG, [0.5, 1.0, 1.5]),
+    ("", [0.5, 0.9, 1.3]),
+])
+def test_points_refuse_a_missing_or_garbled_log(log, points):
+    with pytest.raises(MeasurementError):
+        read_points(log, points)
