@@ -52,6 +52,17 @@ let vq = v(q_p) - v(q_n)
 let ci = v(clk_i) - vmid
 let cq = v(clk_q) - vmid
 
+* count the pin rises in the measured span
+* A divider that has stopped dividing leaves the pins short of edges. The pins are then left unmeasured,
+* which fails their row, while the core's error is still printed.
+let late = time gt tskip
+let points = length(time)
+let rises_i = ((ci[0,points-2] lt 0) and (ci[1,points-1] ge 0)) and late[1,points-1]
+let rises_q = ((cq[0,points-2] lt 0) and (cq[1,points-1] ge 0)) and late[1,points-1]
+let count_i = mean(rises_i)*length(rises_i)
+let count_q = mean(rises_q)*length(rises_q)
+let pins = (count_i ge cycles) and (count_q ge cycles + 1)
+
 * find the worst quadrature error, core and pins
 let worst = 0
 let worst_out = 0
@@ -75,21 +86,23 @@ while k <= cycles
     let worst = skew
   end
 
-  let tci = -1
-  let tcq = -1
-  meas tran tci when ci=0 rise=$&k td=$&tskip > /dev/null
-  if tci < 0
-    echo "error: no clk_i edge in cycle $&k"
-    quit 1
-  end
-  meas tran tcq when cq=0 rise=1 td=$&tci > /dev/null
-  if tcq < 0
-    echo "error: no clk_q edge after clk_i edge $&k"
-    quit 1
-  end
-  let skew = abs(tcq - tci - tout/4)
-  if skew > worst_out
-    let worst_out = skew
+  if pins
+    let tci = -1
+    let tcq = -1
+    meas tran tci when ci=0 rise=$&k td=$&tskip > /dev/null
+    if tci < 0
+      echo "error: no clk_i edge in cycle $&k"
+      quit 1
+    end
+    meas tran tcq when cq=0 rise=1 td=$&tci > /dev/null
+    if tcq < 0
+      echo "error: no clk_q edge after clk_i edge $&k"
+      quit 1
+    end
+    let skew = abs(tcq - tci - tout/4)
+    if skew > worst_out
+      let worst_out = skew
+    end
   end
   let k = k + 1
 end
@@ -98,7 +111,11 @@ end
 let quad = worst*1e12
 let quad_out = worst_out*1e12
 echo "quad_error_ps = $&quad"
-echo "quad_error_out_ps = $&quad_out"
+if pins
+  echo "quad_error_out_ps = $&quad_out"
+else
+  echo "the pins give $&count_i clk_i and $&count_q clk_q rises, fewer than the $&cycles cycles measured, so quad_error_out_ps is not measured"
+end
 .endc
 
 .end

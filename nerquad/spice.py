@@ -128,7 +128,11 @@ def read_table(path):
         raise SimulationError(f"{path} was not written")
     with open(path) as handle:
         names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
+        rows = [line.split() for line in handle if line.strip()]
+    try:
+        data = np.array(rows, dtype=float).reshape(len(rows), -1) if rows else np.empty((0, 0))
+    except ValueError:
+        raise SimulationError(f"{path} is garbled") from None
     if not names or data.size == 0 or data.shape[1] != len(names):
         raise SimulationError(f"{path} is empty or garbled")
     if not np.all(np.isfinite(data)):
