@@ -19,8 +19,9 @@ xtspc1 vdd 0 clk_i div2 tspc_div2
 xtspc2 vdd 0 div2 div4 tspc_div2
 xdiv3 vdd 0 div4 rst_n fb div3
 
-* load fb like the PFD and its wiring
-cfb fb 0 5f
+* load fb with the PFD
+* Its reference input is held low to save time. The gates on fb switch with fb alone, so its load is the same.
+xpfd vdd 0 0 fb 0 up upb dn dnb up_late dn_late pfd
 
 .options method=trap
 .tran {0.02/fclk} {trst+10*12/fclk} 0 {0.02/fclk}
@@ -30,8 +31,8 @@ run
 let half = v(vdd)[0]/2
 
 * measure the input period over 80 cycles
-meas tran clk_first when v(clk_i)=$&half rise=10
-meas tran clk_last when v(clk_i)=$&half rise=90
+meas tran clk_first when v(clk_i)=$&half rise=10 > /dev/null
+meas tran clk_last when v(clk_i)=$&half rise=90 > /dev/null
 let tclk = (clk_last - clk_first)/80
 
 * count input cycles in each fb period, skipping the first edge after reset
@@ -40,8 +41,8 @@ let k = 0
 while k < length(count)
   let edge = k + 2
   let next = k + 3
-  meas tran fb_start when v(fb)=$&half rise=$&edge
-  meas tran fb_end when v(fb)=$&half rise=$&next
+  meas tran fb_start when v(fb)=$&half rise=$&edge > /dev/null
+  meas tran fb_end when v(fb)=$&half rise=$&next > /dev/null
   let period = nint((fb_end - fb_start)/tclk)
   let count[k] = period
   echo "fb period $&edge: $&period input cycles"
@@ -59,5 +60,15 @@ while k < length(count)
   let k = k + 1
 end
 echo "divide_ratio = $&ratio"
+
+* report the feedback edge at the PFD
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+meas tran fb_rise trig v(fb) val=$&low rise=3 targ v(fb) val=$&high rise=3 > /dev/null
+meas tran fb_fall trig v(fb) val=$&high fall=3 targ v(fb) val=$&low fall=3 > /dev/null
+let rise_ps = 1e12*fb_rise
+let fall_ps = 1e12*fb_fall
+echo "fb_rise_ps = $&rise_ps"
+echo "fb_fall_ps = $&fall_ps"
 .endc
 .end

@@ -1,9 +1,9 @@
 * Nerquad reference receiver
-.param stop_low=3009n
-.param start_low=3309n
-.param stop_high=3604n
-.param start_high=3904n
-.param tend=4100n
+.param stop_low=309n
+.param start_low=459n
+.param stop_high=554n
+.param start_high=704n
+.param tend=850n
 .csparam half={vdd/2}
 .csparam stop_low={stop_low}
 .csparam start_low={start_low}
@@ -21,7 +21,7 @@ vosc osc 0 pulse(0 {vdd} 2n 0.5n 0.5n 4.5n 10n)
 * osc is low from 7.5 to 12 ns and high from 2.5 to 7 ns of each 10 ns period.
 vrun run 0 pwl(0 1 {stop_low} 1 {stop_low+10p} 0 {start_low} 0 {start_low+10p} 1
 + {stop_high} 1 {stop_high+10p} 0 {start_high} 0 {start_high+10p} 1)
-vpark park 0 pwl(0 0 {start_low+1e-7} 0 {start_low+1.01e-7} {vdd})
+vpark park 0 pwl(0 0 {start_low+5e-8} 0 {start_low+5.01e-8} {vdd})
 bxo xo 0 v = v(run) > 0.5 ? v(osc) : v(park)
 
 * add the source impedance and the pad
@@ -33,9 +33,15 @@ vrst rst_n 0 pwl(0 0 50n 0 50.1n {vdd})
 
 xdut vdd 0 ref_in rst_n ref clk_cfg ref_ok ref_rx
 
-* load ref like the PFD and its wiring
-xpfd ref vdd rst_n 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
-cref ref 0 5f
+* load ref with the PFD
+* Its feedback input is held low to save time. The gates on ref switch with ref alone, so its load is the same.
+xpfd vdd 0 ref 0 0 up upb dn dnb up_late dn_late pfd
+
+* load clk_cfg with the route to the logic and the root of its clock tree
+* The flow starts the logic's clock tree in a kit clock buffer, and clkbuf_16 has the largest input of those.
+cwire_cfg clk_cfg 0 20f
+xroot clk_cfg 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_16
+ctree clk_tree 0 40f
 
 .options method=trap
 .tran 20p {tend} 0 100p
@@ -44,17 +50,17 @@ cref ref 0 5f
 run
 
 * time out after each stop
-meas tran last_low when v(ref_in)=$&half cross=last to=$&stop_low
-meas tran fall_low when v(ref_ok)=$&half fall=1 td=$&stop_low
-meas tran last_high when v(ref_in)=$&half cross=last to=$&stop_high
-meas tran fall_high when v(ref_ok)=$&half fall=1 td=$&stop_high
+meas tran last_low when v(ref_in)=$&half cross=last to=$&stop_low > /dev/null
+meas tran fall_low when v(ref_ok)=$&half fall=1 td=$&stop_low > /dev/null
+meas tran last_high when v(ref_in)=$&half cross=last to=$&stop_high > /dev/null
+meas tran fall_high when v(ref_ok)=$&half fall=1 td=$&stop_high > /dev/null
 let fall_ns = 1e9*max(fall_low - last_low, fall_high - last_high)
 
 * recover on the first returning edge
-meas tran first_low when v(ref_in)=$&half cross=1 td=$&start_low
-meas tran rise_low when v(ref_ok)=$&half rise=1 td=$&start_low
-meas tran first_high when v(ref_in)=$&half cross=1 td=$&start_high
-meas tran rise_high when v(ref_ok)=$&half rise=1 td=$&start_high
+meas tran first_low when v(ref_in)=$&half cross=1 td=$&start_low > /dev/null
+meas tran rise_low when v(ref_ok)=$&half rise=1 td=$&start_low > /dev/null
+meas tran first_high when v(ref_in)=$&half cross=1 td=$&start_high > /dev/null
+meas tran rise_high when v(ref_ok)=$&half rise=1 td=$&start_high > /dev/null
 let rise_ns = 1e9*max(rise_low - first_low, rise_high - first_high)
 
 * count ref_ok falls while the reference runs

@@ -31,4 +31,13 @@ XN6 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XP7 out qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XN7 out qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* estimated wire loads
+* clk runs to four gates and out to the next stage's clock input
+cwclk clk vss 2f
+cwa a vss 1f
+cwb b vss 1f
+cwq q vss 1f
+cwqb qb vss 1f
+cwout out vss 3f
+
 .ends tspc_div2
