@@ -9,6 +9,8 @@ BENCHES = {
     "match": "nerquad.pump",
     "model": "nerquad.characterise",
     "loop": "nerquad.loop",
+    "settle": "nerquad.settle",
+    "cycles": "nerquad.cycles",
 }
 
 

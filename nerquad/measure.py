@@ -149,6 +149,8 @@ def swing(value):
     value = np.asarray(value, dtype=float)
     if value.size < 2:
         raise MeasurementError("a swing needs at least two points")
+    if not np.all(np.isfinite(value)):
+        raise MeasurementError("the waveform holds values that are not finite")
     return 0.5 * (value.max() - value.min())
 
 
@@ -217,3 +219,67 @@ def worst(values, key=abs):
     if not values:
         raise MeasurementError("nothing to take the worst of")
     return max(values, key=key)
+
+
+def _step_record(times, errors, step, tail):
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise MeasurementError("times and errors must be equal one-dimensional arrays")
+    if errors.size < tail + 1:
+        raise MeasurementError(f"a step response needs more than {tail} cycles, not {errors.size}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors)) and np.isfinite(step)):
+        raise MeasurementError("the step response holds values that are not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("times must rise strictly")
+    final = float(np.mean(errors[-tail:]))
+    if abs(step - final) == 0:
+        raise MeasurementError("the step equals the settled error")
+    return times, errors, final
+
+
+def settling_time(times, errors, step, tail=20, band=0.1):
+    """Last time the error lies more than band times the step from the mean of its last tail cycles."""
+    times, errors, final = _step_record(times, errors, step, tail)
+    outside = np.nonzero(np.abs(errors - final) > band * abs(step))[0]
+    return float(times[outside[-1]]) if outside.size else float(times[0])
+
+
+def overshoot_pct(errors, step, tail=20):
+    """Largest swing of the error past its settled value, as a share of the step from that value."""
+    errors = np.asarray(errors, dtype=float)
+    _, errors, final = _step_record(np.arange(errors.size), errors, step, tail)
+    beyond = -(errors - final) / (step - final)
+    return float(max(0.0, 100.0 * np.max(beyond)))
+
+
+def cycles_per_period(fast_edges, slow_edges):
+    """Number of fast edges in each whole period between consecutive slow edges."""
+    fast = np.asarray(fast_edges, dtype=float)
+    slow = np.asarray(slow_edges, dtype=float)
+    if slow.size < 2 or fast.size < 2:
+        raise MeasurementError("counting needs two slow edges and two fast edges")
+    if np.any(np.diff(slow) <= 0) or np.any(np.diff(fast) <= 0):
+        raise MeasurementError("edges must rise strictly")
+    inside = (slow >= fast[0]) & (slow <= fast[-1])
+    slow = slow[inside]
+    if slow.size < 2:
+        raise MeasurementError("no whole slow period lies inside the fast edges")
+    return np.diff(np.searchsorted(fast, slow))
+
+
+def correction_sign(charge_step, gain, error, threshold):
+    """1 when a net charge moves the frequency so that it shrinks the phase error, -1 when it grows it.
+
+    charge_step is the change of a filter voltage that follows the net
+    charge, gain the signed tuning gain, and error the feedback edge minus
+    the reference edge, so a lagging feedback clock needs a higher frequency.
+    A step smaller than threshold is no correction and gives 0.
+    """
+    if not all(np.isfinite(value) for value in (charge_step, gain, error, threshold)) or threshold <= 0:
+        raise MeasurementError("the correction sign needs finite values and a positive threshold")
+    if gain == 0 or error == 0:
+        raise MeasurementError("the correction sign needs a tuning gain and a phase error")
+    if abs(charge_step) < threshold:
+        return 0
+    return int(np.sign(charge_step) * np.sign(gain) * np.sign(error))

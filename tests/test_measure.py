@@ -307,3 +307,146 @@ def test_stored_energy_of_a_capacitor_and_its_sign_for_an_inductor():
     current = 1j * omega * 1e-12 * voltage
     assert measure.stored_energy(voltage, current, 2.4e9) == pytest.approx(1e-12 * 0.25, rel=1e-9)
     assert measure.stored_energy(voltage, -current, 2.4e9) == pytest.approx(-1e-12 * 0.25, rel=1e-9)
+
+
+# Settling and overshoot of a phase step
+
+def ringing_step(step=300e-12, final=5e-12, damping=0.5e6, ring=2e6, cycles=120):
+    times = np.arange(cycles) * 10e-9
+    errors = final + (step - final) * np.exp(-damping * 2 * np.pi * times) * np.cos(2 * np.pi * ring * times)
+    return times, errors
+
+
+def test_settling_time_of_a_known_decay():
+    print("300 ps decaying as exp(-t/100 ns) last lies 30 ps out at 230 ns")
+    times = np.arange(100) * 10e-9
+    errors = 300e-12 * np.exp(-times / 100e-9)
+    settled = measure.settling_time(times, errors, 300e-12)
+    assert settled == pytest.approx(230e-9)
+    assert measure.settling_time(times, -errors, -300e-12) == pytest.approx(230e-9)
+    assert measure.settling_time(times, errors, 300e-12, band=0.2) == pytest.approx(160e-9)
+
+
+def test_settling_time_measures_about_the_settled_value_not_zero():
+    times = np.arange(100) * 10e-9
+    errors = 25e-12 + 300e-12 * np.exp(-times / 100e-9)
+    assert measure.settling_time(times, errors, errors[0]) == pytest.approx(220e-9)
+
+
+def test_settling_time_sees_a_late_disturbance():
+    print("one late cycle 40 ps off sets the settling time")
+    times = np.arange(100) * 10e-9
+    errors = 300e-12 * np.exp(-times / 100e-9)
+    errors[70] += 40e-12
+    assert measure.settling_time(times, errors, 300e-12) == pytest.approx(700e-9)
+
+
+def test_overshoot_of_a_known_ringing_step():
+    print("a step that swings to -60 ps about a settled 0 overshoots 20%")
+    errors = np.concatenate([[300e-12, 100e-12, -60e-12, -20e-12, 10e-12], np.zeros(30)])
+    assert measure.overshoot_pct(errors, 300e-12) == pytest.approx(20.0)
+    assert measure.overshoot_pct(-errors, -300e-12) == pytest.approx(20.0)
+    assert measure.overshoot_pct(np.concatenate([[300e-12, 100e-12, 10e-12], np.zeros(30)]), 300e-12) == 0.0
+
+
+def test_overshoot_of_a_damped_cosine():
+    print("a cosine at 2 MHz damped at 0.5 MHz first swings past its end by 47% of the step")
+    times, errors = ringing_step(cycles=400)
+    ratio = 0.5 / 2.0
+    peak = np.exp(-ratio * (np.pi - np.arctan(ratio))) / np.sqrt(1 + ratio ** 2)
+    assert peak == pytest.approx(0.470, abs=0.001)
+    assert measure.overshoot_pct(errors, errors[0]) == pytest.approx(100 * peak, rel=0.01)
+
+
+@pytest.mark.parametrize("times, errors", [
+    (np.arange(10.0), np.zeros(10)),
+    (np.arange(30.0), np.r_[np.zeros(29), np.nan]),
+    (np.r_[0.0, np.arange(29.0)], np.ones(30)),
+    (np.arange(30.0), np.ones(29)),
+])
+def test_step_measures_refuse_short_or_garbled_records(times, errors):
+    with pytest.raises(MeasurementError):
+        measure.settling_time(times, errors, 1.0)
+
+
+# Cycles per feedback period
+
+def test_cycles_per_period_counts_each_period():
+    print("2.4 GHz edges against 100 MHz edges give 24 each period")
+    fast = np.arange(2400) / 2.4e9 + 3e-12
+    slow = 1e-9 + np.arange(9) * 10e-9
+    assert list(measure.cycles_per_period(fast, slow)) == [24] * 8
+
+
+def test_cycles_per_period_sees_a_missing_and_an_extra_cycle():
+    fast = np.arange(2400) / 2.4e9 + 3e-12
+    slow = 1e-9 + np.arange(9) * 10e-9
+    slow[3] -= 1 / 2.4e9
+    counts = list(measure.cycles_per_period(fast, slow))
+    assert counts == [24, 24, 23, 25, 24, 24, 24, 24]
+    assert measure.worst(counts, key=lambda count: abs(count - 24)) == 23
+    assert measure.worst(counts[::-1], key=lambda count: abs(count - 24)) == 25
+
+
+def test_cycles_per_period_drops_periods_outside_the_fast_edges():
+    fast = 20e-9 + np.arange(480) / 2.4e9
+    slow = 1e-9 + np.arange(9) * 10e-9
+    assert list(measure.cycles_per_period(fast, slow)) == [24] * 6
+
+
+def test_cycles_per_period_refuses_too_few_or_unordered_edges():
+    with pytest.raises(MeasurementError):
+        measure.cycles_per_period(np.arange(100) * 1e-9, [5e-9])
+    with pytest.raises(MeasurementError):
+        measure.cycles_per_period(np.arange(100) * 1e-9, [5e-9, 3e-9])
+    with pytest.raises(MeasurementError):
+        measure.cycles_per_period([1e-9], [0.0, 10e-9])
+
+
+# Correction sign
+
+def test_correction_sign_for_each_sign_of_gain_and_error():
+    print("a lagging feedback clock needs the frequency raised")
+    assert measure.correction_sign(4e-3, 60e6, 100e-12, 0.2e-3) == 1
+    assert measure.correction_sign(-4e-3, 60e6, 100e-12, 0.2e-3) == -1
+    assert measure.correction_sign(-4e-3, -60e6, 100e-12, 0.2e-3) == 1
+    assert measure.correction_sign(4e-3, 60e6, -100e-12, 0.2e-3) == -1
+    assert measure.correction_sign(-4e-3, 60e6, -100e-12, 0.2e-3) == 1
+
+
+def test_correction_sign_is_zero_without_charge():
+    assert measure.correction_sign(0.1e-3, 60e6, 100e-12, 0.2e-3) == 0
+    assert measure.correction_sign(-0.1e-3, 60e6, 100e-12, 0.2e-3) == 0
+
+
+@pytest.mark.parametrize("values", [(np.nan, 60e6, 1e-10, 1e-4), (1e-3, 0.0, 1e-10, 1e-4),
+                                    (1e-3, 60e6, 0.0, 1e-4), (1e-3, 60e6, 1e-10, 0.0)])
+def test_correction_sign_refuses_garbled_input(values):
+    with pytest.raises(MeasurementError):
+        measure.correction_sign(*values)
+
+
+# Frequency error and swing inputs
+
+def test_frequency_error_refuses_a_target_of_zero():
+    with pytest.raises(MeasurementError):
+        measure.frequency_error_ppm([0.0, 1.0, 2.0], 0.0)
+
+
+def test_slope_spread_finds_the_worst_bend_in_either_place():
+    print("the larger departure found first and last")
+    control = np.linspace(0.0, 1.0, 11)
+    slopes = np.ones(10)
+    slopes[2], slopes[7] = 1.5, 0.6
+    first = measure.slope_spread_pct(control, np.concatenate([[0.0], np.cumsum(slopes * 0.1)]))
+    last = measure.slope_spread_pct(control, np.concatenate([[0.0], np.cumsum(slopes[::-1] * 0.1)]))
+    nominal = slopes.sum() / 10
+    assert first == pytest.approx(100 * (1.5 / nominal - 1), rel=1e-9)
+    assert last == pytest.approx(first, rel=1e-9)
+
+
+def test_swing_and_tone_refuse_values_that_are_not_finite():
+    with pytest.raises(MeasurementError):
+        measure.swing([0.0, np.nan, 1.0])
+    with pytest.raises(MeasurementError):
+        measure.tone_amplitude([0.0, 1e-9, 2e-9], [0.0, np.inf, 0.0], 1e9)
