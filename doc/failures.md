@@ -99,3 +99,11 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **A run lost for a missing vector.** The model is started from the transistors' filter state, including C1's top plate, but the deck did not save that node, and the bench failed after the 52-minute run. The bench now checks the saved vectors on its first short pre-run.
 
 **Loop run near its time limit.** The whole transistor deck took 52 minutes at tt and did not finish in 60 at ff_cold while other benches shared the machine. A 40 ns profile gave 4.0 Newton iterations a step, with 75% of the time in device evaluation, and the PFD's two lock-window chains of kit delay cells and flops were 26% of the deck's 720 transistors (a run without them took 30% less time). Each chain of six kit delay cells is now four inverters of l = 0.9 um, whose delay after the replica cell is within 4% of the old chain at tt, ss_hot and ff_cold (schematic, a chain deck of both at each corner). The pump bench still gives no window fault at any corner, and the tt loop run's ngspice CPU fell from 2858 s to 2317 s with the same lock figures (schematic, `signoff sim signoff/nerquad.toml loop --corner tt` before and after).
+
+## Benches and CI
+
+**Divider bench voided by its own fault.** With the slave latch clocked on the master's phase (tests/faults/slave_phase.patch), the divider oscillates by itself near 2.6 GHz with 0.16 V of swing, and clk_i gives six rises where the bench measures twelve. The bench quit on the missing pin edge, which voids the run, so quadrature_corners gave no value, and signoff does not count a void run as a catch. The bench now counts the pin rises first and leaves quad_error_out_ps unprinted when they fall short, so the core's error fails the row: 173 ps at tt, 168 ps at ss_hot and 207 ps at ff_cold (schematic, `signoff sim signoff/nerquad.toml divider --samples 0` on a patched copy at each corner).
+
+**Coarse steps in the settling run.** With the step limit at 200 ps in place of 50 ps, the first error of the settling run read 281 ps in place of 299 ps and the record differed by up to 18 ps, because the integrator's feedback edge gives the simulator no breakpoint and it stepped over part of the edge. The run keeps 50 ps, where its lock figures lie within 2 ps of a 25 ps run (scratch settle runs at tt on the first-cut pump, with a stand-in for the tuning dynamics, schematic).
+
+**Ten-cycle run off lock.** On the first-cut oscillator the ten-cycle run's feedback clock ran about 900 ppm fast at the probe's lock point, because the varactor gates were still settling, so the phase error fell by 10 ps a cycle whatever the pump did (cycles bench at tt, schematic). The correction sign is therefore taken from the charge that reaches C1, with the probe's gain and the preset error, and not from the trend of the error.
