@@ -111,25 +111,6 @@ def integrator_params(v_lock, table_v, table_f, dynamics, capacitance, rise):
     return params
 
 
-def lock_figures(reference, feedback, stop, count=TAIL_CYCLES):
-    """Phase error over the last reference edges before the stop, and the frequency error over them."""
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    reference = reference[reference <= stop]
-    if reference.size < count + 1:
-        raise measure.MeasurementError(f"only {reference.size} reference edges before the stop")
-    period = np.median(np.diff(reference))
-    last = reference[-count:]
-    times, errors = measure.paired_phase_errors(last, feedback)
-    if times.size != count:
-        raise measure.MeasurementError(f"{count - times.size} of the last {count} reference edges have no feedback edge")
-    if feedback.size == 0 or feedback[-1] < stop - 1.5 * period:
-        raise measure.MeasurementError("the feedback edges stop before the end of the run")
-    partners = last + errors
-    ppm = (period * (count - 1) / (partners[-1] - partners[0]) - 1.0) * 1e6
-    return times, errors, float(np.max(np.abs(errors))), float(ppm)
-
-
 def settle_deck(corner, params, tref, tstop):
     return spice.render("settle", corner, params={**params, "tref": tref, "tstop": tstop, "tmax": MAX_STEP})
 
@@ -164,10 +145,11 @@ def main(bench):
         feedback = measure.edge_times(table["time"], table["v(fb)"], level, "rise")
         times, errors = measure.paired_phase_errors(reference, feedback)
         step = errors[0]
+        # Take the lock figures with the feedback as the clock, which is all that the integrator emits
         stop = table["time"][-1]
-        tail_times, _, lock_phase, ppm = lock_figures(reference, feedback, stop)
+        lock_phase, ppm, tail_start = measure.lock_figures(reference, feedback, feedback, stop, F_REF, TAIL_CYCLES)
         settled = measure.settling_time(times, errors, step, TAIL_CYCLES)
-        if settled >= tail_times[0]:
+        if settled >= tail_start:
             raise measure.MeasurementError(f"the error is still moving at {settled * 1e9:.0f} ns, "
                                            "inside the last 20 reference cycles")
         overshoot = measure.overshoot_pct(errors, step)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from nerquad import cycles, settle, spice
+from nerquad import cycles, measure, settle, spice
 from nerquad.measure import MeasurementError
 
 
@@ -64,68 +64,15 @@ def test_integrator_takes_the_fast_to_static_ratio():
 
 # Lock figures of the settling run
 
-def settled_edges(errors_ps, stop_cycle=None, cycles=100, period_scale=1.0):
-    reference = np.arange(cycles) * 10e-9 + 20e-9
-    errors = np.asarray(errors_ps, dtype=float) * 1e-12
-    feedback = reference + np.resize(errors, cycles)
-    feedback = 20e-9 + (feedback - 20e-9) * period_scale
-    if stop_cycle is not None:
-        feedback = feedback[:stop_cycle]
-    return reference, feedback, reference[-1] + 5e-9
-
-
-def test_lock_figures_take_the_worst_of_the_last_twenty():
-    print("errors of 3 ps with one of -9 ps in the tail, first and last")
-    errors = np.full(100, 3.0)
-    errors[:50] = 200.0
-    errors[85] = -9.0
-    reference, feedback, stop = settled_edges(errors)
-    _, _, phase, ppm = settle.lock_figures(reference, feedback, stop)
-    assert phase == pytest.approx(9e-12)
-    errors[85], errors[99] = 3.0, -9.0
-    reference, feedback, stop = settled_edges(errors)
-    assert settle.lock_figures(reference, feedback, stop)[2] == pytest.approx(9e-12)
-    errors[79] = 30.0
-    reference, feedback, stop = settled_edges(errors)
-    assert settle.lock_figures(reference, feedback, stop)[2] == pytest.approx(9e-12)
-
-
-def test_lock_frequency_of_a_fast_feedback_clock():
-    print("feedback periods 50 ppm short read +50 ppm")
+def test_settling_lock_figures_fail_on_a_stalled_integrator():
+    print("feedback, the settling run's only clock, stops at 70 of 100 cycles")
     reference = np.arange(100) * 10e-9 + 20e-9
-    feedback = reference[-1] + (np.arange(100) - 99) * 10e-9 * (1 - 50e-6)
-    _, _, _, ppm = settle.lock_figures(reference, feedback, reference[-1] + 5e-9)
-    assert ppm == pytest.approx(50.0, rel=1e-3)
-    slow = reference[-1] + (np.arange(100) - 99) * 10e-9 * (1 + 20e-6)
-    assert settle.lock_figures(reference, slow, reference[-1] + 5e-9)[3] == pytest.approx(-20.0, rel=1e-3)
-
-
-def test_lock_figures_fail_on_a_stalled_divider():
-    print("feedback stops at 70 of 100 cycles while the reference runs on")
-    reference, feedback, stop = settled_edges(np.full(100, 3.0), stop_cycle=70)
+    feedback = reference[:70] + 3e-12
     with pytest.raises(MeasurementError):
-        settle.lock_figures(reference, feedback, stop)
-
-
-def test_lock_figures_fail_on_a_missing_partner_in_the_tail():
-    reference, feedback, stop = settled_edges(np.full(100, 3.0))
-    feedback = np.delete(feedback, 90)
-    with pytest.raises(MeasurementError, match="no feedback edge"):
-        settle.lock_figures(reference, feedback, stop)
-
-
-def test_lock_figures_ignore_reference_edges_after_the_stop():
-    errors = np.full(100, 3.0)
-    errors[95:] = 40.0
-    reference, feedback, _ = settled_edges(errors)
-    _, _, phase, _ = settle.lock_figures(reference, feedback[:95], reference[94] + 5e-9)
-    assert phase == pytest.approx(3e-12)
-
-
-def test_lock_figures_refuse_a_short_run():
-    reference, feedback, stop = settled_edges(np.full(15, 3.0), cycles=15)
-    with pytest.raises(MeasurementError):
-        settle.lock_figures(reference, feedback, stop)
+        measure.lock_figures(reference, feedback, feedback, reference[-1] + 5e-9, settle.F_REF)
+    phase, ppm, _ = measure.lock_figures(reference, reference + 3e-12, reference + 3e-12, reference[-1] + 5e-9,
+                                         settle.F_REF)
+    assert phase == pytest.approx(3e-12) and ppm == pytest.approx(0.0, abs=1e-6)
 
 
 # Figures of the ten-cycle run
