@@ -16,7 +16,9 @@ F_LOCK = RATIO * F_REF
 TABLE_POINTS = 21
 FIRST = 20e-9
 OFFSET = 300e-12
-STOP_CYCLES = 100
+CHECK_CYCLES = 40
+STOP_CYCLES = 150
+SETTLED_SHARE = 0.02
 TAIL_CYCLES = 20
 MAX_STEP = 50e-12
 ROUT = 100.0
@@ -112,7 +114,10 @@ def integrator_params(v_lock, table_v, table_f, dynamics, capacitance, rise):
 
 
 def settle_deck(corner, params, tref, tstop):
-    return spice.render("settle", corner, params={**params, "tref": tref, "tstop": tstop, "tmax": MAX_STEP})
+    """The settling deck, which stops once the phase has held still over the last 20 reference cycles."""
+    timing = {"tref": tref, "tstop": tstop, "tmax": MAX_STEP, "tcheck": FIRST + CHECK_CYCLES / F_REF,
+              "window": TAIL_CYCLES / F_REF, "band": SETTLED_SHARE * OFFSET * F_LOCK}
+    return spice.render("settle", corner, params={**params, **timing})
 
 
 def main(bench):
@@ -148,10 +153,11 @@ def main(bench):
         # Take the lock figures with the feedback as the clock, which is all that the integrator emits
         stop = table["time"][-1]
         lock_phase, ppm, tail_start = measure.lock_figures(reference, feedback, feedback, stop, F_REF, TAIL_CYCLES)
+        still = measure.settling_time(times, errors, step, TAIL_CYCLES, SETTLED_SHARE)
+        if still >= tail_start:
+            raise measure.MeasurementError(f"the error still moves by more than {100 * SETTLED_SHARE:.0f}% of the "
+                                           f"step at {still * 1e9:.0f} ns, inside the last 20 reference cycles")
         settled = measure.settling_time(times, errors, step, TAIL_CYCLES)
-        if settled >= tail_start:
-            raise measure.MeasurementError(f"the error is still moving at {settled * 1e9:.0f} ns, "
-                                           "inside the last 20 reference cycles")
         overshoot = measure.overshoot_pct(errors, step)
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"settle bench failed: {error}", file=sys.stderr)
