@@ -125,3 +125,5 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Coarse steps in the settling run.** With the step limit at 200 ps in place of 50 ps, the first error of the settling run read 281 ps in place of 299 ps and the record differed by up to 18 ps, because the integrator's feedback edge gives the simulator no breakpoint and it stepped over part of the edge. The run keeps 50 ps, where its lock figures lie within 2 ps of a 25 ps run (scratch settle runs at tt on the first-cut pump, with a stand-in for the tuning dynamics, schematic).
 
 **Ten-cycle run off lock.** On the first-cut oscillator the ten-cycle run's feedback clock ran about 900 ppm fast at the probe's lock point, because the varactor gates were still settling, so the phase error fell by 10 ps a cycle whatever the pump did (cycles bench at tt, schematic). The correction sign is therefore taken from the charge that reaches C1, with the probe's gain and the preset error, and not from the trend of the error.
+
+**Settling run stopped on a creeping error.** Stopped by the loop rows' rule (within 10% of the step about the mean of the last 20 cycles), the settling run ended at 420 ns with the error still creeping through the last 20 cycles, and printed 35 ps and 63 ppm. Run on to 1.5 us, the same run crept from -35 ps to +11 ps (settle bench at tt on the oscillator and pump under repair, schematic). The run now stops once the error holds within 2% of the step over the last 20 cycles, which it did at 620 ns with 20 ps and 42 ppm.
