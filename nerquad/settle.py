@@ -125,18 +125,18 @@ def main(bench):
     folder = corner.folder
     try:
         # Fit the integrator to this corner's oscillator and dividers
-        band, v_estimate, gain = osc.oscillator_gain(corner, folder / "osc")
+        band, _, _ = osc.oscillator_gain(corner, folder / "osc")
         curves = osc.tuning_curves(corner, folder / "osc", bands=[band])
         v_lock, slope, table_v, table_f = tuning_table(*curves[band], corner.window)
         dynamics = osc.tuning_dynamics(corner, folder / "osc", band, v_lock)
         capacitance = control_capacitance(corner, folder / "vctrl", band, v_lock)
-        rise, fall, delay = edge_fit(corner, folder / "fit")
+        rise, _, delay = edge_fit(corner, folder / "fit")
         params = integrator_params(v_lock, table_v, table_f, dynamics, capacitance, rise)
         print(f"band {band}, lock at {v_lock:.3f} V, fast to static {params['fast']:.3f}, "
               f"pole {params['pole'] / 1e6:.3g} MHz, control input {capacitance * 1e15:.0f} fF, "
               f"fb rise {rise * 1e12:.0f} ps, receiver delay {delay * 1e12:.0f} ps", flush=True)
 
-        # Place the reference edge OFFSET ahead of the first feedback edge, at the PFD
+        # Place the reference OFFSET ahead of the first feedback edge at the PFD, from the middle of its 300 ps rise
         tref = FIRST - OFFSET - delay - 150e-12
         tstop = FIRST + STOP_CYCLES / F_REF
         before = _child_cpu()
@@ -150,6 +150,7 @@ def main(bench):
         feedback = measure.edge_times(table["time"], table["v(fb)"], level, "rise")
         times, errors = measure.paired_phase_errors(reference, feedback)
         step = errors[0]
+
         # Take the lock figures with the feedback as the clock, which is all that the integrator emits
         stop = table["time"][-1]
         lock_phase, ppm, tail_start = measure.lock_figures(reference, feedback, feedback, stop, F_REF, TAIL_CYCLES)
