@@ -1,5 +1,5 @@
 * Nerquad divider edge and receiver delay for the settling run
-.param tstop=32n
+.param tstop=24n
 .csparam half={vdd/2}
 .csparam low={0.1*vdd}
 .csparam high={0.9*vdd}
@@ -24,7 +24,7 @@ xdiv3 vdd 0 div4 rst_n fb div3
 xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
 
 .options method=trap
-.tran 5p {tstop} 0 5p
+.tran 10p {tstop} 0 10p
 
 .control
 run
