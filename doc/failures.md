@@ -129,3 +129,13 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Hold resistor in the noise.** The 1 GOhm resistor that holds the filter's DC level in the baseband deck set 4.8% of the varactor drive's noise at 1 kHz at tt, because C1's impedance there is a few MOhm. It is now noiseless (noisy=0), and every element of a noise bench outside the blocks must stay below 0.1% of the output noise or the run fails.
 
 **Charging current from the operating point.** Taking each switching node's charging current from the DC current at its switching point gave 1 uA for the buffer's AC-coupled gate (tt), which its coupling capacitor charges and no device does, and so 4 ps for that one edge. The charge per volt now comes from the node's capacitance at 1 GHz times the slope of the run, with the node's conductance from the same small-signal run.
+
+## Benches and CI
+
+**Divider bench voided by its own fault.** With the slave latch clocked on the master's phase (tests/faults/slave_phase.patch), the divider oscillates by itself near 2.6 GHz with 0.16 V of swing, and clk_i gives six rises where the bench measures twelve. The bench quit on the missing pin edge, which voids the run, so quadrature_corners gave no value, and signoff does not count a void run as a catch. The bench now counts the pin rises first and leaves quad_error_out_ps unprinted when they fall short, so the core's error fails the row: 173 ps at tt, 168 ps at ss_hot and 207 ps at ff_cold (schematic, `signoff sim signoff/nerquad.toml divider --samples 0` on a patched copy at each corner).
+
+**Coarse steps in the settling run.** With the step limit at 200 ps in place of 50 ps, the first error of the settling run read 281 ps in place of 299 ps and the record differed by up to 18 ps, because the integrator's feedback edge gives the simulator no breakpoint and it stepped over part of the edge. The run keeps 50 ps, where its lock figures lie within 2 ps of a 25 ps run (scratch settle runs at tt on the first-cut pump, with a stand-in for the tuning dynamics, schematic).
+
+**Ten-cycle run off lock.** On the first-cut oscillator the ten-cycle run's feedback clock ran about 900 ppm fast at the probe's lock point, because the varactor gates were still settling, so the phase error fell by 10 ps a cycle whatever the pump did (cycles bench at tt, schematic). The correction sign is therefore taken from the charge that reaches C1, with the probe's gain and the preset error, and not from the trend of the error.
+
+**Settling run stopped on a creeping error.** Stopped by the loop rows' rule (within 10% of the step about the mean of the last 20 cycles), the settling run ended at 420 ns with the error still creeping through the last 20 cycles, and printed 35 ps and 63 ppm. Run on to 1.5 us, the same run crept from -35 ps to +11 ps (settle bench at tt on the oscillator and pump under repair, schematic). The run now stops once the error holds within 2% of the step over the last 20 cycles, which it did at 620 ns with 20 ps and 42 ppm.
