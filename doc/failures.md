@@ -16,6 +16,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Leaking divider switch.** A low-threshold pfet as the divider switch raised the power-down current to 110 nA at ss_hot. A standard-threshold pfet brought it back to 17 nA.
 
+**Park voltage for a rising tuning curve.** With the oscillator's gain now positive, a band search that ends in the lowest band still fast at vdd/3 left most lock points below the window. The park divider now taps two thirds of vdd (1.189 V at tt, 1.130 V at ss_hot and 1.249 V at ff_cold, schematic, bias bench).
+
 ## Loop model
 
 **Cached step never used.** The model compared the interval with the cached step after a subtraction that rounding made unequal, so every interval recomputed the matrix exponential and a 2 us run took 0.5 s. The step length is now taken directly and lands exactly on event times.
@@ -102,6 +104,16 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Ripple read at the ends of the spur window.** The ripple measurement took out the filter's drift by interpolating the mean of each reference period between period centres and held the end means flat beyond them, so a settling ramp read as ripple in the first and last half periods: a 0.5 mV tone on a ramp of 1 V/us read 0.45 mV in the pytest case. The drift is now carried on along the nearest pair of centres.
 
+**Pulses cut by the clocks.** up was NAND3(rulate, qup, endb), so it ended when the delayed reference fell 5 ns after its edge, and dn 3.3 ns after the feedback edge. Each gate now starts on its delayed clock and then holds on its own output until the common end, so only the flip-flops end a pulse. The detector runs stay linear to ±5 ns (240 uA at +5 ns and -242 uA at -5 ns at tt, 48 uA/ns near zero) and lose the edge that falls in the reset at ±9 ns (schematic, `signoff sim signoff/nerquad.toml pump --corner tt`).
+
+**Compensation of the old pump's skew.** After the pump was turned round so that up drives the source, the static phase error with the output held was 12 ps at tt. The dn delay chain's last pfet was 4 um against 5 um on the up side, which had balanced the old pump's slower source path. Both chains now match, and the sink path has three stages as the source path has.
+
+**Static phase error over mismatch at ss_hot.** The second review's 31.6 ps came from three causes, found by shifting each device's threshold by 5 mV in a held-output run at ss_hot and weighting by its mismatch sigma (scratch decks, schematic). The replica pairs' ratio (xrsink 4.2 ps, xrsource 3.6 ps sigma) acted through the dump follower, whose 0.35 mS turned the idle difference of sink and source into an offset of dump from vpump that every switch transfer carried into vpump. The slow edge of the end delay cell made each output's end depend on its own pfet (2.8 ps each side). The start chains added 2.2 ps each side. A servo now trims the source until both currents cancel on dump, the end is sharpened by two inverters shared by both outputs, and the start chains and output stages are wider on the edges that set the pulse. The 30 fixed seeds of the match bench then gave 13.4 ps at worst (sample 9, mean 5.8 ps, sigma of each point 3.3 to 4.1 ps; schematic, `signoff sim signoff/nerquad.toml match --corner ss_hot`).
+
+**Wider switches against the filter.** Doubling the steering switches halved their mismatch term, but their gate charge dipped the filter's 0.7 pF C2 by 13 mV during each pulse, and at the top of the window the source's current follows vpump, so the static phase error with the filter at tt reached -15 ps against about 0 with the output held (scratch runs of 150 and 400 ns). The switches are back at 40 and 10 um, and half-size dummies on vpump, driven with the dump switches, take back the gate charge. The dip fell to 4 mV and the error to -6.4 ps.
+
+**Servo too fast.** With 5 pF on the trim node the servo settled a 2 uA step in about 0.35 us, a unity gain near 450 kHz and inside the low end of the loop band. 20 pF puts it near 100 kHz (2 to 4 us at the three corners, scratch step decks).
+
 ## Loop
 
 **Filter values of the plan loaded by R3 and C3.** With the plan's values (R1 21 kOhm, C1 14 pF, C2 0.6 pF, R3 5 kOhm, C3 1.9 pF, 200 uA, 62 MHz/V), the model gives 1.43 MHz and 44 degrees with the whole network solved, and 1.72 MHz and 65 degrees only when C3 is left out. The filter now has separate vpump and vctrl ports, the pump runs at 500 uA, and the values were chosen on the loaded network.
@@ -135,3 +147,13 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Hold resistor in the noise.** The 1 GOhm resistor that holds the filter's DC level in the baseband deck set 4.8% of the varactor drive's noise at 1 kHz at tt, because C1's impedance there is a few MOhm. It is now noiseless (noisy=0), and every element of a noise bench outside the blocks must stay below 0.1% of the output noise or the run fails.
 
 **Charging current from the operating point.** Taking each switching node's charging current from the DC current at its switching point gave 1 uA for the buffer's AC-coupled gate (tt), which its coupling capacitor charges and no device does, and so 4 ps for that one edge. The charge per volt now comes from the node's capacitance at 1 GHz times the slope of the run, with the node's conductance from the same small-signal run.
+
+## Benches and CI
+
+**Divider bench voided by its own fault.** With the slave latch clocked on the master's phase (tests/faults/slave_phase.patch), the divider oscillates by itself near 2.6 GHz with 0.16 V of swing, and clk_i gives six rises where the bench measures twelve. The bench quit on the missing pin edge, which voids the run, so quadrature_corners gave no value, and signoff does not count a void run as a catch. The bench now counts the pin rises first and leaves quad_error_out_ps unprinted when they fall short, so the core's error fails the row: 173 ps at tt, 168 ps at ss_hot and 207 ps at ff_cold (schematic, `signoff sim signoff/nerquad.toml divider --samples 0` on a patched copy at each corner).
+
+**Coarse steps in the settling run.** With the step limit at 200 ps in place of 50 ps, the first error of the settling run read 281 ps in place of 299 ps and the record differed by up to 18 ps, because the integrator's feedback edge gives the simulator no breakpoint and it stepped over part of the edge. The run keeps 50 ps, where its lock figures lie within 2 ps of a 25 ps run (scratch settle runs at tt on the first-cut pump, with a stand-in for the tuning dynamics, schematic).
+
+**Ten-cycle run off lock.** On the first-cut oscillator the ten-cycle run's feedback clock ran about 900 ppm fast at the probe's lock point, because the varactor gates were still settling, so the phase error fell by 10 ps a cycle whatever the pump did (cycles bench at tt, schematic). The correction sign is therefore taken from the charge that reaches C1, with the probe's gain and the preset error, and not from the trend of the error.
+
+**Settling run stopped on a creeping error.** Stopped by the loop rows' rule (within 10% of the step about the mean of the last 20 cycles), the settling run ended at 420 ns with the error still creeping through the last 20 cycles, and printed 35 ps and 63 ppm. Run on to 1.5 us, the same run crept from -35 ps to +11 ps (settle bench at tt on the oscillator and pump under repair, schematic). The run now stops once the error holds within 2% of the step over the last 20 cycles, which it did at 620 ns with 20 ps and 42 ppm.
