@@ -32,6 +32,9 @@ TANK_SPAN = 5e-9
 PUSH = 0.025
 OPEN = 1e9
 MIN_CYCLES = 10
+POINT_STOP = 5e-9
+POINT_SPAN = 2.5e-9
+TIE = 1.3
 BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")
 UNIT_BIT = {"xu0": 0, "xu1a": 1, "xu1b": 1, "xu2a": 2, "xu2b": 2, "xu2c": 2, "xu2d": 2}
 
@@ -251,16 +254,16 @@ def _state(table, start, stop):
     return amplitude, current, vcm
 
 
-def _sweep(corner, folder, band, points):
+def _sweep(corner, folder, band, points, probe=0):
     """One transient that ramps vctrl across the window and back after a start at its bottom.
 
     The frequency lags a moving vctrl by about 0.6 ns, so each point is the
     mean of the rising and the falling ramp, whose lags cancel. The ramps run 0.1 V beyond the window,
     so that the lag has settled at its edges. Returns the points and the
-    table.
+    table, which holds the bank's nodes with probe 1.
     """
     low, high = corner.window
-    table = _simulate(corner, folder, f"osc_band{band}", probe=1, **_bits(band), vctrl_start=low - EXTEND,
+    table = _simulate(corner, folder, f"osc_band{band}", probe=probe, **_bits(band), vctrl_start=low - EXTEND,
                       vctrl_top=high + EXTEND, vctrl_end=low - EXTEND, hold_time=HOLD, ramp_time=RAMP,
                       top_time=0, drive=50, stop_time=HOLD + 2 * RAMP, vcm=0.42 * corner.vdd)
     edges = cycles(table, HOLD)
@@ -304,13 +307,60 @@ def _lock(corner, curves):
     return band, estimates[band]
 
 
+def _start_frequency(corner, folder, band, vctrl):
+    """Frequency of one band over the last POINT_SPAN of a short run from its start at a fixed vctrl."""
+    table = _simulate(corner, folder, f"osc_start{band}", **_bits(band), vctrl_start=vctrl, vctrl_top=vctrl,
+                      vctrl_end=vctrl, drive=50, stop_time=POINT_STOP, vcm=0.42 * corner.vdd)
+    edges = cycles(table, POINT_STOP - POINT_SPAN)
+    if edges.size < 4:
+        raise SimulationError(f"band {band}: {edges.size} cycles after the start, the oscillator has not started")
+    return measure.frequency(edges)
+
+
+def nearest_bands(frequencies, target):
+    """Bands nearest the target in frequency from above and from below, the nearer one first.
+
+    frequencies is {band: Hz} at one control voltage. Either side may be
+    missing, so one or two bands are returned.
+    """
+    if not frequencies or not all(np.isfinite(value) for value in frequencies.values()):
+        raise measure.MeasurementError("the band frequencies must be finite")
+    above = {band: value for band, value in frequencies.items() if value >= target}
+    below = {band: value for band, value in frequencies.items() if value < target}
+    bands = []
+    if above:
+        bands.append(min(above, key=above.get))
+    if below:
+        bands.append(max(below, key=below.get))
+    return sorted(bands, key=lambda band: abs(frequencies[band] - target))
+
+
 def oscillator_gain(corner, folder):
     """(band, vctrl at 2.4 GHz, gain in Hz/V) for the band whose lock point lies nearest the window centre.
 
-    The gain is signed as measured; it is positive when the frequency rises with vctrl.
+    A short run of each band at the window centre finds the bands nearest
+    2.4 GHz there from above and from below, and the nearer one is swept
+    over the window as the osc bench sweeps it. Its curve, moved by the two
+    bands' difference at the centre, estimates the other's lock point, and
+    the other band is swept too unless that estimate lies more than TIE
+    times as far from the centre. Neighbouring bands differ in gain by a few
+    percent, so the margin holds for gains up to 30% apart. The gain is
+    signed as measured; it is positive when the frequency rises with vctrl.
     """
-    print("oscillator gain: every band over the window", flush=True)
-    sweeps = {band: _sweep(corner, folder, band, CURVE_POINTS)[0] for band in range(8)}
+    low, high = corner.window
+    centre = 0.5 * (low + high)
+    print("oscillator gain: every band at the window centre, then the nearest over the window", flush=True)
+    starts = {band: _start_frequency(corner, folder, band, centre) for band in range(8)}
+    print("oscillator gain: " + ", ".join(f"band {band} {value / 1e9:.4f} GHz" for band, value in starts.items()),
+          flush=True)
+    bands = nearest_bands(starts, F_LOCK)
+    sweeps = {bands[0]: _sweep(corner, folder, bands[0], CURVE_POINTS)[0]}
+    if len(bands) > 1:
+        volts, freq = _curve(sweeps[bands[0]])
+        first = lock_point(volts, freq, F_LOCK, (low, high))
+        other = lock_point(volts, freq + starts[bands[1]] - starts[bands[0]], F_LOCK, (low, high))
+        if first is None or (other is not None and abs(other - centre) < TIE * abs(first - centre)):
+            sweeps[bands[1]] = _sweep(corner, folder, bands[1], CURVE_POINTS)[0]
     band, vctrl = _lock(corner, {band: _curve(points) for band, points in sweeps.items()})
     volts, freq = _curve(sweeps[band])
     slopes = np.array([point.slope for point in sweeps[band]])
@@ -387,9 +437,10 @@ def start_drift(corner, folder, band, vctrl, cal_fall=None):
     C3, with the pump's side of the filter held, and the drift runs from
     20 ns after the start to 1 us. With cal_fall, cal is high from the
     start, so the filter is parked at vpark, and falls at cal_fall; the
-    filter then floats, and the drift runs from 20 ns to 400 ns after cal
+    filter then floats, and the drift runs from 20 ns to 200 ns after cal
     falls, which holds every time constant that cal touches several times
-    over.
+    over. Both runs keep the bench's 50 steps a cycle, because at 25 the
+    drift moved by 20 ppm at ss_hot.
     """
     if cal_fall is None:
         name, start, stop, hold = "osc_drift", DRIFT_FROM, DRIFT_TO, 1.0
@@ -505,7 +556,7 @@ def main(bench):
     # sweep every band over the window
     sweeps, stress = {}, {}
     for band in range(8):
-        sweeps[band], table = _sweep(corner, folder, band, CURVE_POINTS)
+        sweeps[band], table = _sweep(corner, folder, band, CURVE_POINTS, probe=1)
         inside = (table["vctrl"] >= low) & (table["vctrl"] <= high)
         for device, volts in oxide_stress(table, inside).items():
             stress[device] = max(volts, stress.get(device, 0.0))

@@ -176,3 +176,89 @@ def test_band_bits_in_order_and_out_of_range():
     assert osc._bits(1) == {"band0": 1, "band1": 0, "band2": 0}
     with pytest.raises(ValueError):
         osc._bits(8)
+
+
+def test_nearest_bands_from_either_side_in_any_order():
+    print("2.41 GHz above and 2.395 GHz below 2.4 GHz, the one below nearer")
+    frequencies = {0: 2.48e9, 1: 2.44e9, 2: 2.41e9, 3: 2.395e9, 4: 2.36e9}
+    assert osc.nearest_bands(frequencies, 2.4e9) == [3, 2]
+    assert osc.nearest_bands(dict(reversed(list(frequencies.items()))), 2.4e9) == [3, 2]
+    frequencies[2] = 2.402e9
+    assert osc.nearest_bands(frequencies, 2.4e9) == [2, 3]
+
+
+def test_nearest_bands_with_one_side_missing_or_a_garbled_value():
+    assert osc.nearest_bands({0: 2.2e9, 1: 2.3e9}, 2.4e9) == [1]
+    assert osc.nearest_bands({0: 2.5e9, 1: 2.45e9}, 2.4e9) == [1]
+    with pytest.raises(MeasurementError):
+        osc.nearest_bands({0: 2.5e9, 1: float("nan")}, 2.4e9)
+    with pytest.raises(MeasurementError):
+        osc.nearest_bands({}, 2.4e9)
+
+
+class Window:
+    window = (0.4, 1.4)
+
+
+def synthetic_oscillator(monkeypatch, gain, top=2.47e9, step=0.015, slopes=None):
+    """Bands f = top (1 - step)^band + gain (v - 0.9), or each band's own gain; returns the swept bands.
+
+    The short runs read 500 ppm low, as a run still settling from its start does.
+    """
+    slopes = slopes or {}
+    swept = []
+
+    def line(band, vctrl):
+        return top * (1 - step) ** band + slopes.get(band, gain) * (vctrl - 0.9)
+
+    def start_frequency(corner, folder, band, vctrl):
+        return line(band, vctrl) * (1 - 500e-6)
+
+    def sweep(corner, folder, band, points, probe=0):
+        swept.append(band)
+        volts = np.linspace(0.4, 1.4, points)
+        return [osc.Point(band, vctrl, line(band, vctrl), slopes.get(band, gain), 0.5, 2e-3, 0.75)
+                for vctrl in volts], None
+
+    monkeypatch.setattr(osc, "_start_frequency", start_frequency)
+    monkeypatch.setattr(osc, "_sweep", sweep)
+    return swept
+
+
+@pytest.mark.parametrize("gain", [72e6, -72e6, 144e6])
+def test_oscillator_gain_on_synthetic_bands(monkeypatch, gain):
+    print(f"eight bands 1.5% apart with {gain / 1e6:+.0f} MHz/V: the band locking nearest 0.9 V and its gain")
+    swept = synthetic_oscillator(monkeypatch, gain)
+    lines = {band: 2.47e9 * 0.985 ** band for band in range(8)}
+    locks = {band: 0.9 + (2.4e9 - value) / gain for band, value in lines.items()}
+    expected = min((band for band in locks if 0.4 <= locks[band] <= 1.4), key=lambda band: abs(locks[band] - 0.9))
+    band, vctrl, measured = osc.oscillator_gain(Window(), "unused")
+    assert band == expected
+    assert vctrl == pytest.approx(locks[expected], abs=1e-3)
+    assert measured == pytest.approx(gain, rel=1e-6)
+    assert swept[0] == expected
+
+
+def test_oscillator_gain_sweeps_both_bands_near_a_tie(monkeypatch):
+    print("band 0 nearer 2.4 GHz at 70 MHz/V, band 1 farther at 80 MHz/V but locking nearer the centre")
+    swept = synthetic_oscillator(monkeypatch, 0.0, top=2.4175e9, slopes={0: 70e6, 1: 80e6})
+    locks = {0: 0.9 + (2.4e9 - 2.4175e9) / 70e6, 1: 0.9 + (2.4e9 - 2.4175e9 * 0.985) / 80e6}
+    band, vctrl, gain = osc.oscillator_gain(Window(), "unused")
+    assert sorted(swept) == [0, 1]
+    assert (band, gain) == (1, pytest.approx(80e6))
+    assert vctrl == pytest.approx(locks[1], abs=1e-3)
+    assert abs(locks[1] - 0.9) < abs(locks[0] - 0.9)
+
+
+def test_oscillator_gain_sweeps_one_band_far_from_a_tie(monkeypatch):
+    print("band 3 locks near the centre, so band 2 is left unswept")
+    swept = synthetic_oscillator(monkeypatch, 72e6, top=2.4e9 / 0.985 ** 3)
+    band, vctrl, _ = osc.oscillator_gain(Window(), "unused")
+    assert swept == [3]
+    assert (band, vctrl) == (3, pytest.approx(0.9, abs=1e-3))
+
+
+def test_oscillator_gain_fails_when_no_band_locks_in_the_window(monkeypatch):
+    synthetic_oscillator(monkeypatch, 5e6)
+    with pytest.raises(MeasurementError):
+        osc.oscillator_gain(Window(), "unused")
