@@ -14,14 +14,14 @@
 .include $ROOT/spice/nerquad_pll.spice
 
 .param vdd=1.8
-.param band=4
+.param band=3
 .param release=20n
 
 * first reference edge 0.3 ns after the first feedback edge, which comes 3.75 ns after release
 .param ref_start=24n
 
 * control voltage at lock, 24 times 100 MHz
-.param vlock={vco_vmid + (vco_f0*(1 + vco_band_step*(3.5 - band)) - 2.4g)/vco_kvco}
+.param vlock={vco_vmid + (2.4g - vco_f0*(1 + vco_band_step*(3.5 - band)))/vco_kvco}
 
 * supplies and controls
 vdd vdd 0 {vdd}

@@ -12,7 +12,7 @@ BLOCKS = ["loop_filter", "bias", "pfd", "charge_pump", "ref_rx", "div3", "tspc_d
 STOP = 2e-6
 
 # Behavioural tuning law, as in spice/behavioural/vco.spice
-F0, KVCO, BAND_STEP, VMID = 2.4e9, 62e6, 0.015, 0.9
+F0, KVCO, BAND_STEP, VMID = 2.374e9, 72e6, 0.015, 0.9
 
 HEADER = """* tt for the swap runs
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -23,7 +23,7 @@ HEADER = """* tt for the swap runs
 
 def behavioural_lock_point(band):
     """vctrl at 2.4 GHz for the behavioural oscillator."""
-    return VMID + (F0 * (1 + BAND_STEP * (3.5 - band)) - 2.4e9) / KVCO
+    return VMID + (2.4e9 - F0 * (1 + BAND_STEP * (3.5 - band))) / KVCO
 
 
 def step(folder, transistors, band, v_lock):

@@ -1,9 +1,9 @@
 * Nerquad oscillator, behavioural model
 
 * set tuning law
-* Refit these values from the transistor oscillator benches. osc_phase.spice
-* carries the same line and must be kept equal.
-.param vco_f0=2.4g vco_kvco=62meg vco_band_step=0.015 vco_vmid=0.9
+* From the osc bench at tt, schematic: band 3 runs at 2.392 GHz at 0.9 V and locks at 1.006 V with
+* +72 MHz/V, and each code lowers the frequency by 1.5%. nerquad/swap.py holds a copy of these values.
+.param vco_f0=2.374g vco_kvco=72meg vco_band_step=0.015 vco_vmid=0.9
 
 .subckt vco vdd vss osc_p osc_n vctrl band0 band1 band2 en cal ibias
 .func clamp(x) {min(max(x, 0), 1)}
@@ -15,7 +15,7 @@ bcode code 0 v = bit(v(band0, vss)/v(vdd, vss)) + 2*bit(v(band1, vss)/v(vdd, vss
 + + 4*bit(v(band2, vss)/v(vdd, vss))
 
 * compute frequency in GHz
-bfreq freq 0 v = 1e-9*(vco_f0*(1 + vco_band_step*(3.5 - v(code))) - vco_kvco*(v(vctrl, vss) - vco_vmid))
+bfreq freq 0 v = 1e-9*(vco_f0*(1 + vco_band_step*(3.5 - v(code))) + vco_kvco*(v(vctrl, vss) - vco_vmid))
 
 * integrate phase in cycles
 * The current is held at zero in the operating point, where the capacitor is open.
