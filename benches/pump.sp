@@ -1,5 +1,5 @@
 * Nerquad pump testbench
-.param offset=0 first=2.5n vstart=0.9 stop_time=22n max_step=8p band0=0 band1=0 band2=0
+.param offset=0 first=2.5n release=1n vstart=0.9 stop_time=22n max_step=8p band0=0 band1=0 band2=0
 .param tref={first+max(-offset, 0)} tfb={tref+offset}
 
 * supply, enable and cal
@@ -13,16 +13,19 @@ xsinkdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xsinkbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clear the detector until 1 ns before the first edge
-vclear clearsource 0 pwl(0 {vdd} {first-1.1n} {vdd} {first-1n} 0)
+* clear the detector until release before the first edge
+vclear clearsource 0 pwl(0 {vdd} {first-release-0.1n} {vdd} {first-release} 0)
 rclear clearsource clear 1k
 
 * reference and feedback, 100 MHz edges of about 100 ps through 100 Ohm
 * A tanh of a sine gives real edges without breakpoints. A pulse source with a fixed step can land a step
 * just short of its edge and stop the run. Each clock is held low until its first rising edge, which comes
-* at tref for the reference and offset later for the feedback.
-bref refsource 0 v=(time > tref - 2.5n ? {vdd/2}*(1+tanh(35*sin(2*pi*100e6*(time-tref)))) : 0)
-bfb fbsource 0 v=(time > tfb - 2.5n ? {vdd/2}*(1+tanh(35*sin(2*pi*100e6*(time-tfb)))) : 0)
+* at tref for the reference and offset later for the feedback. Both instants are source voltages, so
+* that a run of several transients can move them with alter.
+vrefstart refstart 0 {tref}
+vfbstart fbstart 0 {tfb}
+bref refsource 0 v=(time > v(refstart) - 2.5n ? {vdd/2}*(1+tanh(35*sin(2*pi*100e6*(time-v(refstart))))) : 0)
+bfb fbsource 0 v=(time > v(fbstart) - 2.5n ? {vdd/2}*(1+tanh(35*sin(2*pi*100e6*(time-v(fbstart))))) : 0)
 rref refsource ref 100
 rfb fbsource fb 100
 

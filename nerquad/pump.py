@@ -14,8 +14,14 @@ PERIOD = 1.0 / F_REF
 MAX_STEP = 8e-12
 FIRST_EDGE = 1.5e-9
 CYCLE_START = 1e-9
+MATCH_FIRST = 0.704e-9
+# Release 62 steps short of 1 ns, so that the edges meet the step grid as 1 ns after release does.
+# Half a step more moved the static phase error by up to 0.4 ps.
+MATCH_RELEASE = 0.504e-9
+# The filter's charge slope came within 11% of FILTER_SLOPE times the current over five samples at ss_hot,
+# so a first estimate within 2 ps of zero offset is good to about 0.2 ps.
+MATCH_SPAN = 2e-12
 SEARCH_RUNS = 4
-MATCH_RUNS = 2
 FILTER_LOAD = "benches/pump_cap.sp"
 FILTER_SLOPE = 0.6
 CHARGE_TOLERANCE = 0.15e-15
@@ -29,6 +35,7 @@ WINDOW_CASES = {0.0: (0, 0), 0.5e-9: (0, 0), -0.5e-9: (0, 0), 1.5e-9: (1, 0), -1
 SHORT_PULSE = 4e-9
 LOOP_BAND = (0.3e6, 10e6)
 NUMBER = r"([-+0-9.eE]+)"
+WAVES = "v(ref) v(fb) v(up) v(dn) v(up_late) v(dn_late) v(vpump) v(xload.vctrl) i(vsense)"
 POINT_LINE = re.compile(r"^pump_point " + r"\s+".join([NUMBER] * 4) + r"\s*$", re.MULTILINE)
 
 
@@ -159,7 +166,29 @@ class Testbench:
         if output.exists():
             output.unlink()
         run(render("pump", self.corner, params, includes=(self.load,)), name, self.folder)
-        table = read_table(output)
+        return self._edges(read_table(output), name)
+
+    def batch(self, name, runs, stop_time, first=FIRST_EDGE, release=1e-9):
+        """Several runs in one ngspice call, each (vstart, offset) from its own operating point.
+
+        The detector is cleared until release before the earlier first edge,
+        which comes at first. The load must be pump_cap.sp, whose C1 source
+        the runs move. Returns the tables in order.
+        """
+        if self.load != FILTER_LOAD:
+            raise SimulationError("a batch moves C1's source, so it needs the filter load")
+        params = {"offset": runs[0][1], "first": first, "release": release, "vstart": runs[0][0],
+                  "stop_time": stop_time, "max_step": MAX_STEP, **self.bits}
+        text = with_control(render("pump", self.corner, params, includes=(self.load,)),
+                            batch_control(name, runs, stop_time, first))
+        outputs = [self.folder / f"{name}{index}.txt" for index in range(len(runs))]
+        for output in outputs:
+            if output.exists():
+                output.unlink()
+        run(text, name, self.folder)
+        return [self._edges(read_table(output), f"{name} run {index}") for index, output in enumerate(outputs)]
+
+    def _edges(self, table, name):
         level = 0.5 * self.corner.vdd
         table["ref_edges"] = measure.edge_times(table["time"], table["v(ref)"], level)
         table["fb_edges"] = measure.edge_times(table["time"], table["v(fb)"], level)
@@ -174,6 +203,32 @@ class Testbench:
         level = 0.5 * self.corner.vdd
         return (int(flags_after(table["time"], table["v(up_late)"], edges, FLAG_DELAY, level)[0]),
                 int(flags_after(table["time"], table["v(dn_late)"], edges, FLAG_DELAY, level)[0]))
+
+
+def batch_control(name, runs, stop_time, first):
+    """Control section that runs each (vstart, offset) in turn and writes {name}{index}.txt for each.
+
+    The earlier of the two first edges comes at first, and the feedback
+    follows the reference by offset.
+    """
+    if not runs:
+        raise SimulationError("a batch needs at least one run")
+    lines = [".control", f"save time {WAVES}"]
+    for index, (vstart, offset) in enumerate(runs):
+        reference = first + max(-offset, 0.0)
+        lines += [f"alter v.xload.vc1 dc = {vstart:.12g}", f"alter vrefstart dc = {reference:.12g}",
+                  f"alter vfbstart dc = {reference + offset:.12g}",
+                  f"tran {MAX_STEP:.12g} {stop_time:.12g} 0 {MAX_STEP:.12g}",
+                  f"wrdata {name}{index}.txt {WAVES}"]
+    return "\n".join(lines + [".endc"])
+
+
+def with_control(text, control):
+    """Deck text with its one control section replaced by control."""
+    text, count = re.subn(r"^\.control$.*?^\.endc$", lambda _: control, text, flags=re.S | re.M)
+    if count != 1:
+        raise SimulationError(f"the deck holds {count} control sections, one expected")
+    return text
 
 
 def pump_currents(corner, points=None):
@@ -254,6 +309,63 @@ def static_errors(corner, currents, load=FILTER_LOAD, runs=SEARCH_RUNS):
     return errors, last
 
 
+def next_offsets(charges, slopes, span=MATCH_SPAN):
+    """Errors that one run settles, and the offsets of the second runs that the rest need.
+
+    charges holds each point's charge at zero offset, slopes its (up, dn)
+    charge per second of offset. A zero that the slopes put within span of
+    zero offset is taken at once. Returns ({label: error}, {label: offset}).
+    """
+    settled, second = {}, {}
+    for label, charge in charges.items():
+        estimate = zero_offset(charge, *slopes[label])
+        if abs(estimate) <= span:
+            settled[label] = estimate
+        else:
+            second[label] = estimate
+    return settled, second
+
+
+def match_errors(corner, currents):
+    """Static phase error at each control point, from the runs of static_errors but fewer of them.
+
+    The first runs of the three points share one ngspice call and the
+    second runs another, so the deck is read twice and not six times. A
+    point whose first run puts its zero within MATCH_SPAN of zero offset
+    keeps that estimate, and only the others take a second run.
+    """
+    vpump, up, dn = currents
+    bench = Testbench(corner, FILTER_LOAD)
+    points = control_points(corner)
+    slopes = {label: (FILTER_SLOPE * np.interp(point, vpump, up), FILTER_SLOPE * np.interp(point, vpump, dn))
+              for label, point in points.items()}
+    start = MATCH_FIRST - 0.5e-9
+    stop = start + PERIOD + 0.1e-9
+    timing = {"first": MATCH_FIRST, "release": MATCH_RELEASE}
+
+    # Take every point at zero offset
+    tables = bench.batch("match_first", [(point, 0.0) for point in points.values()], stop, **timing)
+    charges = {label: cycle_charge(table["time"], table["i(vsense)"], start)
+               for label, table in zip(points, tables)}
+    for label, charge in charges.items():
+        print(f"{label} point, {points[label]:.3f} V: offset +0.00 ps leaves {charge * 1e15:+.3f} fC", flush=True)
+    errors, second = next_offsets(charges, slopes)
+
+    # Run again near each zero that one run leaves open
+    if second:
+        tables = bench.batch("match_second", [(points[label], offset) for label, offset in second.items()], stop,
+                             **timing)
+        for (label, offset), table in zip(second.items(), tables):
+            charge = cycle_charge(table["time"], table["i(vsense)"], start)
+            print(f"{label} point, {points[label]:.3f} V: offset {offset * 1e12:+.2f} ps leaves {charge * 1e15:+.3f} fC",
+                  flush=True)
+            errors[label] = secant_zero([0.0, offset], [charges[label], charge])
+    errors = {label: errors[label] for label in points}
+    for label, error in errors.items():
+        print(f"{label} point: static phase error {error * 1e12:+.2f} ps", flush=True)
+    return errors
+
+
 def detector_characteristic(corner, folder=None, vhold=None):
     """Offsets in s and the pump's average output current in A at each, with vpump held."""
     offsets, currents, _ = detector_runs(corner, folder, vhold)
@@ -307,7 +419,7 @@ def main(bench_name):
     # Static phase error over the window
     currents = pump_currents(corner)
     if bench_name == "match":
-        errors, _ = static_errors(corner, currents, runs=MATCH_RUNS)
+        errors = match_errors(corner, currents)
         emit("static_phase_error_ps", abs(measure.worst(errors.values())) * 1e12)
         return 0
 

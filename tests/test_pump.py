@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from nerquad.measure import MeasurementError
-from nerquad.pump import (cycle_charge, flags_after, overlap_time, peak_admittance, read_points, ripple_tone,
-                          secant_zero, zero_offset)
+from nerquad.pump import (batch_control, cycle_charge, flags_after, next_offsets, overlap_time, peak_admittance,
+                          read_points, ripple_tone, secant_zero, with_control, zero_offset)
+from nerquad.spice import SimulationError
 
 PERIOD = 10e-9
 
@@ -226,3 +227,49 @@ def test_points_are_read_in_order():
 def test_points_refuse_a_missing_or_garbled_log(log, points):
     with pytest.raises(MeasurementError):
         read_points(log, points)
+
+
+# Runs of the match bench
+
+def test_next_offsets_settle_near_zeros_and_rerun_far_ones():
+    print("-1.5 fC at 300 uA up needs +5 ps, a second run; +0.25 fC at 250 uA dn settles at -1 ps")
+    slopes = {"lo": (300e-6, 250e-6), "mid": (300e-6, 250e-6), "hi": (300e-6, 250e-6)}
+    settled, second = next_offsets({"lo": 0.25e-15, "mid": -1.5e-15, "hi": 1e-18}, slopes)
+    assert settled == {"lo": pytest.approx(-1e-12), "hi": pytest.approx(-0.004e-12)}
+    assert second == {"mid": pytest.approx(5e-12)}
+
+
+def test_next_offsets_span_is_inclusive_on_either_side():
+    slopes = {"up": (250e-6, 250e-6), "dn": (250e-6, 250e-6)}
+    settled, second = next_offsets({"up": -0.5e-15, "dn": 0.5e-15}, slopes, span=2e-12)
+    assert settled == {"up": pytest.approx(2e-12), "dn": pytest.approx(-2e-12)} and second == {}
+    settled, second = next_offsets({"up": -0.5e-15, "dn": 0.5e-15}, slopes, span=1.9e-12)
+    assert settled == {} and second == {"up": pytest.approx(2e-12), "dn": pytest.approx(-2e-12)}
+
+
+def test_next_offsets_refuse_a_missing_slope():
+    with pytest.raises(KeyError):
+        next_offsets({"lo": 1e-15}, {"mid": (250e-6, 250e-6)})
+
+
+def test_batch_control_places_the_earlier_edge_at_first():
+    print("a feedback 5.72 ps late and one 3 ps early, the earlier edge at 0.704 ns")
+    control = batch_control("run", [(0.5, 0.0), (0.855, 5.72e-12), (1.21, -3e-12)], 10.4e-9, 0.704e-9)
+    lines = control.splitlines()
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    alters = [line.split("=")[1].strip() for line in lines if line.startswith("alter")]
+    assert [float(value) for value in alters] == pytest.approx(
+        [0.5, 0.704e-9, 0.704e-9, 0.855, 0.704e-9, 0.70972e-9, 1.21, 0.707e-9, 0.704e-9], rel=1e-9)
+    assert sum(line.startswith("tran ") for line in lines) == 3
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["run0.txt", "run1.txt", "run2.txt"]
+    with pytest.raises(SimulationError):
+        batch_control("run", [], 10.4e-9, 0.704e-9)
+
+
+def test_with_control_replaces_exactly_one_section():
+    deck = "* title\nr1 a 0 1k\n.control\nrun\n.endc\n.end\n"
+    assert with_control(deck, ".control\ntran 1p 1n\n.endc") == "* title\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        with_control("* title\n.end\n", ".control\n.endc")
+    with pytest.raises(SimulationError):
+        with_control(deck + deck, ".control\n.endc")
