@@ -68,6 +68,10 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Start charge on a floating filter.** When the swing builds up, the varactors move about 40 fC into vctrl, from their rectification and from the drop of the tail that biases their gates. On the whole filter, floating as in the loop run, this charge leaves through R1 with a time constant near 30 ns, and the frequency moved by -15, -101 and +174 ppm between 20 ns and 1 us at tt, ss_hot and ff_cold (osc bench, lock band and lock point). Both parts scale with the varactor's own C-V slope, and their balance changes with the corner, so a bias that cancels them at one corner fails at another. The drift row therefore holds vctrl through the filter's R3 and C3 with the pump's side held, where this charge settles within about 7 ns, and the oscillator's own nodes are what it measures.
 
+**Coarser steps in the drift runs.** At 25 steps a cycle in place of 50, the 1 us drift run read 25.0 ppm at tt against 25.5 ppm, but 25.7 ppm at ss_hot against 45.2 ppm, and the drift after cal falls read -17.8 ppm at tt against -5.9 ppm (scratch runs of start_drift with a 16.7 ps step, lock band and lock point, schematic). Device bypass cut the run's time by 31% and read 72.2 ppm at ss_hot. Both drift runs keep 50 steps a cycle and no bypass.
+
+**Drift run continued from a saved state.** A drift run at tt continued from the node voltages and coil current that an earlier run left at 25 ns (wrnodev, then uic) ran 47 ppm slower than the uninterrupted run for the 20 ns that were compared, and the tail mirror's gate stood 0.17 mV off at the restart and recovered over tens of nanoseconds (scratch decks, schematic). The drift run therefore stays one transient.
+
 ## Behavioural closure
 
 **XSPICE stall.** A first behavioural loop built from XSPICE digital models stopped advancing at 125.42 ns without an error. The stall moved with the time step, which points to an event landing within rounding on an analog time point. Every behavioural block is now built from B-sources and state capacitors.
@@ -113,6 +117,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Wider switches against the filter.** Doubling the steering switches halved their mismatch term, but their gate charge dipped the filter's 0.7 pF C2 by 13 mV during each pulse, and at the top of the window the source's current follows vpump, so the static phase error with the filter at tt reached -15 ps against about 0 with the output held (scratch runs of 150 and 400 ns). The switches are back at 40 and 10 um, and half-size dummies on vpump, driven with the dump switches, take back the gate charge. The dip fell to 4 mV and the error to -6.4 ps.
 
 **Servo too fast.** With 5 pF on the trim node the servo settled a 2 uA step in about 0.35 us, a unity gain near 450 kHz and inside the low end of the loop band. 20 pF puts it near 100 kHz (2 to 4 us at the three corners, scratch step decks).
+
+**Step grid at the detector's edges.** The match bench's result depends on where the clock edges fall on the 8 ps step grid. Releasing the detector 0.5 ns before the first edge in place of 1 ns moved the static phase error by up to 0.37 ps, and 0.504 ns, 62 steps short of 1 ns, gave the 1 ns figures again to 0.01 ps (sample 1 at ss_hot, scratch runs of the batched match deck, schematic). A 10 ps step moved the error by up to 0.44 ps, a 12 ps step by 0.6 ps, and steps chosen by the truncation error under a 50 ps limit by up to 0.7 ps, while a 4 ps step stayed within 0.07 ps of the 8 ps result. The bench keeps 8 ps and releases the detector 0.504 ns before the first edge.
 
 ## Loop
 
