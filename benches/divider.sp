@@ -1,11 +1,21 @@
 * Nerquad divider quadrature
 
-* The tank swing follows the supply, from 0.4 V peak at ss_hot to 0.8 V at ff_cold, the ends of the oscillator's
-* specified range, so the slow corner sees the smallest clock.
 .param fosc=2.4g
-.param swing={0.4 + (vdd - 1.71)*0.4/0.18}
+
+* tank levels
+* The oscillator's core is referred to vss, so its levels follow the corner rather than the supply, and the
+* supply only names the corner here. Each corner takes the lowest common mode and the smallest swing a side
+* that any band gives over the window (scratch sweeps of the osc deck on the schematic of commit 1bd2f4e).
+* The low common mode leaves the divider's tail the least headroom, and the small swing turns offsets into
+* the most skew. A crossing corner takes the levels of the corner with its supply.
+* The sine leaves out the tank's second harmonic, which lifts the common mode by 25 to 45 mV at the clock
+* crossings, so the tail has less headroom here than on the tank.
+.param tank_vcm={vdd < 1.755 ? 0.74 : (vdd < 1.845 ? 0.72 : 0.69)}
+.param tank_amplitude={vdd < 1.755 ? 0.42 : (vdd < 1.845 ? 0.47 : 0.50)}
 .param rtank=226 ltank=1.5n
 .param ctank={1/(39.4784176*fosc*fosc*ltank)}
+
+* measured span
 .param tskip=8n cycles=12
 .csparam tout={2/fosc}
 .csparam vmid={vdd/2}
@@ -15,14 +25,14 @@
 * supplies and bias currents
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vmid cm 0 {vdd/2}
+vcm cm 0 {tank_vcm}
 idiv vdd ibias_div dc 20u
 ibufi vdd ibias_bufi dc 20u
 ibufq vdd ibias_bufq dc 20u
 
 * tank, one resonator a side at fosc, driven through its parallel loss
-vdrive_p drive_p 0 sin({vdd/2} {swing} {fosc} 0 0 0)
-vdrive_n drive_n 0 sin({vdd/2} {-swing} {fosc} 0 0 0)
+vdrive_p drive_p 0 sin({tank_vcm} {tank_amplitude} {fosc} 0 0 0)
+vdrive_n drive_n 0 sin({tank_vcm} {-tank_amplitude} {fosc} 0 0 0)
 rtank_p drive_p osc_p {rtank}
 rtank_n drive_n osc_n {rtank}
 ltank_p osc_p cm {ltank}
