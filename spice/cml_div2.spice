@@ -18,8 +18,10 @@ xhold_p out_n out_p hold vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as
 xhold_n out_p out_n hold vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * clock pair
-* w 24: the width keeps Vgs low enough for the tail to stay in saturation at the vdd/2 tank common mode,
-* and the regular device matches better than the lvt one, whose offset set most of the quadrature error
+* w 24: regular devices, which match better than lvt ones, made wide for a low Vgs
+* The tank's common mode sits near 0.7 V, so the tail falls into triode around each clock crossing and gives
+* 0.73 to 0.8 mA over the corners instead of 0.9 mA. The divider still divides on a third of the tank's
+* swing, and at three times its clock at ss_hot.
 xclock_t track clk_track tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xclock_h hold clk_hold tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
