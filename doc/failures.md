@@ -98,6 +98,10 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Measure results read as figures.** Every `meas` in a control section prints `name = value`, which signoff took as figures. The benches send those lines to /dev/null, and a failed measure leaves a sentinel that stops the run with an error.
 
+**Clock at vdd/2.** The divider and buffer benches drove cml_div2 at vdd/2 with a swing that followed the supply, from 0.4 V a side at ss_hot to 0.8 V at ff_cold. The rebuilt oscillator's tank sits at 0.69 to 0.76 V with 0.42 to 0.55 V a side over every band and the whole window, set by the corner rather than the supply (scratch sweeps of the osc deck, schematic), so the benches clocked the divider 0.12 to 0.26 V above the tank's common mode. Both benches now take each corner's lowest common mode and smallest swing. The worst of 30 samples of quadrature at tt rose from 1.47 to 1.97 ps, and every binding row of both benches still holds, while the stretch row at the pins stays missed at 7.19 ps (signoff sim of each bench at the three corners, schematic).
+
+**Tail in triode at the tank's common mode.** At ss_hot, 0.74 V of common mode and 0.42 V of swing leave the divider's tail at 0.12 V on average against a saturation voltage of 0.17 V, and at 0.06 V at each clock crossing, so each latch draws 0.73 mA where it drew 0.83 mA at vdd/2 (scratch probes of the divider deck, schematic). The divider still divides on 0.125 V of swing at 2.4 GHz and up to 8 GHz at 0.42 V, and the rows hold, so the block is unchanged. A wider clock pair would add its gate capacitance to the tank and move the bands.
+
 ## Detector and pump
 
 **Flop delay spread in the static phase error.** The kit flip-flop's clock-to-Q delay varies by 15 ps or more between mismatch samples at ss_hot, and up and dn started on it. Each output now starts on a delayed copy of its own input edge through four slow inverters, 0.3 ns beyond clock-to-Q at every corner, and the flop only enables the gate.
