@@ -339,7 +339,7 @@ def match_errors(corner, currents):
     points = control_points(corner)
     slopes = {label: (FILTER_SLOPE * np.interp(point, vpump, up), FILTER_SLOPE * np.interp(point, vpump, dn))
               for label, point in points.items()}
-    start = MATCH_FIRST - 0.5e-9
+    start = MATCH_FIRST - (FIRST_EDGE - CYCLE_START)
     stop = start + PERIOD + 0.1e-9
     timing = {"first": MATCH_FIRST, "release": MATCH_RELEASE}
 
