@@ -17,5 +17,5 @@ bbufq vdd ibias_bufq i = 20u*v(enable)
 bicp vdd icp i = 50u*v(enable)
 
 * drive park voltage
-bpark vpark vss v = v(enable)*v(vdd, vss)/3
+bpark vpark vss v = v(enable)*v(vdd, vss)*2/3
 .ends bias
