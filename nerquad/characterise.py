@@ -342,17 +342,24 @@ def lock_range(tunings, vpark, f_target=F_TARGET):
 
 
 def step_figures(times, errors, step):
-    """Overshoot as a share of the step, and the last time the error lies 10% of the step from its final mean."""
+    """Overshoot and settling of a phase-step response.
+
+    The overshoot is the largest error past zero, on the far side from the
+    first error, as a share of the step, because a type-2 loop ends at zero
+    error. The settling time is the last time the error lies more than 10%
+    of the step from the mean of the last 20 cycles.
+    """
     times, errors = np.asarray(times), np.asarray(errors)
     if times.size < 40 or times.shape != errors.shape or not np.all(np.isfinite(errors)):
         raise measure.MeasurementError("a step response needs 40 or more finite cycles")
+    if errors[0] == 0:
+        raise measure.MeasurementError("the step response starts at zero error")
     final = np.mean(errors[-20:])
-    sign = math.copysign(1.0, -errors[0]) if errors[0] else 1.0
-    overshoot = 100.0 * max(0.0, np.max(sign * (errors - final))) / abs(step)
+    overshoot = 100.0 * max(0.0, np.max(-math.copysign(1.0, errors[0]) * errors)) / abs(step)
     outside = np.nonzero(np.abs(errors - final) > 0.1 * abs(step))[0]
-    settle = times[outside[-1] + 1] if outside.size and outside[-1] + 1 < times.size else (
-        times[-1] if outside.size else times[0])
-    return overshoot, settle
+    if not outside.size:
+        return overshoot, float(times[0])
+    return overshoot, float(times[min(outside[-1] + 1, times.size - 1)])
 
 
 def report(result):

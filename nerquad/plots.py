@@ -50,6 +50,12 @@ def step(summary, path):
         record = summary[name]
         axes.plot([t * 1e9 for t in record["times"]], [e * 1e12 for e in record["errors"]],
                   style, markersize=2.5, label=f"{name}s" if name == "transistor" else "event-driven model")
+
+    # Mark the settling band, 10% of the step about the mean of the last 20 cycles
+    errors = summary["transistor"]["errors"]
+    final = sum(errors[-20:]) / 20 * 1e12
+    band = 0.1 * abs(errors[0]) * 1e12
+    axes.axhspan(final - band, final + band, color="0.85", zorder=0, label="settling band")
     axes.set_xlabel("time from the first reference edge (ns)")
     axes.set_ylabel("phase error at the PFD (ps)")
     axes.set_title(f"Phase-step response, schematic and model, {summary['corner']}")

@@ -190,13 +190,31 @@ def test_step_figures_of_a_damped_ring():
     overshoot, settle = characterise.step_figures(times, errors, step)
     expected_peak = 100 * np.max(errors) / step
     print(f"  overshoot {overshoot:.2f}% (peak {expected_peak:.2f}%), settled at {settle * 1e9:.0f} ns")
-    assert overshoot == pytest.approx(expected_peak, abs=0.2)
-    outside = np.nonzero(np.abs(errors) > 0.1 * step)[0]
+    assert overshoot == pytest.approx(expected_peak, rel=1e-12)
+    outside = np.nonzero(np.abs(errors - np.mean(errors[-20:])) > 0.1 * step)[0]
     assert settle == pytest.approx(times[outside[-1] + 1], abs=1e-12)
 
     # Check the sign: a negative step overshoots the other way
     overshoot_negative, _ = characterise.step_figures(times, -errors, -step)
-    assert overshoot_negative == pytest.approx(overshoot, abs=1e-9)
+    assert overshoot_negative == pytest.approx(overshoot, rel=1e-12)
+
+
+def test_step_figures_count_a_static_offset_and_no_overshoot():
+    times = np.arange(100) * 1e-8
+    step = 300e-12
+    decaying = -step * np.exp(-times / 50e-9)
+    overshoot, settle = characterise.step_figures(times, decaying + 6e-12, step)
+    print(f"  no ring, 6 ps offset: overshoot {overshoot:.2f}%, settled at {settle * 1e9:.0f} ns")
+    assert overshoot == pytest.approx(2.0, abs=0.01)
+    assert settle == pytest.approx(times[np.nonzero(np.abs(decaying) > 0.1 * step)[0][-1] + 1], abs=1e-12)
+    assert characterise.step_figures(times, decaying - 6e-12, step)[0] == 0.0
+
+
+def test_step_figures_refuse_bad_records():
+    times = np.arange(100) * 1e-8
+    for errors in (np.zeros(100), np.full(100, np.nan), np.ones(10)):
+        with pytest.raises(MeasurementError):
+            characterise.step_figures(times[:errors.size], errors, 300e-12)
 
 
 def test_lock_range_below_vpark_for_a_positive_gain():
