@@ -24,6 +24,10 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Slow root finding.** A Newton step that landed on the end of its bracket was bisected before convergence was tested, which took about 23 steps an edge. Convergence is now tested first.
 
+**Filter fit that bounded nothing.** Fitted over 10 kHz to 1 GHz, the five-element filter missed the measured impedance by 7.4% at 6.3 MHz, within a decade of the 1.85 MHz crossover, and the fit error was printed but held to nothing (model bench at tt on commit 00ad62f, first-cut pump idle on vpump, schematic). Bandwidth and phase margin now come from the measured impedance directly (1.85 MHz and 64.6 degrees in that run, against 1.87 MHz and 63.0 degrees from the fit), and the project row filter_fit holds the fit within a decade of the crossover to 5%. A test shows that a doubled transimpedance fails that bound.
+
+**Matrix exponentials on every core.** The event-driven model's 7 by 7 matrix exponentials took 5 ms each instead of 25 us when numpy had started OpenBLAS on all threads, because the tests imported numpy before nerquad set one thread, and a 2 us run took 6.8 s. tests/conftest.py now sets one thread before numpy loads.
+
 ## Dividers and reference receiver
 
 **Chain bench driver too weak.** An inv_1 and inv_4 driver into 100 fF swung only 1.29 V at 1.2 GHz at ss_hot, and the divider seemed to stop at 1.8 GHz. The driver was the limit. An inv_2 and inv_8 driver swings rail to rail, and the chain then divides up to 2.2 GHz.
