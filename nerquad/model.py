@@ -286,6 +286,7 @@ class Pump:
         self.vpump = vpump
         self.up_amps = up
         self.dn_amps = dn
+        self.full_scale = float(max(np.max(np.abs(up)), np.max(np.abs(dn))))
         self._points = [float(v) for v in vpump]
         self._up = [float(a) for a in up]
         self._dn = [float(a) for a in dn]
@@ -600,6 +601,10 @@ def _crossing(propagator, state, inputs, f0, slope, remaining, h, iterations=60)
     raise ModelError(f"feedback edge not found in {iterations} iterations")
 
 
+PUMP_TOLERANCE = 0.02
+PUMP_SHORTEST_STEP = 1e-12
+
+
 class Core:
     """Event-driven loop: type-4 PFD with its flag samplers, pump, filter, oscillator and divider.
 
@@ -608,7 +613,9 @@ class Core:
     oscillator's start, or at most max_step. Between events the pump
     current is held at its value at the interval's start, the network is
     stepped exactly, and the oscillator is linearised about v_eff at the
-    start, phase += f(v0) h + df/dv(v0) (integral of v_eff - v0 h). The
+    start, phase += f(v0) h + df/dv(v0) (integral of v_eff - v0 h), and
+    the step is halved until the pump's current moves by at most 2% of its
+    largest value over it. The
     oscillator phase is kept as whole cycles plus a fraction, and a
     feedback edge is given each time it passes a whole multiple of n_div.
 
@@ -749,8 +756,16 @@ class Core:
         inputs = (current, self.vpark if parked else 0.0)
         propagator = self._propagators[parked]
 
-        # Step the network and the oscillator phase
+        # Step the network, halving the step where vpump moves the pump's current by more than
+        # its tolerance, so that a pump running into its rail stops there instead of passing it
         end, area = propagator.step(self.state, inputs, h)
+        while current and h > PUMP_SHORTEST_STEP:
+            moved = abs(self.pump.output(end[1], self.up, self.dn) - current)
+            if moved <= PUMP_TOLERANCE * self.pump.full_scale:
+                break
+            h *= 0.5
+            t_next = t + h
+            end, area = propagator.step(self.state, inputs, h)
         fb_edge = False
         if running:
             v0 = self.v_eff

@@ -98,10 +98,9 @@ class PlantCase:
     def build_tunings(self):
         """Tuning curves that reach RAIL_REACH beyond 0 V and vdd, outside the window by their end slopes.
 
-        A loop that cannot lock rails, and the core holds the pump current
-        over steps of up to a nanosecond, which moves the 0.7 pF of C2 by up
-        to half a volt, so vpump can pass a rail before the pump's own table
-        stops it.
+        A loop that cannot lock rails. The core shortens its steps where the
+        pump's current falls toward a rail, so vpump stops within a few
+        millivolts of it, and the reach past the rails is a margin only.
         """
         curves = []
         for band, curve in enumerate(self.tunings):

@@ -237,3 +237,16 @@ def test_committed_cases_load_and_run():
         print(f"  {path.name}: {case.source}; parked at {plant.vctrl:.3f} V, {plant.frequency / 1e9:.4f} GHz")
         assert plant.vctrl == pytest.approx(case.vpark, abs=1e-3)
         assert plant.frequency > 0
+
+
+@pytest.mark.parametrize("factor, rail", [(1.1, 0.0), (0.9, 1.8)])
+def test_a_loop_that_cannot_lock_stops_at_its_rail(factor, rail):
+    case = synthetic_case().scaled(factor)
+    plant = Plant(case, vctrl0=0.9)
+    lowest, highest = math.inf, -math.inf
+    while plant.time < 5e-6:
+        plant.advance(plant.time + 10e-9, en=1, cal=0, band=3)
+        lowest, highest = min(lowest, plant.core.state[1]), max(highest, plant.core.state[1])
+    print(f"  bands scaled by {factor}: vpump from {lowest:.3f} to {highest:.3f} V, vctrl ends at {plant.vctrl:.3f} V")
+    assert -0.01 <= lowest and highest <= 1.81
+    assert plant.vctrl == pytest.approx(rail, abs=0.12)
