@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import scipy.optimize
 
-from nerquad import drift, measure, model, osc, spice
+from nerquad import cold_start, drift, icarus, measure, model, osc, spice
 from nerquad.plant import PlantCase
 
 F_TARGET = 2.4e9
@@ -423,14 +423,27 @@ def drift_report(result, folder):
     spice.emit("drift_margin_mv", worst.margin * 1e3)
 
 
+def cold_start_report(case, folder):
+    """Print whether the calibration logic, run around this corner's plant from reset, ends in lock."""
+    started = cold_start.cold_start(case, folder)
+    print(f"cold start: band {started.band}, vctrl {started.vctrl:.3f} V, cal_fail {int(started.cal_fail)}"
+          + (f", failures {'; '.join(started.failures)}" if started.failures else ""), flush=True)
+    spice.emit("cold_start_locked", int(started.locked))
+    if started.locked:
+        spice.emit("cold_lock_us", started.lock_time_s * 1e6)
+        spice.emit("cold_start_band", started.band)
+
+
 def main(bench):
     corner = spice.Corner()
     try:
         result = characterise(corner, corner.folder)
-        PlantCase.from_characterisation(result).save(corner.folder / "plant_case.json")
+        case = PlantCase.from_characterisation(result)
+        case.save(corner.folder / "plant_case.json")
         report(result)
+        cold_start_report(case, corner.folder / "cold_start")
         drift_report(result, corner.folder / "drift")
-    except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+    except (spice.SimulationError, measure.MeasurementError, model.ModelError, icarus.SimulationError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     return 0
