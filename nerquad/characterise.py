@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import scipy.optimize
 
-from nerquad import cold_start, drift, icarus, measure, model, osc, spice
+from nerquad import cold_start, drift, icarus, measure, model, noise, osc, spice
 from nerquad.plant import PlantCase
 
 F_TARGET = 2.4e9
@@ -441,6 +441,7 @@ def main(bench):
         case = PlantCase.from_characterisation(result)
         case.save(corner.folder / "plant_case.json")
         report(result)
+        noise.report(noise.jitter_estimate(corner, corner.folder / "noise", result.loop, result.band, result.v_lock))
         cold_start_report(case, corner.folder / "cold_start")
         drift_report(result, corner.folder / "drift")
     except (spice.SimulationError, measure.MeasurementError, model.ModelError, icarus.SimulationError) as error:
