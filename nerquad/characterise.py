@@ -252,8 +252,8 @@ def filter_impedance(corner, folder, band, v_lock):
 
 def measured_margins(loop, impedance, v_lock):
     """Bandwidth and phase margin with the measured transimpedance in place of the fitted filter."""
-    freq, _, z_trans = impedance
-    return model.margins(freq, loop.open_loop(freq, v_lock, transimpedance=z_trans))
+    freq, z_in, z_trans = impedance
+    return model.margins(freq, loop.open_loop(freq, v_lock, impedance=(z_in, z_trans)))
 
 
 def _source(corner):

@@ -339,6 +339,38 @@ def detector_current(pump, v, offsets, f_ref, both_on):
     return f_ref * (pump.up(v) * up_time + pump.dn(v) * dn_time)
 
 
+class Admittance:
+    """Pump output admittance at vpump, measured by .ac with up alone and with dn alone conducting.
+
+    In lock both conduct for the both-on time of every reference period, so
+    the loop sees their sum weighted by that duty. Between the measured
+    frequencies it is interpolated linearly in log frequency, and outside
+    them it is refused.
+    """
+
+    def __init__(self, freq, up, dn):
+        freq = np.asarray(freq, dtype=float)
+        up = np.asarray(up, dtype=complex)
+        dn = np.asarray(dn, dtype=complex)
+        if freq.ndim != 1 or freq.size < 2 or up.shape != freq.shape or dn.shape != freq.shape:
+            raise ModelError("the admittance needs equal one-dimensional frequency, up and dn arrays")
+        if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+            raise ModelError("the admittance holds values that are not finite")
+        _laplace(freq)
+        if np.any(np.diff(freq) <= 0):
+            raise ModelError("the admittance's frequencies must rise strictly")
+        self.freq, self.up, self.dn = freq, up, dn
+
+    def conducting(self, f):
+        """Y_up + Y_dn at f in S."""
+        f = np.asarray(f, dtype=float)
+        if np.any(f < self.freq[0] * (1 - 1e-9)) or np.any(f > self.freq[-1] * (1 + 1e-9)):
+            raise ModelError(f"the admittance is measured from {self.freq[0]:.3g} Hz to {self.freq[-1]:.3g} Hz only")
+        total = self.up + self.dn
+        log_f, log_grid = np.log(f), np.log(self.freq)
+        return np.interp(log_f, log_grid, total.real) + 1j * np.interp(log_f, log_grid, total.imag)
+
+
 def margins(freq, open_loop):
     """Unity-gain frequency (Hz) and phase margin (deg) of a sampled open loop, through control.
 
@@ -360,9 +392,10 @@ def margins(freq, open_loop):
 class Loop:
     """Charge-pump loop: pump, filter, oscillator band with its dynamics and a divider by n_div."""
 
-    def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9, dynamics=None):
+    def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9, dynamics=None, admittance=None):
         if int(n_div) != n_div or n_div < 1:
             raise ModelError("n_div must be a positive whole number")
+        self.admittance = admittance
         self.filter = filter
         self.pump = pump
         self.tuning = tuning
@@ -393,30 +426,44 @@ class Loop:
         """icp * kvco / n_div, positive for negative feedback."""
         return self.icp(v_lock) * self.kvco(v_lock) / self.n_div
 
-    def open_loop(self, f, v_lock, transimpedance=None):
-        """G(f) = icp * kvco * D(f) * Z_trans(f) / (n_div * j*2*pi*f).
+    def shunt(self, f):
+        """Pump admittance that the loop sees at vpump, both_on * f_ref * (Y_up + Y_dn), or zero."""
+        if self.admittance is None:
+            return np.zeros(np.shape(f), dtype=complex)
+        return self.both_on * self.f_ref * self.admittance.conducting(f)
+
+    def open_loop(self, f, v_lock, impedance=None):
+        """G(f) = icp * kvco * D(f) * Z_trans(f) / ((1 + Y(f) Z_in(f)) * n_div * j*2*pi*f).
 
         kvco is in Hz/V. The PFD gain icp/(2*pi) and the oscillator gain
         2*pi*kvco in rad/s/V each carry a 2*pi, and the two cancel. Both are
         signed, so G is negative feedback when up raises the frequency.
-        transimpedance, if given, replaces the filter's Z_trans at f.
+        Y is the pump's shunt at vpump. impedance, if given, is (Z_in,
+        Z_trans) at f in place of the fitted filter's.
         """
         s = _laplace(f)
-        z_trans = self.filter.transimpedance(f) if transimpedance is None else transimpedance
-        return self.gain(v_lock) * self.dynamics.response(f) * z_trans / s
+        if impedance is None:
+            z_in, z_trans = self.filter.input_impedance(f), self.filter.transimpedance(f)
+        else:
+            z_in, z_trans = impedance
+        return self.gain(v_lock) * self.dynamics.response(f) * z_trans / ((1 + self.shunt(f) * z_in) * s)
 
     def bandwidth_and_margin(self, v_lock, points_per_decade=400):
         """Unity-gain frequency f_c in Hz and phase margin 180 + arg G(f_c) in degrees."""
-        grid = np.logspace(math.log10(self.f_ref) - 6, math.log10(self.f_ref) + 1, 7 * points_per_decade + 1)
+        low, high = math.log10(self.f_ref) - 6, math.log10(self.f_ref) + 1
+        if self.admittance is not None:
+            low = max(low, math.log10(self.admittance.freq[0]))
+            high = min(high, math.log10(self.admittance.freq[-1]))
+        grid = np.logspace(low, high, int((high - low) * points_per_decade) + 1)
         return margins(grid, self.open_loop(grid, v_lock))
 
     def open_loop_system(self, v_lock):
-        """G(s) as a control.StateSpace."""
+        """G(s) as a control.StateSpace, without the pump's shunt, which is measured data."""
         integrator = control.tf([1.0], [1.0, 0.0])
         return control.series(self.filter.system(), self.dynamics.system(), integrator) * self.gain(v_lock)
 
     def closed_loop(self, v_lock):
-        """Closed-loop transfer functions as control.StateSpace objects.
+        """Closed-loop transfer functions as control.StateSpace objects, without the pump's shunt.
 
         reference: output phase over reference phase, N G/(1 + G), low-pass.
         oscillator: output phase over free-running oscillator phase, 1/(1 + G), high-pass.

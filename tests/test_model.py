@@ -411,3 +411,33 @@ def test_model_error_pct_refuses_bad_records(case):
     print(f"  {case} record is refused")
     with pytest.raises(ModelError):
         model.model_error_pct(*arguments)
+
+
+def test_pump_admittance_acts_as_its_duty_share_at_vpump():
+    freq = np.logspace(4, 9, 101)
+    capacitance, conductance = 20e-12, 40e-6
+    up = conductance / 2 + 2j * np.pi * freq * capacitance / 2
+    admittance = model.Admittance(freq, up, up)
+    loop = Loop(nominal_filter(), even_pump(), straight_tuning(), both_on=0.5e-9, admittance=admittance)
+    duty = 0.5e-9 * F_REF
+
+    # A duty share of a capacitor and a conductance at vpump, solved by nodal analysis at measured points
+    network = nominal_filter()
+    for f in freq[[20, 46, 70]]:
+        s = 2j * np.pi * f
+        g1, g3 = 1 / network.r1, 1 / network.r3
+        nodal = np.array([[s * network.c1 + g1, -g1, 0],
+                          [-g1, g1 + g3 + s * (network.c2 + duty * capacitance) + duty * conductance, -g3],
+                          [0, -g3, g3 + s * network.c3]])
+        z_trans = np.linalg.solve(nodal, np.array([0, 1, 0], dtype=complex))[2]
+        expected = ICP * KVCO / N_DIV * z_trans / s
+        print(f"  {f / 1e6:7.2f} MHz: |G| {abs(loop.open_loop(f, V_LOCK)):.4g} (nodal {abs(expected):.4g})")
+        assert loop.open_loop(f, V_LOCK) == pytest.approx(expected, rel=1e-9)
+
+    # Check that the shunt costs margin, and that it is not used beyond its measured span
+    plain = nominal_loop().bandwidth_and_margin(V_LOCK)
+    loaded = loop.bandwidth_and_margin(V_LOCK)
+    print(f"  margin {plain[1]:.2f} deg without the pump's shunt, {loaded[1]:.2f} deg with it")
+    assert loaded[1] < plain[1]
+    with pytest.raises(ModelError):
+        loop.open_loop(1e3, V_LOCK)
