@@ -103,14 +103,14 @@ def _complex_data(freq, z_in, z_trans):
 
 
 def fit_filter(freq, z_in, z_trans, guess, band, bound=math.inf, max_evaluations=2000):
-    """Fit R1, C1, C2, R3, C3 to .ac data of Z_in and Z_trans.
+    """Fit R1, C1, C2, R3, C3 to .ac data of Z_in and Z_trans inside band = (low, high) in Hz.
 
     Least squares on log(Z_model / Z_measured), whose real part is the
     log of the magnitude ratio and whose imaginary part is the phase
-    difference, so every frequency and both curves weigh alike.
-    Returns the fitted Filter and the worst |Z_model / Z_measured - 1|
-    over the measured points inside band = (low, high) in Hz, which must
-    hold at least five points, and raises if that exceeds bound.
+    difference, so every frequency and both curves weigh alike. Only the
+    measured points inside the band count, at least five. Returns the
+    fitted Filter and the worst |Z_model / Z_measured - 1| there, and
+    raises if that exceeds bound.
     """
     freq, z_in, z_trans = _complex_data(freq, z_in, z_trans)
     low, high = band
@@ -119,6 +119,7 @@ def fit_filter(freq, z_in, z_trans, guess, band, bound=math.inf, max_evaluations
         raise ModelError(f"fewer than five measured points lie from {low:.3g} Hz to {high:.3g} Hz")
     if not isinstance(guess, Filter):
         guess = Filter(*guess)
+    freq, z_in, z_trans = freq[inside], z_in[inside], z_trans[inside]
 
     def residual(log_values):
         model = Filter(*np.exp(log_values))
@@ -135,9 +136,9 @@ def fit_filter(freq, z_in, z_trans, guess, band, bound=math.inf, max_evaluations
         raise ModelError(f"filter fit failed: {result.message}")
     fitted = Filter(*np.exp(result.x))
 
-    # Worst relative error of both curves inside the band
-    worst = max(np.max(np.abs(fitted.input_impedance(freq[inside]) / z_in[inside] - 1.0)),
-                np.max(np.abs(fitted.transimpedance(freq[inside]) / z_trans[inside] - 1.0)))
+    # Worst relative error of both curves
+    worst = max(np.max(np.abs(fitted.input_impedance(freq) / z_in - 1.0)),
+                np.max(np.abs(fitted.transimpedance(freq) / z_trans - 1.0)))
     if not worst <= bound:
         raise ModelError(f"the filter fit misses the measured impedance by {100 * worst:.1f}% "
                          f"from {low:.3g} Hz to {high:.3g} Hz, more than {100 * bound:.1f}%")
@@ -344,8 +345,10 @@ class Admittance:
 
     In lock both conduct for the both-on time of every reference period, so
     the loop sees their sum weighted by that duty. Between the measured
-    frequencies it is interpolated linearly in log frequency, and outside
-    them it is refused.
+    frequencies it is interpolated linearly in log frequency. Beyond them
+    the end point's conductance and capacitance are held, because the
+    noise shaping runs a decade past the .ac sweep on either side, where
+    the shunt's duty share is a small part of the filter's admittance.
     """
 
     def __init__(self, freq, up, dn):
@@ -362,13 +365,14 @@ class Admittance:
         self.freq, self.up, self.dn = freq, up, dn
 
     def conducting(self, f):
-        """Y_up + Y_dn at f in S."""
+        """Y_up + Y_dn at f in S, as conductance and capacitance interpolated in log f."""
         f = np.asarray(f, dtype=float)
-        if np.any(f < self.freq[0] * (1 - 1e-9)) or np.any(f > self.freq[-1] * (1 + 1e-9)):
-            raise ModelError(f"the admittance is measured from {self.freq[0]:.3g} Hz to {self.freq[-1]:.3g} Hz only")
+        _laplace(f)
         total = self.up + self.dn
-        log_f, log_grid = np.log(f), np.log(self.freq)
-        return np.interp(log_f, log_grid, total.real) + 1j * np.interp(log_f, log_grid, total.imag)
+        log_f, log_grid = np.log(np.clip(f, self.freq[0], self.freq[-1])), np.log(self.freq)
+        conductance = np.interp(log_f, log_grid, total.real)
+        capacitance = np.interp(log_f, log_grid, total.imag / (2 * np.pi * self.freq))
+        return conductance + 2j * np.pi * f * capacitance
 
 
 def margins(freq, open_loop):
@@ -451,9 +455,6 @@ class Loop:
     def bandwidth_and_margin(self, v_lock, points_per_decade=400):
         """Unity-gain frequency f_c in Hz and phase margin 180 + arg G(f_c) in degrees."""
         low, high = math.log10(self.f_ref) - 6, math.log10(self.f_ref) + 1
-        if self.admittance is not None:
-            low = max(low, math.log10(self.admittance.freq[0]))
-            high = min(high, math.log10(self.admittance.freq[-1]))
         grid = np.logspace(low, high, int((high - low) * points_per_decade) + 1)
         return margins(grid, self.open_loop(grid, v_lock))
 

@@ -434,10 +434,10 @@ def test_pump_admittance_acts_as_its_duty_share_at_vpump():
         print(f"  {f / 1e6:7.2f} MHz: |G| {abs(loop.open_loop(f, V_LOCK)):.4g} (nodal {abs(expected):.4g})")
         assert loop.open_loop(f, V_LOCK) == pytest.approx(expected, rel=1e-9)
 
-    # Check that the shunt costs margin, and that it is not used beyond its measured span
+    # Check that the shunt costs margin, and that beyond its span it keeps the end's G and C
     plain = nominal_loop().bandwidth_and_margin(V_LOCK)
     loaded = loop.bandwidth_and_margin(V_LOCK)
     print(f"  margin {plain[1]:.2f} deg without the pump's shunt, {loaded[1]:.2f} deg with it")
     assert loaded[1] < plain[1]
-    with pytest.raises(ModelError):
-        loop.open_loop(1e3, V_LOCK)
+    for f in (1e3, 1e10):
+        assert admittance.conducting(f) == pytest.approx(conductance + 2j * np.pi * f * capacitance, rel=1e-9)
