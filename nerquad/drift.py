@@ -12,7 +12,6 @@ from nerquad import model, osc, spice
 
 COLD, HOT = -40.0, 85.0
 OFFSET = 1e6
-COVERAGE = (2.34e9, 2.46e9)
 RAMP_STEPS = 11
 
 
@@ -75,16 +74,18 @@ class Drift:
     cases: int
 
 
-def drift_margin(tunings, vparks, window, offset=OFFSET, coverage=COVERAGE, steps=RAMP_STEPS):
+def drift_margin(tunings, vparks, window, f_target=2.4e9, offset=OFFSET, steps=RAMP_STEPS):
     """Smallest distance from the window's edges of the lock point while the temperature ramps.
 
     tunings and vparks hold the eight bands and vpark at each temperature
-    end. For each end, every band boundary (the next band's frequency at
-    vpark) inside the coverage gives two targets, offset either side. The
-    band search picks the band at that end, and the lock point then
-    follows the band as its curve moves linearly to the other end. The
-    loop follows a thermal ramp quasi-statically, so the lock point is
-    where the moving curve meets the target. Returns the worst case.
+    end; tunings may measure a band when it is first asked for. At the end
+    where it calibrates, the band that the search picks for f_target is
+    bounded by its own frequency at vpark and the next band's, and each of
+    those two boundaries gives two targets, offset either side. The search
+    picks the band for each, and the lock point then follows that band as
+    its curve moves linearly to the other end. The loop follows a thermal
+    ramp quasi-statically, so the lock point is where the moving curve
+    meets the target. Returns the worst case.
     """
     if set(tunings) != set(vparks) or len(tunings) != 2:
         raise model.ModelError("drift needs the bands and vpark at two temperatures")
@@ -94,10 +95,9 @@ def drift_margin(tunings, vparks, window, offset=OFFSET, coverage=COVERAGE, step
     for calibrated, drifted in (tuple(tunings), tuple(tunings)[::-1]):
         start, end = tunings[calibrated], tunings[drifted]
         vpark = vparks[calibrated]
-        boundaries = [start[code].frequency(vpark) for code in range(1, len(start))]
-        targets = [boundary + sign * offset for boundary in boundaries if coverage[0] <= boundary <= coverage[1]
-                   for sign in (-1, 1)]
-        for target in targets:
+        own = model.search_band(start, f_target, vpark)
+        boundaries = [start[code].frequency(vpark) for code in (own, own + 1) if code < len(start)]
+        for target in [boundary + sign * offset for boundary in boundaries for sign in (-1, 1)]:
             band = model.search_band(start, target, vpark)
             for share in np.linspace(0, 1, steps):
                 lock = _lock(start[band], end[band], share, target)
@@ -105,17 +105,35 @@ def drift_margin(tunings, vparks, window, offset=OFFSET, coverage=COVERAGE, step
                 cases += 1
                 if worst is None or margin < worst.margin:
                     worst = Drift(margin, calibrated, drifted, target, band, lock, 0)
-    if worst is None:
-        raise model.ModelError("no band boundary lies inside the coverage")
     worst.cases = cases
     return worst
+
+
+class Bands:
+    """The eight bands at one temperature, each measured when it is first asked for."""
+
+    def __init__(self, corner, folder, points, count=8):
+        self.corner, self.folder, self.points, self.count = corner, pathlib.Path(folder), points, count
+        self.measured = {}
+
+    def __len__(self):
+        return self.count
+
+    def __getitem__(self, band):
+        if not 0 <= band < self.count:
+            raise IndexError(band)
+        if band not in self.measured:
+            curve = osc.tuning_curves(self.corner, self.folder, bands=[band], points=self.points)[band]
+            self.measured[band] = model.Tuning(*curve)
+        return self.measured[band]
 
 
 def measure_drift(corner, folder, tunings, vpark, points=6):
     """Drift margin at this corner's process and supply, from bands and vpark measured at both ends.
 
     The corner's own tunings and vpark serve at its own temperature if that
-    is one of the ends.
+    is one of the ends. Elsewhere only the bands that the search and the
+    drift ask for are measured.
     """
     folder = pathlib.Path(folder)
     curves, parks = {}, {}
@@ -124,9 +142,11 @@ def measure_drift(corner, folder, tunings, vpark, points=6):
             curves[temp], parks[temp] = tunings, vpark
             continue
         other = at_temperature(corner, temp, folder)
-        measured = osc.tuning_curves(other, folder / f"osc_{temp:g}C", points=points)
-        curves[temp] = [model.Tuning(*measured[band]) for band in range(len(tunings))]
+        curves[temp] = Bands(other, folder / f"osc_{temp:g}C", points)
         parks[temp] = vpark_at(other, folder / f"vpark_{temp:g}C")
-        print(f"at {temp:g} C: vpark {parks[temp]:.3f} V, band 0 from {curves[temp][0].span[0] / 1e9:.4f} GHz, "
-              f"band 7 to {curves[temp][-1].span[1] / 1e9:.4f} GHz", flush=True)
-    return drift_margin(curves, parks, corner.window)
+        print(f"at {temp:g} C: vpark {parks[temp]:.3f} V", flush=True)
+    worst = drift_margin(curves, parks, corner.window)
+    for temp, bands in curves.items():
+        if isinstance(bands, Bands):
+            print(f"at {temp:g} C: bands {sorted(bands.measured)} measured", flush=True)
+    return worst

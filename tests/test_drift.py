@@ -27,9 +27,8 @@ def hand_margin(shift_hot, shift_cold, vpark_hot, vpark_cold):
     worst = np.inf
     for first, second in ((drift.HOT, drift.COLD), (drift.COLD, drift.HOT)):
         at_park = [centre + GAIN * (vparks[first] - 0.85) for centre in centres[first]]
-        for boundary in at_park[1:]:
-            if not drift.COVERAGE[0] <= boundary <= drift.COVERAGE[1]:
-                continue
+        own = max(code for code in range(8) if at_park[code] >= 2.4e9)
+        for boundary in (at_park[own], at_park[own + 1]):
             for target in (boundary - drift.OFFSET, boundary + drift.OFFSET):
                 band = max(code for code in range(8) if at_park[code] >= target)
                 for share in np.linspace(0, 1, drift.RAMP_STEPS):
@@ -39,7 +38,7 @@ def hand_margin(shift_hot, shift_cold, vpark_hot, vpark_cold):
     return worst
 
 
-@pytest.mark.parametrize("shift_hot, shift_cold", [(-0.004, 0.002), (0.002, -0.004)])
+@pytest.mark.parametrize("shift_hot, shift_cold", [(-0.004, 0.002), (0.002, -0.004), (0.0, 0.0)])
 def test_drift_margin_against_straight_lines(shift_hot, shift_cold):
     tunings = {drift.HOT: bands(shift_hot), drift.COLD: bands(shift_cold)}
     vparks = {drift.HOT: 1.19, drift.COLD: 1.21}
@@ -56,6 +55,23 @@ def test_drift_margin_turns_negative_when_the_lock_leaves_the_window():
     result = drift.drift_margin(tunings, {drift.HOT: 1.2, drift.COLD: 1.2}, WINDOW)
     print(f"  2.4% swing: margin {result.margin * 1e3:.1f} mV")
     assert result.margin < 0
+
+
+def test_bands_are_measured_once_and_on_demand(monkeypatch):
+    calls = []
+
+    def curves(corner, folder, bands, points):
+        calls.extend(bands)
+        return {band: (VCTRL, 2.4e9 * 1.015 ** (3 - band) + GAIN * (VCTRL - 0.85)) for band in bands}
+
+    monkeypatch.setattr(drift.osc, "tuning_curves", curves)
+    bands = drift.Bands(types.SimpleNamespace(), "unused", 6)
+    result = drift.drift_margin({drift.HOT: bands, drift.COLD: bands}, {drift.HOT: 1.2, drift.COLD: 1.2}, WINDOW)
+    print(f"  bands measured {sorted(set(calls))}, each once: {len(calls) == len(set(calls))}, "
+          f"margin {result.margin * 1e3:.1f} mV")
+    assert len(calls) == len(set(calls)) and len(calls) < 8
+    with pytest.raises(IndexError):
+        bands[8]
 
 
 def test_drift_needs_two_temperatures():
