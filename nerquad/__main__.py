@@ -10,6 +10,8 @@ BENCHES = {
     "model": "nerquad.characterise",
     "loop": "nerquad.loop",
     "logic": "nerquad.logic",
+    "settle": "nerquad.settle",
+    "cycles": "nerquad.cycles",
 }
 
 

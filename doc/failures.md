@@ -16,6 +16,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Leaking divider switch.** A low-threshold pfet as the divider switch raised the power-down current to 110 nA at ss_hot. A standard-threshold pfet brought it back to 17 nA.
 
+**Park voltage for a rising tuning curve.** With the oscillator's gain now positive, a band search that ends in the lowest band still fast at vdd/3 left most lock points below the window. The park divider now taps two thirds of vdd (1.189 V at tt, 1.130 V at ss_hot and 1.249 V at ff_cold, schematic, bias bench).
+
 ## Loop model
 
 **Cached step never used.** The model compared the interval with the cached step after a subtraction that rounding made unequal, so every interval recomputed the matrix exponential and a 2 us run took 0.5 s. The step length is now taken directly and lands exactly on event times.
@@ -46,11 +48,29 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Too little tank capacitance.** The first draft oscillated at 5.3 GHz because the devices gave only 0.2 pF differential. Wider long-channel pairs made the frequency move 6% per 0.15 V of swing. Fixed nfet gate capacitors and a pair of L = 0.3 um fixed both.
 
-**Varactor slope.** A pfet_01v8 varactor with its gate biased at vss was flat at the low end of the window (70% slope spread). A pfet_01v8_lvt varactor with 0.12·vdd of gate bias and a 1.8 pF coupling MIM gives 17 to 21% over the corners.
+**Varactor slope.** A pfet_01v8 varactor with its gate biased at vss was flat at the low end of the window (70% slope spread). A pfet_01v8_lvt varactor with 0.12·vdd of gate bias and a 1.8 pF coupling MIM gave 17 to 21% over the corners, but the specification names pfet_01v8, and the gate network settled in about 0.5 us (see the start charge and slope notes below for the present varactor).
 
-**Tuning history.** Stepping vctrl through one long transient gave curves that depended on the step history by 3 to 4 MHz, because a vctrl step couples onto the varactor gates, which recover through 200 kOhm in about 0.4 us. Every tuning point now starts from its own operating point.
+**Tuning history.** Stepping vctrl through one long transient gave curves that depended on the step history by 3 to 4 MHz, because a vctrl step couples onto the varactor gates, which recovered through 200 kOhm in about 0.4 us. Every tuning point then started from its own operating point, until the gates settled in nanoseconds (see ramped tuning curves below).
 
-**Bank off-state bias.** Plates of off units biased at vdd put 2.45 V across the off switch. They now sit at vdd/2 with clamps for fast turn-on, and each bit's divider has its own en return switch, because a shared one joined the dividers.
+**Bank off-state bias.** Plates of off units biased at vdd put 2.45 V across the off switch. They were then set at vdd/2 by a divider for each bit, with clamps for fast turn-on, and each divider had its own en return switch, because a shared one joined the dividers (see slow plate bias below for the present bias).
+
+**Supply pushing of the first core.** With the tail at the bottom and regular pfets on top, the tank's DC level followed vdd, the tail left saturation at ss_hot and ff_cold, and the swing was voltage-limited, which gave -239 MHz/V at tt. The tail source now sits at the top, the cross-coupled pfets are low-Vt in a well on the tail, and every DC level of the core is referred to vss. A first version of that core with a plain nfet mirror still pushed -55 MHz/V at tt and -59 MHz/V at ss_hot (scratch transients of the osc deck at 1.755 and 1.845 V), because the tail current rose 2.1% for 5% of supply and the frequency falls 0.1% for each 1% of current. A cascoded mirror and narrower pfets brought it to -29 to -33 MHz/V over the corners (osc bench). Most of what is left comes through the bias block's own 20 uA, which rises 1.1% over the same step.
+
+**Lossy accumulation capacitors.** pfet_01v8 devices with their well on vss, meant as fixed tank capacitance in accumulation, have a Q of 2.4 at 2.4 GHz in the kit's model, and the oscillator did not start (scratch .ac and transient at tt). The fixed capacitance is now nfet_01v8_lvt gate, whose Q is above 500.
+
+**Varactor slope with long gates.** A pfet_01v8 varactor of l = 0.5 with its gates at 0.93 of the tail voltage gave a slope spread of 37 to 41% over the corners (scratch sweeps at tt, ss_hot and ff_cold). At l = 0.35 the accumulation-to-depletion edge is wider and lies higher, so the gates now return to the tail itself, which puts the edge in the window at every corner, and the spread is 27 to 32%.
+
+**Slow plate bias.** Bank plates biased through 40 kOhm from a divider of about 50 kOhm settled over some 40 ns after the start, because the swing rectifies at the switches' junctions, and moved the frequency by about 60 ppm between 20 and 100 ns (scratch transient at tt, band 3). The plates now return to the output of a band driver that runs from the tail, and the frequency settles within about 20 ns.
+
+**Band driver latched half on.** When the switch gates were driven from the plate-bias node, the plate resistors and the clamps loaded that node into a stable state with both at about 0.85 V, and every unit was half on in the operating point. The switch gates now have their own inverter pair from the band input.
+
+**Bank switch oxide.** With the switch gates at vdd and the on plates held at vss, the plate ripple of about 35 mV put more than vdd across an on switch's gate at ff_cold. The band drivers now run from the tail, so an on switch sees about 1.3 V.
+
+**Ramped tuning curves.** A tuning curve taken on one 20 ns ramp of vctrl read up to 1.7 MHz low against separate runs, because the frequency lags vctrl by about 0.6 ns, and the error halved with a ramp of half the rate (scratch runs at tt). The bench now ramps up and back down and takes the mean, which agrees with separate runs from their own start within 0.5 MHz.
+
+**Operating point through 1 TOhm.** A control voltage set in the operating point through 1 TOhm came out 0.7% low, because the junctions' gmin of the filter's switches draws against it. The bench now sets it through 1 GOhm.
+
+**Start charge on a floating filter.** When the swing builds up, the varactors move about 40 fC into vctrl, from their rectification and from the drop of the tail that biases their gates. On the whole filter, floating as in the loop run, this charge leaves through R1 with a time constant near 30 ns, and the frequency moved by -15, -101 and +174 ppm between 20 ns and 1 us at tt, ss_hot and ff_cold (osc bench, lock band and lock point). Both parts scale with the varactor's own C-V slope, and their balance changes with the corner, so a bias that cancels them at one corner fails at another. The drift row therefore holds vctrl through the filter's R3 and C3 with the pump's side held, where this charge settles within about 7 ns, and the oscillator's own nodes are what it measures.
 
 ## Behavioural closure
 
@@ -88,6 +108,16 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Ripple read at the ends of the spur window.** The ripple measurement took out the filter's drift by interpolating the mean of each reference period between period centres and held the end means flat beyond them, so a settling ramp read as ripple in the first and last half periods: a 0.5 mV tone on a ramp of 1 V/us read 0.45 mV in the pytest case. The drift is now carried on along the nearest pair of centres.
 
+**Pulses cut by the clocks.** up was NAND3(rulate, qup, endb), so it ended when the delayed reference fell 5 ns after its edge, and dn 3.3 ns after the feedback edge. Each gate now starts on its delayed clock and then holds on its own output until the common end, so only the flip-flops end a pulse. The detector runs stay linear to ±5 ns (240 uA at +5 ns and -242 uA at -5 ns at tt, 48 uA/ns near zero) and lose the edge that falls in the reset at ±9 ns (schematic, `signoff sim signoff/nerquad.toml pump --corner tt`).
+
+**Compensation of the old pump's skew.** After the pump was turned round so that up drives the source, the static phase error with the output held was 12 ps at tt. The dn delay chain's last pfet was 4 um against 5 um on the up side, which had balanced the old pump's slower source path. Both chains now match, and the sink path has three stages as the source path has.
+
+**Static phase error over mismatch at ss_hot.** The second review's 31.6 ps came from three causes, found by shifting each device's threshold by 5 mV in a held-output run at ss_hot and weighting by its mismatch sigma (scratch decks, schematic). The replica pairs' ratio (xrsink 4.2 ps, xrsource 3.6 ps sigma) acted through the dump follower, whose 0.35 mS turned the idle difference of sink and source into an offset of dump from vpump that every switch transfer carried into vpump. The slow edge of the end delay cell made each output's end depend on its own pfet (2.8 ps each side). The start chains added 2.2 ps each side. A servo now trims the source until both currents cancel on dump, the end is sharpened by two inverters shared by both outputs, and the start chains and output stages are wider on the edges that set the pulse. The 30 fixed seeds of the match bench then gave 13.4 ps at worst (sample 9, mean 5.8 ps, sigma of each point 3.3 to 4.1 ps; schematic, `signoff sim signoff/nerquad.toml match --corner ss_hot`).
+
+**Wider switches against the filter.** Doubling the steering switches halved their mismatch term, but their gate charge dipped the filter's 0.7 pF C2 by 13 mV during each pulse, and at the top of the window the source's current follows vpump, so the static phase error with the filter at tt reached -15 ps against about 0 with the output held (scratch runs of 150 and 400 ns). The switches are back at 40 and 10 um, and half-size dummies on vpump, driven with the dump switches, take back the gate charge. The dip fell to 4 mV and the error to -6.4 ps.
+
+**Servo too fast.** With 5 pF on the trim node the servo settled a 2 uA step in about 0.35 us, a unity gain near 450 kHz and inside the low end of the loop band. 20 pF puts it near 100 kHz (2 to 4 us at the three corners, scratch step decks).
+
 ## Loop
 
 **Filter values of the plan loaded by R3 and C3.** With the plan's values (R1 21 kOhm, C1 14 pF, C2 0.6 pF, R3 5 kOhm, C3 1.9 pF, 200 uA, 62 MHz/V), the model gives 1.43 MHz and 44 degrees with the whole network solved, and 1.72 MHz and 65 degrees only when C3 is left out. The filter now has separate vpump and vctrl ports, the pump runs at 500 uA, and the values were chosen on the loaded network.
@@ -121,3 +151,13 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Hold resistor in the noise.** The 1 GOhm resistor that holds the filter's DC level in the baseband deck set 4.8% of the varactor drive's noise at 1 kHz at tt, because C1's impedance there is a few MOhm. It is now noiseless (noisy=0), and every element of a noise bench outside the blocks must stay below 0.1% of the output noise or the run fails.
 
 **Charging current from the operating point.** Taking each switching node's charging current from the DC current at its switching point gave 1 uA for the buffer's AC-coupled gate (tt), which its coupling capacitor charges and no device does, and so 4 ps for that one edge. The charge per volt now comes from the node's capacitance at 1 GHz times the slope of the run, with the node's conductance from the same small-signal run.
+
+## Benches and CI
+
+**Divider bench voided by its own fault.** With the slave latch clocked on the master's phase (tests/faults/slave_phase.patch), the divider oscillates by itself near 2.6 GHz with 0.16 V of swing, and clk_i gives six rises where the bench measures twelve. The bench quit on the missing pin edge, which voids the run, so quadrature_corners gave no value, and signoff does not count a void run as a catch. The bench now counts the pin rises first and leaves quad_error_out_ps unprinted when they fall short, so the core's error fails the row: 173 ps at tt, 168 ps at ss_hot and 207 ps at ff_cold (schematic, `signoff sim signoff/nerquad.toml divider --samples 0` on a patched copy at each corner).
+
+**Coarse steps in the settling run.** With the step limit at 200 ps in place of 50 ps, the first error of the settling run read 281 ps in place of 299 ps and the record differed by up to 18 ps, because the integrator's feedback edge gives the simulator no breakpoint and it stepped over part of the edge. The run keeps 50 ps, where its lock figures lie within 2 ps of a 25 ps run (scratch settle runs at tt on the first-cut pump, with a stand-in for the tuning dynamics, schematic).
+
+**Ten-cycle run off lock.** On the first-cut oscillator the ten-cycle run's feedback clock ran about 900 ppm fast at the probe's lock point, because the varactor gates were still settling, so the phase error fell by 10 ps a cycle whatever the pump did (cycles bench at tt, schematic). The correction sign is therefore taken from the charge that reaches C1, with the probe's gain and the preset error, and not from the trend of the error.
+
+**Settling run stopped on a creeping error.** Stopped by the loop rows' rule (within 10% of the step about the mean of the last 20 cycles), the settling run ended at 420 ns with the error still creeping through the last 20 cycles, and printed 35 ps and 63 ppm. Run on to 1.5 us, the same run crept from -35 ps to +11 ps (settle bench at tt on the oscillator and pump under repair, schematic). The run now stops once the error holds within 2% of the step over the last 20 cycles, which it did at 620 ns with 20 ps and 42 ppm.
