@@ -10,6 +10,7 @@ import numpy as np
 import scipy.optimize
 
 from nerquad import cold_start, drift, icarus, measure, model, noise, osc, spice
+from nerquad import pump as pump_bench
 from nerquad.plant import PlantCase
 
 F_TARGET = 2.4e9
@@ -17,6 +18,7 @@ F_REF = 100e6
 FIRST_CUT = model.Filter(10e3, 60e-12, 1.2e-12, 6e3, 1.2e-12)
 FIT_DECADES = 1.0
 STEP = 300e-12
+DETECTOR_LINEAR = 5e-9
 STEP_CYCLES = 200
 
 # Detector timing run: a clean cycle, then lags and leads of rising size in turn
@@ -55,6 +57,7 @@ class Characterisation:
     park_tau: float = None
     start_delay: float = None
     ref_ok_delay: float = None
+    detector: tuple = None
 
     @property
     def window_position(self):
@@ -251,8 +254,14 @@ def filter_impedance(corner, folder, band, v_lock):
 
 
 def measured_margins(loop, impedance, v_lock):
-    """Bandwidth and phase margin with the measured transimpedance in place of the fitted filter."""
+    """Bandwidth and phase margin with the measured impedances in place of the fitted filter.
+
+    Only the frequencies at which the pump's admittance is measured too are taken.
+    """
     freq, z_in, z_trans = impedance
+    if loop.admittance is not None:
+        inside = (freq >= loop.admittance.freq[0]) & (freq <= loop.admittance.freq[-1])
+        freq, z_in, z_trans = freq[inside], z_in[inside], z_trans[inside]
     return model.margins(freq, loop.open_loop(freq, v_lock, impedance=(z_in, z_trans)))
 
 
@@ -284,16 +293,21 @@ def fit_loop(corner, folder):
     band = model.search_band(tunings, F_TARGET, vpark)
     v_lock = tunings[band].lock_point(F_TARGET)
     print(f"band {band}, lock at {v_lock:.3f} V", flush=True)
-    dynamics = {"pole_hz": None, "zero_hz": None}
+
+    # Measure the tuning's pole and zero and the pump's admittance at the lock point
+    dynamics = osc.tuning_dynamics(corner, folder / "dynamics", band, v_lock)
+    admittance = model.Admittance(*pump_bench.output_admittance(corner, folder / "admittance", v_lock))
+    pole_zero = model.Dynamics(dynamics["pole_hz"], dynamics["zero_hz"])
 
     # Fit the filter to its impedance with the real loads near the crossover
     impedance = filter_impedance(corner, folder / "filter", band, v_lock)
-    measured = model.Loop(FIRST_CUT, pump, tunings[band], both_on=detector["both_on"])
+    measured = model.Loop(FIRST_CUT, pump, tunings[band], both_on=detector["both_on"], dynamics=pole_zero,
+                          admittance=admittance)
     crossover, _ = measured_margins(measured, impedance, v_lock)
     fit_band = (crossover / 10 ** FIT_DECADES, crossover * 10 ** FIT_DECADES)
     fitted, fit_error = model.fit_filter(*impedance, FIRST_CUT, fit_band)
-    loop = model.Loop(fitted, pump, tunings[band], both_on=detector["both_on"],
-                      dynamics=model.Dynamics(dynamics["pole_hz"], dynamics["zero_hz"]))
+    loop = model.Loop(fitted, pump, tunings[band], both_on=detector["both_on"], dynamics=pole_zero,
+                      admittance=admittance)
     return Characterisation(corner=corner, tunings=tunings, pump=pump, vpark=vpark,
                             both_on=detector["both_on"], sample_delays=detector["sample_delays"],
                             band=band, v_lock=v_lock, impedance=impedance, filter=fitted,
@@ -311,6 +325,7 @@ def characterise(corner, folder):
     result.start_delay = start["bias_start"]
     result.park_tau = start["park_tau"]
     result.ref_ok_delay = start["ref_ok_delay"]
+    result.detector = pump_bench.detector_characteristic(corner, folder / "detector", vhold=result.v_lock)
     return result
 
 
@@ -396,7 +411,15 @@ def report(result):
     spice.emit("lock_range_centre_offset_mv", 1e3 * (0.5 * (low + high) - centre))
     spice.emit("lock_range_margin_mv", 1e3 * min(low - window_low, window_high - high))
 
-    # Detector, start-up and filter
+    # Tuning dynamics
+    spice.emit("fast_to_static", loop.dynamics.ratio)
+    spice.emit("tuning_pole_mhz", loop.dynamics.pole_hz / 1e6)
+
+    # Detector against the pump's measured characteristic, start-up and filter
+    offsets, currents = result.detector
+    gap = 100 * np.abs(model.detector_current(result.pump, v_lock, offsets, F_REF, result.both_on) - currents) / abs(icp)
+    spice.emit("detector_gap_pct", float(np.max(gap)))
+    spice.emit("detector_gap_5ns_pct", float(np.max(gap[np.abs(offsets) <= DETECTOR_LINEAR])))
     spice.emit("both_on_ns", result.both_on * 1e9)
     spice.emit("window_up_ns", (result.sample_delays[0] - result.both_on) * 1e9)
     spice.emit("window_dn_ns", (result.sample_delays[1] - result.both_on) * 1e9)
