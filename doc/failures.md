@@ -30,6 +30,10 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Matrix exponentials on every core.** The event-driven model's 7 by 7 matrix exponentials took 5 ms each instead of 25 us when numpy had started OpenBLAS on all threads, because the tests imported numpy before nerquad set one thread, and a 2 us run took 6.8 s. tests/conftest.py now sets one thread before numpy loads.
 
+**Filter fit against the new pump's idle output.** With the pump that sources on up, the five-element fit still misses the measured impedance by 5.2% near 6 MHz, within a decade of the 1.86 MHz crossover (model bench at tt on commit 5fd0e00, schematic). Taken apart, the vctrl node is a clean 1.11 pF, but the shunt at vpump moves from 1.92 pF at 10 kHz to 1.76 pF at 1 MHz and 2.08 pF at 10 MHz, with -8.5 uS near 6 to 10 MHz, so the idle pump's output is active there and no passive five-element network follows it. A sixth element, a pole on that shunt, brings the fit to 2% but trades R3 against C3, which the band cannot tell apart. The fit's loop figures stay within 0.01 MHz and 0.9 degrees of those from the measured impedance, and the row filter_fit is left to show the miss.
+
+**Detector beyond its linear range.** The model's type-4 detector ends both pulses both_on after the later edge and takes the next edge at once. The pump's characteristic loses the edge that falls in the reset at ±9 ns, where it gives 228 uA against the model's 460 uA, so the largest gap is 46% of Icp, and 2.7% within ±5 ns (model bench at tt on commit 5fd0e00). The model does not carry that loss, which matters only in frequency acquisition.
+
 ## Dividers and reference receiver
 
 **Chain bench driver too weak.** An inv_1 and inv_4 driver into 100 fF swung only 1.29 V at 1.2 GHz at ss_hot, and the divider seemed to stop at 1.8 GHz. The driver was the limit. An inv_2 and inv_8 driver swings rail to rail, and the chain then divides up to 2.2 GHz.
@@ -133,6 +137,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **A run lost for a missing vector.** The model is started from the transistors' filter state, including C1's top plate, but the deck did not save that node, and the bench failed after the 52-minute run. The bench now checks the saved vectors on its first short pre-run.
 
 **Loop run near its time limit.** The whole transistor deck took 52 minutes at tt and did not finish in 60 at ff_cold while other benches shared the machine. A 40 ns profile gave 4.0 Newton iterations a step, with 75% of the time in device evaluation, and the PFD's two lock-window chains of kit delay cells and flops were 26% of the deck's 720 transistors (a run without them took 30% less time). Each chain of six kit delay cells is now four inverters of l = 0.9 um, whose delay after the replica cell is within 4% of the old chain at tt, ss_hot and ff_cold (schematic, a chain deck of both at each corner). The pump bench still gives no window fault at any corner, and the tt loop run's ngspice CPU fell from 2858 s to 2317 s with the same lock figures (schematic, `signoff sim signoff/nerquad.toml loop --corner tt` before and after).
+
+**Margin lost to the new pump's output capacitance.** The pump that sources on up adds about 1.4 pF at vpump, against 0.5 pF before, so the first loop's filter (R1 five units, C1 60 pF, C2 0.7 pF, R3 6 kOhm, C3 0.6 pF) gave 2.0 MHz and 49.8 degrees at ss_hot at the lock point, and 47.4 degrees at the worst of the lock points the band search can leave (trial model bench runs on the oscillator and pump branches, schematic). R1 is now four units, C1 36 units (73 pF) and C2 and C3 12 um squares, and the model bench gives 1.86 MHz and 66.3 degrees at tt, 1.79 MHz and 62.4 degrees at ss_hot and 2.00 MHz and 66.0 degrees at ff_cold (commit 5fd0e00, `signoff sim signoff/nerquad.toml model --corner CORNER`, model from schematic benches).
 
 ## Calibration logic
 
