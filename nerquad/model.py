@@ -103,14 +103,14 @@ def _complex_data(freq, z_in, z_trans):
 
 
 def fit_filter(freq, z_in, z_trans, guess, band, bound=math.inf, max_evaluations=2000):
-    """Fit R1, C1, C2, R3, C3 to .ac data of Z_in and Z_trans.
+    """Fit R1, C1, C2, R3, C3 to .ac data of Z_in and Z_trans inside band = (low, high) in Hz.
 
     Least squares on log(Z_model / Z_measured), whose real part is the
     log of the magnitude ratio and whose imaginary part is the phase
-    difference, so every frequency and both curves weigh alike.
-    Returns the fitted Filter and the worst |Z_model / Z_measured - 1|
-    over the measured points inside band = (low, high) in Hz, which must
-    hold at least five points, and raises if that exceeds bound.
+    difference, so every frequency and both curves weigh alike. Only the
+    measured points inside the band count, at least five. Returns the
+    fitted Filter and the worst |Z_model / Z_measured - 1| there, and
+    raises if that exceeds bound.
     """
     freq, z_in, z_trans = _complex_data(freq, z_in, z_trans)
     low, high = band
@@ -119,6 +119,7 @@ def fit_filter(freq, z_in, z_trans, guess, band, bound=math.inf, max_evaluations
         raise ModelError(f"fewer than five measured points lie from {low:.3g} Hz to {high:.3g} Hz")
     if not isinstance(guess, Filter):
         guess = Filter(*guess)
+    freq, z_in, z_trans = freq[inside], z_in[inside], z_trans[inside]
 
     def residual(log_values):
         model = Filter(*np.exp(log_values))
@@ -135,9 +136,9 @@ def fit_filter(freq, z_in, z_trans, guess, band, bound=math.inf, max_evaluations
         raise ModelError(f"filter fit failed: {result.message}")
     fitted = Filter(*np.exp(result.x))
 
-    # Worst relative error of both curves inside the band
-    worst = max(np.max(np.abs(fitted.input_impedance(freq[inside]) / z_in[inside] - 1.0)),
-                np.max(np.abs(fitted.transimpedance(freq[inside]) / z_trans[inside] - 1.0)))
+    # Worst relative error of both curves
+    worst = max(np.max(np.abs(fitted.input_impedance(freq) / z_in - 1.0)),
+                np.max(np.abs(fitted.transimpedance(freq) / z_trans - 1.0)))
     if not worst <= bound:
         raise ModelError(f"the filter fit misses the measured impedance by {100 * worst:.1f}% "
                          f"from {low:.3g} Hz to {high:.3g} Hz, more than {100 * bound:.1f}%")
@@ -286,6 +287,7 @@ class Pump:
         self.vpump = vpump
         self.up_amps = up
         self.dn_amps = dn
+        self.full_scale = float(max(np.max(np.abs(up)), np.max(np.abs(dn))))
         self._points = [float(v) for v in vpump]
         self._up = [float(a) for a in up]
         self._dn = [float(a) for a in dn]
@@ -338,6 +340,41 @@ def detector_current(pump, v, offsets, f_ref, both_on):
     return f_ref * (pump.up(v) * up_time + pump.dn(v) * dn_time)
 
 
+class Admittance:
+    """Pump output admittance at vpump, measured by .ac with up alone and with dn alone conducting.
+
+    In lock both conduct for the both-on time of every reference period, so
+    the loop sees their sum weighted by that duty. Between the measured
+    frequencies it is interpolated linearly in log frequency. Beyond them
+    the end point's conductance and capacitance are held, because the
+    noise shaping runs a decade past the .ac sweep on either side, where
+    the shunt's duty share is a small part of the filter's admittance.
+    """
+
+    def __init__(self, freq, up, dn):
+        freq = np.asarray(freq, dtype=float)
+        up = np.asarray(up, dtype=complex)
+        dn = np.asarray(dn, dtype=complex)
+        if freq.ndim != 1 or freq.size < 2 or up.shape != freq.shape or dn.shape != freq.shape:
+            raise ModelError("the admittance needs equal one-dimensional frequency, up and dn arrays")
+        if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+            raise ModelError("the admittance holds values that are not finite")
+        _laplace(freq)
+        if np.any(np.diff(freq) <= 0):
+            raise ModelError("the admittance's frequencies must rise strictly")
+        self.freq, self.up, self.dn = freq, up, dn
+
+    def conducting(self, f):
+        """Y_up + Y_dn at f in S, as conductance and capacitance interpolated in log f."""
+        f = np.asarray(f, dtype=float)
+        _laplace(f)
+        total = self.up + self.dn
+        log_f, log_grid = np.log(np.clip(f, self.freq[0], self.freq[-1])), np.log(self.freq)
+        conductance = np.interp(log_f, log_grid, total.real)
+        capacitance = np.interp(log_f, log_grid, total.imag / (2 * np.pi * self.freq))
+        return conductance + 2j * np.pi * f * capacitance
+
+
 def margins(freq, open_loop):
     """Unity-gain frequency (Hz) and phase margin (deg) of a sampled open loop, through control.
 
@@ -359,9 +396,10 @@ def margins(freq, open_loop):
 class Loop:
     """Charge-pump loop: pump, filter, oscillator band with its dynamics and a divider by n_div."""
 
-    def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9, dynamics=None):
+    def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9, dynamics=None, admittance=None):
         if int(n_div) != n_div or n_div < 1:
             raise ModelError("n_div must be a positive whole number")
+        self.admittance = admittance
         self.filter = filter
         self.pump = pump
         self.tuning = tuning
@@ -392,30 +430,41 @@ class Loop:
         """icp * kvco / n_div, positive for negative feedback."""
         return self.icp(v_lock) * self.kvco(v_lock) / self.n_div
 
-    def open_loop(self, f, v_lock, transimpedance=None):
-        """G(f) = icp * kvco * D(f) * Z_trans(f) / (n_div * j*2*pi*f).
+    def shunt(self, f):
+        """Pump admittance that the loop sees at vpump, both_on * f_ref * (Y_up + Y_dn), or zero."""
+        if self.admittance is None:
+            return np.zeros(np.shape(f), dtype=complex)
+        return self.both_on * self.f_ref * self.admittance.conducting(f)
+
+    def open_loop(self, f, v_lock, impedance=None):
+        """G(f) = icp * kvco * D(f) * Z_trans(f) / ((1 + Y(f) Z_in(f)) * n_div * j*2*pi*f).
 
         kvco is in Hz/V. The PFD gain icp/(2*pi) and the oscillator gain
         2*pi*kvco in rad/s/V each carry a 2*pi, and the two cancel. Both are
         signed, so G is negative feedback when up raises the frequency.
-        transimpedance, if given, replaces the filter's Z_trans at f.
+        Y is the pump's shunt at vpump. impedance, if given, is (Z_in,
+        Z_trans) at f in place of the fitted filter's.
         """
         s = _laplace(f)
-        z_trans = self.filter.transimpedance(f) if transimpedance is None else transimpedance
-        return self.gain(v_lock) * self.dynamics.response(f) * z_trans / s
+        if impedance is None:
+            z_in, z_trans = self.filter.input_impedance(f), self.filter.transimpedance(f)
+        else:
+            z_in, z_trans = impedance
+        return self.gain(v_lock) * self.dynamics.response(f) * z_trans / ((1 + self.shunt(f) * z_in) * s)
 
     def bandwidth_and_margin(self, v_lock, points_per_decade=400):
         """Unity-gain frequency f_c in Hz and phase margin 180 + arg G(f_c) in degrees."""
-        grid = np.logspace(math.log10(self.f_ref) - 6, math.log10(self.f_ref) + 1, 7 * points_per_decade + 1)
+        low, high = math.log10(self.f_ref) - 6, math.log10(self.f_ref) + 1
+        grid = np.logspace(low, high, int((high - low) * points_per_decade) + 1)
         return margins(grid, self.open_loop(grid, v_lock))
 
     def open_loop_system(self, v_lock):
-        """G(s) as a control.StateSpace."""
+        """G(s) as a control.StateSpace, without the pump's shunt, which is measured data."""
         integrator = control.tf([1.0], [1.0, 0.0])
         return control.series(self.filter.system(), self.dynamics.system(), integrator) * self.gain(v_lock)
 
     def closed_loop(self, v_lock):
-        """Closed-loop transfer functions as control.StateSpace objects.
+        """Closed-loop transfer functions as control.StateSpace objects, without the pump's shunt.
 
         reference: output phase over reference phase, N G/(1 + G), low-pass.
         oscillator: output phase over free-running oscillator phase, 1/(1 + G), high-pass.
@@ -600,6 +649,10 @@ def _crossing(propagator, state, inputs, f0, slope, remaining, h, iterations=60)
     raise ModelError(f"feedback edge not found in {iterations} iterations")
 
 
+PUMP_TOLERANCE = 0.02
+PUMP_SHORTEST_STEP = 1e-12
+
+
 class Core:
     """Event-driven loop: type-4 PFD with its flag samplers, pump, filter, oscillator and divider.
 
@@ -608,7 +661,9 @@ class Core:
     oscillator's start, or at most max_step. Between events the pump
     current is held at its value at the interval's start, the network is
     stepped exactly, and the oscillator is linearised about v_eff at the
-    start, phase += f(v0) h + df/dv(v0) (integral of v_eff - v0 h). The
+    start, phase += f(v0) h + df/dv(v0) (integral of v_eff - v0 h), and
+    the step is halved until the pump's current moves by at most 2% of its
+    largest value over it. The
     oscillator phase is kept as whole cycles plus a fraction, and a
     feedback edge is given each time it passes a whole multiple of n_div.
 
@@ -749,8 +804,16 @@ class Core:
         inputs = (current, self.vpark if parked else 0.0)
         propagator = self._propagators[parked]
 
-        # Step the network and the oscillator phase
+        # Step the network, halving the step where vpump moves the pump's current by more than
+        # its tolerance, so that a pump running into its rail stops there instead of passing it
         end, area = propagator.step(self.state, inputs, h)
+        while current and h > PUMP_SHORTEST_STEP:
+            moved = abs(self.pump.output(end[1], self.up, self.dn) - current)
+            if moved <= PUMP_TOLERANCE * self.pump.full_scale:
+                break
+            h *= 0.5
+            t_next = t + h
+            end, area = propagator.step(self.state, inputs, h)
         fb_edge = False
         if running:
             v0 = self.v_eff
