@@ -1,8 +1,6 @@
 * Nerquad LC oscillator
 
 .subckt vco vdd vss osc_p osc_n vctrl band0 band1 band2 en cal ibias
-* cal is left unconnected, because the varactor gates settle within nanoseconds without a start bias
-
 * mirror the 20 uA reference through a cascode
 * The resistor puts the lower reference device's drain near 0.25 V, and the mirror below the cascode sees
 * the same drain voltage, so the mirror's current moves by under 0.2% for a 5% supply step.
@@ -10,19 +8,41 @@ xrefcas ref_gate ibias ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.
 xref ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 14.5 kOhm at tt
 xrefres ibias ref_gate vss sky130_fd_pr__res_high_po w=1 l=40
-* 16 units of the reference, 320 uA into the tail diode
-xmircas tail_diode ibias mirror_mid vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xmirror mirror_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* 4 units of the reference, 80 uA into the tail diode
+xmircas tail_diode ibias mirror_mid vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirror mirror_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * tail source at the top
 * The core hangs from vdd through this source and returns to vss, so its DC levels are referred to vss
 * and the supply reaches the tank only through the source's output resistance.
-* A fifth of the tail, so the tail gate settles within a few ns of the start.
-xtaildiode tail_diode tail_diode vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+* a twentieth of the tail, three of its fingers
+xtaildiode tail_diode tail_diode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
 * 1.6 mA at a saturation voltage near 0.2 V, which leaves 0.1 V of margin at ss_hot and 1.67 V
-xtail tail tail_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=60 ad=174 as=179.8 pd=1217.4 ps=1257.98
+xtail tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=60 ad=174 as=179.8 pd=1217.4 ps=1257.98
 * minimum size, en low holds the tail off
 xtailoff tail_diode en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgateoff tail_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* filter the tail's gate
+* A 1% step of tail current moves the frequency by about 500 ppm, so the reference's and the mirrors' noise
+* is taken off the tail gate below the loop band. The pole lies near 6 kHz, where the resistor's own noise
+* at 2 MHz stays under a third of the tail device's.
+* four of 100 kOhm at tt
+xfilter1 tail_diode filter1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xfilter2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xfilter3 filter2 filter3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xfilter4 filter3 tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=100
+* about 60 pF, inverted from vdd, so the tail's drain-gate coupling moves the gate by under 0.1 mV at the start
+xfiltercap vdd tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1440 l=5 nf=72 ad=208.8 as=214.6 pd=1460.88 ps=1501.46
+
+* bypass the filter while cal is high
+* The gate then follows the diode within about 0.2 us of the bias, so it settles inside the 2 us that cal lasts
+* after en rises. The pfet carries the first volt of the fall from vdd, where the nfet is weak.
+xbypassn tail_diode cal tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypassp tail_diode cal_b tail_gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum size, it drives two small gates
+xcalinvp cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcalinvn cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cross-coupled pairs
 * The nfet width sets the tank's DC level near 0.75 V, where the divider's clock pair still switches at ss_hot.
@@ -98,6 +118,8 @@ cwiregp gate_p vss 10f
 cwiregn gate_n vss 10f
 * estimated wire load, tail to both pairs and the gate resistors
 cwiretail tail vss 20f
+* estimated wire load, tail gate and its filter
+cwiretailgate tail_gate vss 20f
 * estimated wire load, control wiring and the two varactor n-wells
 cwirec vctrl vss 50f
 
