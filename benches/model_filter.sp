@@ -8,14 +8,12 @@ xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* idle pump on the pump port
+* pump's reference device on icp
+xsinkicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+
+* The pump is left out because its idle output is measured on its own by pump_ac.sp.
 .param band=3 vlock=0.9
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
 vcal cal 0 0
-xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
 
 * filter with the oscillator's control input on vctrl
 xlf vdd 0 vpump vctrl vpark cal loop_filter

@@ -33,6 +33,10 @@ alter vtrimheld dc = $trim
 alter rtrimhold resistance = 1
 
 * admittance into the pump, the current it takes from vpump per volt
+ac dec 20 10k 100meg
+let yr = real(-i(vforce))
+let yi = imag(-i(vforce))
+wrdata pump_ac_idle.txt yr yi
 alter vup dc = $&vdd
 alter vupb dc = 0
 ac dec 20 10k 100meg

@@ -341,38 +341,51 @@ def detector_current(pump, v, offsets, f_ref, both_on):
 
 
 class Admittance:
-    """Pump output admittance at vpump, measured by .ac with up alone and with dn alone conducting.
+    """Pump output admittance at vpump, measured by .ac with the pump idle, with up alone and with dn alone on.
 
-    In lock both conduct for the both-on time of every reference period, so
-    the loop sees their sum weighted by that duty. Between the measured
-    frequencies it is interpolated linearly in log frequency. Beyond them
-    the end point's conductance and capacitance are held, because the
-    noise shaping runs a decade past the .ac sweep on either side, where
-    the shunt's duty share is a small part of the filter's admittance.
+    The idle pump loads vpump all the time. In lock both switches conduct
+    for the both-on time of every reference period, so the loop sees
+
+    Y = Y_idle + d (Y_up + Y_dn - 2 Y_idle),  d = both_on * f_ref.
+
+    Between the measured frequencies each curve is interpolated linearly
+    in log frequency as a conductance and a capacitance. Beyond them the
+    end point's conductance and capacitance are held, because the noise
+    shaping runs a decade past the .ac sweep on either side.
     """
 
-    def __init__(self, freq, up, dn):
+    def __init__(self, freq, up, dn, idle):
         freq = np.asarray(freq, dtype=float)
-        up = np.asarray(up, dtype=complex)
-        dn = np.asarray(dn, dtype=complex)
-        if freq.ndim != 1 or freq.size < 2 or up.shape != freq.shape or dn.shape != freq.shape:
-            raise ModelError("the admittance needs equal one-dimensional frequency, up and dn arrays")
-        if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        curves = [np.asarray(values, dtype=complex) for values in (up, dn, idle)]
+        if freq.ndim != 1 or freq.size < 2 or any(values.shape != freq.shape for values in curves):
+            raise ModelError("the admittance needs equal one-dimensional frequency, up, dn and idle arrays")
+        if not all(np.all(np.isfinite(values)) for values in curves):
             raise ModelError("the admittance holds values that are not finite")
         _laplace(freq)
         if np.any(np.diff(freq) <= 0):
             raise ModelError("the admittance's frequencies must rise strictly")
-        self.freq, self.up, self.dn = freq, up, dn
+        self.freq = freq
+        self.up, self.dn, self.idle = curves
 
-    def conducting(self, f):
-        """Y_up + Y_dn at f in S, as conductance and capacitance interpolated in log f."""
+    def _interpolate(self, values, f):
         f = np.asarray(f, dtype=float)
         _laplace(f)
-        total = self.up + self.dn
         log_f, log_grid = np.log(np.clip(f, self.freq[0], self.freq[-1])), np.log(self.freq)
-        conductance = np.interp(log_f, log_grid, total.real)
-        capacitance = np.interp(log_f, log_grid, total.imag / (2 * np.pi * self.freq))
+        conductance = np.interp(log_f, log_grid, values.real)
+        capacitance = np.interp(log_f, log_grid, values.imag / (2 * np.pi * self.freq))
         return conductance + 2j * np.pi * f * capacitance
+
+    def conducting(self, f):
+        """Y_up + Y_dn - 2 Y_idle at f in S, what the switches add while both conduct."""
+        return self._interpolate(self.up + self.dn - 2 * self.idle, f)
+
+    def idle_admittance(self, f):
+        """Y_idle at f in S."""
+        return self._interpolate(self.idle, f)
+
+    def idle_capacitance(self, f):
+        """Capacitance of the idle pump at one frequency, Im(Y_idle) / (2 pi f)."""
+        return float(np.imag(self.idle_admittance(float(f)))) / (2 * np.pi * float(f))
 
 
 def margins(freq, open_loop):
@@ -401,6 +414,8 @@ class Loop:
             raise ModelError("n_div must be a positive whole number")
         self.admittance = admittance
         self.filter = filter
+        self._time_filter = None
+        self.idle_crossover = None
         self.pump = pump
         self.tuning = tuning
         self.dynamics = dynamics or Dynamics()
@@ -431,10 +446,33 @@ class Loop:
         return self.icp(v_lock) * self.kvco(v_lock) / self.n_div
 
     def shunt(self, f):
-        """Pump admittance that the loop sees at vpump, both_on * f_ref * (Y_up + Y_dn), or zero."""
+        """Pump admittance that the loop sees at vpump, Y_idle + both_on * f_ref * (Y_up + Y_dn - 2 Y_idle), or zero."""
         if self.admittance is None:
             return np.zeros(np.shape(f), dtype=complex)
-        return self.both_on * self.f_ref * self.admittance.conducting(f)
+        return self.admittance.idle_admittance(f) + self.both_on * self.f_ref * self.admittance.conducting(f)
+
+    @property
+    def time_filter(self):
+        """The filter of the time-domain model, with the idle pump as a capacitance on C2.
+
+        The state-space model cannot hold a measured admittance, so it takes
+        the idle pump's capacitance at the crossover of the exact loop at
+        the lock point, and leaves out its conductance and the switches'
+        share while both conduct. The frequency-domain figures use the
+        whole measured shunt.
+        """
+        if self.admittance is None:
+            return self.filter
+        if self._time_filter is None:
+            crossover, _ = self.bandwidth_and_margin(self.lock_point())
+            idle = self.admittance.idle_capacitance(crossover)
+            if not self.filter.c2 + idle > 0:
+                raise ModelError(f"the idle pump's capacitance of {idle * 1e12:.3f} pF at {crossover / 1e6:.2f} MHz "
+                                 f"leaves C2 without a positive value")
+            r1, c1, c2, r3, c3 = self.filter.values()
+            self._time_filter = Filter(r1, c1, c2 + idle, r3, c3)
+            self.idle_crossover = crossover
+        return self._time_filter
 
     def open_loop(self, f, v_lock, impedance=None):
         """G(f) = icp * kvco * D(f) * Z_trans(f) / ((1 + Y(f) Z_in(f)) * n_div * j*2*pi*f).
@@ -459,12 +497,12 @@ class Loop:
         return margins(grid, self.open_loop(grid, v_lock))
 
     def open_loop_system(self, v_lock):
-        """G(s) as a control.StateSpace, without the pump's shunt, which is measured data."""
+        """G(s) as a control.StateSpace on the time-domain filter, the idle pump on C2."""
         integrator = control.tf([1.0], [1.0, 0.0])
-        return control.series(self.filter.system(), self.dynamics.system(), integrator) * self.gain(v_lock)
+        return control.series(self.time_filter.system(), self.dynamics.system(), integrator) * self.gain(v_lock)
 
     def closed_loop(self, v_lock):
-        """Closed-loop transfer functions as control.StateSpace objects, without the pump's shunt.
+        """Closed-loop transfer functions as control.StateSpace objects on the time-domain filter.
 
         reference: output phase over reference phase, N G/(1 + G), low-pass.
         oscillator: output phase over free-running oscillator phase, 1/(1 + G), high-pass.
@@ -478,7 +516,7 @@ class Loop:
         return {
             "reference": control.feedback(open_loop, 1.0) * self.n_div,
             "oscillator": sensitivity,
-            "pump": control.series(self.filter.system(), oscillator_phase, sensitivity),
+            "pump": control.series(self.time_filter.system(), oscillator_phase, sensitivity),
             "control": control.series(oscillator_phase, sensitivity),
             "error": sensitivity,
         }
@@ -516,10 +554,18 @@ def search_band(tunings, f_target, v_park, bits=3):
     """
     if len(tunings) != 2 ** bits:
         raise ModelError(f"{bits} bits need {2 ** bits} tuning curves, not {len(tunings)}")
+    return search_codes(lambda code: tunings[code].frequency(v_park), f_target, bits)
+
+
+def search_codes(frequency_at_park, f_target, bits=3):
+    """The same search on frequency_at_park(code), the oscillator's frequency at v_park in one band.
+
+    Only the codes the search tries are asked for, one a bit.
+    """
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if tunings[trial].frequency(v_park) >= f_target:
+        if frequency_at_park(trial) >= f_target:
             code = trial
     return code
 
@@ -934,7 +980,7 @@ def simulate(loop, t_stop, vctrl0=None, state0=None, ref_first_edge=None, fb_pha
             return nominal + step_s
         return nominal
 
-    core = Core(loop.filter, loop.pump, [loop.tuning], loop.n_div, loop.f_ref, loop.both_on,
+    core = Core(loop.time_filter, loop.pump, [loop.tuning], loop.n_div, loop.f_ref, loop.both_on,
                 reference_edge, dynamics=loop.dynamics, state0=state0, fb_phase0=fb_phase0,
                 max_step=max_step)
 

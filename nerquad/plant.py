@@ -47,7 +47,9 @@ class PlantCase:
     first. pump holds vpump, up and dn lists, the currents into vpump
     with up alone and with dn alone asserted. dynamics holds pole_hz and
     zero_hz of the tuning (None for none) with static_gain and fast_gain
-    at the point where they were measured. sample_delay holds the flag
+    at the point where they were measured. filter holds the time-domain
+    model's values, whose c2 carries the idle pump's capacitance at the
+    loop's crossover. sample_delay holds the flag
     samplers' delays after the reference edge (up) and the feedback edge (dn).
     """
 
@@ -167,7 +169,7 @@ class PlantCase:
             pump={"vpump": result.pump.vpump.tolist(), "up": result.pump.up_amps.tolist(),
                   "dn": result.pump.dn_amps.tolist()},
             both_on=result.both_on,
-            filter=dict(zip(Filter.NAMES, result.filter.values())),
+            filter=dict(zip(Filter.NAMES, result.loop.time_filter.values())),
             vpark=result.vpark,
             park_tau=result.park_tau,
             sample_delay={"up": result.sample_delays[0], "dn": result.sample_delays[1]},

@@ -395,21 +395,22 @@ def detector_runs(corner, folder=None, vhold=None):
 
 
 def output_admittance(corner, folder=None, vpump=None):
-    """Frequencies, and the pump's output admittance while up is on and while dn is on, at vpump."""
+    """Frequencies, and the pump's output admittance with up on, with dn on and idle, at vpump."""
     folder = pathlib.Path(folder) if folder is not None else corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     vpump = 0.5 * corner.vdd if vpump is None else vpump
-    for branch in ("up", "dn"):
+    branches = ("up", "dn", "idle")
+    for branch in branches:
         path = folder / f"pump_ac_{branch}.txt"
         if path.exists():
             path.unlink()
     run(render("pump_ac", corner, {"vhold": vpump}), "pump_ac", folder)
-    tables = {branch: read_table(folder / f"pump_ac_{branch}.txt") for branch in ("up", "dn")}
+    tables = {branch: read_table(folder / f"pump_ac_{branch}.txt") for branch in branches}
     freq = tables["up"]["frequency"]
-    if not np.array_equal(freq, tables["dn"]["frequency"]):
-        raise SimulationError("the up and dn sweeps have different frequencies")
+    if not all(np.array_equal(freq, table["frequency"]) for table in tables.values()):
+        raise SimulationError("the up, dn and idle sweeps have different frequencies")
     admittance = {branch: table["yr"] + 1j * table["yi"] for branch, table in tables.items()}
-    return freq, admittance["up"], admittance["dn"]
+    return freq, admittance["up"], admittance["dn"], admittance["idle"]
 
 
 def main(bench_name):
@@ -436,7 +437,7 @@ def main(bench_name):
     errors, _ = static_errors(corner, currents)
 
     # Output admittance in the loop band
-    freq, admittance_up, admittance_dn = output_admittance(corner, vpump=points["mid"])
+    freq, admittance_up, admittance_dn, _ = output_admittance(corner, vpump=points["mid"])
     peak_up = peak_admittance(freq, admittance_up)
     peak_dn = peak_admittance(freq, admittance_dn)
     print(f"admittance: largest |Y| from 0.3 to 10 MHz is {peak_up * 1e6:.1f} uS with up on, "

@@ -413,31 +413,87 @@ def test_model_error_pct_refuses_bad_records(case):
         model.model_error_pct(*arguments)
 
 
-def test_pump_admittance_acts_as_its_duty_share_at_vpump():
+def measured_pump(freq, idle_capacitance=1.5e-12, idle_conductance=2e-6):
+    """An idle pump of a capacitor and a conductance; up adds 20 pF and 40 uS, dn 8 pF and 10 uS."""
+    s = 2j * np.pi * freq
+    idle = idle_conductance + s * idle_capacitance
+    return model.Admittance(freq, idle + 40e-6 + s * 20e-12, idle + 10e-6 + s * 8e-12, idle)
+
+
+def test_pump_admittance_is_idle_plus_the_duty_share_of_the_switches():
     freq = np.logspace(4, 9, 101)
-    capacitance, conductance = 20e-12, 40e-6
-    up = conductance / 2 + 2j * np.pi * freq * capacitance / 2
-    admittance = model.Admittance(freq, up, up)
+    admittance = measured_pump(freq)
     loop = Loop(nominal_filter(), even_pump(), straight_tuning(), both_on=0.5e-9, admittance=admittance)
     duty = 0.5e-9 * F_REF
 
-    # A duty share of a capacitor and a conductance at vpump, solved by nodal analysis at measured points
+    # Solve the shunt at vpump by nodal analysis at measured points
     network = nominal_filter()
     for f in freq[[20, 46, 70]]:
         s = 2j * np.pi * f
+        shunt = 2e-6 + s * 1.5e-12 + duty * (50e-6 + s * 28e-12)
         g1, g3 = 1 / network.r1, 1 / network.r3
         nodal = np.array([[s * network.c1 + g1, -g1, 0],
-                          [-g1, g1 + g3 + s * (network.c2 + duty * capacitance) + duty * conductance, -g3],
+                          [-g1, g1 + g3 + s * network.c2 + shunt, -g3],
                           [0, -g3, g3 + s * network.c3]])
         z_trans = np.linalg.solve(nodal, np.array([0, 1, 0], dtype=complex))[2]
         expected = ICP * KVCO / N_DIV * z_trans / s
         print(f"  {f / 1e6:7.2f} MHz: |G| {abs(loop.open_loop(f, V_LOCK)):.4g} (nodal {abs(expected):.4g})")
+        assert loop.shunt(f) == pytest.approx(shunt, rel=1e-9)
         assert loop.open_loop(f, V_LOCK) == pytest.approx(expected, rel=1e-9)
 
-    # Check that the shunt costs margin, and that beyond its span it keeps the end's G and C
+    # Check that the shunt costs margin, and that beyond its span each curve keeps the end's G and C
     plain = nominal_loop().bandwidth_and_margin(V_LOCK)
     loaded = loop.bandwidth_and_margin(V_LOCK)
     print(f"  margin {plain[1]:.2f} deg without the pump's shunt, {loaded[1]:.2f} deg with it")
     assert loaded[1] < plain[1]
     for f in (1e3, 1e10):
-        assert admittance.conducting(f) == pytest.approx(conductance + 2j * np.pi * f * capacitance, rel=1e-9)
+        assert admittance.conducting(f) == pytest.approx(50e-6 + 2j * np.pi * f * 28e-12, rel=1e-9)
+        assert admittance.idle_admittance(f) == pytest.approx(2e-6 + 2j * np.pi * f * 1.5e-12, rel=1e-9)
+
+
+def test_time_filter_takes_the_idle_capacitance_at_the_crossover():
+    # Give the idle pump a capacitance that doubles per decade, so a value taken elsewhere shows
+    freq = np.logspace(4, 8, 81)
+    idle = 2j * np.pi * freq * 1e-12 * (freq / 1e6) ** math.log10(2)
+    admittance = model.Admittance(freq, idle + 40e-6, idle - 40e-6, idle)
+    loop = Loop(nominal_filter(), even_pump(), straight_tuning(), both_on=0.5e-9, admittance=admittance)
+    crossover, _ = loop.bandwidth_and_margin(V_LOCK)
+    added = loop.time_filter.c2 - loop.filter.c2
+    expected = 1e-12 * (crossover / 1e6) ** math.log10(2)
+    print(f"  crossover {crossover / 1e6:.3f} MHz, idle pump {added * 1e12:.4f} pF on C2 (expected {expected * 1e12:.4f})")
+    assert added == pytest.approx(expected, rel=1e-3)
+    assert loop.time_filter.values()[:2] == loop.filter.values()[:2]
+    assert loop.time_filter.values()[3:] == loop.filter.values()[3:]
+
+    # Check that the state-space loop and the event-driven model step on it
+    assert control.evalfr(loop.open_loop_system(V_LOCK), 2j * np.pi * 1e6) == pytest.approx(
+        loop.gain(V_LOCK) * loop.time_filter.transimpedance(1e6) / (2j * np.pi * 1e6), rel=1e-9)
+    bare = Loop(nominal_filter(), even_pump(), straight_tuning(), both_on=0.5e-9)
+    loaded = model.phase_step_response(loop, 100e-12, cycles=60, v_lock=V_LOCK)[1]
+    plain = model.phase_step_response(bare, 100e-12, cycles=60, v_lock=V_LOCK)[1]
+    print(f"  largest gap of the step responses with and without the idle pump {np.max(np.abs(loaded - plain)) * 1e12:.2f} ps")
+    assert np.max(np.abs(loaded - plain)) > 1e-12
+
+
+def test_time_filter_refuses_an_idle_pump_that_takes_c2_below_zero():
+    freq = np.logspace(4, 8, 41)
+    idle = -2j * np.pi * freq * 5e-12
+    loop = Loop(nominal_filter(), even_pump(), straight_tuning(), both_on=0.5e-9,
+                admittance=model.Admittance(freq, idle, idle, idle))
+    with pytest.raises(ModelError):
+        loop.time_filter
+
+
+@pytest.mark.parametrize("case", ["idle missing", "idle short", "idle nan", "frequencies falling"])
+def test_admittance_refuses_garbled_sweeps(case):
+    freq = np.logspace(4, 8, 41)
+    values = 2j * np.pi * freq * 1e-12
+    arguments = {
+        "idle missing": (freq, values, values, None),
+        "idle short": (freq, values, values, values[:-1]),
+        "idle nan": (freq, values, values, np.where(freq > 1e6, np.nan, values)),
+        "frequencies falling": (freq[::-1], values, values, values),
+    }[case]
+    print(f"  {case} is refused")
+    with pytest.raises((ModelError, TypeError)):
+        model.Admittance(*arguments)
