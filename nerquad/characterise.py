@@ -15,7 +15,7 @@ from nerquad.plant import PlantCase
 
 F_TARGET = 2.4e9
 F_REF = 100e6
-FIRST_CUT = model.Filter(10e3, 60e-12, 1.2e-12, 6e3, 1.2e-12)
+FIRST_CUT = model.Filter(10e3, 60e-12, 0.5e-12, 6e3, 1.2e-12)
 FIT_DECADES = 1.0
 STEP = 300e-12
 DETECTOR_LINEAR = 5e-9
@@ -243,7 +243,7 @@ def start_up(corner, folder):
 
 
 def filter_impedance(corner, folder, band, v_lock):
-    """Input impedance and transimpedance of the filter with its real loads."""
+    """Input impedance and transimpedance of the filter with the oscillator's input on vctrl, without the pump."""
     folder = pathlib.Path(folder)
     text = spice.render("model_filter", corner, params={"band": band, "vlock": v_lock})
     spice.run(text, "model_filter", folder)
@@ -276,30 +276,46 @@ def _source(corner):
             f"{corner.temp:g} C), commit {commit}, schematic")
 
 
-def fit_loop(corner, folder):
-    """Measure what the loop model needs at this corner and fit it: tuning, pump, detector and filter."""
+def park_frequency(corner, folder, band, vpark):
+    """Frequency of one band at vpark, from a short run started there."""
+    frequency = osc._start_frequency(corner, folder, band, vpark)
+    print(f"band {band} at vpark: {frequency / 1e9:.4f} GHz", flush=True)
+    return frequency
+
+
+def fit_loop(corner, folder, every_band=True):
+    """Measure what the loop model needs at this corner and fit it: tuning, pump, detector and filter.
+
+    With every_band False, each code that the band search tries is measured
+    by one short run at vpark, and only the band it ends in is swept, so
+    tunings then holds that band alone.
+    """
     folder = pathlib.Path(folder)
     print(f"characterising at {corner.name}", flush=True)
 
-    # Measure the oscillator, pump and detector
-    curves = osc.tuning_curves(corner, folder / "osc")
-    tunings = [model.Tuning(*curves[band]) for band in range(8)]
+    # Measure the pump and detector
     pump, vpark = pump_currents(corner, folder / "pump")
     detector = timing(corner, folder / "timing")
     print(f"both-on {detector['both_on'] * 1e9:.3f} ns, windows {detector['window_up'] * 1e9:.2f} and "
           f"{detector['window_dn'] * 1e9:.2f} ns", flush=True)
 
     # Pick the band as the band search will, then the lock point
-    band = model.search_band(tunings, F_TARGET, vpark)
+    if every_band:
+        curves = osc.tuning_curves(corner, folder / "osc")
+        tunings = [model.Tuning(*curves[band]) for band in range(8)]
+        band = model.search_band(tunings, F_TARGET, vpark)
+    else:
+        band = model.search_codes(lambda code: park_frequency(corner, folder / "osc", code, vpark), F_TARGET)
+        tunings = {band: model.Tuning(*osc.tuning_curves(corner, folder / "osc", bands=[band])[band])}
     v_lock = tunings[band].lock_point(F_TARGET)
     print(f"band {band}, lock at {v_lock:.3f} V", flush=True)
 
-    # Measure the tuning's pole and zero and the pump's admittance at the lock point
+    # Measure the tuning's pole and zero and the pump's admittance at the lock point, idle and conducting
     dynamics = osc.tuning_dynamics(corner, folder / "dynamics", band, v_lock)
     admittance = model.Admittance(*pump_bench.output_admittance(corner, folder / "admittance", v_lock))
     pole_zero = model.Dynamics(dynamics["pole_hz"], dynamics["zero_hz"])
 
-    # Fit the filter to its impedance with the real loads near the crossover
+    # Fit the filter to its own impedance near the crossover of the loop with the pump's shunt
     impedance = filter_impedance(corner, folder / "filter", band, v_lock)
     measured = model.Loop(FIRST_CUT, pump, tunings[band], both_on=detector["both_on"], dynamics=pole_zero,
                           admittance=admittance)
@@ -429,6 +445,7 @@ def report(result):
     for name, value, scale in zip(("r1_kohm", "c1_pf", "c2_pf", "r3_kohm", "c3_pf"),
                                   result.filter.values(), (1e-3, 1e12, 1e12, 1e-3, 1e12)):
         spice.emit(name, value * scale)
+    spice.emit("idle_pump_pf", (loop.time_filter.c2 - result.filter.c2) * 1e12)
 
     # Step response of the event-driven model
     times, errors = model.phase_step_response(loop, STEP, cycles=STEP_CYCLES, v_lock=v_lock)
@@ -443,6 +460,10 @@ def drift_report(result, folder):
     print(f"worst drift: calibrated at {worst.calibrated:g} C for {worst.target / 1e9:.4f} GHz in band "
           f"{worst.band}, lock at {worst.lock:.3f} V after drifting to {worst.drifted:g} C, "
           f"{worst.cases} cases", flush=True)
+    if not worst.reached:
+        print(f"band {worst.band} no longer reaches {worst.target / 1e9:.4f} GHz inside the window at "
+              f"{worst.drifted:g} C: it falls {abs(worst.shortfall) / 1e6:.1f} MHz short, and its measured end "
+              f"slope puts the lock point at {worst.lock:.3f} V", flush=True)
     spice.emit("drift_margin_mv", worst.margin * 1e3)
 
 

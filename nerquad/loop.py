@@ -2,13 +2,16 @@
 
 import json
 import pathlib
+import re
 import resource
+import subprocess
 import sys
 import time
 
 import numpy as np
 
 from nerquad import characterise, measure, model, osc, spice
+from nerquad.pump import with_control
 
 TOP = "spice/nerquad_pll.spice"
 RELEASE = 3e-9
@@ -18,7 +21,9 @@ OFFSET = 300e-12
 F_REF = 100e6
 F_CLOCK = 1.2e9
 TAIL_CYCLES = 20
-STOP_SHORTEST = 600e-9
+FIRST_CHECK = 400e-9
+CHECK_EVERY = 100e-9
+SETTLED_CYCLES = TAIL_CYCLES + 10
 STOP_LONGEST = 1.2e-6
 STATE = ("v(xpll.xlf.c1top)", "v(xpll.vpump)", "v(xpll.vctrl)")
 SAVED = ("v(xpll.ref)", "v(xpll.fb)", "v(clk_i)", "i(vsup)") + STATE
@@ -84,24 +89,92 @@ def place_reference(corner, folder, band, v_lock):
     return tref
 
 
-def stop_time(result):
-    """Run length: twice the model's settling from a 300 ps step, plus the 20 cycles the figures take.
+def settled(corner, table, stop):
+    """True once the phase error has stayed within 10% of the step for SETTLED_CYCLES before stop."""
+    try:
+        reference, _, errors, _, _, _ = lock_figures(corner, table, stop)
+        _, settle = characterise.step_figures(reference - reference[0], errors, errors[0])
+    except measure.MeasurementError:
+        return False
+    return bool(settle <= stop - reference[0] - SETTLED_CYCLES / F_REF)
 
-    Never shorter than STOP_SHORTEST nor longer than STOP_LONGEST.
+
+class _Session:
+    """ngspice in pipe mode, fed one command at a time."""
+
+    def __init__(self, deck, folder, name):
+        self.folder = folder
+        self.name = name
+        self.log_path = folder / f"{name}.log"
+        self.marks = 0
+        (folder / ".spiceinit").write_text(spice.SPICEINIT)
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=open(self.log_path, "w"), stderr=subprocess.STDOUT, text=True)
+
+    def send(self, *lines):
+        self.process.stdin.write("".join(line + "\n" for line in lines))
+        self.process.stdin.flush()
+
+    def wait_for(self):
+        """Block until ngspice has carried out every command sent so far."""
+        self.marks += 1
+        mark = self.folder / f"{self.name}.mark{self.marks}"
+        mark.unlink(missing_ok=True)
+        self.send(f"shell touch {mark.name}")
+        while not mark.exists():
+            if self.process.poll() is not None:
+                raise spice.SimulationError(f"ngspice stopped during {self.name}; see {self.log_path.name}")
+            time.sleep(0.5)
+        mark.unlink()
+
+    def close(self):
+        """Quit ngspice and refuse a log that voids the run."""
+        if self.process.poll() is None:
+            self.send("quit")
+            self.process.stdin.close()
+        code = self.process.wait()
+        log = self.log_path.read_text()
+        if code != 0:
+            raise spice.SimulationError(f"ngspice exited {code} on {self.name}; see {self.log_path.name}")
+        for pattern in spice.FAILURE_PATTERNS:
+            match = re.search(pattern, log, re.IGNORECASE | re.MULTILINE)
+            if match:
+                line = log[log.rfind("\n", 0, match.start()) + 1: log.find("\n", match.end())]
+                raise spice.SimulationError(f"{self.name}: {line.strip()}")
+
+
+def transistor_run(corner, folder, band, v_lock, tref):
+    """The run of the whole deck until its phase error has settled; returns its waveforms and ngspice's CPU seconds.
+
+    ngspice runs in pipe mode and pauses at FIRST_CHECK and every
+    CHECK_EVERY after it, where the waveforms so far are read. The run
+    ends once the error has settled, or at STOP_LONGEST.
     """
-    times, errors = model.phase_step_response(result.loop, OFFSET, cycles=characterise.STEP_CYCLES,
-                                              v_lock=result.v_lock)
-    _, settle = characterise.step_figures(times, errors, OFFSET)
-    return float(np.clip(2 * settle + (TAIL_CYCLES + 5) / F_REF, STOP_SHORTEST, STOP_LONGEST))
-
-
-def transistor_run(corner, folder, band, v_lock, tref, stop):
-    """The run of the whole deck; returns its waveforms and ngspice's CPU seconds."""
     folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "loop.sp"
+    deck.write_text(with_control(_deck(corner, band, v_lock, tref, STOP_LONGEST), ".control\n.endc"))
+    print(f"ngspice {deck} in pipe mode", flush=True)
+    saved = " ".join(SAVED)
+    output = folder / "loop_waves.txt"
     before = _child_cpu()
-    spice.run(_deck(corner, band, v_lock, tref, stop), "loop", folder)
-    cpu = _child_cpu() - before
-    return spice.read_table(folder / "loop_waves.txt"), cpu
+    session = _Session(deck, folder, "loop")
+    try:
+        session.send(f"save {saved}", f"stop when time > {FIRST_CHECK:.6g}",
+                     f"tran {osc.MAX_STEP:.6g} {STOP_LONGEST:.6g} 0 {osc.MAX_STEP:.6g}")
+        while True:
+            output.unlink(missing_ok=True)
+            session.send(f"wrdata {output.name} {saved}")
+            session.wait_for()
+            table = spice.read_table(output)
+            stop = float(table["time"][-1])
+            if stop >= STOP_LONGEST * (1 - 1e-6) or settled(corner, table, stop):
+                break
+            print(f"not settled at {stop * 1e9:.0f} ns, running on", flush=True)
+            session.send("delete all", f"stop when time > {stop + CHECK_EVERY:.6g}", "resume")
+    finally:
+        session.close()
+    return table, _child_cpu() - before
 
 
 def model_run(result, table, start, first_reference, stop):
@@ -140,11 +213,9 @@ def main(bench):
     corner = spice.Corner()
     folder = corner.folder
     try:
-        result = characterise.fit_loop(corner, folder / "model")
-        stop = stop_time(result)
-        print(f"band {result.band}, vctrl {result.v_lock:.3f} V, run to {stop * 1e9:.0f} ns", flush=True)
+        result = characterise.fit_loop(corner, folder / "model", every_band=False)
         tref = place_reference(corner, folder / "loop", result.band, result.v_lock)
-        table, ngspice_cpu = transistor_run(corner, folder / "loop", result.band, result.v_lock, tref, stop)
+        table, ngspice_cpu = transistor_run(corner, folder / "loop", result.band, result.v_lock, tref)
         stop = float(table["time"][-1])
         reference, feedback, errors, lock_phase, ppm, power = lock_figures(corner, table, stop)
 
@@ -187,7 +258,7 @@ def main(bench):
                   "values": [measure.cycle_average(table["time"], table["v(xpll.vctrl)"], start, stop)
                              for start, stop in zip(reference[:-1], reference[1:])]},
         "tuning": {str(band): [tuning.vctrl.tolist(), tuning.freq.tolist()]
-                   for band, tuning in enumerate(result.tunings)},
+                   for band, tuning in result.tunings.items()},
         "window": list(corner.window),
         "cpu_s": {"ngspice": ngspice_cpu, "model": model_cpu},
         "run_s": stop,

@@ -1,10 +1,14 @@
 # Loop bench tests
 
+import math
+import types
+
 import numpy as np
 import pytest
 
-from nerquad import loop
+from nerquad import loop, spice
 from nerquad.measure import MeasurementError
+from nerquad.spice import SimulationError
 
 
 def test_reference_lands_the_offset_after_the_feedback_edge():
@@ -65,3 +69,74 @@ def test_model_start_reproduces_a_run_from_its_own_waveforms():
           f"largest gap {np.max(np.abs(errors - expected)) * 1e15:.3f} fs")
     assert np.max(np.abs(errors - expected)) < 2e-15
     assert trace.ref_edges[0] + start == pytest.approx(first_reference, abs=1e-18)
+
+
+# Run until settled
+
+def square(time, edges, high, level=1.8, edge=30e-12):
+    """Clock of the given rising edges, each held high for `high`."""
+    wave = np.zeros_like(time)
+    for rise in edges:
+        wave = np.maximum(wave, np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - high) / edge + 0.5, 0, 1))
+    return level * wave
+
+
+def ringing_table(stop, settle_cycle):
+    """Reference, feedback and clk_i of a loop whose 300 ps error rings down inside 10% at settle_cycle."""
+    period = 1e-8
+    reference = 5e-9 + np.arange(int(stop / period) + 1) * period
+    cycles = np.arange(reference.size)
+    errors = -300e-12 * np.cos(cycles * 0.5) * np.where(cycles < settle_cycle, 1.0, 0.05)
+    feedback = reference + errors
+    clock = np.concatenate([edge + np.arange(12) * period / 12 for edge in feedback])
+    time = np.arange(0, stop, 5e-12)
+    table = {"time": time, "v(xpll.ref)": square(time, reference, 5e-9), "v(xpll.fb)": square(time, feedback, 5e-9),
+             "v(clk_i)": square(time, clock, period / 24), "i(vsup)": np.full(time.size, -5e-3)}
+    return table
+
+
+@pytest.mark.parametrize("settle_cycle, stop, expected", [(15, 500e-9, True), (15, 420e-9, False),
+                                                          (35, 500e-9, False), (35, 700e-9, True)])
+def test_settled_waits_for_the_tail_inside_the_band(settle_cycle, stop, expected):
+    corner = types.SimpleNamespace(vdd=1.8)
+    table = ringing_table(stop, settle_cycle)
+    answer = loop.settled(corner, table, float(table["time"][-1]))
+    print(f"  error inside 10% from cycle {settle_cycle}, run to {stop * 1e9:.0f} ns: settled {answer}")
+    assert answer is expected
+
+
+def test_settled_refuses_a_table_without_the_clocks():
+    table = ringing_table(500e-9, 15)
+    del table["v(clk_i)"]
+    with pytest.raises(KeyError):
+        loop.settled(types.SimpleNamespace(vdd=1.8), table, float(table["time"][-1]))
+
+
+def test_pipe_session_pauses_and_resumes_a_known_rc_charge(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* RC charge in pipe mode\nv1 in 0 pulse(0 1 1n 1p 1p 20n 40n)\nr1 in out 1k\nc1 out 0 1p\n.end\n")
+    session = loop._Session(deck, tmp_path, "rc")
+    session.send("stop when time > 2n", "tran 10p 8n 0 10p", "wrdata first.txt v(out)")
+    session.wait_for()
+    first = spice.read_table(tmp_path / "first.txt")
+    session.send("delete all", "resume", "wrdata whole.txt v(out)")
+    session.wait_for()
+    session.close()
+    whole = spice.read_table(tmp_path / "whole.txt")
+    print(f"  paused at {first['time'][-1] * 1e9:.3f} ns with {first['v(out)'][-1]:.4f} V, "
+          f"ended at {whole['time'][-1] * 1e9:.3f} ns")
+    assert first["time"][-1] == pytest.approx(2e-9, abs=20e-12)
+    assert first["v(out)"][-1] == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert whole["time"][-1] == pytest.approx(8e-9, abs=1e-15)
+    late = whole["time"] >= 6e-9
+    assert whole["v(out)"][late] == pytest.approx(1 - np.exp(-(whole["time"][late] - 1e-9) / 1e-9), abs=0.005)
+
+
+def test_pipe_session_fails_on_a_missing_subcircuit(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* RC charge in pipe mode\nv1 in 0 dc 1\nx1 in out absent_block\nc1 out 0 1p\n.end\n")
+    session = loop._Session(deck, tmp_path, "rc")
+    session.send("tran 10p 1n 0 10p")
+    with pytest.raises(SimulationError):
+        session.wait_for()
+        session.close()
