@@ -58,20 +58,56 @@ def test_drift_margin_turns_negative_when_the_lock_leaves_the_window():
 
 
 def test_bands_are_measured_once_and_on_demand(monkeypatch):
-    calls = []
+    sweeps, points = [], []
+
+    def line(band, v):
+        return 2.4e9 * 1.015 ** (3 - band) + GAIN * (v - 0.85)
 
     def curves(corner, folder, bands, points):
-        calls.extend(bands)
-        return {band: (VCTRL, 2.4e9 * 1.015 ** (3 - band) + GAIN * (VCTRL - 0.85)) for band in bands}
+        sweeps.extend(bands)
+        return {band: (VCTRL, line(band, VCTRL)) for band in bands}
+
+    def point(corner, folder, band, vctrl):
+        points.append((band, vctrl))
+        return line(band, vctrl)
 
     monkeypatch.setattr(drift.osc, "tuning_curves", curves)
+    monkeypatch.setattr(drift.osc, "_start_frequency", point)
     bands = drift.Bands(types.SimpleNamespace(), "unused", 6)
     result = drift.drift_margin({drift.HOT: bands, drift.COLD: bands}, {drift.HOT: 1.2, drift.COLD: 1.2}, WINDOW)
-    print(f"  bands measured {sorted(set(calls))}, each once: {len(calls) == len(set(calls))}, "
-          f"margin {result.margin * 1e3:.1f} mV")
-    assert len(calls) == len(set(calls)) and len(calls) < 8
+    print(f"  bands swept {sorted(set(sweeps))}, points run {sorted(set(points))}, each once: "
+          f"{len(sweeps) == len(set(sweeps)) and len(points) == len(set(points))}, margin {result.margin * 1e3:.1f} mV")
+    assert len(sweeps) == len(set(sweeps)) and len(sweeps) < 4
+    assert len(points) == len(set(points)) and len(points) < 8
+    assert result.margin == pytest.approx(hand_margin(0.0, 0.0, 1.2, 1.2), abs=1e-6)
     with pytest.raises(IndexError):
         bands[8]
+    with pytest.raises(IndexError):
+        bands.frequency_at(-1, 1.2)
+
+
+def test_lock_beyond_the_band_uses_its_end_slope_once():
+    # Let the band flatten toward its top, so that a second extrapolation would differ from the end slope
+    vctrl = np.linspace(0.4, 1.4, 11)
+    curve = Tuning(vctrl, 2.4e9 + 60e6 * (vctrl - 0.4) - 20e6 * (vctrl - 0.4) ** 2)
+    top, slope = curve.frequency_and_slope(1.4)
+    for target, side in ((top + 5e6, "above"), (curve.frequency(0.4) - 6e6, "below")):
+        lock, reached, shortfall = drift._lock(curve, curve, 0.5, target)
+        edge = 1.4 if side == "above" else 0.4
+        expected = edge + (target - curve.frequency(edge)) / curve.slope(edge)
+        print(f"  target {side} the band: lock {lock:.4f} V (expected {expected:.4f}), short by {shortfall / 1e6:+.1f} MHz")
+        assert not reached and lock == pytest.approx(expected, abs=1e-9)
+        assert shortfall == pytest.approx(5e6 if side == "above" else -6e6, rel=1e-9)
+    lock, reached, shortfall = drift._lock(curve, curve, 0.5, curve.frequency(0.9))
+    assert reached and shortfall == 0 and lock == pytest.approx(0.9, abs=1e-7)
+
+
+def test_worst_case_says_when_the_band_falls_short():
+    tunings = {drift.HOT: bands(-0.012), drift.COLD: bands(0.012)}
+    result = drift.drift_margin(tunings, {drift.HOT: 1.2, drift.COLD: 1.2}, WINDOW)
+    print(f"  2.4% swing: band {result.band} short by {result.shortfall / 1e6:.1f} MHz, margin {result.margin * 1e3:.1f} mV")
+    assert not result.reached and result.margin < 0
+    assert abs(result.shortfall) == pytest.approx(-result.margin * GAIN, rel=1e-6)
 
 
 def test_drift_needs_two_temperatures():
