@@ -17,18 +17,19 @@ vref refsrc 0 pulse(0 {vdd} 10n 80p 80p 4.92n 10n)
 rref refsrc ref 200
 rfb fbsrc fb 200
 
-* detector loaded by the pump, output held mid window
+* detector loaded by the pump, output held at the lock point
+.param vhold=0.9
 xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
 vcal cal 0 0
 xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
-vout vpump 0 {vdd/2}
+vout vpump 0 {vhold}
 
 .options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
 tran 20p $&tstop 0 20p
-wrdata pfd_timing.txt v(ref) v(fb) v(up) v(dn) v(up_late) v(dn_late)
+wrdata pfd_timing.txt v(ref) v(fb) v(up) v(dn) v(up_late) v(dn_late) i(vout)
 quit
 .endc
 .end

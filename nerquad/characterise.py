@@ -28,6 +28,10 @@ TIMING_OFFSETS = np.concatenate([[0.0], np.ravel(np.column_stack([TIMING_LAGS, -
 TIMING_EDGE = 80e-12
 TIMING_HIGH = 4e-9
 TIMING_READ = 6e-9
+CHARGE_BEFORE = 3e-9
+
+# Offsets of the detector characteristic beyond the timing run's, where a pulse outlasts its cycle
+DETECTOR_LONG = (-9e-9, -5e-9, 5e-9, 9e-9)
 
 # Start-up run, in step with benches/model_start.sp
 START_ENABLE = 20e-9
@@ -54,6 +58,7 @@ class Characterisation:
     dynamics: dict
     source: str
     loop: model.Loop
+    timing: dict = None
     park_tau: float = None
     start_delay: float = None
     ref_ok_delay: float = None
@@ -175,16 +180,64 @@ def detector_timing(table, vdd, count=TIMING_OFFSETS.size):
             "window_dn": float(_threshold(-offsets[leads], dn_flags[leads], "dn_late"))}
 
 
-def timing(corner, folder):
-    """Both-on time and flag sample delays after their edges, from one detector run."""
+def cycle_currents(table, vdd, count=TIMING_OFFSETS.size):
+    """Offset and mean pump current of each cycle of the timing run.
+
+    Each cycle's charge is taken from CHARGE_BEFORE ahead of its reference
+    edge over one reference period, which holds the whole of a pulse for
+    offsets up to CHARGE_BEFORE either way. The current is i(vout), the
+    pump's current into the held vpump.
+    """
+    missing = [name for name in ("time", "v(ref)", "v(fb)", "i(vout)") if name not in table]
+    if missing:
+        raise measure.MeasurementError(f"the timing run lacks {', '.join(missing)}")
+    level = vdd / 2
+    reference = measure.edge_times(table["time"], table["v(ref)"], level, "rise")
+    feedback = measure.edge_times(table["time"], table["v(fb)"], level, "rise")
+    if reference.size != count or feedback.size != count:
+        raise measure.MeasurementError(f"{reference.size} reference and {feedback.size} feedback edges, "
+                                       f"{count} expected")
+    offsets = feedback - reference
+    if np.any(np.abs(offsets) >= CHARGE_BEFORE):
+        raise measure.MeasurementError(f"an offset reaches {CHARGE_BEFORE * 1e9:.0f} ns, past the charge window")
+    currents = [measure.cycle_average(table["time"], table["i(vout)"], edge - CHARGE_BEFORE,
+                                      edge - CHARGE_BEFORE + 1 / F_REF) for edge in reference]
+    return offsets, np.array(currents)
+
+
+def timing(corner, folder, vhold):
+    """Both-on time, flag sample delays after their edges and the detector's currents, from one run.
+
+    vpump is held at vhold. Returns detector_timing's figures with
+    sample_delays, and offsets and currents of every cycle.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fb_source.inc").write_text(timing_source(corner.vdd))
     stop = TIMING_FIRST + TIMING_OFFSETS.size / F_REF
-    spice.run(spice.render("model_timing", corner, params={"tstop": stop}), "model_timing", folder)
-    result = detector_timing(spice.read_table(folder / "pfd_timing.txt"), corner.vdd)
+    spice.run(spice.render("model_timing", corner, params={"tstop": stop, "vhold": vhold}), "model_timing", folder)
+    table = spice.read_table(folder / "pfd_timing.txt")
+    result = detector_timing(table, corner.vdd)
     result["sample_delays"] = (result["window_up"] + result["both_on"], result["window_dn"] + result["both_on"])
+    result["offsets"], result["currents"] = cycle_currents(table, corner.vdd)
     return result
+
+
+def long_offsets(corner, folder, vhold):
+    """Mean pump current at DETECTOR_LONG, each from a pump bench run with vpump held at vhold.
+
+    As in the pump bench, each run takes its second cycle, where it has
+    become periodic, so an edge that falls in the previous reset is lost.
+    """
+    bench = pump_bench.Testbench(corner, "benches/pump_hold.sp", folder=folder)
+    start = pump_bench.FIRST_EDGE + pump_bench.LATE_START
+    currents = []
+    for offset in DETECTOR_LONG:
+        table = bench.transient(f"pump_detector_{offset * 1e9:+.1f}ns", offset, vhold,
+                                start + pump_bench.PERIOD + 0.5e-9)
+        currents.append(measure.cycle_average(table["time"], table["i(vsense)"], start, start + pump_bench.PERIOD))
+        print(f"detector: offset {offset * 1e9:+.1f} ns gives {currents[-1] * 1e6:+.2f} uA", flush=True)
+    return np.array(DETECTOR_LONG), np.array(currents)
 
 
 def start_timing(table, vdd, enable=START_ENABLE, cal=START_CAL):
@@ -293,13 +346,8 @@ def fit_loop(corner, folder, every_band=True):
     folder = pathlib.Path(folder)
     print(f"characterising at {corner.name}", flush=True)
 
-    # Measure the pump and detector
+    # Measure the pump, then pick the band as the band search will, then the lock point
     pump, vpark = pump_currents(corner, folder / "pump")
-    detector = timing(corner, folder / "timing")
-    print(f"both-on {detector['both_on'] * 1e9:.3f} ns, windows {detector['window_up'] * 1e9:.2f} and "
-          f"{detector['window_dn'] * 1e9:.2f} ns", flush=True)
-
-    # Pick the band as the band search will, then the lock point
     if every_band:
         curves = osc.tuning_curves(corner, folder / "osc")
         tunings = [model.Tuning(*curves[band]) for band in range(8)]
@@ -309,6 +357,11 @@ def fit_loop(corner, folder, every_band=True):
         tunings = {band: model.Tuning(*osc.tuning_curves(corner, folder / "osc", bands=[band])[band])}
     v_lock = tunings[band].lock_point(F_TARGET)
     print(f"band {band}, lock at {v_lock:.3f} V", flush=True)
+
+    # Time the detector with vpump held at the lock point
+    detector = timing(corner, folder / "timing", v_lock)
+    print(f"both-on {detector['both_on'] * 1e9:.3f} ns, windows {detector['window_up'] * 1e9:.2f} and "
+          f"{detector['window_dn'] * 1e9:.2f} ns", flush=True)
 
     # Measure the tuning's pole and zero and the pump's admittance at the lock point, idle and conducting
     dynamics = osc.tuning_dynamics(corner, folder / "dynamics", band, v_lock)
@@ -328,7 +381,7 @@ def fit_loop(corner, folder, every_band=True):
                             both_on=detector["both_on"], sample_delays=detector["sample_delays"],
                             band=band, v_lock=v_lock, impedance=impedance, filter=fitted,
                             fit_error=fit_error, fit_band=fit_band, dynamics=dynamics,
-                            source=_source(corner), loop=loop)
+                            source=_source(corner), loop=loop, timing=detector)
 
 
 def characterise(corner, folder):
@@ -341,7 +394,10 @@ def characterise(corner, folder):
     result.start_delay = start["bias_start"]
     result.park_tau = start["park_tau"]
     result.ref_ok_delay = start["ref_ok_delay"]
-    result.detector = pump_bench.detector_characteristic(corner, folder / "detector", vhold=result.v_lock)
+    long, currents = long_offsets(corner, folder / "detector", result.v_lock)
+    offsets = np.concatenate([result.timing["offsets"], long])
+    order = np.argsort(offsets)
+    result.detector = offsets[order], np.concatenate([result.timing["currents"], currents])[order]
     return result
 
 

@@ -84,7 +84,8 @@ def main(argv):
         step(summary, output / f"step_{corner}.png")
         # Benchmark, not a timed test: the two CPU times of this one run
         cpu = summary["cpu_s"]
-        print(f"benchmark, loop run {path}: 2 us on the transistor deck {cpu['ngspice']:.0f} CPU s, "
+        print(f"benchmark, loop run {path}: {summary['run_s'] * 1e9:.0f} ns on the transistor deck "
+              f"{cpu['ngspice']:.0f} CPU s, "
               f"event-driven model {cpu['model']:.2f} CPU s, ratio {cpu['ngspice'] / max(cpu['model'], 1e-6):.0f}",
               flush=True)
     return 0

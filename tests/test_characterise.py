@@ -8,7 +8,7 @@ import pytest
 
 from nerquad import characterise
 from nerquad.measure import MeasurementError
-from nerquad.model import ModelError, Tuning
+from nerquad.model import ModelError, Pump, Tuning, detector_current
 
 VDD = 1.8
 EDGE = 20e-12
@@ -131,6 +131,31 @@ def test_detector_timing_refuses_missing_edges():
     del table["v(dn_late)"]
     with pytest.raises(MeasurementError, match="lacks"):
         characterise.detector_timing(table, VDD)
+
+
+def test_cycle_currents_of_an_ideal_detector():
+    # Up sources 500 uA and dn sinks 450 uA, so a factor of 2 or a swapped sign shows
+    table = ideal_detector(characterise.TIMING_OFFSETS, 0.45e-9, 1.5e-9, 1.2e-9)
+    table["i(vout)"] = (500e-6 * table["v(up)"] - 450e-6 * table["v(dn)"]) / VDD
+    offsets, currents = characterise.cycle_currents(table, VDD)
+    pump = Pump([0.0, 1.8], [500e-6, 500e-6], [-450e-6, -450e-6])
+    expected = detector_current(pump, 0.9, characterise.TIMING_OFFSETS, 100e6, 0.45e-9)
+    print("  currents (uA) at", np.round(offsets * 1e9, 2), ":", np.round(currents * 1e6, 2))
+    assert offsets == pytest.approx(characterise.TIMING_OFFSETS, abs=2e-12)
+    assert currents == pytest.approx(expected, abs=0.2e-6)
+    assert np.all(currents[offsets > 0.3e-9] > 0) and np.all(currents[offsets < -0.3e-9] < 0)
+
+
+def test_cycle_currents_refuse_a_missing_current_and_an_offset_past_the_window():
+    table = ideal_detector(characterise.TIMING_OFFSETS, 0.45e-9, 1.5e-9, 1.2e-9)
+    with pytest.raises(MeasurementError, match="lacks"):
+        characterise.cycle_currents(table, VDD)
+    offsets = characterise.TIMING_OFFSETS.copy()
+    offsets[3] = 3.2e-9
+    table = ideal_detector(offsets, 0.45e-9, 1.5e-9, 1.2e-9)
+    table["i(vout)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasurementError, match="charge window"):
+        characterise.cycle_currents(table, VDD)
 
 
 # Start-up
