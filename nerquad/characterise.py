@@ -29,6 +29,7 @@ TIMING_EDGE = 80e-12
 TIMING_HIGH = 4e-9
 TIMING_READ = 6e-9
 CHARGE_BEFORE = 3e-9
+BOTH_ON_OFFSET = 0.75e-9
 
 # Offsets of the detector characteristic beyond the timing run's, where a pulse outlasts its cycle
 DETECTOR_LONG = (-9e-9, -5e-9, 5e-9, 9e-9)
@@ -135,14 +136,15 @@ def _threshold(offsets, flags, name):
     return 0.5 * (offsets[first - 1] + offsets[first])
 
 
-def detector_timing(table, vdd, count=TIMING_OFFSETS.size):
+def detector_timing(table, vdd, count=TIMING_OFFSETS.size, windows=True):
     """Both-on time and the lock window of each flag from the timing run.
 
     For each reference edge the feedback edge within 3 ns gives the
     offset (positive when feedback lags). The later of the up and dn
     pulses lasts the both-on time. Each flag is read 6 ns after its
     reference edge, and its window is the offset at which it turns on.
-    Returns both_on and the windows of up_late (lags) and dn_late (leads).
+    Returns both_on and, with windows, the windows of up_late (lags) and
+    dn_late (leads).
     """
     level = vdd / 2
     names = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "v(up_late)", "v(dn_late)")
@@ -175,6 +177,8 @@ def detector_timing(table, vdd, count=TIMING_OFFSETS.size):
     lags, leads = offsets > 0.3e-9, offsets < -0.3e-9
     if np.any(dn_flags[lags]) or np.any(up_flags[leads]):
         raise measure.MeasurementError("a flag turned on for an offset of the other sign")
+    if not windows:
+        return {"both_on": float(np.mean(widths[lags | leads]))}
     return {"both_on": float(np.mean(widths[lags | leads])),
             "window_up": float(_threshold(offsets[lags], up_flags[lags], "up_late")),
             "window_dn": float(_threshold(-offsets[leads], dn_flags[leads], "dn_late"))}
@@ -205,21 +209,25 @@ def cycle_currents(table, vdd, count=TIMING_OFFSETS.size):
     return offsets, np.array(currents)
 
 
-def timing(corner, folder, vhold):
+def timing(corner, folder, vhold, windows=True):
     """Both-on time, flag sample delays after their edges and the detector's currents, from one run.
 
     vpump is held at vhold. Returns detector_timing's figures with
-    sample_delays, and offsets and currents of every cycle.
+    sample_delays, and offsets and currents of every cycle. Without
+    windows the run takes only the offsets up to BOTH_ON_OFFSET either
+    way and gives both_on alone.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "fb_source.inc").write_text(timing_source(corner.vdd))
-    stop = TIMING_FIRST + TIMING_OFFSETS.size / F_REF
+    offsets = TIMING_OFFSETS if windows else TIMING_OFFSETS[np.abs(TIMING_OFFSETS) <= BOTH_ON_OFFSET]
+    (folder / "fb_source.inc").write_text(timing_source(corner.vdd, offsets))
+    stop = TIMING_FIRST + offsets.size / F_REF
     spice.run(spice.render("model_timing", corner, params={"tstop": stop, "vhold": vhold}), "model_timing", folder)
     table = spice.read_table(folder / "pfd_timing.txt")
-    result = detector_timing(table, corner.vdd)
-    result["sample_delays"] = (result["window_up"] + result["both_on"], result["window_dn"] + result["both_on"])
-    result["offsets"], result["currents"] = cycle_currents(table, corner.vdd)
+    result = detector_timing(table, corner.vdd, offsets.size, windows)
+    if windows:
+        result["sample_delays"] = (result["window_up"] + result["both_on"], result["window_dn"] + result["both_on"])
+        result["offsets"], result["currents"] = cycle_currents(table, corner.vdd)
     return result
 
 
@@ -341,7 +349,8 @@ def fit_loop(corner, folder, every_band=True):
 
     With every_band False, each code that the band search tries is measured
     by one short run at vpark, and only the band it ends in is swept, so
-    tunings then holds that band alone.
+    tunings then holds that band alone, and the detector's timing run
+    gives the both-on time alone.
     """
     folder = pathlib.Path(folder)
     print(f"characterising at {corner.name}", flush=True)
@@ -358,10 +367,11 @@ def fit_loop(corner, folder, every_band=True):
     v_lock = tunings[band].lock_point(F_TARGET)
     print(f"band {band}, lock at {v_lock:.3f} V", flush=True)
 
-    # Time the detector with vpump held at the lock point
-    detector = timing(corner, folder / "timing", v_lock)
-    print(f"both-on {detector['both_on'] * 1e9:.3f} ns, windows {detector['window_up'] * 1e9:.2f} and "
-          f"{detector['window_dn'] * 1e9:.2f} ns", flush=True)
+    # Time the detector with vpump held at the lock point, its flags only where every band is measured
+    detector = timing(corner, folder / "timing", v_lock, windows=every_band)
+    print(f"both-on {detector['both_on'] * 1e9:.3f} ns", flush=True)
+    if every_band:
+        print(f"windows {detector['window_up'] * 1e9:.2f} and {detector['window_dn'] * 1e9:.2f} ns", flush=True)
 
     # Measure the tuning's pole and zero and the pump's admittance at the lock point, idle and conducting
     dynamics = osc.tuning_dynamics(corner, folder / "dynamics", band, v_lock)
@@ -378,7 +388,7 @@ def fit_loop(corner, folder, every_band=True):
     loop = model.Loop(fitted, pump, tunings[band], both_on=detector["both_on"], dynamics=pole_zero,
                       admittance=admittance)
     return Characterisation(corner=corner, tunings=tunings, pump=pump, vpark=vpark,
-                            both_on=detector["both_on"], sample_delays=detector["sample_delays"],
+                            both_on=detector["both_on"], sample_delays=detector.get("sample_delays"),
                             band=band, v_lock=v_lock, impedance=impedance, filter=fitted,
                             fit_error=fit_error, fit_band=fit_band, dynamics=dynamics,
                             source=_source(corner), loop=loop, timing=detector)

@@ -113,6 +113,17 @@ def test_detector_timing_of_an_ideal_detector():
     assert result["window_dn"] == pytest.approx(0.8e-9, abs=2e-12)
 
 
+def test_both_on_alone_from_the_short_timing_run():
+    offsets = characterise.TIMING_OFFSETS[np.abs(characterise.TIMING_OFFSETS) <= characterise.BOTH_ON_OFFSET]
+    table = ideal_detector(offsets, 0.45e-9, 1.5e-9, 1.2e-9)
+    result = characterise.detector_timing(table, VDD, offsets.size, windows=False)
+    print(f"  offsets {np.round(offsets * 1e9, 2)} ns: both-on {result['both_on'] * 1e9:.4f} ns")
+    assert offsets.size == 5 and set(result) == {"both_on"}
+    assert result["both_on"] == pytest.approx(0.45e-9, abs=2e-12)
+    with pytest.raises(MeasurementError, match="expected"):
+        characterise.detector_timing(table, VDD, windows=False)
+
+
 def test_detector_timing_refuses_swapped_flags_and_a_window_out_of_range():
     print("  flags swapped between up and dn")
     with pytest.raises(MeasurementError, match="other sign"):

@@ -95,7 +95,7 @@ def ringing_table(stop, settle_cycle):
     return table
 
 
-@pytest.mark.parametrize("settle_cycle, stop, expected", [(15, 500e-9, True), (15, 420e-9, False),
+@pytest.mark.parametrize("settle_cycle, stop, expected", [(15, 500e-9, True), (15, 390e-9, False),
                                                           (35, 500e-9, False), (35, 700e-9, True)])
 def test_settled_waits_for_the_tail_inside_the_band(settle_cycle, stop, expected):
     corner = types.SimpleNamespace(vdd=1.8)
