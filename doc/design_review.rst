@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - up_late was sampled inside the PFD's own reset pulse, so the lock window was ±0.2 ns at tt and both flags were set every cycle at ss_hot.
      - serious
      - Both samplers clocked through a replica of the reset path and about 1 ns of kit delay cells, dn sampled after the feedback edge.
-     - pump bench, window_faults at offsets of 0, ±0.5 and ±1.5 ns (project row lock_window) at every corner; the band search that uses the flags is later work
+     - pump bench, window_faults at offsets of 0, ±0.5 and ±1.5 ns (project row lock_window) at every corner; the lock detector that uses the flags, in the logic bench (row logic_bench)
    * - DR5
      - A 3% pump mismatch times the both-on time gave 23 to 28 ps of static phase error at ss_hot.
      - serious
@@ -51,17 +51,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Comparing at mid window and keeping the band above the target left lock up to 1.65 V, and a part calibrated hot lost lock cold.
      - serious
      - The filter parks at vpark, half a band step below the window centre, so the search ends in the band whose lock point is nearest the centre.
-     - model bench, lock_window_pct and vpark_v at every corner; the drift run (row drift) is later work
+     - model bench, lock_window_pct, vpark_v and the range of lock points at every corner; model bench drift_margin_mv (stretch row drift)
    * - DR9
      - When the reference stopped after lock, clk_cfg stopped too and lock stayed asserted.
      - moderate
      - ref_rx detects a missing reference within 100 ns and the lock pin is gated by ref_ok.
-     - ref_rx bench, ref_ok_fall_ns and ref_ok_glitches (project rows ref_ok_delay and ref_ok_steady) at every corner; the logic bench case is later work
+     - ref_rx bench, ref_ok_fall_ns and ref_ok_glitches (project rows ref_ok_delay and ref_ok_steady) at every corner; logic bench case of a reference lost for 1 us in lock (row logic_bench)
    * - DR10
      - Counted work came to about 250 CPU minutes, beyond CI's time on two cores.
      - moderate
      - Settling run on one phase integrator, faults aimed at rows without samples, loop bench with minutes = 60.
-     - the loop run's CPU time and the CI wall time are recorded in the README at each landing
+     - .ci/run's wall and CPU times, recorded in the README (see L13)
    * - R1
      - The PFD keeps the previous trial's phase through the band search, so the count after a slow trial can clear a bit wrongly and leave lock outside the window.
      - serious
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R3
      - Static phase error is signed off without mismatch, which dominates it at ss_hot where the both-on time is longest.
      - serious
-     - A project row holds the static phase error over 30 fixed mismatch seeds at ss_hot. The case held: in the CI run of commit e263100 the schematic gave 31.6 ps at worst, with 3 of 30 samples over 20 ps and a sigma of 6.7 ps. No fix is made yet, so the row is listed in signoff/pending.
+     - A project row holds the static phase error over 30 fixed mismatch seeds at ss_hot. The case held: in the CI run of commit e263100 the schematic gave 31.6 ps at worst, with 3 of 30 samples over 20 ps. Each pump output now starts on a delayed copy of its own input edge rather than on the flip-flop's clock-to-Q, and the worst of the 30 samples is 12.98 ps (match bench at ss_hot, schematic).
      - match bench, row static_phase_mismatch
    * - R4
      - A LOCK_COUNT of 255 cannot be reached within the 256-cycle lock wait, so calibration fails on a healthy PLL.
@@ -140,7 +140,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L11
      - Static phase error over 30 mismatch samples at ss_hot was 31.6 ps at worst, with 3 samples over 20 ps (second review R3).
      - serious
-     - The pump's matching is mended at its cause.
+     - The kit flip-flop's clock-to-Q delay varied by 15 ps or more between samples and started the pulses. Each pump output now starts on a delayed copy of its own input edge, 0.3 ns beyond clock-to-Q, and the flip-flop only enables the gate. The worst of 30 samples is 12.98 ps (match bench at ss_hot, schematic).
      - project row static_phase_mismatch
    * - L12
      - Pending reasons claimed attempts that the failure notes did not hold and used tt evidence for an ss_hot miss, python-control was installed but never imported, and comments contradicted the circuit.
