@@ -21,7 +21,10 @@ OFFSET = 300e-12
 F_REF = 100e6
 F_CLOCK = 1.2e9
 TAIL_CYCLES = 20
-FIRST_CHECK = 400e-9
+# The transistor loop's error decays on the R1-C1 zero's slow tail after it has settled within 10% of the
+# step, and at tt it still lay near 45 ps at 500 ns, so no run ends before 800 ns and the last 20 cycles
+# that the lock figures take show the loop in lock.
+FIRST_CHECK = 800e-9
 CHECK_EVERY = 50e-9
 SETTLED_CYCLES = TAIL_CYCLES + 5
 STOP_LONGEST = 1.2e-6
