@@ -95,7 +95,8 @@ def test_lock_beyond_the_band_uses_its_end_slope_once():
         lock, reached, shortfall = drift._lock(curve, curve, 0.5, target)
         edge = 1.4 if side == "above" else 0.4
         expected = edge + (target - curve.frequency(edge)) / curve.slope(edge)
-        print(f"  target {side} the band: lock {lock:.4f} V (expected {expected:.4f}), short by {shortfall / 1e6:+.1f} MHz")
+        print(f"  target {side} the band: lock {lock:.4f} V (expected {expected:.4f}), "
+              f"short by {shortfall / 1e6:+.1f} MHz")
         assert not reached and lock == pytest.approx(expected, abs=1e-9)
         assert shortfall == pytest.approx(5e6 if side == "above" else -6e6, rel=1e-9)
     lock, reached, shortfall = drift._lock(curve, curve, 0.5, curve.frequency(0.9))
@@ -105,7 +106,8 @@ def test_lock_beyond_the_band_uses_its_end_slope_once():
 def test_worst_case_says_when_the_band_falls_short():
     tunings = {drift.HOT: bands(-0.012), drift.COLD: bands(0.012)}
     result = drift.drift_margin(tunings, {drift.HOT: 1.2, drift.COLD: 1.2}, WINDOW)
-    print(f"  2.4% swing: band {result.band} short by {result.shortfall / 1e6:.1f} MHz, margin {result.margin * 1e3:.1f} mV")
+    print(f"  2.4% swing: band {result.band} short by {result.shortfall / 1e6:.1f} MHz, "
+          f"margin {result.margin * 1e3:.1f} mV")
     assert not result.reached and result.margin < 0
     assert abs(result.shortfall) == pytest.approx(-result.margin * GAIN, rel=1e-6)
 

@@ -77,7 +77,8 @@ def square(time, edges, high, level=1.8, edge=30e-12):
     """Clock of the given rising edges, each held high for `high`."""
     wave = np.zeros_like(time)
     for rise in edges:
-        wave = np.maximum(wave, np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - high) / edge + 0.5, 0, 1))
+        wave = np.maximum(wave, np.clip((time - rise) / edge + 0.5, 0, 1)
+                          - np.clip((time - rise - high) / edge + 0.5, 0, 1))
     return level * wave
 
 

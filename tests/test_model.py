@@ -460,7 +460,8 @@ def test_time_filter_takes_the_idle_capacitance_at_the_crossover():
     crossover, _ = loop.bandwidth_and_margin(V_LOCK)
     added = loop.time_filter.c2 - loop.filter.c2
     expected = 1e-12 * (crossover / 1e6) ** math.log10(2)
-    print(f"  crossover {crossover / 1e6:.3f} MHz, idle pump {added * 1e12:.4f} pF on C2 (expected {expected * 1e12:.4f})")
+    print(f"  crossover {crossover / 1e6:.3f} MHz, idle pump {added * 1e12:.4f} pF on C2 "
+          f"(expected {expected * 1e12:.4f})")
     assert added == pytest.approx(expected, rel=1e-3)
     assert loop.time_filter.values()[:2] == loop.filter.values()[:2]
     assert loop.time_filter.values()[3:] == loop.filter.values()[3:]
@@ -471,8 +472,9 @@ def test_time_filter_takes_the_idle_capacitance_at_the_crossover():
     bare = Loop(nominal_filter(), even_pump(), straight_tuning(), both_on=0.5e-9)
     loaded = model.phase_step_response(loop, 100e-12, cycles=60, v_lock=V_LOCK)[1]
     plain = model.phase_step_response(bare, 100e-12, cycles=60, v_lock=V_LOCK)[1]
-    print(f"  largest gap of the step responses with and without the idle pump {np.max(np.abs(loaded - plain)) * 1e12:.2f} ps")
-    assert np.max(np.abs(loaded - plain)) > 1e-12
+    gap = np.max(np.abs(loaded - plain))
+    print(f"  largest gap of the step responses with and without the idle pump {gap * 1e12:.2f} ps")
+    assert gap > 1e-12
 
 
 def test_time_filter_refuses_an_idle_pump_that_takes_c2_below_zero():

@@ -32,7 +32,11 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Filter fit against the new pump's idle output.** With the pump that sources on up, the five-element fit still misses the measured impedance by 5.2% near 6 MHz, within a decade of the 1.86 MHz crossover (model bench at tt on commit 5fd0e00, schematic). Taken apart, the vctrl node is a clean 1.11 pF, but the shunt at vpump moves from 1.92 pF at 10 kHz to 1.76 pF at 1 MHz and 2.08 pF at 10 MHz, with -8.5 uS near 6 to 10 MHz, so the idle pump's output is active there and no passive five-element network follows it. A sixth element, a pole on that shunt, brings the fit to 2% but trades R3 against C3, which the band cannot tell apart. The fit's loop figures stay within 0.01 MHz and 0.9 degrees of those from the measured impedance, and the row filter_fit is left to show the miss.
 
+**Filter fit against the pump's idle output, mended.** The replica amplifier bootstraps the idle pump's off switches below its unity gain of 1 to 2 MHz, so the capacitance that the idle pump shows at vpump rises above it, from 0.97 pF at 1 MHz to 1.27 pF at 10 MHz with -7.8 uS at tt (idle sweep of pump_ac.sp in the model bench at tt, commit e18b9dd, schematic). The filter is now measured without the pump, with the oscillator's input and its own wiring, and the five-element fit lies within 0.75% of it from a decade below to a decade above the crossover at tt. The loop takes the pump as a shunt of Y_idle + d (Y_up + Y_dn - 2 Y_idle) at vpump, d the both-on duty, in its margins and noise shaping. The state-space and event-driven models cannot hold measured data, so they carry the idle pump as its capacitance at the crossover on C2 (0.98 pF at 1.88 MHz at tt) and leave out its conductance and the switches' share.
+
 **Detector beyond its linear range.** The model's type-4 detector ends both pulses both_on after the later edge and takes the next edge at once. The pump's characteristic loses the edge that falls in the reset at ±9 ns, where it gives 228 uA against the model's 460 uA, so the largest gap is 46% of Icp, and 2.7% within ±5 ns (model bench at tt on commit 5fd0e00). The model does not carry that loss, which matters only in frequency acquisition.
+
+**Drift margin carried to 10 V.** The drift model continued each band with its end slopes up to 10 V past the window and solved the blend of its two temperature ends there, so a band that no longer reached its target printed -7947 mV at tt (model bench at commit 5fd0e00). The lock point is now solved on the measured curves where the band reaches the target, and is otherwise carried past the window's nearer edge once, by the blend's slope there, and the bench prints how far the band falls short. The drift behind the figure is real in the schematic. At tt process and 1.8 V, bands 0, 1, 2, 5 and 6 run 128 to 178 MHz (5.4 to 6.8%) lower at 85 C than at -40 C at 0.9 V, about four band steps, so a band that calibration picks at one end misses its target at the other by far more than its own span (band 6 falls 125.5 MHz short, -7847 mV, model bench at tt, commit e18b9dd). In the same run the oscillator draws 1.25 mA at -40 C and 1.95 mA at 85 C in band 2, which at the tail sensitivity of -94.5 MHz/mA measured at tt accounts for about 66 MHz of that band's 159 MHz. The stretch row drift stays missed.
 
 ## Dividers and reference receiver
 
