@@ -177,3 +177,15 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Ten-cycle run off lock.** On the first-cut oscillator the ten-cycle run's feedback clock ran about 900 ppm fast at the probe's lock point, because the varactor gates were still settling, so the phase error fell by 10 ps a cycle whatever the pump did (cycles bench at tt, schematic). The correction sign is therefore taken from the charge that reaches C1, with the probe's gain and the preset error, and not from the trend of the error.
 
 **Settling run stopped on a creeping error.** Stopped by the loop rows' rule (within 10% of the step about the mean of the last 20 cycles), the settling run ended at 420 ns with the error still creeping through the last 20 cycles, and printed 35 ps and 63 ppm. Run on to 1.5 us, the same run crept from -35 ps to +11 ps (settle bench at tt on the oscillator and pump under repair, schematic). The run now stops once the error holds within 2% of the step over the last 20 cycles, which it did at 620 ns with 20 ps and 42 ppm.
+
+## Crossings
+
+The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, all in the oscillator, on the blocks of commit b23f3e7. The bias, reference receiver, divider, buffer and counter chain meet every row at every crossing. The figures are schematic, from the osc bench of that run, and the causes come from scratch copies of its decks with more nodes saved.
+
+**Start drift read on a settling start charge.** drift_ppm was 217.7 ppm at ss_cold, 214.6 ppm at ff_hot_low_vdd, 187.3 ppm at sf, 116.5 ppm at fs and 159.5 ppm at tt_passives_high, and 35.8 ppm at tt_passives_low. As the swing builds, the varactors move charge into vctrl (-27 mV at 4 ns at ss_cold, +47 mV at ff_hot_low_vdd), which leaves through R3 with a time constant of 7 to 8.5 ns, and the varactor gates settle with it. At 20 ns, where the row takes its first point, vctrl is still 1.6 to 3.2 mV from its final value and the gates 1.9 to 3.7 mV the other way, while from 50 ns to 1 us the frequency holds within 21 ppm (ss_cold, ff_hot_low_vdd, sf and tt_passives_high traced, fs not). The longest time constant is the one with R3 at its high corner. Calibration hides this in the loop, because the drift after cal falls stays at 0.1 to 6.3 ppm at every crossing (cal_drift_ppm). The oscillator and the filter belong to other parts, so the miss stays open. It can be closed by making vctrl and the gates settle after the start well inside 20 ns, for example with a lower R3 and a larger C3 that keep the pole, or with a gate bias that does not move when the swing builds.
+
+**Top of band 0 below 2.46 GHz at ff_hot_low_vdd.** f_max_ghz was 2.4386 GHz. The tank falls in frequency as it warms: at ff and 1.71 V the top of band 0 is 2.614 GHz at -40 °C, 2.504 GHz at 27 °C and 2.439 GHz at 85 °C (scratch sweeps of the band 0 deck at each temperature). At 85 °C with the oscillator's reference current forced, for this diagnosis only, to 15.2 uA the top is 2.485 GHz, and at 23.6 uA it is 2.437 GHz. About 5% therefore comes from the tank itself at fixed current, and about 2% from the beta multiplier's current, which rises from 15.2 uA at ss_cold to 23.6 uA here while the frequency falls about 0.1% for each 1% of current. The bench's breakdown puts the growth in the devices (tank_devices_ff 697 fF at ss_cold, 892 fF here). Shifting the bands up does not help, because the bottom of band 7 at ss_cold is only 7.7 MHz below 2.34 GHz. The fix belongs to the oscillator: fixed capacitance that moves less with temperature, or bands that span about 1% more. Note that nearly 7% over the temperature range is about two and a half times what the window tunes, which also bears on the model's drift row.
+
+**Oxide of the off bank switches at tt_passives_low.** oxide_max_v was 1.967 V on the bank switches. With low resistors the beta multiplier gives 27.3 uA, against 19.7 and 20.4 uA at sf and fs, so the oscillator draws 2.19 mA and its swing grows (amplitude_min_v 0.60 V against 0.39 to 0.50 V at the other crossings). The plates of an off unit sit at the tail (1.35 to 1.45 V) and swing up to 1.95 V while the switch gate is at vss (scratch sweeps of bands 0 and 2 with the bank saved). The fix belongs to the oscillator. Off plates biased near 1.0 V would swing from about 0.42 to 1.58 V at this amplitude, which keeps the junctions reverse-biased and the oxide under 1.89 V.
+
+**Tuning slope at three crossings (stretch).** slope_spread_pct was 56.2% at ss_cold, 40.4% at ff_hot_low_vdd and 38.6% at tt_passives_high. The varactor's accumulation-to-depletion edge is narrower than the window, and its centre follows the tail that biases the gates. At ss_cold the slope of band 6 peaks near 1.08 V and falls to 0.45 of the band's mean at 0.54 V. At ff_hot_low_vdd the slope of band 0 peaks near 0.72 V and falls to 0.65 of the mean at 1.17 V. The lock points of these crossings lie near the peak, at 1.2 to 1.35 times the band's mean slope.
