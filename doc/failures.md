@@ -154,7 +154,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Margin lost to the new pump's output capacitance.** The pump that sources on up adds about 1.4 pF at vpump, against 0.5 pF before, so the first loop's filter (R1 five units, C1 60 pF, C2 0.7 pF, R3 6 kOhm, C3 0.6 pF) gave 2.0 MHz and 49.8 degrees at ss_hot at the lock point, and 47.4 degrees at the worst of the lock points the band search can leave (trial model bench runs on the oscillator and pump branches, schematic). R1 is now four units, C1 36 units (73 pF) and C2 and C3 12 um squares, and the model bench gives 1.86 MHz and 66.3 degrees at tt, 1.79 MHz and 62.4 degrees at ss_hot and 2.00 MHz and 66.0 degrees at ff_cold (commit 5fd0e00, `signoff sim signoff/nerquad.toml model --corner CORNER`, model from schematic benches).
 
-**Run length guessed from the model.** The loop run lasted twice the model's settling time and 25 cycles, 890 ns at tt and 1090 ns at ff_cold, after a characterisation that swept all eight bands, and took 1105 and 1214 CPU s. The bench now picks its band from one short run at vpark for each code that the search tries, sweeps that band alone, and drives ngspice in pipe mode, pausing every 50 ns to stop once 25 cycles within 10% of the step lie before the end. A trial that stopped at the first settled check, 500 ns at tt, left the error on the slow tail that follows the overshoot, at 44 to 54 ps over its last 20 cycles, and lock_phase_ps read 54 ps against 25 ps at 890 ns (loop bench at tt, commit d25c3d1, schematic), so no run now ends before 800 ns. With four or five simulations on the machine the whole deck took 1.7 to 1.9 CPU s for each simulated ns, against 0.9 to 1.0 in the earlier runs, and a 60 ns scratch run of the deck with the oscillator of those runs took 2.1 CPU s a ns beside it, so the machine and not the deck had slowed. The loop bench took 26.2 CPU minutes at ss_hot and 28.6 at ff_cold (commit e18b9dd), over the budget of 20.
+**Run length guessed from the model.** The loop run lasted twice the model's settling time and 25 cycles, 890 ns at tt and 1090 ns at ff_cold, after a characterisation that swept all eight bands, and took 1105 and 1214 CPU s. The bench now picks its band from one short run at vpark for each code that the search tries, sweeps that band alone, and drives ngspice in pipe mode, pausing every 50 ns to stop once 25 cycles within 10% of the step lie before the end. A trial that stopped at the first settled check, 500 ns at tt, left the error on the slow tail that follows the overshoot, at 44 to 54 ps over its last 20 cycles, and lock_phase_ps read 54 ps against 25 ps at 890 ns (loop bench at tt, commit d25c3d1, schematic), so no run now ends before 800 ns. With four or five simulations on the machine the whole deck took 1.7 to 1.9 CPU s for each simulated ns, against 0.9 to 1.0 in the earlier runs, and a 60 ns scratch run of the deck with the oscillator of those runs took 2.1 CPU s a ns beside it, so the machine and not the deck had slowed. The loop bench took 23.5 CPU minutes at tt, 26.2 at ss_hot and 28.6 at ff_cold, each run ending at 800 ns (code of commit e18b9dd), over the budget of 20.
 
 ## Calibration logic
 
