@@ -84,6 +84,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Drift run continued from a saved state.** A drift run at tt continued from the node voltages and coil current that an earlier run left at 25 ns (wrnodev, then uic) ran 47 ppm slower than the uninterrupted run for the 20 ns that were compared, and the tail mirror's gate stood 0.17 mV off at the restart and recovered over tens of nanoseconds (scratch decks, schematic). The drift run therefore stays one transient.
 
+**Tail noise in the jitter.** The first random-jitter estimate was 3.73 ps at tt, 3.31 ps at ss_hot and 3.59 ps at ff_cold, with 3.69, 3.24 and 3.56 ps of it from the tail (model bench on the model branch at commit 5fd0e00, schematic noise). The frequency falls by 82 to 95 MHz for each mA of tail current, and the tail's gate followed its diode directly, so the noise of the reference mirror, multiplied five times into the tail diode, reached the tank unfiltered inside the loop band. A low-pass on the tail gate (about 400 kOhm of res_high_po and 60 pF, a pole near 6 kHz) now takes that noise off, and the mirror feeds the diode 80 uA in place of 320 uA, a twentieth of the tail. The filter would hold the tail off for tens of microseconds after en, so two switches bypass it while cal is high, and the gate follows the diode within about 0.2 us of the bias. A first version with res_xhigh_po gave 0.43 ps at tt in a scratch estimate with a hand-set loop (tail 0.22 ps). The version on main gives 0.390 ps at tt, 0.498 ps at ss_hot and 0.343 ps at ff_cold (model bench at each corner, code of commit e18b9dd, schematic), and every osc row still holds at the three corners (osc bench, schematic).
+
 ## Behavioural closure
 
 **XSPICE stall.** A first behavioural loop built from XSPICE digital models stopped advancing at 125.42 ns without an error. The stall moved with the time step, which points to an event landing within rounding on an analog time point. Every behavioural block is now built from B-sources and state capacitors.
