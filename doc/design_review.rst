@@ -91,17 +91,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The varactor was pfet_01v8_lvt, where the specification names pfet_01v8. The standard device's threshold is near 0.99 V at tt, so in inversion mode with its gates at or above vss it reaches only the top of the window.
      - serious
      - The varactor is pfet_01v8 run between accumulation and depletion, with its gates biased near the top of the window. The tuning gain turns positive, so the pump sources on up, vpark moves to about two thirds of vdd and the model takes the sign from the measured curves.
-     - osc bench rows osc_low, osc_high, osc_overlap and osc_slope at every corner; L6; the model bench's vpark against the range of lock points
+     - osc bench rows osc_low, osc_high, osc_overlap and osc_slope at every corner, all met (2.234, 2.200 and 2.284 GHz at the bottom, 2.540, 2.535 and 2.570 GHz at the top at tt, ss_hot and ff_cold, schematic); L6; the model bench's vpark against the range of lock points
    * - L2
      - The transistor loop rang near 3.6 MHz at tt and 2.6 MHz at ss_hot, with a damping factor near 0.1, against 60 to 63 degrees in the model. The pump's source followed dvpump/dt through the replica amplifier's Miller capacitor, about 40 pF at 1 MHz on vpump while dn was on.
      - serious
      - The source's gate is held quiet in the loop band, and the pump's remaining output admittance is measured by .ac at vpump and carried in the model.
-     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner; agreement
+     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with 18.0, 17.7 and 19.4% and 150, 180 and 350 ns at tt, ss_hot and ff_cold (loop bench, code of commit e18b9dd, schematic); agreement 10.9, 12.5 and 10.9%. The transistors still overshoot more than the model's 5 to 8% and settle on a slower tail (doc/failures.md, Loop)
    * - L3
      - The varactor gates settled through 200 kOhm with a time constant near 0.47 us after start-up, which moved the frequency by -680 ppm at tt while the loop run was stepping, and gave the tuning gain a pole and zero near 0.3 to 0.4 MHz that the model did not carry.
      - serious
      - The gates settle in nanoseconds and stay put, with a low-impedance bias while cal is high and a bias impedance in operation low enough against the swing's rectification. The pole, zero and fast-to-static ratio are fitted from one vctrl step at each corner and carried in the model.
-     - project row osc_drift (at most 100 ppm from 20 ns to 1 us) at every corner; osc bench's fast_to_static and gate_tau_ns; agreement
+     - project row osc_drift (at most 100 ppm from 20 ns to 1 us) at every corner, met with 23.6, 58.0 and 29.4 ppm at tt, ss_hot and ff_cold (osc bench, schematic); fast_to_static 0.91, 0.89 and 0.88 with gate time constants of 5.9, 6.8 and 4.1 ns, carried in the model as a pole and zero; agreement. The row misses at five crossing corners (signoff/pending)
    * - L4
      - up and dn were NAND3 gates of the delayed clocks, the flip-flops and the end signal, so each pulse ended when its own clock fell. The detector's range was about -120 to +180 degrees and pull-in had at most Icp/2 up and Icp/3 down.
      - serious
@@ -111,12 +111,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - vdd from 1.75 to 1.85 V moved the oscillator by -239 MHz/V at tt, four times the tuning gain, because the swing was voltage-limited, the tail was in triode at ss_hot and ff_cold, and the fixed nfet capacitors left inversion at the bottom of each cycle.
      - serious
      - A current-limited core with the tail above its saturation voltage at ss_hot, and fixed capacitance kept off its C-V edge.
-     - project row osc_pushing (at most 60 MHz/V from ±2.5% supply at the band centre) at every corner
+     - project row osc_pushing (at most 60 MHz/V from ±2.5% supply at the band centre) at every corner, met with 29.2, 32.9 and 29.1 MHz/V at tt, ss_hot and ff_cold (osc bench, schematic), the tail 0.18 V above saturation at ss_hot
    * - L6
      - At ff_cold, band 0 and vctrl 1.49 V the varactor gate swung to -0.53 V against a channel at 1.49 V, 2.02 V across a 1.8 V oxide.
      - serious
      - Swing, coupling and gate bias set so that no oscillator device sees more than the highest supply across its oxide.
-     - project row osc_oxide (at most 1.89 V over the window and the bands) at every corner
+     - project row osc_oxide (at most 1.89 V over the window and the bands) at every corner, met with 1.75, 1.75 and 1.71 V at tt, ss_hot and ff_cold (osc bench, schematic); 1.967 V at the crossing with low passives (signoff/pending)
    * - L7
      - The lock figures took the last 20 paired edges, so a run whose fb and clk_i stopped at 1.5 us of 2 us gave 10 ps and 0 ppm and passed.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The filter fit accepted a doubled transimpedance with 44% error, and its printed fit error bounded nothing.
      - moderate
      - The fit is bounded near the crossover and the bench fails beyond the bound.
-     - pytest case with a doubled transimpedance, which must fail; project row filter_fit
+     - pytest case with a doubled transimpedance, which must fail; project row filter_fit, met with 0.75, 0.54 and 0.77% at tt, ss_hot and ff_cold once the idle pump's measured admittance is carried beside the fitted filter (model bench, code of commit e18b9dd)
    * - L9
      - Measurement code of the oscillator, pump, loop and ngspice readers had no tests.
      - moderate
