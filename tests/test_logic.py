@@ -137,8 +137,9 @@ def test_reset_test_finds_a_band_register_without_reset(tmp_path):
 def test_logic_synthesises_without_latches(tmp_path):
     print("Yosys reads the RTL with slang and maps it with no latch and no problem")
     script = f"read_slang {' '.join(str(path) for path in icarus.RTL)}; synth -top {icarus.TOP}; check -assert; stat"
-    result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True,
-                            env=dict(os.environ, TMPDIR=str(tmp_path)))
+    # Yosys's abc hangs on its pipe when TERM is unset or dumb, so the run sets it and fails on a hang
+    result = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, TMPDIR=str(tmp_path), TERM="xterm"))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert "$_DLATCH" not in result.stdout
     assert "_DFF" in result.stdout

@@ -186,6 +186,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Settling run stopped on a creeping error.** Stopped by the loop rows' rule (within 10% of the step about the mean of the last 20 cycles), the settling run ended at 420 ns with the error still creeping through the last 20 cycles, and printed 35 ps and 63 ppm. Run on to 1.5 us, the same run crept from -35 ps to +11 ps (settle bench at tt on the oscillator and pump under repair, schematic). The run now stops once the error holds within 2% of the step over the last 20 cycles, which it did at 620 ns with 20 ps and 42 ppm.
 
+**Synthesis test hung without a terminal type.** Under `env -i`, as a clean CI shell can be, the test that synthesises the logic waited forever: yosys and its abc each waited on the other's pipe. It hangs with TERM unset or dumb and passes with TERM=xterm (pytest of that test alone, each way). .ci/run now sets TERM when it is unset or dumb, the test sets it for Yosys, and the test has a time-out, so a hang fails rather than stalls CI.
+
 ## Crossings
 
 The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, all in the oscillator, on the blocks of commit b23f3e7. The bias, reference receiver, divider, buffer and counter chain meet every row at every crossing. The figures are schematic, from the osc bench of that run, and the causes come from scratch copies of its decks with more nodes saved.
