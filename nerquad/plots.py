@@ -16,16 +16,16 @@ def _figure():
     return figure, axes
 
 
-def tuning(summary, path):
+def tuning(case, path):
     figure, axes = _figure()
-    for band, (vctrl, freq) in sorted(summary["tuning"].items(), key=lambda item: int(item[0])):
+    for band, (vctrl, freq) in enumerate(case["tunings"]):
         axes.plot(vctrl, [f / 1e9 for f in freq], marker="o", markersize=3, label=f"band {band}")
-    low, high = summary["window"]
+    low, high = case["window"]
     axes.axvspan(low, high, color="0.9", zorder=0)
     axes.axhline(2.4, color="k", linewidth=0.8, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Oscillator tuning, schematic, {summary['corner']}")
+    axes.set_title(f"Oscillator tuning, schematic, {case['corner']}")
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
@@ -70,16 +70,23 @@ def main(argv):
         print("usage: python3 -m nerquad.plots RUN_FOLDER PLOT_FOLDER", file=sys.stderr)
         return 2
     found = sorted(pathlib.Path(argv[1]).glob("loop/*/loop_summary.json"))
-    if not found:
-        print(f"no loop summary under {argv[1]}", file=sys.stderr)
+    cases = sorted(pathlib.Path(argv[1]).glob("model/*/plant_case.json"))
+    if not found or not cases:
+        print(f"no loop summary or no model bench's plant case under {argv[1]}", file=sys.stderr)
         return 1
     output = pathlib.Path(argv[2])
     output.mkdir(parents=True, exist_ok=True)
+
+    # Draw every band's tuning from the model bench, which sweeps them all
+    for path in cases:
+        case = json.loads(path.read_text())
+        print(f"drawing the tuning curves of {path}", flush=True)
+        tuning(case, output / f"tuning_{case['corner']}.png")
+
     for path in found:
         summary = json.loads(path.read_text())
         corner = summary["corner"]
         print(f"drawing the plots of {path}", flush=True)
-        tuning(summary, output / f"tuning_{corner}.png")
         lock(summary, output / f"lock_{corner}.png")
         step(summary, output / f"step_{corner}.png")
         # Benchmark, not a timed test: the two CPU times of this one run
