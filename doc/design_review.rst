@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI took 49 minutes on 8 cores in its own run and 71 minutes and 330 CPU-minutes at the review, where the loop at tt passed its 60-minute limit and the run ended SIGNOFF FAIL.
      - serious
      - The loop run stops on settling and characterises only what it uses, the match bench runs fewer transients, and .ci/run prints its CPU time. Budget: about 30 minutes on 8 cores and 200 CPU-minutes in all, 20 CPU-minutes a loop run.
-     - .ci/run's wall and CPU times, recorded in the README
+     - .ci/run's wall and CPU times, recorded in the README: 2532 s and 220.4 CPU minutes on 8 cores (CI run of commit 3767a28), inside 120 minutes but over the budget, so the case stays open in signoff/pending (ci_budget). The loop runs now stop at 800 ns with 946 to 1123 ngspice CPU s each, under 20 CPU minutes
    * - L14
      - The R1 and slave-latch faults tested parts that already existed but were not planted.
      - moderate

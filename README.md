@@ -1,12 +1,12 @@
 # Nerquad
 
-Nerquad is an integer-N charge-pump PLL on SKY130 that makes the 1.2 GHz I and Q clocks of a DDR4-2400 interface from a 100 MHz reference. A complementary LC oscillator runs at 2.4 GHz with a 3-bit capacitor bank, a CML divide-by-2 gives the I and Q phases, and two TSPC stages and a modulo-3 counter close the loop at N = 24. The loop uses a type-4 PFD with lock-window samplers, a current-steering pump of 500 uA with a replica amplifier, and a passive third-order filter. A beta-multiplier bias feeds every block, and the pump current is set as a voltage over a resistor matched to R1, so that Icp·R1 tracks only the supply. Every block is a hand-written ngspice subcircuit on the kit's devices.
+Nerquad is an integer-N charge-pump PLL on SKY130 that makes the 1.2 GHz I and Q clocks of a DDR4-2400 interface from a 100 MHz reference. A complementary LC oscillator runs at 2.4 GHz with a 3-bit capacitor bank, a CML divide-by-2 gives the I and Q phases, and two TSPC stages and a modulo-3 counter close the loop at N = 24. The loop uses a type-4 PFD with lock-window samplers, a current-steering pump of 500 uA with a replica amplifier, and a passive third-order filter. A beta-multiplier bias feeds every block, and the pump current is set as a voltage over a resistor matched to R1, so that Icp·R1 tracks only the supply. Calibration logic in SystemVerilog, clocked by the reference divided by two, starts the blocks, picks the band, detects lock and holds the registers. Every analog block is a hand-written ngspice subcircuit on the kit's devices.
 
 ```
 ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─► loop_filter ─vctrl─► vco ═ coil
             │ clk_cfg    ▲  │ up_late, dn_late                                 ║ osc_p, osc_n
             │ ref_ok     │  ▼                                                  ▼
-            ▼            │ (calibration logic, later)                       cml_div2
+            ▼            │ nerquad_logic ─► en, cal, pfd_clear, band[2:0]   cml_div2
                          │ fb                                               ║ I     ║ Q
                         div3 ◄── tspc_div2 ◄── tspc_div2 ◄── clk_i ◄── out_buffer  out_buffer ─► clk_q
    bias ─► ibias of vco, cml_div2, out_buffers; icp of charge_pump; vpark of loop_filter
@@ -14,93 +14,170 @@ ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─►
 
 ## Results
 
-Every figure below comes from one CI run on this machine (`.ci/run` on a clean clone of commit e263100, 2026-12-20, which runs `signoff run signoff/nerquad.toml`). Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads; figures marked model come from the loop model fitted to those schematic benches at the same corner. No block is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C).
+Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit 3767a28 with an empty HOME, 2026-12-21, which runs `signoff run signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. Figures marked model come from the loop model fitted at the same corner to the model bench's own schematic runs. No block is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF OPEN`: every row that it judged was met except those listed in `signoff/pending`, which is not a sign-off.
 
-| Row | Limit | tt | ss_hot | ff_cold | Kind | Status |
-|---|---|---|---|---|---|---|
-| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.24 | 2.22 | 2.27 | schematic | met |
-| osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.52 | 2.53 | 2.52 | schematic | met |
-| osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 44.3 | 34.4 | 52.8 | schematic | met |
-| osc_slope, tuning slope spread (stretch) | ≤ 35 % | 19.1 | 17.4 | 21.5 | schematic | met |
-| bandwidth at the lock point | 1 to 3 MHz | 1.87 | 1.96 | 2.18 | model | met |
-| phase_margin at the lock point | ≥ 50° | 63.0 | 59.6 | 63.4 | model | met |
-| spur, reference spur | ≤ −40 dBc | −77.0 | −74.4 | −76.6 | schematic | met |
-| static_phase, worst of three vctrl points | ≤ 20 ps | 4.18 | 5.28 | 3.04 | schematic | met |
-| static_phase_mismatch, 30 mismatch samples (project row) | ≤ 20 ps | | 31.6 | | schematic | missed, listed |
-| lock_window, wrong up_late or dn_late flags (project row) | 0 | 0 | 0 | 0 | schematic | met |
-| quadrature, 30 mismatch samples | ≤ 4 ps | 1.47 | | | schematic | met |
-| quadrature_corners | ≤ 4 ps | 0.066 | 0.035 | 0.104 | schematic | met |
-| quadrature_pins, 30 mismatch samples (stretch) | ≤ 4 ps | 7.43 | | | schematic | missed |
-| duty, 30 mismatch samples | 45 to 55 % | 49.5 to 51.1 | | | schematic | met |
-| duty_corners | 45 to 55 % | 50.3 | 50.8 | 49.7 | schematic | met |
-| divide_chain, clk_i cycles per fb cycle (project row) | 12 | 12 | 12 | 12 | schematic | met |
-| ref_ok_delay (project row) | ≤ 100 ns | 38.0 | 49.6 | 29.4 | schematic | met |
-| ref_ok_steady, ref_ok glitches (project row) | 0 | 0 | 0 | 0 | schematic | met |
-| bias_startup (project row) | ≤ 2000 ns | 642 | 718 | 567 | schematic | met |
-| lock_tt and lock, phase error in lock | ≤ 50 ps | 21.5 | 32.1 | 11.3 | schematic, whole loop | met |
-| lock_tt_freq and lock_freq, frequency error in lock | ≤ 100 ppm | 12.0 | 46.5 | 9.1 | schematic, whole loop | met |
-| agreement, model against transistors after the step | ≤ 20 % | 17.4 | 42.0 | 16.9 | schematic and model | missed at ss_hot, listed |
-| power of the analog blocks in lock | ≤ 36 mW | 14.4 | | | schematic, whole loop | met |
+| Row | Limit | tt | ss_hot | ff_cold | Kind |
+|---|---|---|---|---|---|
+| lock and lock_tt, phase error over the last 20 cycles | ≤ 50 ps | 36.5 | 39.1 | 32.3 | schematic, whole loop |
+| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 53.2 | 47.5 | 63.1 | schematic, whole loop |
+| loop_overshoot, past zero after a 300 ps step (project row) | ≤ 28 % | 18.0 | 17.7 | 19.4 | schematic, whole loop |
+| loop_settle, within 10% of the step (project row) | ≤ 1000 ns | 150 | 180 | 350 | schematic, whole loop |
+| agreement, model against transistors after the step | ≤ 20 % | 10.9 | 12.5 | 10.9 | schematic and model |
+| power of the analog blocks in lock | ≤ 36 mW | 13.6 | | | schematic, whole loop |
+| bandwidth at the lock point | 1 to 3 MHz | 1.88 | 1.82 | 2.00 | model |
+| phase_margin at the lock point | ≥ 50° | 67.4 | 63.3 | 66.6 | model |
+| filter_fit, within a decade of crossover (project row) | ≤ 5 % | 0.75 | 0.54 | 0.77 | model against schematic .ac |
+| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.390 | 0.498 | 0.343 | model from schematic noise |
+| cold_start, band search through the logic ends in lock | 1 | 1 | 1 | 1 | logic on the model |
+| cold_lock_stretch, cold start to lock (stretch) | ≤ 20 us | 16.9 | 17.1 | 17.0 | logic on the model |
+| drift, window left after calibrating at one temperature end (stretch) | ≥ 0 mV | −7847 | −6065 | −10113 | model, missed |
+| settle, phase error after settling | ≤ 50 ps | 26.3 | 24.5 | 38.0 | schematic receiver, PFD, pump and filter; behavioural oscillator and dividers |
+| settle_freq | ≤ 100 ppm | 24.4 | 3.7 | 14.7 | as settle |
+| cycles_count, clk_i cycles in one fb cycle, ten cycles from lock | 24 | 24 | 24 | 24 | schematic, whole loop |
+| cycles_sign, pump corrects the way the error asks | 1 | 1 | 1 | 1 | schematic, whole loop |
+| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.235 | 2.200 | 2.284 | schematic |
+| osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.540 | 2.535 | 2.570 | schematic |
+| osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 39.1 | 27.7 | 48.7 | schematic |
+| osc_slope, tuning slope spread (stretch) | ≤ 35 % | 27.7 | 26.9 | 31.5 | schematic |
+| osc_drift, start drift at fixed vctrl, 20 ns to 1 us (project row) | ≤ 100 ppm | 25.7 | 58.0 | 29.4 | schematic |
+| osc_pushing, ±2.5% supply at the band centre (project row) | ≤ 60 MHz/V | 29.1 | 32.9 | 29.1 | schematic |
+| osc_oxide, largest gate-to-channel voltage (project row) | ≤ 1.89 V | 1.75 | 1.75 | 1.71 | schematic |
+| spur, reference spur | ≤ −40 dBc | −80.5 | −80.1 | −80.4 | schematic |
+| static_phase, worst of three vctrl points | ≤ 20 ps | 7.77 | 6.09 | 7.01 | schematic |
+| static_phase_mismatch, worst of 30 mismatch samples (project row) | ≤ 20 ps | | 12.6 | | schematic |
+| lock_window, wrong up_late or dn_late flags (project row) | 0 | 0 | 0 | 0 | schematic |
+| quadrature, worst of 30 mismatch samples | ≤ 4 ps | 1.97 | | | schematic |
+| quadrature_corners | ≤ 4 ps | 0.043 | 0.038 | 0.055 | schematic |
+| quadrature_pins, worst of 30 mismatch samples (stretch) | ≤ 4 ps | 7.19 | | | schematic, missed |
+| duty, 30 mismatch samples | 45 to 55 % | 49.8 to 51.5 | | | schematic |
+| duty_corners | 45 to 55 % | 50.5 | 51.0 | 49.8 | schematic |
+| divide_chain, clk_i cycles per fb cycle (project row) | 12 | 12 | 12 | 12 | schematic |
+| ref_ok_delay (project row) | ≤ 100 ns | 38.0 | 49.6 | 29.4 | schematic |
+| ref_ok_steady, ref_ok glitches (project row) | 0 | 0 | 0 | 0 | schematic |
+| icp_r1 (project row) | 0.188 to 0.212 V | 0.201 | 0.191 | 0.211 | schematic |
+| bias_startup (project row) | ≤ 2000 ns | 648 | 726 | 571 | schematic |
+| logic_bench, failures and unknown outputs of the cocotb cases | 0 | 0 | | | RTL in Icarus on the model |
+| logic_reset, unknown outputs after reset from unknown inputs | 0 | 0 | | | RTL in Icarus |
 
-Rows of the specification that are not built yet (jitter, cold start, drift, settling, ten cycles, logic, flow) and every miss above are listed, with their reasons, in `signoff/pending`, which CI prints. Stretch rows are printed and gate nothing.
+The flow rows (route, setup, hold, logic power) are not built yet, and neither is the goal that adds the logic's power. They are listed in `signoff/pending` with every miss above and the crossing misses below. Stretch rows are printed and gate nothing. The planted faults (R1 ten times too small, the slave latch on the master's phase, a band search that steps the wrong way) were each caught by the row they aim at in the same run.
 
-The whole-loop run starts 300 ps from lock at the band and vctrl that the model picks. The transistors settle with more overshoot and a slower ring near 3.5 MHz than the model predicts (plot below), which is why agreement misses at ss_hot; the cause is not found yet.
-
-The plots are drawn by `python3 -m nerquad.plots` from the loop benches of the same CI run; `make` draws the tt set from its own run.
+The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 508, 412 and 635 uA into a gain of 72.5 MHz/V (model bench). The whole-loop run starts 300 ps from lock at that band and vctrl and stops once 25 cycles have settled, at 800 ns at each corner. The transistors overshoot by 18 to 19% where the model shows 5 to 8%, and their tail decays more slowly. Holding the oscillator's tail gate at its operating point brings the tt peak back from 54 to 38 ps, so part of that gap comes through the tail's noise filter (see the Loop notes in `doc/failures.md`).
 
 ![Phase-step response at tt, schematic and model](doc/plots/step_tt.png)
 
 ![Phase-step response at ss_hot, schematic and model](doc/plots/step_ss_hot.png)
 
-![Lock transient at tt, schematic](doc/plots/lock_tt.png)
+![Phase-step response at ff_cold, schematic and model](doc/plots/step_ff_cold.png)
 
 ![Oscillator tuning curves at tt, schematic](doc/plots/tuning_tt.png)
 
+![Lock transient at tt, schematic](doc/plots/lock_tt.png)
+
+### Jitter by source
+
+The random-jitter estimate at clk_i, in ps rms from 10 kHz to 100 MHz, by source (model bench of the same run; the method is in `doc/noise.md`). The total is the root sum of squares.
+
+| Source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| oscillator tail current | 0.232 | 0.214 | 0.224 |
+| pump | 0.229 | 0.357 | 0.171 |
+| oscillator tank and core | 0.120 | 0.131 | 0.110 |
+| dividers | 0.105 | 0.168 | 0.089 |
+| reference crystal | 0.089 | 0.088 | 0.092 |
+| loop filter | 0.069 | 0.085 | 0.054 |
+| output buffer | 0.052 | 0.061 | 0.050 |
+| varactor gate bias | 0.048 | 0.052 | 0.041 |
+| bias | 0.040 | 0.069 | 0.031 |
+| reference receiver | 0.036 | 0.050 | 0.038 |
+| total | 0.390 | 0.498 | 0.343 |
+
+![Phase noise at clk_i by source at tt, model from schematic noise](doc/plots/phase_noise_tt.png)
+
+### Crossings
+
+`make crossings` ran each block's shortest bench once at ss_cold, ff_hot_low_vdd, sf, fs and tt with low and with high passives, outside CI, on the blocks of commit b23f3e7 (schematic; the table is in `doc/crossings.md`). The bias, reference receiver, PFD, pump, divider, buffers and counter chain meet every row at every crossing. The oscillator misses four rows there, each listed in `signoff/pending` with its cause and proposed fix:
+
+| Row | Limit | Crossing misses |
+|---|---|---|
+| osc_drift | ≤ 100 ppm | 217.7 at ss_cold, 214.6 at ff_hot_low_vdd, 187.3 at sf, 116.5 at fs, 159.5 at tt_passives_high |
+| osc_high | ≥ 2.46 GHz | 2.439 at ff_hot_low_vdd |
+| osc_oxide | ≤ 1.89 V | 1.967 at tt_passives_low |
+| osc_slope (stretch) | ≤ 35 % | 56.2 at ss_cold, 40.4 at ff_hot_low_vdd, 38.6 at tt_passives_high |
+
 ## Getting started
 
-You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 and the packages in `requirements.txt`, and the sign-off tool `signoff`, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys, Python 3.11 and the packages in `requirements.txt`, and the sign-off tool `signoff`, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is not a sign-off.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the model and the whole transistor loop at the typical corner, draws the tuning curves, the lock transient and the step responses into `doc/plots`, and prints the CPU times of the transistor deck and of the model for the same 2 us as a benchmark |
-| `make test` | the test command of CI: pytest, then `signoff run signoff/nerquad.toml` |
-| `python3 -m nerquad.swap FOLDER BAND [VCTRL] BLOCK ...` | closes the loop at tt with the named blocks as transistors and the rest behavioural |
-| `.ci/run` | builds the Python environment from scratch and runs `make test` |
+| `make` | runs the model bench and the whole transistor loop at the typical corner and draws the tuning curves, the lock transient and the step response into `doc/plots` |
+| `make test` | the test command of CI: pytest, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | each block's shortest bench at the crossing corners, outside CI, into `doc/crossings.md` |
+| `.ci/run` | installs what is missing, builds the Python environment from scratch and runs `make test` |
 
-## Top-level ports
+## Ports
 
-| Port | Direction | Function |
+The analog top level is `spice/nerquad_pll.spice`. The calibration logic `rtl/nerquad_logic.sv` sits beside it and drives its control inputs.
+
+| Port of nerquad_pll | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V ±5% |
 | ref_in | input | 100 MHz reference |
 | rst_n | input | active-low reset of div3 and of the clk_cfg divider |
 | en | input | enables the bias and the oscillator |
-| cal | input | parks the filter at vpark and steers the pump into its dump node |
+| cal | input | parks the filter at vpark, steers the pump into its dump node and bypasses the oscillator's tail filter |
+| pfd_clear | input | holds both PFD flip-flops reset |
 | band0, band1, band2 | input | capacitor bank code, band0 the least significant bit; code 0 is the highest band |
 | clk_i, clk_q | output | 1.2 GHz I and Q clocks, CMOS, 100 fF load each |
-| clk_cfg | output | reference divided by 2, clock of the calibration logic |
+| clk_cfg | output | reference divided by 2, the logic's clock |
 | ref_ok | output | low within 100 ns of the last reference edge |
 | up_late, dn_late | output | PFD outputs still asserted about 1 ns after their edge (lock window) |
 
-In this release en, cal and band are driven from outside; the calibration logic that drives them is later work.
+| Port of nerquad_logic | Direction | Function |
+|---|---|---|
+| clk_cfg, rst_n | input | 50 MHz clock; reset asserted asynchronously and released synchronously |
+| ref_ok, up_late, dn_late | input | from nerquad_pll; up_late and dn_late pass two-stage synchronisers |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | input | register bus, written on the rising edge of clk_cfg |
+| reg_rdata[7:0] | output | read data, registered a cycle after the address |
+| en, cal, pfd_clear, band[2:0] | output | to nerquad_pll |
+| lock | output | lock pin, low while ref_ok is low |
+
+## Calibration
+
+After reset the logic raises en with cal high, so the filter is parked at vpark and the oscillator's tail filter is bypassed while the bias and the oscillator start. After 100 cycles it searches the band in open loop, one bit at a time from the top. Each trial clears the PFD with pfd_clear, waits 160 cycles and then counts up_late against dn_late for 64 cycles; a slow oscillator clears the bit, and a tie keeps it. The logic then drops cal and pfd_clear to close the loop and waits 192 + LOCK_COUNT cycles for lock. Lock is declared after LOCK_COUNT samples in a row with neither flag set, and it is lost on the fourth sample in a row outside the window. If lock does not come, the logic tries the neighbouring band once in the direction the pump pushed, and then ends in cal_fail.
+
+When the reference stops, clk_cfg stops with it. ref_ok's fall sets lol at once if lock was held. Once ref_ok and the clock are back, the sequencer, the search and the lock detector are reset, the registers keep their values, and calibration starts again only if enable is set.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | [0] enable, [1] restart (a write of 1 restarts calibration; reads 0), [2] auto_recal, [3] manual_band | 0x01 |
+| 0x1 | BAND | [2:0] band used when manual_band is set | 0x00 |
+| 0x2 | STATUS | [0] lock, [1] lol (write 1 to clear), [2] cal_done, [3] cal_fail, [6:4] band in use | 0x00 |
+| 0x3 | LOCK_COUNT | [7:0] clean samples needed for lock; 0 and 1 both mean one | 0x40 |
+| 0x4 | DCC | [7:0] reserved for duty-cycle correction, read and write, drives nothing | 0x00 |
+
+Addresses 0x5 to 0xF read as zero. The bus ignores writes until the third rising edge of clk_cfg after rst_n is released.
 
 ## Benches
 
-Every bench feeds its clocks through a source impedance with real edges and loads each block with its next stage. Transients use trap with 50 steps a 2.4 GHz cycle, finer where picoseconds are measured.
+Every bench feeds its clocks through a source impedance with real edges and loads each block with its next stage. Transients use trap with 50 steps a 2.4 GHz cycle, and 200 where jitter is measured.
 
 | Bench | Blocks | Figures |
 |---|---|---|
-| osc | vco, coil, cml_div2 as load, bias | band edges on the corner's own window, overlap, slope spread, gain at lock, tank capacitance by part |
-| pump | pfd, charge_pump, loop_filter, bias, with a short oscillator run for the gain | static phase error at three vctrl points, reference spur, lock window faults, pump currents |
+| osc | vco, coil, cml_div2 as load, bias | band edges on the corner's own window, overlap, slope spread, start drift, pushing, oxide stress, tuning pole, tank capacitance by part |
+| pump | pfd, charge_pump, loop_filter, bias | static phase error at three vctrl points, reference spur, lock window faults, pump currents and output admittance, detector characteristic over ±10 ns |
 | match | pfd, charge_pump, loop_filter, bias | static phase error over 30 mismatch samples at ss_hot |
-| divider, buffer | cml_div2, out_buffer, tspc_div2 as load | quadrature error at the divider and at the pins, duty cycle |
+| divider, buffer | cml_div2, out_buffer, tspc_div2 as load | quadrature error at the divider and at the pins, duty cycle, clocked at the tank's own levels |
 | chain | tspc_div2, div3 | divide ratio from clk_i to fb |
 | ref_rx | ref_rx | ref_ok timing and steadiness |
 | bias | bias | currents, Icp·R1, vpark, start-up time |
-| model | every block | bandwidth, phase margin, Icp·R1, band and lock point from the band search |
-| loop | every block, the whole transistor deck | lock phase and frequency error, power, agreement with the model |
+| model | every block | the loop model fitted at the corner: bandwidth, phase margin, filter fit, random-jitter estimate, cold start through the logic, drift over temperature |
+| loop | every block, the whole transistor deck | lock phase and frequency error, overshoot and settling of a 300 ps step, power, agreement with the model |
+| settle | behavioural oscillator and dividers, transistor pump and filter | lock phase and frequency error after settling |
+| cycles | every block | ten reference cycles started in lock: divide ratio and the sign of the correction |
+| logic | nerquad_logic on Icarus, around the event-driven plant | failures and unknown outputs of the self-checking cases |
 
-The model bench characterises the oscillator (frequency against vctrl for each band), the pump (up and down currents at three vctrl points), the PFD's both-on time and the filter (.ac with its real loads), fits the loop model to them, picks the band as the band search will with the filter parked at vpark, and gives bandwidth and phase margin at that lock point. The loop bench repeats that characterisation, presets the band and vctrl from it, places the reference about 300 ps after the first feedback edge, and runs the whole transistor deck for 2 us. It then starts the event-driven model from the transistors' measured state and compares the two phase-error records cycle by cycle.
+The model bench characterises the oscillator, the pump, the PFD's both-on time and the filter at its corner, fits the loop model to them, and picks the band as the band search will with the filter parked at vpark. The loop bench characterises only what it uses, presets the band and vctrl that the model predicts, places the reference about 300 ps from the first feedback edge, and runs the whole transistor deck until the phase error has settled. It then starts the event-driven model from the transistors' measured state and compares the two phase-error records cycle by cycle. The random-jitter estimate is described in `doc/noise.md`.
 
 ## Repository
 
@@ -108,18 +185,21 @@ The model bench characterises the oscillator (frequency against vctrl for each b
 |---|---|
 | spice/ | one block a file, the coil, the top level nerquad_pll.spice, and behavioural stand-ins in spice/behavioural |
 | benches/ | plain ngspice decks |
-| nerquad/ | the loop model, measurements, and the command benches |
+| nerquad/ | the loop model, the plant, measurements and the command benches |
+| rtl/, verif/ | the calibration logic and its cocotb cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest for the measurements and the model |
-| doc/ | design review, design failures and plots |
+| tests/ | pytest, with planted faults in tests/faults |
+| doc/ | design review, design failures, noise method, crossings and plots |
 
 ## Run times
 
 | What | Figure | Run |
 |---|---|---|
-| ngspice CPU time of the 2 us whole-transistor loop run at tt | 2217 s (37 min) | loop bench at tt in the CI run above |
-| CPU time of the event-driven model for the same 2 us at tt | 0.042 s, a ratio of 53 000 | same run |
-| ngspice CPU time of the loop run at ss_hot and ff_cold | 2068 s and 2360 s | same run |
-| CI wall time on this machine (8 cores), `.ci/run` with an empty HOME | 2954 s (49 min) | the CI run above |
+| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 2532 s (42 min) | CI run of commit 3767a28 |
+| CI CPU time (bash `times`: the shell's children, user and system) | 218.4 + 2.0 CPU minutes | same run |
+| signoff's spec stage, wall | 1338 s | same run |
+| signoff's faults stage, wall (the R1 fault reruns the model bench at every corner) | 1148 s | same run |
+| ngspice CPU of the 800 ns whole-transistor loop run | 992 s at tt, 946 s at ss_hot, 1123 s at ff_cold | same run |
+| CPU of the event-driven model for the same 800 ns | 0.28 s at tt | same run |
 
-The loop bench has a limit of 60 minutes a corner, and CI runs the three corners side by side with the other benches. The CI wall time is set by those three runs, so it is above the 30 minutes that CI aims at. `make` prints the two CPU times of its own tt run as a benchmark.
+CI stays inside its 120 minutes on this 8-core machine, but it is over the 30 minutes and 200 CPU-minutes that the issue set for it, which `signoff/pending` lists. The whole-transistor deck costs 1.2 to 1.4 CPU s for each simulated ns while CI's other benches run beside it, against 0.9 to 1.0 on a quiet machine. CI has not been run on a 2-core machine.
