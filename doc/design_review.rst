@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The transistor loop rang near 3.6 MHz at tt and 2.6 MHz at ss_hot, with a damping factor near 0.1, against 60 to 63 degrees in the model. The pump's source followed dvpump/dt through the replica amplifier's Miller capacitor, about 40 pF at 1 MHz on vpump while dn was on.
      - serious
      - The source's gate is held quiet in the loop band, and the pump's remaining output admittance is measured by .ac at vpump and carried in the model.
-     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with 18.0, 17.7 and 19.4% and 150, 180 and 350 ns at tt, ss_hot and ff_cold (loop bench, code of commit e18b9dd, schematic); agreement 10.9, 12.5 and 10.9%. The transistors still overshoot more than the model's 5 to 8% and settle on a slower tail. Holding the oscillator's tail gate at its operating point brings the peak back from 53.9 to 37.6 ps at tt, that of the run before the tail filter, so the filtered gate adds part of the gap; the rest, which the run before the filter showed too, is not explained yet (doc/failures.md, Loop)
+     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with 18.0, 17.7 and 19.4% and 150, 180 and 350 ns at tt, ss_hot and ff_cold (loop bench, code of commit e18b9dd, schematic); agreement 10.9, 12.5 and 10.9%. The transistors still overshoot more than the model's 5 to 8% and settle on a slower tail. The loop bench starts the oscillator from an operating point with cal low, where the chip starts it with cal high, and the start pulls the filtered tail gate down by 0.38 mV, which leaves the oscillator about 0.5 MHz fast of the model's curve. Holding the gate brings the tt peak back from 53.9 to 37.6 ps and the settled vctrl from 1.008 to 1.000 V, against the model's 1.002 V. The bench's start is still to be mended, and the rest of the gap, which the run before the tail filter showed too, is not explained yet (doc/failures.md, Loop)
    * - L3
      - The varactor gates settled through 200 kOhm with a time constant near 0.47 us after start-up, which moved the frequency by -680 ppm at tt while the loop run was stepping, and gave the tuning gain a pole and zero near 0.3 to 0.4 MHz that the model did not carry.
      - serious

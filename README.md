@@ -61,7 +61,7 @@ Every figure in this section comes from one CI run on this machine: `.ci/run` on
 
 The flow rows (route, setup, hold, logic power) are not built yet, and neither is the goal that adds the logic's power. They are listed in `signoff/pending` with every miss above and the crossing misses below. Stretch rows are printed and gate nothing. The planted faults (R1 ten times too small, the slave latch on the master's phase, a band search that steps the wrong way) were each caught by the row they aim at in the same run.
 
-The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 508, 412 and 635 uA into a gain of 72.5 MHz/V (model bench). The whole-loop run starts 300 ps from lock at that band and vctrl and stops once 25 cycles have settled, at 800 ns at each corner. The transistors overshoot by 18 to 19% where the model shows 5 to 8%, and their tail decays more slowly. Holding the oscillator's tail gate at its operating point brings the tt peak back from 54 to 38 ps, so part of that gap comes through the tail's noise filter (see the Loop notes in `doc/failures.md`).
+The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 508, 412 and 635 uA into a gain of 72.5 MHz/V (model bench). The whole-loop run starts 300 ps from lock at that band and vctrl and stops once 25 cycles have settled, at 800 ns at each corner. The transistors overshoot by 18 to 19% where the model shows 5 to 8%, and their tail decays more slowly. Part of that gap comes from the bench's start: the deck starts the oscillator with cal low, where the chip starts it with cal high, and the start pulls the oscillator's filtered tail gate down by 0.38 mV, which leaves the oscillator about 0.5 MHz fast of the model's curve. With the gate held, the tt peak falls from 54 to 38 ps and vctrl settles at 1.000 V against the model's 1.002 V (scratch runs of the tt deck, schematic; see the Loop notes in `doc/failures.md`).
 
 ![Phase-step response at tt, schematic and model](doc/plots/step_tt.png)
 

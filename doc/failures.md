@@ -158,7 +158,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Run length guessed from the model.** The loop run lasted twice the model's settling time and 25 cycles, 890 ns at tt and 1090 ns at ff_cold, after a characterisation that swept all eight bands, and took 1105 and 1214 CPU s. The bench now picks its band from one short run at vpark for each code that the search tries, sweeps that band alone, and drives ngspice in pipe mode, pausing every 50 ns to stop once 25 cycles within 10% of the step lie before the end. A trial that stopped at the first settled check, 500 ns at tt, left the error on the slow tail that follows the overshoot, at 44 to 54 ps over its last 20 cycles, and lock_phase_ps read 54 ps against 25 ps at 890 ns (loop bench at tt, commit d25c3d1, schematic), so no run now ends before 800 ns. With four or five simulations on the machine the whole deck took 1.7 to 1.9 CPU s for each simulated ns, against 0.9 to 1.0 in the earlier runs, and a 60 ns scratch run of the deck with the oscillator of those runs took 2.1 CPU s a ns beside it, so the machine and not the deck had slowed. The loop bench took 23.5 CPU minutes at tt, 26.2 at ss_hot and 28.6 at ff_cold, each run ending at 800 ns (code of commit e18b9dd), over the budget of 20.
 
-**More overshoot with the filtered tail gate.** The whole transistor loop at tt peaked 53.9 ps past zero after the 300 ps step (18.0%), where the run before the oscillator's tail filter peaked at 40 ps (13.5%) and the model at 21 ps, and its tail decayed more slowly (loop bench runs at tt, code of commits e18b9dd and 5fd0e00, schematic). Two scratch copies of the same 800 ns run at tt separate the causes. With the pump's source trim held at its operating point, the error follows the free run within 0.5 ps, so the trim servo is not the cause. With the oscillator's tail gate held at its operating point, the peak falls to 37.6 ps and the whole record follows the run before the filter within a few picoseconds. The tail gate is now a high-impedance node behind 400 kOhm and 60 pF, and something in the step moves it and with it the tail current, at about -90 MHz/mA, which the model does not carry. That path is not measured yet. The rows still hold (overshoot at most 28%, agreement at most 20%), and a lower gate impedance at the same pole (more capacitance, less resistance) is the fix to try.
+**More overshoot with the filtered tail gate.** The whole transistor loop at tt peaked 53.9 ps past zero after the 300 ps step (18.0%), where the run before the oscillator's tail filter peaked at 40 ps (13.5%) and the model at 21 ps, and its tail decayed more slowly (loop bench runs at tt, code of commits e18b9dd and 5fd0e00, schematic). Two scratch copies of the same 800 ns run at tt separate the causes. With the pump's source trim held at its operating point, the error follows the free run within 0.5 ps, so the trim servo is not the cause. With the oscillator's tail gate held at its operating point, the peak falls to 37.6 ps and the whole record follows the run before the filter within a few picoseconds. A third copy that saves the gate shows the cause. The deck starts from an operating point with cal low, and as the oscillation builds in the first few nanoseconds the tail node falls by about 0.18 V and pulls the filtered gate down through the tail's gate-drain capacitance, from 0.60120 to 0.60082 V, where it stays, because the filter recovers with a time constant near 24 us. The oscillator then runs about 0.5 MHz fast of the curve that the model bench measured, and the loop settles at vctrl 1.008 V where the model predicts 1.002 V. With the gate held the run settles at 1.000 V. The transistor run thus starts with a frequency error as well as the 300 ps phase step, which the model, started from the filter's state alone, does not see. In the chip the sequencer holds cal high while the oscillator starts, so the bypass keeps the gate on the diode and no such offset is left when the loop closes. The fix belongs to the loop bench, which should start the oscillator with cal high as the sequencer does, and to the model, which can take the oscillator's frequency at the first edge from the run. Neither is made yet, and the rows still hold (overshoot at most 28%, agreement at most 20%).
 
 ## Calibration logic
 
