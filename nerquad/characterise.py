@@ -339,7 +339,7 @@ def _source(corner):
 
 def park_frequency(corner, folder, band, vpark):
     """Frequency of one band at vpark, from a short run started there."""
-    frequency = osc._start_frequency(corner, folder, band, vpark)
+    frequency = osc.start_frequency(corner, folder, band, vpark)
     print(f"band {band} at vpark: {frequency / 1e9:.4f} GHz", flush=True)
     return frequency
 

@@ -156,7 +156,7 @@ class Bands:
         if band in self.measured:
             return self.measured[band].frequency(v)
         if (band, v) not in self.points_run:
-            self.points_run[band, v] = osc._start_frequency(self.corner, self.folder, band, v)
+            self.points_run[band, v] = osc.start_frequency(self.corner, self.folder, band, v)
         return self.points_run[band, v]
 
 

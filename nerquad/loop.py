@@ -2,7 +2,6 @@
 
 import json
 import pathlib
-import re
 import resource
 import subprocess
 import sys
@@ -136,14 +135,9 @@ class _Session:
             self.send("quit")
             self.process.stdin.close()
         code = self.process.wait()
-        log = self.log_path.read_text()
         if code != 0:
             raise spice.SimulationError(f"ngspice exited {code} on {self.name}; see {self.log_path.name}")
-        for pattern in spice.FAILURE_PATTERNS:
-            match = re.search(pattern, log, re.IGNORECASE | re.MULTILINE)
-            if match:
-                line = log[log.rfind("\n", 0, match.start()) + 1: log.find("\n", match.end())]
-                raise spice.SimulationError(f"{self.name}: {line.strip()}")
+        spice.check_log(self.log_path.read_text(), self.name)
 
 
 def transistor_run(corner, folder, band, v_lock, tref):

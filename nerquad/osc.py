@@ -307,7 +307,7 @@ def _lock(corner, curves):
     return band, estimates[band]
 
 
-def _start_frequency(corner, folder, band, vctrl):
+def start_frequency(corner, folder, band, vctrl):
     """Frequency of one band over the last POINT_SPAN of a short run from its start at a fixed vctrl."""
     table = _simulate(corner, folder, f"osc_start{band}", **_bits(band), vctrl_start=vctrl, vctrl_top=vctrl,
                       vctrl_end=vctrl, drive=50, stop_time=POINT_STOP, vcm=0.42 * corner.vdd)
@@ -350,7 +350,7 @@ def oscillator_gain(corner, folder):
     low, high = corner.window
     centre = 0.5 * (low + high)
     print("oscillator gain: every band at the window centre, then the nearest over the window", flush=True)
-    starts = {band: _start_frequency(corner, folder, band, centre) for band in range(8)}
+    starts = {band: start_frequency(corner, folder, band, centre) for band in range(8)}
     print("oscillator gain: " + ", ".join(f"band {band} {value / 1e9:.4f} GHz" for band, value in starts.items()),
           flush=True)
     bands = nearest_bands(starts, F_LOCK)

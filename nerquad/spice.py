@@ -113,12 +113,17 @@ def run(text, name, folder):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {name}.log")
+    check_log(log, deck)
+    return log
+
+
+def check_log(log, label):
+    """Raise on the first line of an ngspice log that voids its result."""
     for pattern in FAILURE_PATTERNS:
         match = re.search(pattern, log, re.IGNORECASE | re.MULTILINE)
         if match:
             line = log[log.rfind("\n", 0, match.start()) + 1: log.find("\n", match.end())]
-            raise SimulationError(f"{deck}: {line.strip()}")
-    return log
+            raise SimulationError(f"{label}: {line.strip()}")
 
 
 def read_table(path):

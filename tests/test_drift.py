@@ -72,7 +72,7 @@ def test_bands_are_measured_once_and_on_demand(monkeypatch):
         return line(band, vctrl)
 
     monkeypatch.setattr(drift.osc, "tuning_curves", curves)
-    monkeypatch.setattr(drift.osc, "_start_frequency", point)
+    monkeypatch.setattr(drift.osc, "start_frequency", point)
     bands = drift.Bands(types.SimpleNamespace(), "unused", 6)
     result = drift.drift_margin({drift.HOT: bands, drift.COLD: bands}, {drift.HOT: 1.2, drift.COLD: 1.2}, WINDOW)
     print(f"  bands swept {sorted(set(sweeps))}, points run {sorted(set(points))}, each once: "

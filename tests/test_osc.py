@@ -220,7 +220,7 @@ def synthetic_oscillator(monkeypatch, gain, top=2.47e9, step=0.015, slopes=None)
         return [osc.Point(band, vctrl, line(band, vctrl), slopes.get(band, gain), 0.5, 2e-3, 0.75)
                 for vctrl in volts], None
 
-    monkeypatch.setattr(osc, "_start_frequency", start_frequency)
+    monkeypatch.setattr(osc, "start_frequency", start_frequency)
     monkeypatch.setattr(osc, "_sweep", sweep)
     return swept
 
