@@ -202,4 +202,4 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 | ngspice CPU of the 800 ns whole-transistor loop run | 992 s at tt, 946 s at ss_hot, 1123 s at ff_cold | same run |
 | CPU of the event-driven model for the same 800 ns | 0.28 s at tt | same run |
 
-CI stays inside its 120 minutes on this 8-core machine, but it is over the 30 minutes and 200 CPU-minutes that the issue set for it, which `signoff/pending` lists. The whole-transistor deck costs 1.2 to 1.4 CPU s for each simulated ns while CI's other benches run beside it, against 0.9 to 1.0 on a quiet machine. CI has not been run on a 2-core machine.
+CI stays inside its 120 minutes on this 8-core machine, but it is over the 30 minutes and 200 CPU-minutes that the issue set for it, which `signoff/pending` lists. The whole-transistor deck costs 1.2 to 1.4 CPU s for each simulated ns while CI's other benches run beside it, against 1.0 (890 CPU s for 890 ns at tt) in the loop bench run of commit 5fd0e00 with less beside it. CI has not been run on a 2-core machine.
