@@ -4,7 +4,6 @@ import dataclasses
 import json
 import math
 import pathlib
-import resource
 import sys
 
 import control
@@ -46,12 +45,8 @@ class NoiseError(spice.SimulationError):
 
 
 def _run(corner, bench, folder, params=None, includes=()):
-    """Render and run one noise deck, and print the CPU time that ngspice took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Render and run one noise deck."""
     spice.run(spice.render(bench, corner, params, includes=includes), bench, folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"{bench}: {seconds:.1f} CPU s", flush=True)
 
 
 def grid():

@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -101,14 +102,18 @@ def render(bench, corner, params=None, includes=()):
 
 
 def run(text, name, folder):
-    """Run one deck in batch mode and return its log."""
+    """Run one deck in batch mode, print the CPU time that ngspice took, and return its log."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"ngspice {deck}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name}: {seconds:.1f} CPU s", flush=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
