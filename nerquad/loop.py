@@ -14,8 +14,13 @@ from nerquad.pump import with_control
 
 TOP = "spice/nerquad_pll.spice"
 RELEASE = 3e-9
-PRERUN = 25e-9
+# The pre-run lasts long enough for the varactor gates (time constants 4 to 7 ns) to settle after the
+# oscillator's start, and its last 20 ns give the oscillator's frequency at the held vctrl.
+PRERUN = 45e-9
 PRERUN_SOURCE = 2e-9
+PRERUN_SPAN = 20e-9
+# A start further than this from the model bench's tuning curve means the two benches do not hold the same oscillator
+START_OFFSET_LIMIT = 2e-3
 OFFSET = 300e-12
 F_REF = 100e6
 F_CLOCK = 1.2e9
@@ -66,8 +71,45 @@ def reference_time(feedback_edge, source_starts, reference_edges, offset=OFFSET)
     return feedback_edge + offset - float(np.mean(delays))
 
 
+def held_frequency(table, level, start):
+    """Oscillator frequency and mean vctrl from start to the table's end, from clk_i's rising edges (half the oscillator)."""
+    edges = _edges(table, "v(clk_i)", level, start)
+    if edges.size < 10:
+        raise measure.MeasurementError(f"{edges.size} clk_i edges in the pre-run's last {PRERUN_SPAN * 1e9:.0f} ns")
+    return 2 * measure.frequency(edges), measure.cycle_average(table["time"], table["v(xpll.vctrl)"], edges[0],
+                                                                edges[-1])
+
+
+def start_tuning(tuning, f_held, v_held, f_target):
+    """The model's tuning curve moved onto the loop deck's oscillator, and the vctrl at which that runs at f_target.
+
+    The loop deck starts from an operating point with cal low, and as the
+    oscillation builds, the tail node falls and pulls the filtered tail gate
+    down through the gate-drain capacitance; the filter holds the change for
+    tens of microseconds. In the chip the sequencer keeps cal high through
+    the start, so the bypass holds the gate. The deck's oscillator therefore
+    runs a little off the model bench's curve. The offset measured at the
+    held vctrl moves the whole curve, so that the run starts in frequency
+    lock and the step is a phase step alone, and the model sees the same
+    oscillator.
+    """
+    offset = f_held - tuning.frequency(v_held)
+    if abs(offset) > START_OFFSET_LIMIT * f_target:
+        raise measure.MeasurementError(f"the loop deck's oscillator runs {offset / 1e6:+.2f} MHz from the model "
+                                       f"bench's curve at {v_held:.4f} V")
+    moved = model.Tuning(tuning.vctrl, tuning.freq + offset)
+    return moved, moved.lock_point(f_target), offset
+
+
+def with_tuning(loop, tuning):
+    """The same loop with another tuning curve."""
+    return model.Loop(loop.filter, loop.pump, tuning, n_div=loop.n_div, f_ref=loop.f_ref, both_on=loop.both_on,
+                      dynamics=loop.dynamics, admittance=loop.admittance)
+
+
 def place_reference(corner, folder, band, v_lock):
-    """Reference source edge time that lands OFFSET after the first feedback edge at the PFD.
+    """Reference source edge time that lands OFFSET after the first feedback edge at the PFD, and the oscillator's
+    frequency and vctrl over the last PRERUN_SPAN.
 
     One short pre-run with pfd_clear held high, so that the pump stays idle,
     finds the first feedback edge after reset release and the receiver's delay.
@@ -86,9 +128,10 @@ def place_reference(corner, folder, band, v_lock):
         raise spice.SimulationError("no feedback edge after reset release")
     starts = PRERUN_SOURCE + np.arange(int((RELEASE + PRERUN - PRERUN_SOURCE) * F_REF) + 1) / F_REF
     tref = reference_time(feedback[0], starts, _edges(table, "v(xpll.ref)", level, PRERUN_SOURCE))
-    print(f"first feedback edge {feedback[0] * 1e9:.3f} ns, reference source edge at {tref * 1e9:.3f} ns",
-          flush=True)
-    return tref
+    f_held, v_held = held_frequency(table, level, RELEASE + PRERUN - PRERUN_SPAN)
+    print(f"first feedback edge {feedback[0] * 1e9:.3f} ns, reference source edge at {tref * 1e9:.3f} ns, "
+          f"oscillator {f_held / 1e9:.6f} GHz at {v_held:.4f} V", flush=True)
+    return tref, f_held, v_held
 
 
 def settled(corner, table, stop):
@@ -174,20 +217,20 @@ def transistor_run(corner, folder, band, v_lock, tref):
     return table, _child_cpu() - before
 
 
-def model_run(result, table, start, first_reference, stop):
+def model_run(loop, corner, table, start, first_reference, stop):
     """The event-driven model started from the transistors' state at `start`."""
     time_axis = table["time"]
     state = [float(np.interp(start, time_axis, table[name])) for name in STATE]
 
     # Take the feedback phase from the first feedback edge, which follows start
-    level = result.corner.vdd / 2
+    level = corner.vdd / 2
     feedback = _edges(table, "v(xpll.fb)", level, start)
-    f_feedback = result.loop.tuning.frequency(state[2]) / result.loop.n_div
+    f_feedback = loop.tuning.frequency(state[2]) / loop.n_div
     fb_phase0 = 1.0 - (feedback[0] - start) * f_feedback
     if not 0 <= fb_phase0 < 1:
         raise spice.SimulationError(f"feedback phase {fb_phase0:.3f} at the model's start is not one cycle")
     before = time.process_time()
-    trace = model.simulate(result.loop, stop - start, state0=state,
+    trace = model.simulate(loop, stop - start, state0=state,
                            ref_first_edge=first_reference - start, fb_phase0=fb_phase0)
     cpu = time.process_time() - before
     return trace, cpu
@@ -211,20 +254,28 @@ def main(bench):
     folder = corner.folder
     try:
         result = characterise.fit_loop(corner, folder / "model", every_band=False)
-        tref = place_reference(corner, folder / "loop", result.band, result.v_lock)
-        table, ngspice_cpu = transistor_run(corner, folder / "loop", result.band, result.v_lock, tref)
+        # Start where the deck's own oscillator runs at the target; the first feedback edge moves by
+        # about a picosecond with that start, and the step is taken as measured
+        tref, f_held, v_held = place_reference(corner, folder / "loop", result.band, result.v_lock)
+        tuning, v_start, offset = start_tuning(result.loop.tuning, f_held, v_held, result.loop.f_target)
+        loop = with_tuning(result.loop, tuning)
+        print(f"oscillator {offset / result.loop.f_target * 1e6:+.1f} ppm from the model bench's curve, "
+              f"start at {v_start:.4f} V", flush=True)
+        table, ngspice_cpu = transistor_run(corner, folder / "loop", result.band, v_start, tref)
         stop = float(table["time"][-1])
         reference, feedback, errors, lock_phase, ppm, power = lock_figures(corner, table, stop)
 
         # Compare with the model from the state just before the first feedback edge
         start = feedback[0] - 0.5e-9
-        trace, model_cpu = model_run(result, table, start, reference[0], stop)
+        trace, model_cpu = model_run(loop, result.corner, table, start, reference[0], stop)
         model_times = trace.ref_edges + start
         step = errors[0]
         paired = np.isfinite(trace.phase_error)
         agreement = model.model_error_pct(reference, errors, model_times[paired],
                                           trace.phase_error[paired], step)
         overshoot, settle = characterise.step_figures(reference - reference[0], errors, step)
+        model_overshoot, model_settle = characterise.step_figures(model_times[paired] - reference[0],
+                                                                  trace.phase_error[paired], step)
         if settle > stop - reference[0] - TAIL_CYCLES / F_REF:
             raise measure.MeasurementError(f"the phase error has not settled within 10% of the step "
                                            f"{TAIL_CYCLES} cycles before the run's end")
@@ -239,6 +290,10 @@ def main(bench):
     spice.emit("lock_freq_ppm", abs(ppm))
     spice.emit("power_mw", power * 1e3)
     spice.emit("model_error_pct", agreement)
+    spice.emit("model_overshoot_pct", model_overshoot)
+    spice.emit("model_settle_ns", model_settle * 1e9)
+    spice.emit("start_offset_ppm", offset / result.loop.f_target * 1e6)
+    spice.emit("start_vctrl_v", v_start)
     spice.emit("run_ns", stop * 1e9)
     spice.emit("ngspice_cpu_s", ngspice_cpu)
     spice.emit("model_cpu_s", model_cpu)
@@ -248,6 +303,8 @@ def main(bench):
         "corner": corner.name,
         "band": result.band,
         "v_lock": result.v_lock,
+        "v_start": v_start,
+        "start_offset_hz": offset,
         "transistor": {"times": (reference - reference[0]).tolist(), "errors": errors.tolist()},
         "model": {"times": (model_times[paired] - reference[0]).tolist(),
                   "errors": trace.phase_error[paired].tolist()},

@@ -45,7 +45,7 @@ def step(folder, transistors, band, v_lock):
     corner = spice.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt",
                            "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
-    tref = loop.place_reference(corner, folder, band, v_lock)
+    tref, _, _ = loop.place_reference(corner, folder, band, v_lock)
     table, cpu = loop.transistor_run(corner, folder, band, v_lock, tref, STOP)
     _, _, errors, lock_phase, ppm, power = loop.lock_figures(corner, table, STOP)
     return errors[0], lock_phase, ppm, power, cpu

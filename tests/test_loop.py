@@ -59,16 +59,54 @@ def test_model_start_reproduces_a_run_from_its_own_waveforms():
     table = {"time": time, "v(xpll.fb)": feedback}
     for name in loop.STATE:
         table[name] = np.full(time.size, 0.9)
-    result = types.SimpleNamespace(loop=loop_model, corner=types.SimpleNamespace(vdd=1.8))
+    corner = types.SimpleNamespace(vdd=1.8)
 
     start = truth.fb_edges[0] - 0.5e-9
-    trace, _ = loop.model_run(result, table, start, first_reference, stop)
+    trace, _ = loop.model_run(loop_model, corner, table, start, first_reference, stop)
     errors = trace.phase_error[np.isfinite(trace.phase_error)]
     expected = truth.phase_error[np.isfinite(truth.phase_error)][-errors.size:]
     print(f"  first error {errors[0] * 1e12:.3f} ps (run {expected[0] * 1e12:.3f} ps), "
           f"largest gap {np.max(np.abs(errors - expected)) * 1e15:.3f} fs")
     assert np.max(np.abs(errors - expected)) < 2e-15
     assert trace.ref_edges[0] + start == pytest.approx(first_reference, abs=1e-18)
+
+
+# Start in frequency lock
+
+def test_held_frequency_reads_twice_the_clock_and_the_mean_control():
+    time = np.arange(0, 48e-9, 2e-12)
+    period = 1 / 1.2003e9
+    clock = square(time, np.arange(1e-9, 48e-9, period), period / 2)
+    table = {"time": time, "v(clk_i)": clock, "v(xpll.vctrl)": 1.0 + 1e-3 * np.sin(2 * np.pi * time / period)}
+    f_held, v_held = loop.held_frequency(table, 0.9, 28e-9)
+    print(f"  {f_held / 1e9:.6f} GHz at {v_held:.5f} V")
+    assert f_held == pytest.approx(2 * 1.2003e9, rel=1e-5)
+    assert v_held == pytest.approx(1.0, abs=2e-4)
+
+
+def test_held_frequency_refuses_a_stopped_clock():
+    time = np.arange(0, 48e-9, 2e-12)
+    table = {"time": time, "v(clk_i)": square(time, [1e-9, 2e-9], 0.4e-9), "v(xpll.vctrl)": np.ones(time.size)}
+    with pytest.raises(MeasurementError):
+        loop.held_frequency(table, 0.9, 28e-9)
+
+
+def test_start_tuning_moves_the_curve_onto_the_held_oscillator():
+    from nerquad import model
+    tuning = model.Tuning([0.4, 0.9, 1.4], [2.37e9, 2.40e9, 2.43e9])
+    moved, v_start, offset = loop.start_tuning(tuning, 2.4005e9, 0.9, 2.4e9)
+    print(f"  offset {offset / 1e6:+.3f} MHz, start at {v_start:.5f} V")
+    assert offset == pytest.approx(0.5e6, rel=1e-9)
+    assert moved.frequency(v_start) == pytest.approx(2.4e9, rel=1e-12)
+    assert v_start == pytest.approx(0.9 - 0.5e6 / 60e6, abs=1e-6)
+    assert moved.slope(0.9) == pytest.approx(tuning.slope(0.9))
+
+
+def test_start_tuning_refuses_an_oscillator_far_from_the_curve():
+    from nerquad import model
+    tuning = model.Tuning([0.4, 0.9, 1.4], [2.37e9, 2.40e9, 2.43e9])
+    with pytest.raises(MeasurementError):
+        loop.start_tuning(tuning, 2.41e9, 0.9, 2.4e9)
 
 
 # Run until settled
