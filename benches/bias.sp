@@ -32,7 +32,7 @@ itest 0 rtest 50u
 xrtest1 rtest rtmid 0 sky130_fd_pr__res_high_po w=1 l=5
 xrtest2 rtmid 0 0 sky130_fd_pr__res_high_po w=1 l=5
 
-.options method=trap
+.options method=trap klu
 
 .control
 * measure leakage with en low

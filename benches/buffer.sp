@@ -52,7 +52,7 @@ xtspcq vdd vss clk_q div_q tspc_div2
 * Kick the master latch at the start, as noise would, because the symmetric bench can otherwise sit metastable.
 ikick i_p 0 pulse(0 200u 0 10p 10p 100p 1)
 
-.options method=trap
+.options method=trap klu
 .tran 2p {tskip + (cycles + 1.5)*2/fosc} 0 2p
 
 .control

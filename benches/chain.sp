@@ -23,7 +23,7 @@ xdiv3 vdd 0 div4 rst_n fb div3
 * Its reference input is held low to save time. The gates on fb switch with fb alone, so its load is the same.
 xpfd vdd 0 0 fb 0 up upb dn dnb up_late dn_late pfd
 
-.options method=trap
+.options method=trap klu
 .tran {0.02/fclk} {trst+10*12/fclk} 0 {0.02/fclk}
 
 .control

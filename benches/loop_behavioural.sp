@@ -44,7 +44,7 @@ cload_i clk_i 0 100f
 cload_q clk_q 0 100f
 
 .ic v(xpll.vctrl)={vlock}
-.options method=trap
+.options method=trap klu
 .tran 1p 2u 0 8p
 
 .control

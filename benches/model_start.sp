@@ -40,7 +40,7 @@ xrx vdd 0 ref_in rst_n ref clk_cfg ref_ok ref_rx
 cref ref 0 40f
 cclk clk_cfg 0 10f
 
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

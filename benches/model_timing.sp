@@ -24,7 +24,7 @@ vcal cal 0 0
 xcp vdd 0 up upb dn dnb cal icp vpump charge_pump
 vout vpump 0 {vhold}
 
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

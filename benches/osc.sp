@@ -50,7 +50,7 @@ rhold vhold vpump {hold}
 
 * kick the tank gently, as the loop run does
 .ic v(osc_p)={vcm + kick} v(osc_n)={vcm - kick}
-.options method=trap
+.options method=trap klu
 
 .control
 * save the core always, the bank for the oxide check and the tank's branches for its parts

@@ -40,7 +40,7 @@ vband1 band1 0 {vdd*band1}
 vband2 band2 0 {vdd*band2}
 xload vdd 0 vpump vpark cal en ibias_vco band0 band1 band2 pump_bench_load
 
-.options method=trap
+.options method=trap klu
 .tran {max_step} {stop_time} 0 {max_step}
 
 .control

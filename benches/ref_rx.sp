@@ -43,7 +43,7 @@ cwire_cfg clk_cfg 0 20f
 xroot clk_cfg 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_16
 ctree clk_tree 0 40f
 
-.options method=trap
+.options method=trap klu
 .tran 20p {tend} 0 100p
 
 .control

@@ -23,7 +23,7 @@ xdiv3 vdd 0 div4 rst_n fb div3
 * load both edges with the PFD
 xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
 
-.options method=trap
+.options method=trap klu
 .tran 10p {tstop} 0 10p
 
 .control

@@ -18,7 +18,6 @@ F_REF = 100e6
 FIRST_CUT = model.Filter(10e3, 60e-12, 0.5e-12, 6e3, 1.2e-12)
 FIT_DECADES = 1.0
 STEP = 300e-12
-DETECTOR_LINEAR = 5e-9
 STEP_CYCLES = 200
 
 # Detector timing run: a clean cycle, then lags and leads of rising size in turn
@@ -30,9 +29,6 @@ TIMING_HIGH = 4e-9
 TIMING_READ = 6e-9
 CHARGE_BEFORE = 3e-9
 BOTH_ON_OFFSET = 0.75e-9
-
-# Offsets of the detector characteristic beyond the timing run's, where a pulse outlasts its cycle
-DETECTOR_LONG = (-9e-9, -5e-9, 5e-9, 9e-9)
 
 # Start-up run, in step with benches/model_start.sp
 START_ENABLE = 20e-9
@@ -231,23 +227,6 @@ def timing(corner, folder, vhold, windows=True):
     return result
 
 
-def long_offsets(corner, folder, vhold):
-    """Mean pump current at DETECTOR_LONG, each from a pump bench run with vpump held at vhold.
-
-    As in the pump bench, each run takes its second cycle, where it has
-    become periodic, so an edge that falls in the previous reset is lost.
-    """
-    bench = pump_bench.Testbench(corner, "benches/pump_hold.sp", folder=folder)
-    start = pump_bench.FIRST_EDGE + pump_bench.LATE_START
-    currents = []
-    for offset in DETECTOR_LONG:
-        table = bench.transient(f"pump_detector_{offset * 1e9:+.1f}ns", offset, vhold,
-                                start + pump_bench.PERIOD + 0.5e-9)
-        currents.append(measure.cycle_average(table["time"], table["i(vsense)"], start, start + pump_bench.PERIOD))
-        print(f"detector: offset {offset * 1e9:+.1f} ns gives {currents[-1] * 1e6:+.2f} uA", flush=True)
-    return np.array(DETECTOR_LONG), np.array(currents)
-
-
 def start_timing(table, vdd, enable=START_ENABLE, cal=START_CAL):
     """Bias start, park time constant and ref_ok's fall delay from the start-up run.
 
@@ -404,10 +383,8 @@ def characterise(corner, folder):
     result.start_delay = start["bias_start"]
     result.park_tau = start["park_tau"]
     result.ref_ok_delay = start["ref_ok_delay"]
-    long, currents = long_offsets(corner, folder / "detector", result.v_lock)
-    offsets = np.concatenate([result.timing["offsets"], long])
-    order = np.argsort(offsets)
-    result.detector = offsets[order], np.concatenate([result.timing["currents"], currents])[order]
+    order = np.argsort(result.timing["offsets"])
+    result.detector = result.timing["offsets"][order], result.timing["currents"][order]
     return result
 
 
@@ -497,11 +474,11 @@ def report(result):
     spice.emit("fast_to_static", loop.dynamics.ratio)
     spice.emit("tuning_pole_mhz", loop.dynamics.pole_hz / 1e6)
 
-    # Detector against the pump's measured characteristic, start-up and filter
+    # Detector against the timing run's mean currents, start-up and filter
+    # The pump bench checks the same detector over its whole range.
     offsets, currents = result.detector
     gap = 100 * np.abs(model.detector_current(result.pump, v_lock, offsets, F_REF, result.both_on) - currents) / abs(icp)
-    spice.emit("detector_gap_pct", float(np.max(gap)))
-    spice.emit("detector_gap_5ns_pct", float(np.max(gap[np.abs(offsets) <= DETECTOR_LINEAR])))
+    spice.emit("detector_gap_2ns_pct", float(np.max(gap)))
     spice.emit("both_on_ns", result.both_on * 1e9)
     spice.emit("window_up_ns", (result.sample_delays[0] - result.both_on) * 1e9)
     spice.emit("window_dn_ns", (result.sample_delays[1] - result.both_on) * 1e9)

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from nerquad import measure
+from nerquad import measure, model
 from nerquad.osc import oscillator_gain
 from nerquad.spice import Corner, SimulationError, emit, read_table, render, run
 
@@ -31,6 +31,7 @@ SPUR_CYCLES = 6
 SPUR_PERIODS = 4
 SPUR_SPAN = 1e-9
 DETECTOR_OFFSETS = (-9e-9, -5e-9, -1.5e-9, -0.5e-9, 0.0, 0.5e-9, 1.5e-9, 5e-9, 9e-9)
+DETECTOR_LINEAR = 5e-9
 WINDOW_CASES = {0.0: (0, 0), 0.5e-9: (0, 0), -0.5e-9: (0, 0), 1.5e-9: (1, 0), -1.5e-9: (0, 1)}
 SHORT_PULSE = 4e-9
 LOOP_BAND = (0.3e6, 10e6)
@@ -394,6 +395,17 @@ def detector_runs(corner, folder=None, vhold=None):
     return np.array(DETECTOR_OFFSETS), np.array(currents), runs
 
 
+def model_detector_gap(vpump, up, dn, vhold, offsets, average, both_on):
+    """Gap between the loop model's type-4 detector and the measured mean currents, in % of Icp at vhold.
+
+    up and dn are the measured magnitudes at the control points; the model
+    takes dn as the current out of vpump.
+    """
+    pump = model.Pump(vpump, up, -np.asarray(dn, dtype=float))
+    ideal = model.detector_current(pump, vhold, offsets, F_REF, both_on)
+    return 100 * np.abs(ideal - np.asarray(average)) / abs(pump.icp(vhold))
+
+
 def output_admittance(corner, folder=None, vpump=None):
     """Frequencies, and the pump's output admittance with up on, with dn on and idle, at vpump."""
     folder = pathlib.Path(folder) if folder is not None else corner.folder
@@ -457,6 +469,9 @@ def main(bench_name):
     both_on = overlap_time(middle["time"], middle["v(up)"], middle["v(dn)"], 0.5 * corner.vdd,
                            CYCLE_START)
 
+    # Check the loop model's detector against the characteristic
+    detector_gap = model_detector_gap(vpump, up, dn, points["mid"], offsets, average, both_on)
+
     # Oscillator gain and band at this corner
     band, _, kvco = oscillator_gain(corner, corner.folder / "osc")
 
@@ -480,6 +495,8 @@ def main(bench_name):
     emit("admittance_up_us", peak_up * 1e6)
     emit("admittance_dn_us", peak_dn * 1e6)
     emit("detector_gain_ua_per_ns", gain * 1e-3)
+    emit("detector_gap_pct", float(np.max(detector_gap)))
+    emit("detector_gap_5ns_pct", float(np.max(detector_gap[np.abs(offsets) <= DETECTOR_LINEAR])))
     for offset, current in zip(offsets, average):
         if abs(offset) in (5e-9, 9e-9):
             side = "plus" if offset > 0 else "minus"

@@ -6,6 +6,7 @@ import pytest
 from nerquad.measure import MeasurementError
 from nerquad.pump import (batch_control, cycle_charge, flags_after, next_offsets, overlap_time, peak_admittance,
                           read_points, ripple_tone, secant_zero, with_control, zero_offset)
+from nerquad import pump
 from nerquad.spice import SimulationError
 
 PERIOD = 10e-9
@@ -273,3 +274,19 @@ def test_with_control_replaces_exactly_one_section():
         with_control("* title\n.end\n", ".control\n.endc")
     with pytest.raises(SimulationError):
         with_control(deck + deck, ".control\n.endc")
+
+
+def test_model_detector_gap_is_zero_on_the_ideal_detector_and_reads_a_lost_edge():
+    vpump = np.array([0.4, 0.9, 1.4])
+    up, dn = np.array([510e-6, 500e-6, 490e-6]), np.array([490e-6, 500e-6, 510e-6])
+    offsets = np.array([-9e-9, -0.5e-9, 0.0, 0.5e-9, 9e-9])
+    ideal = 100e6 * (500e-6 * (np.maximum(offsets, 0) + 0.4e-9) - 500e-6 * (np.maximum(-offsets, 0) + 0.4e-9))
+    gap = pump.model_detector_gap(vpump, up, dn, 0.9, offsets, ideal, 0.4e-9)
+    print(f"  ideal detector: largest gap {gap.max():.2e}%")
+    assert np.max(gap) < 1e-9
+    measured = ideal.copy()
+    measured[-1] = 0.5 * ideal[-1]
+    gap = pump.model_detector_gap(vpump, up, dn, 0.9, offsets, measured, 0.4e-9)
+    print(f"  edge lost at +9 ns: gap {gap[-1]:.1f}% of Icp")
+    assert gap[-1] == pytest.approx(100 * 0.5 * ideal[-1] / 500e-6)
+    assert np.max(gap[:-1]) < 1e-9
