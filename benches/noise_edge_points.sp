@@ -12,7 +12,7 @@ xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
 xmvco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* divider, buffers and the feedback chain as in the top level
+* divider, buffers and the feedback chain as in the top level, less clk_q's TSPC stage that no path reads
 xdiv vdd 0 osc_p osc_n i_p i_n q_p q_n ibias_div cml_div2
 xbufi vdd 0 i_p i_n clk_i ibias_bufi out_buffer
 xbufq vdd 0 q_p q_n clk_q ibias_bufq out_buffer
@@ -20,7 +20,6 @@ cpin_i clk_i 0 100f
 cpin_q clk_q 0 100f
 xtspc1 vdd 0 clk_i div2 tspc_div2
 xtspc2 vdd 0 div2 div4 tspc_div2
-xtspcq vdd 0 clk_q div2q tspc_div2
 xdiv3 vdd 0 div4 rst_n fb div3
 
 * receiver, its input held with the rest of the state

@@ -1,5 +1,6 @@
 * Nerquad divider, buffer and receiver edges
-.param band=3 vlock=0.9 release=1n stop=22n max_step=4.17p
+.param band=3 vlock=0.9 release=1n stop=22n max_step=4.17p pfd_ref_c=20f pfd_fb_c=20f
+.param bias_vco=20u bias_div=20u bias_bufi=20u bias_bufq=20u park=1.2
 .csparam stop={stop}
 .csparam max_step={max_step}
 
@@ -8,9 +9,13 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 50p} {vdd})
 
-* bias, with the pump's input as the consumer of icp
-xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bias block as its output currents and vpark at its operating point
+* Its devices only set DC here, and they took a quarter of the run's time.
+iref_vco vdd ibias_vco dc {bias_vco}
+iref_div vdd ibias_div dc {bias_div}
+iref_bufi vdd ibias_bufi dc {bias_bufi}
+iref_bufq vdd ibias_bufq dc {bias_bufq}
+vpark_hold vpark 0 {park}
 
 * oscillator and coil in the lock band
 xvco vdd 0 osc_p osc_n vctrl band0 band1 band2 en 0 ibias_vco vco
@@ -24,7 +29,7 @@ xlf vdd 0 vpump vctrl vpark 0 loop_filter
 rhold vpump vhold 1g
 vhold vhold 0 {vlock}
 
-* divider, buffers and the feedback chain as in the top level
+* divider, buffers and the feedback chain as in the top level, less clk_q's TSPC stage that no path reads
 xdiv vdd 0 osc_p osc_n i_p i_n q_p q_n ibias_div cml_div2
 xbufi vdd 0 i_p i_n clk_i ibias_bufi out_buffer
 xbufq vdd 0 q_p q_n clk_q ibias_bufq out_buffer
@@ -32,7 +37,6 @@ cpin_i clk_i 0 100f
 cpin_q clk_q 0 100f
 xtspc1 vdd 0 clk_i div2 tspc_div2
 xtspc2 vdd 0 div2 div4 tspc_div2
-xtspcq vdd 0 clk_q div2q tspc_div2
 xdiv3 vdd 0 div4 rst_n fb div3
 
 * 100 MHz crystal with 0.5 ns edges through its source impedance and the pad
@@ -41,9 +45,10 @@ rsource crystal ref_in 50
 cpad ref_in 0 3p
 xrx vdd 0 ref_in rst_n ref clk_cfg ref_ok ref_rx
 
-* detector as the load of ref and fb
-* No path runs through its outputs, so they drive nothing here.
-xpfd vdd 0 ref fb 0 up upb dn dnb up_late dn_late pfd
+* detector's input capacitance as the load of ref and fb
+* No path runs through the detector, and its own transient took three quarters of the run's time.
+cpfd_ref ref 0 {pfd_ref_c}
+cpfd_fb fb 0 {pfd_fb_c}
 
 * start the tank with a 240 fC kick
 * An .ic on the tank stalled ngspice at 87 ps at ss_hot once the bias current was raised, so a pulse starts it.

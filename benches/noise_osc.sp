@@ -2,6 +2,7 @@
 .param band=3 vlock=0.9
 .param kick_current=0 kick_start=12n kick_edge=2p kick_width=6p kick_period=4.2n kick_stop=100n
 .param push_current=1u push_stop=12n max_step=2.08p
+.param bias_vco=20u bias_div=20u park=1.2 buffer_c=15f
 .csparam kick_current={kick_current}
 .csparam push_current={push_current}
 .csparam kick_stop={kick_stop}
@@ -13,9 +14,11 @@ vsupply vdd 0 {vdd}
 vivco vdd vdd_vco 0
 ven en 0 {vdd}
 
-* bias, with the pump's input as the consumer of icp
-xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bias block as its output currents and vpark at its operating point
+* Its devices only set DC here, and they took over a quarter of the run's time.
+iref_vco vdd ibias_vco dc {bias_vco}
+iref_div vdd ibias_div dc {bias_div}
+vpark_hold vpark 0 {park}
 
 * oscillator and coil in the lock band
 xvco vdd_vco 0 osc_p osc_n vctrl band0 band1 band2 en 0 ibias_vco vco
@@ -30,14 +33,13 @@ xlf vdd 0 vpump vctrl vpark 0 loop_filter
 rhold vpump vhold 1g
 vhold vhold 0 {vlock}
 
-* divider and both buffers with their pin loads and first divider stages
+* divider, loaded by the buffers' input capacitance
+* Whole buffers took a third of the run's time and moved the oscillator by under 1 ppm against this load.
 xdiv vdd 0 osc_p osc_n i_p i_n q_p q_n ibias_div cml_div2
-xbufi vdd 0 i_p i_n clk_i ibias_bufi out_buffer
-xbufq vdd 0 q_p q_n clk_q ibias_bufq out_buffer
-cpin_i clk_i 0 100f
-cpin_q clk_q 0 100f
-xtspci vdd 0 clk_i div_i tspc_div2
-xtspcq vdd 0 clk_q div_q tspc_div2
+cbuffer_ip i_p 0 {buffer_c}
+cbuffer_in i_n 0 {buffer_c}
+cbuffer_qp q_p 0 {buffer_c}
+cbuffer_qn q_n 0 {buffer_c}
 
 * charge kicks into osc_p, each a little later in the cycle than the last
 ikick 0 osc_p pulse(0 {kick_current} {kick_start} {kick_edge} {kick_edge} {kick_width} {kick_period})

@@ -36,6 +36,9 @@ HARMONICS = 3
 STEPS_PER_CYCLE = 200
 SUMMARY = "noise_summary.json"
 
+# Operating-point figures that stand in for the bias block and the buffers in the transients
+LOADS = ("bias_vco", "bias_div", "bias_bufi", "bias_bufq", "park", "buffer_c")
+
 # Shares of the varactor drive, by top-level instance of the baseband deck
 DRIVE_GROUPS = {"xlf": "filter", "xvco": "gate", "xcoil": "gate", "xcp": "pump", "xbias": "bias"}
 
@@ -45,8 +48,8 @@ class NoiseError(spice.SimulationError):
 
 
 def _run(corner, bench, folder, params=None, includes=()):
-    """Render and run one noise deck."""
-    spice.run(spice.render(bench, corner, params, includes=includes), bench, folder)
+    """Render and run one noise deck, and return its log."""
+    return spice.run(spice.render(bench, corner, params, includes=includes), bench, folder)
 
 
 def grid():
@@ -328,13 +331,37 @@ def _window_figures(table, window):
     return measure.frequency(edges), measure.cycle_average(time, table["i(vivco)"], edges[0], edges[-1])
 
 
-def oscillator_runs(corner, folder, band, v_lock, f_osc):
+def operating_loads(corner, folder, band, v_lock):
+    """What the oscillator and edge transients take in place of the bias block and the buffers.
+
+    Returns the bias block's output currents into their consumers (A),
+    vpark (V) and one buffer pin's input capacitance on top of the divider
+    (F), all at the operating point, keyed as the decks' parameters.
+    """
+    log = _run(corner, "noise_loads", folder, {"band": band, "vlock": v_lock})
+    values = spice.measures(log)
+    missing = [name for name in LOADS if name not in values]
+    if missing:
+        raise NoiseError(f"noise_loads printed no {', '.join(missing)}")
+    loads = {name: values[name] for name in LOADS}
+    for name in ("bias_vco", "bias_div", "bias_bufi", "bias_bufq"):
+        if not 0 < loads[name] < 10 * BIAS_CURRENT:
+            raise NoiseError(f"the bias block gives {loads[name] * 1e6:.2f} uA as {name}")
+    if not 0 < loads["park"] < corner.vdd:
+        raise NoiseError(f"vpark sits at {loads['park']:.3f} V")
+    if not 0 < loads["buffer_c"] < 1e-12:
+        raise NoiseError(f"the buffer's input shows {loads['buffer_c'] * 1e15:.1f} fF")
+    return loads
+
+
+def oscillator_runs(corner, folder, band, v_lock, f_osc, loads):
     """Impulse sensitivity, the cycle's bias points and the tail sensitivity.
 
-    A first run without kicks finds the oscillator's own period. The
-    second spaces the kicks KICK_SPACING + KICK_STRIDE / KICKS of that
-    period apart, so that they step evenly through the cycle, and then
-    starts again with more bias current for the tail sensitivity.
+    loads, from operating_loads, stand in for the bias block and the
+    buffers. A first run without kicks finds the oscillator's own
+    period. The second spaces the kicks KICK_SPACING + KICK_STRIDE / KICKS
+    of that period apart, so that they step evenly through the cycle, and
+    then starts again with more bias current for the tail sensitivity.
     """
     folder = pathlib.Path(folder)
     for name in ("noise_kicks.txt", "noise_push.txt"):
@@ -343,18 +370,19 @@ def oscillator_runs(corner, folder, band, v_lock, f_osc):
 
     # Find the period without kicks
     step = 1 / (STEPS_PER_CYCLE * f_osc)
-    _run(corner, "noise_osc", folder, {"band": band, "vlock": v_lock, "kick_current": 0, "kick_stop": SETTLE,
-                                       "push_current": 0, "max_step": step})
+    fixed = {"band": band, "vlock": v_lock, "max_step": step,
+             **{name: loads[name] for name in ("bias_vco", "bias_div", "park", "buffer_c")}}
+    _run(corner, "noise_osc", folder, {**fixed, "kick_current": 0, "kick_stop": SETTLE, "push_current": 0})
     nominal = spice.read_table(folder / "noise_kicks.txt")
     frequency, current = _window_figures(nominal, PUSH_WINDOW)
     period = 1 / frequency
 
     # Kick through the cycle, then start again with more bias current
     kick_period = (KICK_SPACING + KICK_STRIDE / KICKS) * period
-    params = {"band": band, "vlock": v_lock, "kick_current": KICK_CHARGE / (KICK_WIDTH + KICK_EDGE),
+    params = {**fixed, "kick_current": KICK_CHARGE / (KICK_WIDTH + KICK_EDGE),
               "kick_start": SETTLE, "kick_edge": KICK_EDGE, "kick_width": KICK_WIDTH,
               "kick_period": kick_period, "kick_stop": SETTLE + KICKS * kick_period,
-              "push_current": PUSH_SHARE * BIAS_CURRENT, "push_stop": PUSH_WINDOW[1], "max_step": step}
+              "push_current": PUSH_SHARE * BIAS_CURRENT, "push_stop": PUSH_WINDOW[1]}
     _run(corner, "noise_osc", folder, params)
     kicked = spice.read_table(folder / "noise_kicks.txt")
     pushed = spice.read_table(folder / "noise_push.txt")
@@ -615,10 +643,25 @@ def walk_path(table, path, longest_delay=3e-9):
     return edges[::-1]
 
 
-def edge_runs(corner, folder, band, v_lock, f_osc):
+def detector_load(corner, folder):
+    """Capacitance of the detector's ref and fb pins at mid-supply, F."""
+    folder = pathlib.Path(folder)
+    output = folder / "noise_pfd_load.txt"
+    if output.exists():
+        output.unlink()
+    _run(corner, "noise_pfd_load", folder)
+    ref_c, fb_c = (row[1] for row in _rows(output, 2, 2))
+    if not (0 < ref_c < 1e-12 and 0 < fb_c < 1e-12):
+        raise NoiseError(f"the detector's pins show {ref_c * 1e15:.1f} fF and {fb_c * 1e15:.1f} fF")
+    return ref_c, fb_c
+
+
+def edge_runs(corner, folder, band, v_lock, f_osc, loads, pins):
     """Switching instants of the I output, feedback and reference paths from one transient.
 
     The I path is taken on the clk_i edge that makes the last feedback edge.
+    The bias block stands as its currents in loads, from operating_loads,
+    and the detector as pins, the capacitance of its ref and fb inputs.
     Returns {path name: [Edge]}, the run's table and the saved nodes.
     """
     folder = pathlib.Path(folder)
@@ -631,7 +674,9 @@ def edge_runs(corner, folder, band, v_lock, f_osc):
     output = folder / "noise_edges.txt"
     if output.exists():
         output.unlink()
-    params = {"band": band, "vlock": v_lock, "max_step": 1 / (EDGE_STEPS_PER_CYCLE * f_osc)}
+    params = {"band": band, "vlock": v_lock, "max_step": 1 / (EDGE_STEPS_PER_CYCLE * f_osc),
+              "pfd_ref_c": pins[0], "pfd_fb_c": pins[1],
+              **{name: loads[name] for name in ("bias_vco", "bias_div", "bias_bufi", "bias_bufq", "park")}}
     _run(corner, "noise_edges", folder, params, [saves])
     table = spice.read_table(output)
     feedback = walk_path(table, PATH_FEEDBACK)
@@ -676,10 +721,10 @@ class EdgeNoise:
         return voltage / self.edge.slope ** 2, gain ** 2 * slow
 
 
-def switching_noise(corner, folder, edges, table, nodes):
+def switching_noise(corner, folder, edges, table, nodes, pins):
     """Conductance, capacitance and noise density of each switching node with the whole state held as it crosses.
 
-    The detector stands as its pin capacitance, from its own small deck.
+    The detector stands as pins, the capacitance of its ref and fb inputs.
     """
     folder = pathlib.Path(folder)
     time = table["time"]
@@ -703,16 +748,13 @@ def switching_noise(corner, folder, edges, table, nodes):
                   f".csparam edge_plus{point}={{edge_plus{point}}}", f".csparam edge_minus{point}={{edge_minus{point}}}"]
     include = folder / "noise_edge_points.inc"
     include.write_text("\n".join(lines) + "\n")
-    for name in ("noise_pfd_load.txt", "noise_edge_admittance.txt", "noise_edge_points.txt"):
+    for name in ("noise_edge_admittance.txt", "noise_edge_points.txt"):
         if (folder / name).exists():
             (folder / name).unlink()
 
-    # Take the detector's pin capacitance, then hold each switching point
-    _run(corner, "noise_pfd_load", folder)
-    ref_c, fb_c = (row[1] for row in _rows(folder / "noise_pfd_load.txt", 2, 2))
-    if not (0 < ref_c < 1e-12 and 0 < fb_c < 1e-12):
-        raise NoiseError(f"the detector's pins show {ref_c * 1e15:.1f} fF and {fb_c * 1e15:.1f} fF")
-    _run(corner, "noise_edge_points", folder, {"points": len(edges), "pfd_ref_c": ref_c, "pfd_fb_c": fb_c}, [include])
+    # Hold each switching point
+    _run(corner, "noise_edge_points", folder, {"points": len(edges), "pfd_ref_c": pins[0], "pfd_fb_c": pins[1]},
+         [include])
     admittances = _rows(folder / "noise_edge_admittance.txt", len(edges), 3)
     spectra = _spectra(folder / "noise_edge_points.txt", len(edges))
     return [EdgeNoise(edge, conductance, capacitance, f, density ** 2)
@@ -863,12 +905,14 @@ def jitter_estimate(corner, folder, loop, band, v_lock):
     f = grid()
     print(f"noise at {corner.name}: band {band}, vctrl {v_lock:.3f} V", flush=True)
     crystal = Crystal()
-    oscillator = oscillator_runs(corner, folder / "osc", band, v_lock, f_osc)
+    loads = operating_loads(corner, folder / "loads", band, v_lock)
+    oscillator = oscillator_runs(corner, folder / "osc", band, v_lock, f_osc, loads)
     tank_rate = tank_density(corner, folder / "tank", band, v_lock, oscillator, f_osc)
     drive_f, drive, supply = baseband(corner, folder / "loop", band, v_lock)
     pump = pump_density(corner, folder / "pump", v_lock)
-    paths, table, nodes = edge_runs(corner, folder / "edges", band, v_lock, f_osc)
-    noises = iter(switching_noise(corner, folder / "edges", sum(paths.values(), []), table, nodes))
+    pins = detector_load(corner, folder / "edges")
+    paths, table, nodes = edge_runs(corner, folder / "edges", band, v_lock, f_osc, loads, pins)
+    noises = iter(switching_noise(corner, folder / "edges", sum(paths.values(), []), table, nodes, pins))
     edges = {name: [next(noises) for _ in path] for name, path in paths.items()}
     jitter = assemble(corner.name, f, loop, v_lock, crystal, oscillator, tank_rate,
                       {share: (drive_f, density) for share, density in drive.items()},

@@ -267,6 +267,67 @@ def test_contributions_that_miss_the_total_fail(tmp_path):
         noise.contributions(tmp_path / "no_such_file.txt")
 
 
+# Loads of the transients
+
+class Corner:
+    vdd = 1.8
+
+
+LOADS_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+bias_vco = 1.988e-05
+bias_div = 2.007e-05
+bias_bufi = 2.009e-05
+bias_bufq = 2.009e-05
+park = 1.189e+00
+buffer_c = 1.457e-14
+"""
+
+
+def fake_deck(monkeypatch, name, text, log=""):
+    """Stand in for ngspice: the named deck writes text to its output, or nothing when text is None, and prints log."""
+    def run(corner, bench, folder, params=None, includes=()):
+        assert bench == name
+        if text is not None:
+            (pathlib.Path(folder) / f"{name}.txt").write_text(text)
+        return log
+    monkeypatch.setattr(noise, "_run", run)
+
+
+def test_operating_loads_read_the_printed_figures(tmp_path, monkeypatch):
+    print("the bias currents, vpark and the buffer's input capacitance come back in SI units")
+    fake_deck(monkeypatch, "noise_loads", None, LOADS_LOG)
+    loads = noise.operating_loads(Corner(), tmp_path, 3, 0.9)
+    assert loads == pytest.approx({"bias_vco": 1.988e-05, "bias_div": 2.007e-05, "bias_bufi": 2.009e-05,
+                                   "bias_bufq": 2.009e-05, "park": 1.189, "buffer_c": 1.457e-14})
+
+
+@pytest.mark.parametrize("line, replacement", [
+    ("bias_div = 2.007e-05\n", ""),
+    ("bias_vco = 1.988e-05", "bias_vco = 0"),
+    ("bias_bufq = 2.009e-05", "bias_bufq = 3e-3"),
+    ("park = 1.189e+00", "park = 1.85"),
+    ("buffer_c = 1.457e-14", "buffer_c = -1e-15"),
+    ("buffer_c = 1.457e-14", "buffer_c = 2e-12"),
+])
+def test_operating_loads_fail_on_a_missing_or_impossible_figure(tmp_path, monkeypatch, line, replacement):
+    print(f"'{line.strip()}' read as '{replacement.strip()}' fails")
+    fake_deck(monkeypatch, "noise_loads", None, LOADS_LOG.replace(line, replacement))
+    with pytest.raises(NoiseError):
+        noise.operating_loads(Corner(), tmp_path, 3, 0.9)
+
+
+def test_detector_load_reads_both_pins(tmp_path, monkeypatch):
+    print("the detector deck's ref and fb capacitances are read back in order, and a missing one fails")
+    fake_deck(monkeypatch, "noise_pfd_load", " frequency ref_c\n 1.0e+09 2.6e-14\n frequency fb_c\n 1.0e+09 2.5e-14\n")
+    assert noise.detector_load(None, tmp_path) == pytest.approx((2.6e-14, 2.5e-14))
+    fake_deck(monkeypatch, "noise_pfd_load", " frequency ref_c\n 1.0e+09 2.6e-14\n")
+    with pytest.raises(NoiseError):
+        noise.detector_load(None, tmp_path)
+    fake_deck(monkeypatch, "noise_pfd_load", " frequency ref_c\n 1.0e+09 2.6e-14\n frequency fb_c\n 1.0e+09 0\n")
+    with pytest.raises(NoiseError):
+        noise.detector_load(None, tmp_path)
+
+
 # Edge noise
 
 def ramp_edge(slope=20e9, half_swing=0.9, capacitance=10e-15, conductance=0.0, white=1e-23, flicker=0.0):

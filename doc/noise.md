@@ -29,6 +29,8 @@ The crystal is a 100 MHz oscillator of −95, −125, −140, −150 and −155 
 
 A first transient at 200 steps a cycle, without kicks, finds the oscillator's own period at the lock point. A second one kicks osc_p with 10 fC 20 times after 12 ns of start-up, 10.35 of those periods apart, so that the kicks step evenly through the cycle. The zero crossings of osc_p − osc_n on either side of each kick, less the five that follow it while the amplitude recovers, give the phase step, and a Fourier series of three harmonics through the 20 steps is the impulse sensitivity h(x) in rad/C, whose peak is printed as `osc_isf_peak_rad_per_pc`. The run fails if the kicks leave more than three kick steps of the cycle uncovered, or if the series misses a kick by more than 10% of the peak. By the tank's symmetry, a kick into osc_n at phase x acts as one into osc_p at x + π.
 
+In these runs the bias block stands as ideal sources of its output currents and vpark, and the divider's outputs carry the buffers' input capacitance in place of the buffers and the stages after them. A small deck takes both at the operating point, with the bias block driving the oscillator at rest, the divider and both buffers (about 20 uA a current and 15 fF at tt). In a run without kicks at tt (schematic), the bias block took over a quarter of the time and the buffers a third, and each moved the oscillator by under 1 ppm.
+
 A second deck holds osc_p and osc_n at their voltages at 16 points of the same cycle and takes the noise currents into them at 2.4 GHz. The mean over the cycle of (h_p i_p + h_n i_n)² is the density of the phase rate, so the free-running phase noise falls at 20 dB/decade. It is printed as `osc_free_dbc_1mhz` at 2.4 GHz and as the equivalent white source at vctrl, `osc_white_nv` in nV/√Hz. Flicker noise that the core up-converts is not counted.
 
 A third transient starts the oscillator with 5% more bias current and gives the tail sensitivity, `tail_mhz_per_ma`, from the change of frequency over the change of supply current against the first run between 6 and 12 ns. Every run starts the tank with a short current pulse, because an initial condition on the tank stalled ngspice at ss_hot.
@@ -41,9 +43,9 @@ The pump's output current noise is taken with both switches on and the output he
 
 ## Edges
 
-One transient of the oscillator, the divider, both buffers, the feedback chain and the receiver, loaded by the PFD, finds the switching instants along three paths: from cml_div2's I latch through out_buffer to clk_i, on through both TSPC stages and div3 to fb, and from ref_in through ref_rx to ref. Each node's instant is its last crossing before that of the node after it.
+One transient of the oscillator, the divider, both buffers, the feedback chain and the receiver, with the bias block as its currents and the PFD as its pin capacitance, finds the switching instants along three paths: from cml_div2's I latch through out_buffer to clk_i, on through both TSPC stages and div3 to fb, and from ref_in through ref_rx to ref. Each node's instant is its last crossing before that of the node after it.
 
-A second deck holds every saved node at its value at each instant and takes, at the switching node, its noise current, its conductance and capacitance at 1 GHz. The PFD stands there as its pin capacitance, taken in a small deck of its own, because its state made every operating point four times slower. The node integrates its noise current for the time that it takes to reach the crossing, half its swing over its slope, against its conductance. White noise then moves each crossing by a variance that the edge rate spreads over the offsets, and slower noise moves the crossing by that time times the current over the charge.
+A second deck holds every saved node at its value at each instant and takes, at the switching node, its noise current, its conductance and capacitance at 1 GHz. The PFD stands in both decks as its pin capacitance at mid-supply, taken in a small deck of its own, because its state made every operating point four times slower and its own transient took three quarters of the edge run's time. At tt it delays ref by 16 ps and lowers its slope by 4% against the whole PFD. The TSPC stage on clk_q is left out of both decks, since no path reads it. The node integrates its noise current for the time that it takes to reach the crossing, half its swing over its slope, against its conductance. White noise then moves each crossing by a variance that the edge rate spreads over the offsets, and slower noise moves the crossing by that time times the current over the charge.
 
 The I path reaches clk_i at the pin and also, sampled at the reference rate, through the loop with the feedback path and the receiver. The two ways add in power, which leaves out their cancellation inside the loop band. The Q path is the mirror of the I path, so clk_q carries the same edge noise. The PFD's own edges are not counted.
 
