@@ -27,13 +27,15 @@ The crystal is a 100 MHz oscillator of −95, −125, −140, −150 and −155 
 
 ## Oscillator
 
-A first transient at 200 steps a cycle, without kicks, finds the oscillator's own period at the lock point. A second one kicks osc_p with 10 fC 20 times after 12 ns of start-up, 10.35 of those periods apart, so that the kicks step evenly through the cycle. The zero crossings of osc_p − osc_n on either side of each kick, less the five that follow it while the amplitude recovers, give the phase step, and a Fourier series of three harmonics through the 20 steps is the impulse sensitivity h(x) in rad/C, whose peak is printed as `osc_isf_peak_rad_per_pc`. The run fails if the kicks leave more than three kick steps of the cycle uncovered, or if the series misses a kick by more than 10% of the peak. By the tank's symmetry, a kick into osc_n at phase x acts as one into osc_p at x + π.
+A first transient at 200 steps a cycle, without kicks, finds the oscillator's own period at the lock point. A second one kicks osc_p with 10 fC 20 times after 9 ns of start-up, 8.35 of those periods apart, so that the kicks step evenly through the cycle. The zero crossings of osc_p − osc_n on either side of each kick, three before it and three after the five that follow it while the amplitude recovers, give the phase step, and a Fourier series of three harmonics through the 20 steps is the impulse sensitivity h(x) in rad/C, whose peak is printed as `osc_isf_peak_rad_per_pc`. The run fails if the kicks leave more than three kick steps of the cycle uncovered, or if the series misses a kick by more than 10% of the peak. By the tank's symmetry, a kick into osc_n at phase x acts as one into osc_p at x + π.
+
+The amplitude settles within 5 ns of the start and recovers from a kick with a time constant of 2.1 to 2.3 cycles over the corners, which puts the tank's loaded Q near 7, so the five recovery crossings leave about a tenth of the disturbance. The period still shortens by about 0.1% over the run. Each fit takes up this drift in its quadratic term, and the kicks then land a little later in the cycle each time, which the spacing of 8.35 periods tolerates beyond 0.4%, against 0.07% the other way.
 
 In these runs the bias block stands as ideal sources of its output currents and vpark, and the divider's outputs carry the buffers' input capacitance in place of the buffers and the stages after them. A small deck takes both at the operating point, with the bias block driving the oscillator at rest, the divider and both buffers (about 20 uA a current and 15 fF at tt). In a run without kicks at tt (schematic), the bias block took over a quarter of the time and the buffers a third, and each moved the oscillator by under 1 ppm.
 
 A second deck holds osc_p and osc_n at their voltages at 16 points of the same cycle and takes the noise currents into them at 2.4 GHz. The mean over the cycle of (h_p i_p + h_n i_n)² is the density of the phase rate, so the free-running phase noise falls at 20 dB/decade. It is printed as `osc_free_dbc_1mhz` at 2.4 GHz and as the equivalent white source at vctrl, `osc_white_nv` in nV/√Hz. Flicker noise that the core up-converts is not counted.
 
-A third transient starts the oscillator with 5% more bias current and gives the tail sensitivity, `tail_mhz_per_ma`, from the change of frequency over the change of supply current against the first run between 6 and 12 ns. Every run starts the tank with a short current pulse, because an initial condition on the tank stalled ngspice at ss_hot.
+A third transient starts the oscillator with 5% more bias current and gives the tail sensitivity, `tail_mhz_per_ma`, from the change of frequency over the change of supply current against the first run between 4 and 9 ns. Every run starts the tank with a short current pulse, because an initial condition on the tank stalled ngspice at ss_hot.
 
 ## Loop, pump and bias
 
