@@ -39,6 +39,10 @@ vpoint point 0 0
 vdummy dummy 0 dc 0 ac 1
 rdummy dummy 0 1k
 
+* start every operating point with gmin stepping
+* Plain Newton iteration failed at every held point at each corner before gmin stepping found it.
+.options noopiter
+
 .control
 set appendwrite
 let index = 0

@@ -50,6 +50,10 @@ hcurrent_n current_n 0 vsense_n 1
 vdummy dummy 0 dc 0 ac 1
 rdummy dummy 0 1k
 
+* start every operating point with gmin stepping
+* Plain Newton iteration failed at every held point at each corner before gmin stepping found it.
+.options noopiter
+
 .control
 set appendwrite
 
