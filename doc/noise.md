@@ -53,4 +53,21 @@ The I path reaches clk_i at the pin and also, sampled at the reference rate, thr
 
 ## Run time
 
-The seven noise decks took 121 to 134 CPU seconds a corner at tt, ss_hot and ff_cold: about 72 s for the two oscillator runs, 30 to 37 s for the edge transient, 9 to 17 s for the switching points and 6 s for the rest. Each deck prints its own CPU time.
+Each deck prints its own CPU time. The table gives them in CPU seconds for one estimate at each corner, run alone on the loop that the model bench fitted there (schematic).
+
+| Deck | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| noise_loads | 1.0 | 1.5 | 1.6 |
+| noise_osc, without kicks | 4.2 | 4.0 | 4.3 |
+| noise_osc, kicks and tail | 38.3 | 39.9 | 53.5 |
+| noise_tank | 7.7 | 4.0 | 11.5 |
+| noise_loop | 2.9 | 3.0 | 3.2 |
+| noise_pump | 1.2 | 1.7 | 1.8 |
+| noise_pfd_load | 1.0 | 1.1 | 3.2 |
+| noise_edges | 33.9 | 35.6 | 36.7 |
+| noise_edge_points | 14.3 | 10.5 | 17.5 |
+| all | 105 | 101 | 133 |
+
+The decks of commit 05fc9aa took 330, 314 and 355 s in runs side by side with these. A deck's time varies by up to a third from run to run with the load on the machine.
+
+The tank and switching-point decks start every operating point with gmin stepping, because plain Newton iteration failed at every held point at each corner. This nearly halves the switching points' time and leaves their results within 1e-9 of the former values.
