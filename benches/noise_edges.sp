@@ -53,7 +53,7 @@ cpfd_fb fb 0 {pfd_fb_c}
 * start the tank with a 240 fC kick
 * An .ic on the tank stalled ngspice at 87 ps at ss_hot once the bias current was raised, so a pulse starts it.
 istart osc_n osc_p pulse(0 2m 20p 20p 20p 100p 1)
-.options method=trap
+.options method=trap klu
 
 * The nodes to save come from the run's own include.
 .control

@@ -50,7 +50,7 @@ ipush 0 ibias_vco dc 0
 * start the tank with a 240 fC kick
 * An .ic on the tank stalled ngspice at 87 ps at ss_hot once the bias current was raised, so a pulse starts it.
 istart osc_n osc_p pulse(0 2m 20p 20p 20p 100p 1)
-.options method=trap
+.options method=trap klu
 
 .control
 save time v(osc_p) v(osc_n) i(vivco)
