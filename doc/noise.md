@@ -29,7 +29,7 @@ The crystal is a 100 MHz oscillator of −95, −125, −140, −150 and −155 
 
 A first transient at 200 steps a cycle, without kicks, finds the oscillator's own period at the lock point. A second one kicks osc_p with 10 fC 20 times after 9 ns of start-up, 8.35 of those periods apart, so that the kicks step evenly through the cycle. The zero crossings of osc_p − osc_n on either side of each kick, three before it and three after the five that follow it while the amplitude recovers, give the phase step, and a Fourier series of three harmonics through the 20 steps is the impulse sensitivity h(x) in rad/C, whose peak is printed as `osc_isf_peak_rad_per_pc`. The run fails if the kicks leave more than three kick steps of the cycle uncovered, or if the series misses a kick by more than 10% of the peak. By the tank's symmetry, a kick into osc_n at phase x acts as one into osc_p at x + π.
 
-The amplitude settles within 5 ns of the start and recovers from a kick with a time constant of 2.1 to 2.3 cycles over the corners, which puts the tank's loaded Q near 7, so the five recovery crossings leave about a tenth of the disturbance. The period still shortens by about 0.1% over the run. Each fit takes up this drift in its quadratic term, and the kicks then land a little later in the cycle each time, which the spacing of 8.35 periods tolerates beyond 0.4%, against 0.07% the other way.
+The amplitude settles within 5 ns of the start and recovers from a kick with a time constant of 2.1 to 2.3 cycles over the corners, which puts the tank's loaded Q near 7, so the five recovery crossings leave about a tenth of the disturbance. That tenth shows in the result: with six recovery crossings the impulse sensitivity's rms reads 1.5% higher at tt, and with seven 2.7% higher, so the oscillator's share of the estimate may read a few percent low. The period still shortens by about 0.1% over the run. Each fit takes up this drift in its quadratic term, and the kicks then land a little later in the cycle each time, which the spacing of 8.35 periods tolerates beyond 0.4%, against 0.07% the other way.
 
 In these runs the bias block stands as ideal sources of its output currents and vpark, and the divider's outputs carry the buffers' input capacitance in place of the buffers and the stages after them. A small deck takes both at the operating point, with the bias block driving the oscillator at rest, the divider and both buffers (about 20 uA a current and 15 fF at tt). In a run without kicks at tt (schematic), the bias block took over a quarter of the time and the buffers a third, and each moved the oscillator by under 1 ppm.
 
