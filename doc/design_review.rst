@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The transistor loop rang near 3.6 MHz at tt and 2.6 MHz at ss_hot, with a damping factor near 0.1, against 60 to 63 degrees in the model. The pump's source followed dvpump/dt through the replica amplifier's Miller capacitor, about 40 pF at 1 MHz on vpump while dn was on.
      - serious
      - The source's gate is held quiet in the loop band, and the pump's remaining output admittance is measured by .ac at vpump and carried in the model.
-     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with 18.0, 17.7 and 19.4% and 150, 180 and 350 ns at tt, ss_hot and ff_cold (loop bench, code of commit e18b9dd, schematic); agreement 10.9, 12.5 and 10.9%. The transistors still overshoot more than the model's 5 to 8% and settle on a slower tail. The loop bench starts the oscillator from an operating point with cal low, where the chip starts it with cal high, and the start pulls the filtered tail gate down by 0.38 mV, which leaves the oscillator about 0.5 MHz fast of the model's curve. Holding the gate brings the tt peak back from 53.9 to 37.6 ps and the settled vctrl from 1.008 to 1.000 V, against the model's 1.002 V. The bench's start is still to be mended, and the rest of the gap, which the run before the tail filter showed too, is not explained yet (doc/failures.md, Loop)
+     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with 14.6, 13.4 and 15.6% and 160, 190 and 150 ns at tt, ss_hot and ff_cold; agreement 7.6, 8.5 and 7.6% (CI run of commit fc21b5d, schematic). The loop bench now measures the deck's own oscillator in its pre-run (-145, -162 and -183 ppm from the model bench's curve) and starts where it runs at 2.4 GHz, so the step is a phase step alone, and the model takes the same offset. The model, started from the same state, still overshoots only 7.2, 5.2 and 8.4%, so the transistors show less margin than the model prints. The gap comes from the first 250 ns of the step, where the pump's large-signal response to its own vpump swing departs from the model's static current curves, and it stays open as loop_large_signal in signoff/pending (doc/failures.md, Loop)
    * - L3
      - The varactor gates settled through 200 kOhm with a time constant near 0.47 us after start-up, which moved the frequency by -680 ppm at tt while the loop run was stepping, and gave the tuning gain a pole and zero near 0.3 to 0.4 MHz that the model did not carry.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - up and dn were NAND3 gates of the delayed clocks, the flip-flops and the end signal, so each pulse ended when its own clock fell. The detector's range was about -120 to +180 degrees and pull-in had at most Icp/2 up and Icp/3 down.
      - serious
      - The flip-flops alone end the pulses. pfd_clear holds both flip-flops reset at the start of each search trial.
-     - pump bench's detector characteristic over ±10 ns, checked against the model's detector in the model bench
+     - pump bench's detector characteristic over ±10 ns, checked there against the model's type-4 detector with the pump bench's own currents and both-on time (detector_gap_pct and detector_gap_5ns_pct), and the model bench's detector against its timing run within ±1.9 ns at the lock point (detector_gap_2ns_pct)
    * - L5
      - vdd from 1.75 to 1.85 V moved the oscillator by -239 MHz/V at tt, four times the tuning gain, because the swing was voltage-limited, the tail was in triode at ss_hot and ff_cold, and the fixed nfet capacitors left inversion at the bottom of each cycle.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI took 49 minutes on 8 cores in its own run and 71 minutes and 330 CPU-minutes at the review, where the loop at tt passed its 60-minute limit and the run ended SIGNOFF FAIL.
      - serious
      - The loop run stops on settling and characterises only what it uses, the match bench runs fewer transients, and .ci/run prints its CPU time. Budget: about 30 minutes on 8 cores and 200 CPU-minutes in all, 20 CPU-minutes a loop run.
-     - .ci/run's wall and CPU times, recorded in the README: 2532 s and 220.4 CPU minutes on 8 cores (CI run of commit 3767a28), inside 120 minutes but over the budget, so the case stays open in signoff/pending (ci_budget). The loop runs now stop at 800 ns with 946 to 1123 ngspice CPU s each, under 20 CPU minutes
+     - .ci/run's wall and CPU times, recorded in the README: 3652 s and 314.8 CPU minutes on 8 cores (CI run of commit fc21b5d), against 2532 s and 220.4 CPU minutes for commit 3767a28 on a machine that ran the whole-transistor deck almost twice as fast. The noise decks now take a third of their time, the model bench no longer repeats the pump bench's long detector runs, and every transient bench solves with KLU. The loop runs stop at 800 ns, 1558 to 1792 ngspice CPU s each on this machine, and the loop bench takes 29 to 34 CPU minutes a corner, over its 20. CI stays inside 120 minutes but over the budget, so the case stays open in signoff/pending (ci_budget)
    * - L14
      - The R1 and slave-latch faults tested parts that already existed but were not planted.
      - moderate

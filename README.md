@@ -14,20 +14,20 @@ ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─►
 
 ## Results
 
-Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit 3767a28 with an empty HOME, 2026-12-21, which runs `signoff run signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. Figures marked model come from the loop model fitted at the same corner to the model bench's own schematic runs. No block is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF OPEN`: every row that it judged was met except those listed in `signoff/pending`, which is not a sign-off.
+Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit fc21b5d with an empty HOME, 2026-12-21, which runs `signoff run signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. Figures marked model come from the loop model fitted at the same corner to the model bench's own schematic runs. No block is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF OPEN`: every row that it judged was met except those listed in `signoff/pending`, which is not a sign-off.
 
 | Row | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
-| lock and lock_tt, phase error over the last 20 cycles | ≤ 50 ps | 36.5 | 39.1 | 32.3 | schematic, whole loop |
-| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 53.2 | 47.5 | 63.1 | schematic, whole loop |
-| loop_overshoot, past zero after a 300 ps step (project row) | ≤ 28 % | 18.0 | 17.7 | 19.4 | schematic, whole loop |
-| loop_settle, within 10% of the step (project row) | ≤ 1000 ns | 150 | 180 | 350 | schematic, whole loop |
-| agreement, model against transistors after the step | ≤ 20 % | 10.9 | 12.5 | 10.9 | schematic and model |
+| lock and lock_tt, phase error over the last 20 cycles | ≤ 50 ps | 31.4 | 30.6 | 27.8 | schematic, whole loop |
+| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 43.8 | 36.6 | 52.9 | schematic, whole loop |
+| loop_overshoot, past zero after a 300 ps step (project row) | ≤ 28 % | 14.6 | 13.4 | 15.6 | schematic, whole loop |
+| loop_settle, within 10% of the step (project row) | ≤ 1000 ns | 160 | 190 | 150 | schematic, whole loop |
+| agreement, model against transistors after the step | ≤ 20 % | 7.6 | 8.5 | 7.6 | schematic and model |
 | power of the analog blocks in lock | ≤ 36 mW | 13.6 | | | schematic, whole loop |
 | bandwidth at the lock point | 1 to 3 MHz | 1.88 | 1.82 | 2.00 | model |
 | phase_margin at the lock point | ≥ 50° | 67.4 | 63.3 | 66.6 | model |
 | filter_fit, within a decade of crossover (project row) | ≤ 5 % | 0.75 | 0.54 | 0.77 | model against schematic .ac |
-| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.390 | 0.498 | 0.343 | model from schematic noise |
+| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.388 | 0.496 | 0.340 | model from schematic noise |
 | cold_start, band search through the logic ends in lock | 1 | 1 | 1 | 1 | logic on the model |
 | cold_lock_stretch, cold start to lock (stretch) | ≤ 20 us | 16.9 | 17.1 | 17.0 | logic on the model |
 | drift, window left after calibrating at one temperature end (stretch) | ≥ 0 mV | −7847 | −6065 | −10113 | model, missed |
@@ -35,11 +35,11 @@ Every figure in this section comes from one CI run on this machine: `.ci/run` on
 | settle_freq | ≤ 100 ppm | 24.4 | 3.7 | 14.7 | as settle |
 | cycles_count, clk_i cycles in one fb cycle, ten cycles from lock | 24 | 24 | 24 | 24 | schematic, whole loop |
 | cycles_sign, pump corrects the way the error asks | 1 | 1 | 1 | 1 | schematic, whole loop |
-| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.235 | 2.200 | 2.284 | schematic |
+| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.234 | 2.200 | 2.284 | schematic |
 | osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.540 | 2.535 | 2.570 | schematic |
 | osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 39.1 | 27.7 | 48.7 | schematic |
 | osc_slope, tuning slope spread (stretch) | ≤ 35 % | 27.7 | 26.9 | 31.5 | schematic |
-| osc_drift, start drift at fixed vctrl, 20 ns to 1 us (project row) | ≤ 100 ppm | 25.7 | 58.0 | 29.4 | schematic |
+| osc_drift, start drift at fixed vctrl, 20 ns to 1 us (project row) | ≤ 100 ppm | 25.7 | 58.0 | 29.3 | schematic |
 | osc_pushing, ±2.5% supply at the band centre (project row) | ≤ 60 MHz/V | 29.1 | 32.9 | 29.1 | schematic |
 | osc_oxide, largest gate-to-channel voltage (project row) | ≤ 1.89 V | 1.75 | 1.75 | 1.71 | schematic |
 | spur, reference spur | ≤ −40 dBc | −80.5 | −80.1 | −80.4 | schematic |
@@ -61,7 +61,7 @@ Every figure in this section comes from one CI run on this machine: `.ci/run` on
 
 The flow rows (route, setup, hold, logic power) are not built yet, and neither is the goal that adds the logic's power. They are listed in `signoff/pending` with every miss above and the crossing misses below. Stretch rows are printed and gate nothing. The planted faults (R1 ten times too small, the slave latch on the master's phase, a band search that steps the wrong way) were each caught by the row they aim at in the same run.
 
-The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 508, 412 and 635 uA into a gain of 72.5 MHz/V (model bench). The whole-loop run starts 300 ps from lock at that band and vctrl and stops once 25 cycles have settled, at 800 ns at each corner. The transistors overshoot by 18 to 19% where the model shows 5 to 8%, and their tail decays more slowly. Part of that gap comes from the bench's start: the deck starts the oscillator with cal low, where the chip starts it with cal high, and the start pulls the oscillator's filtered tail gate down by 0.38 mV, which leaves the oscillator about 0.5 MHz fast of the model's curve. With the gate held, the tt peak falls from 54 to 38 ps and vctrl settles at 1.000 V against the model's 1.002 V (scratch runs of the tt deck, schematic; see the Loop notes in `doc/failures.md`).
+The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 508, 412 and 635 uA into a gain of 72.5 MHz/V (model bench). The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency over the last 20 ns. It runs 145, 162 and 183 ppm slow of the model bench's curve at tt, ss_hot and ff_cold. The deck starts the oscillator with cal low, where the chip starts it with cal high, and the start pulls the filtered tail gate down; an earlier scratch run at tt with that gate held settled 8 mV lower in vctrl. The run therefore starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, 300 ps from lock, and the model takes the same offset. It stops once 25 cycles have settled, at 800 ns at each corner. The loop does not ring, but the transistors overshoot by 13 to 16% where the model, started from the same state, shows 5 to 8%, and their tail decays more slowly. The gap arises in the first 250 ns, while the step pulls vpump 60 to 80 mV below the lock point: vctrl swings further on the transistors and the oscillator runs 70 to 250 ppm slower than in the model, which carries the pump as static current curves. It is listed as loop_large_signal in `signoff/pending`, and the Loop notes in `doc/failures.md` give the runs behind it.
 
 ![Phase-step response at tt, schematic and model](doc/plots/step_tt.png)
 
@@ -79,17 +79,17 @@ The random-jitter estimate at clk_i, in ps rms from 10 kHz to 100 MHz, by source
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| oscillator tail current | 0.232 | 0.214 | 0.224 |
+| oscillator tail current | 0.228 | 0.211 | 0.220 |
 | pump | 0.229 | 0.357 | 0.171 |
-| oscillator tank and core | 0.120 | 0.131 | 0.110 |
-| dividers | 0.105 | 0.168 | 0.089 |
+| oscillator tank and core | 0.119 | 0.130 | 0.109 |
+| dividers | 0.105 | 0.167 | 0.089 |
 | reference crystal | 0.089 | 0.088 | 0.092 |
 | loop filter | 0.069 | 0.085 | 0.054 |
 | output buffer | 0.052 | 0.061 | 0.050 |
 | varactor gate bias | 0.048 | 0.052 | 0.041 |
 | bias | 0.040 | 0.069 | 0.031 |
-| reference receiver | 0.036 | 0.050 | 0.038 |
-| total | 0.390 | 0.498 | 0.343 |
+| reference receiver | 0.037 | 0.051 | 0.039 |
+| total | 0.388 | 0.496 | 0.340 |
 
 ![Phase noise at clk_i by source at tt, model from schematic noise](doc/plots/phase_noise_tt.png)
 
@@ -165,7 +165,7 @@ Every bench feeds its clocks through a source impedance with real edges and load
 | Bench | Blocks | Figures |
 |---|---|---|
 | osc | vco, coil, cml_div2 as load, bias | band edges on the corner's own window, overlap, slope spread, start drift, pushing, oxide stress, tuning pole, tank capacitance by part |
-| pump | pfd, charge_pump, loop_filter, bias | static phase error at three vctrl points, reference spur, lock window faults, pump currents and output admittance, detector characteristic over ±10 ns |
+| pump | pfd, charge_pump, loop_filter, bias | static phase error at three vctrl points, reference spur, lock window faults, pump currents and output admittance, detector characteristic over ±10 ns and the loop model's detector against it |
 | match | pfd, charge_pump, loop_filter, bias | static phase error over 30 mismatch samples at ss_hot |
 | divider, buffer | cml_div2, out_buffer, tspc_div2 as load | quadrature error at the divider and at the pins, duty cycle, clocked at the tank's own levels |
 | chain | tspc_div2, div3 | divide ratio from clk_i to fb |
@@ -195,11 +195,15 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 
 | What | Figure | Run |
 |---|---|---|
-| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 2532 s (42 min) | CI run of commit 3767a28 |
-| CI CPU time (bash `times`: the shell's children, user and system) | 218.4 + 2.0 CPU minutes | same run |
-| signoff's spec stage, wall | 1338 s | same run |
-| signoff's faults stage, wall (the R1 fault reruns the model bench at every corner) | 1148 s | same run |
-| ngspice CPU of the 800 ns whole-transistor loop run | 992 s at tt, 946 s at ss_hot, 1123 s at ff_cold | same run |
-| CPU of the event-driven model for the same 800 ns | 0.28 s at tt | same run |
+| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 3652 s (61 min) | CI run of commit fc21b5d |
+| CI CPU time (bash `times`: the shell's children, user and system) | 311.5 + 3.3 CPU minutes | same run |
+| signoff's spec stage, wall | 2026 s | same run |
+| signoff's faults stage, wall (the R1 fault reruns the model bench at every corner) | 1570 s | same run |
+| ngspice CPU of the loop bench, characterisation and the 800 ns run | 30.5, 29.0 and 33.6 CPU minutes at tt, ss_hot and ff_cold | same run |
+| ngspice CPU of the 800 ns whole-transistor run alone | 1640 s at tt, 1558 s at ss_hot, 1792 s at ff_cold | same run |
+| ngspice CPU of the model bench | 10.9, 8.1 and 9.6 CPU minutes, and 12.6, 9.8 and 12.8 under the R1 fault | same run |
+| ngspice CPU of the osc, pump, cycles and settle benches, three corners each | 31.5, 15.0, 17.4 and 13.0 CPU minutes | same run |
+| ngspice CPU of the match bench, 30 samples at ss_hot | 25 CPU minutes | same run |
+| CPU of the event-driven model for the same 800 ns | 0.44 s at tt | same run |
 
-CI stays inside its 120 minutes on this 8-core machine, but it is over the 30 minutes and 200 CPU-minutes that the issue set for it, which `signoff/pending` lists. The whole-transistor deck costs 1.2 to 1.4 CPU s for each simulated ns while CI's other benches run beside it, against 1.0 (890 CPU s for 890 ns at tt) in the loop bench run of commit 5fd0e00 with less beside it. CI has not been run on a 2-core machine.
+CI stays inside its 120 minutes on this 8-core machine, but it is over the 30 minutes and 200 CPU-minutes that the issue set for it, and each loop run is over its 20 CPU-minutes, which `signoff/pending` lists. This machine runs the whole-transistor deck at 2.0 to 2.2 CPU s for each simulated ns in CI and at 1.9 alone, where the machine of the earlier CI run (commit 3767a28, 2532 s and 220.4 CPU minutes) ran it at 1.2 to 1.4. Since that run the noise decks take a third of their time, the model bench no longer repeats the pump bench's long detector runs, and every transient bench solves with KLU. CI has not been run on a 2-core machine.

@@ -34,7 +34,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Filter fit against the pump's idle output, mended.** The replica amplifier bootstraps the idle pump's off switches below its unity gain of 1 to 2 MHz, so the capacitance that the idle pump shows at vpump rises above it, from 0.97 pF at 1 MHz to 1.27 pF at 10 MHz with -7.8 uS at tt (idle sweep of pump_ac.sp in the model bench at tt, commit e18b9dd, schematic). The filter is now measured without the pump, with the oscillator's input and its own wiring, and the five-element fit lies within 0.75% of it from a decade below to a decade above the crossover at tt. The loop takes the pump as a shunt of Y_idle + d (Y_up + Y_dn - 2 Y_idle) at vpump, d the both-on duty, in its margins and noise shaping. The state-space and event-driven models cannot hold measured data, so they carry the idle pump as its capacitance at the crossover on C2 (0.98 pF at 1.88 MHz at tt) and leave out its conductance and the switches' share.
 
-**Detector beyond its linear range.** The model's type-4 detector ends both pulses both_on after the later edge and takes the next edge at once. The pump's characteristic loses the edge that falls in the reset at ±9 ns, where it gives 228 uA against the model's 460 uA, so the largest gap is 46% of Icp, and 2.7% within ±5 ns (model bench at tt on commit 5fd0e00). The model does not carry that loss, which matters only in frequency acquisition.
+**Detector beyond its linear range.** The model's type-4 detector ends both pulses both_on after the later edge and takes the next edge at once. The pump's characteristic loses the edge that falls in the reset at ±9 ns, where it gives 228 uA against the model's 460 uA, so the largest gap is 46% of Icp, and 2.7% within ±5 ns (model bench at tt on commit 5fd0e00). The model does not carry that loss, which matters only in frequency acquisition. The check now runs in the pump bench, which already holds the characteristic over ±9 ns, with its own currents and both-on time at the middle control point: 45.4, 43.5 and 47.5% at ±9 ns and 2.1, 2.1 and 2.3% within ±5 ns at tt, ss_hot and ff_cold (CI run of commit fc21b5d, schematic). The model bench compares its detector with its own timing run within ±1.9 ns at the lock point (1.1 to 1.5%).
 
 **Drift margin carried to 10 V.** The drift model continued each band with its end slopes up to 10 V past the window and solved the blend of its two temperature ends there, so a band that no longer reached its target printed -7947 mV at tt (model bench at commit 5fd0e00). The lock point is now solved on the measured curves where the band reaches the target, and is otherwise carried past the window's nearer edge once, by the blend's slope there, and the bench prints how far the band falls short. The drift behind the figure is real in the schematic. At tt process and 1.8 V, bands 0, 1, 2, 5 and 6 run 128 to 178 MHz (5.4 to 6.8%) lower at 85 C than at -40 C at 0.9 V, about four band steps, so a band that calibration picks at one end misses its target at the other by far more than its own span (band 6 falls 125.5 MHz short, -7847 mV, model bench at tt, commit e18b9dd). In the same run the oscillator draws 1.25 mA at -40 C and 1.95 mA at 85 C in band 2, which at the tail sensitivity of -94.5 MHz/mA measured at tt accounts for about 66 MHz of that band's 159 MHz. The stretch row drift stays missed.
 
@@ -157,6 +157,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Margin lost to the new pump's output capacitance.** The pump that sources on up adds about 1.4 pF at vpump, against 0.5 pF before, so the first loop's filter (R1 five units, C1 60 pF, C2 0.7 pF, R3 6 kOhm, C3 0.6 pF) gave 2.0 MHz and 49.8 degrees at ss_hot at the lock point, and 47.4 degrees at the worst of the lock points the band search can leave (trial model bench runs on the oscillator and pump branches, schematic). R1 is now four units, C1 36 units (73 pF) and C2 and C3 12 um squares, and the model bench gives 1.86 MHz and 66.3 degrees at tt, 1.79 MHz and 62.4 degrees at ss_hot and 2.00 MHz and 66.0 degrees at ff_cold (commit 5fd0e00, `signoff sim signoff/nerquad.toml model --corner CORNER`, model from schematic benches).
 
 **Run length guessed from the model.** The loop run lasted twice the model's settling time and 25 cycles, 890 ns at tt and 1090 ns at ff_cold, after a characterisation that swept all eight bands, and took 1105 and 1214 CPU s. The bench now picks its band from one short run at vpark for each code that the search tries, sweeps that band alone, and drives ngspice in pipe mode, pausing every 50 ns to stop once 25 cycles within 10% of the step lie before the end. A trial that stopped at the first settled check, 500 ns at tt, left the error on the slow tail that follows the overshoot, at 44 to 54 ps over its last 20 cycles, and lock_phase_ps read 54 ps against 25 ps at 890 ns (loop bench at tt, commit d25c3d1, schematic), so no run now ends before 800 ns. With four or five simulations on the machine the whole deck took 1.7 to 1.9 CPU s for each simulated ns, against 0.9 to 1.0 in the earlier runs, and a 60 ns scratch run of the deck with the oscillator of those runs took 2.1 CPU s a ns beside it, so the machine and not the deck had slowed. The loop bench took 23.5 CPU minutes at tt, 26.2 at ss_hot and 28.6 at ff_cold, each run ending at 800 ns (code of commit e18b9dd), over the budget of 20.
+
+**CI on a slower machine.** On the machine of this session the whole-transistor deck ran at 1.9 CPU s for each simulated ns alone and 2.0 to 2.2 in CI, and CI took 3652 s and 314.8 CPU minutes (CI run of commit fc21b5d), where the earlier machine took 2532 s and 220.4 CPU minutes for the same benches (commit 3767a28). Three cuts went in without changing a figure beyond the noise decks' own rounding. The noise decks run the bias block as its operating-point currents and the buffers and PFD as their input capacitance, kick the oscillator 8.35 periods apart, and start their held operating points with gmin stepping, which takes them from 330 to 105 CPU s at tt with every jitter share within 3% (side-by-side runs on the noisecut branch, schematic). The model bench no longer repeats the pump bench's four long detector runs, whose check now lives in the pump bench. Every transient bench solves with KLU, which ran the oscillator deck 9% faster with its edges the same to 1 fs. The loop run itself cannot be shortened: stopped at 500 ns, its lock figures would read 40 to 47 ps against the limit of 50 ps, on the tail that loop_large_signal describes (loop waveforms of the CI run of commit 0bf7dd6, cut at 500 ns).
 
 **More overshoot with the filtered tail gate.** The whole transistor loop at tt peaked 53.9 ps past zero after the 300 ps step (18.0%), where the run before the oscillator's tail filter peaked at 40 ps (13.5%) and the model at 21 ps, and its tail decayed more slowly (loop bench runs at tt, code of commits e18b9dd and 5fd0e00, schematic). Two scratch copies of the same 800 ns run at tt separate the causes. With the pump's source trim held at its operating point, the error follows the free run within 0.5 ps, so the trim servo is not the cause. With the oscillator's tail gate held at its operating point, the peak falls to 37.6 ps and the whole record follows the run before the filter within a few picoseconds. A third copy that saves the gate shows the cause. The deck starts from an operating point with cal low, and as the oscillation builds in the first few nanoseconds the tail node falls by about 0.18 V and pulls the filtered gate down through the tail's gate-drain capacitance, from 0.60120 to 0.60082 V, where it stays, because the filter recovers with a time constant near 24 us. The oscillator then runs about 0.35 MHz slow of the curve that the model bench measured, and the loop settles at vctrl 1.008 V where the model predicts 1.002 V. With the gate held the run settles at 1.000 V. The transistor run thus starts with a frequency error as well as the 300 ps phase step, which the model, started from the filter's state alone, does not see. In the chip the sequencer holds cal high while the oscillator starts, so the bypass keeps the gate on the diode and no such offset is left when the loop closes. The fix belongs to the loop bench, which should start the oscillator with cal high as the sequencer does, and to the model, which can take the oscillator's frequency at the first edge from the run. The rows still held (overshoot at most 28%, agreement at most 20%).
 
