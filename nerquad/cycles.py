@@ -1,7 +1,6 @@
 """Cycles bench: ten reference cycles of the whole transistor deck, started in lock."""
 
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -18,10 +17,6 @@ SAVED = ("v(xpll.ref)", "v(xpll.fb)", "v(xpll.osc_p)", "v(xpll.osc_n)", "v(xpll.
 # A step of C1 below 0.2 mV counts as no net charge. Ten cycles from a 100 ps offset move it by a few mV.
 NO_CHARGE_V = 0.2e-3
 
-
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def figures(corner, table, gain):
@@ -58,9 +53,9 @@ def main(bench):
         lead = OFFSET + delay + 150e-12
         params = {"band": band, "vlock": v_lock, "trel": RELEASE, "lead": lead, "cycles": CYCLES,
                   "tmax": osc.MAX_STEP}
-        before = _child_cpu()
+        before = spice.child_cpu()
         spice.run(spice.render("cycles", corner, params=params, includes=[TOP]), "cycles", folder / "cycles")
-        cpu = _child_cpu() - before
+        cpu = spice.child_cpu() - before
         table = spice.read_table(folder / "cycles" / "cycles_waves.txt")
         ratio, counts, sign, first, last, step = figures(corner, table, gain)
         print(f"band {band} at {v_lock:.3f} V, {gain / 1e6:.1f} MHz/V; oscillator cycles per feedback cycle "

@@ -2,7 +2,6 @@
 
 import json
 import pathlib
-import resource
 import subprocess
 import sys
 import time
@@ -46,10 +45,6 @@ def _edges(table, name, level, start=0.0):
     return measure.edge_times(table["time"], table[name], level, "rise", start=start)
 
 
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def reference_time(feedback_edge, source_starts, reference_edges, offset=OFFSET):
     """Start of the reference source's first edge that puts the reference at the PFD offset after feedback_edge.
@@ -87,9 +82,10 @@ def start_tuning(tuning, f_held, v_held, f_target):
     oscillation builds, the tail node falls and pulls the filtered tail gate
     down through the gate-drain capacitance; the filter holds the change for
     tens of microseconds. In the chip the sequencer keeps cal high through
-    the start, so the bypass holds the gate. The deck's oscillator therefore
-    runs a little off the model bench's curve. The offset measured at the
-    held vctrl moves the whole curve, so that the run starts in frequency
+    the start, so the bypass holds the gate. The deck's oscillator runs a
+    little off the model bench's curve, in part for that reason; the offset
+    is measured, not derived. The offset measured at the held vctrl moves
+    the whole curve, so that the run starts in frequency
     lock and the step is a phase step alone, and the model sees the same
     oscillator.
     """
@@ -197,7 +193,7 @@ def transistor_run(corner, folder, band, v_lock, tref):
     print(f"ngspice {deck} in pipe mode", flush=True)
     saved = " ".join(SAVED)
     output = folder / "loop_waves.txt"
-    before = _child_cpu()
+    before = spice.child_cpu()
     session = _Session(deck, folder, "loop")
     try:
         session.send(f"save {saved}", f"stop when time > {FIRST_CHECK:.6g}",
@@ -214,7 +210,7 @@ def transistor_run(corner, folder, band, v_lock, tref):
             session.send("delete all", f"stop when time > {stop + CHECK_EVERY:.6g}", "resume")
     finally:
         session.close()
-    return table, _child_cpu() - before
+    return table, spice.child_cpu() - before
 
 
 def model_run(loop, corner, table, start, first_reference, stop):

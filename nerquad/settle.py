@@ -1,7 +1,6 @@
 """Settle bench: transistor PFD, pump, filter and bias around the phase integrator."""
 
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -23,10 +22,6 @@ TAIL_CYCLES = 20
 MAX_STEP = 50e-12
 ROUT = 100.0
 
-
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def tuning_table(vctrl, freq, window, points=TABLE_POINTS):
@@ -139,9 +134,9 @@ def main(bench):
         # Place the reference OFFSET ahead of the first feedback edge at the PFD, from the middle of its 300 ps rise
         tref = FIRST - OFFSET - delay - 150e-12
         tstop = FIRST + STOP_CYCLES / F_REF
-        before = _child_cpu()
+        before = spice.child_cpu()
         spice.run(settle_deck(corner, params, tref, tstop), "settle", folder / "settle")
-        cpu = _child_cpu() - before
+        cpu = spice.child_cpu() - before
         table = spice.read_table(folder / "settle" / "settle_waves.txt")
 
         # Read the edges at the PFD

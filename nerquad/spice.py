@@ -101,6 +101,12 @@ def render(bench, corner, params=None, includes=()):
     return text
 
 
+def child_cpu():
+    """User and system CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(text, name, folder):
     """Run one deck in batch mode, print the CPU time that ngspice took, and return its log."""
     folder = pathlib.Path(folder)
@@ -109,11 +115,9 @@ def run(text, name, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"ngspice {deck}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = child_cpu()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"{name}: {seconds:.1f} CPU s", flush=True)
+    print(f"{name}: {child_cpu() - before:.1f} CPU s", flush=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:

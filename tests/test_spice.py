@@ -219,3 +219,13 @@ def test_run_fails_on_a_missing_subcircuit(tmp_path):
     deck = (CASES / "rc_charge.sp").read_text().replace("r1 in out 1k", "x1 in out absent_block")
     with pytest.raises(SimulationError):
         spice.run(deck, "rc_missing", tmp_path)
+
+
+def test_child_cpu_counts_a_finished_child():
+    import subprocess
+    import sys
+    before = spice.child_cpu()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    spent = spice.child_cpu() - before
+    print(f"  child took {spent:.3f} CPU s")
+    assert spent > 0.01
