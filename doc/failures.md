@@ -162,7 +162,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **More overshoot with the filtered tail gate.** The whole transistor loop at tt peaked 53.9 ps past zero after the 300 ps step (18.0%), where the run before the oscillator's tail filter peaked at 40 ps (13.5%) and the model at 21 ps, and its tail decayed more slowly (loop bench runs at tt, code of commits e18b9dd and 5fd0e00, schematic). Two scratch copies of the same 800 ns run at tt separate the causes. With the pump's source trim held at its operating point, the error follows the free run within 0.5 ps, so the trim servo is not the cause. With the oscillator's tail gate held at its operating point, the peak falls to 37.6 ps and the whole record follows the run before the filter within a few picoseconds. A third copy that saves the gate shows the cause. The deck starts from an operating point with cal low, and as the oscillation builds in the first few nanoseconds the tail node falls by about 0.18 V and pulls the filtered gate down through the tail's gate-drain capacitance, from 0.60120 to 0.60082 V, where it stays, because the filter recovers with a time constant near 24 us. The oscillator then runs about 0.35 MHz slow of the curve that the model bench measured, and the loop settles at vctrl 1.008 V where the model predicts 1.002 V. With the gate held the run settles at 1.000 V. The transistor run thus starts with a frequency error as well as the 300 ps phase step, which the model, started from the filter's state alone, does not see. In the chip the sequencer holds cal high while the oscillator starts, so the bypass keeps the gate on the diode and no such offset is left when the loop closes. The fix belongs to the loop bench, which should start the oscillator with cal high as the sequencer does, and to the model, which can take the oscillator's frequency at the first edge from the run. The rows still held (overshoot at most 28%, agreement at most 20%).
 
-**Start in frequency lock.** The loop bench's pre-run now lasts 45 ns with the pump idle, measures the oscillator's frequency over its last 20 ns from clk_i, and moves the model's tuning curve by the offset it finds. The run then starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model sees the same oscillator. At tt the deck ran -145.3 ppm from the model bench's curve and started at 1.0070 V in place of 1.0022 V. The overshoot fell from 18.0% to 14.6% and the gap to the model from 10.9% to 7.6% of the step, while the model, started from the same state, overshoots 7.2% (loop bench at tt on commit d0f6946, schematic and model). The run still settles on a slower tail than the model (23.7 against 4.6 ps at 760 ns). Taking the oscillator's frequency from its feedback edges shows where the two part. From 50 to 250 ns, while vpump is pulled 60 to 80 mV below the lock point by the step, vctrl swings 4 to 8 mV further on the transistors and the oscillator runs 70 to 250 ppm slower than in the model, so the error crosses zero at 155 ns against 185 ns and overshoots twice as far. Two scratch runs show pump behaviour that the model's static current curves miss. With ideal edges at a fixed offset of 50 ps and the real filter on vpump, the PFD and pump deliver 42.5 uA/ns, where they deliver 48.9 uA/ns with vpump held by a source (scratch decks from the model bench's timing deck at tt, schematic). A model pump scaled down by that ratio reproduces neither the earlier zero crossing nor the overshoot (8.1% against 14.6%, agreement 9.0%), so the pump's large-signal response to its own vpump swing, which the model takes as a static current, is the likely cause. The loop does not ring: one overshoot is followed by a monotone tail. The gap stays listed as loop_large_signal.
+**Start in frequency lock.** The loop bench's pre-run now lasts 45 ns with the pump idle, measures the oscillator's frequency over its last 20 ns from clk_i, and moves the model's tuning curve by the offset it finds. The run then starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model sees the same oscillator. At tt the deck ran -145.3 ppm from the model bench's curve and started at 1.0070 V in place of 1.0022 V. The overshoot fell from 18.0% to 14.6% and the gap to the model from 10.9% to 7.6% of the step, while the model, started from the same state, overshoots 7.2% (loop bench at tt on commit d0f6946, schematic and model). The run still settles on a slower tail than the model (23.7 against 4.6 ps at 760 ns). Taking the oscillator's frequency from the tt run's feedback edges shows where the two part; the other corners were not taken apart. From 50 to 250 ns, while vpump is pulled 60 to 80 mV below the lock point by the step, vctrl swings 4 to 8 mV further on the transistors and the oscillator runs 70 to 250 ppm slower than in the model, so the error crosses zero at 155 ns against 185 ns and overshoots twice as far. Two scratch runs show pump behaviour that the model's static current curves miss. With ideal edges at a fixed offset of 50 ps and the real filter on vpump, the PFD and pump deliver 42.5 uA/ns, where they deliver 48.9 uA/ns with vpump held by a source (scratch decks from the model bench's timing deck at tt, schematic). A model pump scaled down by that ratio reproduces neither the earlier zero crossing nor the overshoot (8.1% against 14.6%, agreement 9.0%), so the pump's large-signal response to its own vpump swing, which the model takes as a static current, is the likely cause. The loop does not ring: one overshoot is followed by a monotone tail. The gap stays listed as loop_large_signal.
 
 ## Calibration logic
 
