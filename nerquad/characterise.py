@@ -30,6 +30,9 @@ TIMING_READ = 6e-9
 CHARGE_BEFORE = 3e-9
 BOTH_ON_OFFSET = 0.75e-9
 
+# Edge run: the receiver's and divider's second edges, clear of the start
+EDGES_FROM = 12e-9
+
 # Start-up run, in step with benches/model_start.sp
 START_ENABLE = 20e-9
 START_CAL = 1.2e-6
@@ -43,6 +46,9 @@ class Characterisation:
     corner: spice.Corner
     tunings: list
     pump: model.Pump
+    pump_dc: model.Pump
+    skew: float
+    input_skew: float
     vpark: float
     both_on: float
     sample_delays: tuple
@@ -173,11 +179,79 @@ def detector_timing(table, vdd, count=TIMING_OFFSETS.size, windows=True):
     lags, leads = offsets > 0.3e-9, offsets < -0.3e-9
     if np.any(dn_flags[lags]) or np.any(up_flags[leads]):
         raise measure.MeasurementError("a flag turned on for an offset of the other sign")
-    if not windows:
-        return {"both_on": float(np.mean(widths[lags | leads]))}
-    return {"both_on": float(np.mean(widths[lags | leads])),
-            "window_up": float(_threshold(offsets[lags], up_flags[lags], "up_late")),
-            "window_dn": float(_threshold(-offsets[leads], dn_flags[leads], "dn_late"))}
+    result = {"both_on": float(np.mean(widths[lags | leads])),
+              "input_skew": input_skew(reference, edges["v(up)"][0], feedback, edges["v(dn)"][0])}
+    if windows:
+        result["window_up"] = float(_threshold(offsets[lags], up_flags[lags], "up_late"))
+        result["window_dn"] = float(_threshold(-offsets[leads], dn_flags[leads], "dn_late"))
+    return result
+
+
+def input_skew(reference, up_rises, feedback, dn_rises):
+    """Delay from the reference to up, less the delay from the feedback to dn, each from its input's edge.
+
+    Each delay is the median over the cycles, from an input's rising edge
+    to the first rise of its output within 2 ns after it.
+    """
+    def delay(inputs, outputs, name):
+        delays = []
+        for edge in inputs:
+            after = outputs[(outputs >= edge) & (outputs < edge + 2e-9)]
+            if after.size:
+                delays.append(after[0] - edge)
+        if len(delays) < max(1, inputs.size // 2):
+            raise measure.MeasurementError(f"{name} rose after {len(delays)} of {inputs.size} input edges")
+        return float(np.median(delays))
+
+    return delay(reference, up_rises, "up") - delay(feedback, dn_rises, "dn")
+
+
+def edge_skew(corner, folder, vhold):
+    """The detector's input skew with the real reference receiver and divider edges, from model_edges."""
+    folder = pathlib.Path(folder)
+    spice.run(spice.render("model_edges", corner, params={"vhold": vhold}), "model_edges", folder)
+    table = spice.read_table(folder / "pfd_edges.txt")
+    level = corner.vdd / 2
+    missing = [name for name in ("time", "v(ref)", "v(fb)", "v(up)", "v(dn)") if name not in table]
+    if missing:
+        raise measure.MeasurementError(f"the edge run lacks {', '.join(missing)}")
+    rises = {name: measure.edge_times(table["time"], table[name], level, "rise", start=EDGES_FROM)
+             for name in ("v(ref)", "v(fb)", "v(up)", "v(dn)")}
+    return input_skew(rises["v(ref)"], rises["v(up)"], rises["v(fb)"], rises["v(dn)"])
+
+
+def pulsed_pump(pump, offsets, currents, both_on, v_lock, f_ref=F_REF, span=BOTH_ON_OFFSET):
+    """The pump as it runs in short pulses, and the skew that its charge at zero offset makes.
+
+    The DC sweeps hold one switch on while the replica amplifier settles, so
+    their currents and mismatch are not those of pulses a few hundred
+    picoseconds long. The timing run's mean currents within span of zero
+    give, by least squares, charge = q0 + i_up * max(offset, 0) + i_dn * min(offset, 0),
+    the pulsed up and dn currents and the charge q0 at zero offset. Each DC
+    curve is scaled to its pulsed current at v_lock, which keeps its shape
+    in vpump. A detector with these currents gives (i_up - i_dn) both_on
+    at zero offset; the rest of q0 is put as a skew of the reference edge.
+    Returns the pulsed pump, the skew and the fitted (q0, i_up, i_dn).
+    """
+    offsets, currents = np.asarray(offsets, dtype=float), np.asarray(currents, dtype=float)
+    inside = np.abs(offsets) <= span
+    if np.count_nonzero(offsets[inside] > 0) < 2 or np.count_nonzero(offsets[inside] < 0) < 2:
+        raise measure.MeasurementError("the pulsed fit needs two lags and two leads within "
+                                       f"{span * 1e9:.2f} ns")
+    x, charge = offsets[inside], currents[inside] / f_ref
+    design = np.column_stack([np.ones_like(x), np.maximum(x, 0.0), np.minimum(x, 0.0)])
+    (q0, i_up, i_dn), *_ = np.linalg.lstsq(design, charge, rcond=None)
+    up_dc, dn_dc = pump.up(v_lock), -pump.dn(v_lock)
+    if not (i_up > 0 and i_dn > 0 and up_dc > 0 and dn_dc > 0):
+        raise measure.MeasurementError(f"pulsed currents {i_up * 1e6:.1f} and {i_dn * 1e6:.1f} uA against DC "
+                                       f"{up_dc * 1e6:.1f} and {dn_dc * 1e6:.1f} uA")
+    for name, pulsed, dc in (("up", i_up, up_dc), ("dn", i_dn, dn_dc)):
+        if abs(pulsed / dc - 1) > 0.25:
+            raise measure.MeasurementError(f"the pulsed {name} current {pulsed * 1e6:.1f} uA lies more than 25% "
+                                           f"from its DC sweep's {dc * 1e6:.1f} uA")
+    pulsed = model.Pump(pump.vpump, pump.up_amps * (i_up / up_dc), pump.dn_amps * (i_dn / dn_dc))
+    skew = ((i_up - i_dn) * both_on - q0) / i_up
+    return pulsed, float(skew), (float(q0), float(i_up), float(i_dn))
 
 
 def cycle_currents(table, vdd, count=TIMING_OFFSETS.size):
@@ -209,9 +283,9 @@ def timing(corner, folder, vhold, windows=True):
     """Both-on time, flag sample delays after their edges and the detector's currents, from one run.
 
     vpump is held at vhold. Returns detector_timing's figures with
-    sample_delays, and offsets and currents of every cycle. Without
-    windows the run takes only the offsets up to BOTH_ON_OFFSET either
-    way and gives both_on alone.
+    sample_delays, and offsets and currents of every cycle, and the
+    detector's input skew. Without windows the run takes only the offsets
+    up to BOTH_ON_OFFSET either way and gives no windows.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -223,7 +297,7 @@ def timing(corner, folder, vhold, windows=True):
     result = detector_timing(table, corner.vdd, offsets.size, windows)
     if windows:
         result["sample_delays"] = (result["window_up"] + result["both_on"], result["window_dn"] + result["both_on"])
-        result["offsets"], result["currents"] = cycle_currents(table, corner.vdd)
+    result["offsets"], result["currents"] = cycle_currents(table, corner.vdd, offsets.size)
     return result
 
 
@@ -352,6 +426,19 @@ def fit_loop(corner, folder, every_band=True):
     if every_band:
         print(f"windows {detector['window_up'] * 1e9:.2f} and {detector['window_dn'] * 1e9:.2f} ns", flush=True)
 
+    # The pump as it runs in pulses, and the detector's skew: its charge at zero offset, and how much
+    # later it acts on the receiver's reference edge than on the divider's feedback edge, against the
+    # timing run's sources
+    pump_dc = pump
+    pump, charge_skew, pulsed = pulsed_pump(pump_dc, detector["offsets"], detector["currents"],
+                                            detector["both_on"], v_lock)
+    input_skew = edge_skew(corner, folder / "edges", v_lock) - detector["input_skew"]
+    skew = charge_skew + input_skew
+    print(f"pulsed pump: up {pulsed[1] * 1e6:.1f} uA, dn {pulsed[2] * 1e6:.1f} uA (DC {pump_dc.up(v_lock) * 1e6:.1f} "
+          f"and {-pump_dc.dn(v_lock) * 1e6:.1f} uA), {pulsed[0] * 1e15:+.3f} fC at zero offset; skew "
+          f"{charge_skew * 1e12:+.1f} ps from that charge and {input_skew * 1e12:+.1f} ps from the real edges",
+          flush=True)
+
     # Measure the tuning's pole and zero and the pump's admittance at the lock point, idle and conducting
     dynamics = osc.tuning_dynamics(corner, folder / "dynamics", band, v_lock)
     admittance = model.Admittance(*pump_bench.output_admittance(corner, folder / "admittance", v_lock))
@@ -360,13 +447,14 @@ def fit_loop(corner, folder, every_band=True):
     # Fit the filter to its own impedance near the crossover of the loop with the pump's shunt
     impedance = filter_impedance(corner, folder / "filter", band, v_lock)
     measured = model.Loop(FIRST_CUT, pump, tunings[band], both_on=detector["both_on"], dynamics=pole_zero,
-                          admittance=admittance)
+                          admittance=admittance, skew=skew)
     crossover, _ = measured_margins(measured, impedance, v_lock)
     fit_band = (crossover / 10 ** FIT_DECADES, crossover * 10 ** FIT_DECADES)
     fitted, fit_error = model.fit_filter(*impedance, FIRST_CUT, fit_band)
     loop = model.Loop(fitted, pump, tunings[band], both_on=detector["both_on"], dynamics=pole_zero,
-                      admittance=admittance)
-    return Characterisation(corner=corner, tunings=tunings, pump=pump, vpark=vpark,
+                      admittance=admittance, skew=skew)
+    return Characterisation(corner=corner, tunings=tunings, pump=pump, pump_dc=pump_dc, skew=skew,
+                            input_skew=input_skew, vpark=vpark,
                             both_on=detector["both_on"], sample_delays=detector.get("sample_delays"),
                             band=band, v_lock=v_lock, impedance=impedance, filter=fitted,
                             fit_error=fit_error, fit_band=fit_band, dynamics=dynamics,
@@ -477,8 +565,13 @@ def report(result):
     # Detector against the timing run's mean currents, start-up and filter
     # The pump bench checks the same detector over its whole range.
     offsets, currents = result.detector
-    gap = 100 * np.abs(model.detector_current(result.pump, v_lock, offsets, F_REF, result.both_on) - currents) / abs(icp)
+    gap = 100 * np.abs(model.detector_current(result.pump, v_lock, offsets, F_REF, result.both_on, result.skew)
+                       - currents) / abs(icp)
     spice.emit("detector_gap_2ns_pct", float(np.max(gap)))
+    spice.emit("detector_skew_ps", result.skew * 1e12)
+    spice.emit("input_skew_ps", result.input_skew * 1e12)
+    spice.emit("dc_pump_mismatch_pct", 100 * (result.pump_dc.up(v_lock) + result.pump_dc.dn(v_lock))
+               / (result.pump_dc.up(v_lock) - result.pump_dc.dn(v_lock)))
     spice.emit("both_on_ns", result.both_on * 1e9)
     spice.emit("window_up_ns", (result.sample_delays[0] - result.both_on) * 1e9)
     spice.emit("window_dn_ns", (result.sample_delays[1] - result.both_on) * 1e9)

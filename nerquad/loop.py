@@ -24,10 +24,10 @@ OFFSET = 300e-12
 F_REF = 100e6
 F_CLOCK = 1.2e9
 TAIL_CYCLES = 20
-# The transistor loop's error decays on the R1-C1 zero's slow tail after it has settled within 10% of the
-# step, and at tt it still lay near 45 ps at 500 ns, so no run ends before 800 ns and the last 20 cycles
-# that the lock figures take show the loop in lock.
-FIRST_CHECK = 800e-9
+# The error settles within 10% of the step by 150 to 190 ns and then decays on the R1-C1 zero's slow tail
+# toward the detector's skew, as the model does once it carries the pulsed pump and the skew. The first
+# check comes once the settling time and the 25 cycles after it can have passed.
+FIRST_CHECK = 500e-9
 CHECK_EVERY = 50e-9
 SETTLED_CYCLES = TAIL_CYCLES + 5
 STOP_LONGEST = 1.2e-6
@@ -100,7 +100,7 @@ def start_tuning(tuning, f_held, v_held, f_target):
 def with_tuning(loop, tuning):
     """The same loop with another tuning curve."""
     return model.Loop(loop.filter, loop.pump, tuning, n_div=loop.n_div, f_ref=loop.f_ref, both_on=loop.both_on,
-                      dynamics=loop.dynamics, admittance=loop.admittance)
+                      dynamics=loop.dynamics, admittance=loop.admittance, skew=loop.skew)
 
 
 def place_reference(corner, folder, band, v_lock):

@@ -328,13 +328,14 @@ class Pump:
         return current
 
 
-def detector_current(pump, v, offsets, f_ref, both_on):
+def detector_current(pump, v, offsets, f_ref, both_on, skew=0.0):
     """Mean pump current of an ideal type-4 detector against feedback-minus-reference offset.
 
     A lagging feedback edge leaves up on for the offset plus both_on and
-    dn for both_on, a leading one the reverse.
+    dn for both_on, a leading one the reverse. The detector acts on the
+    reference edge skew after it crosses half the supply (see Loop).
     """
-    offsets = np.asarray(offsets, dtype=float)
+    offsets = np.asarray(offsets, dtype=float) - skew
     up_time = np.maximum(offsets, 0.0) + both_on
     dn_time = np.maximum(-offsets, 0.0) + both_on
     return f_ref * (pump.up(v) * up_time + pump.dn(v) * dn_time)
@@ -409,7 +410,12 @@ def margins(freq, open_loop):
 class Loop:
     """Charge-pump loop: pump, filter, oscillator band with its dynamics and a divider by n_div."""
 
-    def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9, dynamics=None, admittance=None):
+    def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9, dynamics=None, admittance=None,
+                 skew=0.0):
+        """skew is the time by which the detector acts on the reference edge later than on the feedback edge,
+        each counted from its crossing of half the supply at the detector's input: the two inputs' own delays
+        and edges, and any charge the pump gives at zero offset beyond its mismatch, put as a time. A
+        positive skew makes the loop settle with the feedback edge that much behind the reference."""
         if int(n_div) != n_div or n_div < 1:
             raise ModelError("n_div must be a positive whole number")
         self.admittance = admittance
@@ -424,6 +430,9 @@ class Loop:
         self.both_on = float(both_on)
         if not (0 <= self.both_on < 0.5 / self.f_ref):
             raise ModelError("both_on must lie between zero and half a reference period")
+        self.skew = float(skew)
+        if not abs(self.skew) < 0.05 / self.f_ref:
+            raise ModelError("the detector's skew must stay within 5% of a reference period")
 
     @property
     def f_target(self):
@@ -960,7 +969,9 @@ def simulate(loop, t_stop, vctrl0=None, state0=None, ref_first_edge=None, fb_pha
     point), or at state0 = (v(C1), vpump, vctrl[, v_gate]). Reference rising
     edges fall at ref_first_edge + k / f_ref (default first edge one period
     in), and those due at or after step_at are delayed by step_s. The
-    oscillator starts fb_phase0 feedback cycles into the divider.
+    oscillator starts fb_phase0 feedback cycles into the divider. The
+    detector acts on each reference edge the loop's skew after it; the
+    trace holds the edges themselves.
     """
     period = 1.0 / loop.f_ref
     if t_stop <= 0:
@@ -977,16 +988,16 @@ def simulate(loop, t_stop, vctrl0=None, state0=None, ref_first_edge=None, fb_pha
     def reference_edge(index):
         nominal = ref_first_edge + index * period
         if step_at is not None and nominal >= step_at:
-            return nominal + step_s
-        return nominal
+            return nominal + step_s + loop.skew
+        return nominal + loop.skew
 
     core = Core(loop.time_filter, loop.pump, [loop.tuning], loop.n_div, loop.f_ref, loop.both_on,
                 reference_edge, dynamics=loop.dynamics, state0=state0, fb_phase0=fb_phase0,
                 max_step=max_step)
 
     # Run half a period past t_stop to find the feedback edge of the last reference edge
-    core.advance(t_stop + 0.5 * period)
-    ref_edges = np.asarray(core.ref_edges)
+    core.advance(t_stop + 0.5 * period + max(loop.skew, 0.0))
+    ref_edges = np.asarray(core.ref_edges) - loop.skew
     fb_edges = np.asarray(core.fb_edges)
     errors = _pair_edges(ref_edges, fb_edges, period)
     keep = ref_edges <= t_stop

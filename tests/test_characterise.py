@@ -118,8 +118,9 @@ def test_both_on_alone_from_the_short_timing_run():
     table = ideal_detector(offsets, 0.45e-9, 1.5e-9, 1.2e-9)
     result = characterise.detector_timing(table, VDD, offsets.size, windows=False)
     print(f"  offsets {np.round(offsets * 1e9, 2)} ns: both-on {result['both_on'] * 1e9:.4f} ns")
-    assert offsets.size == 5 and set(result) == {"both_on"}
+    assert offsets.size == 5 and set(result) == {"both_on", "input_skew"}
     assert result["both_on"] == pytest.approx(0.45e-9, abs=2e-12)
+    assert result["input_skew"] == pytest.approx(0.0, abs=0.5e-12)
     with pytest.raises(MeasurementError, match="expected"):
         characterise.detector_timing(table, VDD, windows=False)
 
@@ -268,3 +269,49 @@ def test_lock_range_below_vpark_for_a_positive_gain():
     assert vpark - low == pytest.approx(max(steps), rel=1e-9)
     with pytest.raises(ModelError):
         characterise.lock_range(tunings, vpark, f_target=3e9)
+
+
+# Pulsed pump and the detector's skew
+
+def test_input_skew_from_each_inputs_own_output():
+    # up follows the reference by 649 ps and dn the feedback by 638 ps, as in the edge run at tt
+    reference = np.array([15.5e-9, 25.5e-9])
+    feedback = reference + 0.55e-9
+    skew = characterise.input_skew(reference, reference + 649e-12, feedback, feedback + 638e-12)
+    print(f"  input skew {skew * 1e12:.2f} ps")
+    assert skew == pytest.approx(11e-12, abs=1e-15)
+
+
+def test_input_skew_refuses_outputs_that_do_not_follow():
+    reference = np.array([15.5e-9, 25.5e-9, 35.5e-9])
+    with pytest.raises(MeasurementError, match="dn rose after 0 of 3"):
+        characterise.input_skew(reference, reference + 0.6e-9, reference, reference + 3e-9)
+
+
+def test_pulsed_pump_recovers_the_pulsed_currents_and_the_skew():
+    # DC sweeps 3% apart and 5% high; in pulses up gives 490 uA, dn 485 uA, and the detector acts 6 ps late
+    dc = Pump([0.4, 0.9, 1.4], [515e-6, 520e-6, 516e-6], [-503e-6, -505e-6, -506e-6])
+    true = Pump([0.4, 0.9, 1.4], [490e-6] * 3, [-485e-6] * 3)
+    offsets = characterise.TIMING_OFFSETS[np.abs(characterise.TIMING_OFFSETS) <= characterise.BOTH_ON_OFFSET]
+    currents = detector_current(true, 0.9, offsets, 100e6, 0.42e-9, 6e-12)
+    pulsed, skew, (q0, i_up, i_dn) = characterise.pulsed_pump(dc, offsets, currents, 0.42e-9, 0.9)
+    print(f"  up {i_up * 1e6:.2f} uA, dn {i_dn * 1e6:.2f} uA, {q0 * 1e15:.3f} fC at zero, skew {skew * 1e12:.3f} ps")
+    # One intercept for both sides leaves (i_up - i_dn) * skew, 0.03 fC here, to the least squares
+    assert pulsed.up(0.9) == pytest.approx(490e-6, rel=2e-4)
+    assert pulsed.dn(0.9) == pytest.approx(-485e-6, rel=2e-4)
+    assert skew == pytest.approx(6e-12, abs=0.2e-12)
+
+    # The DC curves keep their shape in vpump, and the pulsed detector gives the measured currents back
+    assert pulsed.up(0.4) / pulsed.up(0.9) == pytest.approx(515 / 520)
+    assert detector_current(pulsed, 0.9, offsets, 100e6, 0.42e-9, skew) == pytest.approx(currents, abs=0.01e-6)
+
+
+def test_pulsed_pump_refuses_too_few_points_and_a_current_far_from_its_sweep():
+    dc = Pump([0.4, 1.4], [500e-6] * 2, [-500e-6] * 2)
+    offsets = np.array([0.0, 0.5e-9, 0.7e-9, -0.5e-9])
+    with pytest.raises(MeasurementError, match="two lags and two leads"):
+        characterise.pulsed_pump(dc, offsets, detector_current(dc, 0.9, offsets, 100e6, 0.4e-9), 0.4e-9, 0.9)
+    offsets = np.array([0.0, 0.5e-9, 0.7e-9, -0.5e-9, -0.7e-9])
+    half = Pump([0.4, 1.4], [250e-6] * 2, [-500e-6] * 2)
+    with pytest.raises(MeasurementError, match="more than 25%"):
+        characterise.pulsed_pump(dc, offsets, detector_current(half, 0.9, offsets, 100e6, 0.4e-9), 0.4e-9, 0.9)

@@ -499,3 +499,27 @@ def test_admittance_refuses_garbled_sweeps(case):
     print(f"  {case} is refused")
     with pytest.raises((ModelError, TypeError)):
         model.Admittance(*arguments)
+
+
+# Detector skew
+
+def test_detector_current_with_a_skew_crosses_zero_at_the_skew():
+    offsets = np.array([-20e-12, 0.0, 10e-12, 20e-12])
+    currents = model.detector_current(even_pump(), V_LOCK, offsets, F_REF, 0.5e-9, skew=10e-12)
+    print("  currents (uA):", np.round(currents * 1e6, 4))
+    assert currents[2] == pytest.approx(0.0, abs=1e-15)
+    assert currents[1] < 0 < currents[3]
+
+
+def test_a_loop_with_a_skew_settles_with_the_feedback_that_much_behind():
+    loop = Loop(nominal_filter(), even_pump(), straight_tuning(), n_div=N_DIV, f_ref=F_REF, both_on=0.5e-9,
+                skew=12e-12)
+    trace = model.simulate(loop, 3e-6)
+    print(f"  last errors {np.round(trace.phase_error[-5:] * 1e12, 3)} ps")
+    assert trace.ref_edges[:3] == pytest.approx(np.arange(1, 4) / F_REF, abs=1e-18)
+    assert trace.phase_error[-20:] == pytest.approx(12e-12, abs=0.5e-12)
+
+
+def test_loop_refuses_a_skew_past_five_percent_of_the_period():
+    with pytest.raises(ModelError, match="skew"):
+        Loop(nominal_filter(), even_pump(), straight_tuning(), skew=0.6e-9)
