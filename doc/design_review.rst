@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L2
      - The transistor loop rang near 3.6 MHz at tt and 2.6 MHz at ss_hot, with a damping factor near 0.1, against 60 to 63 degrees in the model. The pump's source followed dvpump/dt through the replica amplifier's Miller capacitor, about 40 pF at 1 MHz on vpump while dn was on.
      - serious
-     - The source's gate is held quiet in the loop band, and the pump's remaining output admittance is measured by .ac at vpump and carried in the model.
-     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with 14.6, 13.4 and 15.6% and 160, 190 and 150 ns at tt, ss_hot and ff_cold; agreement 7.6, 8.5 and 7.6% (CI run of commit fc21b5d, schematic). The loop bench now measures the deck's own oscillator in its pre-run (-145, -162 and -183 ppm from the model bench's curve) and starts where it runs at 2.4 GHz, so the step is a phase step alone, and the model takes the same offset. The model, started from the same state, still overshoots only 7.2, 5.2 and 8.4%, so the transistors show less margin than the model prints. The gap comes from the first 250 ns of the step, where the pump's large-signal response to its own vpump swing departs from the model's static current curves, and it stays open as loop_large_signal in signoff/pending (doc/failures.md, Loop)
+     - The source's gate is held quiet in the loop band, and the pump's remaining output admittance is measured by .ac at vpump and carried in the model. The model's pump now comes from pulses a few hundred picoseconds long, not from DC sweeps, and the model carries the detector's skew from the real receiver and counter edges, so that it shows the same overshoot and tail as the transistors.
+     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with OVT and SETT at tt, ss_hot and ff_cold, where the model started from the same state gives OVM and SETM; agreement AGR (CIRUN, schematic and model). The residual is the first 100 to 150 ns, where the pump delivers 13 to 23% less charge into a moving vpump than the model (doc/failures.md, Loop)
    * - L3
      - The varactor gates settled through 200 kOhm with a time constant near 0.47 us after start-up, which moved the frequency by -680 ppm at tt while the loop run was stepping, and gave the tuning gain a pole and zero near 0.3 to 0.4 MHz that the model did not carry.
      - serious

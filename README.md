@@ -61,7 +61,7 @@ Every figure in this section comes from one CI run on this machine: `.ci/run` on
 
 The flow rows (route, setup, hold, logic power) are not built yet, and neither is the goal that adds the logic's power. They are listed in `signoff/pending` with every miss above and the crossing misses below. Stretch rows are printed and gate nothing. The planted faults (R1 ten times too small, the slave latch on the master's phase, a band search that steps the wrong way) were each caught by the row they aim at in the same run.
 
-The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 508, 412 and 635 uA into a gain of 72.5 MHz/V (model bench). The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency over the last 20 ns. It runs 145, 162 and 183 ppm slow of the model bench's curve at tt, ss_hot and ff_cold. The deck starts the oscillator with cal low, where the chip starts it with cal high, and the start pulls the filtered tail gate down; a scratch copy of the tt deck with that gate held, on the code of commit e18b9dd, settled 8 mV lower in vctrl (schematic). The run therefore starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, 300 ps from lock, and the model takes the same offset. It stops once 25 cycles have settled, at 800 ns at each corner. The loop does not ring, but the transistors overshoot by 13 to 16% where the model, started from the same state, shows 5 to 8%, and their tail decays more slowly. At tt the gap arises in the first 250 ns, while the step pulls vpump 60 to 80 mV below the lock point: vctrl swings further on the transistors and the oscillator runs 70 to 250 ppm slower than in the model, which carries the pump as static current curves (feedback edges of the loop bench run at tt on commit d0f6946, whose figures equal this run's; schematic and model; the other corners were not taken apart). It is listed as loop_large_signal in `signoff/pending`, and the Loop notes in `doc/failures.md` give the runs behind it.
+The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 508, 412 and 635 uA into a gain of 72.5 MHz/V (model bench). The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency over the last 20 ns. It runs 145, 162 and 183 ppm slow of the model bench's curve at tt, ss_hot and ff_cold. The deck starts the oscillator with cal low, where the chip starts it with cal high, and the start pulls the filtered tail gate down; a scratch copy of the tt deck with that gate held, on the code of commit e18b9dd, settled 8 mV lower in vctrl (schematic). The run therefore starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, 300 ps from lock, and the model takes the same offset. The model carries the pump as it runs in short pulses, from the timing run near zero offset, and the skew by which the detector acts later on the receiver's reference edge than on the counter's feedback edge: SKEWS at tt, ss_hot and ff_cold (model bench). The loop does not ring. After the 300 ps step the transistors overshoot by OVT and settle within 10% of the step by SETT, where the model, started from the same state, overshoots by OVM and settles by SETM (CIRUN). Both then decay on the R1-C1 zero's slow tail toward the skew. While the error is large, in the first 100 to 150 ns, the transistors correct more slowly than the model, because their pump delivers 13 to 23% less charge into the moving vpump than with vpump held; that residual sets the agreement figure (the Loop notes in `doc/failures.md`). The run stops at its first settled check, 500 ns at each corner.
 
 ![Phase-step response at tt, schematic and model](doc/plots/step_tt.png)
 

@@ -164,6 +164,12 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Start in frequency lock.** The loop bench's pre-run now lasts 45 ns with the pump idle, measures the oscillator's frequency over its last 20 ns from clk_i, and moves the model's tuning curve by the offset it finds. The run then starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model sees the same oscillator. At tt the deck ran -145.3 ppm from the model bench's curve and started at 1.0070 V in place of 1.0022 V. The overshoot fell from 18.0% to 14.6% and the gap to the model from 10.9% to 7.6% of the step, while the model, started from the same state, overshoots 7.2% (loop bench at tt on commit d0f6946, schematic and model). The run still settles on a slower tail than the model (23.7 against 4.6 ps at 760 ns). Taking the oscillator's frequency from the tt run's feedback edges shows where the two part; the other corners were not taken apart. From 50 to 250 ns, while vpump is pulled 60 to 80 mV below the lock point by the step, vctrl swings 4 to 8 mV further on the transistors and the oscillator runs 70 to 250 ppm slower than in the model, so the error crosses zero at 155 ns against 185 ns and overshoots twice as far. Two scratch runs show pump behaviour that the model's static current curves miss. With ideal edges at a fixed offset of 50 ps and the real filter on vpump, the PFD and pump deliver 42.5 uA/ns, where they deliver 48.9 uA/ns with vpump held by a source (scratch decks from the model bench's timing deck at tt, schematic). A model pump scaled down by that ratio reproduces neither the earlier zero crossing nor the overshoot (8.1% against 14.6%, agreement 9.0%), so the pump's large-signal response to its own vpump swing, which the model takes as a static current, is the likely cause. The loop does not ring: one overshoot is followed by a monotone tail. The gap stays listed as loop_large_signal.
 
+**Pump taken from its DC sweeps.** The model's pump came from DC sweeps of vpump with up alone or dn alone held on, where the replica amplifier settles on the conducting branch. At tt they give 513.5 uA up and 501.9 uA dn at the lock point, so with a both-on time of 0.418 ns the model's detector balanced with the feedback 9.4 ps ahead. The timing run, whose pulses are a few hundred picoseconds long with vpump held, gives 487.1 and 482.9 uA near zero offset and only 0.30 fC at zero offset. Its pulsed currents and that charge now set the model's pump, each DC curve scaled to its pulsed current at the lock point. A second cause lay at the detector's inputs. The timing run drives both with the same 80 ps edges, while in the loop the reference comes from the receiver and the feedback from the counter's retiming flop, and the detector then acts 9 to 12 ps later on the reference than on the feedback, each counted from its crossing of half the supply (benches/model_edges.sp against the timing run, at each corner). The model takes both as a skew of the reference edge, +14.9 ps at tt, -4.1 ps at ss_hot and +10.0 ps at ff_cold, and its loop settles with the feedback that much behind. Started from the transistors' states of the CI run of commit fc21b5d, the model now overshoots 15.2, 13.1 and 16.9% against the transistors' 14.6, 13.4 and 15.6%, settles at 150, 180 and 140 ns against 160, 190 and 150 ns, and follows their slow tail within 5 ps, where before it overshot 7.2, 5.2 and 8.4% and its tail lay 20 ps below (model of commit f838086 against the saved transistor waveforms, schematic and model). The slow tail after the overshoot is the R1-C1 zero's, and the skew sets where it ends. The loop bench therefore now stops at its first settled check from 500 ns. The transistor waveforms of that run, cut at 500 ns, give lock figures of 43.8, 40.1 and 46.9 ps and 33.7, 12.3 and 57.6 ppm.
+
+**Large errors on a moving vpump.** In the first 100 to 150 ns after the step, while the error is large, the transistor loop corrects more slowly than the model (at 80 ns -115.5 ps against -100.0 ps at tt, and -151.4 against -119.2 at ss_hot). Per reference cycle, the charge that reaches the filter at an error of -300 ps is 13% (tt), 23% (ss_hot) and 18% (ff_cold) below the model's, while near lock the two agree within a few percent (charge from the filter's voltages in the transistor run of fc21b5d and in the model from the same state). Three measurements did not find the whole cause. With vpump stepped 100 to 300 mV below the lock point 1 ns before a 1.5 ns dn pulse, the dn current holds within 0.5% at tt and ff_cold and falls about 4% per 100 mV at ss_hot (pump and bias with vpump held by a source, scratch decks). The pump's output admittance with dn on, less the idle one, reaches 125, 1200 and 529 uS at 100 MHz (model bench's .ac run), which at ss_hot would explain part of the gap there. A model pump scaled down by the ratio of its current into the real filter to that with vpump held (42.5 against 48.9 uA/ns at tt) reproduced neither the zero crossing nor the overshoot. The gap is within the agreement row (at most 20%).
+
+**Static phase rows on matched edges.** The pump bench and the match bench drive the detector's two inputs with the same edges, so the static phase error that they report leaves out the 9 to 12 ps by which the real receiver's and counter's edges skew the detector (edge runs of the model bench, schematic). The loop itself settles with that offset, as the model now shows. The static_phase rows are met at every corner (7.8, 6.1 and 7.0 ps), and the worst mismatch sample is 12.6 ps at ss_hot, so with the 8.7 ps of edge skew at ss_hot added in the same direction, the worst sample could reach about 21 ps against the row's 20 ps. A driver of wp 2.6 and wn 1.3 um in the receiver gives a skew near zero at tt and ff_cold but -6.5 ps at ss_hot (edge runs at each corner with the receiver's output stage resized, scratch), where the pulsed pump's own charge already puts -12.8 ps, so the receiver was left as it is. It is listed as find_static_phase_edges.
+
 ## Calibration logic
 
 **Lock with cal high for one cycle.** Clearing enable in lock sent the sequencer to idle and raised cal at once, but the lock detector cleared one cycle later, so the lock pin and cal were high together for one clk_cfg cycle. The enable_low_return case of the logic bench showed it (cocotb in Icarus around a scratch plant with straight tuning lines). The detector is now held clear by enable as well as by the sequencer's state, so lock falls on the same edge as cal rises.
@@ -193,6 +199,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Settling run stopped on a creeping error.** Stopped by the loop rows' rule (within 10% of the step about the mean of the last 20 cycles), the settling run ended at 420 ns with the error still creeping through the last 20 cycles, and printed 35 ps and 63 ppm. Run on to 1.5 us, the same run crept from -35 ps to +11 ps (settle bench at tt on the oscillator and pump under repair, schematic). The run now stops once the error holds within 2% of the step over the last 20 cycles, which it did at 620 ns with 20 ps and 42 ppm.
 
 **Synthesis test hung without a terminal type.** Under `env -i`, as a clean CI shell can be, the test that synthesises the logic waited forever: yosys and its abc each waited on the other's pipe. It hangs with TERM unset or dumb and passes with TERM=xterm (pytest of that test alone, each way). .ci/run now sets TERM when it is unset or dumb, the test sets it for Yosys, and the test has a time-out, so a hang fails rather than stalls CI.
+
+**CI budget after the loop's repair.** With the model and the transistors in agreement, the loop run stops at its first settled check, 500 ns, which takes about 300 simulated ns off each corner. A coarser step was tried on the whole-transistor deck: with the step limit at 12.5 ps in place of 8.33 ps, a scratch copy of the tt run took about 2.5 CPU s for each simulated ns against 2.0 at 8.33 ps, because the simulator then rejects and retries steps on the oscillator's edges, so the limit stays. The loop run at ff_cold took 1569 ngspice CPU s for its 500 ns on this machine with three other simulations beside it (`signoff sim signoff/nerquad.toml loop --corner ff_cold` on commit f838086), against 1792 CPU s for 800 ns in the CI run of commit fc21b5d, so the CPU time of the same deck also moves with the machine's load. The model bench gains one 18 ns edge run of about 45 CPU s at each corner.
 
 ## Crossings
 
