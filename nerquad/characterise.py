@@ -30,6 +30,15 @@ TIMING_READ = 6e-9
 CHARGE_BEFORE = 3e-9
 BOTH_ON_OFFSET = 0.75e-9
 
+# Conducting run: three pulses that dn leads and three that up leads, one a reference period, each leading by
+# the step and then with the other for the both-on time, from a filter released at 15 ns
+CONDUCTING_FIRST = 25e-9
+CONDUCTING_PULSES = 3
+CONDUCTING_LEAD = STEP
+CONDUCTING_EDGE = 50e-12
+CONDUCTING_LARGEST = 5e-12
+CONDUCTING_SAMPLE = 10e-12
+
 # Edge run: the receiver's and divider's second edges, clear of the start
 EDGES_FROM = 12e-9
 
@@ -66,6 +75,7 @@ class Characterisation:
     start_delay: float = None
     ref_ok_delay: float = None
     detector: tuple = None
+    conducting_residual: float = None
 
     @property
     def window_position(self):
@@ -218,6 +228,75 @@ def edge_skew(corner, folder, vhold):
     rises = {name: measure.edge_times(table["time"], table[name], level, "rise", start=EDGES_FROM)
              for name in ("v(ref)", "v(fb)", "v(up)", "v(dn)")}
     return input_skew(rises["v(ref)"], rises["v(up)"], rises["v(fb)"], rises["v(dn)"])
+
+
+def conducting_windows(both_on, lead=CONDUCTING_LEAD):
+    """The up and dn windows of the conducting run, each a list of (start, stop) between the middles of its edges."""
+    up, dn = [], []
+    for index in range(2 * CONDUCTING_PULSES):
+        start = CONDUCTING_FIRST + index / F_REF + 0.5 * CONDUCTING_EDGE
+        stop = start + lead + both_on
+        leading, following = (start, stop), (start + lead, stop)
+        if index < CONDUCTING_PULSES:
+            dn.append(leading)
+            up.append(following)
+        else:
+            up.append(leading)
+            dn.append(following)
+    return up, dn
+
+
+def conducting_source(vdd, both_on, lead=CONDUCTING_LEAD):
+    """Sources of up, upb, dn and dnb for the conducting run."""
+    lines = []
+    for name, windows in zip(("up", "dn"), conducting_windows(both_on, lead)):
+        points = [(0.0, 0.0)]
+        for start, stop in windows:
+            rise, fall = start - 0.5 * CONDUCTING_EDGE, stop - 0.5 * CONDUCTING_EDGE
+            points += [(rise, 0.0), (rise + CONDUCTING_EDGE, vdd), (fall, vdd), (fall + CONDUCTING_EDGE, 0.0)]
+        for suffix, level in (("", lambda value: value), ("b", lambda value: vdd - value)):
+            pairs = " ".join(f"{time:.6e} {level(value):.4g}" for time, value in points)
+            lines.append(f"v{name}{suffix} {name}{suffix} 0 pwl({pairs})")
+    return "\n".join(lines) + "\n"
+
+
+def conducting_from_table(table, filter, pump, both_on, v_start, lead=CONDUCTING_LEAD):
+    """Capacitances that the up and dn branches add to vpump while they conduct, from the conducting run.
+
+    The model's filter and pulsed pump, started at v_start, run the same
+    pulses, and the two capacitances are fitted by least squares so that
+    vpump follows the run's from the first pulse to one period after the
+    last. Returns (up, dn, rms of vpump's residual).
+    """
+    if "time" not in table or "v(vpump)" not in table:
+        raise measure.MeasurementError("the conducting run lacks time or v(vpump)")
+    up, dn = conducting_windows(both_on, lead)
+    start, stop = CONDUCTING_FIRST, CONDUCTING_FIRST + (2 * CONDUCTING_PULSES + 1) / F_REF
+    if table["time"][-1] < stop:
+        raise measure.MeasurementError(f"the conducting run ends at {table['time'][-1] * 1e9:.1f} ns, "
+                                       f"before {stop * 1e9:.1f} ns")
+    times = np.arange(start, stop, CONDUCTING_SAMPLE)
+    measured = np.interp(times, table["time"], table["v(vpump)"])
+
+    def residual(values):
+        return model.pumped_vpump(filter, pump, values * 1e-12, times, up, dn, v_start) - measured
+
+    fit = scipy.optimize.least_squares(residual, [0.1, 0.1], bounds=([0.0, 0.0], [CONDUCTING_LARGEST * 1e12] * 2),
+                                       x_scale=0.1)
+    if not fit.success:
+        raise measure.MeasurementError(f"the conducting fit failed: {fit.message}")
+    return float(fit.x[0] * 1e-12), float(fit.x[1] * 1e-12), float(np.sqrt(np.mean(fit.fun ** 2)))
+
+
+def conducting(corner, folder, filter, pump, both_on, band, v_lock):
+    """Run pump pulses into the filter and the oscillator in band from v_lock, and return conducting_from_table's fit."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "drive.inc").write_text(conducting_source(corner.vdd, both_on))
+    stop = CONDUCTING_FIRST + (2 * CONDUCTING_PULSES + 1) / F_REF + 1e-9
+    spice.run(spice.render("model_conducting", corner, params={"vstart": v_lock, "tstop": stop, "band": band}),
+              "model_conducting", folder)
+    return conducting_from_table(spice.read_table(folder / "pump_conducting.txt"), filter, pump, both_on, v_lock)
 
 
 def pulsed_pump(pump, offsets, currents, both_on, v_lock, f_ref=F_REF, span=BOTH_ON_OFFSET):
@@ -453,12 +532,20 @@ def fit_loop(corner, folder, every_band=True):
     fitted, fit_error = model.fit_filter(*impedance, FIRST_CUT, fit_band)
     loop = model.Loop(fitted, pump, tunings[band], both_on=detector["both_on"], dynamics=pole_zero,
                       admittance=admittance, skew=skew)
+
+    # Fit the capacitance that each branch adds to vpump while it conducts, on the time-domain filter
+    *branches, residual = conducting(corner, folder / "conducting", loop.time_filter, pump, detector["both_on"],
+                                     band, v_lock)
+    print(f"conducting branches: up {branches[0] * 1e12:.3f} pF, dn {branches[1] * 1e12:.3f} pF, "
+          f"vpump within {residual * 1e3:.2f} mV rms", flush=True)
+    loop = model.Loop(fitted, pump, tunings[band], both_on=detector["both_on"], dynamics=pole_zero,
+                      admittance=admittance, skew=skew, conducting=tuple(branches))
     return Characterisation(corner=corner, tunings=tunings, pump=pump, pump_dc=pump_dc, skew=skew,
                             input_skew=input_skew, vpark=vpark,
                             both_on=detector["both_on"], sample_delays=detector.get("sample_delays"),
                             band=band, v_lock=v_lock, impedance=impedance, filter=fitted,
                             fit_error=fit_error, fit_band=fit_band, dynamics=dynamics,
-                            source=_source(corner), loop=loop, timing=detector)
+                            source=_source(corner), loop=loop, timing=detector, conducting_residual=residual)
 
 
 def characterise(corner, folder):
@@ -582,6 +669,9 @@ def report(result):
                                   result.filter.values(), (1e-3, 1e12, 1e12, 1e-3, 1e12)):
         spice.emit(name, value * scale)
     spice.emit("idle_pump_pf", (loop.time_filter.c2 - result.filter.c2) * 1e12)
+    spice.emit("conducting_up_pf", loop.conducting[0] * 1e12)
+    spice.emit("conducting_dn_pf", loop.conducting[1] * 1e12)
+    spice.emit("conducting_fit_mv", result.conducting_residual * 1e3)
 
     # Step response of the event-driven model
     times, errors = model.phase_step_response(loop, STEP, cycles=STEP_CYCLES, v_lock=v_lock)

@@ -100,7 +100,8 @@ def start_tuning(tuning, f_held, v_held, f_target):
 def with_tuning(loop, tuning):
     """The same loop with another tuning curve."""
     return model.Loop(loop.filter, loop.pump, tuning, n_div=loop.n_div, f_ref=loop.f_ref, both_on=loop.both_on,
-                      dynamics=loop.dynamics, admittance=loop.admittance, skew=loop.skew)
+                      dynamics=loop.dynamics, admittance=loop.admittance, skew=loop.skew,
+                      conducting=loop.conducting)
 
 
 def place_reference(corner, folder, band, v_lock):

@@ -389,6 +389,39 @@ class Admittance:
         return float(np.imag(self.idle_admittance(float(f)))) / (2 * np.pi * float(f))
 
 
+def pumped_vpump(filter, pump, conducting, times, up_windows, dn_windows, v0):
+    """vpump of the filter, at rest at v0, under pump pulses with its conducting branches (see Core).
+
+    Each branch conducts over its windows, a list of (start, stop). The
+    pump's current is taken at vpump at the start of each step.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise ModelError("the pulse run needs one-dimensional times, rising strictly")
+    r1, c1, c2, r3, c3 = filter.values()
+    steps = {}
+    state = np.full(3, float(v0))
+    vpump = [state[1]]
+    for index in range(times.size - 1):
+        h = times[index + 1] - times[index]
+        middle = times[index] + 0.5 * h
+        up_on, dn_on = (any(low <= middle < high for low, high in windows) for windows in (up_windows, dn_windows))
+        extra = (conducting[0] if up_on else 0.0) + (conducting[1] if dn_on else 0.0)
+
+        # Step exactly with the current held, through the exponential of [[A, B], [0, 0]], kept for each step size
+        key = (extra, round(h * 1e15))
+        if key not in steps:
+            a, b, _ = Filter(r1, c1, c2 + extra, r3, c3).state_space()
+            block = np.zeros((4, 4))
+            block[:3, :3], block[:3, 3] = a, b[:, 0]
+            exponential = scipy.linalg.expm(block * h)
+            steps[key] = exponential[:3, :3], exponential[:3, 3]
+        transition, drive = steps[key]
+        state = transition @ state + drive * pump.output(state[1], up_on, dn_on)
+        vpump.append(state[1])
+    return np.array(vpump)
+
+
 def margins(freq, open_loop):
     """Unity-gain frequency (Hz) and phase margin (deg) of a sampled open loop, through control.
 
@@ -411,11 +444,12 @@ class Loop:
     """Charge-pump loop: pump, filter, oscillator band with its dynamics and a divider by n_div."""
 
     def __init__(self, filter, pump, tuning, n_div=24, f_ref=100e6, both_on=0.5e-9, dynamics=None, admittance=None,
-                 skew=0.0):
+                 skew=0.0, conducting=(0.0, 0.0)):
         """skew is the time by which the detector acts on the reference edge later than on the feedback edge,
         each counted from its crossing of half the supply at the detector's input: the two inputs' own delays
         and edges, and any charge the pump gives at zero offset beyond its mismatch, put as a time. A
-        positive skew makes the loop settle with the feedback edge that much behind the reference."""
+        positive skew makes the loop settle with the feedback edge that much behind the reference. conducting
+        holds the capacitances that the up and dn branches add to vpump while they conduct (see Core)."""
         if int(n_div) != n_div or n_div < 1:
             raise ModelError("n_div must be a positive whole number")
         self.admittance = admittance
@@ -431,6 +465,7 @@ class Loop:
         if not (0 <= self.both_on < 0.5 / self.f_ref):
             raise ModelError("both_on must lie between zero and half a reference period")
         self.skew = float(skew)
+        self.conducting = tuple(float(value) for value in conducting)
         if not abs(self.skew) < 0.05 / self.f_ref:
             raise ModelError("the detector's skew must stay within 5% of a reference period")
 
@@ -722,13 +757,19 @@ class Core:
     oscillator phase is kept as whole cycles plus a fraction, and a
     feedback edge is given each time it passes a whole multiple of n_div.
 
+    While a switch steers its current into vpump, its branch adds the
+    capacitance conducting = (up, dn) to C2. The branch node moves with
+    vpump, and its charge goes to the dump node when the switch opens, so
+    a pulse that moves vpump by dv delivers its charge less c dv.
+
     Inputs are attributes that hold between calls of advance: en, cal,
     band, pfd_clear and reference (see set_inputs).
     """
 
     def __init__(self, filter, pump, tunings, n_div, f_ref, both_on, reference_edge,
                  dynamics=None, vpark=None, park_tau=None, start_delay=0.0,
-                 sample_delays=(1e-9, 1e-9), state0=None, fb_phase0=0.0, max_step=1e-9):
+                 sample_delays=(1e-9, 1e-9), state0=None, fb_phase0=0.0, max_step=1e-9,
+                 conducting=(0.0, 0.0)):
         self.pump = pump
         self.tunings = list(tunings)
         self.n_div = int(n_div)
@@ -742,11 +783,16 @@ class Core:
             raise ModelError("max_step must be positive")
         self.max_step = max_step
 
-        # Network with and without the park switches
+        # Network with and without the park switches, and with each conducting branch
         dynamics = dynamics or Dynamics()
-        self._propagators = {False: _Propagator(*network(filter, dynamics), max_step)}
+        self.conducting = tuple(float(value) for value in conducting)
+        if len(self.conducting) != 2 or not all(math.isfinite(value) and value >= 0 for value in self.conducting):
+            raise ModelError("conducting holds the up and dn branches' capacitances, zero or positive")
+        self._filter, self._dynamics, self._park_tau = filter, dynamics, park_tau
+        self._propagators = {}
+        self._propagator(False, False, False)
         if park_tau is not None:
-            self._propagators[True] = _Propagator(*network(filter, dynamics, park_tau), max_step)
+            self._propagator(True, False, False)
         self._output = network(filter, dynamics)[2]
 
         # Set the network state, gates settled on vctrl
@@ -781,6 +827,17 @@ class Core:
         self.last_error = math.nan
         self._unpaired_fb = None
 
+    def _propagator(self, parked, up_on, dn_on):
+        """Network step for the park switches and the conducting branches, built on first use."""
+        extra = (self.conducting[0] if up_on else 0.0) + (self.conducting[1] if dn_on else 0.0)
+        key = (parked, extra)
+        if key not in self._propagators:
+            r1, c1, c2, r3, c3 = self._filter.values()
+            loaded = Filter(r1, c1, c2 + extra, r3, c3) if extra else self._filter
+            self._propagators[key] = _Propagator(*network(loaded, self._dynamics, self._park_tau if parked else None),
+                                                 self.max_step)
+        return self._propagators[key]
+
     @property
     def running(self):
         """Bias and oscillator up: en high for at least the start delay."""
@@ -805,7 +862,7 @@ class Core:
             self.en = en
         if cal is not None:
             cal = bool(cal)
-            if cal and True not in self._propagators:
+            if cal and self._park_tau is None:
                 raise ModelError("cal needs the park time constant")
             self.cal = cal
         if band is not None:
@@ -855,9 +912,10 @@ class Core:
         # Pump current and park input for this interval
         running = self.running
         parked = running and self.cal
-        current = self.pump.output(self.state[1], self.up, self.dn) if running and not self.cal else 0.0
+        pumping = running and not self.cal
+        current = self.pump.output(self.state[1], self.up, self.dn) if pumping else 0.0
         inputs = (current, self.vpark if parked else 0.0)
-        propagator = self._propagators[parked]
+        propagator = self._propagator(parked, pumping and self.up, pumping and self.dn)
 
         # Step the network, halving the step where vpump moves the pump's current by more than
         # its tolerance, so that a pump running into its rail stops there instead of passing it
@@ -993,7 +1051,7 @@ def simulate(loop, t_stop, vctrl0=None, state0=None, ref_first_edge=None, fb_pha
 
     core = Core(loop.time_filter, loop.pump, [loop.tuning], loop.n_div, loop.f_ref, loop.both_on,
                 reference_edge, dynamics=loop.dynamics, state0=state0, fb_phase0=fb_phase0,
-                max_step=max_step)
+                max_step=max_step, conducting=loop.conducting)
 
     # Run half a period past t_stop to find the feedback edge of the last reference edge
     core.advance(t_stop + 0.5 * period + max(loop.skew, 0.0))

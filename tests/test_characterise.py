@@ -8,7 +8,7 @@ import pytest
 
 from nerquad import characterise
 from nerquad.measure import MeasurementError
-from nerquad.model import ModelError, Pump, Tuning, detector_current
+from nerquad.model import Filter, ModelError, Pump, Tuning, detector_current, pumped_vpump as pulses
 
 VDD = 1.8
 EDGE = 20e-12
@@ -315,3 +315,53 @@ def test_pulsed_pump_refuses_too_few_points_and_a_current_far_from_its_sweep():
     half = Pump([0.4, 1.4], [250e-6] * 2, [-500e-6] * 2)
     with pytest.raises(MeasurementError, match="more than 25%"):
         characterise.pulsed_pump(dc, offsets, detector_current(half, 0.9, offsets, 100e6, 0.4e-9), 0.4e-9, 0.9)
+
+
+# Conducting branches
+
+def test_conducting_source_drives_each_branch_over_its_windows():
+    text = characterise.conducting_source(VDD, 0.4e-9)
+    sources = dict(re.findall(r"^v(\w+) \w+ 0 pwl\(([^)]*)\)$", text, re.MULTILINE))
+    assert sorted(sources) == ["dn", "dnb", "up", "upb"]
+    up, dn = characterise.conducting_windows(0.4e-9)
+    print(f"  up windows {np.round(np.array(up) * 1e9, 3)} ns")
+    for name, windows in (("up", up), ("dn", dn)):
+        values = np.array(sources[name].split(), dtype=float).reshape(-1, 2)
+        complement = np.array(sources[name + "b"].split(), dtype=float).reshape(-1, 2)
+        assert complement[:, 0] == pytest.approx(values[:, 0])
+        assert complement[:, 1] == pytest.approx(VDD - values[:, 1])
+
+        # Each window runs between the half-way points of its edges
+        time = np.arange(0, 90e-9, 1e-12)
+        level = np.interp(time, values[:, 0], values[:, 1]) > VDD / 2
+        rises, falls = time[1:][np.diff(level.astype(int)) > 0], time[1:][np.diff(level.astype(int)) < 0]
+        assert rises == pytest.approx([start for start, _ in windows], abs=2e-12)
+        assert falls == pytest.approx([stop for _, stop in windows], abs=2e-12)
+
+    # dn leads the first three pulses by the step, and up the last three
+    assert [up[k][0] - dn[k][0] for k in range(3)] == pytest.approx([characterise.STEP] * 3)
+    assert [dn[k][0] - up[k][0] for k in range(3, 6)] == pytest.approx([characterise.STEP] * 3)
+
+
+def test_conducting_from_table_recovers_known_branches():
+    filter = Filter(r1=8e3, c1=70e-12, c2=1.2e-12, r3=6e3, c3=0.8e-12)
+    pump = Pump([0.4, 0.9, 1.4], [480e-6, 500e-6, 490e-6], [-470e-6, -495e-6, -505e-6])
+    up, dn = characterise.conducting_windows(0.4e-9)
+    time = np.arange(characterise.CONDUCTING_FIRST, 96e-9, characterise.CONDUCTING_SAMPLE)
+    table = {"time": time, "v(vpump)": pulses(filter, pump, (0.15e-12, 0.35e-12), time, up, dn, 0.9)}
+    c_up, c_dn, residual = characterise.conducting_from_table(table, filter, pump, 0.4e-9, 0.9)
+    print(f"  up {c_up * 1e12:.4f} pF, dn {c_dn * 1e12:.4f} pF, residual {residual * 1e6:.3f} uV")
+    assert c_up == pytest.approx(0.15e-12, rel=1e-3)
+    assert c_dn == pytest.approx(0.35e-12, rel=1e-3)
+    assert residual < 1e-6
+
+
+def test_conducting_from_table_refuses_a_short_run_and_a_missing_node():
+    filter = Filter(r1=8e3, c1=70e-12, c2=1.2e-12, r3=6e3, c3=0.8e-12)
+    pump = Pump([0.4, 1.4], [500e-6] * 2, [-500e-6] * 2)
+    time = np.arange(0, 60e-9, 10e-12)
+    with pytest.raises(MeasurementError, match="ends at 60.0 ns"):
+        characterise.conducting_from_table({"time": time, "v(vpump)": np.full_like(time, 0.9)}, filter, pump,
+                                           0.4e-9, 0.9)
+    with pytest.raises(MeasurementError, match="lacks"):
+        characterise.conducting_from_table({"time": time}, filter, pump, 0.4e-9, 0.9)

@@ -523,3 +523,39 @@ def test_a_loop_with_a_skew_settles_with_the_feedback_that_much_behind():
 def test_loop_refuses_a_skew_past_five_percent_of_the_period():
     with pytest.raises(ModelError, match="skew"):
         Loop(nominal_filter(), even_pump(), straight_tuning(), skew=0.6e-9)
+
+
+def test_a_conducting_branch_takes_its_share_of_the_pulse_and_keeps_it():
+    # With R1 and R3 far above the pulse's time scale, vpump sees C2 alone
+    isolated = Filter(r1=1e12, c1=50e-12, c2=1e-12, r3=1e12, c3=2e-12)
+    times = np.arange(0, 3e-9, 5e-12)
+    width, conducting = 0.5e-9, (0.1e-12, 0.25e-12)
+    for windows, current, share in ((([], [(1e-9, 1e-9 + width)]), -ICP, conducting[1]),
+                                    (([(1e-9, 1e-9 + width)], []), ICP, conducting[0])):
+        vpump = model.pumped_vpump(isolated, even_pump(), conducting, times, *windows, V_LOCK)
+        expected = current * width / (1e-12 + share)
+        print(f"  step {(vpump[-1] - V_LOCK) * 1e3:.3f} mV, expected {expected * 1e3:.3f} mV")
+        assert vpump[-1] - V_LOCK == pytest.approx(expected, rel=1e-6)
+        assert vpump[times > 1.6e-9] == pytest.approx(vpump[-1], abs=1e-6)
+
+
+def test_conducting_branches_slow_the_large_step_and_leave_the_lock():
+    plain = Loop(nominal_filter(), even_pump(), straight_tuning(), n_div=N_DIV, f_ref=F_REF, both_on=0.5e-9)
+    loaded = Loop(nominal_filter(), even_pump(), straight_tuning(), n_div=N_DIV, f_ref=F_REF, both_on=0.5e-9,
+                  conducting=(0.3e-12, 0.3e-12))
+    times, errors = model.phase_step_response(plain, 300e-12, cycles=300)
+    _, slowed = model.phase_step_response(loaded, 300e-12, cycles=300)
+    _, unloaded = model.phase_step_response(Loop(nominal_filter(), even_pump(), straight_tuning(), n_div=N_DIV,
+                                                 f_ref=F_REF, both_on=0.5e-9, conducting=(0.0, 0.0)),
+                                            300e-12, cycles=300)
+    print(f"  error after 10 cycles {errors[10] * 1e12:.1f} ps plain, {slowed[10] * 1e12:.1f} ps loaded")
+    assert np.array_equal(unloaded, errors)
+    assert errors[10] > slowed[10]
+    assert abs(slowed[-1]) < 1e-12
+
+
+def test_core_refuses_a_negative_branch_capacitance():
+    loop = Loop(nominal_filter(), even_pump(), straight_tuning(), n_div=N_DIV, f_ref=F_REF,
+                conducting=(0.1e-12, -0.1e-12))
+    with pytest.raises(ModelError, match="conducting"):
+        model.simulate(loop, 100e-9)
