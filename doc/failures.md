@@ -164,6 +164,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Start in frequency lock.** The loop bench's pre-run now lasts 45 ns with the pump idle, measures the oscillator's frequency over its last 20 ns from clk_i, and moves the model's tuning curve by the offset it finds. The run then starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model sees the same oscillator. At tt the deck ran -145.3 ppm from the model bench's curve and started at 1.0070 V in place of 1.0022 V. The overshoot fell from 18.0% to 14.6% and the gap to the model from 10.9% to 7.6% of the step, while the model, started from the same state, overshoots 7.2% (loop bench at tt on commit d0f6946, schematic and model). The run still settles on a slower tail than the model (23.7 against 4.6 ps at 760 ns). Taking the oscillator's frequency from the tt run's feedback edges shows where the two part; the other corners were not taken apart. From 50 to 250 ns, while vpump is pulled 60 to 80 mV below the lock point by the step, vctrl swings 4 to 8 mV further on the transistors and the oscillator runs 70 to 250 ppm slower than in the model, so the error crosses zero at 155 ns against 185 ns and overshoots twice as far. Two scratch runs show pump behaviour that the model's static current curves miss. With ideal edges at a fixed offset of 50 ps and the real filter on vpump, the PFD and pump deliver 42.5 uA/ns, where they deliver 48.9 uA/ns with vpump held by a source (scratch decks from the model bench's timing deck at tt, schematic). A model pump scaled down by that ratio reproduces neither the earlier zero crossing nor the overshoot (8.1% against 14.6%, agreement 9.0%), so the pump's large-signal response to its own vpump swing, which the model takes as a static current, is the likely cause. The loop does not ring: one overshoot is followed by a monotone tail. The gap stays listed as loop_large_signal.
 
+**Pump branches that follow vpump.** The model gave 13 to 30% more charge in the first cycle after the step than the transistors (tt, ss_hot, ff_cold). With the pump and the real filter driven by ideal up and dn pulses, 0 V sources in series with the two output switches show where it goes. For a pulse that dn leads by 300 ps, the switches deliver 134 fC net at tt against 149 fC with vpump held, and 104 against 122 fC at ss_hot, and a pulse that up leads loses as much (scratch decks of the pump, filter and 0.4 pF on vctrl, schematic). The lost charge is taken by the switch nodes (psource and nsink), which partly follow vpump while their switch is on and return to the dump node's level, charged from the dump side, when it opens, and by the second switch, which closes onto a vpump that the first has moved. The model now adds a capacitance to C2 for each branch while it conducts and drops its charge when the switch opens. The model bench fits the two capacitances from a 96 ns run of three pulses that dn leads and three that up leads into the filter with the oscillator on vctrl (benches/model_conducting.sp, 40 to 54 CPU s). The fit gives 0.31 and 0.18 pF (up, dn) at tt, 0.60 and 0.40 pF at ss_hot and 0.27 and 0.20 pF at ff_cold, with vpump within 6.2 to 7.6 mV rms of the run. Against the loop bench's transistor runs of the CI run of commit fc21b5d, restarted from the same state with the fits of commit f838086, the largest gap in the first 150 ns falls from 16.0, 32.3 and 17.1 ps to 4.9, 9.7 and 4.6 ps, and the agreement from 5.3, 10.8 and 5.7% to 3.7, 5.6 and 4.0% (schematic and model). The model now overshoots 17.0, 14.6 and 18.5% against the transistors' 14.6, 13.4 and 15.6%, where it gave 15.2, 13.1 and 16.9% before. The fit leaves out the dump node's own swing of 10 to 15 mV a pulse, which its follower restores over 30 to 40 ns.
+
 ## Calibration logic
 
 **Lock with cal high for one cycle.** Clearing enable in lock sent the sequencer to idle and raised cal at once, but the lock detector cleared one cycle later, so the lock pin and cal were high together for one clk_cfg cycle. The enable_low_return case of the logic bench showed it (cocotb in Icarus around a scratch plant with straight tuning lines). The detector is now held clear by enable as well as by the sequencer's state, so lock falls on the same edge as cal rises.
