@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L2
      - The transistor loop rang near 3.6 MHz at tt and 2.6 MHz at ss_hot, with a damping factor near 0.1, against 60 to 63 degrees in the model. The pump's source followed dvpump/dt through the replica amplifier's Miller capacitor, about 40 pF at 1 MHz on vpump while dn was on.
      - serious
-     - The source's gate is held quiet in the loop band, and the pump's remaining output admittance is measured by .ac at vpump and carried in the model. The model's pump now comes from pulses a few hundred picoseconds long, not from DC sweeps, and the model carries the detector's skew from the real receiver and counter edges, so that it shows the same overshoot and tail as the transistors.
-     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with OVT and SETT at tt, ss_hot and ff_cold, where the model started from the same state gives OVM and SETM; agreement AGR (CIRUN, schematic and model). The residual is the first 100 to 150 ns, where the pump delivers 13 to 23% less charge into a moving vpump than the model (doc/failures.md, Loop)
+     - The source's gate is held quiet in the loop band, and the pump's remaining output admittance is measured by .ac at vpump and carried in the model. The model's pump now comes from pulses a few hundred picoseconds long, not from DC sweeps, with the capacitance that each branch adds to vpump while it conducts, and the model carries the detector's skew from the real receiver and counter edges, so that it follows the transistors' overshoot and tail.
+     - project rows loop_overshoot (at most 28% of the step) and loop_settle (within 10% of the step by 1000 ns) on the whole transistor loop at every corner, met with 14.6, 13.4 and 15.6% and 180, 210 and 170 ns at tt, ss_hot and ff_cold, where the model started from the same state gives 17.0, 14.6 and 18.5% and 200, 240 and 190 ns, so the transistors show at least the margin that the model prints; agreement 3.6, 5.5 and 4.1% (CI run of commit f12bf12, schematic and model; doc/failures.md, Loop)
    * - L3
      - The varactor gates settled through 200 kOhm with a time constant near 0.47 us after start-up, which moved the frequency by -680 ppm at tt while the loop run was stepping, and gave the tuning gain a pole and zero near 0.3 to 0.4 MHz that the model did not carry.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - CI took 49 minutes on 8 cores in its own run and 71 minutes and 330 CPU-minutes at the review, where the loop at tt passed its 60-minute limit and the run ended SIGNOFF FAIL.
      - serious
      - The loop run stops on settling and characterises only what it uses, the match bench runs fewer transients, and .ci/run prints its CPU time. Budget: about 30 minutes on 8 cores and 200 CPU-minutes in all, 20 CPU-minutes a loop run.
-     - .ci/run's wall and CPU times, recorded in the README: 3652 s and 314.8 CPU minutes on 8 cores (CI run of commit fc21b5d), against 2532 s and 220.4 CPU minutes for commit 3767a28 on a machine that ran the whole-transistor deck almost twice as fast. The noise decks now take a third of their time, the model bench no longer repeats the pump bench's long detector runs, and every transient bench solves with KLU. The loop runs stop at 800 ns, 1558 to 1792 ngspice CPU s each on this machine, and the loop bench takes 29 to 34 CPU minutes a corner, over its 20. CI stays inside 120 minutes but over the budget, so the case stays open in signoff/pending (ci_budget)
+     - .ci/run's wall and CPU times, recorded in the README: 4832 s and 449.5 CPU minutes on 8 cores (CI run of commit f12bf12), on a machine state in which the unchanged osc, pump, cycles and settle benches took 1.7 to 1.9 times their CPU of the CI run of commit fc21b5d (3652 s and 314.8 CPU minutes). The loop runs now stop at their first settled check, 500 ns, once the model follows the transistors' tail, and took 1572 to 1714 ngspice CPU s each; the loop bench takes 33 to 37 CPU minutes a corner in that run, over its 20. Earlier cuts: the noise decks to a third, no repeat of the pump bench's detector runs, KLU in every transient bench. A coarser step on the whole-transistor deck ran slower and was dropped. CI stays inside 120 minutes but over the budget, so the case stays open in signoff/pending (ci_budget)
    * - L14
      - The R1 and slave-latch faults tested parts that already existed but were not planted.
      - moderate

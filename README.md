@@ -14,20 +14,20 @@ ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─►
 
 ## Results
 
-Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit fc21b5d with an empty HOME, 2026-12-21, which runs `signoff run signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. Figures marked model come from the loop model fitted at the same corner to the model bench's own schematic runs. No block is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF OPEN`: every row that it judged was met except those listed in `signoff/pending`, which is not a sign-off.
+Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit f12bf12 with an empty HOME, 2026-12-21, which runs `signoff run signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. Figures marked model come from the loop model fitted at the same corner to the model bench's own schematic runs. No block is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF OPEN`: every row that it judged was met except those listed in `signoff/pending`, which is not a sign-off.
 
 | Row | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
-| lock and lock_tt, phase error over the last 20 cycles | ≤ 50 ps | 31.4 | 30.6 | 27.8 | schematic, whole loop |
-| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 43.8 | 36.6 | 52.9 | schematic, whole loop |
+| lock and lock_tt, phase error over the last 20 cycles | ≤ 50 ps | 43.8 | 40.1 | 46.9 | schematic, whole loop |
+| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 33.7 | 12.3 | 57.6 | schematic, whole loop |
 | loop_overshoot, past zero after a 300 ps step (project row) | ≤ 28 % | 14.6 | 13.4 | 15.6 | schematic, whole loop |
-| loop_settle, within 10% of the step (project row) | ≤ 1000 ns | 160 | 190 | 150 | schematic, whole loop |
-| agreement, model against transistors after the step | ≤ 20 % | 7.6 | 8.5 | 7.6 | schematic and model |
+| loop_settle, within 10% of the step (project row) | ≤ 1000 ns | 180 | 210 | 170 | schematic, whole loop |
+| agreement, model against transistors after the step | ≤ 20 % | 3.6 | 5.5 | 4.1 | schematic and model |
 | power of the analog blocks in lock | ≤ 36 mW | 13.6 | | | schematic, whole loop |
-| bandwidth at the lock point | 1 to 3 MHz | 1.88 | 1.82 | 2.00 | model |
-| phase_margin at the lock point | ≥ 50° | 67.4 | 63.3 | 66.6 | model |
-| filter_fit, within a decade of crossover (project row) | ≤ 5 % | 0.75 | 0.54 | 0.77 | model against schematic .ac |
-| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.388 | 0.496 | 0.340 | model from schematic noise |
+| bandwidth at the lock point | 1 to 3 MHz | 1.80 | 1.74 | 1.91 | model |
+| phase_margin at the lock point | ≥ 50° | 67.7 | 63.9 | 66.7 | model |
+| filter_fit, within a decade of crossover (project row) | ≤ 5 % | 0.75 | 0.46 | 0.63 | model against schematic .ac |
+| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.396 | 0.507 | 0.348 | model from schematic noise |
 | cold_start, band search through the logic ends in lock | 1 | 1 | 1 | 1 | logic on the model |
 | cold_lock_stretch, cold start to lock (stretch) | ≤ 20 us | 16.9 | 17.1 | 17.0 | logic on the model |
 | drift, window left after calibrating at one temperature end (stretch) | ≥ 0 mV | −7847 | −6065 | −10113 | model, missed |
@@ -61,7 +61,9 @@ Every figure in this section comes from one CI run on this machine: `.ci/run` on
 
 The flow rows (route, setup, hold, logic power) are not built yet, and neither is the goal that adds the logic's power. They are listed in `signoff/pending` with every miss above and the crossing misses below. Stretch rows are printed and gate nothing. The planted faults (R1 ten times too small, the slave latch on the master's phase, a band search that steps the wrong way) were each caught by the row they aim at in the same run.
 
-The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 508, 412 and 635 uA into a gain of 72.5 MHz/V (model bench). The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency over the last 20 ns. It runs 145, 162 and 183 ppm slow of the model bench's curve at tt, ss_hot and ff_cold. The deck starts the oscillator with cal low, where the chip starts it with cal high, and the start pulls the filtered tail gate down; a scratch copy of the tt deck with that gate held, on the code of commit e18b9dd, settled 8 mV lower in vctrl (schematic). The run therefore starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, 300 ps from lock, and the model takes the same offset. The model carries the pump as it runs in short pulses, from the timing run near zero offset, and the skew by which the detector acts later on the receiver's reference edge than on the counter's feedback edge: SKEWS at tt, ss_hot and ff_cold (model bench). The loop does not ring. After the 300 ps step the transistors overshoot by OVT and settle within 10% of the step by SETT, where the model, started from the same state, overshoots by OVM and settles by SETM (CIRUN). Both then decay on the R1-C1 zero's slow tail toward the skew. While the error is large, in the first 100 to 150 ns, the transistors correct more slowly than the model, because their pump delivers 13 to 23% less charge into the moving vpump than with vpump held; that residual sets the agreement figure (the Loop notes in `doc/failures.md`). The run stops at its first settled check, 500 ns at each corner.
+The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, and the pump gives 485, 391 and 605 uA in its short pulses into a gain of 72.5 MHz/V (model bench). The model takes the pump's currents from pulses with vpump held, and the capacitance that each branch adds to vpump while it conducts (0.31 and 0.18 pF for up and dn at tt, 0.59 and 0.39 pF at ss_hot, 0.27 and 0.21 pF at ff_cold) from pulses into the real filter. It also carries the skew by which the detector acts later on the receiver's reference edge than on the counter's feedback edge, 14.0, -4.0 and 10.0 ps (model bench), which is where the loop settles.
+
+The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency over the last 20 ns. It runs 145, 162 and 183 ppm slow of the model bench's curve at tt, ss_hot and ff_cold. The deck starts the oscillator with cal low, where the chip starts it with cal high, and the start pulls the filtered tail gate down; a scratch copy of the tt deck with that gate held, on the code of commit e18b9dd, settled 8 mV lower in vctrl (schematic). The run therefore starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, 300 ps from lock, and the model takes the same offset. The run stops at its first settled check, 500 ns at each corner. The loop does not ring. After the step the transistors overshoot by 14.6, 13.4 and 15.6% and settle within 10% of the step by 180, 210 and 170 ns, while the model, started from the same state, overshoots by 17.0, 14.6 and 18.5% and settles by 200, 240 and 190 ns (CI run of commit f12bf12, schematic and model). The transistors thus show a little more margin than the model prints. Both then decay on the R1-C1 zero's slow tail toward the skew, and the records stay within 3.6, 5.5 and 4.1% of the step of each other (agreement row). The Loop notes in `doc/failures.md` give the runs behind the pulsed pump, the skew and the conducting branches.
 
 ![Phase-step response at tt, schematic and model](doc/plots/step_tt.png)
 
@@ -79,17 +81,17 @@ The random-jitter estimate at clk_i, in ps rms from 10 kHz to 100 MHz, by source
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| oscillator tail current | 0.228 | 0.211 | 0.220 |
-| pump | 0.229 | 0.357 | 0.171 |
-| oscillator tank and core | 0.119 | 0.130 | 0.109 |
-| dividers | 0.105 | 0.167 | 0.089 |
-| reference crystal | 0.089 | 0.088 | 0.092 |
-| loop filter | 0.069 | 0.085 | 0.054 |
+| pump | 0.236 | 0.368 | 0.177 |
+| oscillator tail current | 0.235 | 0.218 | 0.228 |
+| oscillator tank and core | 0.121 | 0.133 | 0.111 |
+| dividers | 0.104 | 0.165 | 0.088 |
+| reference crystal | 0.087 | 0.087 | 0.090 |
+| loop filter | 0.071 | 0.087 | 0.055 |
 | output buffer | 0.052 | 0.061 | 0.050 |
-| varactor gate bias | 0.048 | 0.052 | 0.041 |
-| bias | 0.040 | 0.069 | 0.031 |
-| reference receiver | 0.037 | 0.051 | 0.039 |
-| total | 0.388 | 0.496 | 0.340 |
+| varactor gate bias | 0.050 | 0.054 | 0.042 |
+| bias | 0.041 | 0.069 | 0.031 |
+| reference receiver | 0.036 | 0.050 | 0.038 |
+| total | 0.396 | 0.507 | 0.348 |
 
 ![Phase noise at clk_i by source at tt, model from schematic noise](doc/plots/phase_noise_tt.png)
 
@@ -195,15 +197,14 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 
 | What | Figure | Run |
 |---|---|---|
-| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 3652 s (61 min) | CI run of commit fc21b5d |
-| CI CPU time (bash `times`: the shell's children, user and system) | 311.5 + 3.3 CPU minutes | same run |
-| signoff's spec stage, wall | 2026 s | same run |
-| signoff's faults stage, wall (the R1 fault reruns the model bench at every corner) | 1570 s | same run |
-| ngspice CPU of the loop bench, characterisation and the 800 ns run | 30.5, 29.0 and 33.6 CPU minutes at tt, ss_hot and ff_cold | same run |
-| ngspice CPU of the 800 ns whole-transistor run alone | 1640 s at tt, 1558 s at ss_hot, 1792 s at ff_cold | same run |
-| ngspice CPU of the model bench | 10.9, 8.1 and 9.6 CPU minutes, and 12.6, 9.8 and 12.8 under the R1 fault | same run |
-| ngspice CPU of the osc, pump, cycles and settle benches, three corners each | 31.5, 15.0, 17.4 and 13.0 CPU minutes | same run |
-| ngspice CPU of the match bench, 30 samples at ss_hot | 25 CPU minutes | same run |
-| CPU of the event-driven model for the same 800 ns | 0.44 s at tt | same run |
+| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 4832 s (81 min) | CI run of commit f12bf12 |
+| CI CPU time (bash `times`: the shell's children, user and system) | 444.6 + 4.9 CPU minutes | same run |
+| signoff's spec stage, wall | 2914 s | same run |
+| signoff's faults stage, wall (the R1 fault reruns the model bench at every corner) | 1830 s | same run |
+| ngspice CPU of the loop bench, characterisation and the 500 ns run | 33.8, 33.5 and 37.3 CPU minutes at tt, ss_hot and ff_cold | same run |
+| ngspice CPU of the 500 ns whole-transistor run alone | 1579 s at tt, 1572 s at ss_hot, 1714 s at ff_cold | same run |
+| ngspice CPU of the model bench | 21.0, 17.2 and 18.7 CPU minutes, and 45.9 in all under the R1 fault | same run |
+| ngspice CPU of the osc, pump, cycles and settle benches, three corners each | 58.1, 27.3, 28.9 and 24.5 CPU minutes | same run |
+| CPU of the event-driven model for the same 500 ns | 0.41 s at tt | same run |
 
-CI stays inside its 120 minutes on this 8-core machine, but it is over the 30 minutes and 200 CPU-minutes that the issue set for it, and each loop run is over its 20 CPU-minutes, which `signoff/pending` lists. This machine runs the whole-transistor deck at 2.0 to 2.2 CPU s for each simulated ns in CI and at 1.9 alone, where the machine of the earlier CI run (commit 3767a28, 2532 s and 220.4 CPU minutes) ran it at 1.2 to 1.4. Since that run the noise decks take a third of their time, the model bench no longer repeats the pump bench's long detector runs, and every transient bench solves with KLU. CI has not been run on a 2-core machine.
+CI stays inside its 120 minutes on this 8-core machine, but it is over the 30 minutes and 200 CPU-minutes of its budget (design review, L13), and each loop run is over its 20 CPU-minutes, which `signoff/pending` lists as ci_budget. The machine's speed moved between runs. The osc, pump, cycles and settle benches, whose decks did not change, took 1.7 to 1.9 times the CPU of the CI run of commit fc21b5d (3652 s and 314.8 CPU minutes), and the whole-transistor deck ran at 3.1 to 3.4 CPU s for each simulated ns against 2.0 to 2.2 there. Since that run the loop stops at 500 ns in place of 800 ns, and the model bench gains an edge run and a conducting run of about 45 CPU s each at every corner. CI has not been run on a 2-core machine.

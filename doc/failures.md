@@ -164,7 +164,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Start in frequency lock.** The loop bench's pre-run now lasts 45 ns with the pump idle, measures the oscillator's frequency over its last 20 ns from clk_i, and moves the model's tuning curve by the offset it finds. The run then starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model sees the same oscillator. At tt the deck ran -145.3 ppm from the model bench's curve and started at 1.0070 V in place of 1.0022 V. The overshoot fell from 18.0% to 14.6% and the gap to the model from 10.9% to 7.6% of the step, while the model, started from the same state, overshoots 7.2% (loop bench at tt on commit d0f6946, schematic and model). The run still settles on a slower tail than the model (23.7 against 4.6 ps at 760 ns). Taking the oscillator's frequency from the tt run's feedback edges shows where the two part; the other corners were not taken apart. From 50 to 250 ns, while vpump is pulled 60 to 80 mV below the lock point by the step, vctrl swings 4 to 8 mV further on the transistors and the oscillator runs 70 to 250 ppm slower than in the model, so the error crosses zero at 155 ns against 185 ns and overshoots twice as far. Two scratch runs show pump behaviour that the model's static current curves miss. With ideal edges at a fixed offset of 50 ps and the real filter on vpump, the PFD and pump deliver 42.5 uA/ns, where they deliver 48.9 uA/ns with vpump held by a source (scratch decks from the model bench's timing deck at tt, schematic). A model pump scaled down by that ratio reproduces neither the earlier zero crossing nor the overshoot (8.1% against 14.6%, agreement 9.0%), so the pump's large-signal response to its own vpump swing, which the model takes as a static current, is the likely cause. The loop does not ring: one overshoot is followed by a monotone tail. The gap stays listed as loop_large_signal.
 
-**Pump taken from its DC sweeps.** The model's pump came from DC sweeps of vpump with up alone or dn alone held on, where the replica amplifier settles on the conducting branch. At tt they give 513.5 uA up and 501.9 uA dn at the lock point, so with a both-on time of 0.418 ns the model's detector balanced with the feedback 9.4 ps ahead. The timing run, whose pulses are a few hundred picoseconds long with vpump held, gives 487.1 and 482.9 uA near zero offset and only 0.30 fC at zero offset. Its pulsed currents and that charge now set the model's pump, each DC curve scaled to its pulsed current at the lock point. A second cause lay at the detector's inputs. The timing run drives both with the same 80 ps edges, while in the loop the reference comes from the receiver and the feedback from the counter's retiming flop, and the detector then acts 9 to 12 ps later on the reference than on the feedback, each counted from its crossing of half the supply (benches/model_edges.sp against the timing run, at each corner). The model takes both as a skew of the reference edge, +14.9 ps at tt, -4.1 ps at ss_hot and +10.0 ps at ff_cold, and its loop settles with the feedback that much behind. Started from the transistors' states of the CI run of commit fc21b5d, the model with these two changes overshoots 15.2, 13.1 and 16.9% against the transistors' 14.6, 13.4 and 15.6%, settles at 150, 180 and 140 ns against 160, 190 and 150 ns, and follows their slow tail within 5 ps, where before it overshot 7.2, 5.2 and 8.4% and its tail lay 20 ps below (model of commit f838086 against the saved transistor waveforms, schematic and model). The slow tail after the overshoot is the R1-C1 zero's, and the skew sets where it ends. The loop bench therefore now stops at its first settled check from 500 ns. The transistor waveforms of that run, cut at 500 ns, give lock figures of 43.8, 40.1 and 46.9 ps and 33.7, 12.3 and 57.6 ppm.
+**Pump taken from its DC sweeps.** The model's pump came from DC sweeps of vpump with up alone or dn alone held on, where the replica amplifier settles on the conducting branch. At tt they give 513.5 uA up and 501.9 uA dn at the lock point, so with a both-on time of 0.418 ns the model's detector balanced with the feedback 9.4 ps ahead. The timing run, whose pulses are a few hundred picoseconds long with vpump held, gives 487.1 and 482.9 uA near zero offset and only 0.30 fC at zero offset. Its pulsed currents and that charge now set the model's pump, each DC curve scaled to its pulsed current at the lock point. A second cause lay at the detector's inputs. The timing run drives both with the same 80 ps edges, while in the loop the reference comes from the receiver and the feedback from the counter's retiming flop, and the detector then acts 9 to 12 ps later on the reference than on the feedback, each counted from its crossing of half the supply (benches/model_edges.sp against the timing run, at each corner). The model takes both as a skew of the reference edge, +14.9 ps at tt, -4.1 ps at ss_hot and +10.0 ps at ff_cold in the loop bench's own fit (14.0 ps at tt in the model bench, whose timing run takes more offsets), and its loop settles with the feedback that much behind. Started from the transistors' states of the CI run of commit fc21b5d, the model with these two changes overshoots 15.2, 13.1 and 16.9% against the transistors' 14.6, 13.4 and 15.6%, settles at 150, 180 and 140 ns against 160, 190 and 150 ns, and follows their slow tail within 5 ps, where before it overshot 7.2, 5.2 and 8.4% and its tail lay 20 ps below (model of commit f838086 against the saved transistor waveforms, schematic and model). The slow tail after the overshoot is the R1-C1 zero's, and the skew sets where it ends. The loop bench therefore now stops at its first settled check from 500 ns. The transistor waveforms of that run, cut at 500 ns, give lock figures of 43.8, 40.1 and 46.9 ps and 33.7, 12.3 and 57.6 ppm.
 
 **Pump branches that follow vpump.** The model gave 13 to 30% more charge in the first cycle after the step than the transistors (tt, ss_hot, ff_cold). With the pump and the real filter driven by ideal up and dn pulses, 0 V sources in series with the two output switches show where it goes. For a pulse that dn leads by 300 ps, the switches deliver 134 fC net at tt against 149 fC with vpump held, and 104 against 122 fC at ss_hot, and a pulse that up leads loses as much (scratch decks of the pump, filter and 0.4 pF on vctrl, schematic). The lost charge is taken by the switch nodes (psource and nsink), which partly follow vpump while their switch is on and return to the dump node's level, charged from the dump side, when it opens, and by the second switch, which closes onto a vpump that the first has moved. The model now adds a capacitance to C2 for each branch while it conducts and drops its charge when the switch opens. The model bench fits the two capacitances from a 96 ns run of three pulses that dn leads and three that up leads into the filter with the oscillator on vctrl (benches/model_conducting.sp, 40 to 54 CPU s). The fit gives 0.31 and 0.18 pF (up, dn) at tt, 0.60 and 0.40 pF at ss_hot and 0.27 and 0.20 pF at ff_cold, with vpump within 6.2 to 7.6 mV rms of the run. Against the loop bench's transistor runs of the CI run of commit fc21b5d, restarted from the same state with the fits of commit f838086, the largest gap in the first 150 ns falls from 16.0, 32.3 and 17.1 ps to 4.9, 9.7 and 4.6 ps, and the agreement from 5.3, 10.8 and 5.7% to 3.7, 5.6 and 4.0% (schematic and model). The model now overshoots 17.0, 14.6 and 18.5% against the transistors' 14.6, 13.4 and 15.6%, where it gave 15.2, 13.1 and 16.9% before. The fit leaves out the dump node's own swing of 10 to 15 mV a pulse, which its follower restores over 30 to 40 ns.
 
@@ -200,7 +200,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Synthesis test hung without a terminal type.** Under `env -i`, as a clean CI shell can be, the test that synthesises the logic waited forever: yosys and its abc each waited on the other's pipe. It hangs with TERM unset or dumb and passes with TERM=xterm (pytest of that test alone, each way). .ci/run now sets TERM when it is unset or dumb, the test sets it for Yosys, and the test has a time-out, so a hang fails rather than stalls CI.
 
-**CI budget after the loop's repair.** With the model and the transistors in agreement, the loop run stops at its first settled check, 500 ns, which takes about 300 simulated ns off each corner. A coarser step was tried on the whole-transistor deck: with the step limit at 12.5 ps in place of 8.33 ps, a scratch copy of the tt run took about 2.5 CPU s for each simulated ns against 2.0 at 8.33 ps, because the simulator then rejects and retries steps on the oscillator's edges, so the limit stays. The loop run at ff_cold took 1569 ngspice CPU s for its 500 ns on this machine with three other simulations beside it (`signoff sim signoff/nerquad.toml loop --corner ff_cold` on commit f838086), against 1792 CPU s for 800 ns in the CI run of commit fc21b5d, so the CPU time of the same deck also moves with the machine's load. The model bench gains one 18 ns edge run of about 45 CPU s at each corner.
+**CI budget after the loop's repair.** With the model and the transistors in agreement, the loop run stops at its first settled check, 500 ns, which takes about 300 simulated ns off each corner. A coarser step was tried on the whole-transistor deck: with the step limit at 12.5 ps in place of 8.33 ps, a scratch copy of the tt run took about 2.5 CPU s for each simulated ns against 2.0 at 8.33 ps, because the simulator then rejects and retries steps on the oscillator's edges, so the limit stays. The loop run at ff_cold took 1569 ngspice CPU s for its 500 ns on this machine with three other simulations beside it (`signoff sim signoff/nerquad.toml loop --corner ff_cold` on commit f838086), against 1792 CPU s for 800 ns in the CI run of commit fc21b5d, so the CPU time of the same deck also moves with the machine's load. The model bench gains one 18 ns edge run and one 96 ns conducting run of about 45 CPU s each at every corner. The CI run of commit f12bf12 then took 4832 s and 449.5 CPU minutes, where the osc, pump, cycles and settle benches, whose decks had not changed, took 1.7 to 1.9 times their CPU of the CI run of commit fc21b5d and the whole-transistor deck ran at 3.1 to 3.4 CPU s a simulated ns, so the machine was slower by about that factor and the budget stays missed.
 
 ## Crossings
 
