@@ -399,8 +399,8 @@ def pumped_vpump(filter, pump, conducting, times, up_windows, dn_windows, v0):
     if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
         raise ModelError("the pulse run needs one-dimensional times, rising strictly")
     r1, c1, c2, r3, c3 = filter.values()
-    steps = {}
-    state = np.full(3, float(v0))
+    propagators = {}
+    state = np.full(4, float(v0))
     vpump = [state[1]]
     for index in range(times.size - 1):
         h = times[index + 1] - times[index]
@@ -408,16 +408,10 @@ def pumped_vpump(filter, pump, conducting, times, up_windows, dn_windows, v0):
         up_on, dn_on = (any(low <= middle < high for low, high in windows) for windows in (up_windows, dn_windows))
         extra = (conducting[0] if up_on else 0.0) + (conducting[1] if dn_on else 0.0)
 
-        # Step exactly with the current held, through the exponential of [[A, B], [0, 0]], kept for each step size
-        key = (extra, round(h * 1e15))
-        if key not in steps:
-            a, b, _ = Filter(r1, c1, c2 + extra, r3, c3).state_space()
-            block = np.zeros((4, 4))
-            block[:3, :3], block[:3, 3] = a, b[:, 0]
-            exponential = scipy.linalg.expm(block * h)
-            steps[key] = exponential[:3, :3], exponential[:3, 3]
-        transition, drive = steps[key]
-        state = transition @ state + drive * pump.output(state[1], up_on, dn_on)
+        # Step exactly with the current held, on the network that Core steps
+        if extra not in propagators:
+            propagators[extra] = _Propagator(*network(Filter(r1, c1, c2 + extra, r3, c3), Dynamics()), h)
+        state, _ = propagators[extra].step(state, (pump.output(state[1], up_on, dn_on), 0.0), h)
         vpump.append(state[1])
     return np.array(vpump)
 
