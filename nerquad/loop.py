@@ -24,7 +24,7 @@ OFFSET = 300e-12
 F_REF = 100e6
 F_CLOCK = 1.2e9
 TAIL_CYCLES = 20
-# The error settles within 10% of the step by 150 to 190 ns and then decays on the R1-C1 zero's slow tail
+# The error settles within 10% of the step by 170 to 210 ns and then decays on the R1-C1 zero's slow tail
 # toward the detector's skew, as the model does once it carries the pulsed pump and the skew. The first
 # check comes once the settling time and the 25 cycles after it can have passed.
 FIRST_CHECK = 500e-9
