@@ -1,20 +1,49 @@
 # Nerquad PLL
 
-PYTHON ?= python3
 JOBS ?= 4
 CONFIG = signoff/nerquad.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS = build/signoff/nerquad.sim.model+loop/spec
 
-.PHONY: all typical plots test pytest signoff crossings clean
+# Python environment of the project, built from requirements.txt when missing
+BASE_PYTHON ?= python3
+VENV = $(CURDIR)/build/venv
+PYTHON = $(VENV)/bin/python
+ENVIRONMENT = $(VENV)/.requirements
+
+# Keep every cache inside the build
+# The benches run python3 from PATH, so the environment goes first there.
+# A missing or unwritable HOME is replaced, because pip and matplotlib write below it.
+export PATH := $(VENV)/bin:$(PATH)
+ifeq ($(shell test -n "$$HOME" && test -d "$$HOME" && test -w "$$HOME" && echo ok),)
+export HOME := $(CURDIR)/build/home
+endif
+export XDG_CACHE_HOME := $(CURDIR)/build/cache
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export MPLBACKEND := Agg
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all environment typical plots test pytest signoff crossings clean
 
 all: plots
+
+# Build the environment
+environment: $(ENVIRONMENT)
+
+$(ENVIRONMENT): requirements.txt
+	@mkdir -p $(HOME) build
+	@echo "building build/venv from requirements.txt with $$($(BASE_PYTHON) --version)"
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	cp requirements.txt $@
 
 # Run the model and the whole transistor loop at the typical corner
 # The rows that are still pending make signoff sim exit non-zero, so its status
 # is ignored here. The old runs are removed first, so the plots fail if this run
 # left no loop summary.
-typical:
+typical: $(ENVIRONMENT)
 	rm -rf $(RUNS)
 	-signoff sim $(CONFIG) model loop --corner tt -j $(JOBS)
 
@@ -25,17 +54,17 @@ plots: typical
 # Run the tests and the sign-off of every configuration
 test: pytest signoff
 
-pytest:
+pytest: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(ENVIRONMENT)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config -j $(JOBS)"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 # Run each block's shortest bench at the crossing corners, outside CI
-crossings:
+crossings: $(ENVIRONMENT)
 	$(PYTHON) -m nerquad.crossings -j $(JOBS)
 
 clean:
