@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added five cases (R1 to R5). The first transistor loop was then read and simulated as it landed, which gave cases L1 to L14, and the plan changed for them was reviewed once more, which gave P1 to P5. This table keeps each case, its fix and what covers it now. Runs named "every corner" are the sign-off benches at tt, ss_hot and ff_cold.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added five cases (R1 to R5). The first transistor loop was then read and simulated as it landed, which gave cases L1 to L14, and the plan changed for them was reviewed once more, which gave P1 to P5. The design after the three corners were closed was read and simulated again, which gave C1 to C13, and the plan changed for them was reviewed, which gave Q1 to Q4. This table keeps each case, its fix and what covers it now. Runs named "every corner" are the sign-off benches at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,14 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - pfd_clear holds both PFD flip-flops reset for one cycle at the start of each trial, and a tie keeps the bit.
      - logic bench phase sweep with the target 1 MHz either side of a band edge (row logic_bench); cold_start
+   * - C1
+     - Band 2 at tt, 1.8 V and vctrl 0.9 V runs 2.5249 GHz at -40 C and 2.3658 GHz at 85 C, 525 ppm/C, while the window tunes 62 MHz, so a part calibrated at one temperature end loses lock at the other. The tail reference, the nfet fixed capacitors and the pfet pair's own capacitance carry most of the drift.
+     - serious (stretch row drift)
+     - Not built. MIM fixed capacitors and a tail reference that falls with temperature are the proposed fix, later work once the specification is built.
+     - model bench, stretch row drift at every corner, listed in signoff/pending (drift)
+   * - C13
+     - On a fresh clone with an empty HOME, make stopped with no module named scipy and the plots with no matplotlib, because only .ci/run built the Python environment.
+     - moderate
+     - make builds build/venv from requirements.txt when it is missing or older than requirements.txt, puts it first on PATH for the benches, and keeps HOME, caches and matplotlib's folder inside build when HOME is missing. .ci/run removes build/venv and lets make test build it.
+     - make pytest on a fresh clone with env -i and no HOME (379 passed); make and make test on a fresh clone with an empty HOME, and the clean-clone .ci/run
+
