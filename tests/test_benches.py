@@ -72,7 +72,7 @@ def test_settling_lock_figures_fail_on_a_stalled_integrator():
         measure.lock_figures(reference, feedback, feedback, reference[-1] + 5e-9, settle.F_REF)
     phase, ppm, _ = measure.lock_figures(reference, reference + 3e-12, reference + 3e-12, reference[-1] + 5e-9,
                                          settle.F_REF)
-    assert phase == pytest.approx(3e-12) and ppm == pytest.approx(0.0, abs=1e-6)
+    assert phase == pytest.approx(3e-12, rel=1e-6, abs=0) and ppm == pytest.approx(0.0, abs=1e-6)
 
 
 # Figures of the ten-cycle run
@@ -139,8 +139,8 @@ def test_step_capacitance_of_a_known_rc():
     time = np.linspace(0.0, 45e-9, 45001)
     tau = 1e3 * 500e-15
     current = np.where(time < 30e-9, -2e-6, -2e-6 - 20e-3 / 1e3 * np.exp(-(time - 30e-9) / tau))
-    assert settle.step_capacitance(time, current, 30e-9, 45e-9, 20e-3) == pytest.approx(500e-15, rel=0.01)
-    assert settle.step_capacitance(time, -current, 30e-9, 45e-9, -20e-3) == pytest.approx(500e-15, rel=0.01)
+    assert settle.step_capacitance(time, current, 30e-9, 45e-9, 20e-3) == pytest.approx(500e-15, rel=0.01, abs=0)
+    assert settle.step_capacitance(time, -current, 30e-9, 45e-9, -20e-3) == pytest.approx(500e-15, rel=0.01, abs=0)
 
 
 def test_step_capacitance_refuses_a_step_outside_the_run():

@@ -60,14 +60,14 @@ def test_pump_from_sweeps_keeps_the_signs():
     dn = {"v-sweep": sweep, "i(vout)": -480e-6 * np.minimum(1, sweep / 0.3)}
     pump = characterise.pump_from_sweeps(up, dn)
     print(f"  icp at 0.9 V {pump.icp(0.9) * 1e6:.1f} uA, up at 1.7 V {pump.up(1.7) * 1e6:.1f} uA")
-    assert pump.icp(0.9) == pytest.approx(490e-6, rel=1e-12)
-    assert pump.up(1.7) == pytest.approx(500e-6 / 3, rel=1e-9)
-    assert pump.dn(0.1) == pytest.approx(-160e-6, rel=1e-9)
+    assert pump.icp(0.9) == pytest.approx(490e-6, rel=1e-12, abs=0)
+    assert pump.up(1.7) == pytest.approx(500e-6 / 3, rel=1e-9, abs=0)
+    assert pump.dn(0.1) == pytest.approx(-160e-6, rel=1e-9, abs=0)
 
     # Check that a swapped pump keeps its signs and gives a negative gain
     swapped = characterise.pump_from_sweeps({"v-sweep": sweep, "i(vout)": dn["i(vout)"]},
                                             {"v-sweep": sweep, "i(vout)": up["i(vout)"]})
-    assert swapped.icp(0.9) == pytest.approx(-490e-6, rel=1e-12)
+    assert swapped.icp(0.9) == pytest.approx(-490e-6, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("damage", ["same sign", "other sweep", "missing column"])
@@ -328,7 +328,7 @@ def test_conducting_source_drives_each_branch_over_its_windows():
     for name, windows in (("up", up), ("dn", dn)):
         values = np.array(sources[name].split(), dtype=float).reshape(-1, 2)
         complement = np.array(sources[name + "b"].split(), dtype=float).reshape(-1, 2)
-        assert complement[:, 0] == pytest.approx(values[:, 0])
+        assert complement[:, 0] == pytest.approx(values[:, 0], rel=1e-6, abs=0)
         assert complement[:, 1] == pytest.approx(VDD - values[:, 1])
 
         # Each window runs between the half-way points of its edges
@@ -339,8 +339,8 @@ def test_conducting_source_drives_each_branch_over_its_windows():
         assert falls == pytest.approx([stop for _, stop in windows], abs=2e-12)
 
     # dn leads the first three pulses by the step, and up the last three
-    assert [up[k][0] - dn[k][0] for k in range(3)] == pytest.approx([characterise.STEP] * 3)
-    assert [dn[k][0] - up[k][0] for k in range(3, 6)] == pytest.approx([characterise.STEP] * 3)
+    assert [up[k][0] - dn[k][0] for k in range(3)] == pytest.approx([characterise.STEP] * 3, rel=1e-6, abs=0)
+    assert [dn[k][0] - up[k][0] for k in range(3, 6)] == pytest.approx([characterise.STEP] * 3, rel=1e-6, abs=0)
 
 
 def test_conducting_from_table_recovers_known_branches():
@@ -351,8 +351,8 @@ def test_conducting_from_table_recovers_known_branches():
     table = {"time": time, "v(vpump)": pulses(filter, pump, (0.15e-12, 0.35e-12), time, up, dn, 0.9)}
     c_up, c_dn, residual = characterise.conducting_from_table(table, filter, pump, 0.4e-9, 0.9)
     print(f"  up {c_up * 1e12:.4f} pF, dn {c_dn * 1e12:.4f} pF, residual {residual * 1e6:.3f} uV")
-    assert c_up == pytest.approx(0.15e-12, rel=1e-3)
-    assert c_dn == pytest.approx(0.35e-12, rel=1e-3)
+    assert c_up == pytest.approx(0.15e-12, rel=1e-3, abs=0)
+    assert c_dn == pytest.approx(0.35e-12, rel=1e-3, abs=0)
     assert residual < 1e-6
 
 

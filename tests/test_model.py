@@ -85,7 +85,7 @@ def test_fit_filter_recovers_known_values():
         fitted, worst = model.fit_filter(freq, z_in, z_trans, Filter(*guess), (2e5, 2e7), 0.01)
         print(f"  from {guess}: {fitted}, worst error {worst:.2e}")
         for name, value in zip(Filter.NAMES, truth.values()):
-            assert getattr(fitted, name) == pytest.approx(value, rel=1e-6)
+            assert getattr(fitted, name) == pytest.approx(value, rel=1e-6, abs=0)
         assert worst < 1e-9
 
 
@@ -156,13 +156,13 @@ def test_pump_signed_table():
     pump = Pump([0.0, 0.4, 0.9, 1.4, 1.8], [0.0, 520e-6, 500e-6, 470e-6, 0.0],
                 [0.0, -470e-6, -500e-6, -540e-6, -20e-6])
     print(f"  up(1.15) = {pump.up(1.15) * 1e6:.2f} uA, dn(1.15) = {pump.dn(1.15) * 1e6:.2f} uA")
-    assert pump.up(1.15) == pytest.approx(485e-6, rel=1e-12)
-    assert pump.dn(0.65) == pytest.approx(-485e-6, rel=1e-12)
-    assert pump.icp(0.9) == pytest.approx(500e-6, rel=1e-12)
-    assert pump.output(0.9, True, False) == pytest.approx(500e-6, rel=1e-12)
-    assert pump.output(0.4, False, True) == pytest.approx(-470e-6, rel=1e-12)
-    assert pump.output(1.4, True, True) == pytest.approx(-70e-6, rel=1e-9)
-    assert pump.output(2.5, False, True) == pytest.approx(-20e-6, rel=1e-12)
+    assert pump.up(1.15) == pytest.approx(485e-6, rel=1e-12, abs=0)
+    assert pump.dn(0.65) == pytest.approx(-485e-6, rel=1e-12, abs=0)
+    assert pump.icp(0.9) == pytest.approx(500e-6, rel=1e-12, abs=0)
+    assert pump.output(0.9, True, False) == pytest.approx(500e-6, rel=1e-12, abs=0)
+    assert pump.output(0.4, False, True) == pytest.approx(-470e-6, rel=1e-12, abs=0)
+    assert pump.output(1.4, True, True) == pytest.approx(-70e-6, rel=1e-9, abs=0)
+    assert pump.output(2.5, False, True) == pytest.approx(-20e-6, rel=1e-12, abs=0)
     assert np.allclose(pump.up(np.array([0.2, 1.6])), [260e-6, 235e-6], rtol=1e-12)
     with pytest.raises(ModelError):
         Pump([0.9, 0.4], [1e-4, 1e-4], [-1e-4, -1e-4])
@@ -175,7 +175,7 @@ def test_detector_current_of_an_ideal_pfd():
     print("  mean currents (uA):", current * 1e6)
     assert current == pytest.approx([F_REF * (520e-6 * 0.5e-9 - 480e-6 * 5.5e-9),
                                      F_REF * 40e-6 * 0.5e-9,
-                                     F_REF * (520e-6 * 2.5e-9 - 480e-6 * 0.5e-9)], rel=1e-12)
+                                     F_REF * (520e-6 * 2.5e-9 - 480e-6 * 0.5e-9)], rel=1e-12, abs=0)
 
 
 # Phase domain
@@ -330,7 +330,7 @@ def test_step_response_against_linear_model():
         loop = nominal_loop(dynamics=dynamics)
         step = 20e-12
         times, errors = model.phase_step_response(loop, step, cycles=200)
-        assert errors[0] == pytest.approx(-step, rel=1e-9)
+        assert errors[0] == pytest.approx(-step, rel=1e-9, abs=0)
 
         # Compare half a period later as well, because the pump delivers each
         # cycle's charge at its start while the linear model spreads it over the cycle
@@ -462,7 +462,7 @@ def test_time_filter_takes_the_idle_capacitance_at_the_crossover():
     expected = 1e-12 * (crossover / 1e6) ** math.log10(2)
     print(f"  crossover {crossover / 1e6:.3f} MHz, idle pump {added * 1e12:.4f} pF on C2 "
           f"(expected {expected * 1e12:.4f})")
-    assert added == pytest.approx(expected, rel=1e-3)
+    assert added == pytest.approx(expected, rel=1e-3, abs=0)
     assert loop.time_filter.values()[:2] == loop.filter.values()[:2]
     assert loop.time_filter.values()[3:] == loop.filter.values()[3:]
 

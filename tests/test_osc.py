@@ -83,7 +83,7 @@ def test_cycles_count_the_tank_frequency():
     print("a 2.4 GHz tank gives edges 1/2.4 GHz apart")
     table = oscillation(lambda t: 2.4e9, 10e-9)
     edges = osc.cycles(table, 1e-9)
-    assert np.diff(edges) == pytest.approx(1 / 2.4e9, rel=1e-4)
+    assert np.diff(edges) == pytest.approx(1 / 2.4e9, rel=1e-4, abs=0)
     table["osc_n"] = table["osc_p"].copy()
     with pytest.raises(SimulationError):
         osc.cycles(table)

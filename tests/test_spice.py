@@ -37,7 +37,7 @@ def test_table_columns_by_name(tmp_path):
     path = write_table(tmp_path / "waves.txt", ["time", "v(a)", "v(b)"],
                        [[0.0, 0.1, -1.0], [1e-9, 0.2, -2.0], [2e-9, 0.3, -3.0]])
     table = spice.read_table(path)
-    assert table["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert table["time"] == pytest.approx([0.0, 1e-9, 2e-9], rel=1e-6, abs=0)
     assert table["v(a)"] == pytest.approx([0.1, 0.2, 0.3])
     assert table["v(b)"] == pytest.approx([-1.0, -2.0, -3.0])
 
@@ -47,7 +47,7 @@ def test_table_drops_repeated_time_points_and_keeps_the_last(tmp_path):
     path = write_table(tmp_path / "waves.txt", ["time", "v(a)"],
                        [[0.0, 0.0], [1e-9, 0.5], [1e-9, 0.7], [2e-9, 1.0]])
     table = spice.read_table(path)
-    assert table["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert table["time"] == pytest.approx([0.0, 1e-9, 2e-9], rel=1e-6, abs=0)
     assert table["v(a)"] == pytest.approx([0.0, 0.7, 1.0])
 
 
@@ -95,7 +95,7 @@ def test_measures_read_names_and_numbers():
            "count = 12\n"
            "No. of Data Rows : 82\n")
     values = spice.measures(log)
-    assert values["delay"] == pytest.approx(1.25e-10)
+    assert values["delay"] == pytest.approx(1.25e-10, rel=1e-6, abs=0)
     assert values["v(vpark)"] == pytest.approx(1.188)
     assert values["quad_error_ps"] == pytest.approx(-3.5)
     assert values["count"] == 12
