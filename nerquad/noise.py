@@ -717,7 +717,13 @@ class EdgeNoise:
             return 1.0 if abs(x) < 1e-9 else -math.expm1(-x) / x
 
         white = float(resample(self.frequency, self.density, [white_at], str(self.edge.node))[0])
-        slow = np.maximum(resample(self.frequency, self.density, f, str(self.edge.node)) - white, 0.0)
+
+        # Take off the white part before resampling, so that a power law above it stays exact
+        excess = np.maximum(self.density - white, 0.0)
+        if np.any(excess > 0):
+            slow = resample(self.frequency, excess, f, str(self.edge.node))
+        else:
+            slow = np.zeros(np.shape(f))
         voltage = white * duration / (2 * self.capacitance ** 2) * settled(2 * ratio)
         gain = duration / self.capacitance * settled(ratio) / self.edge.slope
         return voltage / self.edge.slope ** 2, gain ** 2 * slow

@@ -32,8 +32,8 @@ def test_flat_floor_integrates_to_its_known_jitter():
     f = noise.grid()
     timing = noise.timing_density(np.full(f.size, 2 * 10 ** (-150 / 10)), 1.2e9)
     expected = math.sqrt(2e-15 * (100e6 - 10e3)) / (2 * math.pi * 1.2e9)
-    assert noise.integrated_jitter(f, timing) == pytest.approx(expected, rel=1e-3)
-    assert expected == pytest.approx(59.3e-15, rel=1e-3)
+    assert noise.integrated_jitter(f, timing) == pytest.approx(expected, rel=1e-3, abs=0)
+    assert expected == pytest.approx(59.3e-15, rel=1e-3, abs=0)
 
 
 def test_falling_density_integrates_to_its_closed_form():
@@ -41,7 +41,7 @@ def test_falling_density_integrates_to_its_closed_form():
     f = noise.grid()
     k = 1e-20
     expected = math.sqrt(k * (1 / 10e3 - 1 / 100e6))
-    assert noise.integrated_jitter(f, k / f ** 2) == pytest.approx(expected, rel=2e-3)
+    assert noise.integrated_jitter(f, k / f ** 2) == pytest.approx(expected, rel=2e-3, abs=0)
 
 
 def test_phase_noise_and_timing_density_round_trip():
@@ -67,7 +67,7 @@ def test_resample_is_exact_on_a_power_law():
     print("a 1/f^3 density resampled in log-log stays exact")
     f = np.logspace(3, 9, 13)
     points = np.logspace(3.3, 8.7, 7)
-    assert noise.resample(f, 1 / f ** 3, points) == pytest.approx(1 / points ** 3, rel=1e-9)
+    assert noise.resample(f, 1 / f ** 3, points) == pytest.approx(1 / points ** 3, rel=1e-9, abs=0)
 
 
 # Reference crystal
@@ -198,7 +198,7 @@ def test_phase_rate_rejects_mismatched_points():
 def test_gated_white_noise_scales_by_the_duty():
     print("white noise flowing 5% of the time has 5% of its density")
     f = noise.grid()
-    assert noise.gated_density(f, np.full(f.size, 1e-22), 0.05, 100e6) == pytest.approx(0.05e-22, rel=1e-9)
+    assert noise.gated_density(f, np.full(f.size, 1e-22), 0.05, 100e6) == pytest.approx(0.05e-22, rel=1e-9, abs=0)
 
 
 def test_gated_slow_noise_scales_by_the_duty_squared():
@@ -206,7 +206,7 @@ def test_gated_slow_noise_scales_by_the_duty_squared():
     f = noise.grid()
     slow = 1e-16 / f
     gated = noise.gated_density(f, slow, 0.05, 100e6)
-    assert gated[0] == pytest.approx(0.05 ** 2 * slow[0], rel=1e-3)
+    assert gated[0] == pytest.approx(0.05 ** 2 * slow[0], rel=1e-3, abs=0)
     with pytest.raises(NoiseError):
         noise.gated_density(f, slow, 1.5, 100e6)
 
@@ -219,8 +219,8 @@ def test_shaping_is_low_pass_for_the_reference_and_high_pass_for_the_oscillator(
     f = noise.grid()
     shaping = noise.Shaping(loop, 0.9, f)
     gain = loop.open_loop(f, 0.9)
-    assert shaping.low == pytest.approx(np.abs(gain / (1 + gain)) ** 2, rel=1e-9)
-    assert shaping.high == pytest.approx(np.abs(1 / (1 + gain)) ** 2, rel=1e-9)
+    assert shaping.low == pytest.approx(np.abs(gain / (1 + gain)) ** 2, rel=1e-9, abs=0)
+    assert shaping.high == pytest.approx(np.abs(1 / (1 + gain)) ** 2, rel=1e-9, abs=0)
     assert shaping.low[0] == pytest.approx(1, abs=1e-3) and shaping.low[-1] < 1e-4
     assert shaping.high[0] < 1e-4 and shaping.high[-1] == pytest.approx(1, abs=1e-3)
 
@@ -241,16 +241,16 @@ def test_contributions_group_devices_by_block(tmp_path):
     print("per-device densities add up by top-level instance, parts of a device counted once")
     f, total, groups = noise.contributions(device_file(tmp_path))
     assert f == pytest.approx([1e3, 1e6])
-    assert groups["xlf"] == pytest.approx([9e-18 + 16e-18, 1e-18 + 1e-18])
-    assert groups["xvco"] == pytest.approx([36e-18, 4e-18])
-    assert groups[None] == pytest.approx([0, 0])
-    assert total == pytest.approx(groups["xlf"] + groups["xvco"])
+    assert groups["xlf"] == pytest.approx([9e-18 + 16e-18, 1e-18 + 1e-18], rel=1e-6, abs=0)
+    assert groups["xvco"] == pytest.approx([36e-18, 4e-18], rel=1e-6, abs=0)
+    assert groups[None] == pytest.approx([0, 0], abs=0)
+    assert total == pytest.approx(groups["xlf"] + groups["xvco"], rel=1e-6, abs=0)
 
 
 def test_contributions_count_an_unread_part_as_nothing(tmp_path):
     print("a device part that reads NaN, as a fully-on switch's can, leaves the totals as they are")
     _, total, groups = noise.contributions(device_file(tmp_path, id_part=float("nan")))
-    assert groups["xlf"] == pytest.approx([9e-18 + 16e-18, 2e-18])
+    assert groups["xlf"] == pytest.approx([9e-18 + 16e-18, 2e-18], rel=1e-6, abs=0)
 
 
 def test_contributions_with_an_unread_total_fail(tmp_path):
@@ -298,7 +298,7 @@ def test_operating_loads_read_the_printed_figures(tmp_path, monkeypatch):
     fake_deck(monkeypatch, "noise_loads", None, LOADS_LOG)
     loads = noise.operating_loads(Corner(), tmp_path, 3, 0.9)
     assert loads == pytest.approx({"bias_vco": 1.988e-05, "bias_div": 2.007e-05, "bias_bufi": 2.009e-05,
-                                   "bias_bufq": 2.009e-05, "park": 1.189, "buffer_c": 1.457e-14})
+                                   "bias_bufq": 2.009e-05, "park": 1.189, "buffer_c": 1.457e-14}, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("line, replacement", [
@@ -319,7 +319,7 @@ def test_operating_loads_fail_on_a_missing_or_impossible_figure(tmp_path, monkey
 def test_detector_load_reads_both_pins(tmp_path, monkeypatch):
     print("the detector deck's ref and fb capacitances are read back in order, and a missing one fails")
     fake_deck(monkeypatch, "noise_pfd_load", " frequency ref_c\n 1.0e+09 2.6e-14\n frequency fb_c\n 1.0e+09 2.5e-14\n")
-    assert noise.detector_load(None, tmp_path) == pytest.approx((2.6e-14, 2.5e-14))
+    assert noise.detector_load(None, tmp_path) == pytest.approx((2.6e-14, 2.5e-14), rel=1e-6, abs=0)
     fake_deck(monkeypatch, "noise_pfd_load", " frequency ref_c\n 1.0e+09 2.6e-14\n")
     with pytest.raises(NoiseError):
         noise.detector_load(None, tmp_path)
@@ -342,7 +342,7 @@ def test_edge_without_conductance_integrates_its_noise_over_the_ramp():
     node = ramp_edge()
     variance, slow = node.timing(noise.grid())
     duration = 0.9 / 20e9
-    assert variance == pytest.approx(1e-23 * duration / (2 * (10e-15) ** 2 * (20e9) ** 2), rel=1e-6)
+    assert variance == pytest.approx(1e-23 * duration / (2 * (10e-15) ** 2 * (20e9) ** 2), rel=1e-6, abs=0)
     assert np.max(slow) < 1e-40
 
 
@@ -350,7 +350,7 @@ def test_edge_with_large_conductance_settles_to_its_steady_noise():
     print("a node held by 10 mS settles to S / (4 g C) before it crosses")
     node = ramp_edge(conductance=10e-3)
     variance, _ = node.timing(noise.grid())
-    assert variance == pytest.approx(1e-23 / (4 * 10e-3 * 10e-15) / (20e9) ** 2, rel=1e-3)
+    assert variance == pytest.approx(1e-23 / (4 * 10e-3 * 10e-15) / (20e9) ** 2, rel=1e-3, abs=0)
 
 
 def test_edge_slow_noise_moves_the_crossing_by_t_over_the_charge():
@@ -360,7 +360,7 @@ def test_edge_slow_noise_moves_the_crossing_by_t_over_the_charge():
     _, slow = node.timing(f)
     duration = 0.9 / 20e9
     expected = (duration / (10e-15 * 20e9)) ** 2 * 1e-17 / f
-    assert slow[f < 1e6] == pytest.approx(expected[f < 1e6], rel=1e-3)
+    assert slow[f < 1e6] == pytest.approx(expected[f < 1e6], rel=1e-3, abs=0)
 
 
 def test_edge_without_capacitance_fails():
@@ -374,7 +374,7 @@ def test_path_density_spreads_each_crossing_over_the_edge_rate():
     node = ramp_edge()
     variance, _ = node.timing(noise.grid())
     density = noise.path_density(noise.grid(), [node, node], 100e6)
-    assert density == pytest.approx(np.full(density.size, 4 * variance / 100e6), rel=1e-9)
+    assert density == pytest.approx(np.full(density.size, 4 * variance / 100e6), rel=1e-9, abs=0)
 
 
 def stage_table():
@@ -424,7 +424,7 @@ def test_summary_round_trip(tmp_path):
     noise.write_summary(jitter, tmp_path / "summary.json")
     back = noise.read_summary(tmp_path / "summary.json")
     assert back.total_ps == pytest.approx(jitter.total_ps)
-    assert back.spectra["ref"] == pytest.approx(jitter.spectra["ref"])
+    assert back.spectra["ref"] == pytest.approx(jitter.spectra["ref"], rel=1e-6, abs=0)
     assert back.phase_noise_dbc() == pytest.approx(jitter.phase_noise_dbc())
     (tmp_path / "garbled.json").write_text('{"corner": "tt"}')
     with pytest.raises(NoiseError):
