@@ -414,6 +414,141 @@ def test_edge_blocks():
     assert noise.edge_block("xdiv3.xout.a_27_47#") == "divider"
 
 
+# Assembly
+
+CROSSOVER = 1e6
+
+
+class FirstOrderLoop:
+    """A loop with G = f_c / (j f), so that |H|^2 = f_c^2 / (f_c^2 + f^2) and |1 - H|^2 = f^2 / (f_c^2 + f^2)."""
+
+    f_target = 2.4e9
+    f_ref = 100e6
+    both_on = 0.5e-9
+
+    def kvco(self, v_lock):
+        return 60e6
+
+    def icp(self, v_lock):
+        return 500e-6
+
+    def open_loop(self, f, v_lock):
+        return CROSSOVER / (1j * np.asarray(f, dtype=float))
+
+
+class FlatCrystal:
+    fit_error_db = 0.25
+
+    def __init__(self, density):
+        self.density = density
+
+    def phase_density(self, f):
+        return np.full(np.shape(f), self.density)
+
+
+def flat_edge(node, capacitance):
+    """A switching node with white noise current alone and no conductance."""
+    f = noise.grid()
+    return noise.EdgeNoise(noise.Edge(node, 1e-9, 20e9, 0.9), 0.0, capacitance, f, np.full(f.size, 1e-23))
+
+
+def edge_variance(node):
+    duration = node.edge.half_swing / node.edge.slope
+    return 1e-23 * duration / (2 * node.capacitance ** 2 * node.edge.slope ** 2)
+
+
+def flat_sources():
+    """Inputs of assemble with a white density for every source, and the densities themselves."""
+    f = noise.grid()
+    white = {"ref": 2e-15, "tank": 250.0, "gate": (42e-9) ** 2, "filter": (20e-9) ** 2, "bias": (10e-9) ** 2,
+             "idle": (5e-9) ** 2, "tail": (10e-12) ** 2, "pump": (20e-12) ** 2}
+    oscillator = noise.Oscillator(2.4e9, np.linspace(0, 6, 20), 3e11 * np.sin(np.linspace(0, 6, 20)),
+                                  np.zeros(7), np.zeros(16), np.zeros(16), 1.5e-3, -94e9)
+    drive = {share: (f, np.full(f.size, white[key]))
+             for share, key in (("gate", "gate"), ("filter", "filter"), ("bias", "bias"), ("pump", "idle"))}
+    edges = {"i": [flat_edge(("i_p", "i_n"), 10e-15), flat_edge("xbufi.gate_p", 6e-15)],
+             "feedback": [flat_edge("xtspc1.q", 8e-15)],
+             "reference": [flat_edge("xrx.ref_b", 12e-15)]}
+    inputs = dict(loop=FirstOrderLoop(), v_lock=0.9, crystal=FlatCrystal(white["ref"]), oscillator=oscillator,
+                  tank_rate=white["tank"], drive=drive, supply=(f, np.full(f.size, white["tail"])),
+                  pump=(f, np.full(f.size, white["pump"])), edges=edges)
+    return inputs, white
+
+
+def test_assemble_gives_each_flat_source_its_closed_form_share():
+    print("white sources through a first-order loop against the integrals of |H|^2 and |1 - H|^2 / f^2")
+    inputs, white = flat_sources()
+    jitter = noise.assemble("tt", noise.grid(), **inputs)
+    loop, oscillator, edges = inputs["loop"], inputs["oscillator"], inputs["edges"]
+
+    # Integrals over the band of |H|^2 and of |1 - H|^2 / f^2
+    low, high = noise.BAND
+    arc = math.atan(high / CROSSOVER) - math.atan(low / CROSSOVER)
+    passed, rising = CROSSOVER * arc, arc / CROSSOVER
+
+    # Timing density at the output per unit of frequency density at the oscillator, times f^2
+    per_hertz = 1 / (2 * math.pi * loop.f_target) ** 2
+    per_rate = per_hertz / (2 * math.pi) ** 2
+    per_volt = loop.kvco(0.9) ** 2 * per_hertz
+    duty = loop.both_on * loop.f_ref
+    squares = {"ref": white["ref"] / (2 * math.pi * loop.f_ref) ** 2 * passed,
+               "osc": white["tank"] * per_rate * rising,
+               "gate": white["gate"] * per_volt * rising,
+               "filter": white["filter"] * per_volt * rising,
+               "bias": white["bias"] * per_volt * rising,
+               "tail": oscillator.tail_sensitivity ** 2 * white["tail"] * per_hertz * rising,
+               "pump": (duty * white["pump"] / (loop.icp(0.9) * loop.f_ref) ** 2 * passed
+                        + white["idle"] * per_volt * rising)}
+
+    # Edges at the pin at 1.2 GHz and through the loop at the reference rate
+    blocks = {"divider": 0.0, "buffer": 0.0, "receiver": 0.0}
+    for node in edges["i"]:
+        blocks[noise.edge_block(node.edge.node)] += 2 * edge_variance(node) / noise.F_OUT * (high - low)
+    for node in edges["i"] + edges["feedback"] + edges["reference"]:
+        blocks[noise.edge_block(node.edge.node)] += 2 * edge_variance(node) / loop.f_ref * passed
+    squares.update(blocks)
+
+    assert sorted(jitter.shares) == sorted(squares)
+    for name, square in squares.items():
+        ratio = jitter.shares[name] / math.sqrt(square)
+        print(f"  {name:8s} {jitter.shares[name] * 1e15:8.3f} fs against {math.sqrt(square) * 1e15:8.3f} fs")
+        assert ratio == pytest.approx(1, rel=1e-3)
+    total = math.sqrt(sum(squares.values()))
+    print(f"  total    {jitter.total * 1e15:8.3f} fs against {total * 1e15:8.3f} fs")
+    assert jitter.total / total == pytest.approx(1, rel=1e-3)
+    assert jitter.total_ps / (total * 1e12) == pytest.approx(1, rel=1e-3)
+
+
+def test_assemble_states_the_oscillator_at_its_own_frequency():
+    print("the free-running figures read at 2.4 GHz, and a gate source at osc_white_nv matches the tank")
+    inputs, _ = flat_sources()
+    f = noise.grid()
+    jitter = noise.assemble("tt", f, **inputs)
+    tank = inputs["tank_rate"]
+
+    # Free-running phase noise at 1 MHz, from the output spectrum with the loop taken out
+    shaping = noise.Shaping(inputs["loop"], 0.9, f)
+    free = noise.phase_noise_dbc(jitter.spectra["osc"] / shaping.high, carrier=2.4e9)
+    at = int(np.argmin(np.abs(f - 1e6)))
+    assert f[at] / 1e6 == pytest.approx(1, rel=1e-9)
+    assert jitter.fits["osc_free_dbc_1mhz"] == pytest.approx(free[at], abs=1e-6)
+    assert jitter.fits["osc_free_dbc_1mhz"] == pytest.approx(10 * math.log10(tank / (2 * math.pi * 1e6) ** 2 / 2),
+                                                             abs=1e-9)
+
+    # White voltage at vctrl that moves the phase as the tank does
+    white = (1e-9 * jitter.fits["osc_white_nv"]) ** 2
+    inputs["drive"]["gate"] = (f, np.full(f.size, white))
+    matched = noise.assemble("tt", f, **inputs)
+    assert matched.shares["gate"] / matched.shares["osc"] == pytest.approx(1, rel=1e-9)
+
+    # Figures passed through
+    assert jitter.fits["pump_duty_pct"] == pytest.approx(5.0, rel=1e-12)
+    assert jitter.fits["tail_mhz_per_ma"] == pytest.approx(-94.0, rel=1e-12)
+    assert jitter.fits["osc_isf_peak_rad_per_pc"] == pytest.approx(
+        1e-12 * np.max(np.abs(inputs["oscillator"].kick_sensitivities)), rel=1e-12)
+    assert jitter.fits["crystal_fit_db"] == 0.25
+
+
 # Summary
 
 def test_summary_round_trip(tmp_path):
