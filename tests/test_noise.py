@@ -377,6 +377,16 @@ def test_path_density_spreads_each_crossing_over_the_edge_rate():
     assert density == pytest.approx(np.full(density.size, 4 * variance / 100e6), rel=1e-9, abs=0)
 
 
+
+def test_path_density_carries_slow_noise_as_it_is():
+    print("flicker on a node reaches the path density unchanged beside its sampled white part")
+    node = ramp_edge(flicker=1e-17)
+    f = noise.grid()
+    variance, slow = node.timing(f)
+    assert slow[0] > 2 * variance / 100e6
+    density = noise.path_density(f, [node], 100e6)
+    assert density == pytest.approx(2 * variance / 100e6 + slow, rel=1e-12, abs=0)
+
 def stage_table():
     """Three stages toggling twice: a rises at 15 ns, b falls 40 ps later, c rises 30 ps after b, 20 ps tanh edges."""
     time = np.arange(0, 20e-9, 1e-12)
