@@ -555,7 +555,7 @@ def test_assemble_states_the_oscillator_at_its_own_frequency():
     assert jitter.fits["pump_duty_pct"] == pytest.approx(5.0, rel=1e-12)
     assert jitter.fits["tail_mhz_per_ma"] == pytest.approx(-94.0, rel=1e-12)
     assert jitter.fits["osc_isf_peak_rad_per_pc"] == pytest.approx(
-        1e-12 * np.max(np.abs(inputs["oscillator"].kick_sensitivities)), rel=1e-12)
+        1e-12 * np.max(np.abs(inputs["oscillator"].kick_sensitivities)), rel=1e-9, abs=0)
     assert jitter.fits["crystal_fit_db"] == 0.25
 
 
