@@ -491,12 +491,12 @@ def test_assemble_gives_each_flat_source_its_closed_form_share():
     jitter = noise.assemble("tt", noise.grid(), **inputs)
     loop, oscillator, edges = inputs["loop"], inputs["oscillator"], inputs["edges"]
 
-    # Integrals over the band of |H|^2 and of |1 - H|^2 / f^2
+    # Integrate |H|^2 and |1 - H|^2 / f^2 over the band
     low, high = noise.BAND
     arc = math.atan(high / CROSSOVER) - math.atan(low / CROSSOVER)
     passed, rising = CROSSOVER * arc, arc / CROSSOVER
 
-    # Timing density at the output per unit of frequency density at the oscillator, times f^2
+    # Convert frequency noise at the oscillator to timing at the output
     per_hertz = 1 / (2 * math.pi * loop.f_target) ** 2
     per_rate = per_hertz / (2 * math.pi) ** 2
     per_volt = loop.kvco(0.9) ** 2 * per_hertz
@@ -510,7 +510,7 @@ def test_assemble_gives_each_flat_source_its_closed_form_share():
                "pump": (duty * white["pump"] / (loop.icp(0.9) * loop.f_ref) ** 2 * passed
                         + white["idle"] * per_volt * rising)}
 
-    # Edges at the pin at 1.2 GHz and through the loop at the reference rate
+    # Add the edges at the pin and through the loop
     blocks = {"divider": 0.0, "buffer": 0.0, "receiver": 0.0}
     for node in edges["i"]:
         blocks[noise.edge_block(node.edge.node)] += 2 * edge_variance(node) / noise.F_OUT * (high - low)
@@ -536,7 +536,7 @@ def test_assemble_states_the_oscillator_at_its_own_frequency():
     jitter = noise.assemble("tt", f, **inputs)
     tank = inputs["tank_rate"]
 
-    # Free-running phase noise at 1 MHz, from the output spectrum with the loop taken out
+    # Read the free-running phase noise at 1 MHz
     shaping = noise.Shaping(inputs["loop"], 0.9, f)
     free = noise.phase_noise_dbc(jitter.spectra["osc"] / shaping.high, carrier=2.4e9)
     at = int(np.argmin(np.abs(f - 1e6)))
@@ -545,13 +545,13 @@ def test_assemble_states_the_oscillator_at_its_own_frequency():
     assert jitter.fits["osc_free_dbc_1mhz"] == pytest.approx(10 * math.log10(tank / (2 * math.pi * 1e6) ** 2 / 2),
                                                              abs=1e-9)
 
-    # White voltage at vctrl that moves the phase as the tank does
+    # Match a white gate source to the tank
     white = (1e-9 * jitter.fits["osc_white_nv"]) ** 2
     inputs["drive"]["gate"] = (f, np.full(f.size, white))
     matched = noise.assemble("tt", f, **inputs)
     assert matched.shares["gate"] / matched.shares["osc"] == pytest.approx(1, rel=1e-9)
 
-    # Figures passed through
+    # Check the figures passed through
     assert jitter.fits["pump_duty_pct"] == pytest.approx(5.0, rel=1e-12)
     assert jitter.fits["tail_mhz_per_ma"] == pytest.approx(-94.0, rel=1e-12)
     assert jitter.fits["osc_isf_peak_rad_per_pc"] == pytest.approx(
