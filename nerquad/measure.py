@@ -1,5 +1,7 @@
 """Waveform measurements of the benches."""
 
+import dataclasses
+
 import numpy as np
 
 
@@ -221,26 +223,40 @@ def worst(values, key=abs):
     return max(values, key=key)
 
 
-def _step_record(times, errors, step, tail):
+def _cycles(times, errors, least):
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.ndim != 1 or times.shape != errors.shape:
         raise MeasurementError("times and errors must be equal one-dimensional arrays")
-    if errors.size < tail + 1:
-        raise MeasurementError(f"a step response needs more than {tail} cycles, not {errors.size}")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors)) and np.isfinite(step)):
+    if errors.size < least:
+        raise MeasurementError(f"a step response needs {least} or more cycles, not {errors.size}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
         raise MeasurementError("the step response holds values that are not finite")
     if np.any(np.diff(times) <= 0):
         raise MeasurementError("times must rise strictly")
+    return times, errors
+
+
+def _step_record(times, errors, step, tail):
+    times, errors = _cycles(times, errors, tail + 1)
+    if not np.isfinite(step):
+        raise MeasurementError("the step is not finite")
     final = float(np.mean(errors[-tail:]))
     if abs(step - final) == 0:
         raise MeasurementError("the step equals the settled error")
     return times, errors, final
 
 
-def settling_time(times, errors, step, tail=20, band=0.1):
-    """Last time the error lies more than band times the step from the mean of its last tail cycles."""
-    times, errors, final = _step_record(times, errors, step, tail)
+def settling_time(times, errors, step, tail=20, band=0.1, final=None):
+    """Last time the error lies more than band times the step from its final value.
+
+    The final value is the mean of the last tail cycles unless it is given.
+    """
+    times, errors, mean = _step_record(times, errors, step, tail)
+    if final is None:
+        final = mean
+    elif not np.isfinite(final):
+        raise MeasurementError("the final value is not finite")
     outside = np.nonzero(np.abs(errors - final) > band * abs(step))[0]
     return float(times[outside[-1]]) if outside.size else float(times[0])
 
@@ -251,6 +267,76 @@ def overshoot_pct(errors, step, tail=20):
     _, errors, final = _step_record(np.arange(errors.size), errors, step, tail)
     beyond = -(errors - final) / (step - final)
     return float(max(0.0, 100.0 * np.max(beyond)))
+
+
+def overshoot_past_zero_pct(errors, step):
+    """Largest error past zero on the far side from the step, as a share of the step.
+
+    A type-2 loop ends at zero error less its static offset, so the offset
+    counts in this figure.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("an overshoot needs two or more finite errors")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasurementError("the step must be finite and not zero")
+    beyond = -np.sign(step) * errors
+    return float(max(0.0, 100.0 * np.max(beyond) / abs(step)))
+
+
+@dataclasses.dataclass
+class Settling:
+    """A step response judged for settling.
+
+    final is F and tail A of F + A exp(-(t - t_end)/tau) fitted to the
+    last cycles, t_end the last of them, misfit the largest gap between
+    that curve and those cycles, and spread the largest |error - F| over
+    the held cycles at the end.
+    """
+
+    settled: bool
+    final: float
+    tail: float
+    misfit: float
+    spread: float
+
+
+def tail_fit(times, errors, tau, count=40):
+    """Final value F, what is left of the tail A, and the misfit of F + A exp(-(t - t_end)/tau) over the last
+    count errors.
+
+    tau is held, so the fit is linear in F and A. It is taken from the
+    loop's slowest closed-loop pole, because near its end the tail is too
+    flat for a fit to find tau as well. The misfit is the largest gap
+    between the curve and the errors.
+    """
+    times, errors = _cycles(times, errors, count)
+    if not (np.isfinite(tau) and tau > 0):
+        raise MeasurementError("the tail's time constant must be positive")
+    times, errors = times[-count:], errors[-count:]
+    design = np.column_stack([np.ones(count), np.exp(-(times - times[-1]) / tau)])
+    (final, tail), *_ = np.linalg.lstsq(design, errors, rcond=None)
+    misfit = np.max(np.abs(design @ np.array([final, tail]) - errors))
+    return float(final), float(tail), float(misfit)
+
+
+def settling(times, errors, step, tau, fit=40, held=20, tail_share=0.01, band=0.02):
+    """Judge a step response settled once its last held cycles lie within band of the step from the fitted
+    final value, and the fitted tail and the fit's misfit are both under tail_share of the step (see tail_fit).
+
+    The misfit bound keeps the rule from passing on the flat top of the
+    overshoot, where a curve with a small tail and a wrong final value can
+    hold the last held cycles within the band.
+    """
+    if not 2 <= held <= fit:
+        raise MeasurementError("the held cycles must lie inside the fitted ones")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasurementError("the step must be finite and not zero")
+    final, tail, misfit = tail_fit(times, errors, tau, fit)
+    spread = float(np.max(np.abs(np.asarray(errors, dtype=float)[-held:] - final)))
+    limit = tail_share * abs(step)
+    settled = abs(tail) < limit and misfit < limit and spread <= band * abs(step)
+    return Settling(bool(settled), final, tail, misfit, spread)
 
 
 def cycles_per_period(fast_edges, slow_edges):

@@ -23,7 +23,7 @@ def test_running_loop_gives_its_phase_and_frequency():
           f"from {start * 1e9:.1f} ns")
     assert phase == pytest.approx(expected, abs=1e-15)
     assert abs(ppm) < 1e-3
-    assert start == pytest.approx(taken[0])
+    assert start == pytest.approx(taken[0], abs=1e-18)
 
 
 def test_stalled_divider_fails():
@@ -55,7 +55,39 @@ def test_sign_and_size_of_the_frequency_error():
     for clock, expected in ((clock_fast, 50.0), (clock_slow, -100.0)):
         _, ppm, _ = measure.lock_figures(reference, reference + 3e-12, clock, reference[-1] + 1e-9, 1.2e9)
         print(f"  clock {expected:+.0f} ppm reads {ppm:+.3f} ppm")
-        assert ppm == pytest.approx(expected, rel=1e-3)
+        assert ppm == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_frequency_error_is_taken_over_the_last_cycles_alone():
+    print("  clock 400 ppm fast until 700 ns, then 50 ppm fast through the last 20 cycles")
+    reference = 5e-9 + np.arange(100) * 1e-8
+    change = 700e-9
+    early = np.arange(0, change, 1 / (1.2e9 * (1 + 400e-6)))
+    late = early[-1] + np.arange(1, 400) / (1.2e9 * (1 + 50e-6))
+    clock = np.concatenate([early, late])
+    _, ppm, start = measure.lock_figures(reference, reference + 3e-12, clock, reference[-1] + 1e-9, 1.2e9)
+    print(f"  reads {ppm:+.3f} ppm from {start * 1e9:.0f} ns")
+    assert start > change
+    assert ppm == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("reference_runs", [True, False])
+def test_feedback_that_ends_before_the_stop_fails(reference_runs):
+    period = 1e-8
+    reference = 5e-9 + np.arange(60) * period
+    clock = np.arange(800) / 1.2e9
+
+    # End the feedback 1.7 periods before the stop with every reference edge before the stop still paired
+    if reference_runs:
+        feedback = (reference - 0.35 * period)[:-1]
+        print("  feedback 3.5 ns ahead of the reference ends 1.7 periods before the stop, the reference runs on")
+    else:
+        reference = reference[:-2]
+        feedback = reference + 12e-12
+        print("  feedback and reference both end 1.7 periods before the stop, the clock runs on")
+    stop = feedback[-1] + 1.7 * period
+    with pytest.raises(MeasurementError, match="feedback stops"):
+        measure.lock_figures(reference[reference <= stop], feedback, clock, stop, 1.2e9)
 
 
 def test_largest_error_is_found_in_either_order():
@@ -66,7 +98,7 @@ def test_largest_error_is_found_in_either_order():
         errors[where] = large
         phase, _, _ = measure.lock_figures(reference, reference + errors, clock, reference[-1] + 1e-9, 1.2e9)
         print(f"  {small * 1e12:+.0f} ps with {large * 1e12:+.0f} ps at edge {where}: largest {phase * 1e12:.1f} ps")
-        assert phase == pytest.approx(9e-12)
+        assert phase == pytest.approx(9e-12, abs=1e-18)
 
 
 @pytest.mark.parametrize("damage", ["empty clock", "nan reference", "unsorted feedback", "too few edges"])

@@ -41,7 +41,7 @@ def test_falling_edges_lie_half_a_period_from_rising_ones():
 def test_edges_interpolate_between_samples():
     print("interpolated crossing of a ramp between two samples")
     edges = measure.edge_times([0.0, 1.0, 2.0], [0.0, 0.0, 1.0], 0.25)
-    assert edges == pytest.approx([1.25])
+    assert edges == pytest.approx([1.25], abs=1e-12)
 
 
 def test_edges_before_start_are_dropped():
@@ -73,15 +73,15 @@ def test_frequency_of_a_square_wave():
     print("frequency of a 2.4 GHz square wave")
     time, value = square(2.4e9, 10e-9, delay=0.01e-9, points_per_cycle=1000)
     edges = measure.edge_times(time, value, 0.9, "rise")
-    assert measure.frequency(edges) == pytest.approx(2.4e9, rel=1e-6)
+    assert measure.frequency(edges) == pytest.approx(2.4e9, rel=1e-6, abs=0)
 
 
 def test_frequency_error_in_ppm_has_the_right_sign():
     print("a clock 100 ppm fast reads +100 ppm")
     edges = np.arange(50) / (1.2e9 * (1 + 100e-6))
-    assert measure.frequency_error_ppm(edges, 1.2e9) == pytest.approx(100.0, rel=1e-6)
+    assert measure.frequency_error_ppm(edges, 1.2e9) == pytest.approx(100.0, rel=1e-6, abs=0)
     slow = np.arange(50) / (1.2e9 * (1 - 50e-6))
-    assert measure.frequency_error_ppm(slow, 1.2e9) == pytest.approx(-50.0, rel=1e-6)
+    assert measure.frequency_error_ppm(slow, 1.2e9) == pytest.approx(-50.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edges", [[], [1.0], [1.0, 0.5]])
@@ -97,9 +97,9 @@ def test_phase_error_is_positive_when_feedback_lags():
     reference = np.arange(10) * 10e-9
     feedback = reference + 120e-12
     errors = measure.phase_error_per_cycle(reference, feedback)
-    assert errors == pytest.approx(np.full(10, 120e-12))
+    assert errors == pytest.approx(np.full(10, 120e-12), abs=1e-18)
     leading = measure.phase_error_per_cycle(reference, reference - 80e-12)
-    assert leading == pytest.approx(np.full(10, -80e-12))
+    assert leading == pytest.approx(np.full(10, -80e-12), abs=1e-18)
 
 
 def test_phase_error_pairs_each_reference_with_its_nearest_feedback_edge():
@@ -114,7 +114,7 @@ def test_paired_errors_skip_reference_edges_without_a_partner():
     reference = np.arange(4) * 10e-9
     feedback = np.array([15.1e-9, 20.1e-9, 30.05e-9])
     times, errors = measure.paired_phase_errors(reference, feedback)
-    assert times == pytest.approx([20e-9, 30e-9])
+    assert times == pytest.approx([20e-9, 30e-9], abs=1e-18)
     assert errors == pytest.approx([0.1e-9, 0.05e-9], abs=1e-15)
 
 
@@ -198,8 +198,8 @@ def test_tone_amplitude_of_a_known_sine_with_offset():
     print("10 mV at 100 MHz on a 0.9 V level")
     time = np.linspace(0.0, 200e-9, 20001)
     value = 0.9 + 0.010 * np.sin(2 * np.pi * 100e6 * time + 0.3) + 0.004 * np.sin(2 * np.pi * 200e6 * time)
-    assert measure.tone_amplitude(time, value, 100e6) == pytest.approx(0.010, rel=1e-3)
-    assert measure.tone_amplitude(time, value, 200e6) == pytest.approx(0.004, rel=1e-3)
+    assert measure.tone_amplitude(time, value, 100e6) == pytest.approx(0.010, rel=1e-3, abs=0)
+    assert measure.tone_amplitude(time, value, 200e6) == pytest.approx(0.004, rel=1e-3, abs=0)
 
 
 def test_tone_amplitude_refuses_a_record_shorter_than_a_period():
@@ -265,7 +265,7 @@ def test_phasor_gives_amplitude_and_phase_of_a_cosine():
     time = np.linspace(0.0, 5e-9, 6001)
     value = 0.9 + 0.3 * np.cos(2 * np.pi * 2.4e9 * time + np.radians(40))
     result = measure.phasor(time, value, 2.4e9)
-    assert abs(result) == pytest.approx(0.3, rel=1e-3)
+    assert abs(result) == pytest.approx(0.3, rel=1e-3, abs=0)
     assert np.degrees(np.angle(result)) == pytest.approx(40.0, abs=0.1)
     lagging = measure.phasor(time, 0.3 * np.cos(2 * np.pi * 2.4e9 * time - np.radians(40)), 2.4e9)
     assert np.degrees(np.angle(lagging)) == pytest.approx(-40.0, abs=0.1)
@@ -305,8 +305,8 @@ def test_stored_energy_of_a_capacitor_and_its_sign_for_an_inductor():
     omega = 2 * np.pi * 2.4e9
     voltage = 0.5 * np.exp(1j * 0.3)
     current = 1j * omega * 1e-12 * voltage
-    assert measure.stored_energy(voltage, current, 2.4e9) == pytest.approx(1e-12 * 0.25, rel=1e-9)
-    assert measure.stored_energy(voltage, -current, 2.4e9) == pytest.approx(-1e-12 * 0.25, rel=1e-9)
+    assert measure.stored_energy(voltage, current, 2.4e9) == pytest.approx(1e-12 * 0.25, rel=1e-9, abs=0)
+    assert measure.stored_energy(voltage, -current, 2.4e9) == pytest.approx(-1e-12 * 0.25, rel=1e-9, abs=0)
 
 
 # Settling and overshoot of a phase step
@@ -322,15 +322,15 @@ def test_settling_time_of_a_known_decay():
     times = np.arange(100) * 10e-9
     errors = 300e-12 * np.exp(-times / 100e-9)
     settled = measure.settling_time(times, errors, 300e-12)
-    assert settled == pytest.approx(230e-9)
-    assert measure.settling_time(times, -errors, -300e-12) == pytest.approx(230e-9)
-    assert measure.settling_time(times, errors, 300e-12, band=0.2) == pytest.approx(160e-9)
+    assert settled == pytest.approx(230e-9, abs=1e-15)
+    assert measure.settling_time(times, -errors, -300e-12) == pytest.approx(230e-9, abs=1e-15)
+    assert measure.settling_time(times, errors, 300e-12, band=0.2) == pytest.approx(160e-9, abs=1e-15)
 
 
 def test_settling_time_measures_about_the_settled_value_not_zero():
     times = np.arange(100) * 10e-9
     errors = 25e-12 + 300e-12 * np.exp(-times / 100e-9)
-    assert measure.settling_time(times, errors, errors[0]) == pytest.approx(220e-9)
+    assert measure.settling_time(times, errors, errors[0]) == pytest.approx(220e-9, abs=1e-15)
 
 
 def test_settling_time_sees_a_late_disturbance():
@@ -338,7 +338,7 @@ def test_settling_time_sees_a_late_disturbance():
     times = np.arange(100) * 10e-9
     errors = 300e-12 * np.exp(-times / 100e-9)
     errors[70] += 40e-12
-    assert measure.settling_time(times, errors, 300e-12) == pytest.approx(700e-9)
+    assert measure.settling_time(times, errors, 300e-12) == pytest.approx(700e-9, abs=1e-15)
 
 
 def test_overshoot_of_a_known_ringing_step():
@@ -356,6 +356,113 @@ def test_overshoot_of_a_damped_cosine():
     peak = np.exp(-ratio * (np.pi - np.arctan(ratio))) / np.sqrt(1 + ratio ** 2)
     assert peak == pytest.approx(0.470, abs=0.001)
     assert measure.overshoot_pct(errors, errors[0]) == pytest.approx(100 * peak, rel=0.01)
+
+
+def test_settling_time_about_a_given_final_value():
+    print("a tail still 40 ps above its end, measured about the end and about the window's mean")
+    times = np.arange(40) * 10e-9
+    errors = 12e-12 + 40e-12 * np.exp(-(times - times[-1]) / 0.78e-6)
+    errors[0] = -300e-12
+    about_end = measure.settling_time(times, errors, -300e-12, band=0.1, final=12e-12)
+    about_mean = measure.settling_time(times, errors, -300e-12, band=0.1)
+    assert about_end == pytest.approx(times[-1], abs=1e-15)
+    assert about_mean == pytest.approx(times[0], abs=1e-15)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(times, errors, -300e-12, final=np.nan)
+
+
+def test_overshoot_past_zero_counts_the_static_offset():
+    print("a step of -300 ps that peaks at +45 ps and settles at +15 ps overshoots 15% past zero")
+    errors = np.concatenate([[-300e-12, -120e-12, 20e-12, 45e-12, 30e-12], np.full(30, 15e-12)])
+    assert measure.overshoot_past_zero_pct(errors, -300e-12) == pytest.approx(15.0, abs=1e-9)
+    assert measure.overshoot_past_zero_pct(-errors, 300e-12) == pytest.approx(15.0, abs=1e-9)
+    assert measure.overshoot_past_zero_pct(np.minimum(errors, -1e-12), -300e-12) == 0.0
+    with pytest.raises(MeasurementError):
+        measure.overshoot_past_zero_pct(errors, 0.0)
+
+
+# Final value from the tail
+
+def decaying_tail(stop, final=10e-12, tail_at_500=30e-12, tau=0.78e-6, step=-300e-12):
+    """Errors of one reference cycle each from the step to stop, on a single tail that holds tail_at_500 at 500 ns."""
+    times = np.arange(0, stop + 1e-12, 10e-9)
+    errors = final + tail_at_500 * np.exp(-(times - 500e-9) / tau)
+    errors[0] = step
+    return times, errors
+
+
+def test_tail_fit_recovers_a_known_final_value_and_tail():
+    times, errors = decaying_tail(500e-9)
+    final, tail, misfit = measure.tail_fit(times, errors, 0.78e-6)
+    print(f"  final {final * 1e12:.4f} ps, tail {tail * 1e12:.4f} ps at the last cycle, misfit {misfit * 1e15:.4f} fs")
+    assert final == pytest.approx(10e-12, abs=1e-18)
+    assert tail == pytest.approx(30e-12, abs=1e-18)
+    assert misfit < 1e-18
+
+
+def test_a_flat_tail_passes_the_window_mean_and_fails_the_fit():
+    print("stop at 500 ns with 30 ps of a 300 ps step still to go on a 0.78 us tail")
+    times, errors = decaying_tail(500e-9)
+    step = errors[0]
+
+    # Check the mean of the last 20 cycles, which the tail's flatness fools
+    mean_rule = measure.settling_time(times, errors, step, tail=20, band=0.02)
+    print(f"  mean rule: last outside 2% at {mean_rule * 1e9:.0f} ns, before the last 20 cycles from "
+          f"{times[-20] * 1e9:.0f} ns")
+    assert mean_rule < times[-20]
+
+    # Check the fit, which sees the tail
+    judged = measure.settling(times, errors, step, 0.78e-6)
+    print(f"  fit rule: final {judged.final * 1e12:.2f} ps, tail {judged.tail * 1e12:.2f} ps, "
+          f"spread {judged.spread * 1e12:.2f} ps, settled {judged.settled}")
+    assert not judged.settled
+    assert judged.tail == pytest.approx(30e-12, abs=1e-15)
+
+    # Run on until the tail has gone
+    times, errors = decaying_tail(3.5e-6)
+    judged = measure.settling(times, errors, step, 0.78e-6)
+    print(f"  at 3.5 us: final {judged.final * 1e12:.3f} ps, tail {judged.tail * 1e12:.3f} ps, settled {judged.settled}")
+    assert judged.settled
+    assert judged.final == pytest.approx(10e-12, abs=1e-18)
+
+
+def test_the_fit_rule_needs_both_a_small_tail_and_a_quiet_window():
+    times = np.arange(60) * 10e-9
+    step = -300e-12
+    quiet = np.full(60, 8e-12)
+    quiet[0] = step
+    assert measure.settling(times, quiet, step, 0.3e-6).settled
+
+    # Check a window that holds one cycle 7 ps off, past 2% of the step
+    noisy = quiet.copy()
+    noisy[-5] += 7e-12
+    judged = measure.settling(times, noisy, step, 0.3e-6)
+    print(f"  one cycle 7 ps off: spread {judged.spread * 1e12:.2f} ps, tail {judged.tail * 1e12:.2f} ps")
+    assert not judged.settled
+    assert abs(judged.tail) < 0.01 * abs(step)
+
+
+def test_the_fit_rule_does_not_pass_on_the_flat_top_of_an_overshoot():
+    print("the last 40 cycles hold the top of a slow overshoot, 6 ps high, peaking 20 cycles before the end")
+    times = np.arange(64) * 10e-9
+    step = -300e-12
+    errors = np.where(times > 0, (30 + 6 * np.cos(np.pi * (np.arange(64) - 44) / 40)) * 1e-12, step)
+    judged = measure.settling(times, errors, step, 0.476e-6)
+    print(f"  final {judged.final * 1e12:.2f} ps, tail {judged.tail * 1e12:+.2f} ps, misfit {judged.misfit * 1e12:.2f} ps, "
+          f"spread {judged.spread * 1e12:.2f} ps, settled {judged.settled}")
+
+    # Check that tail and spread alone would pass, and that the misfit stops it
+    assert abs(judged.tail) < 0.01 * abs(step) and judged.spread <= 0.02 * abs(step)
+    assert judged.misfit > 0.01 * abs(step)
+    assert not judged.settled
+
+
+@pytest.mark.parametrize("tau, fit, held", [(0.0, 40, 20), (np.nan, 40, 20), (0.3e-6, 40, 41), (0.3e-6, 80, 20)])
+def test_the_fit_rule_refuses_bad_settings_or_short_records(tau, fit, held):
+    times = np.arange(60) * 10e-9
+    errors = np.full(60, 8e-12)
+    with pytest.raises(MeasurementError):
+        measure.settling(times, errors, -300e-12, tau, fit, held)
 
 
 @pytest.mark.parametrize("times, errors", [
