@@ -1,5 +1,6 @@
 """Loop bench: the whole transistor deck against the model."""
 
+import dataclasses
 import json
 import pathlib
 import subprocess
@@ -24,13 +25,16 @@ OFFSET = 300e-12
 F_REF = 100e6
 F_CLOCK = 1.2e9
 TAIL_CYCLES = 20
-# The error settles within 10% of the step by 170 to 210 ns and then decays on the R1-C1 zero's slow tail
-# toward the detector's skew, as the model does once it carries the pulsed pump and the skew. The first
-# check comes once the settling time and the 25 cycles after it can have passed.
-FIRST_CHECK = 500e-9
-CHECK_EVERY = 50e-9
-SETTLED_CYCLES = TAIL_CYCLES + 5
-STOP_LONGEST = 1.2e-6
+FIT_CYCLES = 40
+TAIL_SHARE = 0.01
+SETTLED_SHARE = 0.02
+SETTLE_SHARE = 0.1
+# The run stops once the tail fitted with the model's slowest pole and the fit's misfit are under 1% of the
+# step and the last 20 cycles lie within 2% of the fitted final value. Checks start 10 cycles before the
+# model meets that rule, and the cap lies 25 cycles past the model's settling time.
+CHECK_LEAD = 10 / F_REF
+CHECK_EVERY = 20e-9
+CAP_CYCLES = 25
 STATE = ("v(xpll.xlf.c1top)", "v(xpll.vpump)", "v(xpll.vctrl)")
 SAVED = ("v(xpll.ref)", "v(xpll.fb)", "v(clk_i)", "i(vsup)") + STATE
 
@@ -131,14 +135,51 @@ def place_reference(corner, folder, band, v_lock):
     return tref, f_held, v_held
 
 
-def settled(corner, table, stop):
-    """True once the phase error has stayed within 10% of the step for SETTLED_CYCLES before stop."""
+def judge(corner, table, stop, tau):
+    """The stopping rule on the run up to stop (see measure.settling), or None while the record cannot give it."""
+    level = corner.vdd / 2
+    reference = _edges(table, "v(xpll.ref)", level)
+    feedback = _edges(table, "v(xpll.fb)", level)
     try:
-        reference, _, errors, _, _, _ = lock_figures(corner, table, stop)
-        _, settle = characterise.step_figures(reference - reference[0], errors, errors[0])
+        times, errors = measure.paired_phase_errors(reference[reference <= stop - 0.5 / F_REF], feedback)
+        return measure.settling(times, errors, errors[0], tau, FIT_CYCLES, TAIL_CYCLES, TAIL_SHARE, SETTLED_SHARE)
     except measure.MeasurementError:
-        return False
-    return bool(settle <= stop - reference[0] - SETTLED_CYCLES / F_REF)
+        return None
+
+
+@dataclasses.dataclass
+class Plan:
+    """What the model expects of the transistor run, started as the run starts.
+
+    Times count from the first reference edge. settle is the model's
+    settling time, the later of its last time outside 2% of the step and
+    the start of the 20 cycles over which its own record first meets the
+    stopping rule, and cap is settle plus CAP_CYCLES.
+    """
+
+    tau: float
+    final: float
+    settle_2pct: float
+    stop: float
+    settle: float
+    cap: float
+
+
+def plan(loop, v_start):
+    """Run the model from the start that the transistor run takes and find where the stopping rule passes."""
+    tau = model.slowest_time_constant(loop, v_start)
+    final, settle_2pct, times, errors = model.settled_step(loop, v_start, OFFSET, SETTLED_SHARE)
+    stop = None
+    for count in range(FIT_CYCLES, times.size + 1):
+        judged = measure.settling(times[:count], errors[:count], errors[0], tau, FIT_CYCLES, TAIL_CYCLES,
+                                  TAIL_SHARE, SETTLED_SHARE)
+        if judged.settled:
+            stop = float(times[count - 1])
+            break
+    if stop is None:
+        raise model.ModelError("the model's own step response never meets the stopping rule")
+    settle = max(settle_2pct, stop - TAIL_CYCLES / F_REF)
+    return Plan(tau, final, settle_2pct, stop, settle, settle + CAP_CYCLES / F_REF)
 
 
 class _Session:
@@ -180,38 +221,50 @@ class _Session:
         spice.check_log(self.log_path.read_text(), self.name)
 
 
-def transistor_run(corner, folder, band, v_lock, tref):
-    """The run of the whole deck until its phase error has settled; returns its waveforms and ngspice's CPU seconds.
+def transistor_run(corner, folder, band, v_lock, tref, cap, tau=None, first_check=None):
+    """The run of the whole deck until its phase error has settled or cap is reached.
 
-    ngspice runs in pipe mode and pauses at FIRST_CHECK and every
-    CHECK_EVERY after it, where the waveforms so far are read. The run
-    ends once the error has settled, or at STOP_LONGEST.
+    Returns the waveforms and ngspice's CPU seconds. ngspice runs in pipe
+    mode and pauses at first_check and every CHECK_EVERY after it, where
+    the reference and feedback so far are read and judged with tau (see
+    judge). Without tau the run goes to cap.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop.sp"
-    deck.write_text(with_control(_deck(corner, band, v_lock, tref, STOP_LONGEST), ".control\n.endc"))
-    print(f"ngspice {deck} in pipe mode", flush=True)
+    deck.write_text(with_control(_deck(corner, band, v_lock, tref, cap), ".control\n.endc"))
+    print(f"ngspice {deck} in pipe mode to {cap * 1e9:.0f} ns at most", flush=True)
     saved = " ".join(SAVED)
-    output = folder / "loop_waves.txt"
+    judged_names = " ".join(SAVED[:2])
+    output, check = folder / "loop_waves.txt", folder / "loop_check.txt"
+    pause = min(cap, first_check) if tau is not None and first_check is not None else cap
     before = spice.child_cpu()
     session = _Session(deck, folder, "loop")
     try:
-        session.send(f"save {saved}", f"stop when time > {FIRST_CHECK:.6g}",
-                     f"tran {osc.MAX_STEP:.6g} {STOP_LONGEST:.6g} 0 {osc.MAX_STEP:.6g}")
-        while True:
-            output.unlink(missing_ok=True)
-            session.send(f"wrdata {output.name} {saved}")
+        session.send(f"save {saved}", f"stop when time > {pause:.6g}",
+                     f"tran {osc.MAX_STEP:.6g} {cap:.6g} 0 {osc.MAX_STEP:.6g}")
+        while tau is not None:
+            check.unlink(missing_ok=True)
+            session.send(f"wrdata {check.name} {judged_names}")
             session.wait_for()
-            table = spice.read_table(output)
+            table = spice.read_table(check)
             stop = float(table["time"][-1])
-            if stop >= STOP_LONGEST * (1 - 1e-6) or settled(corner, table, stop):
+            if stop >= cap * (1 - 1e-6):
                 break
-            print(f"not settled at {stop * 1e9:.0f} ns, running on", flush=True)
-            session.send("delete all", f"stop when time > {stop + CHECK_EVERY:.6g}", "resume")
+            judged = judge(corner, table, stop, tau)
+            if judged is not None and judged.settled:
+                break
+            if judged is not None:
+                print(f"not settled at {stop * 1e9:.0f} ns: tail {judged.tail * 1e12:+.2f} ps, misfit "
+                      f"{judged.misfit * 1e12:.2f} ps, last {TAIL_CYCLES} cycles within {judged.spread * 1e12:.2f} ps "
+                      f"of {judged.final * 1e12:+.2f} ps", flush=True)
+            session.send("delete all", f"stop when time > {min(stop + CHECK_EVERY, cap):.6g}", "resume")
+        output.unlink(missing_ok=True)
+        session.send(f"wrdata {output.name} {saved}")
+        session.wait_for()
     finally:
         session.close()
-    return table, spice.child_cpu() - before
+    return spice.read_table(output), spice.child_cpu() - before
 
 
 def model_run(loop, corner, table, start, first_reference, stop):
@@ -258,24 +311,40 @@ def main(bench):
         loop = with_tuning(result.loop, tuning)
         print(f"oscillator {offset / result.loop.f_target * 1e6:+.1f} ppm from the model bench's curve, "
               f"start at {v_start:.4f} V", flush=True)
-        table, ngspice_cpu = transistor_run(corner, folder / "loop", result.band, v_start, tref)
+
+        # Plan the run on the model, counted from the reference source's first edge
+        expected = plan(loop, v_start)
+        print(f"model: slowest pole {expected.tau * 1e9:.0f} ns, settled error {expected.final * 1e12:+.2f} ps, "
+              f"within 2% from {expected.settle_2pct * 1e9:.0f} ns, rule met at {expected.stop * 1e9:.0f} ns, "
+              f"cap {expected.cap * 1e9:.0f} ns", flush=True)
+        first_check = tref + max(expected.stop - CHECK_LEAD, FIT_CYCLES / F_REF)
+        table, ngspice_cpu = transistor_run(corner, folder / "loop", result.band, v_start, tref,
+                                            tref + expected.cap, expected.tau, first_check)
         stop = float(table["time"][-1])
         reference, feedback, errors, lock_phase, ppm, power = lock_figures(corner, table, stop)
+        step = errors[0]
+        judged = measure.settling(reference, errors, step, expected.tau, FIT_CYCLES, TAIL_CYCLES, TAIL_SHARE,
+                                  SETTLED_SHARE)
+        print(f"stopped at {stop * 1e9:.0f} ns: final {judged.final * 1e12:+.2f} ps (model {expected.final * 1e12:+.2f}"
+              f" ps), tail {judged.tail * 1e12:+.2f} ps, misfit {judged.misfit * 1e12:.2f} ps, last {TAIL_CYCLES} "
+              f"cycles within {judged.spread * 1e12:.2f} ps of it", flush=True)
+        if not judged.settled:
+            raise measure.MeasurementError(f"the phase error has not settled by the cap at {stop * 1e9:.0f} ns")
 
         # Compare with the model from the state just before the first feedback edge
         start = feedback[0] - 0.5e-9
         trace, model_cpu = model_run(loop, result.corner, table, start, reference[0], stop)
         model_times = trace.ref_edges + start
-        step = errors[0]
         paired = np.isfinite(trace.phase_error)
         agreement = model.model_error_pct(reference, errors, model_times[paired],
                                           trace.phase_error[paired], step)
-        overshoot, settle = characterise.step_figures(reference - reference[0], errors, step)
-        model_overshoot, model_settle = characterise.step_figures(model_times[paired] - reference[0],
-                                                                  trace.phase_error[paired], step)
-        if settle > stop - reference[0] - TAIL_CYCLES / F_REF:
-            raise measure.MeasurementError(f"the phase error has not settled within 10% of the step "
-                                           f"{TAIL_CYCLES} cycles before the run's end")
+        times = reference - reference[0]
+        overshoot = measure.overshoot_past_zero_pct(errors, step)
+        settle = measure.settling_time(times, errors, step, band=SETTLE_SHARE, final=judged.final)
+        settle_2pct = measure.settling_time(times, errors, step, band=SETTLED_SHARE, final=judged.final)
+        model_overshoot = measure.overshoot_past_zero_pct(trace.phase_error[paired], step)
+        model_settle = measure.settling_time(model_times[paired] - reference[0], trace.phase_error[paired], step,
+                                             band=SETTLE_SHARE, final=expected.final)
     except (spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -289,6 +358,18 @@ def main(bench):
     spice.emit("model_error_pct", agreement)
     spice.emit("model_overshoot_pct", model_overshoot)
     spice.emit("model_settle_ns", model_settle * 1e9)
+
+    # Final value and settling beside the model's
+    spice.emit("final_ps", judged.final * 1e12)
+    spice.emit("model_final_ps", expected.final * 1e12)
+    spice.emit("final_tail_ps", judged.tail * 1e12)
+    spice.emit("final_misfit_ps", judged.misfit * 1e12)
+    spice.emit("final_spread_ps", judged.spread * 1e12)
+    spice.emit("tail_tau_ns", expected.tau * 1e9)
+    spice.emit("settle_2pct_ns", settle_2pct * 1e9)
+    spice.emit("model_settle_2pct_ns", expected.settle_2pct * 1e9)
+    spice.emit("model_stop_ns", expected.stop * 1e9)
+    spice.emit("cap_ns", (tref + expected.cap) * 1e9)
     spice.emit("start_offset_ppm", offset / result.loop.f_target * 1e6)
     spice.emit("start_vctrl_v", v_start)
     spice.emit("run_ns", stop * 1e9)
@@ -302,7 +383,7 @@ def main(bench):
         "v_lock": result.v_lock,
         "v_start": v_start,
         "start_offset_hz": offset,
-        "transistor": {"times": (reference - reference[0]).tolist(), "errors": errors.tolist()},
+        "transistor": {"times": times.tolist(), "errors": errors.tolist()},
         "model": {"times": (model_times[paired] - reference[0]).tolist(),
                   "errors": trace.phase_error[paired].tolist()},
         "vctrl": {"times": (0.5 * (reference[1:] + reference[:-1])).tolist(),
@@ -313,6 +394,10 @@ def main(bench):
         "window": list(corner.window),
         "cpu_s": {"ngspice": ngspice_cpu, "model": model_cpu},
         "run_s": stop,
+        "stop": {"final": judged.final, "model_final": expected.final, "step": step,
+                 "held_from": float(times[-TAIL_CYCLES]), "last": float(times[-1]),
+                 "run_end": stop - reference[0], "cap": tref + expected.cap - reference[0],
+                 "settle": settle, "settle_2pct": settle_2pct},
     }
     (folder / "loop_summary.json").write_text(json.dumps(summary))
     return 0

@@ -1085,6 +1085,40 @@ def phase_step_response(loop, step_s, cycles=200, v_lock=None, lead_cycles=4, ma
     return np.arange(cycles) * period, errors
 
 
+def slowest_time_constant(loop, v_lock):
+    """Time constant of the slowest closed-loop pole, which the tail of a step response decays with."""
+    rates = -np.real(control.poles(loop.closed_loop(v_lock)["error"]))
+    if rates.size == 0 or not np.all(rates > 0):
+        raise ModelError("the closed loop has a pole that does not decay")
+    return float(1.0 / rates.min())
+
+
+def settled_step(loop, v_lock, offset, share=0.02, fb_phase0=0.5, max_step=1e-9):
+    """Settled error and settling time of the loop started as the loop bench starts its transistors.
+
+    Every capacitor starts at v_lock and the reference's first edge comes
+    offset after the first feedback edge. The run lasts 1 us and twelve
+    time constants of the slowest pole, which leaves less than 1e-5 of the
+    tail, and the mean of its last 20 cycles is the settled error. The
+    settling time, counted from the first reference edge, is the last time
+    the error lies more than share of the offset from that value. Returns
+    (settled error, settling time, times from the first reference edge,
+    errors).
+    """
+    first_feedback = (1.0 - fb_phase0) * loop.n_div / loop.tuning.frequency(v_lock)
+    stop = 1e-6 + 12 * slowest_time_constant(loop, v_lock)
+    trace = simulate(loop, stop, vctrl0=v_lock, ref_first_edge=first_feedback + offset, fb_phase0=fb_phase0,
+                     max_step=max_step)
+    paired = np.isfinite(trace.phase_error)
+    if not paired[0] or np.count_nonzero(paired) < 40:
+        raise ModelError("the model's step run lost its feedback edges")
+    times, errors = trace.ref_edges[paired] - trace.ref_edges[0], trace.phase_error[paired]
+    final = float(np.mean(errors[-20:]))
+    outside = np.nonzero(np.abs(errors - final) > share * abs(offset))[0]
+    settle = float(times[outside[-1]]) if outside.size else 0.0
+    return final, settle, times, errors
+
+
 def _record(times, errors, name):
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)

@@ -46,20 +46,28 @@ def lock(summary, path):
 
 def step(summary, path):
     figure, axes = _figure()
+    stop = summary["stop"]
     for name, style in (("transistor", "o"), ("model", "-")):
         record = summary[name]
         axes.plot([t * 1e9 for t in record["times"]], [e * 1e12 for e in record["errors"]],
                   style, markersize=2.5, label=f"{name}s" if name == "transistor" else "event-driven model")
 
-    # Mark the settling band, 10% of the step about the mean of the last 20 cycles
-    errors = summary["transistor"]["errors"]
-    final = sum(errors[-20:]) / 20 * 1e12
-    band = 0.1 * abs(errors[0]) * 1e12
-    axes.axhspan(final - band, final + band, color="0.85", zorder=0, label="settling band")
+    # Mark the final value and the settling bands about it
+    final, step_size = stop["final"] * 1e12, abs(stop["step"]) * 1e12
+    axes.axhspan(final - 0.1 * step_size, final + 0.1 * step_size, color="0.9", zorder=0, label="10% of the step")
+    axes.axhspan(final - 0.02 * step_size, final + 0.02 * step_size, color="0.75", zorder=0, label="2% of the step")
+    axes.axhline(final, color="k", linewidth=0.8, linestyle="--", label=f"final value {final:+.1f} ps")
+
+    # Mark the cycles of the lock figures, where the run stopped and its cap
+    axes.axvspan(stop["held_from"] * 1e9, stop["last"] * 1e9, color="tab:green", alpha=0.2, zorder=0,
+                 label="last 20 cycles")
+    axes.axvline(stop["run_end"] * 1e9, color="tab:green", linewidth=1.2, label=f"stop, {stop['run_end'] * 1e9:.0f} ns")
+    axes.axvline(stop["cap"] * 1e9, color="tab:red", linewidth=1.0, linestyle=":", label=f"cap, {stop['cap'] * 1e9:.0f} ns")
+    axes.set_xlim(0, max(stop["run_end"], stop["cap"]) * 1e9 + 20)
     axes.set_xlabel("time from the first reference edge (ns)")
     axes.set_ylabel("phase error at the PFD (ps)")
     axes.set_title(f"Phase-step response, schematic and model, {summary['corner']}")
-    axes.legend()
+    axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -80,7 +80,7 @@ def test_held_frequency_reads_twice_the_clock_and_the_mean_control():
     table = {"time": time, "v(clk_i)": clock, "v(xpll.vctrl)": 1.0 + 1e-3 * np.sin(2 * np.pi * time / period)}
     f_held, v_held = loop.held_frequency(table, 0.9, 28e-9)
     print(f"  {f_held / 1e9:.6f} GHz at {v_held:.5f} V")
-    assert f_held == pytest.approx(2 * 1.2003e9, rel=1e-5)
+    assert f_held == pytest.approx(2 * 1.2003e9, rel=1e-5, abs=0)
     assert v_held == pytest.approx(1.0, abs=2e-4)
 
 
@@ -96,10 +96,10 @@ def test_start_tuning_moves_the_curve_onto_the_held_oscillator():
     tuning = model.Tuning([0.4, 0.9, 1.4], [2.37e9, 2.40e9, 2.43e9])
     moved, v_start, offset = loop.start_tuning(tuning, 2.4005e9, 0.9, 2.4e9)
     print(f"  offset {offset / 1e6:+.3f} MHz, start at {v_start:.5f} V")
-    assert offset == pytest.approx(0.5e6, rel=1e-9)
-    assert moved.frequency(v_start) == pytest.approx(2.4e9, rel=1e-12)
+    assert offset == pytest.approx(0.5e6, rel=1e-9, abs=0)
+    assert moved.frequency(v_start) == pytest.approx(2.4e9, rel=1e-12, abs=0)
     assert v_start == pytest.approx(0.9 - 0.5e6 / 60e6, abs=1e-6)
-    assert moved.slope(0.9) == pytest.approx(tuning.slope(0.9))
+    assert moved.slope(0.9) == pytest.approx(tuning.slope(0.9), rel=1e-12, abs=0)
 
 
 def test_start_tuning_refuses_an_oscillator_far_from_the_curve():
@@ -120,35 +120,80 @@ def square(time, edges, high, level=1.8, edge=30e-12):
     return level * wave
 
 
-def ringing_table(stop, settle_cycle):
-    """Reference, feedback and clk_i of a loop whose 300 ps error rings down inside 10% at settle_cycle."""
+def step_table(stop, errors_of, clock=True):
+    """Reference and feedback, and clk_i unless clock is False, of a loop whose error is errors_of(time from the
+    first reference edge)."""
     period = 1e-8
     reference = 5e-9 + np.arange(int(stop / period) + 1) * period
-    cycles = np.arange(reference.size)
-    errors = -300e-12 * np.cos(cycles * 0.5) * np.where(cycles < settle_cycle, 1.0, 0.05)
-    feedback = reference + errors
-    clock = np.concatenate([edge + np.arange(12) * period / 12 for edge in feedback])
-    time = np.arange(0, stop, 5e-12)
-    table = {"time": time, "v(xpll.ref)": square(time, reference, 5e-9), "v(xpll.fb)": square(time, feedback, 5e-9),
-             "v(clk_i)": square(time, clock, period / 24), "i(vsup)": np.full(time.size, -5e-3)}
+    feedback = reference + errors_of(reference - reference[0])
+    time = np.arange(0, stop, 5e-12 if clock else 20e-12)
+    table = {"time": time, "v(xpll.ref)": square(time, reference, 5e-9), "v(xpll.fb)": square(time, feedback, 5e-9)}
+    if clock:
+        edges = np.concatenate([edge + np.arange(12) * period / 12 for edge in feedback])
+        table.update({"v(clk_i)": square(time, edges, period / 24), "i(vsup)": np.full(time.size, -5e-3)})
     return table
 
 
-@pytest.mark.parametrize("settle_cycle, stop, expected", [(15, 500e-9, True), (15, 390e-9, False),
-                                                          (35, 500e-9, False), (35, 700e-9, True)])
-def test_settled_waits_for_the_tail_inside_the_band(settle_cycle, stop, expected):
+def flat_tail(times, final=10e-12, tail_at_500=30e-12, tau=0.78e-6):
+    """-300 ps at the first edge, then a single tail that holds tail_at_500 at 500 ns."""
+    return np.where(times > 0, final + tail_at_500 * np.exp(-(times - 500e-9) / tau), -300e-12)
+
+
+@pytest.mark.parametrize("stop, expected", [(505e-9, False), (3.5e-6, True)])
+def test_judge_waits_for_the_tail_that_a_window_mean_misses(stop, expected):
     corner = types.SimpleNamespace(vdd=1.8)
-    table = ringing_table(stop, settle_cycle)
-    answer = loop.settled(corner, table, float(table["time"][-1]))
-    print(f"  error inside 10% from cycle {settle_cycle}, run to {stop * 1e9:.0f} ns: settled {answer}")
-    assert answer is expected
+    table = step_table(stop, flat_tail, clock=not expected)
+    end = float(table["time"][-1])
+    judged = loop.judge(corner, table, end, 0.78e-6)
+    print(f"  run to {end * 1e9:.0f} ns: final {judged.final * 1e12:+.2f} ps, tail {judged.tail * 1e12:+.2f} ps, "
+          f"spread {judged.spread * 1e12:.2f} ps, settled {judged.settled}")
+    assert judged.settled is expected
+    if not expected:
+        assert judged.tail == pytest.approx(30e-12, abs=0.5e-12)
+
+        # Check that the last 20 cycles pass the old rule, 2% of the step about their own mean
+        _, _, errors, _, _, _ = loop.lock_figures(corner, table, end)
+        assert np.max(np.abs(errors[-20:] - np.mean(errors[-20:]))) <= 0.02 * 300e-12
+    else:
+        assert judged.final == pytest.approx(10e-12, abs=0.05e-12)
 
 
-def test_settled_refuses_a_table_without_the_clocks():
-    table = ringing_table(500e-9, 15)
-    del table["v(clk_i)"]
+def test_judge_gives_nothing_on_a_record_too_short_to_fit():
+    table = step_table(200e-9, flat_tail)
+    assert loop.judge(types.SimpleNamespace(vdd=1.8), table, float(table["time"][-1]), 0.78e-6) is None
+
+
+def test_judge_refuses_a_table_without_the_feedback():
+    table = step_table(500e-9, flat_tail)
+    del table["v(xpll.fb)"]
     with pytest.raises(KeyError):
-        loop.settled(types.SimpleNamespace(vdd=1.8), table, float(table["time"][-1]))
+        loop.judge(types.SimpleNamespace(vdd=1.8), table, float(table["time"][-1]), 0.78e-6)
+
+
+def test_plan_caps_the_run_past_the_model_meeting_the_rule():
+    from test_model import nominal_loop
+    from nerquad import measure
+
+    loop_model = nominal_loop()
+    v_lock = loop_model.lock_point()
+    expected = loop.plan(loop_model, v_lock)
+    print(f"  slowest pole {expected.tau * 1e9:.0f} ns, final {expected.final * 1e12:+.3f} ps, within 2% from "
+          f"{expected.settle_2pct * 1e9:.0f} ns, rule met at {expected.stop * 1e9:.0f} ns, cap {expected.cap * 1e9:.0f} ns")
+    assert expected.settle >= expected.settle_2pct
+    assert expected.settle >= expected.stop - loop.TAIL_CYCLES / loop.F_REF - 1e-15
+    assert expected.cap == pytest.approx(expected.settle + loop.CAP_CYCLES / loop.F_REF, abs=1e-15)
+
+    # Check the rule on the model's record: not met one cycle before the planned stop, met at it
+    _, _, times, errors = model_record(loop_model, v_lock)
+    count = int(np.searchsorted(times, expected.stop)) + 1
+    settings = (loop.FIT_CYCLES, loop.TAIL_CYCLES, loop.TAIL_SHARE, loop.SETTLED_SHARE)
+    assert measure.settling(times[:count], errors[:count], errors[0], expected.tau, *settings).settled
+    assert not measure.settling(times[:count - 1], errors[:count - 1], errors[0], expected.tau, *settings).settled
+
+
+def model_record(loop_model, v_lock):
+    from nerquad import model
+    return model.settled_step(loop_model, v_lock, loop.OFFSET, loop.SETTLED_SHARE)
 
 
 def test_pipe_session_pauses_and_resumes_a_known_rc_charge(tmp_path):
