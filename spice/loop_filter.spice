@@ -1,26 +1,26 @@
 * Nerquad loop filter
 
-* Values set on the whole loaded network for the measured gain of 72 MHz/V at lock and Icp of
-* 410 to 640 uA over the corners: R1 four res_high_po units (8.1 kOhm at tt), C1 73 pF,
-* C2 0.3 pF, R3 6.4 kOhm, C3 0.3 pF. The pump's output adds about 1.4 pF to C2 and the
-* oscillator's input about 0.4 pF to C3. The model gives 1.5 to 2.0 MHz and at least 60 deg over
-* the lock range at tt, ss_hot and ff_cold.
-.subckt loop_filter vdd vss vpump vctrl vpark cal c1_units=36 c2_side=12 r3_length=17.3 c3_side=12
+.subckt loop_filter vdd vss vpump vctrl vpark cal c1_units=30 c2_side=12 r3_length=17.3 c3_side=12
 
-* R1, four units of w = 1, l = 5 in series
+* R1, four units of w = 1, l = 5 in series (8.0 kOhm at tt)
+* four units put the crossover near 1.8 MHz with the measured 72.5 MHz/V and 485 uA at tt
 * keep exactly this unit, because the bias block sets Icp with the same unit and Icp * R1 must track
 xr1a vpump r1b vss sky130_fd_pr__res_high_po w=1 l=5
 xr1b r1b r1c vss sky130_fd_pr__res_high_po w=1 l=5
 xr1c r1c r1d vss sky130_fd_pr__res_high_po w=1 l=5
 xr1d r1d c1top vss sky130_fd_pr__res_high_po w=1 l=5
 
-* C1, 2 pF units
+* C1, 30 units of 2 pF (60 pF at tt, zero near 0.33 MHz)
+* fewer units shorten the R1-C1 tail that the loop run must wait out, but raise the overshoot: at the
+* lowest slope a lock point can have (0.78 to 0.80 of nominal) and a detector skew of -5 to +15 ps the model
+* overshoots at most 26.3% past zero against the row's 28%, at ss_hot, where 28 units give 27.3%
 xc1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m={c1_units} mult={c1_units}
 
-* C2, with about 1.4 pF of pump output and wiring
+* C2, with about 1 pF of idle pump output and wiring, a pole near 16 MHz with R1
 xc2 vpump vss sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side}
 
-* R3 and C3, the oscillator's control input and wiring add about 0.4 pF
+* R3 and C3 (5.7 kOhm and 0.8 pF at tt with the oscillator's control input and wiring), a pole near
+* 35 MHz that takes the reference ripple off vctrl
 xr3 vpump vctrl vss sky130_fd_pr__res_high_po w=1 l={r3_length}
 xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w={c3_side} l={c3_side}
 
