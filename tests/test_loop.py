@@ -170,6 +170,29 @@ def test_judge_refuses_a_table_without_the_feedback():
         loop.judge(types.SimpleNamespace(vdd=1.8), table, float(table["time"][-1]), 0.78e-6)
 
 
+def test_model_tail_decays_with_its_slowest_pole():
+    from test_model import nominal_loop
+    from nerquad import model
+
+    loop_model = nominal_loop()
+    v_lock = loop_model.lock_point()
+    tau = model.slowest_time_constant(loop_model, v_lock)
+    final, settle, times, errors = model_record(loop_model, v_lock)
+
+    # Take the local decay over 100 ns steps of the late tail, where the faster poles have gone
+    late = np.nonzero(times >= 1e-6)[0][:60:10]
+    tail = errors[late] - final
+    decays = np.diff(times[late]) / np.log(tail[:-1] / tail[1:])
+    print(f"  slowest pole {tau * 1e9:.2f} ns, tail decays with {decays.min() * 1e9:.2f} to {decays.max() * 1e9:.2f} ns, "
+          f"settled error {final * 1e15:.3f} fs, within 2% from {settle * 1e9:.0f} ns")
+    assert np.all(np.abs(decays / tau - 1) < 1e-3)
+
+    # Check the settled error of an even pump without skew, and the settling time about it
+    assert abs(final) < 1e-15
+    assert abs(errors[times == settle][0] - final) > 0.02 * loop.OFFSET
+    assert np.all(np.abs(errors[times > settle] - final) <= 0.02 * loop.OFFSET)
+
+
 def test_plan_caps_the_run_past_the_model_meeting_the_rule():
     from test_model import nominal_loop
     from nerquad import measure
