@@ -26,15 +26,15 @@ def pulse_train(amplitude, width, delay, cycles=3, points_per_cycle=2000):
 def test_cycle_charge_is_the_pulse_area():
     print("500 uA for 1 ns each cycle carries 0.5 pC")
     time, current = pulse_train(500e-6, 1e-9, 2e-9)
-    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(0.5e-12, rel=2e-3)
-    assert cycle_charge(time, current, 11.5e-9) == pytest.approx(0.5e-12, rel=2e-3)
+    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(0.5e-12, rel=2e-3, abs=0)
+    assert cycle_charge(time, current, 11.5e-9) == pytest.approx(0.5e-12, rel=2e-3, abs=0)
 
 
 def test_cycle_charge_keeps_the_sign_of_a_sink():
     print("-250 uA for 2 ns each cycle carries -0.5 pC, from any start one period long")
     time, current = pulse_train(-250e-6, 2e-9, 2e-9)
-    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(-0.5e-12, rel=2e-3)
-    assert cycle_charge(time, current, 7.0e-9) == pytest.approx(-0.5e-12, rel=2e-3)
+    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(-0.5e-12, rel=2e-3, abs=0)
+    assert cycle_charge(time, current, 7.0e-9) == pytest.approx(-0.5e-12, rel=2e-3, abs=0)
 
 
 def test_cycle_charge_refuses_a_window_past_the_end():
@@ -47,13 +47,13 @@ def test_cycle_charge_refuses_a_window_past_the_end():
 
 def test_zero_offset_lies_on_the_up_side_for_a_net_sink():
     print("-5 fC a cycle with 500 uA up and 250 uA dn needs the feedback 10 ps later")
-    assert zero_offset(-5e-15, 500e-6, 250e-6) == pytest.approx(10e-12, rel=1e-9)
+    assert zero_offset(-5e-15, 500e-6, 250e-6) == pytest.approx(10e-12, rel=1e-9, abs=0)
 
 
 def test_zero_offset_lies_on_the_dn_side_for_a_net_source():
     print("+5 fC a cycle with 500 uA up and 250 uA dn needs the feedback 20 ps earlier")
-    assert zero_offset(5e-15, 500e-6, 250e-6) == pytest.approx(-20e-12, rel=1e-9)
-    assert zero_offset(5e-15, 250e-6, 500e-6) == pytest.approx(-10e-12, rel=1e-9)
+    assert zero_offset(5e-15, 500e-6, 250e-6) == pytest.approx(-20e-12, rel=1e-9, abs=0)
+    assert zero_offset(5e-15, 250e-6, 500e-6) == pytest.approx(-10e-12, rel=1e-9, abs=0)
 
 
 def test_zero_offset_of_a_balanced_pump_is_zero():
@@ -78,18 +78,18 @@ def test_zero_offset_matches_a_simulated_detector():
     _, dn = pulse_train(490e-6, 1.0e-9, 2e-9)
     charge = cycle_charge(time, up - dn, 1.5e-9)
     # 0.505 pC against 0.490 pC leaves 15 fC, which dn at 490 uA takes out in 30.6 ps
-    assert zero_offset(charge, 500e-6, 490e-6) == pytest.approx(-15e-15 / 490e-6, rel=0.02)
+    assert zero_offset(charge, 500e-6, 490e-6) == pytest.approx(-15e-15 / 490e-6, rel=0.02, abs=0)
 
 
 def test_secant_zero_of_a_line():
     print("2 fC at 0 ps and 0.5 fC at -5 ps put the zero at -6.67 ps, in either order")
-    assert secant_zero([0.0, -5e-12], [2e-15, 0.5e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9)
-    assert secant_zero([-5e-12, 0.0], [0.5e-15, 2e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9)
+    assert secant_zero([0.0, -5e-12], [2e-15, 0.5e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9, abs=0)
+    assert secant_zero([-5e-12, 0.0], [0.5e-15, 2e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9, abs=0)
 
 
 def test_secant_zero_beyond_a_bracket():
     print("-1 fC at 10 ps and +3 fC at 30 ps put the zero at 15 ps")
-    assert secant_zero([10e-12, 30e-12], [-1e-15, 3e-15]) == pytest.approx(15e-12, rel=1e-9)
+    assert secant_zero([10e-12, 30e-12], [-1e-15, 3e-15]) == pytest.approx(15e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("offsets, charges", [
@@ -111,14 +111,14 @@ def test_peak_admittance_of_a_capacitor_is_at_the_top_of_the_band():
     print("10 pF reads 628 uS at 10 MHz, the top of the band")
     freq = np.logspace(4, 8, 81)
     admittance = 2j * np.pi * freq * 10e-12
-    assert peak_admittance(freq, admittance) == pytest.approx(2 * np.pi * 10e6 * 10e-12, rel=1e-6)
+    assert peak_admittance(freq, admittance) == pytest.approx(2 * np.pi * 10e6 * 10e-12, rel=1e-6, abs=0)
 
 
 def test_peak_admittance_finds_a_resonance_inside_the_band():
     print("a 500 uS peak at 4 MHz over a 20 uS floor")
     freq = np.logspace(4, 8, 401)
     admittance = 20e-6 + 480e-6 / (1 + 1j * 8 * (freq / 4e6 - 4e6 / freq))
-    assert peak_admittance(freq, admittance) == pytest.approx(500e-6, rel=1e-2)
+    assert peak_admittance(freq, admittance) == pytest.approx(500e-6, rel=1e-2, abs=0)
     assert peak_admittance(freq, admittance, band=(0.3e6, 1e6)) < 100e-6
 
 
@@ -138,7 +138,7 @@ def test_ripple_tone_finds_the_amplitude_under_drift():
     print("0.5 mV tone at 100 MHz on a ramp of 1 V/us")
     time = np.linspace(0.0, 60e-9, 60001)
     value = 0.9 + 1e6 * time + 0.5e-3 * np.sin(2 * np.pi * 100e6 * time + 0.3)
-    assert ripple_tone(time, value, 100e6, 4) == pytest.approx(0.5e-3, rel=2e-3)
+    assert ripple_tone(time, value, 100e6, 4) == pytest.approx(0.5e-3, rel=2e-3, abs=0)
 
 
 def test_ripple_tone_span_removes_the_oscillator_ripple():
@@ -146,7 +146,7 @@ def test_ripple_tone_span_removes_the_oscillator_ripple():
     time = np.linspace(0.0, 60e-9, 240001)
     value = 0.2e-3 * np.cos(2 * np.pi * 100e6 * time) + 5e-3 * np.sin(2 * np.pi * 2.4e9 * time)
     tone = ripple_tone(time, value, 100e6, 4, span=1 / 2.4e9)
-    assert tone == pytest.approx(0.2e-3 * np.sinc(100e6 / 2.4e9), rel=1e-2)
+    assert tone == pytest.approx(0.2e-3 * np.sinc(100e6 / 2.4e9), rel=1e-2, abs=0)
 
 
 def test_ripple_tone_refuses_a_short_waveform():
@@ -215,8 +215,8 @@ def test_points_are_read_in_order():
     print("three points with their up and dn currents")
     table = read_points(LOG, [0.5, 0.9, 1.3])
     assert table[:, 0] == pytest.approx([0.5, 0.9, 1.3])
-    assert table[:, 1] == pytest.approx([489.028e-6, 501.232e-6, 503.432e-6])
-    assert table[:, 2] == pytest.approx([490.214e-6, 501.184e-6, 502.855e-6])
+    assert table[:, 1] == pytest.approx([489.028e-6, 501.232e-6, 503.432e-6], rel=1e-12, abs=0)
+    assert table[:, 2] == pytest.approx([490.214e-6, 501.184e-6, 502.855e-6], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("log, points", [
@@ -236,16 +236,16 @@ def test_next_offsets_settle_near_zeros_and_rerun_far_ones():
     print("-1.5 fC at 300 uA up needs +5 ps, a second run; +0.25 fC at 250 uA dn settles at -1 ps")
     slopes = {"lo": (300e-6, 250e-6), "mid": (300e-6, 250e-6), "hi": (300e-6, 250e-6)}
     settled, second = next_offsets({"lo": 0.25e-15, "mid": -1.5e-15, "hi": 1e-18}, slopes)
-    assert settled == {"lo": pytest.approx(-1e-12), "hi": pytest.approx(-0.004e-12)}
-    assert second == {"mid": pytest.approx(5e-12)}
+    assert settled == {"lo": pytest.approx(-1e-12, rel=1e-9, abs=0), "hi": pytest.approx(-0.004e-12, rel=1e-9, abs=0)}
+    assert second == {"mid": pytest.approx(5e-12, rel=1e-9, abs=0)}
 
 
 def test_next_offsets_span_is_inclusive_on_either_side():
     slopes = {"up": (250e-6, 250e-6), "dn": (250e-6, 250e-6)}
     settled, second = next_offsets({"up": -0.5e-15, "dn": 0.5e-15}, slopes, span=2e-12)
-    assert settled == {"up": pytest.approx(2e-12), "dn": pytest.approx(-2e-12)} and second == {}
+    assert settled == {"up": pytest.approx(2e-12, rel=1e-9, abs=0), "dn": pytest.approx(-2e-12, rel=1e-9, abs=0)} and second == {}
     settled, second = next_offsets({"up": -0.5e-15, "dn": 0.5e-15}, slopes, span=1.9e-12)
-    assert settled == {} and second == {"up": pytest.approx(2e-12), "dn": pytest.approx(-2e-12)}
+    assert settled == {} and second == {"up": pytest.approx(2e-12, rel=1e-9, abs=0), "dn": pytest.approx(-2e-12, rel=1e-9, abs=0)}
 
 
 def test_next_offsets_refuse_a_missing_slope():
@@ -260,7 +260,7 @@ def test_batch_control_places_the_earlier_edge_at_first():
     assert lines[0] == ".control" and lines[-1] == ".endc"
     alters = [line.split("=")[1].strip() for line in lines if line.startswith("alter")]
     assert [float(value) for value in alters] == pytest.approx(
-        [0.5, 0.704e-9, 0.704e-9, 0.855, 0.704e-9, 0.70972e-9, 1.21, 0.707e-9, 0.704e-9], rel=1e-9)
+        [0.5, 0.704e-9, 0.704e-9, 0.855, 0.704e-9, 0.70972e-9, 1.21, 0.707e-9, 0.704e-9], rel=1e-9, abs=0)
     assert sum(line.startswith("tran ") for line in lines) == 3
     assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["run0.txt", "run1.txt", "run2.txt"]
     with pytest.raises(SimulationError):
