@@ -7,11 +7,21 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vcal cal 0 0
 
-* bias, unused outputs sunk as their consumers would
+* bias
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xsinkdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias outputs into copies of their blocks' inputs
+* The oscillator load runs the divider and buffers themselves on these outputs, so its runs set copies=0,
+* which leaves the copies on 1 TOhm. ngspice's .if would do this more plainly, but with it in the deck the
+* kit's parameters no longer resolve.
+.include $ROOT/benches/bias_loads.sp
+.param copies=1
+rlinkdiv ibias_div nextdiv {copies > 0 ? 1 : 1e12}
+rlinkbufi ibias_bufi nextbufi {copies > 0 ? 1 : 1e12}
+rlinkbufq ibias_bufq nextbufq {copies > 0 ? 1 : 1e12}
+xnextdiv vdd 0 nextdiv cml_div2_bias_load
+xnextbufi vdd 0 nextbufi out_buffer_bias_load
+xnextbufq vdd 0 nextbufq out_buffer_bias_load
 
 * clear the detector until release before the first edge
 vclear clearsource 0 pwl(0 {vdd} {first-release-0.1n} {vdd} {first-release} 0)

@@ -1,15 +1,18 @@
 * Nerquad pump output admittance
 .param vhold=0.9
-.csparam vdd={vdd}
+.include $ROOT/benches/bias_loads.sp
 
-* supply and bias, unused outputs sunk as their consumers would
+* supply and bias, with the pump's reference current sensed
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xsinkvco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icpout vpark bias
+vsenseicp icpout icp 0
+
+* bias outputs into copies of their blocks' inputs
+xnextvco vdd 0 ibias_vco vco_bias_load
+xnextdiv vdd 0 ibias_div cml_div2_bias_load
+xnextbufi vdd 0 ibias_bufi out_buffer_bias_load
+xnextbufq vdd 0 ibias_bufq out_buffer_bias_load
 
 * pump held in one state, output held by a unit AC source
 vup up 0 0
@@ -32,21 +35,50 @@ set trim = $&trim
 alter vtrimheld dc = $trim
 alter rtrimhold resistance = 1
 
-* admittance into the pump, the current it takes from vpump per volt
+* keep the supply's volts
+* After an ac run, $&vdd reads the node's AC vector (0), so every state is set from this copy.
+let supply = v(vdd)
+set supply = $&supply
+
+* measure each state's operating point, then the current it takes from vpump per volt
+* The source and sink currents show a branch whose switches are both off. The branch on dump carries only
+* a tenth or so of Icp in a held state, as the dump follower cannot hold dump against Icp, but never none.
+op
+let output = i(vforce)
+let source = @m.xcp.xsource.msky130_fd_pr__pfet_01v8[id] + @m.xcp.xtrim.msky130_fd_pr__pfet_01v8_lvt[id]
+let sink = @m.xcp.xsink.msky130_fd_pr__nfet_01v8[id]
+let reference = i(vsenseicp)
+echo "pump_state idle $&output $&source $&sink $&reference"
 ac dec 20 10k 100meg
 let yr = real(-i(vforce))
 let yi = imag(-i(vforce))
 wrdata pump_ac_idle.txt yr yi
-alter vup dc = $&vdd
+
+* turn up on alone
+alter vup dc = $supply
 alter vupb dc = 0
+op
+let output = i(vforce)
+let source = @m.xcp.xsource.msky130_fd_pr__pfet_01v8[id] + @m.xcp.xtrim.msky130_fd_pr__pfet_01v8_lvt[id]
+let sink = @m.xcp.xsink.msky130_fd_pr__nfet_01v8[id]
+let reference = i(vsenseicp)
+echo "pump_state up $&output $&source $&sink $&reference"
 ac dec 20 10k 100meg
 let yr = real(-i(vforce))
 let yi = imag(-i(vforce))
 wrdata pump_ac_up.txt yr yi
+
+* turn dn on alone
 alter vup dc = 0
-alter vupb dc = $&vdd
-alter vdn dc = $&vdd
+alter vupb dc = $supply
+alter vdn dc = $supply
 alter vdnb dc = 0
+op
+let output = i(vforce)
+let source = @m.xcp.xsource.msky130_fd_pr__pfet_01v8[id] + @m.xcp.xtrim.msky130_fd_pr__pfet_01v8_lvt[id]
+let sink = @m.xcp.xsink.msky130_fd_pr__nfet_01v8[id]
+let reference = i(vsenseicp)
+echo "pump_state dn $&output $&source $&sink $&reference"
 ac dec 20 10k 100meg
 let yr = real(-i(vforce))
 let yi = imag(-i(vforce))

@@ -1,15 +1,18 @@
 * Nerquad pump currents
 .param first=0.5 step=0.4 count=3
 .csparam first={first} step={step} count={count} vdd={vdd}
+.include $ROOT/benches/bias_loads.sp
 
-* supply and bias, unused outputs sunk as their consumers would
+* supply and bias
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xsinkvco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias outputs into copies of their blocks' inputs
+xnextvco vdd 0 ibias_vco vco_bias_load
+xnextdiv vdd 0 ibias_div cml_div2_bias_load
+xnextbufi vdd 0 ibias_bufi out_buffer_bias_load
+xnextbufq vdd 0 ibias_bufq out_buffer_bias_load
 
 * pump held in one state, output held
 vup up 0 0

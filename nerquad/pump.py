@@ -30,6 +30,7 @@ FLAG_DELAY = 4e-9
 SPUR_CYCLES = 6
 SPUR_PERIODS = 4
 SPUR_SPAN = 1e-9
+OSCILLATOR_LOAD = "benches/pump_vco.sp"
 DETECTOR_OFFSETS = (-9e-9, -5e-9, -1.5e-9, -0.5e-9, 0.0, 0.5e-9, 1.5e-9, 5e-9, 9e-9)
 DETECTOR_LINEAR = 5e-9
 WINDOW_CASES = {0.0: (0, 0), 0.5e-9: (0, 0), -0.5e-9: (0, 0), 1.5e-9: (1, 0), -1.5e-9: (0, 1)}
@@ -38,6 +39,16 @@ LOOP_BAND = (0.3e6, 10e6)
 NUMBER = r"([-+0-9.eE]+)"
 WAVES = "v(ref) v(fb) v(up) v(dn) v(up_late) v(dn_late) v(vpump) v(xload.vctrl) i(vsense)"
 POINT_LINE = re.compile(r"^pump_point " + r"\s+".join([NUMBER] * 4) + r"\s*$", re.MULTILINE)
+STATE_LINE = re.compile(r"^pump_state (\w+)\s+" + r"\s+".join([NUMBER] * 4) + r"\s*$", re.MULTILINE)
+PUMP_STATES = ("idle", "up", "dn")
+STATE_CURRENTS = ("output", "source", "sink", "reference")
+# The sink is ten units of the reference diode, and the replica sets the source to match it.
+PUMP_UNITS = 10
+# Over the window at the three corners the held states gave 0.96 to 1.01 Icp into vpump, and each branch
+# carried at least 0.078 Icp on dump. A source cut by a wrong state carried none, and its dn state gave
+# 0.89 to 0.94 Icp.
+STATE_TOLERANCE = 0.05
+CONDUCTING_SHARE = 0.02
 
 
 def cycle_charge(time, current, start, period=PERIOD):
@@ -406,23 +417,100 @@ def model_detector_gap(vpump, up, dn, vhold, offsets, average, both_on):
     return 100 * np.abs(ideal - np.asarray(average)) / abs(pump.icp(vhold))
 
 
+def read_states(log):
+    """Currents of each pump state from the pump_state lines of a pump_ac log.
+
+    Each state maps to its current into vpump (output), the source's and
+    the sink's currents, and the reference current at the pump's icp pin.
+    """
+    states = {}
+    for match in STATE_LINE.finditer(log):
+        name = match.group(1)
+        try:
+            values = [float(field) for field in match.groups()[1:]]
+        except ValueError:
+            raise measure.MeasurementError(f"garbled line: {match.group(0)!r}") from None
+        if name not in PUMP_STATES or name in states or not np.all(np.isfinite(values)):
+            raise measure.MeasurementError(f"unexpected line: {match.group(0)!r}")
+        states[name] = dict(zip(STATE_CURRENTS, values))
+    missing = [name for name in PUMP_STATES if name not in states]
+    if missing:
+        raise measure.MeasurementError("pump_ac printed no operating point for " + ", ".join(missing))
+    return states
+
+
+def check_states(states, units=PUMP_UNITS, tolerance=STATE_TOLERANCE, share=CONDUCTING_SHARE):
+    """Icp of the up state, after checking that every state gives its share of Icp.
+
+    Icp is units times each state's own reference current. vpump must take
+    +Icp with up on, -Icp with dn on and nothing idle, within tolerance of
+    Icp, and the source and the sink must each carry at least share of Icp,
+    to vpump or to dump, in every state.
+    """
+    signs = {"idle": 0.0, "up": 1.0, "dn": -1.0}
+    faults = []
+    for name, sign in signs.items():
+        currents = states[name]
+        icp = units * currents["reference"]
+        if not icp > 0:
+            faults.append(f"{name} has a reference current of {currents['reference'] * 1e6:.2f} uA")
+            continue
+        if abs(currents["output"] / icp - sign) > tolerance:
+            faults.append(f"{name} gives {currents['output'] * 1e6:+.1f} uA against {sign * icp * 1e6:+.1f} uA")
+        for branch in ("source", "sink"):
+            if not currents[branch] >= share * icp:
+                faults.append(f"{name} {branch} carries {currents[branch] * 1e6:.2f} uA")
+    if faults:
+        raise measure.MeasurementError("the pump is not in its states: " + "; ".join(faults))
+    return units * states["up"]["reference"]
+
+
 def output_admittance(corner, folder=None, vpump=None):
-    """Frequencies, and the pump's output admittance with up on, with dn on and idle, at vpump."""
+    """Frequencies, and the pump's output admittance with up on, with dn on and idle, at vpump.
+
+    The run fails unless each state's operating point gives its share of
+    Icp (check_states).
+    """
     folder = pathlib.Path(folder) if folder is not None else corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     vpump = 0.5 * corner.vdd if vpump is None else vpump
-    branches = ("up", "dn", "idle")
-    for branch in branches:
+    for branch in PUMP_STATES:
         path = folder / f"pump_ac_{branch}.txt"
         if path.exists():
             path.unlink()
-    run(render("pump_ac", corner, {"vhold": vpump}), "pump_ac", folder)
-    tables = {branch: read_table(folder / f"pump_ac_{branch}.txt") for branch in branches}
+    log = run(render("pump_ac", corner, {"vhold": vpump}), "pump_ac", folder)
+
+    # Check each state's currents
+    states = read_states(log)
+    icp = check_states(states)
+    print(f"pump states at {vpump:.3f} V: " + ", ".join(f"{name} {states[name]['output'] * 1e6:+.1f} uA"
+                                                        for name in PUMP_STATES)
+          + f" into vpump against Icp {icp * 1e6:.1f} uA", flush=True)
+
+    # Read the sweeps
+    tables = {branch: read_table(folder / f"pump_ac_{branch}.txt") for branch in PUMP_STATES}
     freq = tables["up"]["frequency"]
     if not all(np.array_equal(freq, table["frequency"]) for table in tables.values()):
         raise SimulationError("the up, dn and idle sweeps have different frequencies")
     admittance = {branch: table["yr"] + 1j * table["yi"] for branch, table in tables.items()}
     return freq, admittance["up"], admittance["dn"], admittance["idle"]
+
+
+def oscillator_run(corner, band, offset, vstart, stop_time, folder=None):
+    """One run from a cleared detector into the filter and the oscillator, whose divider takes the bias's outputs.
+
+    The deck's copies of the divider's and buffers' inputs are left out, as
+    the divider and buffers load those outputs themselves.
+    """
+    folder = pathlib.Path(folder) if folder is not None else corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    params = {"offset": offset, "first": FIRST_EDGE, "vstart": vstart, "stop_time": stop_time,
+              "max_step": MAX_STEP, "copies": 0, **{f"band{index}": (band >> index) & 1 for index in range(3)}}
+    output = folder / "pump_wave.txt"
+    if output.exists():
+        output.unlink()
+    run(render("pump", corner, params, includes=(OSCILLATOR_LOAD,)), "pump_spur", folder)
+    return read_table(output)
 
 
 def main(bench_name):
@@ -476,8 +564,7 @@ def main(bench_name):
     band, _, kvco = oscillator_gain(corner, corner.folder / "osc")
 
     # Reference spur at the static offset, middle of the window, with the oscillator running on vctrl
-    spur_bench = Testbench(corner, "benches/pump_vco.sp", band)
-    table = spur_bench.transient("pump_spur", errors["mid"], points["mid"], (SPUR_CYCLES + 0.5) * PERIOD)
+    table = oscillator_run(corner, band, errors["mid"], points["mid"], (SPUR_CYCLES + 0.5) * PERIOD)
     ripple = ripple_tone(table["time"], table["v(xload.vctrl)"], F_REF, SPUR_PERIODS, SPUR_SPAN)
     spur = measure.spur_dbc(ripple, kvco, F_REF)
     print(f"spur: {ripple * 1e6:.1f} uV at {F_REF / 1e6:.0f} MHz on vctrl", flush=True)

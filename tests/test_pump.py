@@ -7,7 +7,7 @@ from nerquad.measure import MeasurementError
 from nerquad.pump import (batch_control, cycle_charge, flags_after, next_offsets, overlap_time, peak_admittance,
                           read_points, ripple_tone, secant_zero, with_control, zero_offset)
 from nerquad import pump
-from nerquad.spice import SimulationError
+from nerquad.spice import ROOT, SimulationError
 
 PERIOD = 10e-9
 
@@ -201,6 +201,116 @@ def test_flags_refuse_a_sample_past_the_end():
         flags_after(time, np.zeros_like(time), [0.0, 28e-9], 4e-9, 0.9)
 
 
+# Pump states from the pump_ac log
+
+# Held states at 0.9 V at tt, and the states that the supply's AC vector set at 0.4 and 1.0 V
+STATES = """Circuit: * Nerquad pump output admittance
+pump_state idle 1.27676E-15 0.000501233 0.000501179 5.00577E-05
+pump_state up 0.000501232 0.000501232 7.70237E-05 5.00577E-05
+pump_state dn -0.000501184 4.36107E-05 0.000501184 5.00577E-05
+"""
+CUT_STATES = {
+    "0.4 V": """pump_state idle 3.13813E-12 0.00048387 0.000485328 5.00577E-05
+pump_state up 1.47989E-09 5.81594E-09 3.91504E-05 5.00577E-05
+pump_state dn -0.000470116 3.19287E-09 0.000485521 5.00577E-05
+""",
+    "1.0 V": """pump_state idle -5.98632E-13 0.0005021 0.000501856 5.00577E-05
+pump_state up 2.24181E-10 4.45838E-09 7.77776E-05 5.00577E-05
+pump_state dn -0.000453686 7.37201E-10 0.00050233 5.00577E-05
+""",
+}
+
+
+def test_states_are_read_by_name():
+    print("idle, up and dn with their output, source, sink and reference currents")
+    states = pump.read_states(STATES)
+    assert list(states) == ["idle", "up", "dn"]
+    assert states["up"]["output"] == pytest.approx(501.232e-6, rel=1e-12, abs=0)
+    assert states["dn"]["source"] == pytest.approx(43.6107e-6, rel=1e-12, abs=0)
+    assert states["idle"]["reference"] == pytest.approx(50.0577e-6, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("log", [
+    STATES.replace("pump_state dn", "pump_point dn"),
+    STATES.replace("0.000501232 0.000501232", "0.0005.01232 0.000501232"),
+    STATES + "pump_state up 0.0005 0.0005 0.0001 5e-05\n",
+    STATES.replace("pump_state idle", "pump_state both"),
+    "",
+])
+def test_states_refuse_a_missing_repeated_or_garbled_line(log):
+    with pytest.raises(MeasurementError):
+        pump.read_states(log)
+
+
+def test_held_states_give_icp():
+    print("up and dn at 501.2 uA against ten reference units of 50.06 uA")
+    icp = pump.check_states(pump.read_states(STATES))
+    assert icp == pytest.approx(500.577e-6, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("point", CUT_STATES)
+def test_states_set_from_an_ac_vector_fail(point):
+    print(f"at {point}: up with both source switches off, dn with the source cut")
+    with pytest.raises(MeasurementError, match="up gives .*dn source carries"):
+        pump.check_states(pump.read_states(CUT_STATES[point]))
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ("up 0.000501232", "up -0.000501232", "up gives"),
+    ("dn -0.000501184", "dn -0.000449", "dn gives"),
+    ("idle 1.27676E-15", "idle 3e-05", "idle gives"),
+    ("idle 1.27676E-15 0.000501233", "idle 1.27676E-15 0.000008", "idle source"),
+    ("7.70237E-05", "5e-06", "up sink"),
+    ("dn -0.000501184 4.36107E-05 0.000501184 5.00577E-05", "dn -0.000501184 4.36107E-05 0.000501184 0", "reference"),
+])
+def test_each_wrong_state_is_named(old, new, fault):
+    print("wrong:", new)
+    with pytest.raises(MeasurementError, match=fault):
+        pump.check_states(pump.read_states(STATES.replace(old, new)))
+
+
+class FakeCorner:
+    vdd = 1.8
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def fake_ac_run(log, decks):
+    """A stand-in for ngspice that keeps the deck, writes flat sweeps and returns log."""
+    def run(text, name, folder):
+        decks.append(text)
+        for index, state in enumerate(pump.PUMP_STATES):
+            rows = [f"{freq:.6e} {1e-6 * index:.6e} {2 * np.pi * freq * 1e-12:.6e}" for freq in np.logspace(4, 8, 81)]
+            (folder / f"pump_ac_{state}.txt").write_text("frequency yr yi\n" + "\n".join(rows) + "\n")
+        return log
+    return run
+
+
+def test_output_admittance_fails_the_bench_on_a_wrong_state(tmp_path, monkeypatch):
+    print("the sweeps are read only when every state gives its share of Icp")
+    decks = []
+    monkeypatch.setattr(pump, "run", fake_ac_run(STATES, decks))
+    freq, up, dn, idle = pump.output_admittance(FakeCorner(tmp_path), tmp_path, 1.0)
+    assert freq.size == 81 and up[0].real == pytest.approx(1e-6, rel=1e-6, abs=0)
+    assert ".param vhold=1" in decks[0]
+    monkeypatch.setattr(pump, "run", fake_ac_run(CUT_STATES["1.0 V"], decks))
+    with pytest.raises(MeasurementError):
+        pump.output_admittance(FakeCorner(tmp_path), tmp_path, 1.0)
+
+
+def test_admittance_deck_sets_the_states_from_the_kept_supply():
+    print("no switch is set from $&vdd, which holds the AC vector after an ac run")
+    text = (ROOT / "benches" / "pump_ac.sp").read_text()
+    alters = [line for line in text.splitlines() if line.split()[:2] in
+              (["alter", name] for name in ("vup", "vupb", "vdn", "vdnb"))]
+    assert len(alters) == 6
+    assert all(line.split("=")[1].strip() in ("0", "$supply") for line in alters)
+    assert text.index("set supply") < text.index("ac dec")
+
+
 # Pump currents from the pump_dc log
 
 LOG = """Circuit: * Nerquad pump currents
@@ -290,3 +400,103 @@ def test_model_detector_gap_is_zero_on_the_ideal_detector_and_reads_a_lost_edge(
     print(f"  edge lost at +9 ns: gap {gap[-1]:.1f}% of Icp")
     assert gap[-1] == pytest.approx(100 * 0.5 * ideal[-1] / 500e-6)
     assert np.max(gap[:-1]) < 1e-9
+
+
+# Next stages of the bias outputs
+
+def subcircuit_devices(path, name):
+    """Device lines of one subcircuit by instance name, each as (nodes, model, sizes)."""
+    devices, inside = {}, False
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return devices
+        elif inside and words and words[0].startswith("x"):
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            devices[words[0]] = (plain[:-1], plain[-1], sizes)
+    raise AssertionError(f"{name} not found in {path}")
+
+
+COPIES = [
+    ("vco_bias_load", "spice/vco.spice", "vco", ["xrefcas", "xref", "xrefres", "xmircas", "xmirror", "xtaildiode"]),
+    ("cml_div2_bias_load", "spice/cml_div2.spice", "cml_div2", ["xbias"]),
+    ("cml_div2_bias_load", "spice/cml_div2.spice", "cml_div2_latch", ["xtail"]),
+    ("out_buffer_bias_load", "spice/out_buffer.spice", "out_buffer", ["xbias", "xtail"]),
+]
+
+
+@pytest.mark.parametrize("copy, path, block, names", COPIES)
+def test_bias_copies_carry_their_blocks_sizes(copy, path, block, names):
+    print(f"{copy}: {', '.join(names)} as in {block}")
+    copies = subcircuit_devices("benches/bias_loads.sp", copy)
+    originals = subcircuit_devices(path, block)
+    for name in names:
+        nodes, model, sizes = copies[name]
+        original_nodes, original_model, original_sizes = originals[name]
+        assert model == original_model
+        assert {key: value for key, value in sizes.items() if key != "m"} == original_sizes
+        # a tail's drain goes to vdd in place of its pair, the other nodes as in the block
+        gate = {"nbias": "ibias"}
+        assert nodes[1:] == [gate.get(node, node) for node in original_nodes[1:]]
+        assert nodes[0] == original_nodes[0] or (name == "xtail" and nodes[0] == "vdd")
+
+
+def test_divider_copy_has_a_tail_for_each_latch():
+    latches = [device for device in subcircuit_devices("spice/cml_div2.spice", "cml_div2").values()
+               if device[1] == "cml_div2_latch"]
+    print(f"{len(latches)} latches in the divider")
+    assert subcircuit_devices("benches/bias_loads.sp", "cml_div2_bias_load")["xtail"][2]["m"] == str(len(latches))
+
+
+@pytest.mark.parametrize("deck, outputs", [
+    ("benches/pump_ac.sp", {"ibias_vco": "vco_bias_load", "ibias_div": "cml_div2_bias_load",
+                            "ibias_bufi": "out_buffer_bias_load", "ibias_bufq": "out_buffer_bias_load"}),
+    ("benches/pump_dc.sp", {"ibias_vco": "vco_bias_load", "ibias_div": "cml_div2_bias_load",
+                            "ibias_bufi": "out_buffer_bias_load", "ibias_bufq": "out_buffer_bias_load"}),
+    ("benches/pump.sp", {"nextdiv": "cml_div2_bias_load", "nextbufi": "out_buffer_bias_load",
+                         "nextbufq": "out_buffer_bias_load"}),
+    ("benches/pump_hold.sp", {"ibias": "vco_bias_load"}),
+])
+def test_pump_decks_load_each_bias_output_with_its_next_stage(deck, outputs):
+    print(f"{deck}: {', '.join(outputs)}")
+    text = (ROOT / deck).read_text()
+    assert "w=2 l=1 " not in text
+    assert ".include $ROOT/benches/bias_loads.sp" in text or deck == "benches/pump_hold.sp"
+    lines = [line.split() for line in text.splitlines() if line.startswith("xnext")]
+    assert {words[3]: words[4] for words in lines} == outputs
+
+
+def test_pump_deck_joins_its_copies_unless_told_not_to():
+    text = (ROOT / "benches" / "pump.sp").read_text()
+    links = [line.split() for line in text.splitlines() if line.startswith("rlink")]
+    print("links:", [words[1] for words in links])
+    assert ".param copies=1\n" in text
+    assert sorted(words[1] for words in links) == ["ibias_bufi", "ibias_bufq", "ibias_div"]
+    assert all(" ".join(words[3:]) == "{copies > 0 ? 1 : 1e12}" for words in links)
+
+
+# Spur run
+
+def test_oscillator_run_leaves_the_copies_to_the_divider(tmp_path, monkeypatch):
+    print("band 5 at 0.9 V, 4 ps late: the divider and buffers on the bias, the copies left out")
+    decks = []
+
+    def run(text, name, folder):
+        decks.append(text)
+        (folder / "pump_wave.txt").write_text("time v(xload.vctrl)\n0 0.9\n1e-9 0.9\n")
+        return ""
+
+    monkeypatch.setattr(pump, "run", run)
+    table = pump.oscillator_run(FakeCorner(tmp_path), 5, 4e-12, 0.9, 65e-9)
+    assert table["v(xload.vctrl)"][0] == 0.9
+    text = decks[0]
+    assert ".param copies=0\n" in text
+    assert "band0=1 band1=0 band2=1" in text and "offset=4e-12" in text and "vstart=0.9" in text
+    assert f".include {ROOT / 'benches' / 'pump_vco.sp'}\n" in text
+    load = (ROOT / "benches" / "pump_vco.sp").read_text()
+    assert "xdiv vdd 0 xload.osc_p xload.osc_n i_p i_n q_p q_n ibias_div cml_div2" in load
+    assert "xbufi vdd 0 i_p i_n clk_i ibias_bufi out_buffer" in load
+    assert "xbufq vdd 0 q_p q_n clk_q ibias_bufq out_buffer" in load

@@ -1,0 +1,33 @@
+* Nerquad bias next stages
+
+* oscillator reference and tail mirror
+.subckt vco_bias_load vdd vss ibias
+* the oscillator's reference cascode, w=4 l=1
+xrefcas ref_gate ibias ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the oscillator's reference, w=4 l=1
+xref ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the oscillator's 14.5 kOhm gate resistor
+xrefres ibias ref_gate vss sky130_fd_pr__res_high_po w=1 l=40
+* the oscillator's four-unit mirror and its cascode
+xmircas tail_diode ibias mirror_mid vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirror mirror_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* the oscillator's tail diode, which sets the mirror's drain
+xtaildiode tail_diode tail_diode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+.ends vco_bias_load
+
+* divider bias diode and latch tails
+.subckt cml_div2_bias_load vdd vss ibias
+* the divider's bias diode, w=4 l=0.5
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* both latch tails, 45 fingers each
+* Their drains go to vdd in place of the clock pairs, so the gates load the bias as in the divider.
+xtail vdd ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26.68 pd=197.3 ps=197.3 m=2
+.ends cml_div2_bias_load
+
+* output buffer bias diode and preamp tail
+.subckt out_buffer_bias_load vdd vss ibias
+* the buffer's bias diode, w=8 l=1
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the preamp tail, 24 fingers, drain on vdd in place of the preamp
+xtail vdd ibias vss vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+.ends out_buffer_bias_load
