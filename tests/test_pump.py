@@ -7,7 +7,7 @@ from nerquad.measure import MeasurementError
 from nerquad.pump import (batch_control, cycle_charge, flags_after, next_offsets, overlap_time, peak_admittance,
                           read_points, ripple_tone, secant_zero, with_control, zero_offset)
 from nerquad import pump
-from nerquad.spice import SimulationError
+from nerquad.spice import ROOT, SimulationError
 
 PERIOD = 10e-9
 
@@ -26,15 +26,15 @@ def pulse_train(amplitude, width, delay, cycles=3, points_per_cycle=2000):
 def test_cycle_charge_is_the_pulse_area():
     print("500 uA for 1 ns each cycle carries 0.5 pC")
     time, current = pulse_train(500e-6, 1e-9, 2e-9)
-    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(0.5e-12, rel=2e-3)
-    assert cycle_charge(time, current, 11.5e-9) == pytest.approx(0.5e-12, rel=2e-3)
+    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(0.5e-12, rel=2e-3, abs=0)
+    assert cycle_charge(time, current, 11.5e-9) == pytest.approx(0.5e-12, rel=2e-3, abs=0)
 
 
 def test_cycle_charge_keeps_the_sign_of_a_sink():
     print("-250 uA for 2 ns each cycle carries -0.5 pC, from any start one period long")
     time, current = pulse_train(-250e-6, 2e-9, 2e-9)
-    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(-0.5e-12, rel=2e-3)
-    assert cycle_charge(time, current, 7.0e-9) == pytest.approx(-0.5e-12, rel=2e-3)
+    assert cycle_charge(time, current, 1.5e-9) == pytest.approx(-0.5e-12, rel=2e-3, abs=0)
+    assert cycle_charge(time, current, 7.0e-9) == pytest.approx(-0.5e-12, rel=2e-3, abs=0)
 
 
 def test_cycle_charge_refuses_a_window_past_the_end():
@@ -47,13 +47,13 @@ def test_cycle_charge_refuses_a_window_past_the_end():
 
 def test_zero_offset_lies_on_the_up_side_for_a_net_sink():
     print("-5 fC a cycle with 500 uA up and 250 uA dn needs the feedback 10 ps later")
-    assert zero_offset(-5e-15, 500e-6, 250e-6) == pytest.approx(10e-12, rel=1e-9)
+    assert zero_offset(-5e-15, 500e-6, 250e-6) == pytest.approx(10e-12, rel=1e-9, abs=0)
 
 
 def test_zero_offset_lies_on_the_dn_side_for_a_net_source():
     print("+5 fC a cycle with 500 uA up and 250 uA dn needs the feedback 20 ps earlier")
-    assert zero_offset(5e-15, 500e-6, 250e-6) == pytest.approx(-20e-12, rel=1e-9)
-    assert zero_offset(5e-15, 250e-6, 500e-6) == pytest.approx(-10e-12, rel=1e-9)
+    assert zero_offset(5e-15, 500e-6, 250e-6) == pytest.approx(-20e-12, rel=1e-9, abs=0)
+    assert zero_offset(5e-15, 250e-6, 500e-6) == pytest.approx(-10e-12, rel=1e-9, abs=0)
 
 
 def test_zero_offset_of_a_balanced_pump_is_zero():
@@ -78,18 +78,18 @@ def test_zero_offset_matches_a_simulated_detector():
     _, dn = pulse_train(490e-6, 1.0e-9, 2e-9)
     charge = cycle_charge(time, up - dn, 1.5e-9)
     # 0.505 pC against 0.490 pC leaves 15 fC, which dn at 490 uA takes out in 30.6 ps
-    assert zero_offset(charge, 500e-6, 490e-6) == pytest.approx(-15e-15 / 490e-6, rel=0.02)
+    assert zero_offset(charge, 500e-6, 490e-6) == pytest.approx(-15e-15 / 490e-6, rel=0.02, abs=0)
 
 
 def test_secant_zero_of_a_line():
     print("2 fC at 0 ps and 0.5 fC at -5 ps put the zero at -6.67 ps, in either order")
-    assert secant_zero([0.0, -5e-12], [2e-15, 0.5e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9)
-    assert secant_zero([-5e-12, 0.0], [0.5e-15, 2e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9)
+    assert secant_zero([0.0, -5e-12], [2e-15, 0.5e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9, abs=0)
+    assert secant_zero([-5e-12, 0.0], [0.5e-15, 2e-15]) == pytest.approx(-20e-12 / 3, rel=1e-9, abs=0)
 
 
 def test_secant_zero_beyond_a_bracket():
     print("-1 fC at 10 ps and +3 fC at 30 ps put the zero at 15 ps")
-    assert secant_zero([10e-12, 30e-12], [-1e-15, 3e-15]) == pytest.approx(15e-12, rel=1e-9)
+    assert secant_zero([10e-12, 30e-12], [-1e-15, 3e-15]) == pytest.approx(15e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("offsets, charges", [
@@ -111,14 +111,14 @@ def test_peak_admittance_of_a_capacitor_is_at_the_top_of_the_band():
     print("10 pF reads 628 uS at 10 MHz, the top of the band")
     freq = np.logspace(4, 8, 81)
     admittance = 2j * np.pi * freq * 10e-12
-    assert peak_admittance(freq, admittance) == pytest.approx(2 * np.pi * 10e6 * 10e-12, rel=1e-6)
+    assert peak_admittance(freq, admittance) == pytest.approx(2 * np.pi * 10e6 * 10e-12, rel=1e-6, abs=0)
 
 
 def test_peak_admittance_finds_a_resonance_inside_the_band():
     print("a 500 uS peak at 4 MHz over a 20 uS floor")
     freq = np.logspace(4, 8, 401)
     admittance = 20e-6 + 480e-6 / (1 + 1j * 8 * (freq / 4e6 - 4e6 / freq))
-    assert peak_admittance(freq, admittance) == pytest.approx(500e-6, rel=1e-2)
+    assert peak_admittance(freq, admittance) == pytest.approx(500e-6, rel=1e-2, abs=0)
     assert peak_admittance(freq, admittance, band=(0.3e6, 1e6)) < 100e-6
 
 
@@ -138,7 +138,7 @@ def test_ripple_tone_finds_the_amplitude_under_drift():
     print("0.5 mV tone at 100 MHz on a ramp of 1 V/us")
     time = np.linspace(0.0, 60e-9, 60001)
     value = 0.9 + 1e6 * time + 0.5e-3 * np.sin(2 * np.pi * 100e6 * time + 0.3)
-    assert ripple_tone(time, value, 100e6, 4) == pytest.approx(0.5e-3, rel=2e-3)
+    assert ripple_tone(time, value, 100e6, 4) == pytest.approx(0.5e-3, rel=2e-3, abs=0)
 
 
 def test_ripple_tone_span_removes_the_oscillator_ripple():
@@ -146,7 +146,7 @@ def test_ripple_tone_span_removes_the_oscillator_ripple():
     time = np.linspace(0.0, 60e-9, 240001)
     value = 0.2e-3 * np.cos(2 * np.pi * 100e6 * time) + 5e-3 * np.sin(2 * np.pi * 2.4e9 * time)
     tone = ripple_tone(time, value, 100e6, 4, span=1 / 2.4e9)
-    assert tone == pytest.approx(0.2e-3 * np.sinc(100e6 / 2.4e9), rel=1e-2)
+    assert tone == pytest.approx(0.2e-3 * np.sinc(100e6 / 2.4e9), rel=1e-2, abs=0)
 
 
 def test_ripple_tone_refuses_a_short_waveform():
@@ -201,6 +201,116 @@ def test_flags_refuse_a_sample_past_the_end():
         flags_after(time, np.zeros_like(time), [0.0, 28e-9], 4e-9, 0.9)
 
 
+# Pump states from the pump_ac log
+
+# Held states at 0.9 V at tt, and the states that the supply's AC vector set at 0.4 and 1.0 V
+STATES = """Circuit: * Nerquad pump output admittance
+pump_state idle 1.27676E-15 0.000501233 0.000501179 5.00577E-05
+pump_state up 0.000501232 0.000501232 7.70237E-05 5.00577E-05
+pump_state dn -0.000501184 4.36107E-05 0.000501184 5.00577E-05
+"""
+CUT_STATES = {
+    "0.4 V": """pump_state idle 3.13813E-12 0.00048387 0.000485328 5.00577E-05
+pump_state up 1.47989E-09 5.81594E-09 3.91504E-05 5.00577E-05
+pump_state dn -0.000470116 3.19287E-09 0.000485521 5.00577E-05
+""",
+    "1.0 V": """pump_state idle -5.98632E-13 0.0005021 0.000501856 5.00577E-05
+pump_state up 2.24181E-10 4.45838E-09 7.77776E-05 5.00577E-05
+pump_state dn -0.000453686 7.37201E-10 0.00050233 5.00577E-05
+""",
+}
+
+
+def test_states_are_read_by_name():
+    print("idle, up and dn with their output, source, sink and reference currents")
+    states = pump.read_states(STATES)
+    assert list(states) == ["idle", "up", "dn"]
+    assert states["up"]["output"] == pytest.approx(501.232e-6, rel=1e-12, abs=0)
+    assert states["dn"]["source"] == pytest.approx(43.6107e-6, rel=1e-12, abs=0)
+    assert states["idle"]["reference"] == pytest.approx(50.0577e-6, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("log", [
+    STATES.replace("pump_state dn", "pump_point dn"),
+    STATES.replace("0.000501232 0.000501232", "0.0005.01232 0.000501232"),
+    STATES + "pump_state up 0.0005 0.0005 0.0001 5e-05\n",
+    STATES.replace("pump_state idle", "pump_state both"),
+    "",
+])
+def test_states_refuse_a_missing_repeated_or_garbled_line(log):
+    with pytest.raises(MeasurementError):
+        pump.read_states(log)
+
+
+def test_held_states_give_icp():
+    print("up and dn at 501.2 uA against ten reference units of 50.06 uA")
+    icp = pump.check_states(pump.read_states(STATES))
+    assert icp == pytest.approx(500.577e-6, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("point", CUT_STATES)
+def test_states_set_from_an_ac_vector_fail(point):
+    print(f"at {point}: up with both source switches off, dn with the source cut")
+    with pytest.raises(MeasurementError, match="up gives .*dn source carries"):
+        pump.check_states(pump.read_states(CUT_STATES[point]))
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ("up 0.000501232", "up -0.000501232", "up gives"),
+    ("dn -0.000501184", "dn -0.000449", "dn gives"),
+    ("idle 1.27676E-15", "idle 3e-05", "idle gives"),
+    ("idle 1.27676E-15 0.000501233", "idle 1.27676E-15 0.000008", "idle source"),
+    ("7.70237E-05", "5e-06", "up sink"),
+    ("dn -0.000501184 4.36107E-05 0.000501184 5.00577E-05", "dn -0.000501184 4.36107E-05 0.000501184 0", "reference"),
+])
+def test_each_wrong_state_is_named(old, new, fault):
+    print("wrong:", new)
+    with pytest.raises(MeasurementError, match=fault):
+        pump.check_states(pump.read_states(STATES.replace(old, new)))
+
+
+class FakeCorner:
+    vdd = 1.8
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def fake_ac_run(log, decks):
+    """A stand-in for ngspice that keeps the deck, writes flat sweeps and returns log."""
+    def run(text, name, folder):
+        decks.append(text)
+        for index, state in enumerate(pump.PUMP_STATES):
+            rows = [f"{freq:.6e} {1e-6 * index:.6e} {2 * np.pi * freq * 1e-12:.6e}" for freq in np.logspace(4, 8, 81)]
+            (folder / f"pump_ac_{state}.txt").write_text("frequency yr yi\n" + "\n".join(rows) + "\n")
+        return log
+    return run
+
+
+def test_output_admittance_fails_the_bench_on_a_wrong_state(tmp_path, monkeypatch):
+    print("the sweeps are read only when every state gives its share of Icp")
+    decks = []
+    monkeypatch.setattr(pump, "run", fake_ac_run(STATES, decks))
+    freq, up, dn, idle = pump.output_admittance(FakeCorner(tmp_path), tmp_path, 1.0)
+    assert freq.size == 81 and up[0].real == pytest.approx(1e-6, rel=1e-6, abs=0)
+    assert ".param vhold=1" in decks[0]
+    monkeypatch.setattr(pump, "run", fake_ac_run(CUT_STATES["1.0 V"], decks))
+    with pytest.raises(MeasurementError):
+        pump.output_admittance(FakeCorner(tmp_path), tmp_path, 1.0)
+
+
+def test_admittance_deck_sets_the_states_from_the_kept_supply():
+    print("no switch is set from $&vdd, which holds the AC vector after an ac run")
+    text = (ROOT / "benches" / "pump_ac.sp").read_text()
+    alters = [line for line in text.splitlines() if line.split()[:2] in
+              (["alter", name] for name in ("vup", "vupb", "vdn", "vdnb"))]
+    assert len(alters) == 6
+    assert all(line.split("=")[1].strip() in ("0", "$supply") for line in alters)
+    assert text.index("set supply") < text.index("ac dec")
+
+
 # Pump currents from the pump_dc log
 
 LOG = """Circuit: * Nerquad pump currents
@@ -215,8 +325,8 @@ def test_points_are_read_in_order():
     print("three points with their up and dn currents")
     table = read_points(LOG, [0.5, 0.9, 1.3])
     assert table[:, 0] == pytest.approx([0.5, 0.9, 1.3])
-    assert table[:, 1] == pytest.approx([489.028e-6, 501.232e-6, 503.432e-6])
-    assert table[:, 2] == pytest.approx([490.214e-6, 501.184e-6, 502.855e-6])
+    assert table[:, 1] == pytest.approx([489.028e-6, 501.232e-6, 503.432e-6], rel=1e-12, abs=0)
+    assert table[:, 2] == pytest.approx([490.214e-6, 501.184e-6, 502.855e-6], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("log, points", [
@@ -236,16 +346,16 @@ def test_next_offsets_settle_near_zeros_and_rerun_far_ones():
     print("-1.5 fC at 300 uA up needs +5 ps, a second run; +0.25 fC at 250 uA dn settles at -1 ps")
     slopes = {"lo": (300e-6, 250e-6), "mid": (300e-6, 250e-6), "hi": (300e-6, 250e-6)}
     settled, second = next_offsets({"lo": 0.25e-15, "mid": -1.5e-15, "hi": 1e-18}, slopes)
-    assert settled == {"lo": pytest.approx(-1e-12), "hi": pytest.approx(-0.004e-12)}
-    assert second == {"mid": pytest.approx(5e-12)}
+    assert settled == {"lo": pytest.approx(-1e-12, rel=1e-9, abs=0), "hi": pytest.approx(-0.004e-12, rel=1e-9, abs=0)}
+    assert second == {"mid": pytest.approx(5e-12, rel=1e-9, abs=0)}
 
 
 def test_next_offsets_span_is_inclusive_on_either_side():
     slopes = {"up": (250e-6, 250e-6), "dn": (250e-6, 250e-6)}
     settled, second = next_offsets({"up": -0.5e-15, "dn": 0.5e-15}, slopes, span=2e-12)
-    assert settled == {"up": pytest.approx(2e-12), "dn": pytest.approx(-2e-12)} and second == {}
+    assert settled == {"up": pytest.approx(2e-12, rel=1e-9, abs=0), "dn": pytest.approx(-2e-12, rel=1e-9, abs=0)} and second == {}
     settled, second = next_offsets({"up": -0.5e-15, "dn": 0.5e-15}, slopes, span=1.9e-12)
-    assert settled == {} and second == {"up": pytest.approx(2e-12), "dn": pytest.approx(-2e-12)}
+    assert settled == {} and second == {"up": pytest.approx(2e-12, rel=1e-9, abs=0), "dn": pytest.approx(-2e-12, rel=1e-9, abs=0)}
 
 
 def test_next_offsets_refuse_a_missing_slope():
@@ -260,7 +370,7 @@ def test_batch_control_places_the_earlier_edge_at_first():
     assert lines[0] == ".control" and lines[-1] == ".endc"
     alters = [line.split("=")[1].strip() for line in lines if line.startswith("alter")]
     assert [float(value) for value in alters] == pytest.approx(
-        [0.5, 0.704e-9, 0.704e-9, 0.855, 0.704e-9, 0.70972e-9, 1.21, 0.707e-9, 0.704e-9], rel=1e-9)
+        [0.5, 0.704e-9, 0.704e-9, 0.855, 0.704e-9, 0.70972e-9, 1.21, 0.707e-9, 0.704e-9], rel=1e-9, abs=0)
     assert sum(line.startswith("tran ") for line in lines) == 3
     assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["run0.txt", "run1.txt", "run2.txt"]
     with pytest.raises(SimulationError):
@@ -290,3 +400,103 @@ def test_model_detector_gap_is_zero_on_the_ideal_detector_and_reads_a_lost_edge(
     print(f"  edge lost at +9 ns: gap {gap[-1]:.1f}% of Icp")
     assert gap[-1] == pytest.approx(100 * 0.5 * ideal[-1] / 500e-6)
     assert np.max(gap[:-1]) < 1e-9
+
+
+# Next stages of the bias outputs
+
+def subcircuit_devices(path, name):
+    """Device lines of one subcircuit by instance name, each as (nodes, model, sizes)."""
+    devices, inside = {}, False
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return devices
+        elif inside and words and words[0].startswith("x"):
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            devices[words[0]] = (plain[:-1], plain[-1], sizes)
+    raise AssertionError(f"{name} not found in {path}")
+
+
+COPIES = [
+    ("vco_bias_load", "spice/vco.spice", "vco", ["xrefcas", "xref", "xrefres", "xmircas", "xmirror", "xtaildiode"]),
+    ("cml_div2_bias_load", "spice/cml_div2.spice", "cml_div2", ["xbias"]),
+    ("cml_div2_bias_load", "spice/cml_div2.spice", "cml_div2_latch", ["xtail"]),
+    ("out_buffer_bias_load", "spice/out_buffer.spice", "out_buffer", ["xbias", "xtail"]),
+]
+
+
+@pytest.mark.parametrize("copy, path, block, names", COPIES)
+def test_bias_copies_carry_their_blocks_sizes(copy, path, block, names):
+    print(f"{copy}: {', '.join(names)} as in {block}")
+    copies = subcircuit_devices("benches/bias_loads.sp", copy)
+    originals = subcircuit_devices(path, block)
+    for name in names:
+        nodes, model, sizes = copies[name]
+        original_nodes, original_model, original_sizes = originals[name]
+        assert model == original_model
+        assert {key: value for key, value in sizes.items() if key != "m"} == original_sizes
+        # a tail's drain goes to vdd in place of its pair, the other nodes as in the block
+        gate = {"nbias": "ibias"}
+        assert nodes[1:] == [gate.get(node, node) for node in original_nodes[1:]]
+        assert nodes[0] == original_nodes[0] or (name == "xtail" and nodes[0] == "vdd")
+
+
+def test_divider_copy_has_a_tail_for_each_latch():
+    latches = [device for device in subcircuit_devices("spice/cml_div2.spice", "cml_div2").values()
+               if device[1] == "cml_div2_latch"]
+    print(f"{len(latches)} latches in the divider")
+    assert subcircuit_devices("benches/bias_loads.sp", "cml_div2_bias_load")["xtail"][2]["m"] == str(len(latches))
+
+
+@pytest.mark.parametrize("deck, outputs", [
+    ("benches/pump_ac.sp", {"ibias_vco": "vco_bias_load", "ibias_div": "cml_div2_bias_load",
+                            "ibias_bufi": "out_buffer_bias_load", "ibias_bufq": "out_buffer_bias_load"}),
+    ("benches/pump_dc.sp", {"ibias_vco": "vco_bias_load", "ibias_div": "cml_div2_bias_load",
+                            "ibias_bufi": "out_buffer_bias_load", "ibias_bufq": "out_buffer_bias_load"}),
+    ("benches/pump.sp", {"nextdiv": "cml_div2_bias_load", "nextbufi": "out_buffer_bias_load",
+                         "nextbufq": "out_buffer_bias_load"}),
+    ("benches/pump_hold.sp", {"ibias": "vco_bias_load"}),
+])
+def test_pump_decks_load_each_bias_output_with_its_next_stage(deck, outputs):
+    print(f"{deck}: {', '.join(outputs)}")
+    text = (ROOT / deck).read_text()
+    assert "w=2 l=1 " not in text
+    assert ".include $ROOT/benches/bias_loads.sp" in text or deck == "benches/pump_hold.sp"
+    lines = [line.split() for line in text.splitlines() if line.startswith("xnext")]
+    assert {words[3]: words[4] for words in lines} == outputs
+
+
+def test_pump_deck_joins_its_copies_unless_told_not_to():
+    text = (ROOT / "benches" / "pump.sp").read_text()
+    links = [line.split() for line in text.splitlines() if line.startswith("rlink")]
+    print("links:", [words[1] for words in links])
+    assert ".param copies=1\n" in text
+    assert sorted(words[1] for words in links) == ["ibias_bufi", "ibias_bufq", "ibias_div"]
+    assert all(" ".join(words[3:]) == "{copies > 0 ? 1 : 1e12}" for words in links)
+
+
+# Spur run
+
+def test_oscillator_run_leaves_the_copies_to_the_divider(tmp_path, monkeypatch):
+    print("band 5 at 0.9 V, 4 ps late: the divider and buffers on the bias, the copies left out")
+    decks = []
+
+    def run(text, name, folder):
+        decks.append(text)
+        (folder / "pump_wave.txt").write_text("time v(xload.vctrl)\n0 0.9\n1e-9 0.9\n")
+        return ""
+
+    monkeypatch.setattr(pump, "run", run)
+    table = pump.oscillator_run(FakeCorner(tmp_path), 5, 4e-12, 0.9, 65e-9)
+    assert table["v(xload.vctrl)"][0] == 0.9
+    text = decks[0]
+    assert ".param copies=0\n" in text
+    assert "band0=1 band1=0 band2=1" in text and "offset=4e-12" in text and "vstart=0.9" in text
+    assert f".include {ROOT / 'benches' / 'pump_vco.sp'}\n" in text
+    load = (ROOT / "benches" / "pump_vco.sp").read_text()
+    assert "xdiv vdd 0 xload.osc_p xload.osc_n i_p i_n q_p q_n ibias_div cml_div2" in load
+    assert "xbufi vdd 0 i_p i_n clk_i ibias_bufi out_buffer" in load
+    assert "xbufq vdd 0 q_p q_n clk_q ibias_bufq out_buffer" in load
