@@ -9,8 +9,8 @@ import time
 from nerquad import icarus
 
 CASE = icarus.ROOT / "tests" / "cases" / "plant_tt.json"
-CASES = ("cold_start", "phase_sweep", "no_band", "lock_count_255", "reference_lost",
-         "enable_low_return", "manual_band", "auto_recal", "registers")
+CASES = ("cold_start", "phase_sweep", "no_band", "lock_count_255", "lock_count_1", "lock_count_wait",
+         "lock_count_lowered", "reference_lost", "enable_low_return", "manual_band", "auto_recal", "registers")
 
 
 class ResultError(ValueError):

@@ -11,11 +11,19 @@ module lock_detect (
     output logic       lost
 );
 
+  localparam logic [7:0] FEWEST = 8'd4;
+
   logic [7:0] clean;
   logic [1:0] outside;
+  logic [7:0] needed;
   logic       clean_sample;
 
   assign clean_sample = !up && !dn;
+
+  // Counts below four could declare lock while vctrl still rings from the
+  // loop's first correction, so lock takes at least as many clean samples
+  // as a loss takes outside ones.
+  assign needed = lock_count < FEWEST ? FEWEST : lock_count;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -35,8 +43,7 @@ module lock_detect (
       if (clean_sample) begin
         outside <= '0;
         if (!lock) begin
-          // LOCK_COUNT of 0 and of 1 both take one sample
-          if (clean + 1 >= lock_count) begin
+          if (clean + 1 >= needed) begin
             lock  <= 1'b1;
             clean <= '0;
           end else begin

@@ -23,6 +23,8 @@ module sequencer (
   localparam logic [8:0] START_CYCLES = 9'd100;
   localparam logic [8:0] PARK_CYCLES  = 9'd160;
   localparam logic [8:0] LOCK_WAIT    = 9'd192;
+  localparam logic [9:0] MOST         = 10'h1FF;
+  localparam logic [9:0] LEAST        = 10'h200;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -38,9 +40,10 @@ module sequencer (
   state_t     state;
   logic [8:0] timer;
   logic [9:0] surplus;
+  logic [7:0] count;
   logic [2:0] target;
   logic       retried;
-  logic       closed;
+  logic       settled;
   logic       timeout;
   logic       slow;
 
@@ -50,8 +53,9 @@ module sequencer (
   logic       search_begin;
   logic       search_done;
 
-  assign closed       = state == TRACK || state == LOOP;
-  assign timeout      = timer == LOCK_WAIT - 9'd1 + {1'b0, lock_count};
+  // The flag synchronisers still hold two samples from before the loop closed
+  assign settled      = state == TRACK && timer >= 9'd2 || state == LOOP;
+  assign timeout      = timer >= LOCK_WAIT - 9'd1 + {1'b0, count};
   assign slow         = !surplus[9] && surplus != '0;
   assign search_start = state == START && timer == START_CYCLES - 9'd1 && !manual_band
                         && enable && !restart;
@@ -72,10 +76,10 @@ module sequencer (
   lock_detect detector (
       .clk       (clk),
       .rst_n     (rst_n),
-      .active    (closed && enable && !restart),
+      .active    (settled && enable && !restart),
       .up        (up),
       .dn        (dn),
-      .lock_count(lock_count),
+      .lock_count(count),
       .lock      (lock),
       .lost      (lost)
   );
@@ -85,6 +89,7 @@ module sequencer (
       state     <= IDLE;
       timer     <= '0;
       surplus   <= '0;
+      count     <= '0;
       target    <= '0;
       retried   <= 1'b0;
       cal       <= 1'b1;
@@ -144,20 +149,21 @@ module sequencer (
             state <= CLOSE;
         end
 
-        // Clear the detector, then close the loop
+        // Close the loop and hold LOCK_COUNT for this wait
         CLOSE: begin
           cal       <= 1'b0;
           pfd_clear <= 1'b0;
           timer     <= '0;
           surplus   <= '0;
+          count     <= lock_count;
           state     <= TRACK;
         end
 
         // Wait for lock, and step one band once if it does not come
         TRACK: begin
-          if (up && !dn)
+          if (settled && up && !dn && surplus != MOST)
             surplus <= surplus + 1'b1;
-          else if (dn && !up)
+          else if (settled && dn && !up && surplus != LEAST)
             surplus <= surplus - 1'b1;
 
           if (lock) begin

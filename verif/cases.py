@@ -7,9 +7,25 @@ from harness import (AUTO_RECAL, BAND, CAL_DONE, CAL_FAIL, CTRL, DCC, ENABLE, LO
                      delayed, load_case, search_result)
 
 START_CYCLES = 100
-TRIAL_CYCLES = 1 + 160 + 64
+WAIT_CYCLES = 160
+COUNT_CYCLES = 64
+TRIAL_CYCLES = 1 + WAIT_CYCLES + COUNT_CYCLES
 LOCK_WAIT = 192
 PHASES = (0.125, 0.375, 0.625, 0.875)
+
+# The lock detector skips the two samples that its synchronisers took before
+# the loop closed, and needs at least four clean ones
+SYNC_IDLE = 2
+FEWEST_CLEAN = 4
+
+# Of 32 reference phases swept at tt, this one left vctrl above the window
+# longest after the loop's first correction
+RINGING_PHASE = 0.1875
+
+# A band that cannot lock, and a slower neighbour this far below the target at
+# vpark, beyond the search's tolerance
+BEYOND_REACH = 0.05
+NEIGHBOUR_SLOW = 10e6
 
 
 def retuned(case, shift, note):
@@ -23,6 +39,27 @@ def retuned(case, shift, note):
 
 def cycles(seconds, case):
     return round(seconds * case.f_ref / 2)
+
+
+def beyond_reach(case):
+    """Copy of case whose search band is too fast to lock at any vctrl, and whose
+    next slower band locks above vpark; returns the copy and that band.
+
+    vpark moves to the window's centre, because near the top of the window the
+    measured bands tune less than the search's tolerance."""
+    record = case.to_json()
+    record["vpark"] = sum(case.window) / 2
+    centred = type(case)(**record)
+    target = case.n_div * case.f_ref
+    frequencies = band_frequencies(centred)
+    best, _ = search_result(centred, frequencies)
+    shift = target - NEIGHBOUR_SLOW - frequencies[best + 1]
+
+    def move(band, f):
+        return (f + shift) * (1 + BEYOND_REACH) if band == best else f + shift
+    plant = retuned(centred, move, f"vpark {centred.vpark:.2f} V, every band moved by {shift / 1e6:+.1f} MHz "
+                    f"and band {best} then raised by {BEYOND_REACH:.0%}")
+    return plant, best
 
 
 async def begin(dut, case, name, ref_phase=0.0):
@@ -46,7 +83,8 @@ def check_lock(harness, record, allowed, label):
 
 
 def check_search(harness, record, frequencies, after, label):
-    """Three trials, highest bit first, each 225 cycles, each decided by the flag counts."""
+    """Three trials, highest bit first, each 225 cycles, each decided by the flag counts
+    after its wait and by the band's frequency at vpark."""
     case = harness.case
     target = case.n_div * case.f_ref
     trials = harness.trials(after)
@@ -67,6 +105,11 @@ def check_search(harness, record, frequencies, after, label):
         else:
             following = harness.first(lambda s: not s.cal, after=time).band
         kept = bool(following & bit)
+        counted = harness.acted_on(harness.index(time) + 2 * (WAIT_CYCLES - 1), COUNT_CYCLES)
+        up = sum(sample.up_late for sample in counted)
+        dn = sum(sample.dn_late for sample in counted)
+        record.check(kept == (up <= dn), f"{label}: band {band} counted {up} up and {dn} dn samples "
+                     f"but the search {'kept' if kept else 'cleared'} its bit")
         fast = frequencies[band] >= target
         near = abs(frequencies[band] / target - 1) < SEARCH_TOLERANCE
         record.check(near or kept == fast,
@@ -131,7 +174,8 @@ async def phase_sweep(dut):
                        retuned(case, lambda band, f: f + shift, f"every band moved by {shift / 1e6:+.1f} MHz")))
 
     for label, plant in plants:
-        _, allowed = search_result(plant, band_frequencies(plant))
+        frequencies = band_frequencies(plant)
+        _, allowed = search_result(plant, frequencies)
         # clk_cfg and en follow the reference, so only the oscillator's own start moves the phase
         for phase in PHASES:
             name = f"{label}, phase {phase}"
@@ -140,7 +184,10 @@ async def phase_sweep(dut):
             await harness.reset()
             await harness.calibrate()
             sample = check_lock(harness, record, allowed, name)
+            check_search(harness, record, frequencies, harness.release, name)
             if sample is not None:
+                waits = [wait for wait in harness.lock_waits(harness.release) if wait[0] < sample.time]
+                record.check(len(waits) == 1, f"{name}: {len(waits)} lock waits before lock, not 1")
                 record.note(name, {"band": sample.band, "vctrl": round(sample.vctrl, 4),
                                    "lock_us": round((sample.time - harness.release) * 1e6, 3)})
                 await harness.run(2e-6)
@@ -217,6 +264,115 @@ async def lock_count_255(dut):
         if flagged:
             clean = cycles(sample.time - flagged[-1].time, case)
             record.check(clean >= 255, f"lock after {clean} clean cycles")
+    harness.stop()
+    record.write()
+
+
+def check_retry(harness, record, best, first, second, label):
+    """A whole lock wait in the search's band, then one in the next slower band that locks."""
+    case = harness.case
+    waits = harness.lock_waits(harness.release)
+    if not record.check(len(waits) == 2, f"{label}: {len(waits)} lock waits, not 2"):
+        return
+    (_, length, band), (again, _, retry) = waits
+    record.check(band == best, f"{label}: first lock wait in band {band}, not {best}")
+    record.check(length == LOCK_WAIT + first,
+                 f"{label}: first lock wait of {length:g} cycles, not {LOCK_WAIT + first}")
+    record.check(retry == best + 1, f"{label}: retry in band {retry}, not {best + 1} where the PFD pushed")
+    sample = check_lock(harness, record, {best + 1}, label)
+    if sample is not None:
+        took = cycles(sample.time - again, case)
+        record.note("cycles_to_lock", took)
+        record.check(SYNC_IDLE + max(second, FEWEST_CLEAN) <= took <= LOCK_WAIT + second,
+                     f"{label}: lock {took} cycles after the retry closed the loop")
+
+
+def check_plant_beyond_reach(record, plant, best):
+    """The search ends in best, which cannot lock, and best + 1 locks inside the window."""
+    target = plant.n_div * plant.f_ref
+    frequencies = band_frequencies(plant)
+    tunings = plant.build_tunings()
+    record.check(search_result(plant, frequencies) == (best, {best}),
+                 f"plant: the search gives {search_result(plant, frequencies)}, not band {best} alone")
+    record.check(tunings[best].frequency(0.0) > target, f"plant: band {best} reaches the target above 0 V")
+    record.check(tunings[best + 1].frequency(plant.window[1]) > target,
+                 f"plant: band {best + 1} does not reach the target inside the window")
+    record.note("band_mhz", [round(f / 1e6, 1) for f in frequencies])
+
+
+@cocotb.test()
+async def lock_count_1(dut):
+    case = load_case()
+    _, allowed = search_result(case, band_frequencies(case))
+    record = Record("lock_count_1")
+
+    for phase in sorted(PHASES + (RINGING_PHASE,)):
+        name = f"phase {phase}"
+        harness = Harness(dut, delayed(case, phase), record, ref_phase=phase)
+        harness.start()
+        await harness.reset()
+        await harness.write(LOCK_COUNT, 1)
+        await harness.calibrate()
+        sample = check_lock(harness, record, allowed, name)
+        if sample is not None:
+            # Lock on four clean samples, each taken with the loop closed
+            closed = harness.first(lambda s: not s.cal, after=harness.release)
+            seen = harness.acted_on(harness.index(sample.time) - 2 * (FEWEST_CLEAN - 1), FEWEST_CLEAN)
+            took = cycles(sample.time - closed.time, case)
+            record.check(all(s.time > closed.time for s in seen),
+                         f"{name}: lock {took} cycles after cal fell, on samples taken before")
+            record.check(not any(s.up_late or s.dn_late for s in seen), f"{name}: lock on flagged samples")
+            record.note(name, {"cycles_to_lock": took, "vctrl": round(sample.vctrl, 4)})
+
+            # Hold lock without a loss
+            await harness.run(3e-6)
+            record.check(all(s.lock for s in harness.samples(sample.time)), f"{name}: lock dropped")
+            status = await harness.read(STATUS)
+            record.check(status & LOCK and not status & LOL, f"{name}: STATUS {status:#04x} 3 us after lock")
+        harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def lock_count_wait(dut):
+    plant, best = beyond_reach(load_case())
+    record = Record("lock_count_wait")
+    check_plant_beyond_reach(record, plant, best)
+
+    harness = Harness(dut, plant, record)
+    harness.start()
+    await harness.reset()
+    await harness.write(LOCK_COUNT, 255)
+    status = await harness.calibrate(60e-6)
+    record.check(status & LOCK and not status & CAL_FAIL, f"STATUS {status:#04x} after the retry")
+    check_retry(harness, record, best, 255, 255, "LOCK_COUNT 255")
+    harness.stop()
+    record.write()
+
+
+@cocotb.test()
+async def lock_count_lowered(dut):
+    plant, best = beyond_reach(load_case())
+    record = Record("lock_count_lowered")
+    check_plant_beyond_reach(record, plant, best)
+
+    # Lower LOCK_COUNT from 255 to 16 after 300 cycles of the first lock wait
+    harness = Harness(dut, plant, record)
+    harness.start()
+    await harness.reset()
+    await harness.write(LOCK_COUNT, 255)
+    await harness.run_until(lambda s: not s.cal, 30e-6, step_s=20e-9)
+    closed = harness.first(lambda s: not s.cal, after=harness.release)
+    await harness.run(300 * harness.cycle)
+    await harness.write(LOCK_COUNT, 16)
+    written = cycles(harness.now - closed.time, plant)
+    record.check(LOCK_WAIT + 16 < written < LOCK_WAIT + 255, f"LOCK_COUNT written {written} cycles into the wait")
+    record.check(await harness.read(LOCK_COUNT) == 16, "LOCK_COUNT does not read 16")
+
+    # The first wait keeps the count it closed with, the retry takes the new one
+    status = await harness.calibrate(60e-6)
+    record.check(status & LOCK and not status & CAL_FAIL, f"STATUS {status:#04x} after the retry")
+    check_retry(harness, record, best, 255, 16, "LOCK_COUNT lowered")
     harness.stop()
     record.write()
 

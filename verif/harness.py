@@ -1,5 +1,6 @@
 # Plant harness
 
+import bisect
 import dataclasses
 import json
 import math
@@ -17,6 +18,10 @@ LOCK, LOL, CAL_DONE, CAL_FAIL = 0x01, 0x02, 0x04, 0x08
 
 FLAG_DELAY_PS = 2000
 OUTPUTS = ("en", "cal", "pfd_clear", "band", "lock", "reg_rdata")
+
+# The logic acts at a clk_cfg edge on the flags it sampled two edges before,
+# which the trace holds five samples before that edge's own sample
+FLAG_LAG = 5
 
 # Near the target the phase left at a trial's start decides its count, so a
 # trial within this share of the target (7 MHz at 2.4 GHz) may go either way
@@ -187,29 +192,31 @@ class Harness:
 
             outputs = self._outputs()
             self.plant.advance(self.now, reference=reference, **self.held)
-            dut.up_late.value = int(self.plant.up_late or self.forced.get("up_late", 0) > self.now)
-            dut.dn_late.value = int(self.plant.dn_late or self.forced.get("dn_late", 0) > self.now)
+            up = int(self.plant.up_late or self.forced.get("up_late", 0) > self.now)
+            dn = int(self.plant.dn_late or self.forced.get("dn_late", 0) > self.now)
+            dut.up_late.value = up
+            dut.dn_late.value = dn
             dut.ref_ok.value = int(self.plant.ref_ok)
             self.held = {name: outputs[name] for name in ("en", "cal", "band", "pfd_clear")}
 
             sample = Sample(self.now, self.clock, outputs["en"], outputs["cal"], outputs["pfd_clear"],
                             outputs["band"], outputs["lock"], self.plant.vctrl, self.plant.frequency,
-                            int(self.plant.up_late), int(self.plant.dn_late), int(self.plant.ref_ok),
+                            up, dn, int(self.plant.ref_ok),
                             self.plant.phase_error, reference)
             self._watch(sample)
             self.trace.append(sample)
             k += 1
 
     def _outputs(self):
-        values = {}
-        for name in OUTPUTS:
-            value = getattr(self.dut, name).value
-            if not value.is_resolvable:
-                self.record.check(False, f"{name} is {value} at {self.now * 1e6:.3f} us", key="unknown " + name)
-                values[name] = 0
-            else:
-                values[name] = int(value)
-        return values
+        return {name: self.peek(name) for name in OUTPUTS}
+
+    def peek(self, name):
+        """Value of a port or of a net of the top level, 0 and a failed check if unknown."""
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            self.record.check(False, f"{name} is {value} at {self.now * 1e6:.3f} us", key="unknown " + name)
+            return 0
+        return int(value)
 
     # Rules that hold in every case
     def _watch(self, sample):
@@ -318,3 +325,29 @@ class Harness:
                 found.append((sample.time, sample.band))
             previous = sample
         return found
+
+    def lock_waits(self, after=0.0):
+        """Start, length in clk_cfg cycles and band of each stretch with cal low."""
+        found = []
+        previous = None
+        for sample in self.samples(after):
+            if not sample.cal:
+                if previous is not None and not previous.cal:
+                    start, length, band = found[-1]
+                    found[-1] = (start, length + 0.5, band)
+                else:
+                    found.append((sample.time, 0.5, sample.band))
+            previous = sample
+        return found
+
+    def index(self, time):
+        """Position in the trace of the sample taken at time."""
+        position = bisect.bisect_left([sample.time for sample in self.trace], time)
+        if position == len(self.trace) or self.trace[position].time != time:
+            raise ValueError(f"no sample at {time * 1e6:.4f} us")
+        return position
+
+    def acted_on(self, index, count):
+        """Flags that the logic acted on at count clk_cfg edges, the first of them
+        the edge of trace sample index, oldest first."""
+        return [self.trace[index + 2 * k - FLAG_LAG] for k in range(count)]
