@@ -32,6 +32,7 @@ module nerquad_logic (
 
   logic held;
   logic lost;
+  logic lol;
   logic cal_done;
   logic cal_fail;
 
@@ -74,11 +75,14 @@ module nerquad_logic (
       .wdata      (reg_wdata),
       .we         (reg_we),
       .rdata      (reg_rdata),
+      .ref_ok     (ref_ok),
+      .held       (held),
       .lock       (lock),
-      .lol_set    (lost || reference_lost && held),
+      .lol_set    (lost),
       .cal_done   (cal_done),
       .cal_fail   (cal_fail),
       .band       (band),
+      .lol        (lol),
       .enable     (enable),
       .restart    (restart),
       .auto_recal (auto_recal),

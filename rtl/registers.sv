@@ -7,11 +7,14 @@ module registers (
     input  logic [7:0] wdata,
     input  logic       we,
     output logic [7:0] rdata,
+    input  logic       ref_ok,
+    input  logic       held,
     input  logic       lock,
     input  logic       lol_set,
     input  logic       cal_done,
     input  logic       cal_fail,
     input  logic [2:0] band,
+    output logic       lol,
     output logic       enable,
     output logic       restart,
     output logic       auto_recal,
@@ -26,8 +29,13 @@ module registers (
   localparam logic [3:0] LOCK_COUNT = 4'h3;
   localparam logic [3:0] DCC        = 4'h4;
 
-  logic       lol;
+  logic       lol_lock;
+  logic       lol_clear;
+  logic       reference_event;
+  logic       reference_seen;
   logic [7:0] dcc;
+
+  assign lol_clear = we && addr == STATUS && wdata[1];
 
   // Decode writes
   always_ff @(posedge clk or negedge rst_n)
@@ -39,7 +47,8 @@ module registers (
       manual_code <= '0;
       lock_count  <= 8'd64;
       dcc         <= '0;
-      lol         <= 1'b0;
+      lol_lock    <= 1'b0;
+      reference_seen <= 1'b0;
     end else begin
       restart <= we && addr == CTRL && wdata[1];
 
@@ -57,10 +66,22 @@ module registers (
 
       // A new loss wins over a clear in the same cycle
       if (lol_set)
-        lol <= 1'b1;
-      else if (we && addr == STATUS && wdata[1])
-        lol <= 1'b0;
+        lol_lock <= 1'b1;
+      else if (lol_clear)
+        lol_lock <= 1'b0;
+      if (lol_clear)
+        reference_seen <= reference_event;
     end
+
+  // Toggle on each reference loss while locked
+  // clk_cfg stops with the reference at least 29 ns before ref_ok falls, so
+  // held is steady at this edge and reference_event is steady whenever
+  // clk_cfg runs, which makes its paths to the clk_cfg flops false paths.
+  always_ff @(negedge ref_ok or negedge rst_n)
+    if (!rst_n) reference_event <= 1'b0;
+    else        reference_event <= reference_event ^ held;
+
+  assign lol = lol_lock || reference_event != reference_seen;
 
   // Return read data a cycle after the address
   always_ff @(posedge clk or negedge rst_n)

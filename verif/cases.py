@@ -387,10 +387,16 @@ async def reference_lost(dut):
     await harness.calibrate()
     check_lock(harness, record, allowed, "before the loss")
     await harness.run(2e-6)
+    status = await harness.read(STATUS)
+    record.check(status & LOCK and not status & LOL, f"STATUS {status:#04x} before the loss")
 
-    # Stop the reference and clk_cfg for 1 us
+    # Stop the reference and clk_cfg for 1 us, lol set while they are stopped
     lost = harness.now
-    await harness.lose_reference(1e-6)
+    harness.reference = 0
+    await harness.run(200e-9)
+    record.check(harness.peek("lol"), "lol not set 200 ns after the reference stopped")
+    await harness.run(800e-9)
+    harness.reference = 1
     during = harness.samples(lost + 100e-9, harness.now)
     record.check(during and not any(s.lock for s in during), "lock held with the reference lost")
     record.check(during and not any(s.ref_ok for s in during), "ref_ok high with the reference lost")
