@@ -212,6 +212,15 @@ def test_flags_outside_the_count_window_do_not_count():
     assert checks.failures == ["test: band 4 counted 0 up and 0 dn samples but the search cleared its bit"]
 
 
+def test_a_trace_that_ends_before_the_count_fails():
+    print("the loop closes 100 cycles into the last trial and the trace ends 50 cycles later")
+    steps = [(100, 1, 1, 0), (1, 1, 1, 4), (224, 1, 0, 4, 1, 0), (1, 1, 1, 2), (224, 1, 0, 2, 0, 1),
+             (1, 1, 1, 3), (100, 1, 0, 3), (50, 0, 0, 3)]
+    checks = Checks()
+    check_search(harness_with(trace_of(steps), linear_case(DESCENDING)), checks, SLOW_FROM_4, 0.0, "test")
+    assert "test: the trace ends before trial 2 has counted" in checks.failures
+
+
 def test_a_missing_trial_fails():
     checks = Checks()
     check_search(harness_with(search_trace([4, 2], 2), linear_case(DESCENDING)), checks,

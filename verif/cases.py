@@ -105,11 +105,14 @@ def check_search(harness, record, frequencies, after, label):
         else:
             following = harness.first(lambda s: not s.cal, after=time).band
         kept = bool(following & bit)
-        counted = harness.acted_on(harness.index(time) + 2 * (WAIT_CYCLES - 1), COUNT_CYCLES)
-        up = sum(sample.up_late for sample in counted)
-        dn = sum(sample.dn_late for sample in counted)
-        record.check(kept == (up <= dn), f"{label}: band {band} counted {up} up and {dn} dn samples "
-                     f"but the search {'kept' if kept else 'cleared'} its bit")
+        window = harness.index(time) + 2 * (WAIT_CYCLES - 1)
+        if record.check(window + 2 * COUNT_CYCLES <= len(harness.trace),
+                        f"{label}: the trace ends before trial {index} has counted"):
+            counted = harness.acted_on(window, COUNT_CYCLES)
+            up = sum(sample.up_late for sample in counted)
+            dn = sum(sample.dn_late for sample in counted)
+            record.check(kept == (up <= dn), f"{label}: band {band} counted {up} up and {dn} dn samples "
+                         f"but the search {'kept' if kept else 'cleared'} its bit")
         fast = frequencies[band] >= target
         near = abs(frequencies[band] / target - 1) < SEARCH_TOLERANCE
         record.check(near or kept == fast,
@@ -321,7 +324,8 @@ async def lock_count_1(dut):
             took = cycles(sample.time - closed.time, case)
             record.check(all(s.time > closed.time for s in seen),
                          f"{name}: lock {took} cycles after cal fell, on samples taken before")
-            record.check(not any(s.up_late or s.dn_late for s in seen), f"{name}: lock on flagged samples")
+            record.check(not any(s.up_late or s.dn_late for s in seen),
+                         f"{name}: lock after fewer than {FEWEST_CLEAN} clean samples")
             record.note(name, {"cycles_to_lock": took, "vctrl": round(sample.vctrl, 4)})
 
             # Hold lock without a loss
