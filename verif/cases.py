@@ -317,22 +317,28 @@ async def lock_count_1(dut):
         await harness.write(LOCK_COUNT, 1)
         await harness.calibrate()
         sample = check_lock(harness, record, allowed, name)
-        if sample is not None:
-            # Lock on four clean samples, each taken with the loop closed
-            closed = harness.first(lambda s: not s.cal, after=harness.release)
-            seen = harness.acted_on(harness.index(sample.time) - 2 * (FEWEST_CLEAN - 1), FEWEST_CLEAN)
-            took = cycles(sample.time - closed.time, case)
-            record.check(all(s.time > closed.time for s in seen),
-                         f"{name}: lock {took} cycles after cal fell, on samples taken before")
-            record.check(not any(s.up_late or s.dn_late for s in seen),
-                         f"{name}: lock after fewer than {FEWEST_CLEAN} clean samples")
-            record.note(name, {"cycles_to_lock": took, "vctrl": round(sample.vctrl, 4)})
 
-            # Hold lock without a loss
-            await harness.run(3e-6)
-            record.check(all(s.lock for s in harness.samples(sample.time)), f"{name}: lock dropped")
-            status = await harness.read(STATUS)
-            record.check(status & LOCK and not status & LOL, f"{name}: STATUS {status:#04x} 3 us after lock")
+        # Stop at the first phase without lock, because the plant runs about ten
+        # times slower out of lock and the case has failed already
+        if sample is None:
+            harness.stop()
+            break
+
+        # Lock on four clean samples, each taken with the loop closed
+        closed = harness.first(lambda s: not s.cal, after=harness.release)
+        seen = harness.acted_on(harness.index(sample.time) - 2 * (FEWEST_CLEAN - 1), FEWEST_CLEAN)
+        took = cycles(sample.time - closed.time, case)
+        record.check(all(s.time > closed.time for s in seen),
+                     f"{name}: lock {took} cycles after cal fell, on samples taken before")
+        record.check(not any(s.up_late or s.dn_late for s in seen),
+                     f"{name}: lock after fewer than {FEWEST_CLEAN} clean samples")
+        record.note(name, {"cycles_to_lock": took, "vctrl": round(sample.vctrl, 4)})
+
+        # Hold lock without a loss
+        await harness.run(3e-6)
+        record.check(all(s.lock for s in harness.samples(sample.time)), f"{name}: lock dropped")
+        status = await harness.read(STATUS)
+        record.check(status & LOCK and not status & LOL, f"{name}: STATUS {status:#04x} 3 us after lock")
         harness.stop()
     record.write()
 
