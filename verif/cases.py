@@ -290,6 +290,17 @@ def check_retry(harness, record, best, first, second, label):
                      f"{label}: lock {took} cycles after the retry closed the loop")
 
 
+async def close_in(harness, record, best, label):
+    """Run to the first lock wait; False, and a failed check, unless it is in band best.
+
+    A case stops on False, because the plant runs about ten times slower out of
+    lock and the case has failed already."""
+    await harness.run_until(lambda s: not s.cal, 30e-6, step_s=20e-9)
+    closed = harness.first(lambda s: not s.cal, after=harness.release)
+    band = closed.band if closed is not None else None
+    return record.check(band == best, f"{label}: the search closed the loop in band {band}, not {best}")
+
+
 def check_plant_beyond_reach(record, plant, best):
     """The search ends in best, which cannot lock, and best + 1 locks inside the window."""
     target = plant.n_div * plant.f_ref
@@ -353,9 +364,10 @@ async def lock_count_wait(dut):
     harness.start()
     await harness.reset()
     await harness.write(LOCK_COUNT, 255)
-    status = await harness.calibrate(60e-6)
-    record.check(status & LOCK and not status & CAL_FAIL, f"STATUS {status:#04x} after the retry")
-    check_retry(harness, record, best, 255, 255, "LOCK_COUNT 255")
+    if await close_in(harness, record, best, "LOCK_COUNT 255"):
+        status = await harness.calibrate(60e-6)
+        record.check(status & LOCK and not status & CAL_FAIL, f"STATUS {status:#04x} after the retry")
+        check_retry(harness, record, best, 255, 255, "LOCK_COUNT 255")
     harness.stop()
     record.write()
 
@@ -371,7 +383,10 @@ async def lock_count_lowered(dut):
     harness.start()
     await harness.reset()
     await harness.write(LOCK_COUNT, 255)
-    await harness.run_until(lambda s: not s.cal, 30e-6, step_s=20e-9)
+    if not await close_in(harness, record, best, "LOCK_COUNT lowered"):
+        harness.stop()
+        record.write()
+        return
     closed = harness.first(lambda s: not s.cal, after=harness.release)
     await harness.run(300 * harness.cycle)
     await harness.write(LOCK_COUNT, 16)
