@@ -31,8 +31,8 @@ module registers (
 
   logic       lol_lock;
   logic       lol_clear;
-  logic       reference_event;
-  logic       reference_seen;
+  logic       ref_loss;
+  logic       ref_seen;
   logic [7:0] dcc;
 
   assign lol_clear = we && addr == STATUS && wdata[1];
@@ -48,7 +48,7 @@ module registers (
       lock_count  <= 8'd64;
       dcc         <= '0;
       lol_lock    <= 1'b0;
-      reference_seen <= 1'b0;
+      ref_seen    <= 1'b0;
     end else begin
       restart <= we && addr == CTRL && wdata[1];
 
@@ -70,18 +70,18 @@ module registers (
       else if (lol_clear)
         lol_lock <= 1'b0;
       if (lol_clear)
-        reference_seen <= reference_event;
+        ref_seen <= ref_loss;
     end
 
   // Toggle on each reference loss while locked
   // clk_cfg stops with the reference at least 29 ns before ref_ok falls, so
-  // held is steady at this edge and reference_event is steady whenever
-  // clk_cfg runs, which makes its paths to the clk_cfg flops false paths.
+  // held is steady at this edge and ref_loss is steady whenever clk_cfg
+  // runs, which makes its paths to the clk_cfg flops false paths.
   always_ff @(negedge ref_ok or negedge rst_n)
-    if (!rst_n) reference_event <= 1'b0;
-    else        reference_event <= reference_event ^ held;
+    if (!rst_n) ref_loss <= 1'b0;
+    else        ref_loss <= ref_loss ^ held;
 
-  assign lol = lol_lock || reference_event != reference_seen;
+  assign lol = lol_lock || ref_loss != ref_seen;
 
   // Return read data a cycle after the address
   always_ff @(posedge clk or negedge rst_n)
