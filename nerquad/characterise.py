@@ -683,14 +683,21 @@ def report(result):
 def drift_report(result, folder):
     """Print the window left when calibration at one temperature end drifts to the other."""
     worst = drift.measure_drift(result.corner, folder, result.tunings, result.vpark)
+    where = f"at {worst.share:.0%} of the ramp to {worst.drifted:g} C"
     print(f"worst drift: calibrated at {worst.calibrated:g} C for {worst.target / 1e9:.4f} GHz in band "
-          f"{worst.band}, lock at {worst.lock:.3f} V after drifting to {worst.drifted:g} C, "
-          f"{worst.cases} cases", flush=True)
-    if not worst.reached:
-        print(f"band {worst.band} no longer reaches {worst.target / 1e9:.4f} GHz inside the window at "
-              f"{worst.drifted:g} C: it falls {abs(worst.shortfall) / 1e6:.1f} MHz short, and its measured end "
-              f"slope puts the lock point at {worst.lock:.3f} V", flush=True)
+          f"{worst.band}, {worst.cases} cases", flush=True)
+    if worst.reached:
+        print(f"band {worst.band} locks at {worst.lock:.3f} V {where}", flush=True)
+    else:
+        print(f"band {worst.band} no longer reaches {worst.target / 1e9:.4f} GHz inside the window {where}: "
+              f"it gives {worst.reach / 1e9:.4f} GHz at {worst.edge:.2f} V, {worst.shortfall / 1e6:.1f} MHz "
+              f"{'below' if worst.reach < worst.target else 'above'} it", flush=True)
+
+    # Window left in mV, minus the whole window once the band leaves it
     spice.emit("drift_margin_mv", worst.margin * 1e3)
+
+    # Frequency the band misses the target by at the nearer window edge, zero while it reaches it
+    spice.emit("drift_shortfall_mhz", worst.shortfall / 1e6)
 
 
 def cold_start_report(case, folder):
