@@ -14,9 +14,9 @@ COLD, HOT = -40.0, 85.0
 OFFSET = 1e6
 RAMP_STEPS = 11
 
-# A short run read a band up to 5.5 MHz off its sweep at the window edges at tt, both ends, because
-# the varactor gates are still settling 5 ns after the start. A band is swept wherever a case read
-# from short runs could lie within this much of the worst miss, or within the largest gap seen.
+# A short run read a band up to 7.4 MHz off its sweep at the window edges at tt (-40 C, 3.4 MHz at
+# 85 C), because the varactor gates are still settling 5 ns after the start. A band is swept wherever
+# a case read from short runs could lie within this much of the worst miss, or within the largest gap seen.
 SHORT_RUN_ERROR = 10e6
 
 
