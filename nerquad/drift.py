@@ -14,10 +14,10 @@ COLD, HOT = -40.0, 85.0
 OFFSET = 1e6
 RAMP_STEPS = 11
 
-# A short run read a band up to 7.4 MHz off its sweep at the window edges at tt (-40 C, 3.4 MHz at
-# 85 C), because the varactor gates are still settling 5 ns after the start. A band is swept wherever
+# A short run read a band up to 10.3 MHz off its sweep at the window edges (ss_hot at -40 C, 7.4 MHz
+# at tt), because the varactor gates are still settling 5 ns after the start. A band is swept wherever
 # a case read from short runs could lie within this much of the worst miss, or within the largest gap seen.
-SHORT_RUN_ERROR = 10e6
+SHORT_RUN_ERROR = 15e6
 
 
 def at_temperature(corner, temp, folder):
