@@ -11,7 +11,9 @@ from nerquad.model import ModelError, Tuning
 GAIN = 60e6
 VCTRL = np.linspace(0.4, 1.4, 11)
 WINDOW = (0.4, 1.4)
-WIDTH = WINDOW[0] - WINDOW[1]
+
+# Margin of a band that leaves the window
+OUTSIDE = WINDOW[0] - WINDOW[1]
 
 
 def centres(shift):
@@ -42,7 +44,7 @@ def by_hand(shifts, vparks, gain=GAIN):
                     else:
                         edge = min(max(lock, WINDOW[0]), WINDOW[1])
                         missed = max(missed, abs(target - centre - gain * (edge - 0.85)))
-    return (WIDTH, missed) if missed else (reached, 0.0)
+    return (OUTSIDE, missed) if missed else (reached, 0.0)
 
 
 @pytest.mark.parametrize("shift_hot, shift_cold", [(-0.002, 0.001), (0.001, -0.002), (0.0, 0.0)])
@@ -66,10 +68,10 @@ def test_band_that_leaves_the_window_gives_minus_the_window_and_its_shortfall(sh
     result = drift.drift_margin(tunings, vparks, WINDOW)
     margin, shortfall = by_hand({drift.HOT: shift_hot, drift.COLD: shift_cold}, vparks)
     print(f"  hot {shift_hot:+.3f}, cold {shift_cold:+.3f}: margin {result.margin * 1e3:.1f} mV, band "
-          f"{result.band} gives {result.reach / 1e9:.4f} GHz at {result.edge:.2f} V, short by "
+          f"{result.band} gives {result.reach / 1e9:.4f} GHz at {result.edge:.2f} V, misses by "
           f"{result.shortfall / 1e6:.3f} MHz (hand {shortfall / 1e6:.3f}), calibrated at {result.calibrated:g} C")
     assert shortfall > 0 and not result.reached and result.lock is None
-    assert result.margin == WIDTH
+    assert result.margin == OUTSIDE
     assert result.shortfall == pytest.approx(shortfall, abs=1.0)
     assert result.edge in WINDOW and abs(result.target - result.reach) == result.shortfall
 
@@ -82,7 +84,7 @@ def test_worst_case_follows_the_larger_shortfall_in_either_order():
         result = drift.drift_margin({temp: bands(shift) for temp, shift in shifts.items()}, vparks, WINDOW)
         _, shortfall = by_hand(shifts, vparks)
         print(f"  slower at {slower:g} C: calibrated at {result.calibrated:g} C, leaves at {result.edge:.2f} V, "
-              f"short by {result.shortfall / 1e6:.3f} MHz (hand {shortfall / 1e6:.3f})")
+              f"misses by {result.shortfall / 1e6:.3f} MHz (hand {shortfall / 1e6:.3f})")
         assert result.drifted == slower and result.edge == WINDOW[1] and result.reach < result.target
         assert result.shortfall == pytest.approx(shortfall, abs=1.0) and result.share == 1
 
@@ -95,8 +97,8 @@ def test_falling_band_leaves_through_the_other_edge():
     result = drift.drift_margin(tunings, vparks, WINDOW)
     _, shortfall = by_hand(shifts, vparks, gain=-GAIN)
     print(f"  falling gain: calibrated at {result.calibrated:g} C, band {result.band} leaves at {result.edge:.2f} V, "
-          f"short by {result.shortfall / 1e6:.3f} MHz (hand {shortfall / 1e6:.3f})")
-    assert result.margin == WIDTH and result.edge == WINDOW[0] and result.calibrated == drift.COLD
+          f"misses by {result.shortfall / 1e6:.3f} MHz (hand {shortfall / 1e6:.3f})")
+    assert result.margin == OUTSIDE and result.edge == WINDOW[0] and result.calibrated == drift.COLD
     assert result.reach < result.target and result.shortfall == pytest.approx(shortfall, abs=1.0)
 
 
@@ -164,11 +166,11 @@ def test_short_runs_judge_the_edges_and_only_the_worst_bands_are_swept(monkeypat
     result = drift.drift_margin(tunings, vparks, WINDOW)
     edges = [entry for entry in log["points"] if entry[2] in WINDOW]
     print(f"  sweeps {log['sweeps']}, {len(log['points'])} short runs, {len(edges)} at the edges, "
-          f"bands {result.bands}, short by {result.shortfall / 1e6:.3f} MHz")
+          f"bands {result.bands}, misses by {result.shortfall / 1e6:.3f} MHz")
     assert (result.drifted, result.band) in log["sweeps"] and len(log["sweeps"]) <= 2
     assert all(temp == result.drifted == drift.HOT for temp, _ in log["sweeps"])
     assert len(log["points"]) == len(set(log["points"])) and len(edges) == 2 * len(WINDOW) * len(result.bands)
-    assert result.margin == WIDTH
+    assert result.margin == OUTSIDE
     assert result.shortfall == pytest.approx(by_hand(shifts, vparks)[1], abs=1.0)
 
 
@@ -181,8 +183,8 @@ def test_worst_miss_comes_from_sweeps_when_short_runs_read_high(monkeypatch, err
     result = drift.drift_margin(tunings, vparks, WINDOW)
     _, shortfall = by_hand(shifts, vparks)
     print(f"  edges read {error / 1e6:.0f} MHz high: sweeps {log['sweeps']}, drifted to {result.drifted:g} C, "
-          f"short by {result.shortfall / 1e6:.3f} MHz (hand {shortfall / 1e6:.3f})")
-    assert result.drifted == drift.HOT and result.margin == WIDTH
+          f"misses by {result.shortfall / 1e6:.3f} MHz (hand {shortfall / 1e6:.3f})")
+    assert result.drifted == drift.HOT and result.margin == OUTSIDE
     assert result.shortfall == pytest.approx(shortfall, abs=1.0)
 
 
@@ -207,9 +209,9 @@ def test_band_that_misses_is_not_taken_for_a_reach_from_short_runs(monkeypatch, 
     vparks = {drift.HOT: 1.2, drift.COLD: 1.2}
     result = drift.drift_margin(tunings, vparks, WINDOW)
     _, shortfall = by_hand(shifts, vparks)
-    print(f"  edges read {error / 1e6:.0f} MHz outside: sweeps {sorted(log['sweeps'])}, short by "
+    print(f"  edges read {error / 1e6:.0f} MHz outside: sweeps {sorted(log['sweeps'])}, misses by "
           f"{result.shortfall / 1e6:.3f} MHz (hand {shortfall / 1e6:.3f})")
-    assert 0 < shortfall < 2e6 and not result.reached and result.margin == WIDTH
+    assert 0 < shortfall < 2e6 and not result.reached and result.margin == OUTSIDE
     assert result.shortfall == pytest.approx(shortfall, abs=1.0)
 
 
@@ -242,7 +244,7 @@ def test_drift_needs_two_temperatures():
 
 
 @pytest.mark.parametrize("worst", [
-    drift.Drift(WIDTH, 125.5e6, drift.COLD, drift.HOT, 2.3853e9, 6, 1.0, edge=1.4, reach=2.2598e9),
+    drift.Drift(OUTSIDE, 125.5e6, drift.COLD, drift.HOT, 2.3853e9, 6, 1.0, edge=1.4, reach=2.2598e9),
     drift.Drift(0.0375, 0.0, drift.HOT, drift.COLD, 2.41e9, 2, 1.0, lock=1.3625)])
 def test_report_prints_margin_in_mv_and_shortfall_in_mhz(monkeypatch, capsys, worst):
     monkeypatch.setattr(drift, "measure_drift", lambda corner, folder, tunings, vpark: worst)
