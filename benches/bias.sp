@@ -2,6 +2,7 @@
 
 .param tenable=200n tstop=3u
 .csparam tenable={tenable} tstop={tstop}
+.include $ROOT/benches/bias_loads.sp
 
 * supply and enable
 vsupply vdd 0 {vdd}
@@ -9,19 +10,19 @@ ven en 0 dc 0 pwl(0 0 {tenable} 0 {tenable+1n} {vdd})
 
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
 
-* sink the 20 uA outputs as their consumers do
+* sink each output in its next stage's input, through an ammeter
+* The next stages run from their own supply, so that vsupply carries the bias block alone.
+vnext vdd_next 0 {vdd}
 vmvco ibias_vco dvco 0
-xdvco dvco dvco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnextvco vdd_next 0 dvco vco_bias_load
 vmdiv ibias_div ddiv 0
-xddiv ddiv ddiv 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnextdiv vdd_next 0 ddiv cml_div2_bias_load
 vmbufi ibias_bufi dbufi 0
-xdbufi dbufi dbufi 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnextbufi vdd_next 0 dbufi out_buffer_bias_load
 vmbufq ibias_bufq dbufq 0
-xdbufq dbufq dbufq 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* sink icp in a copy of the pump's reference diode
+xnextbufq vdd_next 0 dbufq out_buffer_bias_load
 vmicp icp dicp 0
-xdicp dicp dicp 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+xnextcp vdd_next 0 dicp charge_pump_bias_load
 
 * load vpark with the loop filter through the calibration gate
 rgate vpark cpark 1k

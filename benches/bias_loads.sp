@@ -31,3 +31,22 @@ xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 * the preamp tail, 24 fingers, drain on vdd in place of the preamp
 xtail vdd ibias vss vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
 .ends out_buffer_bias_load
+
+* pump reference diode, mirrors and amplifier tails
+.subckt charge_pump_bias_load vdd vss icp
+* the pump's reference diode, one unit
+xref icp icp vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* Every other gate on icp has its drain on vdd in place of the pump's switches and amplifiers.
+* the sink, ten units
+xsink vdd icp vss vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+* the replica sink, two units
+xrsink vdd icp vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+* the pfet tail bias, a fifth of a unit
+xbn vdd icp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the trim amplifier's tail, at size 3
+xampstail vdd icp vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* the replica amplifier's tail
+xamprtail vdd icp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the dump follower's tail, at scale 4
+xampdtail vdd icp vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+.ends charge_pump_bias_load

@@ -1,14 +1,15 @@
 * Nerquad pump pulses into the loop filter
+.include $ROOT/benches/bias_loads.sp
 
 * supply
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 
-* bias, unused outputs sunk as their consumers would
+* bias, the unused outputs into copies of their blocks' inputs
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextdiv vdd 0 ibias_div cml_div2_bias_load
+xnextbufi vdd 0 ibias_bufi out_buffer_bias_load
+xnextbufq vdd 0 ibias_bufq out_buffer_bias_load
 
 * up and dn sources from the generated pulse trains
 .param vstart=0.9 tstop=85n

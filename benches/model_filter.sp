@@ -1,15 +1,16 @@
 * Nerquad loop filter impedance for the loop model
+.include $ROOT/benches/bias_loads.sp
 
 * supply and bias
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pump's reference device on icp
-xsinkicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* copies of the inputs of the blocks that this run leaves out
+xnextdiv vdd 0 ibias_div cml_div2_bias_load
+xnextbufi vdd 0 ibias_bufi out_buffer_bias_load
+xnextbufq vdd 0 ibias_bufq out_buffer_bias_load
+xnextcp vdd 0 icp charge_pump_bias_load
 
 * The pump is left out because its idle output is measured on its own by pump_ac.sp.
 .param band=3 vlock=0.9

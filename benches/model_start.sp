@@ -1,4 +1,5 @@
 * Nerquad start-up, park and missing-reference timing for the loop model
+.include $ROOT/benches/bias_loads.sp
 
 .param ten=20n tcal=1.2u tstop=2u tgate=302n
 .csparam ten={ten} tcal={tcal} tstop={tstop}
@@ -8,12 +9,12 @@ vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
 
-* consumers of the bias outputs
+* bias outputs into copies of their blocks' inputs, the oscillator's through an ammeter
 vmvco ibias_vco dvco 0
-xdvco dvco dvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextvco vdd 0 dvco vco_bias_load
+xnextdiv vdd 0 ibias_div cml_div2_bias_load
+xnextbufi vdd 0 ibias_bufi out_buffer_bias_load
+xnextbufq vdd 0 ibias_bufq out_buffer_bias_load
 
 * idle pump and the filter, discharged until cal rises once the bias has settled
 vup up 0 0

@@ -1,13 +1,14 @@
 * Nerquad detector timing for the loop model
+.include $ROOT/benches/bias_loads.sp
 
-* supply and bias
+* supply and bias, the unused outputs into copies of their blocks' inputs
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xload1 ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextvco vdd 0 ibias_vco vco_bias_load
+xnextdiv vdd 0 ibias_div cml_div2_bias_load
+xnextbufi vdd 0 ibias_bufi out_buffer_bias_load
+xnextbufq vdd 0 ibias_bufq out_buffer_bias_load
 
 * reference every 10 ns, feedback from the generated edge list, each through a source impedance
 .param tstop=200n

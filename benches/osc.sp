@@ -5,15 +5,16 @@
 .csparam stop_time={stop_time}
 .csparam max_step={max_step}
 .csparam probe={probe}
+.include $ROOT/benches/bias_loads.sp
 
 * supply and enable
 vsupply vdd 0 {vdd*supply_scale}
 vivco vdd vdd_vco 0
 ven en 0 {vdd*supply_scale}
 
-* bias, with the unused outputs sunk as their consumers would
+* bias, with icp into a copy of the pump's input
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnextcp vdd 0 icp charge_pump_bias_load
 
 * divider with both output buffers, loaded as in the top level
 xdiv vdd 0 osc_p osc_n i_p i_n q_p q_n ibias_div cml_div2

@@ -1,5 +1,6 @@
 * Nerquad settling with the behavioural phase integrator
 .include $ROOT/spice/behavioural/osc_phase.spice
+.include $ROOT/benches/bias_loads.sp
 
 .param vlock=0.9 tref=19.7n tcheck=420n tstop=1.52u tmax=50p band=0.072 window=200n
 .param v0=0.40 v1=0.45 v2=0.50 v3=0.55 v4=0.60 v5=0.65 v6=0.70 v7=0.75 v8=0.80 v9=0.85 v10=0.90
@@ -20,12 +21,12 @@ ven en 0 {vdd}
 vcal cal 0 0
 vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* bias, with stand-ins for the consumers that this run leaves out
+* bias, with copies of the inputs of the blocks that this run leaves out
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xload1 ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2 ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload3 ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload4 ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextvco vdd 0 ibias_vco vco_bias_load
+xnextdiv vdd 0 ibias_div cml_div2_bias_load
+xnextbufi vdd 0 ibias_bufi out_buffer_bias_load
+xnextbufq vdd 0 ibias_bufq out_buffer_bias_load
 
 * reference oscillator through its source impedance and the pad
 vxo xo 0 pulse(0 {vdd} {tref} 300p 300p 4.7n 10n)

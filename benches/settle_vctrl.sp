@@ -3,6 +3,7 @@
 .param band=3 vlock=0.9 step=20m tstep=30n tstop=45n tmax=8.33p cripple=0.6p
 .csparam tstop={tstop}
 .csparam tmax={tmax}
+.include $ROOT/benches/bias_loads.sp
 
 * supply and controls
 vsup vdd 0 {vdd}
@@ -12,9 +13,9 @@ vb0 band0 0 {vdd*(band-2*floor(band/2))}
 vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 band2 0 {vdd*floor(band/4)}
 
-* bias, with the pump's input sunk as the pump would
+* bias, with icp into a copy of the pump's input
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnextcp vdd 0 icp charge_pump_bias_load
 
 * oscillator loaded as in the top level
 xvco vdd 0 osc_p osc_n vctrl band0 band1 band2 en cal ibias_vco vco

@@ -462,13 +462,14 @@ def start_drift(corner, folder, band, vctrl, cal_fall=None):
 
 DIVIDER_DECK = """* Nerquad divider input capacitance
 .param vcm=0.9 fac=2.4g
+.include $ROOT/benches/bias_loads.sp
 
-* supply, bias and the consumers of its outputs
+* supply and bias, the oscillator's and the pump's outputs into copies of their inputs
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xmvco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnextvco vdd 0 ibias_vco vco_bias_load
+xnextcp vdd 0 icp charge_pump_bias_load
 
 * divider with both output buffers, driven differentially at the tank's DC level
 xdiv vdd 0 osc_p osc_n i_p i_n q_p q_n ibias_div cml_div2

@@ -6,7 +6,7 @@ import pytest
 from nerquad.measure import MeasurementError
 from nerquad.pump import (batch_control, cycle_charge, flags_after, next_offsets, overlap_time, peak_admittance,
                           read_points, ripple_tone, secant_zero, with_control, zero_offset)
-from nerquad import pump
+from nerquad import osc, pump
 from nerquad.spice import ROOT, SimulationError
 
 PERIOD = 10e-9
@@ -467,6 +467,84 @@ def test_pump_decks_load_each_bias_output_with_its_next_stage(deck, outputs):
     assert ".include $ROOT/benches/bias_loads.sp" in text or deck == "benches/pump_hold.sp"
     lines = [line.split() for line in text.splitlines() if line.startswith("xnext")]
     assert {words[3]: words[4] for words in lines} == outputs
+
+
+
+def evaluated(sizes, **params):
+    """Sizes of a device line with its {expressions} worked out for the given parameters."""
+    return {key: round(eval(value.strip("{}"), {}, params), 6) if value.startswith("{") else round(float(value), 6)
+            for key, value in sizes.items()}
+
+
+def test_pump_copy_carries_every_gate_on_icp():
+    pump_devices = subcircuit_devices("spice/charge_pump.spice", "charge_pump")
+    amplifier_tail = subcircuit_devices("spice/charge_pump.spice", "charge_pump_amp")["xtn"]
+    copies = subcircuit_devices("benches/bias_loads.sp", "charge_pump_bias_load")
+    expected = {}
+    for name, (nodes, model, sizes) in pump_devices.items():
+        if model == "charge_pump_amp" and nodes[5] == "icp":
+            params = {"scale": 1, "size": 1}
+            params.update({key: float(value) for key, value in sizes.items()})
+            expected[name + "tail"] = (amplifier_tail[1], evaluated(amplifier_tail[2], **params))
+        elif model.startswith("sky130_fd_pr__nfet") and nodes[1] == "icp":
+            expected[name] = (model, evaluated(sizes))
+    print(f"gates on icp: {', '.join(sorted(expected))}")
+    assert sorted(copies) == sorted(expected)
+    for name, (model, sizes) in expected.items():
+        nodes, copy_model, copy_sizes = copies[name]
+        assert copy_model == model and evaluated(copy_sizes) == sizes
+        # the reference diode as in the pump, every other drain on vdd
+        assert nodes == (["icp", "icp", "vss", "vss"] if name == "xref" else ["vdd", "icp", "vss", "vss"])
+
+
+# Decks whose bias outputs the run does not carry the real block on
+BENCH_LOADS = [
+    ("benches/bias.sp", {"dvco": "vco_bias_load", "ddiv": "cml_div2_bias_load", "dbufi": "out_buffer_bias_load",
+                         "dbufq": "out_buffer_bias_load", "dicp": "charge_pump_bias_load"}),
+    ("benches/osc.sp", {"icp": "charge_pump_bias_load"}),
+    ("benches/settle_vctrl.sp", {"icp": "charge_pump_bias_load"}),
+    ("benches/settle.sp", {"ibias_vco": "vco_bias_load", "ibias_div": "cml_div2_bias_load",
+                           "ibias_bufi": "out_buffer_bias_load", "ibias_bufq": "out_buffer_bias_load"}),
+    ("benches/model_conducting.sp", {"ibias_div": "cml_div2_bias_load", "ibias_bufi": "out_buffer_bias_load",
+                                     "ibias_bufq": "out_buffer_bias_load"}),
+    ("benches/model_filter.sp", {"ibias_div": "cml_div2_bias_load", "ibias_bufi": "out_buffer_bias_load",
+                                 "ibias_bufq": "out_buffer_bias_load", "icp": "charge_pump_bias_load"}),
+    ("benches/model_start.sp", {"dvco": "vco_bias_load", "ibias_div": "cml_div2_bias_load",
+                                "ibias_bufi": "out_buffer_bias_load", "ibias_bufq": "out_buffer_bias_load"}),
+] + [(f"benches/{name}.sp", {"ibias_vco": "vco_bias_load", "ibias_div": "cml_div2_bias_load",
+                             "ibias_bufi": "out_buffer_bias_load", "ibias_bufq": "out_buffer_bias_load"})
+     for name in ("model_edges", "model_pump", "model_timing", "model_vpark")]
+
+
+@pytest.mark.parametrize("deck, outputs", BENCH_LOADS)
+def test_benches_load_each_bias_output_with_its_block_or_a_copy(deck, outputs):
+    text = (ROOT / deck).read_text()
+    print(f"{deck}: {', '.join(f'{node} into {load}' for node, load in outputs.items())}")
+    assert ".include $ROOT/benches/bias_loads.sp" in text
+    lines = [line.split() for line in text.splitlines() if line.startswith("xnext")]
+    assert {words[3]: words[4] for words in lines} == outputs
+
+    # no bare diode left on a bias output
+    diodes = [line.split() for line in text.splitlines() if "sky130_fd_pr__nfet" in line]
+    assert not [words for words in diodes if words[1] == words[2]]
+
+    # every bias output reaches a block or a copy
+    bias = next(line.split() for line in text.splitlines() if line.startswith("xbias "))
+    for output in bias[4:9]:
+        ammeter = next((line.split()[2] for line in text.splitlines()
+                        if line.startswith("vm") and line.split()[1] == output), output)
+        loaded = [line for line in text.splitlines()
+                  if line.startswith("x") and not line.startswith("xbias ") and ammeter in line.split()[1:]]
+        assert loaded, f"{output} has no load"
+
+
+def test_divider_capacitance_deck_loads_the_unused_outputs_with_copies():
+    text = osc.DIVIDER_DECK
+    print("divider deck: ibias_vco and icp into copies, ibias_div and the buffers' outputs on the blocks")
+    assert ".include $ROOT/benches/bias_loads.sp" in text
+    assert "xnextvco vdd 0 ibias_vco vco_bias_load" in text
+    assert "xnextcp vdd 0 icp charge_pump_bias_load" in text
+    assert "nfet_01v8 w=2 l=0.5" not in text and "nfet_01v8 w=5 l=1" not in text
 
 
 def test_pump_deck_joins_its_copies_unless_told_not_to():
