@@ -1,7 +1,7 @@
 * Nerquad bias testbench
 
-.param tenable=200n tstop=3u
-.csparam tenable={tenable} tstop={tstop}
+.param tenable=200n tstop=4u tearlier=1u
+.csparam tenable={tenable} tstop={tstop} tearlier={tearlier}
 .include $ROOT/benches/bias_loads.sp
 
 * supply and enable
@@ -24,9 +24,14 @@ xnextbufq vdd_next 0 dbufq out_buffer_bias_load
 vmicp icp dicp 0
 xnextcp vdd_next 0 dicp charge_pump_bias_load
 
-* load vpark with the loop filter through the calibration gate
-rgate vpark cpark 1k
-cpark cpark 0 51p
+* park the loop filter on vpark, through an ammeter
+* The sequencer holds cal high from en until the band search ends, so the park gates stay on.
+vcal cal 0 {vdd}
+vmpark vpark dpark 0
+xlf vdd_next 0 vpump vctrl dpark cal loop_filter
+* the parked pump's output (0.82 to 0.90 pF below 1 MHz at the three corners) and the oscillator's control input
+cpump vpump 0 0.9p
+cvco vctrl 0 0.5p
 
 * copy R1 to measure its value at this corner
 itest 0 rtest 50u
@@ -50,7 +55,7 @@ let idiv = i(vmdiv)
 let ibufi = i(vmbufi)
 let ibufq = i(vmbufq)
 let iref = i(vmicp)
-let ipark = (v(vpark) - v(cpark))/1k
+let ipark = i(vmpark)
 let isupply = -i(vsupply)
 
 * average the last 400 ns
@@ -61,8 +66,27 @@ let bufi_end = mean(ibufi*window)/mean(window)
 let bufq_end = mean(ibufq*window)/mean(window)
 let icp_end = mean(iref*window)/mean(window)
 let park_end = mean(v(vpark)*window)/mean(window)
+let filter_end = mean(v(vctrl)*window)/mean(window)
 let supply_end = mean(isupply*window)/mean(window)
 let delivered = vco_end + div_end + bufi_end + bufq_end + icp_end + mean(ipark*window)/mean(window)
+
+* compare with the window tearlier before
+* The final values hold only if no output has moved between the two windows.
+let earlier = (time ge (tstop - tearlier - 400n))*(time lt (tstop - tearlier))
+let creep_vco = abs(mean(ivco*earlier)/mean(earlier)/vco_end - 1)
+let creep_div = abs(mean(idiv*earlier)/mean(earlier)/div_end - 1)
+let creep_bufi = abs(mean(ibufi*earlier)/mean(earlier)/bufi_end - 1)
+let creep_bufq = abs(mean(ibufq*earlier)/mean(earlier)/bufq_end - 1)
+let creep_icp = abs(mean(iref*earlier)/mean(earlier)/icp_end - 1)
+let creep_park = abs(mean(v(vpark)*earlier)/mean(earlier)/park_end - 1)
+let creep_filter = abs(mean(v(vctrl)*earlier)/mean(earlier)/filter_end - 1)
+let creep = creep_vco
+foreach output creep_div creep_bufi creep_bufq creep_icp creep_park creep_filter
+  let value = $output
+  if value > creep
+    let creep = value
+  end
+end
 
 * pick the extremes of the 20 uA outputs
 let ibias_low = vco_end
@@ -91,6 +115,7 @@ foreach output late_div late_bufi late_bufq late_icp late_park
     let latest = value
   end
 end
+let late_filter = vecmax((abs(v(vctrl)/filter_end - 1) gt 0.01)*time)
 
 * scale and print the figures
 let r1_ohm = v(rtest)/50u
@@ -100,14 +125,24 @@ let icp_ua = icp_end*1e6
 let icp_r1_v = icp_end*r1_ohm[length(r1_ohm)-1]
 let vpark_v = park_end
 let startup_ns = (latest - tenable)*1e9
+let park_ns = (late_filter - tenable)*1e9
+let creep_pct = creep*100
 let bias_current_ua = (supply_end - delivered)*1e6
 echo "ibias_min_ua = $&ibias_min_ua"
 echo "ibias_max_ua = $&ibias_max_ua"
 echo "icp_ua = $&icp_ua"
 echo "icp_r1_v = $&icp_r1_v"
 echo "vpark_v = $&vpark_v"
-echo "startup_ns = $&startup_ns"
 echo "bias_current_ua = $&bias_current_ua"
+echo "creep_pct = $&creep_pct"
+
+* withhold the start-up times unless the final values have settled to a tenth of the 1 % band
+if creep_pct < 0.1
+  echo "startup_ns = $&startup_ns"
+  echo "park_ns = $&park_ns"
+else
+  echo "bias: outputs moved by $&creep_pct % in the last $&tearlier s, no final value to time the start against"
+end
 .endc
 
 .end

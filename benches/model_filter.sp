@@ -25,7 +25,9 @@ xvco vdd 0 osc_p osc_n vctrl band0 band1 band2 en 0 ibias_vco vco
 xcoil osc_p osc_n 0 coil
 
 * Hold the DC level at the lock point through a resistor far above every impedance in the band of interest.
-rhold vpump vhold 1e12
+* 1 GOhm keeps the lock point within a few mV against the off park gates' junctions, where 1 TOhm let
+* them move it by 0.2 to 0.5 V at ss_hot.
+rhold vpump vhold 1g
 vhold vhold 0 {vlock}
 iin 0 vpump dc 0 ac 1
 

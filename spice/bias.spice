@@ -99,7 +99,7 @@ xoffi vbi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * wide, about 100 Ohm on, which puts vpark 0.5 % below 2 vdd/3
 xpsw ptop enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 3.0 kOhm units, 200 uA and a 2.0 kOhm Thevenin resistance at tt
-* With 1 kOhm of gate and 51 pF this settles with a 153 ns time constant.
+* With the loop filter's C1 parked on it, this resistance sets most of the park time after en.
 xpr1 ptop vpark vss sky130_fd_pr__res_high_po w=1 l=8
 xpr2 vpark pr2 vss sky130_fd_pr__res_high_po w=1 l=8
 xpr3 pr2 vss vss sky130_fd_pr__res_high_po w=1 l=8
