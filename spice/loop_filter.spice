@@ -30,15 +30,15 @@ xcalp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * park gates to vpark, on while cal is high
 * At vpark's 1.13 to 1.25 V a pfet_01v8 (threshold near 1 V) barely conducts and an nfet sees about 0.6 V
-* of drive, so the pfets are low-Vt. Off, every gate sits 0.4 V or more past its threshold's far side over
-* the window, so junctions set the leakage and the lengths can be short.
-* C2 also parks through R1, so this pair stays small and puts under 2 fF on vpump
+* of drive, so the pfets are low-Vt. Off, each gate lies at least 0.4 V outside its channel's terminals over
+* the window, so junctions set the leakage (1.8 pA from c1top at 85 C) and the lengths can be short.
+* C2 also parks through R1, so this pair stays small: 60 ns off the park at ss_hot and under 2 fF on vpump
 xtgpn vpump cal vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgpp vpump calb vpark vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * carries C1's charge while vpark is still low after en, 160 ns off the park at ss_hot
 xtgcn c1top cal vpark vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.3 to 1.0 kOhm from 0.9 to 1.5 V at every corner, against the bias block's 2 kOhm behind vpark
-* w = 16 parks C1 within 1% 0.92 us after en at ss_hot, 8 gives 1.04 us and 32 gives 0.85 us
+* 0.3 to 0.7 kOhm over vpark's range at every corner, against the bias block's 2 kOhm behind vpark
+* w = 16 parks vctrl within 1% by 0.94 us after en at ss_hot, against 1.06 us at w = 8 and 0.88 us at 32
 xtgcp c1top calb vpark vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * estimated wire load
