@@ -70,7 +70,7 @@ let filter_end = mean(v(vctrl)*window)/mean(window)
 let supply_end = mean(isupply*window)/mean(window)
 let delivered = vco_end + div_end + bufi_end + bufq_end + icp_end + mean(ipark*window)/mean(window)
 
-* compare with the window tearlier before
+* average the same span tearlier before
 * The final values hold only if no output has moved between the two windows.
 let earlier = (time ge (tstop - tearlier - 400n))*(time lt (tstop - tearlier))
 let creep_vco = abs(mean(ivco*earlier)/mean(earlier)/vco_end - 1)
