@@ -14,17 +14,21 @@ PERIOD = 1.0 / F_REF
 MAX_STEP = 8e-12
 FIRST_EDGE = 1.5e-9
 CYCLE_START = 1e-9
-MATCH_FIRST = 0.704e-9
-# Release 62 steps short of 1 ns, so that the edges meet the step grid as 1 ns after release does.
-# Half a step more moved the static phase error by up to 0.4 ps.
-MATCH_RELEASE = 0.504e-9
 # The filter's charge slope came within 11% of FILTER_SLOPE times the current over five samples at ss_hot,
-# so a first estimate within 2 ps of zero offset is good to about 0.2 ps.
+# so a first estimate within 2 ps of its run's offset is good to about 0.2 ps.
 MATCH_SPAN = 2e-12
 SEARCH_RUNS = 4
-FILTER_LOAD = "benches/pump_cap.sp"
 FILTER_SLOPE = 0.6
 CHARGE_TOLERANCE = 0.15e-15
+# Runs with the receiver and the counter: the earlier edge at the detector comes at EDGE_FIRST, and the
+# detector is let go EDGE_RELEASE before it. The counter's first edge after reset comes 5.3 to 5.9 ns after
+# its clock starts, and the clock must start at least a quarter period after zero.
+EDGE_DECK = "pump_edges"
+EDGE_LOAD = "benches/pump_cap.sp"
+EDGE_FIRST = 7e-9
+EDGE_RELEASE = 0.504e-9
+CLOCK_EARLIEST = 0.45e-9
+PLACE_REFERENCE = 5e-9
 LATE_START = 5e-9
 FLAG_DELAY = 4e-9
 SPUR_CYCLES = 6
@@ -169,26 +173,6 @@ class Testbench:
         run(render("pump", self.corner, params, includes=(self.load,)), name, self.folder)
         return self._edges(read_table(output), name)
 
-    def batch(self, name, runs, stop_time, first=FIRST_EDGE, release=1e-9):
-        """Several runs in one ngspice call, each (vstart, offset) from its own operating point.
-
-        The detector is cleared until release before the earlier first edge,
-        which comes at first. The load must be pump_cap.sp, whose C1 source
-        the runs move. Returns the tables in order.
-        """
-        if self.load != FILTER_LOAD:
-            raise SimulationError("a batch moves C1's source, so it needs the filter load")
-        params = {"offset": runs[0][1], "first": first, "release": release, "vstart": runs[0][0],
-                  "stop_time": stop_time, "max_step": MAX_STEP, **self.bits}
-        text = with_control(render("pump", self.corner, params, includes=(self.load,)),
-                            batch_control(name, runs, stop_time, first))
-        outputs = [self.folder / f"{name}{index}.txt" for index in range(len(runs))]
-        for output in outputs:
-            if output.exists():
-                output.unlink()
-        run(text, name, self.folder)
-        return [self._edges(read_table(output), f"{name} run {index}") for index, output in enumerate(outputs)]
-
     def _edges(self, table, name):
         level = 0.5 * self.corner.vdd
         table["ref_edges"] = measure.edge_times(table["time"], table["v(ref)"], level)
@@ -204,24 +188,6 @@ class Testbench:
         level = 0.5 * self.corner.vdd
         return (int(flags_after(table["time"], table["v(up_late)"], edges, FLAG_DELAY, level)[0]),
                 int(flags_after(table["time"], table["v(dn_late)"], edges, FLAG_DELAY, level)[0]))
-
-
-def batch_control(name, runs, stop_time, first):
-    """Control section that runs each (vstart, offset) in turn and writes {name}{index}.txt for each.
-
-    The earlier of the two first edges comes at first, and the feedback
-    follows the reference by offset.
-    """
-    if not runs:
-        raise SimulationError("a batch needs at least one run")
-    lines = [".control", f"save time {WAVES}"]
-    for index, (vstart, offset) in enumerate(runs):
-        reference = first + max(-offset, 0.0)
-        lines += [f"alter v.xload.vc1 dc = {vstart:.12g}", f"alter vrefstart dc = {reference:.12g}",
-                  f"alter vfbstart dc = {reference + offset:.12g}",
-                  f"tran {MAX_STEP:.12g} {stop_time:.12g} 0 {MAX_STEP:.12g}",
-                  f"wrdata {name}{index}.txt {WAVES}"]
-    return "\n".join(lines + [".endc"])
 
 
 def with_control(text, control):
@@ -268,46 +234,123 @@ def control_points(corner):
     return {"lo": 0.5, "mid": 0.5 * corner.vdd, "hi": corner.vdd - 0.5}
 
 
-def static_errors(corner, currents, load=FILTER_LOAD, runs=SEARCH_RUNS):
-    """Static phase error and the last run at each control point.
+def edge_latencies(table, refstart, clockstart, level):
+    """Delays from the reference source's first rise to the detector's ref input, and from the clock's first
+    rise to the counter's first feedback edge at the detector, from a placement run."""
+    reference = measure.edge_times(table["time"], table["v(ref)"], level, "rise", refstart)
+    feedback = measure.edge_times(table["time"], table["v(fb)"], level, "rise", clockstart)
+    if reference.size == 0 or feedback.size == 0:
+        raise measure.MeasurementError("the placement run holds no reference or no feedback edge")
+    delays = float(reference[0] - refstart), float(feedback[0] - clockstart)
+    if delays[0] > 2e-9 or delays[1] > EDGE_FIRST - CLOCK_EARLIEST:
+        raise measure.MeasurementError(f"source delays of {delays[0] * 1e9:.3f} and {delays[1] * 1e9:.3f} ns "
+                                       "leave no room to place the edges")
+    return delays
 
-    Each run starts from a cleared detector with the output load preset to
-    its point, and takes the charge of the first cycle from the pump's own
-    output current. The first run sits at zero offset. With the filter on
-    the output, vpump moves during the pulses, and the charge follows the
-    offset at only 0.55 to 0.65 times the up or dn current (pump bench
-    searches at the three corners), and not quite on a line. The second run
-    therefore goes where FILTER_SLOPE times the measured currents put the
-    zero, and further runs step along the line through the last two until
-    the charge is below CHARGE_TOLERANCE. Near the zero the pulses leave
-    the filter as they found it, so the first cycle there stands for the
-    locked one.
+
+def source_starts(offset, latencies, first=EDGE_FIRST, earliest=CLOCK_EARLIEST):
+    """Reference and clock source starts that put the earlier edge at the detector at first, with the
+    feedback offset after the reference."""
+    reference_delay, feedback_delay = latencies
+    reference = first + max(-offset, 0.0)
+    refstart, clockstart = reference - reference_delay, reference + offset - feedback_delay
+    if clockstart < earliest or refstart < PERIOD / 4:
+        raise SimulationError(f"an offset of {offset * 1e12:+.2f} ps needs the clock to start at "
+                              f"{clockstart * 1e9:.3f} ns and the reference at {refstart * 1e9:.3f} ns")
+    return refstart, clockstart
+
+
+def pin_offset(table, level, first=EDGE_FIRST, slack=20e-12):
+    """Feedback edge less reference edge at the detector, for the first of each from just before first.
+
+    The earlier of the two must come within slack of first, where the run's detector was let go for it.
     """
-    vpump, up, dn = currents
-    slope = FILTER_SLOPE if load == FILTER_LOAD else 1.0
-    bench = Testbench(corner, load)
-    errors, last = {}, {}
-    for label, point in control_points(corner).items():
-        up_at, dn_at = slope * np.interp(point, vpump, up), slope * np.interp(point, vpump, dn)
-        offsets, charges = [0.0], []
-        for attempt in range(runs):
-            table = bench.transient(f"pump_{label}_{attempt}", offsets[-1], point, CYCLE_START + PERIOD + 0.1e-9)
-            charges.append(cycle_charge(table["time"], table["i(vsense)"], CYCLE_START))
-            print(f"{label} point, {point:.3f} V: offset {offsets[-1] * 1e12:+.2f} ps leaves "
-                  f"{charges[-1] * 1e15:+.3f} fC", flush=True)
-            if abs(charges[-1]) < CHARGE_TOLERANCE or attempt == runs - 1:
-                break
-            if attempt == 0:
-                offsets.append(zero_offset(charges[0], up_at, dn_at))
-            else:
-                offsets.append(secant_zero(offsets[-2:], charges[-2:]))
-        if len(charges) == 1:
-            errors[label] = zero_offset(charges[0], up_at, dn_at)
-        else:
-            errors[label] = secant_zero(offsets[-2:], charges[-2:])
-        last[label] = table
-        print(f"{label} point: static phase error {errors[label] * 1e12:+.2f} ps", flush=True)
-    return errors, last
+    edges = [measure.edge_times(table["time"], table[name], level, "rise", first - slack)
+             for name in ("v(ref)", "v(fb)")]
+    if edges[0].size == 0 or edges[1].size == 0:
+        raise measure.MeasurementError("a clock has no edge at the detector after its release")
+    reference, feedback = float(edges[0][0]), float(edges[1][0])
+    if abs(min(reference, feedback) - first) > slack:
+        raise measure.MeasurementError(f"the earlier edge comes at {min(reference, feedback) * 1e9:.4f} ns, "
+                                       f"not at {first * 1e9:.4f} ns")
+    return feedback - reference
+
+
+def edge_control(name, runs, level, latencies=None, first=EDGE_FIRST):
+    """Control section that runs each (vstart, offset) in turn and writes {name}{index}.txt for each.
+
+    The sources start where source_starts puts them for the source delays.
+    Without latencies, a placement run with the detector held clear comes
+    first, writes {name}_place.txt, and the script measures the delays
+    from it.
+    """
+    if not runs:
+        raise SimulationError("a batch needs at least one run")
+    stop = first - (FIRST_EDGE - CYCLE_START) + PERIOD + 0.1e-9
+    lines = [".control", f"save time {WAVES}"]
+    if latencies is None:
+        lines += [f"alter vrefstart dc = {PLACE_REFERENCE:.12g}", f"alter vclockstart dc = {CLOCK_EARLIEST:.12g}",
+                  f"tran {MAX_STEP:.12g} {first:.12g} 0 {MAX_STEP:.12g}",
+                  f"wrdata {name}_place.txt v(ref) v(fb)",
+                  f"meas tran placeref when v(ref)={level:.12g} rise=1 td={PLACE_REFERENCE:.12g}",
+                  f"meas tran placefb when v(fb)={level:.12g} rise=1 td={CLOCK_EARLIEST:.12g}",
+                  f"let delay = placeref - {PLACE_REFERENCE:.12g}", "set referencedelay = \"$&delay\"",
+                  f"let delay = placefb - {CLOCK_EARLIEST:.12g}", "set feedbackdelay = \"$&delay\""]
+    else:
+        lines += [f"set referencedelay = {latencies[0]:.12g}", f"set feedbackdelay = {latencies[1]:.12g}"]
+    # Keep the delays in variables, since each tran makes a new current plot that holds no earlier vector
+    for index, (vstart, offset) in enumerate(runs):
+        reference = first + max(-offset, 0.0)
+        lines += [f"alter v.xload.vc1 dc = {vstart:.12g}",
+                  f"let start = {reference:.12g} - $referencedelay", "set start = \"$&start\"",
+                  "alter vrefstart dc = $start",
+                  f"let start = {reference + offset:.12g} - $feedbackdelay", "set start = \"$&start\"",
+                  "alter vclockstart dc = $start",
+                  f"tran {MAX_STEP:.12g} {stop:.12g} 0 {MAX_STEP:.12g}",
+                  f"wrdata {name}{index}.txt {WAVES}"]
+    return "\n".join(lines + [".endc"])
+
+
+class EdgeTestbench:
+    """Detector and pump driven by the reference receiver and the feedback counter, filter on the output."""
+
+    def __init__(self, corner, folder=None):
+        self.corner = corner
+        self.folder = pathlib.Path(folder) if folder is not None else corner.folder
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.level = 0.5 * corner.vdd
+        self.latencies = None
+
+    def batch(self, name, runs):
+        """Tables of several (vstart, offset) runs in one ngspice call, each with its offset at the detector.
+
+        The first batch places the edges, and later ones reuse its source delays.
+        """
+        stop = EDGE_FIRST - (FIRST_EDGE - CYCLE_START) + PERIOD + 0.1e-9
+        params = {"first": EDGE_FIRST, "release": EDGE_RELEASE, "vstart": runs[0][0] if runs else 0.0,
+                  "stop_time": stop, "max_step": MAX_STEP}
+        text = with_control(render(EDGE_DECK, self.corner, params, includes=(EDGE_LOAD,)),
+                            edge_control(name, runs, self.level, self.latencies))
+        outputs = [self.folder / f"{name}{index}.txt" for index in range(len(runs))]
+        placement = self.folder / f"{name}_place.txt"
+        for output in outputs + [placement]:
+            if output.exists():
+                output.unlink()
+        run(text, name, self.folder)
+
+        # Check the script's placement against the run, and that every clock could start where it was put
+        if self.latencies is None:
+            self.latencies = edge_latencies(read_table(placement), PLACE_REFERENCE, CLOCK_EARLIEST, self.level)
+            print(f"edges: the receiver delays the reference {self.latencies[0] * 1e9:.4f} ns and the counter "
+                  f"puts out its first edge {self.latencies[1] * 1e9:.4f} ns after its clock", flush=True)
+        for _, offset in runs:
+            source_starts(offset, self.latencies)
+        tables = []
+        for index, output in enumerate(outputs):
+            table = read_table(output)
+            table["offset"] = pin_offset(table, self.level)
+            tables.append(table)
+        return tables
 
 
 def next_offsets(charges, slopes, span=MATCH_SPAN):
@@ -327,40 +370,54 @@ def next_offsets(charges, slopes, span=MATCH_SPAN):
     return settled, second
 
 
-def match_errors(corner, currents):
-    """Static phase error at each control point, from the runs of static_errors but fewer of them.
+def edge_errors(corner, currents, span, runs):
+    """Static phase error at each control point with the receiver's and the counter's edges at the detector.
 
-    The first runs of the three points share one ngspice call and the
-    second runs another, so the deck is read twice and not six times. A
-    point whose first run puts its zero within MATCH_SPAN of zero offset
-    keeps that estimate, and only the others take a second run.
+    Each run starts from a cleared detector with C1 preset to its point,
+    and takes the charge of the first cycle from the pump's own output
+    current and the offset at the detector's inputs. The first batch runs
+    every point at zero offset. With the filter on the output, vpump moves
+    during the pulses, and the charge follows the offset at only 0.55 to
+    0.65 times the up or dn current, and not quite on a line. The next run
+    of a point therefore goes where FILTER_SLOPE times the measured
+    currents put its zero, and further runs step along the line through
+    the last two, until the charge is below CHARGE_TOLERANCE or runs have
+    been made. A first estimate within span of its run's offset is kept
+    without a second run. All the points' runs of one round share one
+    ngspice call.
     """
     vpump, up, dn = currents
-    bench = Testbench(corner, FILTER_LOAD)
     points = control_points(corner)
     slopes = {label: (FILTER_SLOPE * np.interp(point, vpump, up), FILTER_SLOPE * np.interp(point, vpump, dn))
               for label, point in points.items()}
-    start = MATCH_FIRST - (FIRST_EDGE - CYCLE_START)
-    stop = start + PERIOD + 0.1e-9
-    timing = {"first": MATCH_FIRST, "release": MATCH_RELEASE}
+    bench = EdgeTestbench(corner)
+    start = EDGE_FIRST - (FIRST_EDGE - CYCLE_START)
+    runs_of = {label: [] for label in points}
+    errors, wanted = {}, {label: 0.0 for label in points}
+    for attempt in range(runs):
+        tables = bench.batch(f"edges{attempt}", [(points[label], offset) for label, offset in wanted.items()])
+        for label, table in zip(wanted, tables):
+            runs_of[label].append((table["offset"], cycle_charge(table["time"], table["i(vsense)"], start)))
+            print(f"{label} point, {points[label]:.3f} V: offset {runs_of[label][-1][0] * 1e12:+.2f} ps leaves "
+                  f"{runs_of[label][-1][1] * 1e15:+.3f} fC", flush=True)
 
-    # Take every point at zero offset
-    tables = bench.batch("match_first", [(point, 0.0) for point in points.values()], stop, **timing)
-    charges = {label: cycle_charge(table["time"], table["i(vsense)"], start)
-               for label, table in zip(points, tables)}
-    for label, charge in charges.items():
-        print(f"{label} point, {points[label]:.3f} V: offset +0.00 ps leaves {charge * 1e15:+.3f} fC", flush=True)
-    errors, second = next_offsets(charges, slopes)
-
-    # Run again near each zero that one run leaves open
-    if second:
-        tables = bench.batch("match_second", [(points[label], offset) for label, offset in second.items()], stop,
-                             **timing)
-        for (label, offset), table in zip(second.items(), tables):
-            charge = cycle_charge(table["time"], table["i(vsense)"], start)
-            print(f"{label} point, {points[label]:.3f} V: offset {offset * 1e12:+.2f} ps leaves {charge * 1e15:+.3f} fC",
-                  flush=True)
-            errors[label] = secant_zero([0.0, offset], [charges[label], charge])
+        # Settle each point or place its next run
+        following = {}
+        for label in wanted:
+            offsets, charges = zip(*runs_of[label])
+            if len(charges) == 1:
+                estimate = offsets[0] + zero_offset(charges[0], *slopes[label])
+                settled = abs(charges[0]) < CHARGE_TOLERANCE or abs(estimate - offsets[0]) <= span
+            else:
+                estimate = secant_zero(offsets[-2:], charges[-2:])
+                settled = abs(charges[-1]) < CHARGE_TOLERANCE
+            if settled or attempt == runs - 1:
+                errors[label] = estimate
+            else:
+                following[label] = estimate
+        wanted = following
+        if not wanted:
+            break
     errors = {label: errors[label] for label in points}
     for label, error in errors.items():
         print(f"{label} point: static phase error {error * 1e12:+.2f} ps", flush=True)
@@ -432,7 +489,7 @@ def main(bench_name):
     # Static phase error over the window
     currents = pump_currents(corner)
     if bench_name == "match":
-        errors = match_errors(corner, currents)
+        errors = edge_errors(corner, currents, MATCH_SPAN, 2)
         emit("static_phase_error_ps", abs(measure.worst(errors.values())) * 1e12)
         return 0
 
@@ -446,7 +503,7 @@ def main(bench_name):
     mismatch = [100 * (up_at[label] - dn_at[label]) / (0.5 * (up_at[label] + dn_at[label])) for label in points]
     print("pump currents, up / dn: " + ", ".join(f"{label} {up_at[label] * 1e6:.1f} / {dn_at[label] * 1e6:.1f} uA"
                                                  for label in points), flush=True)
-    errors, _ = static_errors(corner, currents)
+    errors = edge_errors(corner, currents, 0.0, SEARCH_RUNS)
 
     # Output admittance in the loop band
     freq, admittance_up, admittance_dn, _ = output_admittance(corner, vpump=points["mid"])
