@@ -21,9 +21,9 @@ rclear clearsource clear 1k
 vreset rst_n 0 pwl(0 0 0.1n 0 0.2n {vdd})
 
 * reference, 100 MHz edges of about 300 ps through 50 Ohm and the pad, into the receiver
-* A tanh of a sine gives real edges without breakpoints. A pulse source with an 8 ps step stopped runs
-* with "timestep too small" at its corners. The source is held low until its first rising edge at the
-* voltage of refstart, which a run of several transients moves with alter.
+* A tanh of a sine gives real edges without breakpoints. A pulse source with an 8 ps step stopped two
+* scratch runs with "timestep too small" at its corners. The source is held low until its first rising
+* edge at the voltage of refstart, which a run of several transients moves with alter.
 vrefstart refstart 0 {refstart}
 bref refsource 0 v=(time > v(refstart) - 2.5n ? {vdd/2}*(1+tanh(11.7*sin(2*pi*100e6*(time-v(refstart))))) : 0)
 rref refsource ref_in 50
@@ -32,7 +32,7 @@ xrx vdd 0 ref_in rst_n ref clk_cfg ref_ok ref_rx
 
 * feedback from the second TSPC stage and the modulo-3 counter
 * 600 MHz edges of about 80 ps through 200 Ohm, held low until the first rising edge at clockstart. The
-* counter's first feedback edge after reset then comes 5.3 to 5.9 ns after clockstart over the corners.
+* counter's first feedback edge after reset then comes 5.4 to 5.7 ns after clockstart over the corners.
 vclockstart clockstart 0 {clockstart}
 bclock clocksource 0 v=(time > v(clockstart) - 0.4166667n ? {vdd/2}*(1+tanh(7.3*sin(2*pi*600e6*(time-v(clockstart))))) : 0)
 rclock clocksource div2 200

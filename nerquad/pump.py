@@ -14,15 +14,15 @@ PERIOD = 1.0 / F_REF
 MAX_STEP = 8e-12
 FIRST_EDGE = 1.5e-9
 CYCLE_START = 1e-9
-# The filter's charge slope came within 11% of FILTER_SLOPE times the current over five samples at ss_hot,
-# so a first estimate within 2 ps of its run's offset is good to about 0.2 ps.
-MATCH_SPAN = 2e-12
+# With the receiver's and the counter's edges, the charge slope lay within 22% of FILTER_SLOPE times the
+# current at the three points of each corner, so a first estimate within 1 ps of its run is good to 0.2 ps.
+MATCH_SPAN = 1e-12
 SEARCH_RUNS = 4
 FILTER_SLOPE = 0.6
 CHARGE_TOLERANCE = 0.15e-15
 # Runs with the receiver and the counter: the earlier edge at the detector comes at EDGE_FIRST, and the
-# detector is let go EDGE_RELEASE before it. The counter's first edge after reset comes 5.3 to 5.9 ns after
-# its clock starts, and the clock must start at least a quarter period after zero.
+# detector is let go EDGE_RELEASE before it. The counter's first edge after reset comes 5.4 to 5.7 ns after
+# its clock starts over the corners, and the clock must start at least a quarter period after zero.
 EDGE_DECK = "pump_edges"
 EDGE_LOAD = "benches/pump_cap.sp"
 EDGE_FIRST = 7e-9
@@ -353,21 +353,33 @@ class EdgeTestbench:
         return tables
 
 
-def next_offsets(charges, slopes, span=MATCH_SPAN):
-    """Errors that one run settles, and the offsets of the second runs that the rest need.
+def next_runs(runs_of, slopes, span, last=False):
+    """Errors that the runs so far settle, and the offset of the next run for every other point.
 
-    charges holds each point's charge at zero offset, slopes its (up, dn)
-    charge per second of offset. A zero that the slopes put within span of
-    zero offset is taken at once. Returns ({label: error}, {label: offset}).
+    runs_of holds each point's (offset, charge) runs in order and slopes
+    its (up, dn) charge per second of offset. One run settles a point
+    whose charge is below CHARGE_TOLERANCE or whose zero the slopes put
+    within span of the run's offset; later runs take the zero of the line
+    through the last two, and settle once the last charge is below
+    CHARGE_TOLERANCE. With last, every point settles. Returns
+    ({label: error}, {label: offset}).
     """
-    settled, second = {}, {}
-    for label, charge in charges.items():
-        estimate = zero_offset(charge, *slopes[label])
-        if abs(estimate) <= span:
+    settled, following = {}, {}
+    for label, done in runs_of.items():
+        if not done:
+            raise measure.MeasurementError(f"the {label} point has no run")
+        offsets, charges = zip(*done)
+        if len(charges) == 1:
+            estimate = offsets[0] + zero_offset(charges[0], *slopes[label])
+            close = abs(charges[0]) < CHARGE_TOLERANCE or abs(estimate - offsets[0]) <= span
+        else:
+            estimate = secant_zero(offsets[-2:], charges[-2:])
+            close = abs(charges[-1]) < CHARGE_TOLERANCE
+        if close or last:
             settled[label] = estimate
         else:
-            second[label] = estimate
-    return settled, second
+            following[label] = estimate
+    return settled, following
 
 
 def edge_errors(corner, currents, span, runs):
@@ -377,8 +389,8 @@ def edge_errors(corner, currents, span, runs):
     and takes the charge of the first cycle from the pump's own output
     current and the offset at the detector's inputs. The first batch runs
     every point at zero offset. With the filter on the output, vpump moves
-    during the pulses, and the charge follows the offset at only 0.55 to
-    0.65 times the up or dn current, and not quite on a line. The next run
+    during the pulses, and the charge follows the offset at only 0.47 to
+    0.70 times the up or dn current, and not quite on a line. The next run
     of a point therefore goes where FILTER_SLOPE times the measured
     currents put its zero, and further runs step along the line through
     the last two, until the charge is below CHARGE_TOLERANCE or runs have
@@ -402,20 +414,9 @@ def edge_errors(corner, currents, span, runs):
                   f"{runs_of[label][-1][1] * 1e15:+.3f} fC", flush=True)
 
         # Settle each point or place its next run
-        following = {}
-        for label in wanted:
-            offsets, charges = zip(*runs_of[label])
-            if len(charges) == 1:
-                estimate = offsets[0] + zero_offset(charges[0], *slopes[label])
-                settled = abs(charges[0]) < CHARGE_TOLERANCE or abs(estimate - offsets[0]) <= span
-            else:
-                estimate = secant_zero(offsets[-2:], charges[-2:])
-                settled = abs(charges[-1]) < CHARGE_TOLERANCE
-            if settled or attempt == runs - 1:
-                errors[label] = estimate
-            else:
-                following[label] = estimate
-        wanted = following
+        settled, wanted = next_runs({label: runs_of[label] for label in wanted}, slopes, span,
+                                    attempt == runs - 1)
+        errors.update(settled)
         if not wanted:
             break
     errors = {label: errors[label] for label in points}

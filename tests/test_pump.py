@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from nerquad.measure import MeasurementError
-from nerquad.pump import (batch_control, cycle_charge, flags_after, next_offsets, overlap_time, peak_admittance,
-                          read_points, ripple_tone, secant_zero, with_control, zero_offset)
+from nerquad.pump import (cycle_charge, edge_control, edge_latencies, flags_after, next_runs, overlap_time,
+                          peak_admittance, pin_offset, read_points, ripple_tone, secant_zero, source_starts,
+                          with_control, zero_offset)
 from nerquad import pump
 from nerquad.spice import SimulationError
 
@@ -230,41 +231,149 @@ def test_points_refuse_a_missing_or_garbled_log(log, points):
         read_points(log, points)
 
 
-# Runs of the match bench
+# Placing the receiver's and the counter's edges
 
-def test_next_offsets_settle_near_zeros_and_rerun_far_ones():
-    print("-1.5 fC at 300 uA up needs +5 ps, a second run; +0.25 fC at 250 uA dn settles at -1 ps")
-    slopes = {"lo": (300e-6, 250e-6), "mid": (300e-6, 250e-6), "hi": (300e-6, 250e-6)}
-    settled, second = next_offsets({"lo": 0.25e-15, "mid": -1.5e-15, "hi": 1e-18}, slopes)
-    assert settled == {"lo": pytest.approx(-1e-12), "hi": pytest.approx(-0.004e-12)}
-    assert second == {"mid": pytest.approx(5e-12)}
-
-
-def test_next_offsets_span_is_inclusive_on_either_side():
-    slopes = {"up": (250e-6, 250e-6), "dn": (250e-6, 250e-6)}
-    settled, second = next_offsets({"up": -0.5e-15, "dn": 0.5e-15}, slopes, span=2e-12)
-    assert settled == {"up": pytest.approx(2e-12), "dn": pytest.approx(-2e-12)} and second == {}
-    settled, second = next_offsets({"up": -0.5e-15, "dn": 0.5e-15}, slopes, span=1.9e-12)
-    assert settled == {} and second == {"up": pytest.approx(2e-12), "dn": pytest.approx(-2e-12)}
+def edge_table(edges, stop=20e-9, level=1.8, rise=100e-12):
+    """Waveforms of time and each named signal rising linearly through half of level at its edge."""
+    time = np.linspace(0.0, stop, int(round(stop / 1e-12)) + 1)
+    table = {"time": time}
+    for name, edge in edges.items():
+        table[name] = level * np.clip((time - edge) / rise + 0.5, 0.0, 1.0) if edge is not None else 0.0 * time
+    return table
 
 
-def test_next_offsets_refuse_a_missing_slope():
-    with pytest.raises(KeyError):
-        next_offsets({"lo": 1e-15}, {"mid": (250e-6, 250e-6)})
+def test_latencies_are_measured_from_each_source_start():
+    print("ref at 5.3855 ns from 5 ns, fb at 5.9664 ns from 0.45 ns")
+    table = edge_table({"v(ref)": 5.3855e-9, "v(fb)": 5.9664e-9})
+    reference, feedback = edge_latencies(table, 5e-9, 0.45e-9, 0.9)
+    assert reference == pytest.approx(0.3855e-9, abs=0.01e-12)
+    assert feedback == pytest.approx(5.5164e-9, abs=0.01e-12)
 
 
-def test_batch_control_places_the_earlier_edge_at_first():
-    print("a feedback 5.72 ps late and one 3 ps early, the earlier edge at 0.704 ns")
-    control = batch_control("run", [(0.5, 0.0), (0.855, 5.72e-12), (1.21, -3e-12)], 10.4e-9, 0.704e-9)
+def test_latencies_skip_an_edge_before_the_source_starts():
+    print("a reference edge at 1 ns, before its source starts at 5 ns, is not the one placed")
+    table = edge_table({"v(ref)": 1e-9, "v(fb)": 5.9664e-9})
+    table["v(ref)"] = table["v(ref)"] - edge_table({"v(ref)": 3e-9})["v(ref)"] + edge_table({"v(ref)": 5.4e-9})["v(ref)"]
+    assert edge_latencies(table, 5e-9, 0.45e-9, 0.9)[0] == pytest.approx(0.4e-9, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("edges", [
+    {"v(ref)": 5.4e-9, "v(fb)": None},
+    {"v(ref)": None, "v(fb)": 5.9e-9},
+    {"v(ref)": 5.4e-9, "v(fb)": 7.05e-9},
+    {"v(ref)": 7.1e-9, "v(fb)": 5.9e-9},
+])
+def test_latencies_refuse_a_missing_or_late_edge(edges):
+    print("refused:", edges)
+    with pytest.raises(MeasurementError):
+        edge_latencies(edge_table(edges), 5e-9, 0.45e-9, 0.9)
+
+
+def test_starts_put_the_earlier_edge_at_first_on_either_side():
+    print("fb 5 ps late: ref at 7 ns, fb at 7.005 ns; fb 5 ps early: fb at 7 ns, ref at 7.005 ns")
+    late = source_starts(5e-12, (0.4e-9, 5.5e-9), first=7e-9)
+    early = source_starts(-5e-12, (0.4e-9, 5.5e-9), first=7e-9)
+    assert late == pytest.approx((6.6e-9, 1.505e-9), abs=1e-18)
+    assert early == pytest.approx((6.605e-9, 1.5e-9), abs=1e-18)
+
+
+@pytest.mark.parametrize("offset, latencies", [
+    (0.0, (0.4e-9, 6.7e-9)),
+    (-20e-12, (0.4e-9, 6.55e-9)),
+    (0.0, (4.6e-9, 5.5e-9)),
+])
+def test_starts_refuse_a_clock_or_reference_before_its_quarter_period(offset, latencies):
+    print("refused:", offset, latencies)
+    with pytest.raises(SimulationError):
+        source_starts(offset, latencies, first=7e-9)
+
+
+def test_pin_offset_keeps_its_sign_in_either_order():
+    print("fb 12.3 ps after ref reads +12.3 ps, and ref 12.3 ps after fb reads -12.3 ps")
+    late = pin_offset(edge_table({"v(ref)": 7e-9, "v(fb)": 7.0123e-9}), 0.9, first=7e-9)
+    early = pin_offset(edge_table({"v(ref)": 7.0123e-9, "v(fb)": 7e-9}), 0.9, first=7e-9)
+    assert late == pytest.approx(12.3e-12, abs=0.01e-12)
+    assert early == pytest.approx(-12.3e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("edges", [
+    {"v(ref)": 7.05e-9, "v(fb)": 7.06e-9},
+    {"v(ref)": 7e-9, "v(fb)": None},
+    {"v(ref)": 6.9e-9, "v(fb)": 7.0e-9},
+])
+def test_pin_offset_refuses_edges_away_from_first(edges):
+    print("refused:", edges)
+    with pytest.raises(MeasurementError):
+        pin_offset(edge_table(edges), 0.9, first=7e-9)
+
+
+def test_edge_control_places_then_starts_each_source_from_its_delay():
+    print("a placement run, then ref and fb 5.72 ps apart either way, the earlier at 7 ns")
+    control = edge_control("run", [(0.5, 0.0), (0.855, 5.72e-12), (1.21, -3e-12)], 0.9, first=7e-9)
     lines = control.splitlines()
     assert lines[0] == ".control" and lines[-1] == ".endc"
-    alters = [line.split("=")[1].strip() for line in lines if line.startswith("alter")]
-    assert [float(value) for value in alters] == pytest.approx(
-        [0.5, 0.704e-9, 0.704e-9, 0.855, 0.704e-9, 0.70972e-9, 1.21, 0.707e-9, 0.704e-9], rel=1e-9)
-    assert sum(line.startswith("tran ") for line in lines) == 3
-    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["run0.txt", "run1.txt", "run2.txt"]
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert len(trans) == 4 and float(trans[0].split()[2]) == pytest.approx(7e-9, abs=1e-18)
+    assert any(line.startswith("meas tran placefb when v(fb)=0.9 rise=1") for line in lines)
+    pins = [float(line.split("=")[1].split(" - ")[0]) for line in lines if line.startswith("let start")]
+    assert pins == pytest.approx([7e-9, 7e-9, 7e-9, 7.00572e-9, 7.003e-9, 7e-9], abs=1e-18)
+    loads = [float(line.split("=")[1]) for line in lines if line.startswith("alter v.xload.vc1")]
+    assert loads == pytest.approx([0.5, 0.855, 1.21], abs=1e-12)
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == [
+        "run_place.txt", "run0.txt", "run1.txt", "run2.txt"]
+
+
+def test_edge_control_takes_known_delays_without_a_placement_run():
+    control = edge_control("again", [(0.9, 2e-12)], 0.9, latencies=(0.4e-9, 5.5e-9), first=7e-9)
+    lines = control.splitlines()
+    assert "set referencedelay = 4e-10" in lines and "set feedbackdelay = 5.5e-09" in lines
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert not any(line.startswith("meas") for line in lines)
     with pytest.raises(SimulationError):
-        batch_control("run", [], 10.4e-9, 0.704e-9)
+        edge_control("again", [], 0.9, latencies=(0.4e-9, 5.5e-9))
+
+
+# Runs of the static phase search
+
+SLOPES = {"lo": (300e-6, 250e-6), "mid": (300e-6, 250e-6), "hi": (300e-6, 250e-6)}
+
+
+def test_next_runs_settle_near_zeros_and_rerun_far_ones():
+    print("-1.5 fC at 300 uA up needs 5 ps more, a second run; +0.25 fC at 250 uA dn settles 1 ps earlier")
+    runs = {"lo": [(3e-12, 0.25e-15)], "mid": [(-2e-12, -1.5e-15)], "hi": [(1e-12, 1e-18)]}
+    settled, following = next_runs(runs, SLOPES, span=1e-12)
+    assert settled["lo"] == pytest.approx(2e-12, abs=1e-18)
+    assert settled["hi"] == pytest.approx(1e-12, abs=0.01e-12)
+    assert following == {"mid": pytest.approx(3e-12, abs=1e-18)}
+
+
+def test_next_runs_span_is_inclusive_on_either_side():
+    runs = {"up": [(0.0, -0.3e-15)], "dn": [(0.0, 0.25e-15)]}
+    slopes = {"up": (300e-6, 250e-6), "dn": (300e-6, 250e-6)}
+    settled, following = next_runs(runs, slopes, span=1e-12)
+    assert settled == {"up": pytest.approx(1e-12, abs=1e-18), "dn": pytest.approx(-1e-12, abs=1e-18)}
+    assert following == {}
+    settled, following = next_runs(runs, slopes, span=0.99e-12)
+    assert settled == {} and set(following) == {"up", "dn"}
+
+
+def test_next_runs_step_along_the_line_through_the_last_two():
+    print("-1 fC at 10 ps and +3 fC at 30 ps put the zero at 15 ps, and +1 fC is not yet below tolerance")
+    runs = {"mid": [(0.0, -9e-15), (10e-12, -1e-15), (30e-12, 3e-15)]}
+    settled, following = next_runs(runs, {"mid": (300e-6, 250e-6)}, span=0.0)
+    assert settled == {} and following["mid"] == pytest.approx(15e-12, abs=1e-18)
+    settled, following = next_runs(runs, {"mid": (300e-6, 250e-6)}, span=0.0, last=True)
+    assert settled["mid"] == pytest.approx(15e-12, abs=1e-18) and following == {}
+    runs["mid"].append((15e-12, 0.1e-15))
+    settled, _ = next_runs(runs, {"mid": (300e-6, 250e-6)}, span=0.0)
+    assert settled["mid"] == pytest.approx(15e-12 - 0.1e-15 / (2.9e-15 / 15e-12), abs=1e-18)
+
+
+def test_next_runs_refuse_a_point_without_runs_or_a_slope():
+    with pytest.raises(MeasurementError):
+        next_runs({"lo": []}, SLOPES, span=1e-12)
+    with pytest.raises(KeyError):
+        next_runs({"top": [(0.0, 1e-15)]}, SLOPES, span=1e-12)
 
 
 def test_with_control_replaces_exactly_one_section():
