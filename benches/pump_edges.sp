@@ -1,6 +1,6 @@
 * Nerquad pump testbench, receiver and counter edges
-.param first=7n release=0.504n vstart=0.9 stop_time=17n max_step=8p band0=0 band1=0 band2=0
-.param refstart=6.5n clockstart=1n
+.param first=4.5n release=0.504n vstart=0.9 stop_time=14.1n max_step=8p band0=0 band1=0 band2=0
+.param refstart=4n clockstart=1n
 
 * supply, enable and cal
 vsupply vdd 0 {vdd}
@@ -31,10 +31,11 @@ cpad ref_in 0 2p
 xrx vdd 0 ref_in rst_n ref clk_cfg ref_ok ref_rx
 
 * feedback from the second TSPC stage and the modulo-3 counter
-* 600 MHz edges of about 80 ps through 200 Ohm, held low until the first rising edge at clockstart. The
-* counter's first feedback edge after reset then comes 5.4 to 5.7 ns after clockstart over the corners.
+* Edges of about 80 ps through 200 Ohm, held low until the first rising edge at clockstart. Two cycles at
+* 1.8 GHz step the counter out of reset, and a whole 600 MHz period then leads to the edge that makes the
+* first feedback edge, 3.2 to 3.5 ns after clockstart over the corners, in place of 5.4 to 5.7 ns.
 vclockstart clockstart 0 {clockstart}
-bclock clocksource 0 v=(time > v(clockstart) - 0.4166667n ? {vdd/2}*(1+tanh(7.3*sin(2*pi*600e6*(time-v(clockstart))))) : 0)
+bclock clocksource 0 v=(time > v(clockstart) - 0.1388889n ? {vdd/2}*(1+tanh(7.3*sin(time < v(clockstart) + 1.1111111n ? 2*pi*1.8e9*(time-v(clockstart)) : 4*pi + 2*pi*600e6*(time-v(clockstart)-1.1111111n)))) : 0)
 rclock clocksource div2 200
 xtspc vdd 0 div2 div4 tspc_div2
 xdiv3 vdd 0 div4 rst_n fb div3

@@ -20,15 +20,17 @@ MATCH_SPAN = 1e-12
 SEARCH_RUNS = 4
 FILTER_SLOPE = 0.6
 CHARGE_TOLERANCE = 0.15e-15
+# A one-run estimate is taken to lie within this share of its distance from the run, above the 22% seen
+SLOPE_MARGIN = 0.3
 # Runs with the receiver and the counter: the earlier edge at the detector comes at EDGE_FIRST, and the
-# detector is let go EDGE_RELEASE before it. The counter's first edge after reset comes 5.4 to 5.7 ns after
-# its clock starts over the corners, and the clock must start at least a quarter period after zero.
+# detector is let go EDGE_RELEASE before it. The counter's first edge after reset comes 3.2 to 3.5 ns after
+# its clock starts over the corners, and the clock must not start before CLOCK_EARLIEST.
 EDGE_DECK = "pump_edges"
 EDGE_LOAD = "benches/pump_cap.sp"
-EDGE_FIRST = 7e-9
+EDGE_FIRST = 4.5e-9
 EDGE_RELEASE = 0.504e-9
 CLOCK_EARLIEST = 0.45e-9
-PLACE_REFERENCE = 5e-9
+PLACE_REFERENCE = 3e-9
 LATE_START = 5e-9
 FLAG_DELAY = 4e-9
 SPUR_CYCLES = 6
@@ -234,15 +236,19 @@ def control_points(corner):
     return {"lo": 0.5, "mid": 0.5 * corner.vdd, "hi": corner.vdd - 0.5}
 
 
-def edge_latencies(table, refstart, clockstart, level):
+def edge_latencies(table, refstart, clockstart, level, first=EDGE_FIRST, earliest=CLOCK_EARLIEST):
     """Delays from the reference source's first rise to the detector's ref input, and from the clock's first
-    rise to the counter's first feedback edge at the detector, from a placement run."""
+    rise to the counter's first feedback edge at the detector, from a placement run.
+
+    The counter's delay must leave room for the clock to start at earliest and still bring the feedback
+    edge to first.
+    """
     reference = measure.edge_times(table["time"], table["v(ref)"], level, "rise", refstart)
     feedback = measure.edge_times(table["time"], table["v(fb)"], level, "rise", clockstart)
     if reference.size == 0 or feedback.size == 0:
         raise measure.MeasurementError("the placement run holds no reference or no feedback edge")
     delays = float(reference[0] - refstart), float(feedback[0] - clockstart)
-    if delays[0] > 2e-9 or delays[1] > EDGE_FIRST - CLOCK_EARLIEST:
+    if delays[0] > 2e-9 or delays[1] > first - earliest:
         raise measure.MeasurementError(f"source delays of {delays[0] * 1e9:.3f} and {delays[1] * 1e9:.3f} ns "
                                        "leave no room to place the edges")
     return delays
@@ -382,7 +388,28 @@ def next_runs(runs_of, slopes, span, last=False):
     return settled, following
 
 
-def edge_errors(corner, currents, span, runs):
+def beyond_worst(settled, following, runs_of, margin=SLOPE_MARGIN):
+    """The points of following that cannot be the worst, each with its one-run estimate.
+
+    A point with one run lies within margin of its distance from that run
+    of the estimate. It cannot be the worst once the largest magnitude
+    that it could have stays below the smallest that another point has.
+    """
+    bounds = {label: (abs(error), abs(error)) for label, error in settled.items()}
+    for label, estimate in following.items():
+        if len(runs_of[label]) != 1:
+            raise measure.MeasurementError(f"the {label} point is past its first run")
+        spread = margin * abs(estimate - runs_of[label][0][0])
+        bounds[label] = (max(abs(estimate) - spread, 0.0), abs(estimate) + spread)
+    clear = {}
+    for label, estimate in following.items():
+        others = [low for other, (low, _) in bounds.items() if other != label]
+        if others and bounds[label][1] < max(others):
+            clear[label] = estimate
+    return clear
+
+
+def edge_errors(corner, currents, span, runs, worst_only=False):
     """Static phase error at each control point with the receiver's and the counter's edges at the detector.
 
     Each run starts from a cleared detector with C1 preset to its point,
@@ -395,8 +422,9 @@ def edge_errors(corner, currents, span, runs):
     currents put its zero, and further runs step along the line through
     the last two, until the charge is below CHARGE_TOLERANCE or runs have
     been made. A first estimate within span of its run's offset is kept
-    without a second run. All the points' runs of one round share one
-    ngspice call.
+    without a second run, and so is every point that one run shows cannot
+    be the worst, where worst_only asks for the worst alone. All the
+    points' runs of one round share one ngspice call.
     """
     vpump, up, dn = currents
     points = control_points(corner)
@@ -417,6 +445,11 @@ def edge_errors(corner, currents, span, runs):
         settled, wanted = next_runs({label: runs_of[label] for label in wanted}, slopes, span,
                                     attempt == runs - 1)
         errors.update(settled)
+        if worst_only and attempt == 0:
+            bounded = beyond_worst(errors, wanted, runs_of)
+            for label, estimate in bounded.items():
+                print(f"{label} point: one run puts it at {estimate * 1e12:+.2f} ps, clear of the worst", flush=True)
+                errors[label] = wanted.pop(label)
         if not wanted:
             break
     errors = {label: errors[label] for label in points}
@@ -490,7 +523,7 @@ def main(bench_name):
     # Static phase error over the window
     currents = pump_currents(corner)
     if bench_name == "match":
-        errors = edge_errors(corner, currents, MATCH_SPAN, 2)
+        errors = edge_errors(corner, currents, MATCH_SPAN, 2, worst_only=True)
         emit("static_phase_error_ps", abs(measure.worst(errors.values())) * 1e12)
         return 0
 

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from nerquad.measure import MeasurementError
-from nerquad.pump import (cycle_charge, edge_control, edge_latencies, flags_after, next_runs, overlap_time,
-                          peak_admittance, pin_offset, read_points, ripple_tone, secant_zero, source_starts,
-                          with_control, zero_offset)
+from nerquad.pump import (beyond_worst, cycle_charge, edge_control, edge_latencies, flags_after, next_runs,
+                          overlap_time, peak_admittance, pin_offset, read_points, ripple_tone, secant_zero,
+                          source_starts, with_control, zero_offset)
 from nerquad import pump
 from nerquad.spice import SimulationError
 
@@ -243,30 +243,30 @@ def edge_table(edges, stop=20e-9, level=1.8, rise=100e-12):
 
 
 def test_latencies_are_measured_from_each_source_start():
-    print("ref at 5.3855 ns from 5 ns, fb at 5.9664 ns from 0.45 ns")
-    table = edge_table({"v(ref)": 5.3855e-9, "v(fb)": 5.9664e-9})
-    reference, feedback = edge_latencies(table, 5e-9, 0.45e-9, 0.9)
+    print("ref at 3.3855 ns from 3 ns, fb at 3.7441 ns from 0.45 ns")
+    table = edge_table({"v(ref)": 3.3855e-9, "v(fb)": 3.7441e-9})
+    reference, feedback = edge_latencies(table, 3e-9, 0.45e-9, 0.9, first=4.5e-9, earliest=0.45e-9)
     assert reference == pytest.approx(0.3855e-9, abs=0.01e-12)
-    assert feedback == pytest.approx(5.5164e-9, abs=0.01e-12)
+    assert feedback == pytest.approx(3.2941e-9, abs=0.01e-12)
 
 
 def test_latencies_skip_an_edge_before_the_source_starts():
-    print("a reference edge at 1 ns, before its source starts at 5 ns, is not the one placed")
-    table = edge_table({"v(ref)": 1e-9, "v(fb)": 5.9664e-9})
-    table["v(ref)"] = table["v(ref)"] - edge_table({"v(ref)": 3e-9})["v(ref)"] + edge_table({"v(ref)": 5.4e-9})["v(ref)"]
-    assert edge_latencies(table, 5e-9, 0.45e-9, 0.9)[0] == pytest.approx(0.4e-9, abs=0.01e-12)
+    print("a reference pulse from 1 to 2 ns, before its source starts at 3 ns, is not the one placed")
+    table = edge_table({"v(ref)": 1e-9, "v(fb)": 3.7441e-9})
+    table["v(ref)"] = table["v(ref)"] - edge_table({"v(ref)": 2e-9})["v(ref)"] + edge_table({"v(ref)": 3.4e-9})["v(ref)"]
+    assert edge_latencies(table, 3e-9, 0.45e-9, 0.9, first=4.5e-9)[0] == pytest.approx(0.4e-9, abs=0.01e-12)
 
 
 @pytest.mark.parametrize("edges", [
-    {"v(ref)": 5.4e-9, "v(fb)": None},
-    {"v(ref)": None, "v(fb)": 5.9e-9},
-    {"v(ref)": 5.4e-9, "v(fb)": 7.05e-9},
-    {"v(ref)": 7.1e-9, "v(fb)": 5.9e-9},
+    {"v(ref)": 3.4e-9, "v(fb)": None},
+    {"v(ref)": None, "v(fb)": 3.7e-9},
+    {"v(ref)": 3.4e-9, "v(fb)": 4.6e-9},
+    {"v(ref)": 5.1e-9, "v(fb)": 3.7e-9},
 ])
 def test_latencies_refuse_a_missing_or_late_edge(edges):
     print("refused:", edges)
     with pytest.raises(MeasurementError):
-        edge_latencies(edge_table(edges), 5e-9, 0.45e-9, 0.9)
+        edge_latencies(edge_table(edges), 3e-9, 0.45e-9, 0.9, first=4.5e-9, earliest=0.45e-9)
 
 
 def test_starts_put_the_earlier_edge_at_first_on_either_side():
@@ -374,6 +374,34 @@ def test_next_runs_refuse_a_point_without_runs_or_a_slope():
         next_runs({"lo": []}, SLOPES, span=1e-12)
     with pytest.raises(KeyError):
         next_runs({"top": [(0.0, 1e-15)]}, SLOPES, span=1e-12)
+
+
+def test_beyond_worst_drops_a_point_that_one_run_bounds_below_another():
+    print("mid at -2 ps from a run at 0 (at most 2.6 ps) is clear of lo at -8 ps (at least 5.6 ps), in either order")
+    runs = {"lo": [(0.0, 2e-15)], "mid": [(0.0, 0.5e-15)], "hi": [(0.0, 1.8e-15)]}
+    following = {"lo": -8e-12, "mid": -2e-12, "hi": -7e-12}
+    assert beyond_worst({}, following, runs) == {"mid": pytest.approx(-2e-12, abs=1e-18)}
+    swapped = {"lo": -2e-12, "mid": -8e-12, "hi": -7e-12}
+    assert beyond_worst({}, swapped, runs) == {"lo": pytest.approx(-2e-12, abs=1e-18)}
+
+
+def test_beyond_worst_keeps_points_whose_bounds_overlap():
+    print("-5 ps and -7 ps from runs at 0 overlap within 30% of their distances, so both stay")
+    runs = {"lo": [(0.0, 1.2e-15)], "hi": [(0.0, 1.7e-15)]}
+    assert beyond_worst({}, {"lo": -5e-12, "hi": -7e-12}, runs) == {}
+
+
+def test_beyond_worst_measures_a_settled_point_exactly():
+    print("hi settled at +9 ps leaves lo (at most 6.5 ps) and mid clear of it; alone, lo would stay")
+    runs = {"lo": [(0.0, -1e-15)], "mid": [(0.0, -0.2e-15)], "hi": [(9e-12, 0.0)]}
+    assert set(beyond_worst({"hi": 9e-12}, {"lo": 5e-12, "mid": 1e-12}, runs)) == {"lo", "mid"}
+    assert beyond_worst({}, {"lo": 5e-12}, runs) == {}
+
+
+def test_beyond_worst_refuses_a_point_past_its_first_run():
+    runs = {"lo": [(0.0, 1e-15), (4e-12, 0.1e-15)], "hi": [(0.0, 2e-15)]}
+    with pytest.raises(MeasurementError):
+        beyond_worst({}, {"lo": -4.5e-12, "hi": -8e-12}, runs)
 
 
 def test_with_control_replaces_exactly_one_section():
