@@ -315,8 +315,12 @@ def test_edge_control_places_then_starts_each_source_from_its_delay():
     trans = [line for line in lines if line.startswith("tran ")]
     assert len(trans) == 4 and float(trans[0].split()[2]) == pytest.approx(7e-9, abs=1e-18)
     assert any(line.startswith("meas tran placefb when v(fb)=0.9 rise=1") for line in lines)
-    pins = [float(line.split("=")[1].split(" - ")[0]) for line in lines if line.startswith("let start")]
+    starts = [line for line in lines if line.startswith("let start")]
+    pins = [float(line.split("=")[1].split(" - ")[0]) for line in starts]
     assert pins == pytest.approx([7e-9, 7e-9, 7e-9, 7.00572e-9, 7.003e-9, 7e-9], abs=1e-18)
+    assert [line.split(" - ")[1] for line in starts] == ["$referencedelay", "$feedbackdelay"] * 3
+    following = [lines[lines.index(line) + 2] for line in starts]
+    assert following == ["alter vrefstart dc = $start", "alter vclockstart dc = $start"] * 3
     loads = [float(line.split("=")[1]) for line in lines if line.startswith("alter v.xload.vc1")]
     assert loads == pytest.approx([0.5, 0.855, 1.21], abs=1e-12)
     assert [line.split()[1] for line in lines if line.startswith("wrdata")] == [
