@@ -21,7 +21,7 @@ xinput vdd vss ref_in ref_b ref_rx_schmitt wp=2 wn=1 wfb=1
 * wp 2.48: the PFD then acts on ref as on the counter's fb within 2.5 ps at tt, ss_hot and ff_cold, where
 * wp 2 left ref acting 9 to 11 ps later; each 0.1 um moves that by 1.2 to 1.9 ps
 XP1 ref ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 ad=0.7192 as=0.7192 pd=5.54 ps=5.54
-* wn 1.24: half of wp, the first cut's ratio, which every skew run above kept
+* wn 1.24: half of wp, the ratio at which the skew was measured
 XN1 ref ref_b vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
 
 * divide by 2 for clk_cfg
