@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import os
 import pathlib
 import subprocess
 import sys
@@ -35,6 +36,8 @@ SETTLE_SHARE = 0.1
 CHECK_LEAD = 10 / F_REF
 CHECK_EVERY = 20e-9
 CAP_CYCLES = 25
+# Earlier CI runs stopped the loop at 500 ns, so the CPU there sets this run's machine against theirs
+SPEED_MARK = 500e-9
 STATE = ("v(xpll.xlf.c1top)", "v(xpll.vpump)", "v(xpll.vctrl)")
 SAVED = ("v(xpll.ref)", "v(xpll.fb)", "v(clk_i)", "i(vsup)") + STATE
 
@@ -194,6 +197,11 @@ class _Session:
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=open(self.log_path, "w"), stderr=subprocess.STDOUT, text=True)
 
+    def cpu(self):
+        """User and system CPU seconds of the running ngspice."""
+        fields = pathlib.Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def send(self, *lines):
         self.process.stdin.write("".join(line + "\n" for line in lines))
         self.process.stdin.flush()
@@ -241,8 +249,17 @@ def transistor_run(corner, folder, band, v_lock, tref, cap, tau=None, first_chec
     before = spice.child_cpu()
     session = _Session(deck, folder, "loop")
     try:
-        session.send(f"save {saved}", f"stop when time > {pause:.6g}",
+        marked = SPEED_MARK < pause
+        session.send(f"save {saved}", f"stop when time > {SPEED_MARK if marked else pause:.6g}",
                      f"tran {osc.MAX_STEP:.6g} {cap:.6g} 0 {osc.MAX_STEP:.6g}")
+
+        # Read the CPU at the speed mark, then run on to the first check
+        if marked:
+            session.wait_for()
+            mark_cpu = session.cpu()
+            print(f"ngspice CPU at {SPEED_MARK * 1e9:.0f} ns: {mark_cpu:.1f} s", flush=True)
+            spice.emit("cpu_at_mark_s", mark_cpu)
+            session.send("delete all", f"stop when time > {pause:.6g}", "resume")
         while tau is not None:
             check.unlink(missing_ok=True)
             session.send(f"wrdata {check.name} {judged_names}")

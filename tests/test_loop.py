@@ -239,6 +239,24 @@ def test_pipe_session_pauses_and_resumes_a_known_rc_charge(tmp_path):
     assert whole["v(out)"][late] == pytest.approx(1 - np.exp(-(whole["time"][late] - 1e-9) / 1e-9), abs=0.005)
 
 
+def test_pipe_session_reads_its_own_cpu_while_paused(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* RC charge in pipe mode\nv1 in 0 pulse(0 1 1n 1p 1p 20n 40n)\nr1 in out 1k\nc1 out 0 1p\n.end\n")
+    session = loop._Session(deck, tmp_path, "rc")
+    session.send("stop when time > 200n", "tran 1p 400n 0 1p")
+    session.wait_for()
+    paused = session.cpu()
+    session.send("delete all", "resume")
+    session.wait_for()
+    ended = session.cpu()
+    before = spice.child_cpu()
+    session.close()
+    total = spice.child_cpu() - before
+    print(f"  {paused:.2f} CPU s at the pause, {ended:.2f} at the end, {total:.2f} once ngspice has quit")
+    assert 0 < paused <= ended <= total + 0.02
+    assert ended > 1.5 * paused
+
+
 def test_pipe_session_fails_on_a_missing_subcircuit(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text("* RC charge in pipe mode\nv1 in 0 dc 1\nx1 in out absent_block\nc1 out 0 1p\n.end\n")
