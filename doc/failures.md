@@ -18,6 +18,10 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Park voltage for a rising tuning curve.** With the oscillator's gain now positive, a band search that ends in the lowest band still fast at vdd/3 left most lock points below the window. The park divider now taps two thirds of vdd (1.189 V at tt, 1.130 V at ss_hot and 1.249 V at ff_cold, schematic, bias bench).
 
+**Park gates nearly off at vpark.** The bias bench loaded vpark with 1 kOhm and 51 pF, so the filter's park gates were never simulated with vpark on them. With the real filter parked (cal high, as the sequencer holds it while the blocks start), the pfet_01v8 gates, whose threshold is near 1 V, and the nfets, with about 0.6 V of drive, left 10 kOhm to 1.3 MOhm near 1.0 to 1.15 V. vctrl then came within 1% of vpark only 2.6 to 3.2 us after en, past the 2 us that calibration waits, and not within 10 us at ss_cold (10 us scratch bias benches, schematic). The pfets are now pfet_01v8_lvt of l = 0.35 (w = 16 at C1 and 2 at vpump) and the nfets l = 0.15. vctrl now parks within 1% by 702, 944 and 506 ns at tt, ss_hot and ff_cold (bias bench on the park branch, schematic), and project row filter_park holds it at 2 us. With cal low the new gates leak at most 3.3 pA at ss_hot, under 1e-4 ps of static phase error.
+
+**Final value taken on a moving filter.** The bias bench took each output's final value as the mean of the last 400 ns of a 3 us run, while C1 was still 9.4 mV from vpark. It now also averages the same span 1 us earlier, and withholds the start-up times when any output moved by more than a tenth of the 1% band between the two.
+
 ## Loop model
 
 **Cached step never used.** The model compared the interval with the cached step after a subtraction that rounding made unequal, so every interval recomputed the matrix exponential and a 2 us run took 0.5 s. The step length is now taken directly and lands exactly on event times.
@@ -37,6 +41,14 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Detector beyond its linear range.** The model's type-4 detector ends both pulses both_on after the later edge and takes the next edge at once. The pump's characteristic loses the edge that falls in the reset at ±9 ns, where it gives 228 uA against the model's 460 uA, so the largest gap is 46% of Icp, and 2.7% within ±5 ns (model bench at tt on commit 5fd0e00). The model does not carry that loss, which matters only in frequency acquisition. The check now runs in the pump bench, which already holds the characteristic over ±9 ns, with its own currents and both-on time at the middle control point: 45.4, 43.5 and 47.5% at ±9 ns and 2.1, 2.1 and 2.3% within ±5 ns at tt, ss_hot and ff_cold (CI run of commit fc21b5d, schematic). The model bench compares its detector with its own timing run within ±1.9 ns at the lock point (1.1 to 1.5%).
 
 **Drift margin carried to 10 V.** The drift model continued each band with its end slopes up to 10 V past the window and solved the blend of its two temperature ends there, so a band that no longer reached its target printed -7947 mV at tt (model bench at commit 5fd0e00). The lock point is now solved on the measured curves where the band reaches the target, and is otherwise carried past the window's nearer edge once, by the blend's slope there, and the bench prints how far the band falls short. The drift behind the figure is real in the schematic. At tt process and 1.8 V, bands 0, 1, 2, 5 and 6 run 128 to 178 MHz (5.4 to 6.8%) lower at 85 C than at -40 C at 0.9 V, about four band steps, so a band that calibration picks at one end misses its target at the other by far more than its own span (band 6 falls 125.5 MHz short, -7847 mV, model bench at tt, commit e18b9dd). In the same run the oscillator draws 1.25 mA at -40 C and 1.95 mA at 85 C in band 2, which at the tail sensitivity of -94.5 MHz/mA measured at tt accounts for about 66 MHz of that band's 159 MHz. The stretch row drift stays missed.
+
+**Filter bench's lock point moved by leakage.** benches/model_filter.sp held vpump at the lock point through 1 TOhm, and the off park gates' junctions and gmin moved it to 0.921, 1.025 and 0.948 V for lock points of 1.002, 0.667 and 0.958 V. The hold is now 1 GOhm, which keeps it within about 2 mV. At ss_hot the model's bandwidth and margin moved from 1.689 MHz and 66.7 degrees to 1.679 MHz and 65.6 degrees (model bench on the park branch).
+
+**Pump states of the admittance bench.** benches/pump_ac.sp set up and dn from `$&vdd` after the idle ac run, where the supply's vector holds its AC value (0). The up sweep therefore ran with both source switches off and the dn sweep with the source cut (tt lock point, 1 MHz: 6.35 uS and 1.01 pF against 14.6 uS and 2.26 pF in the right state). At the ss_hot lock point the cut dn state read -82.8 uS and 12.3 pF, which held the model's phase margin at 63.9 degrees where the right states give 68.1 (model bench on commit cca35b0 against the loads branch). The states now come from the supply kept after the first operating point, and the bench fails unless each state puts +Icp, -Icp or nothing into vpump within 5%, with current in both source and sink.
+
+**Drift margin extrapolated past the window.** The mend above still carried a band past the window's nearer edge by its end slope, nearly flat at the top of band 6 at 85 C, so drift_margin_mv placed the lock point at 9.25 V and ranked the cases by that distance (-7847 mV at tt). The margin now stays inside the window and reads minus the window's width once the band leaves it, drift_shortfall_mhz beside it gives the miss at the nearer edge, and the worst case is the largest shortfall. In the same old run a part calibrated at 85 C in band 0 already missed by 156.2 MHz, more than band 6's 125.5 MHz.
+
+**Short runs misread the band edges.** The drift run now judges the far temperature from 5 ns runs at the window edges and sweeps only the bands that can give the worst miss. A 5 ns run reads a band up to 10.3 MHz off its sweep (ss_hot, -40 C) because the varactor gates are still settling, so the short runs only pick the candidates, within 15 MHz of the worst, and their bands are swept before the figure is given. A copy that swept every band gave the same figures at the three corners. The targets at the far temperatures still come from 5 ns runs at vpark and inherit up to that misread, which is listed (find_drift_targets).
 
 ## Dividers and reference receiver
 
@@ -138,6 +150,16 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Step grid at the detector's edges.** The match bench's result depends on where the clock edges fall on the 8 ps step grid. Releasing the detector 0.5 ns before the first edge in place of 1 ns moved the static phase error by up to 0.37 ps, and 0.504 ns, 62 steps short of 1 ns, gave the 1 ns figures again to 0.01 ps (sample 1 at ss_hot, scratch runs of the batched match deck, schematic). A 10 ps step moved the error by up to 0.44 ps, a 12 ps step by 0.6 ps, and steps chosen by the truncation error under a 50 ps limit by up to 0.7 ps, while a 4 ps step stayed within 0.07 ps of the 8 ps result. The bench keeps 8 ps and releases the detector 0.504 ns before the first edge.
 
+**Bias next stages in the pump decks.** The bias outputs of the pump decks fed w=2 l=1 nfet diodes, and the spur run's oscillator had no divider. They now feed copies of each block's input devices at the blocks' own sizes (benches/bias_loads.sp), and the spur run carries the divider, the buffers and the TSPC stages (spur -80.52 to -80.40 dBc at tt, pump bench). The same copies now load the bias, oscillator, settling and model decks, where icp feeds a copy of every pump gate on it. No row moved by more than 2.7%.
+
+**Skew parameter read as the settled point.** The model bench's detector_skew_ps, printed as +14.0, -4.0 and +10.0 ps at tt, ss_hot and ff_cold, was taken for the point where the loop settles, and at ss_hot for +8.7 ps of edge skew and -12.8 ps of pulsed pump charge. The -12.8 ps only cancels the model's own (up - dn) times both-on term of +12.7 ps: the timing run at ss_hot gives +0.042 fC at zero offset, 387.2 and 395.4 uA and a both-on time of 0.600 ns, and the charge at zero offset is +0.246 fC, -0.62 ps (scratch runs of the model's timing deck). The model's loop settles near -q0/i_up plus the input skew. Neither bench misses a -12.8 ps term.
+
+**Static phase on bench edges.** The pump and match benches drove the detector with identical tanh edges, which left out the receiver's and counter's skew of +10.9, +8.9 and +10.3 ps at tt, ss_hot and ff_cold. The rows now run on benches/pump_edges.sp, with ref_rx fed through the reference's 50 Ohm and pad and div3 clocked by its TSPC stage. On those edges the worst sample of 30 at ss_hot rose from 12.58 to 18.08 ps (receiver driver sized to cancel the skew alone, sigma 3.76 ps).
+
+**Pulse reference at an 8 ps step.** Two scratch runs of the real-edge deck stopped with "timestep too small" at the corners of a pulse source. The reference is a tanh of a sine of about 300 ps edges, which gave -5.58 ps against -5.62 ps for a linear ramp.
+
+**First cycle against the locked cycle.** The previous pulse's tail and the detector's start chains' recovery shift the zero by -0.4 ps at tt and -0.7 ps at ss_hot between the first cycle after a clear and the steady state (scratch real-edge runs). The benches take the first cycle, because a second cycle adds about 70% of CPU, so they read that much optimistic.
+
 ## Loop
 
 **Filter values of the plan loaded by R3 and C3.** With the plan's values (R1 21 kOhm, C1 14 pF, C2 0.6 pF, R3 5 kOhm, C3 1.9 pF, 200 uA, 62 MHz/V), the model gives 1.43 MHz and 44 degrees with the whole network solved, and 1.72 MHz and 65 degrees only when C3 is left out. The filter now has separate vpump and vctrl ports, the pump runs at 500 uA, and the values were chosen on the loaded network.
@@ -170,11 +192,27 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Static phase rows on matched edges.** The pump bench and the match bench drive the detector's two inputs with the same edges, so the static phase error that they report leaves out the 9 to 12 ps by which the real receiver's and counter's edges skew the detector (edge runs of the model bench, schematic). The loop itself settles with that offset, as the model now shows. The static_phase rows are met at every corner (7.8, 6.1 and 7.0 ps), and the worst mismatch sample is 12.6 ps at ss_hot, so with the 8.7 ps of edge skew at ss_hot added in the same direction, the worst sample could reach about 21 ps against the row's 20 ps. A driver of wp 2.6 and wn 1.3 um in the receiver gives a skew near zero at tt and ff_cold but -6.5 ps at ss_hot (edge runs at each corner with the receiver's output stage resized, scratch), where the pulsed pump's own charge already puts -12.8 ps, so the receiver was left as it is. It is listed as find_static_phase_edges.
 
+**Stopping rule on the overshoot's top.** The fit of F + A exp(-t/tau) with tau held at the model's slowest closed-loop pole, a tail under 1% of the step and the last 20 cycles within 2% of F, passed the model's own step at 710 ns at ss_hot with F = 44 ps against a true 6.1 ps, because near the flat top of the overshoot a curve with a small tail holds 20 cycles within 2%. The fit misses its own 40 cycles by 9 to 11 ps there and by under 0.5 ps on a real tail, so the run also requires the fit to match its 40 cycles within 1% of the step.
+
+**Zero placed by a small model.** C1 of 38 to 40 pF, taken from a loop model without the pump branches' conducting capacitance and the pulsed pump's offset, overshoots 28.0 to 32.0% at ff_cold in the project's loop model at the lowest lock slope (0.78 of nominal) with a skew of +5 to +15 ps. C1 is 30 units (60 pF), which gives at most 26.3% over those cases (scaled model bench runs of commit cca35b0 at each corner).
+
+**Cap from the 2% settling time.** With tau above about 290 ns the 1% tail term passes more than 20 cycles after the 2% time, so a cap of the 2% time plus 25 cycles would end the ss_hot run (tau 516 ns) at 1.79 us, before the model itself meets the rule at 1.95 us. The cap now follows the later of the two.
+
 ## Calibration logic
 
 **Lock with cal high for one cycle.** Clearing enable in lock sent the sequencer to idle and raised cal at once, but the lock detector cleared one cycle later, so the lock pin and cal were high together for one clk_cfg cycle. The enable_low_return case of the logic bench showed it (cocotb in Icarus around a scratch plant with straight tuning lines). The detector is now held clear by enable as well as by the sequencer's state, so lock falls on the same edge as cal rises.
 
 **Reference phase that moves nothing.** A sweep of ref_phase alone gave the same band and the same vctrl at lock (0.7109 V) in every run of the phase_sweep case, because clk_cfg and en follow the reference and the oscillator therefore starts at the same phase to it every time. The sweep now also delays the oscillator's start by the same share of a reference period. With the target 1 MHz below a band edge the search then ends in either neighbour, depending on the phase, and both lock inside the window (0.62 V and 1.21 V in the same runs).
+
+**Lock from stale synchroniser samples.** With LOCK_COUNT 1 the detector declared lock 40 ns after the loop closed, on two samples that its synchronisers took before, with vctrl at 0.111 V at phase 0.375, and lol was then set on a calibration that succeeded (scratch runs of the logic bench at tt). The detector and the retry's surplus now ignore the first two tracking cycles.
+
+**Lock during the first correction's ring.** With the stale samples skipped, counts of 1 to 3 still declared lock while vctrl rang above the window after the loop's first correction, up to 1.540 V at phase 0.1875 with a count of 1 (32-phase scratch sweep at tt). Lock now takes at least four clean samples, the number a loss takes, and the worst phase then locks at 1.345 V.
+
+**Lock wait wrapped by a lowered LOCK_COUNT.** Lowering LOCK_COUNT from 255 to 16 during the wait made the equality timeout miss its value, so the 9-bit timer wrapped, the wait lasted 720 cycles, the surplus overflowed and the retry stepped to the faster band and cal_fail (lock_count_lowered on a copy with the old compare). LOCK_COUNT is now latched when the loop closes, and the surplus saturates.
+
+**lol a cycle late after a lost reference.** lol was set on the first clk_cfg edge after the reference returned, because the clock stops with the reference. A flop clocked on ref_ok's falling edge now records the loss while lock is held, and a write of 1 to lol clears it through a clk_cfg copy.
+
+**Bench cases that passed their faults.** The phase sweep did not check the search trials, and the bench passed a copy whose wait ignored LOCK_COUNT (failures 0 on commit cca35b0). The sweep now checks each trial against the flags that the logic counted after its 160-cycle wait and exactly one lock wait, and a plant whose search band cannot lock shows the whole 447-cycle wait.
 
 ## Noise
 
@@ -187,6 +225,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 **Hold resistor in the noise.** The 1 GOhm resistor that holds the filter's DC level in the baseband deck set 4.8% of the varactor drive's noise at 1 kHz at tt, because C1's impedance there is a few MOhm. It is now noiseless (noisy=0), and every element of a noise bench outside the blocks must stay below 0.1% of the output noise or the run fails.
 
 **Charging current from the operating point.** Taking each switching node's charging current from the DC current at its switching point gave 1 uA for the buffer's AC-coupled gate (tt), which its coupling capacitor charges and no device does, and so 4 ps for that one edge. The charge per volt now comes from the node's capacitance at 1 GHz times the slope of the run, with the node's conductance from the same small-signal run.
+
+**Noise tests that could not fail.** pytest.approx keeps a 1e-12 absolute tolerance when only rel= is given, so every density and every jitter in seconds compared equal, and twelve mutants of noise.py passed every test. Every physical quantity is now compared with abs=0 or as a ratio, and a test of the jitter assembly checks white sources through a first-order loop against their closed-form shares. The stricter tests showed that an edge's slow noise read up to 1.7% high, because the white part was taken off after the spectrum was resampled, and that is fixed.
 
 ## Benches and CI
 
