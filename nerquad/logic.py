@@ -32,6 +32,8 @@ def read_results(path, expected):
             raise ResultError(f"{path}, line {number}: {error}") from error
         if not isinstance(failures, list) or record.get("finished") is not True:
             raise ResultError(f"{path}, line {number}: case {name} did not finish")
+        if record.get("stopped") is not None and not failures:
+            raise ResultError(f"{path}, line {number}: case {name} stopped early without a failure")
         if name in records:
             raise ResultError(f"{path}: case {name} written twice")
         records[name] = record
@@ -81,8 +83,10 @@ def main(name="logic"):
     failures = 0
     for case, record in records.items():
         failures += len(record["failures"])
+        stopped = record.get("stopped")
         print(f"case {case}: {record.get('checks', record.get('samples'))} checks, "
-              f"{len(record['failures'])} failed")
+              f"{len(record['failures'])} failed"
+              + ("" if stopped is None else f", stopped at {stopped} us after its first failure"))
         for message in record["failures"]:
             print(f"  {message}")
     children = os.times()

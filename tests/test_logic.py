@@ -49,6 +49,23 @@ def test_an_unfinished_case_fails(tmp_path):
         read_results(path, ("reset", "a"))
 
 
+def test_a_case_stopped_after_a_failure_reads(tmp_path):
+    print("case a stopped at 15.7 us on its one failure")
+    stopped = case("a", ["a: the search closed the loop in band 7, not 3"])
+    stopped["stopped"] = 15.7
+    path = write_lines(tmp_path / "results.jsonl", [reset(), stopped])
+    assert read_results(path, ("reset", "a"))["a"]["stopped"] == 15.7
+
+
+def test_a_case_stopped_without_a_failure_fails(tmp_path):
+    print("case a stopped at 15.7 us with no failure")
+    stopped = case("a")
+    stopped["stopped"] = 15.7
+    path = write_lines(tmp_path / "results.jsonl", [reset(), stopped])
+    with pytest.raises(ResultError, match="stopped early without a failure"):
+        read_results(path, ("reset", "a"))
+
+
 def test_a_case_written_twice_fails(tmp_path):
     print("case a appears twice, once clean and once failed")
     path = write_lines(tmp_path / "results.jsonl", [reset(), case("a", ["x"]), case("a")])
@@ -100,7 +117,21 @@ def test_missing_plant_case_stops_the_bench(tmp_path, monkeypatch, capsys):
     assert "no plant case" in output.err
 
 
-# Reset test on the RTL
+# Reset test and cases on the RTL
+
+def changed_rtl(folder, name, old, new):
+    """Copies of the RTL with one line of one file changed."""
+    sources = []
+    for source in icarus.RTL:
+        copy = folder / source.name
+        text = source.read_text()
+        if source.name == name:
+            assert old in text
+            text = text.replace(old, new, 1)
+        copy.write_text(text)
+        sources.append(copy)
+    return sources
+
 
 def run_reset(folder, sources):
     results = folder / "results.jsonl"
@@ -118,18 +149,36 @@ def test_reset_test_passes_the_logic(tmp_path):
 
 def test_reset_test_finds_a_band_register_without_reset(tmp_path):
     print("the band register's reset removed: its three bits are unknown in reset")
-    sources = []
-    for source in icarus.RTL:
-        copy = tmp_path / source.name
-        text = source.read_text()
-        if source.name == "sequencer.sv":
-            assert "      band      <= '0;\n" in text
-            text = text.replace("      band      <= '0;\n", "", 1)
-        copy.write_text(text)
-        sources.append(copy)
+    sources = changed_rtl(tmp_path, "sequencer.sv", "      band      <= '0;\n", "")
     record = run_reset(tmp_path, sources)
     assert record["unknown_outputs"] >= 3
     assert any(message.startswith("band is") for message in record["failures"])
+
+
+def run_case(folder, sources, name):
+    results = folder / "results.jsonl"
+    runner = icarus.build(folder / "sim", sources)
+    environment = {"NERQUAD_CASE": str(logic.CASE), "NERQUAD_RESULTS": str(results),
+                   "COCOTB_TEST_FILTER": rf"\.{name}$"}
+    assert icarus.run(runner, folder / "sim", "cases", environment) == (1, 0)
+    return read_results(results, (name,))[name]
+
+
+def test_registers_case_runs_to_its_end(tmp_path):
+    print("the logic as written: every register check runs and passes")
+    record = run_case(tmp_path, icarus.RTL, "registers")
+    assert record["failures"] == []
+    assert record["stopped"] is None
+    assert record["checks"] == 44
+
+
+def test_a_failed_check_stops_the_case(tmp_path):
+    print("LOCK_COUNT resets to 65: the case stops at the read after its first failed check")
+    sources = changed_rtl(tmp_path, "registers.sv", "lock_count  <= 8'd64;", "lock_count  <= 8'd65;")
+    record = run_case(tmp_path, sources, "registers")
+    assert record["failures"] == ["register 0x3 reads 0x41 after reset, not 0x40"]
+    assert record["stopped"] is not None
+    assert record["checks"] == 4
 
 
 # Synthesis

@@ -1,16 +1,10 @@
 # Logic bench cases
 
-import cocotb
-
-from harness import (AUTO_RECAL, BAND, CAL_DONE, CAL_FAIL, CTRL, DCC, ENABLE, LOCK, LOCK_COUNT, LOL,
-                     MANUAL_BAND, RESTART, SEARCH_TOLERANCE, STATUS, Harness, Record, band_frequencies,
+from harness import (AUTO_RECAL, BAND, CAL_DONE, CAL_FAIL, COUNT_CYCLES, CTRL, DCC, ENABLE, LOCK, LOCK_COUNT,
+                     LOCK_WAIT, LOL, MANUAL_BAND, RESTART, SEARCH_CYCLES, SEARCH_TOLERANCE, SLACK_CYCLES,
+                     START_CYCLES, STATUS, TRIAL_CYCLES, WAIT_CYCLES, Harness, band_frequencies, bench_case,
                      delayed, load_case, search_result)
 
-START_CYCLES = 100
-WAIT_CYCLES = 160
-COUNT_CYCLES = 64
-TRIAL_CYCLES = 1 + WAIT_CYCLES + COUNT_CYCLES
-LOCK_WAIT = 192
 PHASES = (0.125, 0.375, 0.625, 0.875)
 
 # The lock detector skips the two samples that its synchronisers took before
@@ -62,12 +56,28 @@ def beyond_reach(case):
     return plant, best
 
 
-async def begin(dut, case, name, ref_phase=0.0):
-    record = Record(name)
-    harness = Harness(dut, case, record, ref_phase)
+async def begin(dut, plant, record, ref_phase=0.0):
+    harness = Harness(dut, plant, record, ref_phase)
     harness.start()
     await harness.reset()
-    return harness, record
+    return harness
+
+
+async def close_in(harness, record, bands, label):
+    """Run until the loop closes, and check that the search closed it in one of bands."""
+    closed = await harness.run_until(lambda s: not s.cal, SEARCH_CYCLES + SLACK_CYCLES)
+    band = closed.band if closed is not None else None
+    record.check(band in bands, f"{label}: the search closed the loop in band {band}, "
+                 f"not {' or '.join(str(b) for b in sorted(bands))}")
+
+
+async def calibrate(harness, record, bands, label):
+    """Calibrate, stopping at the loop's close unless the search closed it in one of bands.
+
+    Out of lock the plant runs about ten times slower, so a wrong band is
+    caught before its lock waits."""
+    await close_in(harness, record, bands, label)
+    return await harness.calibrate()
 
 
 def check_lock(harness, record, allowed, label):
@@ -121,15 +131,15 @@ def check_search(harness, record, frequencies, after, label):
         code = band if kept else band & ~bit
 
 
-@cocotb.test()
-async def cold_start(dut):
+@bench_case
+async def cold_start(dut, record):
     case = load_case()
     frequencies = band_frequencies(case)
     _, allowed = search_result(case, frequencies)
-    harness, record = await begin(dut, case, "cold_start")
+    harness = await begin(dut, case, record)
     record.note("band_mhz", [round(f / 1e6, 1) for f in frequencies])
 
-    status = await harness.calibrate()
+    status = await calibrate(harness, record, allowed, "cold start")
     sample = check_lock(harness, record, allowed, "cold start")
     record.check(status & CAL_DONE and not status & CAL_FAIL, f"STATUS {status:#04x} after lock")
     if sample is not None:
@@ -157,17 +167,14 @@ async def cold_start(dut):
     record.check((status >> 4) & 7 == harness.last.band, f"STATUS band {(status >> 4) & 7} is not the band in use")
     record.check(abs(harness.plant.phase_error) < 1e-9,
                  f"phase error {harness.plant.phase_error * 1e12:.0f} ps after 5 us in lock")
-    harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def phase_sweep(dut):
+@bench_case
+async def phase_sweep(dut, record):
     case = load_case()
     target = case.n_div * case.f_ref
     frequencies = band_frequencies(case)
     best, _ = search_result(case, frequencies)
-    record = Record("phase_sweep")
 
     # The case as it is, then every band moved so the target lies 1 MHz either side of a band edge
     plants = [("as measured", case)]
@@ -185,7 +192,7 @@ async def phase_sweep(dut):
             harness = Harness(dut, delayed(plant, phase), record, ref_phase=phase)
             harness.start()
             await harness.reset()
-            await harness.calibrate()
+            await calibrate(harness, record, allowed, name)
             sample = check_lock(harness, record, allowed, name)
             check_search(harness, record, frequencies, harness.release, name)
             if sample is not None:
@@ -198,14 +205,12 @@ async def phase_sweep(dut):
                 record.check(harness.low <= harness.last.vctrl <= harness.high,
                              f"{name}: vctrl {harness.last.vctrl:.3f} V outside the window after 2 us")
             harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def no_band(dut):
+@bench_case
+async def no_band(dut, record):
     case = load_case()
     target = case.n_div * case.f_ref
-    record = Record("no_band")
 
     # Every band too slow, then every band too fast
     for label, scale, end_band in (("slow", 0.85, 0), ("fast", 1.15, 7)):
@@ -213,7 +218,7 @@ async def no_band(dut):
         harness = Harness(dut, plant, record)
         harness.start()
         await harness.reset()
-        status = await harness.calibrate(40e-6)
+        status = await calibrate(harness, record, {end_band}, label)
         record.check(status & CAL_FAIL and status & CAL_DONE, f"{label}: STATUS {status:#04x}, no cal_fail")
         record.check(harness.first(lambda s: s.lock, after=harness.release) is None, f"{label}: lock asserted")
         record.check(harness.last.band == end_band, f"{label}: ended in band {harness.last.band}, not {end_band}")
@@ -238,25 +243,23 @@ async def no_band(dut):
     harness = Harness(dut, plant, record)
     harness.start()
     await harness.reset()
-    status = await harness.calibrate(60e-6)
+    status = await calibrate(harness, record, {best}, "gap")
     record.check(status & CAL_FAIL, f"gap: STATUS {status:#04x}, no cal_fail")
     record.check(harness.first(lambda s: s.lock, after=harness.release) is None, "gap: lock asserted")
     waits = [s.band for s in harness.samples(harness.release) if not s.cal]
     bands = sorted(set(waits))
     record.check(bands == [best, best + 1], f"gap: lock waits in bands {bands}, not {[best, best + 1]}")
-    harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def lock_count_255(dut):
+@bench_case
+async def lock_count_255(dut, record):
     case = load_case()
     _, allowed = search_result(case, band_frequencies(case))
-    harness, record = await begin(dut, case, "lock_count_255")
+    harness = await begin(dut, case, record)
     await harness.write(LOCK_COUNT, 255)
     value = await harness.read(LOCK_COUNT)
     record.check(value == 255, f"LOCK_COUNT reads {value}")
-    await harness.calibrate()
+    await calibrate(harness, record, allowed, "LOCK_COUNT 255")
     sample = check_lock(harness, record, allowed, "LOCK_COUNT 255")
     if sample is not None:
         closed = harness.first(lambda s: not s.cal, after=harness.release)
@@ -267,8 +270,6 @@ async def lock_count_255(dut):
         if flagged:
             clean = cycles(sample.time - flagged[-1].time, case)
             record.check(clean >= 255, f"lock after {clean} clean cycles")
-    harness.stop()
-    record.write()
 
 
 def check_retry(harness, record, best, first, second, label):
@@ -290,17 +291,6 @@ def check_retry(harness, record, best, first, second, label):
                      f"{label}: lock {took} cycles after the retry closed the loop")
 
 
-async def close_in(harness, record, best, label):
-    """Run to the first lock wait; False, and a failed check, unless it is in band best.
-
-    A case stops on False, because the plant runs about ten times slower out of
-    lock and the case has failed already."""
-    await harness.run_until(lambda s: not s.cal, 30e-6, step_s=20e-9)
-    closed = harness.first(lambda s: not s.cal, after=harness.release)
-    band = closed.band if closed is not None else None
-    return record.check(band == best, f"{label}: the search closed the loop in band {band}, not {best}")
-
-
 def check_plant_beyond_reach(record, plant, best):
     """The search ends in best, which cannot lock, and best + 1 locks inside the window."""
     target = plant.n_div * plant.f_ref
@@ -314,11 +304,10 @@ def check_plant_beyond_reach(record, plant, best):
     record.note("band_mhz", [round(f / 1e6, 1) for f in frequencies])
 
 
-@cocotb.test()
-async def lock_count_1(dut):
+@bench_case
+async def lock_count_1(dut, record):
     case = load_case()
     _, allowed = search_result(case, band_frequencies(case))
-    record = Record("lock_count_1")
 
     for phase in sorted(PHASES + (RINGING_PHASE,)):
         name = f"phase {phase}"
@@ -326,14 +315,9 @@ async def lock_count_1(dut):
         harness.start()
         await harness.reset()
         await harness.write(LOCK_COUNT, 1)
-        await harness.calibrate()
+        await calibrate(harness, record, allowed, name)
         sample = check_lock(harness, record, allowed, name)
-
-        # Stop at the first phase without lock, because the plant runs about ten
-        # times slower out of lock and the case has failed already
-        if sample is None:
-            harness.stop()
-            break
+        record.stop_if_failed()
 
         # Lock on four clean samples, each taken with the loop closed
         closed = harness.first(lambda s: not s.cal, after=harness.release)
@@ -351,31 +335,26 @@ async def lock_count_1(dut):
         status = await harness.read(STATUS)
         record.check(status & LOCK and not status & LOL, f"{name}: STATUS {status:#04x} 3 us after lock")
         harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def lock_count_wait(dut):
+@bench_case
+async def lock_count_wait(dut, record):
     plant, best = beyond_reach(load_case())
-    record = Record("lock_count_wait")
     check_plant_beyond_reach(record, plant, best)
 
     harness = Harness(dut, plant, record)
     harness.start()
     await harness.reset()
     await harness.write(LOCK_COUNT, 255)
-    if await close_in(harness, record, best, "LOCK_COUNT 255"):
-        status = await harness.calibrate(60e-6)
-        record.check(status & LOCK and not status & CAL_FAIL, f"STATUS {status:#04x} after the retry")
-        check_retry(harness, record, best, 255, 255, "LOCK_COUNT 255")
-    harness.stop()
-    record.write()
+    await close_in(harness, record, {best}, "LOCK_COUNT 255")
+    status = await harness.calibrate()
+    record.check(status & LOCK and not status & CAL_FAIL, f"STATUS {status:#04x} after the retry")
+    check_retry(harness, record, best, 255, 255, "LOCK_COUNT 255")
 
 
-@cocotb.test()
-async def lock_count_lowered(dut):
+@bench_case
+async def lock_count_lowered(dut, record):
     plant, best = beyond_reach(load_case())
-    record = Record("lock_count_lowered")
     check_plant_beyond_reach(record, plant, best)
 
     # Lower LOCK_COUNT from 255 to 16 after 300 cycles of the first lock wait
@@ -383,10 +362,7 @@ async def lock_count_lowered(dut):
     harness.start()
     await harness.reset()
     await harness.write(LOCK_COUNT, 255)
-    if not await close_in(harness, record, best, "LOCK_COUNT lowered"):
-        harness.stop()
-        record.write()
-        return
+    await close_in(harness, record, {best}, "LOCK_COUNT lowered")
     closed = harness.first(lambda s: not s.cal, after=harness.release)
     await harness.run(300 * harness.cycle)
     await harness.write(LOCK_COUNT, 16)
@@ -395,21 +371,19 @@ async def lock_count_lowered(dut):
     record.check(await harness.read(LOCK_COUNT) == 16, "LOCK_COUNT does not read 16")
 
     # The first wait keeps the count it closed with, the retry takes the new one
-    status = await harness.calibrate(60e-6)
+    status = await harness.calibrate()
     record.check(status & LOCK and not status & CAL_FAIL, f"STATUS {status:#04x} after the retry")
     check_retry(harness, record, best, 255, 16, "LOCK_COUNT lowered")
-    harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def reference_lost(dut):
+@bench_case
+async def reference_lost(dut, record):
     case = load_case()
     _, allowed = search_result(case, band_frequencies(case))
-    harness, record = await begin(dut, case, "reference_lost")
+    harness = await begin(dut, case, record)
     await harness.write(DCC, 0x5A)
     await harness.write(LOCK_COUNT, 72)
-    await harness.calibrate()
+    await calibrate(harness, record, allowed, "before the loss")
     check_lock(harness, record, allowed, "before the loss")
     await harness.run(2e-6)
     status = await harness.read(STATUS)
@@ -440,7 +414,7 @@ async def reference_lost(dut):
                  "cal did not rise within six cycles of the reference's return")
     early = harness.samples(back, back + 2e-6)
     record.check(not any(s.lock for s in early), "lock asserted right after the return")
-    status = await harness.calibrate()
+    status = await calibrate(harness, record, allowed, "after the return")
     record.check(status & LOCK, f"STATUS {status:#04x}, no lock after the return")
     check_search(harness, record, band_frequencies(case), back, "after the return")
 
@@ -451,16 +425,14 @@ async def reference_lost(dut):
     await harness.write(STATUS, LOL)
     status = await harness.read(STATUS)
     record.check(not status & LOL, "lol not cleared by a write of 1")
-    harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def enable_low_return(dut):
+@bench_case
+async def enable_low_return(dut, record):
     case = load_case()
     _, allowed = search_result(case, band_frequencies(case))
-    harness, record = await begin(dut, case, "enable_low_return")
-    await harness.calibrate()
+    harness = await begin(dut, case, record)
+    await calibrate(harness, record, allowed, "first")
     check_lock(harness, record, allowed, "first")
     band = harness.last.band
 
@@ -485,19 +457,16 @@ async def enable_low_return(dut):
     # Enable again
     await harness.write(CTRL, ENABLE)
     again = harness.now
-    status = await harness.calibrate()
+    status = await calibrate(harness, record, allowed, "after enable")
     record.check(status & LOCK, f"STATUS {status:#04x}, no lock after enable")
     record.check(len(harness.trials(again)) == 3, "no band search after enable")
-    harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def manual_band(dut):
+@bench_case
+async def manual_band(dut, record):
     case = load_case()
     frequencies = band_frequencies(case)
     best, allowed = search_result(case, frequencies)
-    record = Record("manual_band")
 
     # The search's own band set by hand, then a band four or more codes away
     far = 7 if best < 4 else 0
@@ -518,14 +487,12 @@ async def manual_band(dut):
             record.check(harness.first(lambda s: s.lock, after=harness.release) is None, f"{label}: lock asserted")
             record.check(len(harness.rising("cal", harness.release)) == 1, f"{label}: more than one lock wait")
         harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def auto_recal(dut):
+@bench_case
+async def auto_recal(dut, record):
     case = load_case()
     _, allowed = search_result(case, band_frequencies(case))
-    record = Record("auto_recal")
 
     # The bench holds a flag high, as a disturbance would, for three cycles and then four
     for label, control, flag in (("auto_recal", ENABLE | AUTO_RECAL, "up_late"),
@@ -534,7 +501,7 @@ async def auto_recal(dut):
         harness.start()
         await harness.reset()
         await harness.write(CTRL, control)
-        await harness.calibrate()
+        await calibrate(harness, record, allowed, label)
         check_lock(harness, record, allowed, label)
         await harness.run(1e-6)
 
@@ -556,7 +523,7 @@ async def auto_recal(dut):
         recal = harness.first(lambda s: s.cal, after=hit)
         if control & AUTO_RECAL:
             record.check(recal is not None, f"{label}: no calibration after the loss")
-            status = await harness.calibrate()
+            status = await calibrate(harness, record, allowed, f"{label}, recalibration")
             record.check(status & LOCK, f"{label}: STATUS {status:#04x}, no lock after recalibration")
             record.check(len(harness.trials(hit)) == 3, f"{label}: no band search after the loss")
         else:
@@ -568,13 +535,12 @@ async def auto_recal(dut):
                 took = cycles(relock.time - unlocked.time, case)
                 record.check(64 <= took <= 70, f"{label}: lock back {took} cycles after the loss")
         harness.stop()
-    record.write()
 
 
-@cocotb.test()
-async def registers(dut):
+@bench_case
+async def registers(dut, record):
     case = load_case()
-    harness, record = await begin(dut, case, "registers")
+    harness = await begin(dut, case, record)
 
     # Reset values
     expected = {CTRL: ENABLE, BAND: 0, STATUS: 0, LOCK_COUNT: 64, DCC: 0}
@@ -615,7 +581,8 @@ async def registers(dut):
     await harness.write(CTRL, ENABLE)
 
     # Restart clears itself and starts the sequence again
-    await harness.run_until(lambda s: not s.pfd_clear, 10e-6)
+    began = await harness.run_until(lambda s: not s.pfd_clear, START_CYCLES + SLACK_CYCLES)
+    record.check(began is not None, "no search trial began after enable")
     await harness.write(CTRL, ENABLE | RESTART)
     restarted = harness.now
     value = await harness.read(CTRL)
@@ -626,5 +593,3 @@ async def registers(dut):
     if trials:
         wait = cycles(trials[0][0] - restarted, case)
         record.check(START_CYCLES <= wait <= START_CYCLES + 6, f"search began {wait} cycles after restart")
-    harness.stop()
-    record.write()

@@ -2,12 +2,13 @@
 
 import bisect
 import dataclasses
+import functools
 import json
 import math
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import Event, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from nerquad.plant import Plant, PlantCase
@@ -18,6 +19,20 @@ LOCK, LOL, CAL_DONE, CAL_FAIL = 0x01, 0x02, 0x04, 0x08
 
 FLAG_DELAY_PS = 2000
 OUTPUTS = ("en", "cal", "pfd_clear", "band", "lock", "reg_rdata")
+
+# Sequence lengths in clk_cfg cycles
+START_CYCLES = 100
+WAIT_CYCLES = 160
+COUNT_CYCLES = 64
+TRIAL_CYCLES = 1 + WAIT_CYCLES + COUNT_CYCLES
+PARK_CYCLES = 160
+LOCK_WAIT = 192
+SEARCH_CYCLES = START_CYCLES + 3 * TRIAL_CYCLES
+
+# Bounds of the waits, each the longest sequence plus a few cycles for the
+# synchronisers and the register bus
+SLACK_CYCLES = 10
+CALIBRATION_CYCLES = SEARCH_CYCLES + 2 * (LOCK_WAIT + 255) + PARK_CYCLES + SLACK_CYCLES
 
 # The logic acts at a clk_cfg edge on the flags it sampled two edges before,
 # which the trace holds five samples before that edge's own sample
@@ -58,6 +73,10 @@ class Sample:
     reference: int
 
 
+class CaseStopped(Exception):
+    """A case that has failed a check stops at its next wait."""
+
+
 class Record:
     """Checks of one case, written as one line of the results file."""
 
@@ -66,6 +85,9 @@ class Record:
         self.checks = 0
         self.failures = []
         self.notes = {}
+        self.stopped = None
+        self.failed = Event()
+        self.running = set()
         self._failed_keys = set()
         cocotb.log.info("case %s", name)
 
@@ -75,8 +97,14 @@ class Record:
         if not condition and (key is None or key not in self._failed_keys):
             self._failed_keys.add(key)
             self.failures.append(message)
+            self.failed.set()
             cocotb.log.error("%s: %s", self.name, message)
         return condition
+
+    def stop_if_failed(self):
+        """Raise CaseStopped once a check has failed."""
+        if self.failures:
+            raise CaseStopped(self.failures[0])
 
     def note(self, key, value):
         self.notes[key] = value
@@ -84,10 +112,30 @@ class Record:
 
     def write(self):
         line = {"case": self.name, "checks": self.checks, "failures": self.failures,
-                "notes": self.notes, "finished": True}
+                "notes": self.notes, "stopped": self.stopped, "finished": True}
         with open(os.environ["NERQUAD_RESULTS"], "a") as f:
             f.write(json.dumps(line) + "\n")
-        cocotb.log.info("case %s: %d checks, %d failed", self.name, self.checks, len(self.failures))
+        stopped = "" if self.stopped is None else f", stopped at {self.stopped} us"
+        cocotb.log.info("case %s: %d checks, %d failed%s", self.name, self.checks, len(self.failures), stopped)
+
+
+def bench_case(body):
+    """cocotb test that runs body(dut, record) and writes the record, also when
+    the case stops on a failed check."""
+
+    @cocotb.test()
+    @functools.wraps(body)
+    async def test(dut):
+        record = Record(body.__name__)
+        try:
+            await body(dut, record)
+        except CaseStopped:
+            record.stopped = round(max((harness.now for harness in record.running), default=0.0) * 1e6, 3)
+        finally:
+            for harness in list(record.running):
+                harness.stop()
+        record.write()
+    return test
 
 
 def band_frequencies(case, settle_s=3e-6):
@@ -135,6 +183,7 @@ class Harness:
         self.held = {"en": 0, "cal": 1, "band": 0, "pfd_clear": 1}
         self.release = None
         self._task = None
+        self._waiting = None
 
     @property
     def now(self):
@@ -160,20 +209,31 @@ class Harness:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         self._task = cocotb.start_soon(self._ticks())
+        self.record.running.add(self)
 
     def stop(self):
         if self._task is not None:
             self._task.cancel()
             self._task = None
+        self.record.running.discard(self)
+
+    async def pause(self, *triggers):
+        """Wait for the first of triggers, and stop the case once it has failed a check."""
+        self.record.stop_if_failed()
+        await First(*triggers, self.record.failed.wait())
+        self.record.stop_if_failed()
+
+    def cycle_timer(self, count):
+        return Timer(round(count * self.cycle * 1e12), "ps")
 
     async def reset(self, cycles=5):
         self.dut.rst_n.value = 0
-        await Timer(round(cycles * self.cycle * 1e12 + 3000), "ps")
+        await self.pause(Timer(round(cycles * self.cycle * 1e12 + 3000), "ps"))
         self.dut.rst_n.value = 1
         self.release = self.now
 
         # The bus takes writes once the reset synchroniser has let go
-        await Timer(round(3 * self.cycle * 1e12), "ps")
+        await self.pause(self.cycle_timer(3))
 
     # Clock and plant, one step each reference edge
     async def _ticks(self):
@@ -205,6 +265,11 @@ class Harness:
                             self.plant.phase_error, reference)
             self._watch(sample)
             self.trace.append(sample)
+            if self._waiting is not None:
+                predicate, met, found = self._waiting
+                if not found and predicate(sample):
+                    found.append(sample)
+                    met.set()
             k += 1
 
     def _outputs(self):
@@ -237,24 +302,24 @@ class Harness:
                          key="lock outside window")
 
     # Register bus
+    async def _after_edge(self):
+        await self.pause(RisingEdge(self.dut.clk_cfg))
+        await self.pause(Timer(1, "ns"))
+
     async def write(self, address, data):
         dut = self.dut
-        await RisingEdge(dut.clk_cfg)
-        await Timer(1, "ns")
+        await self._after_edge()
         dut.reg_addr.value = address
         dut.reg_wdata.value = data
         dut.reg_we.value = 1
-        await RisingEdge(dut.clk_cfg)
-        await Timer(1, "ns")
+        await self._after_edge()
         dut.reg_we.value = 0
 
     async def read(self, address):
         dut = self.dut
-        await RisingEdge(dut.clk_cfg)
-        await Timer(1, "ns")
+        await self._after_edge()
         dut.reg_addr.value = address
-        await RisingEdge(dut.clk_cfg)
-        await Timer(1, "ns")
+        await self._after_edge()
         value = dut.reg_rdata.value
         if not value.is_resolvable:
             self.record.check(False, f"reg_rdata is {value} reading {address:#x}", key="unknown read")
@@ -263,32 +328,31 @@ class Harness:
 
     # Waiting
     async def run(self, seconds):
-        await Timer(round(seconds * 1e12), "ps")
+        await self.pause(Timer(round(seconds * 1e12), "ps"))
 
-    async def run_until(self, predicate, limit_s, step_s=100e-9):
-        end = self.now + limit_s
-        while self.now < end:
-            await Timer(round(step_s * 1e12), "ps")
-            if self.trace and predicate(self.last):
-                return True
-        return False
+    async def run_until(self, predicate, cycles):
+        """Run until a new sample meets predicate, for at most cycles clk_cfg cycles;
+        return that sample, or None."""
+        met = Event()
+        found = []
+        self._waiting = (predicate, met, found)
+        try:
+            await self.pause(met.wait(), self.cycle_timer(cycles))
+        finally:
+            self._waiting = None
+        return found[0] if found else None
 
-    async def calibrate(self, limit_s=40e-6):
+    async def calibrate(self, cycles=CALIBRATION_CYCLES):
         """Run until lock or cal_fail; return the STATUS register at the end."""
-        end = self.now + limit_s
-        while self.now < end:
-            await self.run_until(lambda sample: sample.lock, min(2e-6, end - self.now))
-            status = await self.read(STATUS)
-            if status & (LOCK | CAL_FAIL):
-                return status
+        await self.run_until(lambda sample: sample.lock or self.peek("cal_fail"), cycles)
         return await self.read(STATUS)
 
     # Disturbances
     async def force(self, flag, cycles):
         """Hold a lock-window flag high for whole clk_cfg cycles, as a disturbance would."""
-        await RisingEdge(self.dut.clk_cfg)
+        await self.pause(RisingEdge(self.dut.clk_cfg))
         self.forced[flag] = self.now + cycles * self.cycle
-        await Timer(round(cycles * self.cycle * 1e12), "ps")
+        await self.pause(self.cycle_timer(cycles))
 
     async def lose_reference(self, seconds):
         self.reference = 0
