@@ -86,7 +86,7 @@ def main(name="logic"):
         stopped = record.get("stopped")
         print(f"case {case}: {record.get('checks', record.get('samples'))} checks, "
               f"{len(record['failures'])} failed"
-              + ("" if stopped is None else f", stopped at {stopped} us after its first failure"))
+              + ("" if stopped is None else f", stopped {stopped} us into the case, after its first failure"))
         for message in record["failures"]:
             print(f"  {message}")
     children = os.times()

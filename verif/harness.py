@@ -29,8 +29,9 @@ PARK_CYCLES = 160
 LOCK_WAIT = 192
 SEARCH_CYCLES = START_CYCLES + 3 * TRIAL_CYCLES
 
-# Bounds of the waits, each the longest sequence plus a few cycles for the
-# synchronisers and the register bus
+# Bounds of the waits: the search, and a whole calibration with two lock
+# waits at LOCK_COUNT 255 and the park between them, each with a few cycles
+# more for the synchronisers and the register bus
 SLACK_CYCLES = 10
 CALIBRATION_CYCLES = SEARCH_CYCLES + 2 * (LOCK_WAIT + 255) + PARK_CYCLES + SLACK_CYCLES
 
@@ -85,6 +86,7 @@ class Record:
         self.checks = 0
         self.failures = []
         self.notes = {}
+        self.started = get_sim_time("ns")
         self.stopped = None
         self.failed = Event()
         self.running = set()
@@ -115,7 +117,7 @@ class Record:
                 "notes": self.notes, "stopped": self.stopped, "finished": True}
         with open(os.environ["NERQUAD_RESULTS"], "a") as f:
             f.write(json.dumps(line) + "\n")
-        stopped = "" if self.stopped is None else f", stopped at {self.stopped} us"
+        stopped = "" if self.stopped is None else f", stopped {self.stopped} us into the case"
         cocotb.log.info("case %s: %d checks, %d failed%s", self.name, self.checks, len(self.failures), stopped)
 
 
@@ -130,7 +132,7 @@ def bench_case(body):
         try:
             await body(dut, record)
         except CaseStopped:
-            record.stopped = round(max((harness.now for harness in record.running), default=0.0) * 1e6, 3)
+            record.stopped = round((get_sim_time("ns") - record.started) / 1e3, 3)
         finally:
             for harness in list(record.running):
                 harness.stop()
