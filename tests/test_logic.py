@@ -181,6 +181,15 @@ def test_a_failed_check_stops_the_case(tmp_path):
     assert record["checks"] == 4
 
 
+def test_a_failed_rule_stops_the_case_within_its_wait(tmp_path):
+    print("the lock pin tied high: the case stops on the first sample, inside the reset's wait")
+    sources = changed_rtl(tmp_path, "nerquad_logic.sv", "assign lock = held && ref_ok && !reference_lost;",
+                          "assign lock = 1'b1;")
+    record = run_case(tmp_path, sources, "registers")
+    assert record["failures"][0].startswith("lock with cal high at 0.0")
+    assert 0 < record["stopped"] < 0.1
+
+
 # Synthesis
 
 def test_logic_synthesises_without_latches(tmp_path):
