@@ -242,6 +242,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **CI budget after the loop's repair.** With the model and the transistors in agreement, the loop run stops at its first settled check, 500 ns, which takes about 300 simulated ns off each corner. A coarser step was tried on the whole-transistor deck: with the step limit at 12.5 ps in place of 8.33 ps, a scratch copy of the tt run took about 2.5 CPU s for each simulated ns against 2.0 at 8.33 ps, because the simulator then rejects and retries steps on the oscillator's edges, so the limit stays. The loop run at ff_cold took 1569 ngspice CPU s for its 500 ns on this machine with three other simulations beside it (`signoff sim signoff/nerquad.toml loop --corner ff_cold` on commit f838086), against 1792 CPU s for 800 ns in the CI run of commit fc21b5d, so the CPU time of the same deck also moves with the machine's load. The model bench gains one 18 ns edge run and one 96 ns conducting run of about 45 CPU s each at every corner. The CI run of commit f12bf12 then took 4832 s and 449.5 CPU minutes, where the osc, pump, cycles and settle benches, whose decks had not changed, took 1.7 to 1.9 times their CPU of the CI run of commit fc21b5d and the whole-transistor deck ran at 3.1 to 3.4 CPU s a simulated ns, so the machine was slower by about that factor and the budget stays missed.
 
+**Logic bench fault rerun.** Under the planted search_direction fault every case of the logic bench ran to its end out of lock, where the plant runs about ten times slower, so the rerun took 922.9 CPU s against 124.2 on the design (`signoff sim signoff/nerquad.toml logic -j 1`, commit 43e7eed, the patch applied to a copy). A case now stops at its next wait after a failed check, every calibration that searches checks the band at the loop's close, and the waits end on lock, cal_fail or the close within a count of cycles. The rerun takes 46.0 CPU s with 10 failures, and the design 118.0 CPU s with none (commit 262d335).
+
 ## Crossings
 
 The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, all in the oscillator, on the blocks of commit b23f3e7. The bias, reference receiver, divider, buffer and counter chain meet every row at every crossing. The figures are schematic, from the osc bench of that run, and the causes come from scratch copies of its decks with more nodes saved.
