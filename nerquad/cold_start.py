@@ -18,14 +18,15 @@ class ColdStart:
     failures: tuple = ()
 
 
-def cold_start(case, folder, ref_phase=0.0, limit_s=60e-6):
-    """Release reset with the plant from case and run to lock, cal_fail or limit_s.
+def cold_start(case, folder, ref_phase=0.0, cycles=None):
+    """Release reset with the plant from case and run to lock, cal_fail or cycles clk_cfg cycles.
 
     ref_phase places the first reference edge and delays the oscillator's
     start by the same share of a reference period, because clk_cfg and en
     follow the reference and the phase would otherwise move nothing. locked needs the lock pin held at the end with vctrl inside the control
     window when it rose; lock_time_s runs from reset release and is NaN
-    without lock. Raises icarus.SimulationError when Icarus or cocotb cannot run.
+    without lock. cycles defaults to the harness's bound on a whole
+    calibration (search, two lock waits at LOCK_COUNT 255 and the park). Raises icarus.SimulationError when Icarus or cocotb cannot run.
     """
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -34,7 +35,9 @@ def cold_start(case, folder, ref_phase=0.0, limit_s=60e-6):
     results = folder / "cold_start.jsonl"
     results.unlink(missing_ok=True)
     environment = {"NERQUAD_CASE": str(case_path), "NERQUAD_RESULTS": str(results),
-                   "NERQUAD_REF_PHASE": repr(float(ref_phase)), "NERQUAD_LIMIT": repr(float(limit_s))}
+                   "NERQUAD_REF_PHASE": repr(float(ref_phase))}
+    if cycles is not None:
+        environment["NERQUAD_CYCLES"] = str(int(cycles))
 
     runner = icarus.build(folder / "sim")
     tests, failed = icarus.run(runner, folder / "sim", "cold_start_run", environment)

@@ -4,7 +4,7 @@ import os
 
 import cocotb
 
-from harness import CAL_FAIL, LOCK, Harness, Record, delayed, load_case
+from harness import CAL_FAIL, CALIBRATION_CYCLES, LOCK, Harness, Record, delayed, load_case
 
 
 @cocotb.test()
@@ -15,7 +15,8 @@ async def cold_start(dut):
     harness = Harness(dut, delayed(load_case(), phase), record, ref_phase=phase)
     harness.start()
     await harness.reset()
-    status = await harness.calibrate(float(os.environ.get("NERQUAD_LIMIT", "60e-6")))
+    # Bounded by clk_cfg cycles, as every wait of the logic bench
+    status = await harness.calibrate(int(os.environ.get("NERQUAD_CYCLES", CALIBRATION_CYCLES)))
 
     # Lock as the pin shows it, with vctrl where it rose
     sample = harness.first(lambda s: s.lock, after=harness.release)

@@ -1,0 +1,22 @@
+"""The model bench's cold start: the calibration logic run from reset around the committed typical plant."""
+
+import pathlib
+
+from nerquad import cold_start
+from nerquad.plant import PlantCase
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_cold_start_locks_within_the_calibration_bound(tmp_path):
+    # The bound is a count of clk_cfg cycles; a limit read as another unit
+    # once ended the run after the reset and printed no lock at any corner
+    started = cold_start.cold_start(PlantCase.load(CASES / "plant_tt.json"), tmp_path)
+    assert started.locked and not started.cal_fail and not started.failures
+    assert 5e-6 < started.lock_time_s < 40e-6
+    assert 0 <= started.band <= 7
+
+
+def test_cold_start_cut_short_gives_no_lock(tmp_path):
+    started = cold_start.cold_start(PlantCase.load(CASES / "plant_tt.json"), tmp_path, cycles=100)
+    assert not started.locked
