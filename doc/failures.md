@@ -255,3 +255,8 @@ The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, 
 **Oxide of the off bank switches at tt_passives_low.** oxide_max_v was 1.967 V on the bank switches. With low resistors the beta multiplier gives 27.3 uA, against 19.7 and 20.4 uA at sf and fs, so the oscillator draws 2.19 mA and its swing grows (amplitude_min_v 0.60 V against 0.39 to 0.50 V at the other crossings). The plates of an off unit sit at the tail (1.35 to 1.45 V) and swing up to 1.95 V while the switch gate is at vss (scratch sweeps of bands 0 and 2 with the bank saved). The fix belongs to the oscillator. Off plates biased near 1.0 V would swing from about 0.42 to 1.58 V at this amplitude, which keeps the junctions reverse-biased and the oxide under 1.89 V.
 
 **Tuning slope at three crossings (stretch).** slope_spread_pct was 56.2% at ss_cold, 40.4% at ff_hot_low_vdd and 38.6% at tt_passives_high. The varactor's accumulation-to-depletion edge is narrower than the window, and its centre follows the tail that biases the gates. At ss_cold the slope of band 6 peaks near 1.08 V and falls to 0.45 of the band's mean at 0.54 V. At ff_hot_low_vdd the slope of band 0 peaks near 0.72 V and falls to 0.65 of the mean at 1.17 V. The lock points of these crossings lie near the peak, at 1.2 to 1.35 times the band's mean slope.
+
+## Cold start bound read in the wrong unit
+
+Cause: the logic bench's waits became counts of clk_cfg cycles, but the model bench's cold start still passed its 60 µs limit in seconds, so the run ended 201 ns after reset and printed no lock at any corner (cold_start 0 at tt, ss_hot and ff_cold in the clean-clone CI run of commit 07aca69). No test ran the cold start itself.
+Fix: the cold start is bounded by the harness's own cycle count for a whole calibration, and tests/test_cold_start.py runs it around the committed typical plant case (lock at 16.92 µs, band 3) and cut short to 100 cycles (no lock). The make run on a fresh clone of commit bd25ace printed cold_start 1 and cold_lock_us 17.0 at tt (model, schematic).
