@@ -334,7 +334,10 @@ class Harness:
 
     async def run_until(self, predicate, cycles):
         """Run until a new sample meets predicate, for at most cycles clk_cfg cycles;
-        return that sample, or None."""
+        return that sample, or None. cycles must be a whole count, so that a
+        limit given in seconds fails here instead of ending the wait at once."""
+        if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+            raise ValueError(f"a wait is bounded by a whole count of clk_cfg cycles, not {cycles!r}")
         met = Event()
         found = []
         self._waiting = (predicate, met, found)
