@@ -7,11 +7,14 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 vcal cal 0 0
 
-* bias, unused outputs sunk as their consumers would
+* bias
 xbias vdd 0 en ibias_vco ibias_div ibias_bufi ibias_bufq icp vpark bias
-xsinkdiv ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkbufi ibias_bufi ibias_bufi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkbufq ibias_bufq ibias_bufq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias outputs into copies of their blocks' inputs
+.include $ROOT/benches/bias_loads.sp
+xnextdiv vdd 0 ibias_div cml_div2_bias_load
+xnextbufi vdd 0 ibias_bufi out_buffer_bias_load
+xnextbufq vdd 0 ibias_bufq out_buffer_bias_load
 
 * clear the detector until release before the first edge
 vclear clearsource 0 pwl(0 {vdd} {first-release-0.1n} {vdd} {first-release} 0)

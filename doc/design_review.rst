@@ -187,9 +187,83 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious (stretch row drift)
      - Not built. MIM fixed capacitors and a tail reference that falls with temperature are the proposed fix, later work once the specification is built.
      - model bench, stretch row drift at every corner, listed in signoff/pending (drift)
+   * - C2
+     - The loop run stopped at 500 ns with the error still 35 to 37 ps from its final value on the R1-C1 tail, so the lock figures (43.8, 40.1 and 46.9 ps) read the tail, and the 10% settling rule about the mean of the last 20 cycles passed a creeping error.
+     - serious
+     - The run fits F + A exp(-t/tau) to the last 40 cycles, with tau the model's slowest closed-loop pole, and stops once the tail term is under 1% of the step, the fit matches its 40 cycles within 1% and the last 20 cycles lie within 2% of the step from F. The lock figures are taken over those 20 cycles, F is printed beside the model's settled error, and loop_settle is measured about F. The cap is the later of the model's 2% and 1% times plus 25 cycles. C1 is 30 units (60 pF), placed by the overshoot at the lowest lock slope.
+     - rows lock, lock_freq, loop_overshoot and loop_settle at every corner: 1.62, 3.92 and 1.80 ps after stops at 1467, 1817 and 1157 ns (clean-clone CI run of commit 6881877, schematic); pytest cases of a tail that a window mean passes and this rule fails, and of the overshoot's flat top
+   * - C3
+     - Row 5 and the mismatch row drove the detector with matched edges, and mismatch ran at ss_hot alone. The case read the model's +14.0, -4.0 and +10.0 ps as the loop's settled point, and at ss_hot as +8.7 ps of edge skew and -12.8 ps of pulsed pump charge.
+     - serious
+     - The premise does not hold: those figures were the model's detector_skew_ps parameter, and its -12.8 ps only cancels the model's own (up - dn) times both-on term, while the timing run at ss_hot puts +0.246 fC, -0.62 ps, at zero offset. Both rows now run on the reference receiver fed through 50 Ohm and the pad and the counter clocked by its TSPC stage, and the mismatch row runs its 30 samples at every corner. The receiver's driver was sized against the skew at the three corners.
+     - rows static_phase and static_phase_mismatch at every corner on benches/pump_edges.sp; the settled error F of the loop runs (-3.1, -6.5 and -4.1 ps at tt, ss_hot and ff_cold in the clean-clone CI run of commit 6881877, schematic)
+   * - C4
+     - pytest.approx kept its absolute tolerance of 1e-12 under rel=, so every noise density and every jitter in seconds compared equal, and mutants of noise.py passed every test.
+     - serious
+     - Every physical quantity is compared with abs=0 or as a ratio, and the jitter assembly is tested with flat sources through a first-order loop against their closed-form shares.
+     - pytest; on a copy of commit 6881877, a halved path density failed 3 tests, a doubled edge variance 3 and the oscillator taken at 1.2 GHz 2 (tests/test_noise.py)
+   * - C5
+     - The admittance deck set its up and dn states from $&vdd after an ac run, which reads the AC vector, so the up sweep had both source switches off and the dn sweep the source cut.
+     - moderate
+     - The supply value is kept before the ac runs, and the bench fails unless each state's operating point gives its share of Icp into vpump.
+     - pump bench at every corner (benches/pump_ac.sp); pytest of the state check
+   * - C6
+     - The pump decks held C1's top with an ideal source and loaded vctrl with 1 pF, the spur run's oscillator had no divider, and bias outputs fed w=2 l=1 diodes.
+     - moderate
+     - Each bias output feeds copies of its block's input devices (benches/bias_loads.sp), vctrl carries the oscillator, and the spur run carries the divider, the buffers and the TSPC stages.
+     - pump, match, bias, osc, settle and model benches at every corner
+   * - C7
+     - With LOCK_COUNT 1 or 2 lock was declared 40 ns after the loop closed from synchroniser samples taken while pfd_clear was high.
+     - moderate
+     - The detector and the retry's surplus ignore the first two tracking cycles, and lock takes at least four clean samples, the number a loss takes.
+     - logic bench case lock_count_1 (row logic_bench)
+   * - C8
+     - A LOCK_COUNT lowered during the lock wait wrapped the 9-bit timer, and the overflowing surplus stepped the retry the wrong way.
+     - moderate
+     - LOCK_COUNT is latched when the loop closes, and the surplus saturates.
+     - logic bench case lock_count_lowered (row logic_bench)
+   * - C9
+     - The phase sweep passed copies without pfd_clear or without the 160-cycle wait, and lock_count_255 passed a copy whose wait ignored LOCK_COUNT.
+     - moderate
+     - The sweep checks each search trial against the flags counted after its wait and exactly one lock wait, and a plant whose search band cannot lock shows the whole 447-cycle wait.
+     - logic bench on copies of commit 6881877: no pfd_clear gave 5 failures, no 160-cycle wait 7 and a wait fixed at the reset count 5 (row logic_bench)
+   * - C10
+     - lol was set on the first clk_cfg edge after the reference returned, while the README said at once.
+     - moderate
+     - A flop clocked on ref_ok's falling edge records the loss while lock is held, and a write of 1 to lol clears it through a clk_cfg copy.
+     - logic bench case reference_lost (row logic_bench)
+   * - C11
+     - Copies of lock_figures without their frequency window or without the feedback-stop check passed every test.
+     - moderate
+     - Tests with a clock that changes frequency before the last 20 cycles and a feedback train that ends 1.7 periods before the stop.
+     - pytest; on a copy of commit 6881877, the copy without the frequency window failed 1 test and the one without the feedback-stop check 2 (tests/test_lock_figures.py)
+   * - C12
+     - drift_margin_mv extended the band's end slope to 9.25 V, which no user can act on.
+     - moderate
+     - The margin stays inside the control window, and the shortfall in MHz is printed beside it.
+     - stretch row drift at every corner: -1000, -910 and -1090 mV with shortfalls of 156.2, 133.2 and 140.8 MHz (clean-clone CI run of commit 6881877, model), listed in signoff/pending (drift)
    * - C13
      - On a fresh clone with an empty HOME, make stopped with no module named scipy and the plots with no matplotlib, because only .ci/run built the Python environment.
      - moderate
      - make builds build/venv from requirements.txt when it is missing or older than requirements.txt, puts it first on PATH for the benches, and keeps HOME, caches and matplotlib's folder inside build when HOME is missing. .ci/run removes build/venv and lets make test build it.
      - make pytest on a fresh clone with env -i and no HOME (379 passed); make and make test on a fresh clone with an empty HOME, and the clean-clone .ci/run
-
+   * - Q1
+     - A final value taken as the mean of the last 20 cycles fires the 2% rule on the flat tail with 12 to 34 ps still to go.
+     - serious
+     - The fitted final value and stopping rule of C2.
+     - as C2
+   * - Q2
+     - A zero placed at the 50 degree floor overshoots past the 28% row, and a lock point 30% below nominal slope needs C1 of at least 38 pF.
+     - moderate
+     - C1 of 60 pF, placed by the overshoot at the lowest lock slope (0.78 of nominal) with a skew of +5 to +15 ps in the project's model, where 38 to 40 pF gave up to 32%.
+     - row loop_overshoot at every corner: 13.2, 11.1 and 14.9% (clean-clone CI run of commit 6881877, schematic)
+   * - Q3
+     - The -4.0 ps at ss_hot read as +8.7 ps of skew and -12.8 ps of pulsed pump charge.
+     - moderate
+     - Wrong premise, as C3 shows. The receiver was sized on the real-edge decks alone.
+     - as C3
+   * - Q4
+     - The 1.2 us cap would end the ss_hot run before it settles.
+     - moderate
+     - Each run's cap from the model's settling at its corner plus 25 cycles.
+     - loop bench caps of 1537, 1967 and 1247 ns, with stops at 1467, 1817 and 1157 ns (clean-clone CI run of commit 6881877)

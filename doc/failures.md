@@ -160,6 +160,10 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **First cycle against the locked cycle.** The previous pulse's tail and the detector's start chains' recovery shift the zero by -0.4 ps at tt and -0.7 ps at ss_hot between the first cycle after a clear and the steady state (scratch real-edge runs). The benches take the first cycle, because a second cycle adds about 70% of CPU, so they read that much optimistic.
 
+**Mismatch row at the typical corner alone.** Taking corners = ["ss_hot"] out of static_phase_mismatch was meant to run its 30 samples at every corner, but a row with samples runs at the typical corner unless it names its corners, so the clean-clone CI run of commit 6881877 ran it at tt alone (12.25 ps at worst). The row now names all three corners. Its first run there gave 18.38 ps at worst at ss_hot (sample 28) and 10.63 ps at ff_cold (`signoff sim signoff/nerquad.toml match --corner ss_hot,ff_cold --samples 30` on the deck below, schematic), and it adds about 60 CPU minutes to CI.
+
+**Diode sinks in the real-edge deck.** benches/pump_edges.sp, written for the static phase rows, sank the divider's and buffers' bias outputs in w=2 l=1 diodes, which the pump decks had given up for copies of the blocks' input devices. It now loads them with the same copies. Without mismatch the pump bench at tt gives the same static phase error with either deck (-5.83, -2.12 and -5.86 ps at the three points, `signoff sim signoff/nerquad.toml pump --corner tt`, schematic), but the mismatch samples moved (sample 2 at tt from 3.61 to 10.43 ps, sample 1 from 3.47 to 4.23 ps), so the added devices change the draws that the others take, and samples of the two decks cannot be compared one by one.
+
 ## Loop
 
 **Filter values of the plan loaded by R3 and C3.** With the plan's values (R1 21 kOhm, C1 14 pF, C2 0.6 pF, R3 5 kOhm, C3 1.9 pF, 200 uA, 62 MHz/V), the model gives 1.43 MHz and 44 degrees with the whole network solved, and 1.72 MHz and 65 degrees only when C3 is left out. The filter now has separate vpump and vctrl ports, the pump runs at 500 uA, and the values were chosen on the loaded network.
@@ -214,6 +218,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Bench cases that passed their faults.** The phase sweep did not check the search trials, and the bench passed a copy whose wait ignored LOCK_COUNT (failures 0 on commit cca35b0). The sweep now checks each trial against the flags that the logic counted after its 160-cycle wait and exactly one lock wait, and a plant whose search band cannot lock shows the whole 447-cycle wait.
 
+**Cold start bound read in the wrong unit.** The logic bench's waits became counts of clk_cfg cycles, but the model bench's cold start still passed its 60 µs limit in seconds, so the run ended 201 ns after reset and printed no lock at any corner (cold_start 0 at tt, ss_hot and ff_cold in the clean-clone CI run of commit 07aca69). No test ran the cold start itself. The cold start is bounded by the harness's own cycle count for a whole calibration, and tests/test_cold_start.py runs it around the committed typical plant case (lock at 16.92 µs, band 3) and cut short to 100 cycles (no lock). The make run on a fresh clone of commit bd25ace printed cold_start 1 and cold_lock_us 17.0 at tt (model, schematic).
+
 ## Noise
 
 **Kicks bunched in one part of the cycle.** The first impulse-sensitivity run at tt (band 3, 0.9 V) stepped each kick 1/24 of a nominal 2.4 GHz cycle on, but the oscillator ran at 2.3905 GHz, 0.4% slow, which over 10 cycles took back almost the whole step. All 24 kicks fell within 0.08 of a cycle and the Fourier fit missed by 36%. A stride of 7/20 of a cycle helped until a run at tt with the oscillator at 2.39725 GHz stepped 0.338 of a cycle a kick, near a third, so the kicks fell in three clusters, the series swung between them, and the estimate read 0.45 ps for the oscillator against 0.065 ps. A first run without kicks now measures the oscillator's own period, the kicks are spaced on it, and the run fails if they leave more than three kick steps of the cycle uncovered or if the series between them departs from their mean square by more than 25%.
@@ -255,8 +261,3 @@ The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, 
 **Oxide of the off bank switches at tt_passives_low.** oxide_max_v was 1.967 V on the bank switches. With low resistors the beta multiplier gives 27.3 uA, against 19.7 and 20.4 uA at sf and fs, so the oscillator draws 2.19 mA and its swing grows (amplitude_min_v 0.60 V against 0.39 to 0.50 V at the other crossings). The plates of an off unit sit at the tail (1.35 to 1.45 V) and swing up to 1.95 V while the switch gate is at vss (scratch sweeps of bands 0 and 2 with the bank saved). The fix belongs to the oscillator. Off plates biased near 1.0 V would swing from about 0.42 to 1.58 V at this amplitude, which keeps the junctions reverse-biased and the oxide under 1.89 V.
 
 **Tuning slope at three crossings (stretch).** slope_spread_pct was 56.2% at ss_cold, 40.4% at ff_hot_low_vdd and 38.6% at tt_passives_high. The varactor's accumulation-to-depletion edge is narrower than the window, and its centre follows the tail that biases the gates. At ss_cold the slope of band 6 peaks near 1.08 V and falls to 0.45 of the band's mean at 0.54 V. At ff_hot_low_vdd the slope of band 0 peaks near 0.72 V and falls to 0.65 of the mean at 1.17 V. The lock points of these crossings lie near the peak, at 1.2 to 1.35 times the band's mean slope.
-
-## Cold start bound read in the wrong unit
-
-Cause: the logic bench's waits became counts of clk_cfg cycles, but the model bench's cold start still passed its 60 µs limit in seconds, so the run ended 201 ns after reset and printed no lock at any corner (cold_start 0 at tt, ss_hot and ff_cold in the clean-clone CI run of commit 07aca69). No test ran the cold start itself.
-Fix: the cold start is bounded by the harness's own cycle count for a whole calibration, and tests/test_cold_start.py runs it around the committed typical plant case (lock at 16.92 µs, band 3) and cut short to 100 cycles (no lock). The make run on a fresh clone of commit bd25ace printed cold_start 1 and cold_lock_us 17.0 at tt (model, schematic).
