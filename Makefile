@@ -24,7 +24,13 @@ export MPLBACKEND := Agg
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all environment typical plots test pytest signoff crossings clean
+# Layout of the drawn divider, built with the kit's device generators in Magic
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT = build/layout/cml_div2.gds
+
+.PHONY: all environment typical plots layout test pytest signoff crossings clean
 
 all: plots
 
@@ -51,13 +57,25 @@ typical: $(ENVIRONMENT)
 plots: typical
 	$(PYTHON) -m nerquad.plots $(RUNS) doc/plots
 
+# Draw the divider into build/layout
+# The old GDS is removed first, so a script that stops half way leaves no layout behind.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/cml_div2.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cml_div2.tcl \
+	  < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	@echo "wrote $@"
+
 # Run the tests and the sign-off of every configuration
 test: pytest signoff
 
 pytest: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(ENVIRONMENT)
+signoff: $(ENVIRONMENT) $(LAYOUT)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config -j $(JOBS)"; \
 	  signoff run $$config -j $(JOBS) || status=1; \

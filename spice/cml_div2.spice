@@ -29,10 +29,6 @@ xclock_h hold clk_hold tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48
 * 45 fingers of the bias unit: 0.9 mA from the 20 uA reference
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26.68 pd=197.3 ps=197.3
 
-* estimated wire load, latch output to both buffers
-cwire_p out_p vss 5f
-cwire_n out_n vss 5f
-
 .ends cml_div2_latch
 
 .subckt cml_div2 vdd vss osc_p osc_n i_p i_n q_p q_n ibias
