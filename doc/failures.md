@@ -260,3 +260,7 @@ The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, 
 
 Cause: the logic bench's waits became counts of clk_cfg cycles, but the model bench's cold start still passed its 60 µs limit in seconds, so the run ended 201 ns after reset and printed no lock at any corner (cold_start 0 at tt, ss_hot and ff_cold in the clean-clone CI run of commit 07aca69). No test ran the cold start itself.
 Fix: the cold start is bounded by the harness's own cycle count for a whole calibration, and tests/test_cold_start.py runs it around the committed typical plant case (lock at 16.92 µs, band 3) and cut short to 100 cycles (no lock). The make run on a fresh clone of commit bd25ace printed cold_start 1 and cold_lock_us 17.0 at tt (model, schematic).
+
+## Drawn divider
+
+**Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards, and the same Magic run and the drawn group of signoff run find no error.
