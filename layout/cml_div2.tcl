@@ -69,7 +69,7 @@ proc strip {cx nf pitch j} {
 
 # Draw a matched pair row of l 0.15: fingers 1-2 and 7-8 are device a, 3-6 device b,
 # and fingers 0 and 9 are dummies whose gate, drain and source all sit on the common source.
-# Returns the x of the gate connections of a and b.
+# Returns x and y of the gate vias of a and b.
 proc pair_row {name cx cy width source_y drain_a_y drain_b_y} {
     global pitch_short
     set nf 10
@@ -189,6 +189,8 @@ proc latch {} {
     paint_rect metal3 7.35 3.75 7.75 19.43
 
     # data pair on track (left) and cross-coupled pair on hold (right)
+    # The data pair takes 4 fingers of w 3 a device, so that it gets the same common-centroid
+    # pattern as the other pairs at the schematic's w 12.
     set data [pair_row xdata 4.05 27.73 3 26.83 27.73 28.63]
     set hold [pair_row xhold 11.05 29.23 6 27.73 29.23 30.73]
 
