@@ -263,4 +263,4 @@ Fix: the cold start is bounded by the harness's own cycle count for a whole cali
 
 ## Drawn divider
 
-**Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards, and the same Magic run and the drawn group of signoff run find no error.
+**Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards. Magic's full rules then found no error, and `signoff run signoff/cml_div2.toml` on commit 9a7a039 passed DRC in both the kit's KLayout deck and Magic.
