@@ -9,8 +9,9 @@ xload_n vdd out_n vss sky130_fd_pr__res_high_po w=4 l=4.5
 
 * data pair
 * w 12: steers the whole tail on the other latch's 0.45 V swing
-xdata_p out_n d_p track vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xdata_n out_p d_n track vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* Four fingers of w 3, as drawn, so it takes the same common-centroid row as the other pairs.
+xdata_p out_n d_p track vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xdata_n out_p d_n track vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * cross-coupled pair
 * w 24: twice the data pair, so the held state resists the clock overlap and its offset stays small
