@@ -210,9 +210,9 @@ proc latch {} {
         [expr {[lindex $clock 2] + 0.2}] 26.5
 
     # loads
-    place_device xload_n sky130_fd_pr__res_high_po_5p73 4.6 38.11 \
+    place_device xload_n sky130_fd_pr__res_high_po_5p73 6.0 38.11 \
         {w 4 l 4.5 wmin 0.35 wmax 0 guard 0}
-    place_device xload_p sky130_fd_pr__res_high_po_5p73 10.8 38.11 \
+    place_device xload_p sky130_fd_pr__res_high_po_5p73 11.3 38.11 \
         {w 4 l 4.5 wmin 0.35 wmax 0 guard 0}
     paint_rect metal1 0 40.4 $latch_width 42.3
 
@@ -284,8 +284,19 @@ paint_rect metal4 [expr {$nbias_master - 0.2}] 1.2 [expr {$nbias_slave + 0.2}] 1
 put_via3 $nbias_master 1.4
 put_via3 $nbias_slave 1.4
 
-# vdd rail over both latches
-paint_rect metal1 0 40.4 $width 42.3
+# load dummies
+# The four loads and three dummies of the same size sit at one 5.3 pitch, so every load has a
+# resistor on each side. Both heads of a dummy go to the vdd rail, which LVS drops as a shorted device.
+set load_y 38.11
+set dummy_x [list 0.7 [expr {$width / 2.0}] [expr {$width - 0.7}]]
+foreach x $dummy_x {
+    place_device xdummy_[lsearch $dummy_x $x] sky130_fd_pr__res_high_po_5p73 $x $load_y \
+        {w 4 l 4.5 wmin 0.35 wmax 0 guard 0}
+    paint_rect metal1 [expr {$x - 0.5}] 34.0 [expr {$x + 0.5}] 40.5
+}
+
+# vdd rail over both latches and the dummies
+paint_rect metal1 -1.3 40.4 [expr {$width + 1.3}] 42.3
 
 # clock lines, each the same length and load to both latches
 set line_x1 0.1
