@@ -49,7 +49,7 @@ $(ENVIRONMENT): requirements.txt
 # The rows that are still pending make signoff sim exit non-zero, so its status
 # is ignored here. The old runs are removed first, so the plots fail if this run
 # left no loop summary.
-typical: $(ENVIRONMENT)
+typical: $(ENVIRONMENT) $(LAYOUT)
 	rm -rf $(RUNS)
 	-signoff sim $(CONFIG) model loop --corner tt -j $(JOBS)
 
@@ -82,7 +82,7 @@ signoff: $(ENVIRONMENT) $(LAYOUT)
 	done; exit $$status
 
 # Run each block's shortest bench at the crossing corners, outside CI
-crossings: $(ENVIRONMENT)
+crossings: $(ENVIRONMENT) $(LAYOUT)
 	$(PYTHON) -m nerquad.crossings -j $(JOBS)
 
 clean:
