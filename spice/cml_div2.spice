@@ -22,7 +22,7 @@ xhold_n out_p out_n hold vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as
 * w 24: regular devices, which match better than lvt ones, made wide for a low Vgs
 * The tank's common mode sits near 0.7 V, so the tail falls into triode around each clock crossing and gives
 * 0.73 to 0.8 mA over the corners instead of 0.9 mA. The divider still divides on a third of the tank's
-* swing, and at three times its clock at ss_hot.
+* swing, and at ss_hot up to 6.25 GHz once extracted, about 2.5 times the tank's highest frequency.
 xclock_t track clk_track tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xclock_h hold clk_hold tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
