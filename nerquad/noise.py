@@ -572,7 +572,6 @@ PATH_REFERENCE = ["xrx.ref_b", "ref"]
 
 # Nodes held with the switching nodes, so that each switching point keeps the run's state
 STATE = (["osc_p", "osc_n", "q_p", "q_n", "ref_in", "xrx.xinput.up", "xrx.xinput.down", "xdiv3.q0", "xdiv3.q1", "xdiv3.next0"]
-         + [f"xdiv.{latch}.{node}" for latch in ("xmaster", "xslave") for node in ("track", "hold", "tail")]
          + [f"{buffer}.{node}" for buffer in ("xbufi", "xbufq")
             for node in ("tail", "trip", "gate_n", "first_p", "second_n", "third_p")]
          + [f"{stage}.{node}" for stage in ("xtspc1", "xtspc2") for node in ("a", "p1", "n2", "n4")]
@@ -582,6 +581,14 @@ STATE = (["osc_p", "osc_n", "q_p", "q_n", "ref_in", "xrx.xinput.up", "xrx.xinput
 # Block of each switching node, for the shares
 EDGE_BLOCKS = (("xbuf", "buffer"), ("clk_", "buffer"), ("xrx", "receiver"), ("ref", "receiver"))
 EDGE_STEPS_PER_CYCLE = 100
+
+
+def divider_state(netlist):
+    """Inner nodes of the divider's latches, held with the rest of STATE."""
+    # The extracted divider is flat, so the schematic's xmaster.track is xmaster_track there.
+    flat = ".subckt cml_div2_latch" not in pathlib.Path(netlist).read_text().lower()
+    joint = "_" if flat else "."
+    return [f"xdiv.{latch}{joint}{node}" for latch in ("xmaster", "xslave") for node in ("track", "hold", "tail")]
 
 
 def _halves(node):
@@ -669,7 +676,7 @@ def edge_runs(corner, folder, band, v_lock, f_osc, loads, pins):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     nodes = sorted({half for path in (PATH_FEEDBACK, PATH_REFERENCE) for node in path
-                    for half in _halves(node)} | set(STATE))
+                    for half in _halves(node)} | set(STATE) | set(divider_state(corner.netlist)))
     saves = folder / "noise_edges_saves.inc"
     saves.write_text("* nodes of the edge paths and their state\n"
                      + "".join(f".save v({node})\n" for node in nodes))
