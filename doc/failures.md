@@ -264,3 +264,7 @@ Fix: the cold start is bounded by the harness's own cycle count for a whole cali
 ## Drawn divider
 
 **Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards. Magic's full rules then found no error, and `signoff run signoff/cml_div2.toml` on commit 9a7a039 passed DRC in both the kit's KLayout deck and Magic.
+
+**What extraction moved.** The extracted divider (commit f3d2899, Magic's "c" extraction with dummy loads at each end of the load row) carries 245.9 fF of wiring capacitance. Each output net takes 24.3 to 25.1 fF of it, each clock input 10.3 to 10.6 fF and each tail 46.5 fF. The core's quadrature error becomes 0.36 ps at every corner, against 0.04 to 0.05 ps on the schematic, and 0.29 to 0.60 ps at the CMOS pins against 0.05 to 0.30 ps. The duty cycle moves up by about 0.3 points, to 50.78% at tt, 51.33% at ss_hot and 50.05% at ff_cold (50.51, 51.05 and 49.78% on the schematic). These are the divider and buffer benches at tt, ss_hot and ff_cold with no mismatch: `signoff sim signoff/nerquad.toml divider buffer --corner tt,ss_hot,ff_cold --samples 0 -j 2`, once with `--schematic`. The mismatch run of `signoff run signoff/cml_div2.toml -j 2` on commit b3d6e6d gave 1.94 ps at worst of 30 at the core and 6.37 ps at the pins.
+
+With the real divider load on the tank, the oscillator bench at ss_hot (`signoff sim signoff/nerquad.toml osc --corner ss_hot -j 2`, commit f3d2899, and with `--schematic` on commit 3a52422) counts 6.8 fF more load on the tank (90.5 fF). The band edges fall from 2.1998 and 2.5352 GHz to 2.1934 and 2.5256 GHz, the smallest overlap stays at 27.7 to 27.8%, and the drift goes from 58.5 to 53.3 ppm. At ss_hot the extracted divider still divides at 6.25 GHz and stops at 6.5 GHz, where the schematic divides up to 8.25 GHz. These come from a scratch copy of benches/divider.sp that also prints the divide ratio, run with `--at fosc=...` on commit 194dc7f.
