@@ -261,6 +261,7 @@ The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, 
 **Oxide of the off bank switches at tt_passives_low.** oxide_max_v was 1.967 V on the bank switches. With low resistors the beta multiplier gives 27.3 uA, against 19.7 and 20.4 uA at sf and fs, so the oscillator draws 2.19 mA and its swing grows (amplitude_min_v 0.60 V against 0.39 to 0.50 V at the other crossings). The plates of an off unit sit at the tail (1.35 to 1.45 V) and swing up to 1.95 V while the switch gate is at vss (scratch sweeps of bands 0 and 2 with the bank saved). The fix belongs to the oscillator. Off plates biased near 1.0 V would swing from about 0.42 to 1.58 V at this amplitude, which keeps the junctions reverse-biased and the oxide under 1.89 V.
 
 **Tuning slope at three crossings (stretch).** slope_spread_pct was 56.2% at ss_cold, 40.4% at ff_hot_low_vdd and 38.6% at tt_passives_high. The varactor's accumulation-to-depletion edge is narrower than the window, and its centre follows the tail that biases the gates. At ss_cold the slope of band 6 peaks near 1.08 V and falls to 0.45 of the band's mean at 0.54 V. At ff_hot_low_vdd the slope of band 0 peaks near 0.72 V and falls to 0.65 of the mean at 1.17 V. The lock points of these crossings lie near the peak, at 1.2 to 1.35 times the band's mean slope.
+
 ## Drawn divider
 
 **Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards. Magic's full rules then found no error, and `signoff run signoff/cml_div2.toml` on commit 9a7a039 passed DRC in both the kit's KLayout deck and Magic.
