@@ -24,7 +24,13 @@ export MPLBACKEND := Agg
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all environment typical plots test pytest signoff crossings clean
+# Layout of the drawn divider, built with the kit's device generators in Magic
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT = build/layout/cml_div2.gds
+
+.PHONY: all environment typical plots layout test pytest signoff crossings clean
 
 all: plots
 
@@ -43,7 +49,7 @@ $(ENVIRONMENT): requirements.txt
 # The rows that are still pending make signoff sim exit non-zero, so its status
 # is ignored here. The old runs are removed first, so the plots fail if this run
 # left no loop summary.
-typical: $(ENVIRONMENT)
+typical: $(ENVIRONMENT) $(LAYOUT)
 	rm -rf $(RUNS)
 	-signoff sim $(CONFIG) model loop --corner tt -j $(JOBS)
 
@@ -51,20 +57,32 @@ typical: $(ENVIRONMENT)
 plots: typical
 	$(PYTHON) -m nerquad.plots $(RUNS) doc/plots
 
+# Draw the divider into build/layout
+# The old GDS is removed first, so a script that stops half way leaves no layout behind.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/cml_div2.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cml_div2.tcl \
+	  < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	@echo "wrote $@"
+
 # Run the tests and the sign-off of every configuration
 test: pytest signoff
 
 pytest: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(ENVIRONMENT)
+signoff: $(ENVIRONMENT) $(LAYOUT)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config -j $(JOBS)"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 # Run each block's shortest bench at the crossing corners, outside CI
-crossings: $(ENVIRONMENT)
+crossings: $(ENVIRONMENT) $(LAYOUT)
 	$(PYTHON) -m nerquad.crossings -j $(JOBS)
 
 clean:

@@ -263,3 +263,11 @@ The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, 
 **Oxide of the off bank switches at tt_passives_low.** oxide_max_v was 1.967 V on the bank switches. With low resistors the beta multiplier gives 27.3 uA, against 19.7 and 20.4 uA at sf and fs, so the oscillator draws 2.19 mA and its swing grows (amplitude_min_v 0.60 V against 0.39 to 0.50 V at the other crossings). The plates of an off unit sit at the tail (1.35 to 1.45 V) and swing up to 1.95 V while the switch gate is at vss (scratch sweeps of bands 0 and 2 with the bank saved). The fix belongs to the oscillator. Off plates biased near 1.0 V would swing from about 0.42 to 1.58 V at this amplitude, which keeps the junctions reverse-biased and the oxide under 1.89 V.
 
 **Tuning slope at three crossings (stretch).** slope_spread_pct was 56.2% at ss_cold, 40.4% at ff_hot_low_vdd and 38.6% at tt_passives_high. The varactor's accumulation-to-depletion edge is narrower than the window, and its centre follows the tail that biases the gates. At ss_cold the slope of band 6 peaks near 1.08 V and falls to 0.45 of the band's mean at 0.54 V. At ff_hot_low_vdd the slope of band 0 peaks near 0.72 V and falls to 0.65 of the mean at 1.17 V. The lock points of these crossings lie near the peak, at 1.2 to 1.35 times the band's mean slope.
+
+## Drawn divider
+
+**Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards. Magic's full rules then found no error, and `signoff run signoff/cml_div2.toml` on commit 9a7a039 passed DRC in both the kit's KLayout deck and Magic.
+
+**What extraction moved.** The extracted divider (commit f3d2899, Magic's "c" extraction with dummy loads at each end of the load row) carries 245.9 fF of wiring capacitance. Each output net takes 24.3 to 25.1 fF of it, each clock input 10.3 to 10.6 fF and each tail 46.5 fF. The core's quadrature error becomes 0.36 ps at every corner, against 0.04 to 0.05 ps on the schematic, and 0.29 to 0.60 ps at the CMOS pins against 0.05 to 0.30 ps. The duty cycle moves up by about 0.3 points, to 50.78% at tt, 51.33% at ss_hot and 50.05% at ff_cold (50.51, 51.05 and 49.78% on the schematic). These are the divider and buffer benches at tt, ss_hot and ff_cold with no mismatch: `signoff sim signoff/nerquad.toml divider buffer --corner tt,ss_hot,ff_cold --samples 0 -j 2`, once with `--schematic`. The mismatch run of `signoff run signoff/cml_div2.toml -j 2` on commit b3d6e6d gave 1.94 ps at worst of 30 at the core and 6.37 ps at the pins.
+
+With the real divider load on the tank, the oscillator bench at ss_hot (`signoff sim signoff/nerquad.toml osc --corner ss_hot -j 2`, commit f3d2899, and with `--schematic` on commit 3a52422) counts 6.8 fF more load on the tank (90.5 fF). The band edges fall from 2.1998 and 2.5352 GHz to 2.1934 and 2.5256 GHz, the smallest overlap stays at 27.7 to 27.8%, and the drift goes from 58.5 to 53.3 ppm. At ss_hot the extracted divider still divides at 6.25 GHz and stops at 6.5 GHz, where the schematic divides up to 8.25 GHz. These come from a scratch copy of benches/divider.sp that also prints the divide ratio, run with `--at fosc=...` on commit 194dc7f.
