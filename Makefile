@@ -24,7 +24,7 @@ export MPLBACKEND := Agg
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all environment typical plots test pytest signoff crossings clean
+.PHONY: all environment typical plots test pytest signoff crossings flow clean
 
 all: plots
 
@@ -66,6 +66,10 @@ signoff: $(ENVIRONMENT)
 # Run each block's shortest bench at the crossing corners, outside CI
 crossings: $(ENVIRONMENT)
 	$(PYTHON) -m nerquad.crossings -j $(JOBS)
+
+# Take the calibration logic through the kit's stock OpenROAD flow into build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
