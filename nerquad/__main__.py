@@ -12,6 +12,7 @@ BENCHES = {
     "logic": "nerquad.logic",
     "settle": "nerquad.settle",
     "cycles": "nerquad.cycles",
+    "flow": "nerquad.flow",
 }
 
 
