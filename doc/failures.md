@@ -220,6 +220,14 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Cold start bound read in the wrong unit.** The logic bench's waits became counts of clk_cfg cycles, but the model bench's cold start still passed its 60 µs limit in seconds, so the run ended 201 ns after reset and printed no lock at any corner (cold_start 0 at tt, ss_hot and ff_cold in the clean-clone CI run of commit 07aca69). No test ran the cold start itself. The cold start is bounded by the harness's own cycle count for a whole calibration, and tests/test_cold_start.py runs it around the committed typical plant case (lock at 16.92 µs, band 3) and cut short to 100 cycles (no lock). The make run on a fresh clone of commit bd25ace printed cold_start 1 and cold_lock_us 17.0 at tt (model, schematic).
 
+## Logic flow
+
+The stock flow itself needed no fix. Its first run on sky130hd left 0 violations after the fourth pass of the detailed router, with 285 after the first.
+
+**Corners looked up under the wrong name.** The first report script took the worst slack of each corner through sta::find_corner, which this build of OpenROAD no longer has, so openroad stopped before it wrote a figure. Its timer calls corners scenes: the script now asks sta::worst_slack for each corner by name and sta::find_scene for the power.
+
+**Power of a clock that does not run.** ref_ok is declared a clock so that ref_loss is timed, and the power report therefore toggled it every 20 ns. That gave 0.758 mW at the typical corner, of which 0.118 mW came from ref_ok's tree, ref_loss and the gates behind ref_ok, although ref_ok stays high in lock (make flow on commit b196295). The report script now deletes the ref_ok clock and holds the port before it reports the power figure (0.640 mW), and it still prints the clocked figure beside it.
+
 ## Noise
 
 **Kicks bunched in one part of the cycle.** The first impulse-sensitivity run at tt (band 3, 0.9 V) stepped each kick 1/24 of a nominal 2.4 GHz cycle on, but the oscillator ran at 2.3905 GHz, 0.4% slow, which over 10 cycles took back almost the whole step. All 24 kicks fell within 0.08 of a cycle and the Fourier fit missed by 36%. A stride of 7/20 of a cycle helped until a run at tt with the oscillator at 2.39725 GHz stepped 0.338 of a cycle a kick, near a third, so the kicks fell in three clusters, the series swung between them, and the estimate read 0.45 ps for the oscillator against 0.065 ps. A first run without kicks now measures the oscillator's own period, the kicks are spaced on it, and the run fails if they leave more than three kick steps of the cycle uncovered or if the series between them departs from their mean square by more than 25%.
