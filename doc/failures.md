@@ -224,7 +224,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 The stock flow itself needed no fix. Its first run on sky130hd left 0 violations after the fourth pass of the detailed router, with 285 after the first.
 
-**Corners looked up under the wrong name.** The first report script took the worst slack of each corner through sta::find_corner, which this build of OpenROAD no longer has, so openroad stopped before it wrote a figure. Its timer calls corners scenes: the script now asks sta::worst_slack for each corner by name and sta::find_scene for the power.
+**Corners looked up under the wrong name.** The first report script took the worst slack of each corner through sta::find_corner, which this build of OpenROAD no longer has, so openroad stopped before it wrote a figure (scratch session on the routed design of the first flow run). Its timer calls corners scenes: the script now asks sta::worst_slack for each corner by name and sta::find_scene for the power.
 
 **Power of a clock that does not run.** ref_ok is declared a clock so that ref_loss is timed, and the power report therefore toggled it every 20 ns. That gave 0.758 mW at the typical corner, of which 0.118 mW came from ref_ok's tree, ref_loss and the gates behind ref_ok, although ref_ok stays high in lock (make flow on commit b196295). The report script now deletes the ref_ok clock and holds the port before it reports the power figure (0.640 mW), and it still prints the clocked figure beside it.
 
