@@ -30,7 +30,7 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT = build/layout/cml_div2.gds
 
-.PHONY: all environment typical plots layout test pytest signoff crossings clean
+.PHONY: all environment typical plots layout test pytest signoff crossings flow clean
 
 all: plots
 
@@ -84,6 +84,10 @@ signoff: $(ENVIRONMENT) $(LAYOUT)
 # Run each block's shortest bench at the crossing corners, outside CI
 crossings: $(ENVIRONMENT) $(LAYOUT)
 	$(PYTHON) -m nerquad.crossings -j $(JOBS)
+
+# Take the calibration logic through the kit's stock OpenROAD flow into build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
