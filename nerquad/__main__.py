@@ -12,15 +12,18 @@ BENCHES = {
     "logic": "nerquad.logic",
     "settle": "nerquad.settle",
     "cycles": "nerquad.cycles",
+    "power": "nerquad.power",
 }
+# Benches that take options after their name
+OPTIONS = ("power",)
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
+    if len(argv) < 2 or argv[1] not in BENCHES or (len(argv) > 2 and argv[1] not in OPTIONS):
         print("usage: python3 -m nerquad {" + ",".join(BENCHES) + "}", file=sys.stderr)
         return 2
     module = importlib.import_module(BENCHES[argv[1]])
-    return module.main(argv[1])
+    return module.main(argv[1], *argv[2:])
 
 
 if __name__ == "__main__":
