@@ -12,7 +12,8 @@ NAMES = {"rx": "ref_rx", "pfd": "pfd", "cp": "charge_pump", "lf": "loop_filter",
          "bufi": "out_buffer_i", "bufq": "out_buffer_q", "tspc1": "tspc_div2_1", "tspc2": "tspc_div2_2",
          "div3": "div3", "tspcq": "tspc_div2_q", "bias": "bias"}
 
-# Lock band and vctrl that the model bench printed in the CI run of commit 6c03a45
+# Lock band and vctrl that the model bench printed in the CI run of commit 6c03a45, on the schematic divider.
+# The run measures the deck's own oscillator there and moves its start to 2.4 GHz.
 LOCK_POINTS = {"tt": (3, 1.002), "ss_hot": (2, 0.667), "ff_cold": (4, 0.958)}
 
 RELEASE = 3e-9
@@ -20,7 +21,8 @@ PRERUN_SOURCE = 2e-9
 PRERUN = 27e-9
 HELD_SPAN = 15e-9
 GAIN_STEP = 0.04
-# The reference reaches the detector this long after the first feedback edge; a few picoseconds stand for lock
+# Reference at the detector this long after the first feedback edge, zero because the loop holds it within
+# a few picoseconds in lock
 OFFSET = 0.0
 RUN = 75e-9
 WINDOW = 50e-9
