@@ -267,3 +267,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - Each run's cap from the model's settling at its corner plus 25 cycles.
      - loop bench caps of 1537, 1967 and 1247 ns, with stops at 1467, 1817 and 1157 ns (clean-clone CI run of commit 6881877)
+
+The drawn divider
+-----------------
+
+cml_div2 is the one drawn block, and every bench that holds it now simulates its extraction with wiring capacitance. It closes L10 for the divider, where its outputs carried an estimated 5 fF each and now carry their extracted wiring (24 to 25 fF a net). It bears on C6, since the oscillator, the pump's spur run and the whole loop now load the tank with the drawn divider. The slave-latch fault of L14 is planted in the layout as well as in the schematic, because a fault in the schematic alone no longer reaches the benches. The layout's own fault, the Q output route drawn three times as long as I, is caught by quadrature_extracted_corners in the divider's configuration (signoff faults route_q).
