@@ -29,6 +29,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT = build/layout/cml_div2.gds
+MERGED = build/layout/cml_div2.merged.spice
 
 .PHONY: all environment typical plots layout test pytest signoff crossings flow clean
 
@@ -49,7 +50,7 @@ $(ENVIRONMENT): requirements.txt
 # The rows that are still pending make signoff sim exit non-zero, so its status
 # is ignored here. The old runs are removed first, so the plots fail if this run
 # left no loop summary.
-typical: $(ENVIRONMENT) $(LAYOUT)
+typical: $(ENVIRONMENT) $(LAYOUT) $(MERGED)
 	rm -rf $(RUNS)
 	-signoff sim $(CONFIG) model loop --corner tt -j $(JOBS)
 
@@ -59,7 +60,7 @@ plots: typical
 
 # Draw the divider into build/layout
 # The old GDS is removed first, so a script that stops half way leaves no layout behind.
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(MERGED)
 
 $(LAYOUT): layout/cml_div2.tcl
 	@mkdir -p build/layout
@@ -69,20 +70,26 @@ $(LAYOUT): layout/cml_div2.tcl
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 	@echo "wrote $@"
 
+# Merge the extraction's parallel fingers for the benches
+$(MERGED): $(LAYOUT) layout/merge.py
+	rm -f $@
+	signoff extract layout/extract.toml cml_div2
+	python3 layout/merge.py build/extracted/cml_div2.spice $@
+
 # Run the tests and the sign-off of every configuration
 test: pytest signoff
 
 pytest: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(ENVIRONMENT) $(LAYOUT)
+signoff: $(ENVIRONMENT) $(LAYOUT) $(MERGED)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config -j $(JOBS)"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 # Run each block's shortest bench at the crossing corners, outside CI
-crossings: $(ENVIRONMENT) $(LAYOUT)
+crossings: $(ENVIRONMENT) $(LAYOUT) $(MERGED)
 	$(PYTHON) -m nerquad.crossings -j $(JOBS)
 
 # Take the calibration logic through the kit's stock OpenROAD flow into build/flow
