@@ -2,7 +2,7 @@
 .include $ROOT/spice/behavioural/osc_phase.spice
 .include $ROOT/benches/bias_loads.sp
 
-.param vlock=0.9 tref=19.7n tcheck=420n tstop=1.52u tmax=50p band=0.072 window=200n
+.param vlock=0.9 tref=19.7n tstop=2.02u tmax=50p
 .param v0=0.40 v1=0.45 v2=0.50 v3=0.55 v4=0.60 v5=0.65 v6=0.70 v7=0.75 v8=0.80 v9=0.85 v10=0.90
 .param v11=0.95 v12=1.00 v13=1.05 v14=1.10 v15=1.15 v16=1.20 v17=1.25 v18=1.30 v19=1.35 v20=1.40
 .param f0=2.369g f1=2.372g f2=2.375g f3=2.378g f4=2.381g f5=2.384g f6=2.387g f7=2.390g f8=2.393g
@@ -11,9 +11,6 @@
 .param fast=1 pole=1g cin=0.6p first=20n edge=140p rout=100
 .csparam tstop={tstop}
 .csparam tmax={tmax}
-.csparam tcheck={tcheck}
-.csparam band={band}
-.csparam window={window}
 
 * supply and controls
 vsup vdd 0 {vdd}
@@ -56,31 +53,10 @@ set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(vctrl) v(vpump) v(xosc.dev)
 
-* run until settled, checking every 50 ns from tcheck
-* The phase deviation stands in for the phase error here. Over the last window it must stay within band
-* cycles of its mean, and the bench checks the same on the edges afterwards.
-stop when time > $&tcheck
+* run to the end
+* A deck that stopped once its deviation held within 2% of the step for 20 cycles stopped on the flat
+* bottom of the overshoot at ff_cold, 51 ps with the error still to fall, so the run now takes its whole length.
 tran $&tmax $&tstop 0 $&tmax
-let running = 1
-while running
-  let now = time[length(time) - 1]
-  let recent = time gt (now - window)
-  let centre = mean(v(xosc.dev)*recent)/mean(recent)
-  let spread = vecmax(abs(v(xosc.dev) - centre)*recent)
-  if spread lt band
-    let running = 0
-  end
-  if now gt tstop - 1n
-    let running = 0
-  end
-  if running
-    let next = now + 50n
-    delete all
-    stop when time > $&next
-    resume
-  end
-end
-echo "stopped at $&now s with the deviation $&spread cycles from its mean"
 wrdata settle_waves.txt v(ref) v(fb) v(vctrl) v(vpump) v(xosc.dev)
 quit
 .endc

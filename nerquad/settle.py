@@ -15,8 +15,8 @@ F_LOCK = RATIO * F_REF
 TABLE_POINTS = 21
 FIRST = 20e-9
 OFFSET = 300e-12
-CHECK_CYCLES = 40
-STOP_CYCLES = 150
+# Four of the slowest tail's time constants at ss_hot (516 ns in the loop bench) after the overshoot
+STOP_CYCLES = 200
 SETTLED_SHARE = 0.02
 TAIL_CYCLES = 20
 MAX_STEP = 50e-12
@@ -109,9 +109,8 @@ def integrator_params(v_lock, table_v, table_f, dynamics, capacitance, rise):
 
 
 def settle_deck(corner, params, tref, tstop):
-    """The settling deck, which stops once the phase has held still over the last 20 reference cycles."""
-    timing = {"tref": tref, "tstop": tstop, "tmax": MAX_STEP, "tcheck": FIRST + CHECK_CYCLES / F_REF,
-              "window": TAIL_CYCLES / F_REF, "band": SETTLED_SHARE * OFFSET * F_LOCK}
+    """The settling deck, run for its whole length."""
+    timing = {"tref": tref, "tstop": tstop, "tmax": MAX_STEP}
     return spice.render("settle", corner, params={**params, **timing})
 
 

@@ -260,6 +260,8 @@ The stock flow itself needed no fix. Its first run on sky130hd left 0 violations
 
 **Match bench over the CI budget at three corners.** With 30 samples at every corner the match bench took 97.7 CPU minutes of the 246.4 of the CI run of commit 6c03a45, about 45 CPU s a sample on a quiet machine (tt alone, CI run of commit 6881877). A sample takes a placement run, one run of 14.1 ns at each of three control points and a second run for 1.7 points on average. Three cuts were tried and none taken. A maximum step of 16 or 30 ps in place of 8 ps moved the offset at the pins by 1.1 to 4.6 ps and the cycle charges by up to 2 fC (scratch match runs at tt, two samples, schematic). Ending the cycle's charge 7 ns after its start in place of 10 ns would take 21% off each run, but the charge still moves by up to 0.51, 0.63 and 0.45 fC at tt, ss_hot and ff_cold between 7 and 10 ns, about 2.5 ps at the pump's slope, because the idle pump carries a steady current to the end of the period (the saved tables of every run of the match bench, 140 to 158 runs a corner, commits 6881877 and 6c03a45). Over the 30 samples at tt, the second run's slope was 0.82, 1.01 and 0.92 times the one-run estimate's at the three points, with a spread of 0.05 to 0.08, so a factor for each point would still leave 11 to 14% of the distance, and would spare only about 8% of the runs. The budget stays missed and is listed as ci_budget.
 
+**Settling run stopped on the overshoot's bottom.** The settle deck stopped once its phase deviation held within 2% of the step for 20 cycles. With the extracted divider at ff_cold the error reached the flat bottom of its overshoot, -47 to -51 ps, and the run stopped there at 470 ns and printed 51.1 ps against the row's 50 (CI run of commit aa4eb1a). The CI run of commit 6c03a45 had stopped at 870 ns at ff_cold with the error still creeping from -26 to -14 ps over its last 20 cycles, so its 22.8 ps was read on the tail too. The deck now runs its whole 2 us, four of the slowest tail's time constants at ss_hot after the overshoot, and the bench still fails if the error moves by more than 2% of the step inside the last 20 cycles.
+
 ## Crossings
 
 The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, all in the oscillator, on the blocks of commit b23f3e7. The bias, reference receiver, divider, buffer and counter chain meet every row at every crossing. The figures are schematic, from the osc bench of that run, and the causes come from scratch copies of its decks with more nodes saved.
@@ -279,3 +281,5 @@ The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, 
 **What extraction moved.** The extracted divider (commit f3d2899, Magic's "c" extraction with dummy loads at each end of the load row) carries 245.9 fF of wiring capacitance. Each output net takes 24.3 to 25.1 fF of it, each clock input 10.3 to 10.6 fF and each tail 46.5 fF. The core's quadrature error becomes 0.36 ps at every corner, against 0.04 to 0.05 ps on the schematic, and 0.29 to 0.60 ps at the CMOS pins against 0.05 to 0.30 ps. The duty cycle moves up by about 0.3 points, to 50.78% at tt, 51.33% at ss_hot and 50.05% at ff_cold (50.51, 51.05 and 49.78% on the schematic). These are the divider and buffer benches at tt, ss_hot and ff_cold with no mismatch: `signoff sim signoff/nerquad.toml divider buffer --corner tt,ss_hot,ff_cold --samples 0 -j 2`, once with `--schematic`. The mismatch run of `signoff run signoff/cml_div2.toml -j 2` on commit b3d6e6d gave 1.94 ps at worst of 30 at the core and 6.37 ps at the pins.
 
 With the real divider load on the tank, the oscillator bench at ss_hot (`signoff sim signoff/nerquad.toml osc --corner ss_hot -j 2`, commit f3d2899, and with `--schematic` on commit 3a52422) counts 6.8 fF more load on the tank (90.5 fF). The band edges fall from 2.1998 and 2.5352 GHz to 2.1934 and 2.5256 GHz, the smallest overlap stays at 27.7 to 27.8%, and the drift goes from 58.5 to 53.3 ppm. At ss_hot the extracted divider still divides at 6.25 GHz and stops at 6.5 GHz, where the schematic divides up to 8.25 GHz. These come from a scratch copy of benches/divider.sp that also prints the divide ratio, run with `--at fosc=...` on commit 194dc7f.
+
+**Extraction too slow to simulate.** Magic extracts every finger as its own device, so the divider went from 19 devices to 170, and the loop, oscillator and model benches that hold it took about 1.5 to 1.9 times their CPU (osc bench at tt 623.8 against 328.4 CPU s in the CI runs of commits aa4eb1a and 6c03a45, the first beside other jobs). make layout now merges the fingers that share model, size and terminals into one instance with m and the kit's mismatch area mult (layout/merge.py, on Magic's extraction by layout/extract.toml), keeping each group's summed drain and source areas and perimeters, and the benches simulate that netlist, which signoff matches against the schematic. The osc bench at tt then gave the same band edges to 0.1 MHz and a drift of 28.4 against 28.2 ppm, in 396.7 CPU s (`signoff sim signoff/nerquad.toml osc --corner tt` on the merged netlist, commit 14e9606), and the divider's own configuration passed with a nominal quadrature error of 0.3657 against 0.3637 ps.
