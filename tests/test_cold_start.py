@@ -20,3 +20,12 @@ def test_cold_start_locks_within_the_calibration_bound(tmp_path):
 def test_cold_start_cut_short_gives_no_lock(tmp_path):
     started = cold_start.cold_start(PlantCase.load(CASES / "plant_tt.json"), tmp_path, cycles=100)
     assert not started.locked
+
+
+def test_cold_start_that_runs_off_the_tuning_curve_ends_without_lock(tmp_path):
+    # The plant of the R1 fault at ff_cold, which the model bench exported in the
+    # CI run of commit c4fb4cf: with about 10 degrees of margin the loop's swing
+    # takes vctrl past the measured curve, which the model cannot follow
+    started = cold_start.cold_start(PlantCase.load(CASES / "plant_ff_cold_r1_small.json"), tmp_path)
+    assert not started.locked
+    assert any("left its model" in failure for failure in started.failures)

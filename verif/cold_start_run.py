@@ -4,7 +4,9 @@ import os
 
 import cocotb
 
-from harness import CAL_FAIL, CALIBRATION_CYCLES, LOCK, Harness, Record, delayed, load_case
+from cocotb.utils import get_sim_time
+
+from harness import CAL_FAIL, CALIBRATION_CYCLES, LOCK, CaseStopped, Harness, Record, delayed, load_case
 
 
 @cocotb.test()
@@ -16,7 +18,12 @@ async def cold_start(dut):
     harness.start()
     await harness.reset()
     # Bounded by clk_cfg cycles, as every wait of the logic bench
-    status = await harness.calibrate(int(os.environ.get("NERQUAD_CYCLES", CALIBRATION_CYCLES)))
+    # A plant that leaves its model stops the run, which then ends without lock.
+    status = 0
+    try:
+        status = await harness.calibrate(int(os.environ.get("NERQUAD_CYCLES", CALIBRATION_CYCLES)))
+    except CaseStopped:
+        record.stopped = round((get_sim_time("ns") - record.started) / 1e3, 3)
 
     # Lock as the pin shows it, with vctrl where it rose
     sample = harness.first(lambda s: s.lock, after=harness.release)

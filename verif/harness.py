@@ -11,6 +11,7 @@ import cocotb
 from cocotb.triggers import Event, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from nerquad.model import ModelError
 from nerquad.plant import Plant, PlantCase
 
 CTRL, BAND, STATUS, LOCK_COUNT, DCC = range(5)
@@ -253,7 +254,13 @@ class Harness:
             await Timer(FLAG_DELAY_PS, "ps")
 
             outputs = self._outputs()
-            self.plant.advance(self.now, reference=reference, **self.held)
+            # A loop that runs vctrl off its tuning curve ends the case as a failure
+            try:
+                self.plant.advance(self.now, reference=reference, **self.held)
+            except ModelError as error:
+                self.record.check(False, f"the plant left its model at {self.now * 1e6:.3f} us: {error}",
+                                  key="plant")
+                return
             up = int(self.plant.up_late or self.forced.get("up_late", 0) > self.now)
             dn = int(self.plant.dn_late or self.forced.get("dn_late", 0) > self.now)
             dut.up_late.value = up
