@@ -14,71 +14,75 @@ ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─►
 
 ## Results
 
-Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit 6c03a45 with an empty HOME, 2026-12-22, which runs `signoff run signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. Figures marked model come from the loop model fitted at the same corner to the model bench's own schematic runs. No block is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF OPEN`: every row that it judged was met except those listed in `signoff/pending`, which is not a sign-off.
+Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit c4fb4cf with an empty HOME, 2026-12-22, which runs `signoff run` on `signoff/cml_div2.toml` and `signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. cml_div2 is drawn, and every bench that holds it simulates its extraction with wiring capacitance, marked divider extracted. Figures marked model come from the loop model fitted at the same corner to the model bench's own runs, and the flow rows from the routed logic. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF PASS` for the divider and `SIGNOFF OPEN` for the whole IP, with every row of the specification met at every corner and the stretch misses listed in `signoff/pending`, which is not a sign-off.
 
 | Row | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
-| lock and lock_tt, phase error over the 20 settled cycles | ≤ 50 ps | 1.62 | 3.92 | 1.80 | schematic, whole loop |
-| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 7.9 | 4.8 | 18.1 | schematic, whole loop |
-| loop_overshoot, past zero after a 300 ps step (project row) | ≤ 28 % | 13.2 | 11.1 | 14.9 | schematic, whole loop |
-| loop_settle, within 10% of the step about the fitted final value (project row) | ≤ 1000 ns | 520 | 530 | 500 | schematic, whole loop |
-| agreement, model against transistors after the step | ≤ 20 % | 4.1 | 4.1 | 4.4 | schematic and model |
-| power of the analog blocks in lock | ≤ 36 mW | 13.5 |  |  | schematic, whole loop |
-| bandwidth at the lock point | 1 to 3 MHz | 1.80 | 1.68 | 1.92 | model |
-| phase_margin at the lock point | ≥ 50° | 66.3 | 65.6 | 65.1 | model |
-| filter_fit, within a decade of crossover (project row) | ≤ 5 % | 0.62 | 0.88 | 0.62 | model against schematic .ac |
-| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.396 | 0.502 | 0.347 | model from schematic noise |
-| cold_start, band search through the logic ends in lock | 1 | 1 | 1 | 1 | logic on the model |
-| cold_lock_stretch, cold start to lock (stretch) | ≤ 20 us | 17.0 | 17.2 | 17.0 | logic on the model |
-| drift, window left after calibrating at one temperature end (stretch) | ≥ 0 mV | −1000 | −910 | −1090 | model, missed |
-| settle, phase error after settling | ≤ 50 ps | 42.5 | 39.8 | 22.8 | schematic receiver, PFD, pump and filter; behavioural oscillator and dividers |
-| settle_freq | ≤ 100 ppm | 39.4 | 39.5 | 48.4 | as settle |
-| cycles_count, clk_i cycles in one fb cycle, ten cycles from lock | 24 | 24 | 24 | 24 | schematic, whole loop |
-| cycles_sign, pump corrects the way the error asks | 1 | 1 | 1 | 1 | schematic, whole loop |
-| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.234 | 2.200 | 2.284 | schematic |
-| osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.540 | 2.535 | 2.570 | schematic |
-| osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 39.1 | 27.7 | 48.7 | schematic |
-| osc_slope, tuning slope spread (stretch) | ≤ 35 % | 27.7 | 26.9 | 31.5 | schematic |
-| osc_drift, start drift at fixed vctrl, 20 ns to 1 us (project row) | ≤ 100 ppm | 25.7 | 58.0 | 29.3 | schematic |
-| osc_pushing, ±2.5% supply at the band centre (project row) | ≤ 60 MHz/V | 29.1 | 32.9 | 29.1 | schematic |
-| osc_oxide, largest gate-to-channel voltage (project row) | ≤ 1.89 V | 1.75 | 1.75 | 1.71 | schematic |
-| spur, reference spur | ≤ −40 dBc | −80.2 | −79.7 | −80.3 | schematic |
-| static_phase, worst of three vctrl points, receiver and counter edges | ≤ 20 ps | 5.86 | 8.02 | 4.46 | schematic |
+| lock and lock_tt, phase error over the 20 settled cycles | ≤ 50 ps | 0.97 | 1.38 | 2.69 | schematic, whole loop, divider extracted |
+| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 9.0 | 6.5 | 18.4 | schematic, whole loop, divider extracted |
+| loop_overshoot, past zero after a 300 ps step (project row) | ≤ 28 % | 13.7 | 11.1 | 15.1 | schematic, whole loop, divider extracted |
+| loop_settle, within 10% of the step about the fitted final value (project row) | ≤ 1000 ns | 600 | 440 | 510 | schematic, whole loop, divider extracted |
+| agreement, model against transistors after the step | ≤ 20 % | 5.0 | 3.5 | 6.0 | schematic and model, divider extracted |
+| power of the analog blocks in lock | ≤ 36 mW | 13.6 |  |  | schematic, whole loop, divider extracted |
+| bandwidth at the lock point | 1 to 3 MHz | 1.65 | 1.81 | 1.88 | model, divider extracted |
+| phase_margin at the lock point | ≥ 50° | 67.4 | 64.7 | 65.9 | model, divider extracted |
+| filter_fit, within a decade of crossover (project row) | ≤ 5 % | 0.35 | 0.94 | 0.51 | model against schematic .ac, divider extracted |
+| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.399 | 0.508 | 0.351 | model from schematic noise, divider extracted |
+| cold_start, band search through the logic ends in lock | 1 | 1 | 1 | 1 | logic on the model, divider extracted |
+| cold_lock_stretch, cold start to lock (stretch) | ≤ 20 us | 17.0 | 17.1 | 17.0 | logic on the model, divider extracted |
+| drift, window left after calibrating at one temperature end (stretch) | ≥ 0 mV | −1000 | −910 | −1090 | model, missed, divider extracted |
+| settle, phase error after settling | ≤ 50 ps | 5.4 | 2.4 | 0.5 | schematic receiver, PFD, pump and filter; behavioural oscillator and dividers |
+| settle_freq | ≤ 100 ppm | 15.6 | 1.7 | 2.3 | as settle |
+| cycles_count, clk_i cycles in one fb cycle, ten cycles from lock | 24 | 24 | 24 | 24 | schematic, whole loop, divider extracted |
+| cycles_sign, pump corrects the way the error asks | 1 | 1 | 1 | 1 | schematic, whole loop, divider extracted |
+| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.228 | 2.193 | 2.277 | schematic, divider extracted |
+| osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.530 | 2.526 | 2.560 | schematic, divider extracted |
+| osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 39.1 | 27.8 | 48.7 | schematic, divider extracted |
+| osc_slope, tuning slope spread (stretch) | ≤ 35 % | 27.8 | 27.0 | 31.4 | schematic, divider extracted |
+| osc_drift, start drift at fixed vctrl, 20 ns to 1 us (project row) | ≤ 100 ppm | 28.4 | 53.3 | 28.9 | schematic, divider extracted |
+| osc_pushing, ±2.5% supply at the band centre (project row) | ≤ 60 MHz/V | 28.8 | 32.7 | 28.8 | schematic, divider extracted |
+| osc_oxide, largest gate-to-channel voltage (project row) | ≤ 1.89 V | 1.75 | 1.75 | 1.71 | schematic, divider extracted |
+| spur, reference spur | ≤ −40 dBc | −81.3 | −79.2 | −80.1 | schematic, divider extracted |
+| static_phase, worst of three vctrl points, receiver and counter edges | ≤ 20 ps | 5.86 | 8.02 | 4.46 | schematic, divider extracted |
 | static_phase_mismatch, worst of 30 mismatch samples (project row) | ≤ 20 ps | 13.45 | 18.38 | 10.63 | schematic |
-| lock_window, wrong up_late or dn_late flags (project row) | 0 | 0 | 0 | 0 | schematic |
-| quadrature, worst of 30 mismatch samples | ≤ 4 ps | 1.97 |  |  | schematic |
-| quadrature_corners | ≤ 4 ps | 0.043 | 0.038 | 0.055 | schematic |
-| quadrature_pins, worst of 30 mismatch samples (stretch) | ≤ 4 ps | 7.19 |  |  | schematic, missed |
-| duty, 30 mismatch samples | 45 to 55 % | 49.8 to 51.5 |  |  | schematic |
-| duty_corners | 45 to 55 % | 50.5 | 51.0 | 49.8 | schematic |
+| lock_window, wrong up_late or dn_late flags (project row) | 0 | 0 | 0 | 0 | schematic, divider extracted |
+| quadrature, worst of 30 mismatch samples | ≤ 4 ps | 2.03 |  |  | schematic, divider extracted |
+| quadrature_corners | ≤ 4 ps | 0.366 | 0.363 | 0.355 | schematic, divider extracted |
+| quadrature_pins, worst of 30 mismatch samples (stretch) | ≤ 4 ps | 5.48 |  |  | schematic, missed, divider extracted |
+| duty, 30 mismatch samples | 45 to 55 % | 50.3 to 51.4 |  |  | schematic, divider extracted |
+| duty_corners | 45 to 55 % | 50.8 | 51.3 | 50.1 | schematic, divider extracted |
 | divide_chain, clk_i cycles per fb cycle (project row) | 12 | 12 | 12 | 12 | schematic |
 | ref_ok_delay (project row) | ≤ 100 ns | 38.0 | 49.6 | 29.4 | schematic |
 | ref_ok_steady, ref_ok glitches (project row) | 0 | 0 | 0 | 0 | schematic |
 | icp_r1 (project row) | 0.188 to 0.212 V | 0.201 | 0.191 | 0.211 | schematic |
 | bias_startup (project row) | ≤ 2000 ns | 680 | 912 | 502 | schematic |
 | filter_park, vctrl within 1% of vpark after en (project row) | ≤ 2000 ns | 702 | 944 | 506 | schematic |
+| flow_route, violations after detailed routing | 0 | 0 |  |  | routed logic |
+| flow_setup, worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 11.71 |  |  | routed logic |
+| flow_hold, worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.18 |  |  | routed logic |
+| logic_power, routed logic at 50 MHz, typical corner (stretch) | ≤ 1 mW | 0.64 |  |  | routed logic |
 | logic_bench, failures and unknown outputs of the cocotb cases | 0 | 0 |  |  | RTL in Icarus on the model |
 | logic_reset, unknown outputs after reset from unknown inputs | 0 | 0 |  |  | RTL in Icarus |
 
-The flow rows (route, setup, hold, logic power) are not built yet, and neither is the goal that adds the logic's power. They are listed in `signoff/pending` with every miss above and the crossing misses below. Stretch rows are printed and gate nothing. The planted faults (R1 ten times too small, the slave latch on the master's phase, a band search that steps the wrong way) were each caught by the row they aim at in the same run.
+The goal ip_power_mw, the analog power and the logic's, is 14.2 mW against 36. Stretch rows are printed and gate nothing, and their misses stand in `signoff/pending` with the crossing misses below. The planted faults (R1 ten times too small, the slave latch on the master's phase in the schematic and the layout, a band search that steps the wrong way, and the Q output route drawn three times as long as I) were each caught by the row they aim at in the same run.
 
 ### Loop
 
 The filter is R1 of four res_high_po units, C1 of 30 MIM units (60 pF), C2 and C3 of 12 µm MIM squares and R3 between vpump and vctrl. The zero was placed by the overshoot row at the lowest tuning slope that a lock point can have, 0.78 of nominal, over a skew of +5 to +15 ps, where the model gives at most 26.3% (design review, Q2).
 
-The band search settles in band 3 at 1.002 V at tt, band 2 at 0.667 V at ss_hot and band 4 at 0.958 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, the top of the range in which a lock point can lie (0.67 to 1.19 V at tt). The pump gives 485, 391 and 605 µA in its short pulses into a gain of 72.5 MHz/V (model bench). The model takes the pump's currents from pulses with vpump held, the capacitance that each branch adds to vpump while it conducts from pulses into the real filter, and the delay by which the detector acts on the receiver's reference edge against the counter's feedback edge from runs with the real blocks.
+The band search settles in band 3 at 1.121 V at tt, band 2 at 0.776 V at ss_hot and band 4 at 1.074 V at ff_cold, with vpark at 1.189, 1.129 and 1.249 V, the top of the range in which a lock point can lie (0.67 to 1.19 V at tt). The pump gives 486, 395 and 606 µA in its short pulses into tuning slopes of 65.6, 78.3 and 70.5 MHz/V at those lock points (model bench). The model takes the pump's currents from pulses with vpump held, the capacitance that each branch adds to vpump while it conducts from pulses into the real filter, and the delay by which the detector acts on the receiver's reference edge against the counter's feedback edge from runs with the real blocks.
 
-The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency from clk_i. The deck runs 145, 162 and 182 ppm slow of the model bench's curve at tt, ss_hot and ff_cold, because it starts the oscillator with cal low, so the run starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model takes the same offset. The reference is placed 300 ps from the first feedback edge. The run then goes on until the error has settled by the 2% rule: F + A·exp(−t/τ) is fitted to the last 40 cycles with τ the model's slowest closed-loop pole (375, 516 and 245 ns), and the run stops when the tail term is below 1% of the step, the fit matches its 40 cycles within 1% of the step and the last 20 cycles lie within 2% of the step from F. The lock figures are taken over those 20 cycles. Each run's cap is the model's own settling time at that corner plus 25 cycles.
+The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency from clk_i. The deck runs 89, 157 and 164 ppm slow of the model bench's curve at tt, ss_hot and ff_cold, because it starts the oscillator with cal low, so the run starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model takes the same offset. The reference is placed 300 ps from the first feedback edge. The run then goes on until the error has settled by the 2% rule: F + A·exp(−t/τ) is fitted to the last 40 cycles with τ the model's slowest closed-loop pole (358, 527 and 238 ns), and the run stops when the tail term is below 1% of the step, the fit matches its 40 cycles within 1% of the step and the last 20 cycles lie within 2% of the step from F. The lock figures are taken over those 20 cycles. Each run's cap is the model's own settling time at that corner plus 25 cycles.
 
 | Loop run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| length of the run on the deck, ns (its cap) | 1467 (1537) | 1817 (1967) | 1157 (1247) |
-| overshoot past zero, transistors and model, % of the step | 13.2, 15.7 | 11.1, 12.4 | 14.9, 17.9 |
-| within 10% of the step about F, transistors and model, ns | 520, 600 | 530, 720 | 500, 570 |
-| within 2% of the step about F, transistors and model, ns | 1170, 1170 | 1350, 1500 | 930, 960 |
-| settled error F, transistors and model, ps | −3.1, +3.0 | −6.5, −4.6 | −4.1, +2.1 |
+| length of the run on the deck, ns (its cap) | 1497 (1607) | 1697 (1847) | 1139 (1269) |
+| overshoot past zero, transistors and model, % of the step | 13.7, 16.8 | 11.1, 11.4 | 15.1, 19.6 |
+| within 10% of the step about F, transistors and model, ns | 600, 700 | 440, 570 | 510, 600 |
+| within 2% of the step about F, transistors and model, ns | 1210, 1230 | 1310, 1390 | 910, 960 |
+| settled error F, transistors and model, ps | −4.0, +3.4 | −4.4, −3.6 | −3.1, +5.1 |
 
-The loop does not ring: the error overshoots once and then decays on the tail of the R1-C1 zero. The transistors overshoot a little less than the model and settle as fast, and their records stay within 4.1, 4.1 and 4.4% of the step of the model's (agreement row). The settled errors differ in sign between the two by a few picoseconds, inside the static phase rows' figures. The Loop notes in `doc/failures.md` give the runs behind the pulsed pump, the skew and the conducting branches. Each step plot marks the 20 cycles of the lock figures, the stop and the cap.
+The loop does not ring: the error overshoots once and then decays on the tail of the R1-C1 zero. The transistors overshoot a little less than the model and settle a little sooner, and their records stay within 5.0, 3.5 and 6.0% of the step of the model's (agreement row). The settled errors of the two lie within 8 ps of each other, inside the static phase rows' figures. The Loop notes in `doc/failures.md` give the runs behind the pulsed pump, the skew and the conducting branches. Each step plot marks the 20 cycles of the lock figures, the stop and the cap.
 
 ![Phase-step response at tt, schematic and model](doc/plots/step_tt.png)
 
@@ -96,7 +100,28 @@ Both static phase rows drive the detector from the reference receiver, fed throu
 
 ### Drift over temperature
 
-A part calibrated at one end of the temperature range cannot hold lock at the other. The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so the stretch row drift prints the whole window short (−1000, −910 and −1090 mV) with the band falling 156.2, 133.2 and 140.8 MHz short (model). CTRL.auto_recal searches again after a loss of lock. The cause and the proposed fix are in the design review (C1).
+A part calibrated at one end of the temperature range cannot hold lock at the other. The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so the stretch row drift prints the whole window short (−1000, −910 and −1090 mV) with the band falling 154.5, 131.1 and 139.4 MHz short (model). CTRL.auto_recal searches again after a loss of lock. The cause and the proposed fix are in the design review (C1).
+
+### Drawn divider
+
+cml_div2 is the one drawn block. `layout/cml_div2.tcl` places the kit's own nfet_01v8 and res_high_po generators in Magic and wires them: the two latches are mirror images about the bias diode, every pair is common-centroid with a dummy at each end, the tail is three rows of fifteen fingers, the load resistors share one row with a dummy at each end, and osc_p, osc_n and the four outputs run on metal4 across the whole cell, each output beside its complement and a vss shield. `make layout` builds it into `build/layout`. Every bench that holds the divider simulates its extraction with wiring capacitance, with the parallel fingers merged into one instance each.
+
+![Layout of cml_div2, drawn with the kit's generators](doc/plots/cml_div2_layout.png)
+
+| Figure of the drawn divider | Value | Kind |
+|---|---|---|
+| area | 1541.6 µm² | signoff run of `signoff/cml_div2.toml`, same CI run |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation | same run |
+| LVS in netgen | 19 devices and 9 ports match | same run |
+| wiring capacitance | 245.9 fF | extracted, same run |
+| quadrature_extracted, worst of 30 mismatch samples | 2.03 ps (≤ 4) | extracted, same run |
+| quadrature_extracted_corners, nominal devices | 0.355 to 0.366 ps over the three corners (≤ 4) | extracted, same run |
+| quadrature_extracted_pins, worst of 30 samples (stretch) | 5.48 ps (≤ 4), missed | extracted divider, schematic buffers, same run |
+| highest frequency it divides at ss_hot | 6.25 GHz, against 8.25 GHz for the schematic | scratch divider decks with the clock raised in steps of 0.25 GHz, commit 194dc7f, extracted before the fingers were merged |
+
+### Logic flow
+
+`make flow` takes the calibration logic through the kit's stock OpenROAD flow on sky130hd (`flow/`), with the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners, which are harsher than ss_hot and ff_cold because the kit has no cell Liberty at 1.71 or 1.89 V, and a 5% derate early and late. The flow bench runs it and reads its reports. ref_ok is timed as a clock of its own, and the paths between it and clk_cfg are false paths, because clk_cfg stops with the reference before ref_ok falls. The logic's power is taken at the typical corner with ref_ok held high, as it is in lock.
 
 ### Jitter by source
 
@@ -104,17 +129,17 @@ The random-jitter estimate at clk_i, in ps rms from 10 kHz to 100 MHz, by source
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pump | 0.239 | 0.364 | 0.179 |
-| oscillator tail current | 0.231 | 0.216 | 0.224 |
-| oscillator tank and core | 0.121 | 0.133 | 0.112 |
-| dividers | 0.105 | 0.163 | 0.089 |
-| reference crystal | 0.089 | 0.086 | 0.092 |
-| loop filter | 0.070 | 0.087 | 0.055 |
-| output buffer | 0.052 | 0.061 | 0.050 |
-| varactor gate bias | 0.049 | 0.054 | 0.042 |
-| bias | 0.040 | 0.069 | 0.031 |
-| reference receiver | 0.035 | 0.049 | 0.033 |
-| total | 0.396 | 0.502 | 0.347 |
+| oscillator tail current | 0.248 | 0.214 | 0.232 |
+| pump | 0.229 | 0.372 | 0.177 |
+| oscillator tank and core | 0.126 | 0.129 | 0.113 |
+| dividers | 0.101 | 0.167 | 0.085 |
+| reference crystal | 0.086 | 0.088 | 0.091 |
+| loop filter | 0.067 | 0.090 | 0.054 |
+| output buffer | 0.053 | 0.063 | 0.052 |
+| varactor gate bias | 0.047 | 0.055 | 0.041 |
+| bias | 0.036 | 0.067 | 0.030 |
+| reference receiver | 0.034 | 0.050 | 0.033 |
+| total | 0.399 | 0.508 | 0.351 |
 
 ![Phase noise at clk_i by source at tt, model from schematic noise](doc/plots/phase_noise_tt.png)
 
@@ -131,12 +156,14 @@ The random-jitter estimate at clk_i, in ps rms from 10 kHz to 100 MHz, by source
 
 ## Getting started
 
-You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys, Python 3.11 and the packages in `requirements.txt`, and the sign-off tool `signoff`, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is not a sign-off.
+You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, OpenROAD with its flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Icarus Verilog 13, Yosys, Python 3.11 and the packages in `requirements.txt`, and the sign-off tool `signoff`, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is not a sign-off.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the model bench and the whole transistor loop at the typical corner and draws the tuning curves, the lock transient and the step response into `doc/plots` |
-| `make test` | the test command of CI: pytest, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the test command of CI: pytest, then the layout, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws cml_div2 in Magic into `build/layout` and writes the extraction that the benches simulate |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow` |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI, into `doc/crossings.md` |
 | `.ci/run` | installs what is missing, builds the Python environment from scratch and runs `make test` |
 
@@ -201,6 +228,9 @@ Every bench feeds its clocks through a source impedance with real edges and load
 | settle | behavioural oscillator and dividers, transistor pump and filter | lock phase and frequency error after settling |
 | cycles | every block | ten reference cycles started in lock: divide ratio and the sign of the correction |
 | logic | nerquad_logic on Icarus, around the event-driven plant | failures and unknown outputs of the self-checking cases |
+| flow | nerquad_logic through the stock OpenROAD flow | route violations, setup and hold slack at the slow and fast corners, logic power |
+| power | every block, each on its own supply | power of each block in lock, for the datasheet |
+| divider, in `signoff/cml_div2.toml` | the drawn cml_div2's extraction, out_buffer and tspc_div2 as loads | quadrature over 30 mismatch samples and at every corner, at the divider and at the pins |
 
 The model bench characterises the oscillator, the pump, the PFD's both-on time and the filter at its corner, fits the loop model to them, and picks the band as the band search will with the filter parked at vpark. The loop bench characterises only what it uses, presets the band and vctrl that the model predicts, places the reference about 300 ps from the first feedback edge, and runs the whole transistor deck until the phase error has settled by the 2% rule of the Results section. It then starts the event-driven model from the transistors' measured state and compares the two phase-error records cycle by cycle. The random-jitter estimate is described in `doc/noise.md`.
 
@@ -212,7 +242,9 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 | benches/ | plain ngspice decks |
 | nerquad/ | the loop model, the plant, measurements and the command benches |
 | rtl/, verif/ | the calibration logic and its cocotb cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the IP and of the drawn divider, the locked limits and the pending list |
+| layout/ | the divider's Magic script, the merge of its extraction and the layout plot |
+| flow/ | the logic's configuration and constraints for the stock OpenROAD flow |
 | tests/ | pytest, with planted faults in tests/faults |
 | doc/ | design review, design failures, noise method, crossings and plots |
 

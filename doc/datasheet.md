@@ -1,0 +1,160 @@
+# Nerquad datasheet
+
+Nerquad is an integer-N charge-pump PLL for SKY130 that makes the 1.2 GHz I and Q clocks of a DDR4-2400 interface from a 100 MHz reference. An LC oscillator at 2.4 GHz with a 3-bit capacitor bank drives a CML divide-by-2, whose two latches give the I and Q phases. Two TSPC stages and a modulo-3 counter close the loop at N = 24. A type-4 PFD with lock-window samplers drives a 500 µA current-steering pump with a replica amplifier into a passive third-order filter, and a beta-multiplier bias feeds every block. The calibration logic, in SystemVerilog and clocked at 50 MHz from the reference, starts the blocks, picks the band, detects lock and holds the registers.
+
+```
+ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─► loop_filter ─vctrl─► vco ═ coil
+            │ clk_cfg    ▲  │ up_late, dn_late                                 ║ osc_p, osc_n
+            │ ref_ok     │  ▼                                                  ▼
+            ▼            │ nerquad_logic ─► en, cal, pfd_clear, band[2:0]   cml_div2
+                         │ fb                                               ║ I     ║ Q
+                        div3 ◄── tspc_div2 ◄── tspc_div2 ◄── clk_i ◄── out_buffer  out_buffer ─► clk_q
+   bias ─► ibias of vco, cml_div2, out_buffers; icp of charge_pump; vpark of loop_filter
+```
+
+You get two views: the analog top level `spice/nerquad_pll.spice`, one SPICE subcircuit a block with the divider also drawn in Magic (`layout/cml_div2.tcl`), and the logic `rtl/nerquad_logic.sv`, which sits beside it and drives its control inputs.
+
+## Pins
+
+| Pin of nerquad_pll | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5% |
+| ref_in | input | 100 MHz reference, CMOS levels |
+| rst_n | input | active-low reset of div3 and of the clk_cfg divider |
+| en | input | enables the bias and the oscillator |
+| cal | input | parks the filter at vpark, steers the pump into its dump node and bypasses the oscillator's tail filter |
+| pfd_clear | input | holds both PFD flip-flops reset |
+| band0, band1, band2 | input | capacitor bank code, band0 the least significant bit; code 0 is the highest band |
+| clk_i, clk_q | output | 1.2 GHz I and Q clocks, CMOS, 100 fF load each |
+| clk_cfg | output | reference divided by 2, the logic's clock |
+| ref_ok | output | low within 100 ns of the last reference edge |
+| up_late, dn_late | output | PFD outputs still asserted about 1 ns after their edge (lock window) |
+
+| Pin of nerquad_logic | Direction | Function |
+|---|---|---|
+| clk_cfg, rst_n | input | 50 MHz clock; reset asserted asynchronously and released synchronously |
+| ref_ok, up_late, dn_late | input | from nerquad_pll; up_late and dn_late pass two-stage synchronisers |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | input | register bus, written on the rising edge of clk_cfg |
+| reg_rdata[7:0] | output | read data, registered a cycle after the address |
+| en, cal, pfd_clear, band[2:0] | output | to nerquad_pll |
+| lock | output | lock pin, low while ref_ok is low |
+
+## Registers
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | [0] enable, [1] restart (a write of 1 restarts calibration; reads 0), [2] auto_recal, [3] manual_band | 0x01 |
+| 0x1 | BAND | [2:0] band used when manual_band is set | 0x00 |
+| 0x2 | STATUS | [0] lock, [1] lol (write 1 to clear), [2] cal_done, [3] cal_fail, [6:4] band in use | 0x00 |
+| 0x3 | LOCK_COUNT | [7:0] clean samples needed for lock; values below 4 mean four | 0x40 |
+| 0x4 | DCC | [7:0] reserved for duty-cycle correction, read and write, drives nothing | 0x00 |
+
+Addresses 0x5 to 0xF read as zero. The bus ignores writes until the third rising edge of clk_cfg after rst_n is released.
+
+## Calibration
+
+You start the PLL by releasing rst_n with the reference running. The logic counts in cycles of clk_cfg (20 ns):
+
+| Step | Cycles | What happens |
+|---|---|---|
+| start | 100 | en and cal high: the bias and the oscillator start, the filter is parked at vpark and the oscillator's tail filter is bypassed |
+| band search | 3 trials of 225 | one bank bit a trial from the top; each trial clears the PFD with pfd_clear, waits 160 cycles and counts up_late against dn_late for 64; a slow oscillator clears the bit, and a tie keeps it |
+| lock wait | up to 192 + LOCK_COUNT | cal and pfd_clear fall and the loop closes; the first two samples are skipped, then lock is declared after LOCK_COUNT clean samples in a row (at least four) |
+| retry | once | if lock does not come, the neighbouring band in the direction the pump pushed, and then cal_fail |
+
+With the reset LOCK_COUNT of 64, a cold start reaches lock in about 17 µs (cold_lock in the table below). Lock is lost on the fourth sample in a row outside the window, which sets lol, and with CTRL.auto_recal set the logic searches again.
+
+When the reference stops, clk_cfg stops with it. ref_ok falls within 100 ns, the lock pin falls with it, and a flop clocked by ref_ok's falling edge sets lol if lock was held. Once ref_ok and the clock are back, the sequencer, the search and the lock detector are reset, the registers keep their values, and calibration starts again if CTRL.enable is set. With CTRL.manual_band set, the search is replaced by 160 cycles with the filter parked in the band written to BAND.
+
+## Electrical characteristics
+
+The figures below come from one CI run: `.ci/run` on a clean clone of commit c4fb4cf, 2026-12-22, with the sign-off configurations `signoff/nerquad.toml` and `signoff/cml_div2.toml`. Schematic figures are transistor simulations of the SPICE netlists. Where the kind says "divider extracted", the bench simulated the drawn divider's extraction with its wiring capacitance and the other blocks from their netlists with estimated wire loads. Model figures come from the loop model fitted at each corner to the model bench's schematic runs, and the logic figures from the routed netlist of the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). Mismatch figures use 30 samples with fixed seeds, at tt unless the row is at every corner.
+
+| Parameter | Limit | tt | ss_hot | ff_cold | Kind |
+|---|---|---|---|---|---|
+| **Frequency range** | | | | | |
+| lowest band frequency in the control window | ≤ 2.34 GHz | 2.228 | 2.193 | 2.277 | schematic, divider extracted |
+| highest band frequency in the control window | ≥ 2.46 GHz | 2.530 | 2.526 | 2.560 | schematic, divider extracted |
+| smallest overlap of adjacent bands | ≥ 20 % | 39.1 | 27.8 | 48.7 | schematic, divider extracted |
+| tuning slope spread (stretch) | ≤ 35 % | 27.8 | 27.0 | 31.4 | schematic, divider extracted |
+| frequency pushing, ±2.5% supply | ≤ 60 MHz/V | 28.8 | 32.7 | 28.8 | schematic, divider extracted |
+| start drift at fixed vctrl, 20 ns to 1 us | ≤ 100 ppm | 28.4 | 53.3 | 28.9 | schematic, divider extracted |
+| **Loop** | | | | | |
+| loop bandwidth at the lock point | 1 to 3 MHz | 1.65 | 1.81 | 1.88 | model |
+| phase margin at the lock point | ≥ 50° | 67.4 | 64.7 | 65.9 | model |
+| overshoot past zero after a 300 ps phase step | ≤ 28 % | 13.7 | 11.1 | 15.1 | schematic, divider extracted |
+| settling within 10% of the step | ≤ 1000 ns | 600 | 440 | 510 | schematic, divider extracted |
+| phase error in lock, 20 settled cycles | ≤ 50 ps | 0.97 | 1.38 | 2.69 | schematic, divider extracted |
+| frequency error in lock | ≤ 100 ppm | 9.0 | 6.5 | 18.4 | schematic, divider extracted |
+| cold start to lock, band search included | ≤ 20 us | 17.0 | 17.1 | 17.0 | logic on the model |
+| **Clock quality** | | | | | |
+| random-jitter estimate at clk_i, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.399 | 0.508 | 0.351 | model from schematic noise |
+| reference spur | ≤ −40 dBc | −81.3 | −79.2 | −80.1 | schematic, divider extracted |
+| static phase error, nominal devices | ≤ 20 ps | 5.86 | 8.02 | 4.46 | schematic, divider extracted |
+| static phase error, worst of 30 mismatch samples | ≤ 20 ps | 13.45 | 18.38 | 10.63 | schematic |
+| I to Q quadrature error, worst of 30 mismatch samples | ≤ 4 ps | 2.03 |  |  | schematic, divider extracted |
+| I to Q quadrature error, nominal devices | ≤ 4 ps | 0.366 | 0.363 | 0.355 | schematic, divider extracted |
+| quadrature error at clk_i and clk_q, worst of 30 samples (stretch) | ≤ 4 ps | 5.48 |  |  | schematic, divider extracted |
+| duty cycle at clk_i, 30 mismatch samples | 45 to 55 % | 50.3 to 51.4 |  |  | schematic, divider extracted |
+| duty cycle at clk_i, nominal devices | 45 to 55 % | 50.8 | 51.3 | 50.1 | schematic, divider extracted |
+| **Supply** | | | | | |
+| analog power in lock | ≤ 36 mW | 13.6 |  |  | schematic, divider extracted |
+| logic power, routed, 50 MHz | ≤ 1 mW | 0.64 |  |  | routed logic |
+
+The oscillator has eight bands of about 2.6%, one 1.5% step apart, and the band search picks the band whose lock point lies nearest vpark, band 3 at 1.121 V at tt, band 2 at 0.776 V at ss_hot, band 4 at 1.074 V at ff_cold (model bench). The tuning slope at those lock points is 65.6, 78.3 and 70.5 MHz/V, and the pump gives 486, 395 and 606 µA in its pulses.
+
+### Jitter by source
+
+The random-jitter estimate at clk_i in ps rms from 10 kHz to 100 MHz, model from schematic noise, by source. The method is in `doc/noise.md`.
+
+| Source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| oscillator tail current | 0.248 | 0.214 | 0.232 |
+| pump | 0.229 | 0.372 | 0.177 |
+| oscillator tank and core | 0.126 | 0.129 | 0.113 |
+| dividers | 0.101 | 0.167 | 0.085 |
+| reference crystal | 0.086 | 0.088 | 0.091 |
+| loop filter | 0.067 | 0.090 | 0.054 |
+| output buffer | 0.053 | 0.063 | 0.052 |
+| varactor gate bias | 0.047 | 0.055 | 0.041 |
+| bias | 0.036 | 0.067 | 0.030 |
+| reference receiver | 0.034 | 0.050 | 0.033 |
+| total | 0.399 | 0.508 | 0.351 |
+
+![Phase noise at clk_i by source at tt](plots/phase_noise_tt.png)
+
+### Power by block
+
+Supply power of each block in lock, averaged over 50 ns of a run of the whole PLL with each block on its own supply source (power bench, schematic with the divider extracted). The two output buffers drive 100 fF each. The coil has no supply, and the loop filter carries only leakage.
+
+@POWER@
+
+## Plots
+
+![Oscillator tuning curves at tt](plots/tuning_tt.png)
+
+![Lock transient at tt](plots/lock_tt.png)
+
+![Phase-step response at tt against the model](plots/step_tt.png)
+
+![Layout of cml_div2](plots/cml_div2_layout.png)
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| cml_div2, drawn | 1541.6 µm² | signoff run of `signoff/cml_div2.toml` in the CI run of commit c4fb4cf |
+| nerquad_logic, routed | 22916 µm² of core (8920 µm² of cells, 780 cells) | stock OpenROAD flow on sky130hd, `make flow` on commit 6ff1d11 |
+| the other analog blocks | about 0.22 mm², an estimate | `python3 -m nerquad.area` on commit c4fb4cf, three times the devices' drawn area |
+| coil | not estimated | |
+
+The estimate sums each block's drawn device areas from its netlist (MOS gate and diffusion, resistor bodies, MIM plates) and multiplies them by three for spacing and wiring, a first estimate that gives 0.95 of the drawn divider's area. It counts MIM at the same factor, which likely overstates the filter and the pump, whose area is mostly MIM. The coil is not estimated, because its netlist is a lumped model with no outer dimension.
+
+## What is not met
+
+Every row of the specification that the sign-off judges is met at tt, ss_hot and ff_cold. The misses below gate nothing in CI, and each stands in `signoff/pending` with its run.
+
+- Temperature drift (stretch row drift). The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so a part calibrated at one temperature end cannot hold lock at the other. Set CTRL.auto_recal, and the logic searches again after a loss of lock. MIM fixed capacitors and a tail reference that falls with temperature are the proposed fix.
+- Quadrature at the CMOS pins over mismatch (stretch rows quadrature_pins and quadrature_extracted_pins). The worst of 30 samples is 5.48 (tt, extracted divider) ps against 4 ps, while the divider's own outputs meet 4 ps. The buffers' offset adds to the divider's.
+- Crossing corners, run outside CI on the oscillator of an earlier commit: the start drift passes 100 ppm at five crossings, the top of band 0 falls to 2.439 GHz at ff, 85 °C and 1.71 V, the bank switches' oxide sees 1.967 V with low resistors, and the tuning slope spreads over 35% at three crossings. Each has a proposed fix in the pending list.
+- CI budget. CI takes @CICPU@ CPU minutes against a budget of 200, mostly in the mismatch runs of the static phase error at three corners and the whole-transistor loop runs.
