@@ -154,6 +154,8 @@ The random-jitter estimate at clk_i, in ps rms from 10 kHz to 100 MHz, by source
 | osc_oxide | ≤ 1.89 V | 1.967 at tt_passives_low |
 | osc_slope (stretch) | ≤ 35 % | 56.2 at ss_cold, 40.4 at ff_hot_low_vdd, 38.6 at tt_passives_high |
 
+The datasheet, `doc/datasheet.md`, gives the pins, registers, calibration sequence, electrical characteristics, power by block and area as a user guide.
+
 ## Getting started
 
 You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, OpenROAD with its flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), Icarus Verilog 13, Yosys, Python 3.11 and the packages in `requirements.txt`, and the sign-off tool `signoff`, which the project needs and does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is not a sign-off.
@@ -246,7 +248,7 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 | layout/ | the divider's Magic script, the merge of its extraction and the layout plot |
 | flow/ | the logic's configuration and constraints for the stock OpenROAD flow |
 | tests/ | pytest, with planted faults in tests/faults |
-| doc/ | design review, design failures, noise method, crossings and plots |
+| doc/ | datasheet, design review, design failures, noise method, crossings and plots |
 
 ## Run times
 

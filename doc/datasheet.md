@@ -125,9 +125,26 @@ The random-jitter estimate at clk_i in ps rms from 10 kHz to 100 MHz, model from
 
 ### Power by block
 
-Supply power of each block in lock, averaged over 50 ns of a run of the whole PLL with each block on its own supply source (power bench, schematic with the divider extracted). The two output buffers drive 100 fF each. The coil has no supply, and the loop filter carries only leakage.
+Supply power of each block in lock in mW, averaged over 50 ns of a run of the whole PLL with each block on its own supply source (power bench, schematic with the divider extracted). The two output buffers drive 100 fF each. The coil has no supply, and the loop filter carries only leakage.
 
-@POWER@
+| Block | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ref_rx | 0.10 | 0.08 | 0.13 |
+| pfd | 0.37 | 0.34 | 0.40 |
+| charge_pump | 1.46 | 1.19 | 1.88 |
+| loop_filter | 0.00 | 0.00 | 0.00 |
+| vco | 2.94 | 2.61 | 3.11 |
+| cml_div2 | 2.85 | 2.48 | 3.06 |
+| out_buffer_i | 2.40 | 2.03 | 2.95 |
+| out_buffer_q | 2.40 | 2.03 | 2.95 |
+| tspc_div2_1 | 0.06 | 0.06 | 0.07 |
+| tspc_div2_2 | 0.03 | 0.03 | 0.03 |
+| div3 | 0.04 | 0.04 | 0.05 |
+| tspc_div2_q | 0.05 | 0.05 | 0.05 |
+| bias | 0.84 | 0.69 | 1.04 |
+| total | 13.57 | 11.63 | 15.73 |
+
+The figures come from `signoff sim signoff/nerquad.toml power --corner tt,ss_hot,ff_cold` on commit e4127de, with the divider's extraction before its fingers were merged, which gives the same oscillator to 0.1 MHz. Their totals lie within 0.5% of the loop bench's power at each corner. The sign-off runs the power bench only on request, since no row judges it.
 
 ## Plots
 

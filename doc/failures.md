@@ -256,6 +256,8 @@ The stock flow itself needed no fix. Its first run on sky130hd left 0 violations
 
 **CI budget after the loop's repair.** With the model and the transistors in agreement, the loop run stops at its first settled check, 500 ns, which takes about 300 simulated ns off each corner. A coarser step was tried on the whole-transistor deck: with the step limit at 12.5 ps in place of 8.33 ps, a scratch copy of the tt run took about 2.5 CPU s for each simulated ns against 2.0 at 8.33 ps, because the simulator then rejects and retries steps on the oscillator's edges, so the limit stays. The loop run at ff_cold took 1569 ngspice CPU s for its 500 ns on this machine with three other simulations beside it (`signoff sim signoff/nerquad.toml loop --corner ff_cold` on commit f838086), against 1792 CPU s for 800 ns in the CI run of commit fc21b5d, so the CPU time of the same deck also moves with the machine's load. The model bench gains one 18 ns edge run and one 96 ns conducting run of about 45 CPU s each at every corner. The CI run of commit f12bf12 then took 4832 s and 449.5 CPU minutes, where the osc, pump, cycles and settle benches, whose decks had not changed, took 1.7 to 1.9 times their CPU of the CI run of commit fc21b5d and the whole-transistor deck ran at 3.1 to 3.4 CPU s a simulated ns, so the machine was slower by about that factor and the budget stays missed.
 
+**Fault run stopped by its own cold start.** With the extracted divider, the R1 fault's plant at ff_cold swung vctrl to 2.39 V during the cold start, past the tuning curve that the model holds (0.40 to 1.49 V). The plant raised an error, the cold start did not finish, and the model bench exited before it printed its phase margin, so signoff counted no catch for r1_small (faults stage of the CI run of commit c4fb4cf). A plant that leaves its model now ends the logic run as a failed case without lock, and the model bench prints the cold start as not locked with the reason and goes on. tests/test_cold_start.py runs that plant, which the fault run exported.
+
 **Logic bench fault rerun.** Under the planted search_direction fault every case of the logic bench ran to its end out of lock, where the plant runs about ten times slower, so the rerun took 922.9 CPU s against 124.2 on the design (`signoff sim signoff/nerquad.toml logic -j 1`, commit 43e7eed, the patch applied to a copy). A case now stops at its next wait after a failed check, every calibration that searches checks the band at the loop's close, and the waits end on lock, cal_fail or the close within a count of cycles. The rerun takes 46.0 CPU s with 10 failures, and the design 118.0 CPU s with none (commit 262d335).
 
 **Match bench over the CI budget at three corners.** With 30 samples at every corner the match bench took 97.7 CPU minutes of the 246.4 of the CI run of commit 6c03a45, about 45 CPU s a sample on a quiet machine (tt alone, CI run of commit 6881877). A sample takes a placement run, one run of 14.1 ns at each of three control points and a second run for 1.7 points on average. Three cuts were tried and none taken. A maximum step of 16 or 30 ps in place of 8 ps moved the offset at the pins by 1.1 to 4.6 ps and the cycle charges by up to 2 fC (scratch match runs at tt, two samples, schematic). Ending the cycle's charge 7 ns after its start in place of 10 ns would take 21% off each run, but the charge still moves by up to 0.51, 0.63 and 0.45 fC at tt, ss_hot and ff_cold between 7 and 10 ns, about 2.5 ps at the pump's slope, because the idle pump carries a steady current to the end of the period (the saved tables of every run of the match bench, 140 to 158 runs a corner, commits 6881877 and 6c03a45). Over the 30 samples at tt, the second run's slope was 0.82, 1.01 and 0.92 times the one-run estimate's at the three points, with a spread of 0.05 to 0.08, so a factor for each point would still leave 11 to 14% of the distance, and would spare only about 8% of the runs. The budget stays missed and is listed as ci_budget.
