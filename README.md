@@ -14,7 +14,7 @@ ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─►
 
 ## Results
 
-Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit c4fb4cf with an empty HOME, 2026-12-22, which runs `signoff run` on `signoff/cml_div2.toml` and `signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. cml_div2 is drawn, and every bench that holds it simulates its extraction with wiring capacitance, marked divider extracted. Figures marked model come from the loop model fitted at the same corner to the model bench's own runs, and the flow rows from the routed logic. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF PASS` for the divider and `SIGNOFF OPEN` for the whole IP, with every row of the specification met at every corner and the stretch misses listed in `signoff/pending`, which is not a sign-off.
+Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit de8e8b4 with an empty HOME, 2026-12-22 (every row's figures the same as in the run of commit c4fb4cf), which runs `signoff run` on `signoff/cml_div2.toml` and `signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. cml_div2 is drawn, and every bench that holds it simulates its extraction with wiring capacitance, marked divider extracted. Figures marked model come from the loop model fitted at the same corner to the model bench's own runs, and the flow rows from the routed logic. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF PASS` for the divider and for the whole IP, with every row of the specification met at every corner, every planted fault caught, and the stretch misses and the CI budget listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
@@ -254,17 +254,16 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 
 | What | Figure | Run |
 |---|---|---|
-| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 2555 s (43 min) | CI run of commit 6c03a45 |
-| CI CPU time (bash `times`: the shell's children, user and system) | 242.3 + 4.1 CPU minutes | same run |
-| signoff's spec stage, wall | 1892 s | same run |
-| signoff's faults stage, wall (the R1 fault reruns the model bench at every corner) | 609 s | same run |
-| ngspice CPU of the match bench, 30 samples a corner | 30.3, 30.0 and 37.4 CPU minutes at tt, ss_hot and ff_cold | same run |
-| ngspice CPU of the loop bench, characterisation and the run | 63.2 CPU minutes in all | same run |
-| ngspice CPU of the whole-transistor run alone | 1147 s at tt (1467 ns), 1357 s at ss_hot (1817 ns), 957 s at ff_cold (1157 ns) | same run |
-| the same run's ngspice CPU at 500 ns, to compare machines | 376, 354 and 410 s | same run |
-| ngspice CPU of the model bench | 13.6 CPU minutes, and 14.7 again under the R1 fault | same run |
-| ngspice CPU of the osc, cycles, settle and pump benches, three corners each | 16.5, 12.9, 10.0 and 9.7 CPU minutes | same run |
-| CPU of the event-driven model for the same runs | 0.05 to 0.08 s | same run |
-| CI wall and CPU time with static_phase_mismatch at tt alone | 2077 s and 163.9 CPU minutes (match bench 22.8) | CI run of commit 6881877 |
+| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 2651 s (44 min) | CI run of commit de8e8b4 |
+| CI CPU time (bash `times`: the shell's children, user and system) | 267.2 + 4.5 CPU minutes | same run |
+| signoff's spec and faults stages for the whole IP, wall | 1908 s and 631 s | same run |
+| ngspice CPU of the match bench, 30 samples a corner | 29.9, 27.0 and 33.9 CPU minutes at tt, ss_hot and ff_cold | same run |
+| ngspice CPU of the loop bench, characterisation and the run | 71.7 CPU minutes in all | same run |
+| ngspice CPU of the whole-transistor run alone | 1314 s at tt (1497 ns), 1462 s at ss_hot (1697 ns), 1119 s at ff_cold (1139 ns) | same run |
+| the same run's ngspice CPU at 500 ns, to compare machines | 453, 404 and 506 s | same run |
+| ngspice CPU of the model bench | 15.4 CPU minutes, and 14.9 again under the R1 fault | same run |
+| ngspice CPU of the settle, osc, cycles and pump benches, three corners each | 26.1, 18.9, 13.1 and 11.2 CPU minutes | same run |
+| CPU of the event-driven model for the same runs | 0.05 to 0.07 s | same run |
+| CI wall and CPU time with static_phase_mismatch at tt only and the divider's schematic | 2077 s and 163.9 CPU minutes (match bench 22.8) | CI run of commit 6881877 |
 
-CI stays inside its 120 minutes on this 8-core machine, but it is over the 200 CPU-minutes of its budget (design review, L13), which `signoff/pending` lists as ci_budget. The run of commit 6c03a45 shared the machine with two other jobs of up to two cores each, and its benches took 1.0 to 1.2 times their CPU of the run of commit 6881877, which ran alone, and the match bench at tt 1.33 times (30.3 against 22.8 CPU minutes, on a deck with the bias loads added), so CPU time moves with the machine's load as well as its speed. The mismatch row at the two more corners adds about 45 CPU minutes on a quiet machine and 75 in the shared run to the 164 of the run of commit 6881877. At 500 ns the whole-transistor run took 354 to 410 CPU s, against 433.7 s in the clean-clone run at the review. CI has not been run on a 2-core machine.
+CI stays inside its 120 minutes on this 8-core machine, but it is over the 200 CPU-minutes of its budget (design review, L13), which `signoff/pending` lists as ci_budget. Since the run of commit 6881877 the mismatch row runs at three corners, the settling run takes its whole 2 us, and the benches that hold the divider simulate its extraction, which took a third more CPU before its fingers were merged and about a tenth more after. The match bench's CPU for the same 30 samples at tt moved from 22.8 to 29.9 CPU minutes between the two runs, with the rest of CI beside it. At 500 ns the whole-transistor run took 404 to 506 CPU s, against 433.7 s in the clean-clone run at the review. CI has not been run on a 2-core machine.

@@ -68,7 +68,7 @@ When the reference stops, clk_cfg stops with it. ref_ok falls within 100 ns, the
 
 ## Electrical characteristics
 
-The figures below come from one CI run: `.ci/run` on a clean clone of commit c4fb4cf, 2026-12-22, with the sign-off configurations `signoff/nerquad.toml` and `signoff/cml_div2.toml`. Schematic figures are transistor simulations of the SPICE netlists. Where the kind says "divider extracted", the bench simulated the drawn divider's extraction with its wiring capacitance and the other blocks from their netlists with estimated wire loads. Model figures come from the loop model fitted at each corner to the model bench's schematic runs, and the logic figures from the routed netlist of the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). Mismatch figures use 30 samples with fixed seeds, at tt unless the row is at every corner.
+The figures below come from one CI run: `.ci/run` on a clean clone of commit de8e8b4, 2026-12-22, which gave the same figures as the run of commit c4fb4cf, with the sign-off configurations `signoff/nerquad.toml` and `signoff/cml_div2.toml`. Schematic figures are transistor simulations of the SPICE netlists. Where the kind says "divider extracted", the bench simulated the drawn divider's extraction with its wiring capacitance and the other blocks from their netlists with estimated wire loads. Model figures come from the loop model fitted at each corner to the model bench's schematic runs, and the logic figures from the routed netlist of the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). Mismatch figures use 30 samples with fixed seeds, at tt unless the row is at every corner.
 
 | Parameter | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
@@ -161,7 +161,7 @@ The figures come from `signoff sim signoff/nerquad.toml power --corner tt,ss_hot
 | Part | Area | Source |
 |---|---|---|
 | cml_div2, drawn | 1541.6 µm² | signoff run of `signoff/cml_div2.toml` in the CI run of commit c4fb4cf |
-| nerquad_logic, routed | 22916 µm² of core (8920 µm² of cells, 780 cells) | stock OpenROAD flow on sky130hd, `make flow` on commit 6ff1d11 |
+| nerquad_logic, routed | 22916 µm² of core, 780 cells | flow bench (stock OpenROAD flow on sky130hd) in the CI run of commit c4fb4cf |
 | the other analog blocks | about 0.22 mm², an estimate | `python3 -m nerquad.area` on commit c4fb4cf, three times the devices' drawn area |
 | coil | not estimated | |
 
@@ -172,6 +172,6 @@ The estimate sums each block's drawn device areas from its netlist (MOS gate and
 Every row of the specification that the sign-off judges is met at tt, ss_hot and ff_cold. The misses below gate nothing in CI, and each stands in `signoff/pending` with its run.
 
 - Temperature drift (stretch row drift). The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so a part calibrated at one temperature end cannot hold lock at the other. Set CTRL.auto_recal, and the logic searches again after a loss of lock. MIM fixed capacitors and a tail reference that falls with temperature are the proposed fix.
-- Quadrature at the CMOS pins over mismatch (stretch rows quadrature_pins and quadrature_extracted_pins). The worst of 30 samples is 5.48 (tt, extracted divider) ps against 4 ps, while the divider's own outputs meet 4 ps. The buffers' offset adds to the divider's.
+- Quadrature at the CMOS pins over mismatch (stretch rows quadrature_pins and quadrature_extracted_pins). The worst of 30 samples is 5.48 ps at tt on the extracted divider against 4 ps, while the divider's own outputs meet 4 ps (2.03 ps), so the excess comes after the divider, in the CML-to-CMOS buffers.
 - Crossing corners, run outside CI on the oscillator of an earlier commit: the start drift passes 100 ppm at five crossings, the top of band 0 falls to 2.439 GHz at ff, 85 °C and 1.71 V, the bank switches' oxide sees 1.967 V with low resistors, and the tuning slope spreads over 35% at three crossings. Each has a proposed fix in the pending list.
-- CI budget. CI takes @CICPU@ CPU minutes against a budget of 200, mostly in the mismatch runs of the static phase error at three corners and the whole-transistor loop runs.
+- CI budget. CI takes 272 CPU minutes against a budget of 200, mostly in the mismatch runs of the static phase error at three corners and the whole-transistor loop runs.

@@ -260,7 +260,7 @@ The stock flow itself needed no fix. Its first run on sky130hd left 0 violations
 
 **Logic bench fault rerun.** Under the planted search_direction fault every case of the logic bench ran to its end out of lock, where the plant runs about ten times slower, so the rerun took 922.9 CPU s against 124.2 on the design (`signoff sim signoff/nerquad.toml logic -j 1`, commit 43e7eed, the patch applied to a copy). A case now stops at its next wait after a failed check, every calibration that searches checks the band at the loop's close, and the waits end on lock, cal_fail or the close within a count of cycles. The rerun takes 46.0 CPU s with 10 failures, and the design 118.0 CPU s with none (commit 262d335).
 
-**Match bench over the CI budget at three corners.** With 30 samples at every corner the match bench took 97.7 CPU minutes of the 246.4 of the CI run of commit 6c03a45, about 45 CPU s a sample on a quiet machine (tt alone, CI run of commit 6881877). A sample takes a placement run, one run of 14.1 ns at each of three control points and a second run for 1.7 points on average. Three cuts were tried and none taken. A maximum step of 16 or 30 ps in place of 8 ps moved the offset at the pins by 1.1 to 4.6 ps and the cycle charges by up to 2 fC (scratch match runs at tt, two samples, schematic). Ending the cycle's charge 7 ns after its start in place of 10 ns would take 21% off each run, but the charge still moves by up to 0.51, 0.63 and 0.45 fC at tt, ss_hot and ff_cold between 7 and 10 ns, about 2.5 ps at the pump's slope, because the idle pump carries a steady current to the end of the period (the saved tables of every run of the match bench, 140 to 158 runs a corner, commits 6881877 and 6c03a45). Over the 30 samples at tt, the second run's slope was 0.82, 1.01 and 0.92 times the one-run estimate's at the three points, with a spread of 0.05 to 0.08, so a factor for each point would still leave 11 to 14% of the distance, and would spare only about 8% of the runs. The budget stays missed and is listed as ci_budget.
+**Match bench over the CI budget at three corners.** With 30 samples at every corner the match bench took 97.7 CPU minutes of the 246.4 of the CI run of commit 6c03a45, and 45 CPU s a sample when it ran at tt alone (CI run of commit 6881877). A sample takes a placement run, one run of 14.1 ns at each of three control points and a second run for 1.7 points on average. Three cuts were tried and none taken. A maximum step of 16 or 30 ps in place of 8 ps moved the offset at the pins by 1.1 to 4.6 ps and the cycle charges by up to 2 fC (scratch match runs at tt, two samples, schematic). Ending the cycle's charge 7 ns after its start in place of 10 ns would take 21% off each run, but the charge still moves by up to 0.51, 0.63 and 0.45 fC at tt, ss_hot and ff_cold between 7 and 10 ns, about 2.5 ps at the pump's slope, because the idle pump carries a steady current to the end of the period (the saved tables of every run of the match bench, 140 to 158 runs a corner, commits 6881877 and 6c03a45). Over the 30 samples at tt, the second run's slope was 0.82, 1.01 and 0.92 times the one-run estimate's at the three points, with a spread of 0.05 to 0.08, so a factor for each point would still leave 11 to 14% of the distance, and would spare only about 8% of the runs. The budget stays missed and is listed as ci_budget.
 
 **Settling run stopped on the overshoot's bottom.** The settle deck stopped once its phase deviation held within 2% of the step for 20 cycles. With the extracted divider at ff_cold the error reached the flat bottom of its overshoot, -47 to -51 ps, and the run stopped there at 470 ns and printed 51.1 ps against the row's 50 (CI run of commit aa4eb1a). The CI run of commit 6c03a45 had stopped at 870 ns at ff_cold with the error still creeping from -26 to -14 ps over its last 20 cycles, so its 22.8 ps was read on the tail too. The deck now runs its whole 2 us, four of the slowest tail's time constants at ss_hot after the overshoot, and the bench still fails if the error moves by more than 2% of the step inside the last 20 cycles.
 
