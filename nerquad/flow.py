@@ -45,13 +45,19 @@ def finite(text, path, number):
     return value
 
 
-def read_report(path):
-    """Slack at each corner, cells, core area and power from the report of flow/report.tcl."""
+def read_text(path, what):
+    """Text of a file that the flow must have written."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise ReportError(f"no report {path}")
+        raise ReportError(f"no {what} {path}")
+    return path, path.read_text()
+
+
+def read_report(path):
+    """Slack at each corner, cells, core area and power from the report of flow/report.tcl."""
+    path, text = read_text(path, "report")
     report = {"corners": {}, "power": {}}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         for key, pattern in PATTERNS.items():
@@ -92,11 +98,9 @@ def read_report(path):
 
 def read_route_violations(path):
     """Violations left by the detailed router, from the flow's metrics of its route step."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ReportError(f"no route metrics {path}")
+    path, text = read_text(path, "route metrics")
     try:
-        count = json.loads(path.read_text())[ROUTE_METRIC]
+        count = json.loads(text)[ROUTE_METRIC]
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{path}: no {ROUTE_METRIC} ({error})") from error
     if isinstance(count, bool) or not isinstance(count, int) or count < 0:

@@ -73,13 +73,13 @@ def reference_time(feedback_edge, source_starts, reference_edges, offset=OFFSET)
     return feedback_edge + offset - float(np.mean(delays))
 
 
-def held_frequency(table, level, start):
+def held_frequency(table, level, start, vctrl="v(xpll.vctrl)"):
     """Oscillator frequency and mean vctrl from start to the table's end, from clk_i's rising edges (half the oscillator)."""
     edges = _edges(table, "v(clk_i)", level, start)
     if edges.size < 10:
-        raise measure.MeasurementError(f"{edges.size} clk_i edges in the pre-run's last {PRERUN_SPAN * 1e9:.0f} ns")
-    return 2 * measure.frequency(edges), measure.cycle_average(table["time"], table["v(xpll.vctrl)"], edges[0],
-                                                                edges[-1])
+        raise measure.MeasurementError(f"{edges.size} clk_i edges in the pre-run's last "
+                                       f"{(table['time'][-1] - start) * 1e9:.0f} ns")
+    return 2 * measure.frequency(edges), measure.cycle_average(table["time"], table[vctrl], edges[0], edges[-1])
 
 
 def start_tuning(tuning, f_held, v_held, f_target):

@@ -60,12 +60,7 @@ def place_reference(corner, folder, band, v_lock):
     reference = measure.edge_times(table["time"], table["v(ref)"], level, "rise", start=PRERUN_SOURCE)
     tref = loop.reference_time(feedback[0], starts, reference, offset=OFFSET)
 
-    # Read the held oscillator from clk_i, which runs at half its frequency
-    clock = measure.edge_times(table["time"], table["v(clk_i)"], level, "rise", start=RELEASE + PRERUN - HELD_SPAN)
-    if clock.size < 10:
-        raise measure.MeasurementError(f"{clock.size} clk_i edges in the pre-run's last {HELD_SPAN * 1e9:.0f} ns")
-    f_held = 2 * measure.frequency(clock)
-    v_held = measure.cycle_average(table["time"], table["v(vctrl)"], clock[0], clock[-1])
+    f_held, v_held = loop.held_frequency(table, level, RELEASE + PRERUN - HELD_SPAN, vctrl="v(vctrl)")
     print(f"first feedback edge {feedback[0] * 1e9:.3f} ns, reference source edge at {tref * 1e9:.3f} ns, "
           f"oscillator {f_held / 1e9:.6f} GHz at {v_held:.4f} V", flush=True)
     return tref, f_held, v_held
