@@ -254,14 +254,25 @@ def _state(table, start, stop):
     return amplitude, current, vcm
 
 
+_SWEEPS = {}
+
+
 def _sweep(corner, folder, band, points, probe=0):
     """One transient that ramps vctrl across the window and back after a start at its bottom.
 
     The frequency lags a moving vctrl by about 0.6 ns, so each point is the
     mean of the rising and the falling ramp, whose lags cancel. The ramps run 0.1 V beyond the window,
     so that the lag has settled at its edges. Returns the points and the
-    table, which holds the bank's nodes with probe 1.
+    table, which holds the bank's nodes with probe 1. A bench that asks
+    again for a band it has swept in the same folder gets the same run.
     """
+    key = (str(pathlib.Path(folder).resolve()), corner.name, tuple(corner.window), band, points, probe)
+    if key not in _SWEEPS:
+        _SWEEPS[key] = _run_sweep(corner, folder, band, points, probe)
+    return _SWEEPS[key]
+
+
+def _run_sweep(corner, folder, band, points, probe):
     low, high = corner.window
     table = _simulate(corner, folder, f"osc_band{band}", probe=probe, **_bits(band), vctrl_start=low - EXTEND,
                       vctrl_top=high + EXTEND, vctrl_end=low - EXTEND, hold_time=HOLD, ramp_time=RAMP,

@@ -262,3 +262,25 @@ def test_oscillator_gain_fails_when_no_band_locks_in_the_window(monkeypatch):
     synthetic_oscillator(monkeypatch, 5e6)
     with pytest.raises(MeasurementError):
         osc.oscillator_gain(Window(), "unused")
+
+
+def test_a_band_swept_twice_in_one_folder_runs_once(monkeypatch, tmp_path):
+    print("the settle bench asks for its lock band's curve after the gain search has swept it")
+    runs = []
+
+    class Named(Window):
+        name = "tt"
+
+    def run_sweep(corner, folder, band, points, probe):
+        runs.append((folder, band, points, probe))
+        return [osc.Point(band, 0.9, 2.4e9, 60e6, 0.5, 2e-3, 0.75)], None
+
+    monkeypatch.setattr(osc, "_run_sweep", run_sweep)
+    monkeypatch.setattr(osc, "_SWEEPS", {})
+    first = osc._sweep(Named(), tmp_path, 3, 11)
+    again = osc._sweep(Named(), tmp_path, 3, 11)
+    other = osc._sweep(Named(), tmp_path / "other", 3, 11)
+    probed = osc._sweep(Named(), tmp_path, 3, 11, probe=1)
+    assert again is first
+    assert other is not first and probed is not first
+    assert len(runs) == 3
