@@ -585,6 +585,38 @@ def test_bias_copies_carry_their_blocks_sizes(copy, path, block, names):
         assert nodes[0] == original_nodes[0] or (name == "xtail" and nodes[0] == "vdd")
 
 
+def test_control_input_copy_carries_the_oscillators_devices():
+    names = ["xvarp", "xvarn", "xcvp", "xcvn", "xgatep", "xgaten"]
+    print(f"pump_bench_load in pump_cap.sp: {', '.join(names)} as in vco, tank and tail tied to vss")
+    copies = subcircuit_devices("benches/pump_cap.sp", "pump_bench_load")
+    originals = subcircuit_devices("spice/vco.spice", "vco")
+    held = {"tail": "vss", "osc_p": "vss", "osc_n": "vss"}
+    for name in names:
+        nodes, model, sizes = copies[name]
+        original_nodes, original_model, original_sizes = originals[name]
+        assert (model, sizes) == (original_model, original_sizes)
+        assert nodes == [held.get(node, node) for node in original_nodes]
+    assert "xvco" not in copies and copies["xnextvco"][1] == "vco_bias_load"
+
+
+def test_control_input_copy_carries_the_oscillators_wiring():
+    def capacitors(path, name):
+        lines, inside = {}, False
+        for line in (ROOT / path).read_text().splitlines():
+            words = line.split()
+            if words[:2] == [".subckt", name]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                return lines
+            elif inside and words and words[0] in ("cwiregp", "cwiregn", "cwirec"):
+                lines[words[0]] = words[1:]
+        raise AssertionError(f"{name} not found in {path}")
+
+    copies = capacitors("benches/pump_cap.sp", "pump_bench_load")
+    print(f"wire loads of the copy: {copies}")
+    assert copies == capacitors("spice/vco.spice", "vco")
+
+
 def test_divider_copy_has_a_tail_for_each_latch():
     latches = [device for device in subcircuit_devices("spice/cml_div2.spice", "cml_div2").values()
                if device[1] == "cml_div2_latch"]
