@@ -210,7 +210,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C6
      - The pump decks held C1's top with an ideal source and loaded vctrl with 1 pF, the spur run's oscillator had no divider, and bias outputs fed w=2 l=1 diodes.
      - moderate
-     - Each bias output feeds copies of its block's input devices (benches/bias_loads.sp), vctrl carries the oscillator, and the spur run carries the divider, the buffers and the TSPC stages.
+     - Each bias output feeds copies of its block's input devices (benches/bias_loads.sp), vctrl carries the oscillator's control input (the whole held-off oscillator until commit e8d579b, a copy of its varactors, coupling capacitors and gate resistors since, which gave the same static phase errors to 0.04 ps on two samples at each corner), and the spur run carries the divider, the buffers and the TSPC stages.
      - pump, match, bias, osc, settle and model benches at every corner
    * - C7
      - With LOCK_COUNT 1 or 2 lock was declared 40 ns after the loop closed from synchroniser samples taken while pfd_clear was high.
