@@ -433,9 +433,11 @@ def edge_errors(corner, currents, span, runs, worst_only=False):
     currents put its zero, and further runs step along the line through
     the last two, until the charge is below CHARGE_TOLERANCE or runs have
     been made. A first estimate within span of its run's offset is kept
-    without a second run, and so is every point that one run shows cannot
-    be the worst, where worst_only asks for the worst alone. All the
-    points' runs of one round share one ngspice call.
+    without a second run. Without worst_only, all the points' runs of one
+    round share one ngspice call. With worst_only, which asks for the
+    worst alone, the point whose first estimate lies farthest from zero
+    runs next, and every point that the runs so far show cannot be the
+    worst keeps its one-run estimate.
     """
     vpump, up, dn = currents
     points = control_points(corner)
@@ -444,25 +446,44 @@ def edge_errors(corner, currents, span, runs, worst_only=False):
     bench = EdgeTestbench(corner)
     start = EDGE_FIRST - (FIRST_EDGE - CYCLE_START)
     runs_of = {label: [] for label in points}
-    errors, wanted = {}, {label: 0.0 for label in points}
-    for attempt in range(runs):
-        tables = bench.batch(f"edges{attempt}", [(points[label], offset) for label, offset in wanted.items()])
+    batches = []
+
+    # Run the given points, one ngspice call for the batch
+    def run_points(wanted):
+        tables = bench.batch(f"edges{len(batches)}", [(points[label], offset) for label, offset in wanted.items()])
+        batches.append(list(wanted))
         for label, table in zip(wanted, tables):
             runs_of[label].append((table["offset"], cycle_charge(table["time"], table["i(vsense)"], start)))
             print(f"{label} point, {points[label]:.3f} V: offset {runs_of[label][-1][0] * 1e12:+.2f} ps leaves "
                   f"{runs_of[label][-1][1] * 1e15:+.3f} fC", flush=True)
 
-        # Settle each point or place its next run
-        settled, wanted = next_runs({label: runs_of[label] for label in wanted}, slopes, span,
-                                    attempt == runs - 1)
-        errors.update(settled)
-        if worst_only and attempt == 0:
-            bounded = beyond_worst(errors, wanted, runs_of)
-            for label, estimate in bounded.items():
+    # Settle each point or place its next run
+    def settle(labels):
+        return next_runs({label: runs_of[label] for label in labels}, slopes, span,
+                         all(len(runs_of[label]) >= runs for label in labels))
+
+    errors, wanted = {}, {label: 0.0 for label in points}
+    if not worst_only:
+        while wanted:
+            run_points(wanted)
+            settled, wanted = settle(wanted)
+            errors.update(settled)
+    else:
+        run_points(wanted)
+        errors, wanted = settle(wanted)
+        while wanted:
+            for label, estimate in beyond_worst(errors, wanted, runs_of).items():
                 print(f"{label} point: one run puts it at {estimate * 1e12:+.2f} ps, clear of the worst", flush=True)
                 errors[label] = wanted.pop(label)
-        if not wanted:
-            break
+            if not wanted:
+                break
+            label = max(wanted, key=lambda name: abs(wanted[name]))
+            following = {label: wanted.pop(label)}
+            while following:
+                run_points(following)
+                settled, following = settle(following)
+                errors.update(settled)
+
     errors = {label: errors[label] for label in points}
     for label, error in errors.items():
         print(f"{label} point: static phase error {error * 1e12:+.2f} ps", flush=True)

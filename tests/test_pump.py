@@ -543,6 +543,84 @@ def test_model_detector_gap_is_zero_on_the_ideal_detector_and_reads_a_lost_edge(
     assert np.max(gap[:-1]) < 1e-9
 
 
+# Worst point over the control window
+
+class LinearEdges:
+    """Edge runs whose first-cycle charge grows on a line through each point's own zero.
+
+    The line's slope is the search's own estimate (FILTER_SLOPE times the
+    pump current) times each point's factor, 0.8 unless given.
+    """
+
+    def __init__(self, zeros, factors=None):
+        self.zeros = zeros
+        self.slopes = {label: (factors or {}).get(label, 0.8) * pump.FILTER_SLOPE * 500e-6 for label in zeros}
+        self.batches = []
+
+    def __call__(self, corner):
+        return self
+
+    def batch(self, name, runs):
+        labels = {point: label for label, point in pump.control_points(Corner()).items()}
+        self.batches.append([labels[vstart] for vstart, _ in runs])
+        start = pump.EDGE_FIRST - (pump.FIRST_EDGE - pump.CYCLE_START)
+        time = np.array([0.0, start, start + PERIOD, start + PERIOD + 1e-9])
+        tables = []
+        for vstart, offset in runs:
+            charge = self.slopes[labels[vstart]] * (offset - self.zeros[labels[vstart]])
+            tables.append({"time": time, "i(vsense)": np.full(4, charge / PERIOD), "offset": offset})
+        return tables
+
+
+class Corner:
+    vdd = 1.8
+
+
+FLAT_PUMP = (np.array([0.0, 1.8]), np.array([500e-6, 500e-6]), np.array([500e-6, 500e-6]))
+
+
+def worst_search(monkeypatch, zeros, worst_only=True, factors=None):
+    edges = LinearEdges(zeros, factors)
+    monkeypatch.setattr(pump, "EdgeTestbench", edges)
+    errors = pump.edge_errors(Corner(), FLAT_PUMP, 1e-12, 2, worst_only=worst_only)
+    print(f"  zeros {zeros}: batches {edges.batches}, errors "
+          + ", ".join(f"{label} {value * 1e12:+.2f} ps" for label, value in errors.items()))
+    return errors, edges.batches
+
+
+def test_worst_search_reruns_the_likeliest_worst_point_alone(monkeypatch):
+    print("one run puts every point 20% short of its zero, so only lo needs a second run")
+    errors, batches = worst_search(monkeypatch, {"lo": -12e-12, "mid": -3e-12, "hi": -10e-12})
+    assert batches == [["lo", "mid", "hi"], ["lo"]]
+    assert errors["lo"] == pytest.approx(-12e-12, rel=1e-9, abs=0)
+    assert max(abs(value) for value in errors.values()) == pytest.approx(12e-12, rel=1e-9, abs=0)
+
+
+def test_worst_search_reruns_a_point_that_could_still_beat_the_worst(monkeypatch):
+    print("hi's bound reaches past lo's settled error, so hi runs again, and it is not the worst")
+    errors, batches = worst_search(monkeypatch, {"lo": -12e-12, "mid": -3e-12, "hi": -11.9e-12})
+    assert batches == [["lo", "mid", "hi"], ["lo"], ["hi"]]
+    assert errors["hi"] == pytest.approx(-11.9e-12, rel=1e-9, abs=0)
+    assert errors["lo"] == pytest.approx(-12e-12, rel=1e-9, abs=0)
+
+
+def test_worst_search_finds_a_worst_that_one_run_ranked_second(monkeypatch):
+    print("mid's first estimate is the largest, but hi, whose charge follows the offset slowly, settles beyond it")
+    errors, batches = worst_search(monkeypatch, {"lo": -2e-12, "mid": -9e-12, "hi": -11e-12},
+                                   factors={"lo": 1.0, "mid": 1.0, "hi": 0.75})
+    assert batches == [["lo", "mid", "hi"], ["mid"], ["hi"]]
+    assert errors["mid"] == pytest.approx(-9e-12, rel=1e-9, abs=0)
+    assert max(errors.values(), key=abs) == pytest.approx(-11e-12, rel=1e-9, abs=0)
+
+
+def test_every_point_search_runs_rounds_together(monkeypatch):
+    print("without worst_only every point runs until it settles, each round in one call")
+    errors, batches = worst_search(monkeypatch, {"lo": -12e-12, "mid": -3e-12, "hi": -10e-12}, worst_only=False)
+    assert batches == [["lo", "mid", "hi"], ["lo", "mid", "hi"]]
+    for label, zero in {"lo": -12e-12, "mid": -3e-12, "hi": -10e-12}.items():
+        assert errors[label] == pytest.approx(zero, rel=1e-9, abs=0)
+
+
 # Next stages of the bias outputs
 
 def subcircuit_devices(path, name):
