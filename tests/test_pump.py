@@ -623,8 +623,8 @@ def test_every_point_search_runs_rounds_together(monkeypatch):
 
 # Next stages of the bias outputs
 
-def subcircuit_devices(path, name):
-    """Device lines of one subcircuit by instance name, each as (nodes, model, sizes)."""
+def subcircuit_devices(path, name, kind="x"):
+    """Device lines of one kind in one subcircuit by instance name, each as (nodes, model or value, sizes)."""
     devices, inside = {}, False
     for line in (ROOT / path).read_text().splitlines():
         words = line.split()
@@ -632,7 +632,7 @@ def subcircuit_devices(path, name):
             inside = True
         elif inside and words[:1] == [".ends"]:
             return devices
-        elif inside and words and words[0].startswith("x"):
+        elif inside and words and words[0].startswith(kind):
             sizes = dict(word.split("=") for word in words if "=" in word)
             plain = [word for word in words[1:] if "=" not in word]
             devices[words[0]] = (plain[:-1], plain[-1], sizes)
@@ -678,21 +678,11 @@ def test_control_input_copy_carries_the_oscillators_devices():
 
 
 def test_control_input_copy_carries_the_oscillators_wiring():
-    def capacitors(path, name):
-        lines, inside = {}, False
-        for line in (ROOT / path).read_text().splitlines():
-            words = line.split()
-            if words[:2] == [".subckt", name]:
-                inside = True
-            elif inside and words[:1] == [".ends"]:
-                return lines
-            elif inside and words and words[0] in ("cwiregp", "cwiregn", "cwirec"):
-                lines[words[0]] = words[1:]
-        raise AssertionError(f"{name} not found in {path}")
-
-    copies = capacitors("benches/pump_cap.sp", "pump_bench_load")
-    print(f"wire loads of the copy: {copies}")
-    assert copies == capacitors("spice/vco.spice", "vco")
+    names = ["cwiregp", "cwiregn", "cwirec"]
+    copies = subcircuit_devices("benches/pump_cap.sp", "pump_bench_load", kind="c")
+    originals = subcircuit_devices("spice/vco.spice", "vco", kind="c")
+    print(f"wire loads of the copy: {[copies[name] for name in names]}")
+    assert [copies[name] for name in names] == [originals[name] for name in names]
 
 
 def test_divider_copy_has_a_tail_for_each_latch():
