@@ -98,6 +98,25 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Tail noise in the jitter.** The first random-jitter estimate was 3.73 ps at tt, 3.31 ps at ss_hot and 3.59 ps at ff_cold, with 3.69, 3.24 and 3.56 ps of it from the tail (model bench on the model branch at commit 5fd0e00, schematic noise). The frequency falls by 82 to 95 MHz for each mA of tail current, and the tail's gate followed its diode directly, so the noise of the reference mirror, multiplied five times into the tail diode, reached the tank unfiltered inside the loop band. A low-pass on the tail gate (about 400 kOhm of res_high_po and 60 pF, a pole near 6 kHz) now takes that noise off, and the mirror feeds the diode 80 uA in place of 320 uA, a twentieth of the tail. The filter would hold the tail off for tens of microseconds after en, so two switches bypass it while cal is high, and the gate follows the diode within about 0.2 us of the bias. A first version with res_xhigh_po gave 0.43 ps at tt in a scratch estimate with a hand-set loop (tail 0.22 ps). The version on main gives 0.390 ps at tt, 0.498 ps at ss_hot and 0.343 ps at ff_cold (model bench at each corner, code of commit e18b9dd, schematic), and every osc row still holds at the three corners (osc bench, schematic).
 
+**Temperature drift by part.** At tt and 1.8 V, band 2 at vctrl 0.9 V ran at 2.5149 GHz at -40 C and 2.3583 GHz at 85 C, 156.6 MHz apart, and the tank's capacitance grew from 994.6 to 1130.4 fF (scratch copies of the osc deck on commit 0221aa4, with an ammeter on every device terminal at the tank and each part's capacitance taken from its current at the oscillation tone, schematic). The cross-coupled pfets gave +98.4 fF, the nfet_01v8_lvt gate capacitors +37.7 fF, the nfet pair +5.3 fF, the divider +1.3 fF and the wiring with the coil's oxide branch +1.3 fF, while the bank gave -0.1 fF and the varactor -8.1 fF. The kit's MIM has no temperature coefficient, and the coil model has none either. The beta multiplier's 15.2 uA at -40 C became 23.9 uA at 85 C, so the core drew 1.25 and 1.94 mA. With the oscillator's reference forced to 15.19 uA at 85 C the band ran at 2.4200 GHz, so the tail current carried 62 MHz of the drift (the pfet pair's +42.6 fF of it) and the devices at fixed current carried 95 MHz (pfets +55.9 fF, gate capacitors +37.8 fF, varactor -20.2 fF). At fixed current the pfets' inversion charge still grows as their mobility falls, so a current that falls as the mobility does can take out most of both of the pfets' shares. With MIM in place of the gate capacitors, the reference had to fall to 10 uA at 85 C, 0.66 of its value at -40 C, for the band to hold its frequency (2.4906 against 2.4918 GHz).
+
+**Oscillator reference that falls with temperature.** Every run of the three attempts was on commit 0221aa4 with the attempt's changes uncommitted. The first attempt fed the oscillator from its own reference in the bias block, the gate-source voltage of a wide nfet_01v8_lvt in weak inversion across 23.5 kOhm of n-diffusion, with the beta multiplier's start-up and power-down. It gives 24.3, 19.9 and 16.7 uA at -40, 27 and 85 C at tt, and 17.3 uA at ss_hot and 23.8 uA at ff_cold. The bias rows held (startup 681, 912 and 492 ns at tt, ss_hot and ff_cold, icp_r1 unchanged, `signoff sim signoff/nerquad.toml bias --corner tt,ss_hot,ff_cold`). In the scratch decks band 2 at 0.9 V then drifted by -26 MHz. The model bench at tt gave bands 1 to 4 drifting by -36.7 to -46.6 MHz at the window edges, and drift_margin_mv stayed at -1000 mV with a shortfall of 27.5 MHz, for band 1 calibrated at 85 C and cooled to -40 C (`signoff sim signoff/nerquad.toml model --corner tt -j 2`, bias change alone, schematic). Bandwidth, phase margin, oscillator gain and jitter were 1.638 MHz, 67.4 degrees, 65.0 MHz/V and 0.367 ps. In the scratch decks the pfets' share fell to +16.4 fF, and the nfet gate capacitors' +31.7 fF, which no current moves, was then the largest, against -26.1 fF from the varactor. The osc bench at tt gave bands from 2.2275 to 2.5299 GHz, an overlap of 39.1%, 63.6 MHz/V at the lock point, pushing of 15.6 MHz/V against 28.8 on main, 1.755 V of oxide and a start drift of 27.0 ppm (`signoff sim signoff/nerquad.toml osc --corner tt -j 1` on a copy of the worktree with this change, schematic, divider extracted).
+
+**MIM fixed capacitors.** The second attempt kept that reference and replaced the nfet_01v8_lvt gate capacitors with 23 by 23 um MIMs, equal to the gates' capacitance at 27 C. In the model bench at tt the window edges of bands 1 to 4 drifted by only -5.7 to +0.4 MHz, but drift_margin_mv was still -1000 mV, with a shortfall of 0.04 MHz before any drift: calibrated at -40 C for 2.4315 GHz, band 1 gave 2.4316 GHz at the window's bottom. At -40 C the new reference raises the tail, and with it the varactor gates, by about 0.15 V against main (1.36 against 1.21 V in the scratch decks), so band 1 tuned 50.1 MHz over the window there against 57.8 MHz at 27 C, and its tuning below vpark no longer spanned the band step. Bandwidth, phase margin, gain and jitter were 1.551 MHz, 67.2 degrees, 61.4 MHz/V and 0.359 ps (model bench at tt, schematic). The osc bench at ss_hot and ff_cold showed the other cost: the MIM's high corner now acts on a larger share of the tank, and the bands fell to 2.1614 to 2.4591 GHz at ss_hot, against 2.193 to 2.526 GHz on main (CI run of commit c4fb4cf), so osc_high was missed by 0.9 MHz, while ff_cold gave 2.3074 to 2.5890 GHz, overlaps of 26.9 and 42.9%, pushing of 17.5 and 15.5 MHz/V, oxide of 1.702 and 1.854 V and start drifts of 80.0 and 2.7 ppm (`signoff sim signoff/nerquad.toml osc --corner ss_hot,ff_cold -j 2`, schematic, divider extracted). At tt the bands ran from 2.2364 to 2.5259 GHz with an overlap of 36.2%, 60.9 MHz/V at the lock point, pushing of 15.6 MHz/V, 1.762 V of oxide and a start drift of 27.4 ppm (osc bench at tt on a copy of the worktree).
+
+**Wider varactor against the calibration margin.** The third attempt kept both changes and widened the varactor to w = 100 with 38 by 38 um of coupling MIM, 25% more, so that each band tunes more than its step below vpark at -40 C as well. The fixed MIMs went down to 22.3 by 22.3 um, and the two changes together lift the top of band 0 at ss_hot by about 29 MHz (scratch decks). The model bench at tt then met the drift row, with drift_margin_mv at +15.5 mV. Its worst case was band 3 calibrated at 85 C for 2.4286 GHz and cooled to -40 C, where the lock point rose to 1.385 V, and the window edges of bands 2 to 4 drifted by -4.7 to +3.1 MHz. Bandwidth, phase margin, gain and jitter were 2.040 MHz, 63.4 degrees, 84.2 MHz/V and 0.371 ps (model bench at tt, schematic). The osc bench gave the ranges below (`signoff sim signoff/nerquad.toml osc --corner ss_hot,ff_cold,tt -j 2`, schematic, divider extracted).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bands in the window (GHz) | 2.2448 to 2.5529 | 2.1712 to 2.4884 | 2.3138 to 2.6129 |
+| smallest overlap (%) | 47.5 | 40.3 | 52.7 |
+| gain at the lock point (MHz/V) | 82.9 | 87.2 | 73.6 |
+| pushing (MHz/V) | 16.3 | 18.4 | 15.7 |
+| oxide (V) | 1.762 | 1.704 | 1.852 |
+| start drift (ppm) | 68.6 | 181.1 | 12.4 |
+
+The start drift missed its row at ss_hot. Gate resistors of about 1.5 kOhm (l = 4.2) brought the gates' time constant there from 8.5 to 7.1 ns, but the start drift only to 147.9 ppm (osc bench at ss_hot), while the model bench at tt gave +40.4 mV of drift margin, 2.066 MHz, 63.2 degrees, 85.6 MHz/V and 0.372 ps. At ss_hot the same variant still gave -910 mV, with band 0 calibrated at -40 C for 2.4195 GHz lying 11.3 MHz above it at the window's bottom before any drift, while its edges drifted by -9.8 to +10.2 MHz, and 2.003 MHz, 62.5 degrees, 88.0 MHz/V and 0.505 ps. At ff_cold the model bench stopped on a tuning curve of band 6 at 85 C that was not monotonic, so it gave no figures there (`signoff sim signoff/nerquad.toml model --corner ss_hot,ff_cold -j 2` on a copy of the worktree). A rerun of that ss_hot drift deck with more nodes saved showed vctrl 1.15 mV below its final value at 20 ns and the varactor gates 1.3 mV above the tail, both settled by 50 ns, after which the frequency held within 6 ppm to 1 us. This is the start charge described under "Start charge on a floating filter". The wider varactor moves more charge into vctrl through R3 and converts it with a gain 25 to 30% higher, and the lock point at ss_hot moved to 0.70 V, against 0.96 V in the second attempt. The circuit therefore stays as it was. Meeting both rows with the wider varactor needs vctrl to settle well inside 20 ns after the start, for example with the lower R3 and larger C3 proposed under "Start drift read on a settling start charge".
+
 ## Behavioural closure
 
 **XSPICE stall.** A first behavioural loop built from XSPICE digital models stopped advancing at 125.42 ns without an error. The stall moved with the time step, which points to an event landing within rounding on an analog time point. Every behavioural block is now built from B-sources and state capacitors.
