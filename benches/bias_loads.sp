@@ -28,8 +28,8 @@ xtail vdd ibias vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=45 ad=26.68 as=26
 .subckt out_buffer_bias_load vdd vss ibias
 * the buffer's bias diode, w=8 l=1
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the preamp tail, 24 fingers, drain on vdd in place of the preamp
-xtail vdd ibias vss vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+* the preamp tail, 48 fingers, drain on vdd in place of the preamp
+xtail vdd ibias vss vss sky130_fd_pr__nfet_01v8 w=384 l=1 nf=48 ad=55.68 as=58 pd=397.92 ps=414.5
 .ends out_buffer_bias_load
 
 * pump reference diode, mirrors and amplifier tails

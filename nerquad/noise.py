@@ -573,7 +573,7 @@ PATH_REFERENCE = ["xrx.ref_b", "ref"]
 # Nodes held with the switching nodes, so that each switching point keeps the run's state
 STATE = (["osc_p", "osc_n", "q_p", "q_n", "ref_in", "xrx.xinput.up", "xrx.xinput.down", "xdiv3.q0", "xdiv3.q1", "xdiv3.next0"]
          + [f"{buffer}.{node}" for buffer in ("xbufi", "xbufq")
-            for node in ("tail", "trip", "gate_n", "first_p", "second_n", "third_p")]
+            for node in ("tail", "gate_n", "first_p", "second_n", "third_p")]
          + [f"{stage}.{node}" for stage in ("xtspc1", "xtspc2") for node in ("a", "p1", "n2", "n4")]
          + [f"xdiv3.xout.{node}" for node in ("a_448_47#", "a_543_47#", "a_639_47#", "a_651_413#", "a_761_289#",
                                               "a_805_47#", "a_1217_47#", "a_1270_413#", "a_1462_47#")])

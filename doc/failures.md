@@ -132,6 +132,16 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Tail in triode at the tank's common mode.** At ss_hot, 0.74 V of common mode and 0.42 V of swing leave the divider's tail at 0.12 V on average against a saturation voltage of 0.17 V, and at 0.06 V at each clock crossing, so each latch draws 0.73 mA where it drew 0.83 mA at vdd/2 (scratch probes of the divider deck, schematic). The divider still divides on 0.125 V of swing at 2.4 GHz and up to 8 GHz at 0.42 V, and the rows hold, so the block is unchanged. A wider clock pair would add its gate capacitance to the tank and move the bands.
 
+**Pin quadrature set by the buffers.** The stretch row quadrature_pins read 5.48 ps at worst of 30 samples at tt (sample 5, six samples over 4 ps) while the divider's own outputs gave 2.03 ps (`signoff sim signoff/nerquad.toml divider --corner tt --samples 30 -j 2` on commit 0221aa4, divider extracted, buffers schematic). To split the pin skew by stage, each sample's deck was rerun in a scratch copy with mult=1e12 on every device but one group, which keeps that group's mismatch alone because the kit's mult scales only mismatch. Taken as the rms over the 30 samples of each group's share of the mean pin skew, the input inverters gave 1.30 ps, the trip point replica 1.01 ps, the keepers 0.86 ps, the bias mirror 0.82 ps, the second stage 0.80 ps, the third stage 0.60 ps and the preamp pair 0.54 ps, for 2.46 ps in all, with 0.79 ps from the divider and what does not add linearly. The input gate slews at only 4.0 mV/ps at its crossing (0.6 V of preamp swing into about 50 fF), so each mV of threshold offset between an input inverter and its replica costs 0.25 ps. The stages after it fail through their drive, because the small second stage and keepers (wn 2 and 0.5) carry 6 to 15 mV of threshold sigma and the second stage alone takes 59 ps.
+
+**Attempt 1, a faster input gate.** The preamp tail was doubled to 960 uA with the loads halved to 0.63 kOhm, which keeps the 0.6 V swing and doubles the slew at the input gate, and the replica, which loads no signal node, took twice its area. The pin figure fell only to 5.17 ps at worst (sample 27, one sample over 4 ps), with the core at 1.99 ps and duty at 51.70, 52.34 and 50.82% at tt, ss_hot and ff_cold (divider bench as above on the quad branch, and both benches at the three corners with no mismatch). Over the ten worst samples the replica's share fell from 1.10 to 0.36 ps and the pair's from 0.53 to 0.16 ps, as the faster slew expects. The input inverters' share fell only from 1.50 to 1.04 ps, because part of it comes from their drive into the second stage, and the keepers' share rose from 0.99 to 1.32 ps, so the stages after the gate then set the skew. The row stayed missed.
+
+**Attempt 2, self-biased input inverters.** Attempt 1 was kept, and the replica was replaced by a 28 kOhm resistor from each input inverter's output to its own gate. Each inverter then sits at its own threshold, so its threshold mismatch no longer meets a replica's, and the replica's 107 uA are saved. The row was met at 3.76 ps at worst (sample 20, none over 4 ps), with the core at 1.89 ps, duty at 51.61, 51.96 and 51.16% at the three corners and 51.29 to 52.11% over 30 samples at tt. Taking the replica out shifts the random draws of every later device, so these samples cannot be compared one by one with those before. The ten worst samples put the keepers at 1.20 ps, the third stage at 0.94 ps and the second stage at 0.78 ps, against 0.42 ps for the input inverters. The margin of 0.24 ps was too small to keep.
+
+**Attempt 3, area in the stages after the gate.** On attempt 2, the keepers took twice their width and length (the same strength at four times the area) and the second and third stages twice their width. The row is met at 3.48 ps at worst of 30 samples at tt (sample 20, next 2.37 ps, and 3.50 ps settled in a scratch run that measures from 40 ns), with the core at 1.89 ps, quadrature_corners at 0.35 ps at tt, ss_hot and ff_cold, duty at 51.23, 51.18 and 51.33% and 50.96 to 51.53% over 30 samples at tt (divider and buffer benches, and `signoff sim signoff/cml_div2.toml divider --corner tt --samples 30 -j 2`, which gives the same figures). The keepers' share fell to 0.16 ps, more than their area alone gives, because the doubled second stage also halves their strength against it. The largest shares left are the input inverters (0.65 ps), the second stage (0.58 ps), the third stage (0.53 ps) and the divider itself (0.48 ps). The same 30 samples give 4.82 ps at ss_hot (4.20 ps settled) and 2.75 ps at ff_cold, against 7.69 ps at ss_hot before, though the row is judged at tt only. The two buffers draw 3.79, 3.59 and 4.16 mA at tt, ss_hot and ff_cold against 2.66, 2.42 and 3.11 mA, about 2 mW more at each corner (scratch copy of the buffer bench with the buffers on their own supply). The bias bench at the three corners and the pump bench at tt give the same figures (spur -81.2 dBc, static phase error 5.86 ps), with the bias load copy now holding the 48-finger tail. The noise run no longer holds the replica's node, and the model bench at tt gives 0.397 ps of jitter with 0.036 ps from the buffers and the same bandwidth and phase margin. This change is kept.
+
+Note that the self-biased inputs settle over the first cycles after start, so the nominal pin error at ss_hot reads 0.93 ps in the bench's window and 0.16 ps settled (scratch run from 40 ns).
+
 ## Detector and pump
 
 **Flop delay spread in the static phase error.** The kit flip-flop's clock-to-Q delay varies by 15 ps or more between mismatch samples at ss_hot, and up and dn started on it. Each output now starts on a delayed copy of its own input edge through four slow inverters, 0.3 ns beyond clock-to-Q at every corner, and the flop only enables the gate.
