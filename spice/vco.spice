@@ -54,17 +54,25 @@ xpp osc_p osc_n tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2
 xpn osc_n osc_p tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * fixed tank capacitance
-* About 1.3 pF of gate on each side, so that MIM stays a small share of the tank.
-* They leave inversion at the bottom of each cycle, but the tank's DC level is referred to vss, so the supply does not move them.
-xfixp vss osc_p vss vss sky130_fd_pr__nfet_01v8_lvt w=308 l=0.5 nf=44 ad=44.66 as=46.69 pd=320.76 ps=335.34
-xfixn vss osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=308 l=0.5 nf=44 ad=44.66 as=46.69 pd=320.76 ps=335.34
+* Gate on each side, which leaves inversion at the bottom of each cycle, but the tank's DC level is referred
+* to vss, so the supply does not move it.
+* w = 224 of the first 308, because the gate grows from ss and cold to ff and hot and took the top of band 0
+* below 2.46 GHz at ff, 85 C and 1.71 V. MIM takes the place of the rest, since its own corner moves every band
+* and all-MIM fixed capacitance put the bottom of band 7 at 2.349 GHz at ff_cold.
+xfixp vss osc_p vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=0.5 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86
+xfixn vss osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=0.5 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86
+* about 0.27 pF, which puts the top of band 0 at ff_hot_low_vdd and the bottom of band 7 at ss_cold 6 to 8 MHz
+* inside their limits
+xfixmimp osc_p vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xfixmimn osc_n vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 
 * bias the varactor gates from the tail
 * The tail sits at 1.23 to 1.3 V over the corners, where the window spans the varactor's
 * accumulation-to-depletion edge, and it is referred to vss, so the supply moves it only through the tail current.
-* about 2 kOhm, a gate time constant of 4 to 7 ns and about 5% of the swing
-xgatep tail gate_p vss sky130_fd_pr__res_high_po w=1 l=5.5
-xgaten tail gate_n vss sky130_fd_pr__res_high_po w=1 l=5.5
+* about 1.1 kOhm, so the gates follow the tail's drop as the swing builds in about 3 ns, which keeps the
+* start drift under 100 ppm at 20 ns; they cost the tank about a tenth of its swing
+xgatep tail gate_p vss sky130_fd_pr__res_high_po w=2 l=5.5
+xgaten tail gate_n vss sky130_fd_pr__res_high_po w=2 l=5.5
 
 * varactor
 * 2.3 pF of MIM couples about 90% of the tank swing onto the gates, which spreads the C-V edge over the window
@@ -75,26 +83,33 @@ xcvn osc_n gate_n sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xvarp vctrl gate_p vctrl vctrl sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 xvarn vctrl gate_n vctrl vctrl sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
+* bias the off plates from a divider on the tail
+* Plates at the tail swung to 1.95 V with the larger swing of low resistors. At 0.70 of the tail (0.91 V at tt)
+* they swing from 0.38 to 1.51 V there, which keeps their junctions reverse-biased.
+* 10.9 and 25.8 kOhm at tt, 35 uA off the tail, so the plates follow the tail within about 10 ns of the start
+xplatetop tail plate_supply vss sky130_fd_pr__res_high_po w=0.35 l=10
+xplatebottom plate_supply vss vss sky130_fd_pr__res_high_po w=0.35 l=25
+
 * band drivers
 * They run from the tail, near 1.3 V, so an on switch's gate stays well below vdd over the plate ripple,
-* and an off unit's plates return to the tail through their resistors, which keeps their junctions reverse-biased
-* and the off switch's oxide under 1.8 V.
+* and an off unit's plates return to 0.70 of the tail through their resistors, which keeps their junctions
+* reverse-biased and the off switch's oxide near 1.5 V.
 * The switch gates are driven apart from the plate bias, because a gate taken from the loaded bias node latches half on.
 * en low turns the tail and with it every driver off, so the bank then draws no current.
 * minimum size, the low-Vt pfets switch from the tail's 1.3 V
-xbias0p plate0 band0 tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias0p plate0 band0 plate_supply tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias0n plate0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinvert0p band0_b band0 tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert0n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgate0p switch0 band0_b tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgate0n switch0 band0_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias1p plate1 band1 tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias1p plate1 band1 plate_supply tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias1n plate1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinvert1p band1_b band1 tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert1n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgate1p switch1 band1_b tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgate1n switch1 band1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias2p plate2 band2 tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias2p plate2 band2 plate_supply tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias2n plate2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinvert2p band2_b band2 tail tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvert2n band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
