@@ -276,6 +276,26 @@ The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, 
 
 **Tuning slope at three crossings (stretch).** slope_spread_pct was 56.2% at ss_cold, 40.4% at ff_hot_low_vdd and 38.6% at tt_passives_high. The varactor's accumulation-to-depletion edge is narrower than the window, and its centre follows the tail that biases the gates. At ss_cold the slope of band 6 peaks near 1.08 V and falls to 0.45 of the band's mean at 0.54 V. At ff_hot_low_vdd the slope of band 0 peaks near 0.72 V and falls to 0.65 of the mean at 1.17 V. The lock points of these crossings lie near the peak, at 1.2 to 1.35 times the band's mean slope.
 
+The entries below are the attempts on the first three of these misses, made on commit 0221aa4. Scratch runs are copies of the osc bench's decks at the crossing, schematic: band sweeps as the bench runs them, and drift runs cut at 200 ns, which read 233.4 ppm at ss_cold where the crossing run of commit b23f3e7 read 217.7 ppm over 1 us. The full figures are the osc bench through `python3 -m nerquad.crossings -j 1 --corner NAME --bench osc` (schematic) and `signoff sim signoff/nerquad.toml osc --corner tt,ss_hot,ff_cold` (schematic, divider extracted), both on the change that was kept.
+
+**Off plates on a slow divider.** The off plates were returned to a divider at 0.71 of the tail (40.8 and 101 kOhm at tt, w = 0.35, l = 40 and 100) with 1.8 pF of MIM on its output, and the band drivers' plate pfets took their source from it. oxide_max_v fell to 1.531 V at tt_passives_low (`signoff sim` of the crossing configuration at that corner), and to 1.388, 1.373 and 1.377 V at tt, ss_hot and ff_cold with every osc row met there. The divider's 29 kOhm with its capacitor and the plates follows the tail's drop at the start with about 50 ns, though, and a 200 ns scratch drift run at ff_hot_low_vdd (with the gate resistors below) still ran 54 ppm off its end at 30 ns and 20 ppm at 100 ns. It was not kept.
+
+**Off plates on a stiff divider.** The divider is now 10.9 and 25.8 kOhm at tt (l = 10 and 25), without a capacitor, at 0.70 of the tail. It draws 35 uA from the tail and follows it within about 10 ns, so the same scratch drift run lies within 13 ppm of its end at 30 ns and within 4 ppm after 50 ns. The off plates swing from 0.38 to 1.51 V at tt_passives_low, so their junctions stay reverse-biased. oxide_max_v is 1.488 V at tt_passives_low and at most 1.384 V at the other crossings, and 1.323, 1.327 and 1.291 V at tt, ss_hot and ff_cold (from 1.75, 1.75 and 1.71 V in the CI run of commit c4fb4cf), because the plates of an off unit were the highest stress at every corner. This was kept.
+
+**Start drift with a lower R3 and a larger C3.** R3 was halved (l = 8.1, 3.0 kOhm at tt) and C3 made 23.3 um square (1.10 pF), which doubles the capacitance on vctrl with the oscillator's input and keeps R3 times it, and so the pole. The scratch drift run at ss_cold fell only from 233.4 to 176.4 ppm. At 20 ns vctrl was 1.7 mV low where it had been 3.2 mV, but the varactor gates still stood 3.4 mV above the tail, because they follow the tail's drop as the swing builds through 2.2 kOhm and the coupling MIM with a time constant near 6 ns, and R3 does not touch that. The filter was left as it is, so the model bench was not run for it.
+
+**Start drift with 1.45 kOhm gate resistors.** Gate resistors of w = 1.5 (1.45 kOhm) with the plate divider and an all-MIM fixed capacitance (below) gave 120.2 ppm in the scratch drift run at ss_cold. Not kept.
+
+**Start drift with 1.1 kOhm gate resistors.** At w = 2 (1.09 kOhm) the gates follow the tail with 3.30, 3.03 and 2.32 ns at tt, ss_hot and ff_cold (gate_tau_ns), and with 2.74 ns at tt_passives_low against 4.97 ns before. On the circuit of commit 0221aa4 alone this gave 65.3 ppm at ss_cold and -47.1 ppm at ff_hot_low_vdd in the scratch drift runs. With the other two changes, drift_ppm is 62.6, 16.6, 42.7, 7.3 and 53.1 ppm at ss_cold, ff_hot_low_vdd, sf, fs and tt_passives_high, 2.6 ppm at tt_passives_low, and 19.9, 2.7 and 20.2 ppm at tt, ss_hot and ff_cold (28.4, 53.3 and 28.9 ppm in the CI run of commit c4fb4cf). The resistors load the tank more, so the swing falls by about a tenth (amplitude_min_v 0.560 V against 0.599 V at tt_passives_low, and 0.441, 0.392 and 0.468 V at tt, ss_hot and ff_cold), and fast_to_static falls from 0.91 to 0.86 at tt_passives_low. This was kept. With all three changes the model bench at tt (`signoff sim signoff/nerquad.toml model --corner tt -j 2`, schematic, divider extracted) gives 1.939 MHz and 64.9 degrees, against 1.65 MHz and 67.4 degrees in the CI run of commit c4fb4cf, because the lock point at tt moved to 0.835 V in band 3 from 1.123 V with the first plate divider alone, where the gain is 77.8 in place of 64.0 MHz/V (osc bench at tt). At ss_hot and ff_cold the same bench gives 1.883 MHz and 64.6 degrees, and 2.064 MHz and 65.3 degrees (1.81 MHz and 64.7 degrees, and 1.88 MHz and 65.9 degrees before), with the cold start locked at all three corners. The filter is unchanged, and filter_fit is 0.50, 0.61 and 0.44%.
+
+**Top of band 0 with half the fixed capacitance in MIM.** Half of the fixed gate (w = 154) with 16.4 um MIM squares in its place moved the top of band 0 at ff_hot_low_vdd from 2.4371 to 2.4418 GHz and the bottom of band 7 at ss_cold from 2.3323 to 2.3190 GHz (scratch sweeps, with the plate divider). The span grew by 0.77%, which would leave under 2 MHz at each end once the bands were moved up to meet 2.46 GHz. Not kept.
+
+**Top of band 0 with all the fixed capacitance in MIM.** MIM squares of 22.9 um in place of the whole gate kept the bands at tt and put the top of band 0 at 2.479 GHz at ff_hot_low_vdd, and every osc row at every crossing was met with the other two changes. At ff_cold, whose capacitors are at their low corner, the bottom of band 7 rose to 2.3494 GHz, above the 2.34 GHz of osc_low, and at ss_hot the top of band 0 fell to 2.4661 GHz, because MIM then holds about half of the tank and its corner of about 11% moves every band by about 3%. Not kept.
+
+**Top of band 0 with a quarter of the fixed capacitance in MIM.** The gate is now w = 224 with 11.4 um MIM squares (0.27 pF) on each side. The gate resistors above also widen the span, by about 0.8% between these two ends (scratch sweeps). f_max_ghz is 2.4661 GHz at ff_hot_low_vdd and the bottom of band 7 at ss_cold 2.3323 GHz, both about 6 to 8 MHz inside their limits. At tt, ss_hot and ff_cold osc_low is 2.245, 2.195 and 2.309 GHz and osc_high 2.556, 2.527 and 2.609 GHz. This was kept.
+
+**Tuning slope after these changes (stretch).** slope_spread_pct rose to 61.6% at ss_cold, 43.4% at ff_hot_low_vdd, 35.1% at sf, 36.1% at fs and 43.2% at tt_passives_high, and is 31.3, 30.6 and 34.95% at tt, ss_hot and ff_cold. Both changes of the tank raise it. In scratch sweeps of band 7 at ss_cold the all-MIM fixed capacitance alone gave 59.7% and with the 1.1 kOhm gate resistors 64.3%, against 56.2% before, most likely because a smaller swing on the gates spreads the varactor's C-V edge less over the window. The row stays a stretch miss, now also at sf and fs.
+
 ## Drawn divider
 
 **Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards. Magic's full rules then found no error, and `signoff run signoff/cml_div2.toml` on commit 9a7a039 passed DRC in both the kit's KLayout deck and Magic.
