@@ -65,7 +65,7 @@ if probe > 0
 end
 if probe > 1
   save l.xcoil.l1#branch @c.xvco.cwirep[i] @c.xvco.cwiren[i] @c.xcoil.coxp[i] @c.xcoil.coxn[i]
-  save @c.xvco.xcvp.c1[i] @c.xvco.xcvn.c1[i]
+  save @c.xvco.xcvp.c1[i] @c.xvco.xcvn.c1[i] @c.xvco.xfixmimp.c1[i] @c.xvco.xfixmimn.c1[i]
   save @c.xvco.xu0.xcp.c1[i] @c.xvco.xu0.xcn.c1[i] @c.xvco.xu1a.xcp.c1[i] @c.xvco.xu1a.xcn.c1[i]
   save @c.xvco.xu1b.xcp.c1[i] @c.xvco.xu1b.xcn.c1[i] @c.xvco.xu2a.xcp.c1[i] @c.xvco.xu2a.xcn.c1[i]
   save @c.xvco.xu2b.xcp.c1[i] @c.xvco.xu2b.xcn.c1[i] @c.xvco.xu2c.xcp.c1[i] @c.xvco.xu2c.xcn.c1[i]

@@ -13,8 +13,8 @@ xvarp vctrl gate_p vctrl vctrl sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=10 ad=11.6
 xvarn vctrl gate_n vctrl vctrl sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 xcvp vss gate_p sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xcvn vss gate_n sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-xgatep vss gate_p vss sky130_fd_pr__res_high_po w=1 l=5.5
-xgaten vss gate_n vss sky130_fd_pr__res_high_po w=1 l=5.5
+xgatep vss gate_p vss sky130_fd_pr__res_high_po w=2 l=5.5
+xgaten vss gate_n vss sky130_fd_pr__res_high_po w=2 l=5.5
 cwiregp gate_p vss 10f
 cwiregn gate_n vss 10f
 cwirec vctrl vss 50f

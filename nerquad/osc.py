@@ -546,15 +546,18 @@ def _tank(corner, folder, table, freq, vcm, start, stop):
              "total": float(-np.imag(coil / differential) / omega),
              "varactor": capacitance(["@c.xvco.xcvp.c1[i]"], ["@c.xvco.xcvn.c1[i]"]),
              "bank": capacitance(bank_p, bank_n),
+             "fixed_mim": capacitance(["@c.xvco.xfixmimp.c1[i]"], ["@c.xvco.xfixmimn.c1[i]"]),
              "load": capacitance(["@c.xvco.cwirep[i]", "@c.xcoil.coxp[i]"], ["@c.xvco.cwiren[i]", "@c.xcoil.coxn[i]"])
              + _divider_capacitance(corner, folder, vcm)}
-    parts["devices"] = parts["total"] - parts["varactor"] - parts["bank"] - parts["load"]
+    parts["devices"] = parts["total"] - parts["varactor"] - parts["bank"] - parts["fixed_mim"] - parts["load"]
 
-    mims = [("osc_p", "xvco.gate_p", "@c.xvco.xcvp.c1[i]"), ("osc_n", "xvco.gate_n", "@c.xvco.xcvn.c1[i]")]
+    mims = [("osc_p", "xvco.gate_p", "@c.xvco.xcvp.c1[i]"), ("osc_n", "xvco.gate_n", "@c.xvco.xcvn.c1[i]"),
+            ("osc_p", None, "@c.xvco.xfixmimp.c1[i]"), ("osc_n", None, "@c.xvco.xfixmimn.c1[i]")]
     for unit in BANK_UNITS:
         mims.append(("osc_p", f"xvco.{unit}.plate_p", f"@c.xvco.{unit}.xcp.c1[i]"))
         mims.append(("osc_n", f"xvco.{unit}.plate_n", f"@c.xvco.{unit}.xcn.c1[i]"))
-    mim = sum(measure.stored_energy(tone(top) - tone(bottom), tone(current), freq) for top, bottom, current in mims)
+    mim = sum(measure.stored_energy(tone(top) - (tone(bottom) if bottom else 0.0), tone(current), freq)
+              for top, bottom, current in mims)
     parts["mim_pct"] = 100 * mim / (parts["total"] * abs(differential) ** 2)
     return parts
 
@@ -633,6 +636,7 @@ def main(bench):
     emit("tank_total_ff", tank["total"] * 1e15)
     emit("tank_varactor_ff", tank["varactor"] * 1e15)
     emit("tank_bank_ff", tank["bank"] * 1e15)
+    emit("tank_fixed_mim_ff", tank["fixed_mim"] * 1e15)
     emit("tank_devices_ff", tank["devices"] * 1e15)
     emit("tank_load_ff", tank["load"] * 1e15)
     emit("tank_mim_pct", tank["mim_pct"])
