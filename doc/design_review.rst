@@ -185,7 +185,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - C1
      - Band 2 at tt, 1.8 V and vctrl 0.9 V runs 2.5249 GHz at -40 C and 2.3658 GHz at 85 C, 525 ppm/C, while the window tunes 62 MHz, so a part calibrated at one temperature end loses lock at the other. The tail reference, the nfet fixed capacitors and the pfet pair's own capacitance carry most of the drift.
      - serious (stretch row drift)
-     - Not built. MIM fixed capacitors and a tail reference that falls with temperature are the proposed fix, later work once the specification is built.
+     - Open. Split by part at tt, the tank gains 136 fF from -40 to 85 C, two fifths of the shift through the rising tail current and the rest from the pfet pair and the nfet gate capacitors at fixed current. Three attempts are recorded in the design failures (a falling oscillator reference, MIM fixed capacitors, a wider varactor); the third met the row at tt (+15.5 mV, model bench) but took the start drift at ss_hot to 181 ppm, so none is on main. A quarter of the fixed capacitance is now MIM for the crossing at ff, 85 C and 1.71 V, which took about 24 MHz off the shortfall at tt in the model bench on that change.
      - model bench, stretch row drift at every corner, listed in signoff/pending (drift)
    * - C2
      - The loop run stopped at 500 ns with the error still 35 to 37 ps from its final value on the R1-C1 tail, so the lock figures (43.8, 40.1 and 46.9 ps) read the tail, and the 10% settling rule about the mean of the last 20 cycles passed a creeping error.
