@@ -29,7 +29,10 @@ RECOVERY = 5
 KICK_CHARGE = 10e-15
 KICK_EDGE = 2e-12
 KICK_WIDTH = 6e-12
-SETTLE = 9e-9
+# The kicks start after the oscillator's start has settled, the off bank plates' divider included (about
+# 10 ns), because the first kick's crossings then lie on a steady frequency
+KICK_START = 20e-9
+PERIOD_WINDOW = (12e-9, 20e-9)
 PUSH_WINDOW = (4e-9, 9e-9)
 PUSH_SHARE = 0.05
 BIAS_CURRENT = 20e-6
@@ -374,16 +377,16 @@ def oscillator_runs(corner, folder, band, v_lock, f_osc, loads):
     step = 1 / (STEPS_PER_CYCLE * f_osc)
     fixed = {"band": band, "vlock": v_lock, "max_step": step,
              **{name: loads[name] for name in ("bias_vco", "bias_div", "park", "buffer_c")}}
-    _run(corner, "noise_osc", folder, {**fixed, "kick_current": 0, "kick_stop": SETTLE, "push_current": 0})
+    _run(corner, "noise_osc", folder, {**fixed, "kick_current": 0, "kick_stop": KICK_START, "push_current": 0})
     nominal = spice.read_table(folder / "noise_kicks.txt")
     frequency, current = _window_figures(nominal, PUSH_WINDOW)
-    period = 1 / frequency
+    period = 1 / _window_figures(nominal, PERIOD_WINDOW)[0]
 
     # Kick through the cycle, then start again with more bias current
     kick_period = (KICK_SPACING + KICK_STRIDE / KICKS) * period
     params = {**fixed, "kick_current": KICK_CHARGE / (KICK_WIDTH + KICK_EDGE),
-              "kick_start": SETTLE, "kick_edge": KICK_EDGE, "kick_width": KICK_WIDTH,
-              "kick_period": kick_period, "kick_stop": SETTLE + KICKS * kick_period,
+              "kick_start": KICK_START, "kick_edge": KICK_EDGE, "kick_width": KICK_WIDTH,
+              "kick_period": kick_period, "kick_stop": KICK_START + KICKS * kick_period,
               "push_current": PUSH_SHARE * BIAS_CURRENT, "push_stop": PUSH_WINDOW[1]}
     _run(corner, "noise_osc", folder, params)
     kicked = spice.read_table(folder / "noise_kicks.txt")
@@ -392,7 +395,7 @@ def oscillator_runs(corner, folder, band, v_lock, f_osc, loads):
     # Sensitivity at each kick, then its Fourier series
     time = kicked["time"]
     differential = kicked["v(osc_p)"] - kicked["v(osc_n)"]
-    centres = SETTLE + np.arange(KICKS) * kick_period + KICK_EDGE + 0.5 * KICK_WIDTH
+    centres = KICK_START + np.arange(KICKS) * kick_period + KICK_EDGE + 0.5 * KICK_WIDTH
     phases, sensitivities = kick_response(time, differential, centres, KICK_CHARGE, lead=KICK_EDGE + 0.5 * KICK_WIDTH)
     gap = np.max(np.diff(np.sort(np.append(phases, phases.min() + 2 * np.pi))))
     if gap > 3 * 2 * np.pi / KICKS:
@@ -412,7 +415,7 @@ def oscillator_runs(corner, folder, band, v_lock, f_osc, loads):
 
     # Tank voltages over the last cycle before the first kick
     edges = measure.edge_times(time, differential, 0.0, "rise")
-    before = edges[edges < SETTLE]
+    before = edges[edges < KICK_START]
     if before.size < 2:
         raise NoiseError("no whole oscillator cycle before the first kick")
     points = before[-2] + (before[-1] - before[-2]) * np.arange(BIAS_POINTS) / BIAS_POINTS
