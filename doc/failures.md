@@ -271,6 +271,8 @@ The stock flow itself needed no fix. Its first run on sky130hd left 0 violations
 
 **Noise tests that could not fail.** pytest.approx keeps a 1e-12 absolute tolerance when only rel= is given, so every density and every jitter in seconds compared equal, and twelve mutants of noise.py passed every test. Every physical quantity is now compared with abs=0 or as a ratio, and a test of the jitter assembly checks white sources through a first-order loop against their closed-form shares. The stricter tests showed that an edge's slow noise read up to 1.7% high, because the white part was taken off after the spectrum was resampled, and that is fixed.
 
+**First kick on a settling start.** With the oscillator of commit 2116491, whose off bank plates follow the tail through a divider that settles about 10 ns after the start, the impulse-sensitivity run at ff_cold fitted its three harmonics within 7.2% of the peak, and within 11.6% under the R1 fault, where the lock point moved by 64 uV. The bench stopped at its 10% bound, so the fault's model bench printed no phase margin at ff_cold and signoff counted no catch (faults stage of the CI run of commit 4939ba2). The whole excess came from the first kick, at 9 ns, whose crossings before it still lay on the settling frequency. The kicks now start at 20 ns, with their spacing taken from the period over the 8 ns before them, and the same fault case fitted within 0.5% (`signoff sim signoff/nerquad.toml model --corner ff_cold` on a copy with tests/faults/r1_small.patch applied, commit c26d4ac, schematic).
+
 ## Benches and CI
 
 **Divider bench voided by its own fault.** With the slave latch clocked on the master's phase (tests/faults/slave_phase.patch), the divider oscillates by itself near 2.6 GHz with 0.16 V of swing, and clk_i gives six rises where the bench measures twelve. The bench quit on the missing pin edge, which voids the run, so quadrature_corners gave no value, and signoff does not count a void run as a catch. The bench now counts the pin rises first and leaves quad_error_out_ps unprinted when they fall short, so the core's error fails the row: 173 ps at tt, 168 ps at ss_hot and 207 ps at ff_cold (schematic, `signoff sim signoff/nerquad.toml divider --samples 0` on a patched copy at each corner).
