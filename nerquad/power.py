@@ -12,9 +12,9 @@ NAMES = {"rx": "ref_rx", "pfd": "pfd", "cp": "charge_pump", "lf": "loop_filter",
          "bufi": "out_buffer_i", "bufq": "out_buffer_q", "tspc1": "tspc_div2_1", "tspc2": "tspc_div2_2",
          "div3": "div3", "tspcq": "tspc_div2_q", "bias": "bias"}
 
-# Lock band and vctrl that the model bench printed in the CI run of commit 6c03a45, on the schematic divider.
+# Lock band and vctrl that the model bench printed in the CI run of commit 4939ba2, with the divider extracted.
 # The run measures the deck's own oscillator there and moves its start to 2.4 GHz.
-LOCK_POINTS = {"tt": (3, 1.002), "ss_hot": (2, 0.667), "ff_cold": (4, 0.958)}
+LOCK_POINTS = {"tt": (3, 0.835), "ss_hot": (2, 0.769), "ff_cold": (5, 0.967)}
 
 RELEASE = 3e-9
 PRERUN_SOURCE = 2e-9

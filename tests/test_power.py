@@ -32,7 +32,7 @@ def test_block_power_takes_each_ammeter_as_a_load():
 
 def test_lock_point_comes_from_the_arguments_or_the_stored_run():
     corner = types.SimpleNamespace(name="ss_hot")
-    assert power.lock_point(corner) == (2, 0.667, "the CI run's model bench")
+    assert power.lock_point(corner) == (*power.LOCK_POINTS["ss_hot"], "the CI run's model bench")
     assert power.lock_point(corner, 5, 0.8) == (5, 0.8, "arguments")
     with pytest.raises(SimulationError):
         power.lock_point(types.SimpleNamespace(name="sf"))
