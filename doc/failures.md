@@ -295,7 +295,7 @@ The stock flow itself needed no fix. Its first run on sky130hd left 0 violations
 
 **Settling run stopped on the overshoot's bottom.** The settle deck stopped once its phase deviation held within 2% of the step for 20 cycles. With the extracted divider at ff_cold the error reached the flat bottom of its overshoot, -47 to -51 ps, and the run stopped there at 470 ns and printed 51.1 ps against the row's 50 (CI run of commit aa4eb1a). The CI run of commit 6c03a45 had stopped at 870 ns at ff_cold with the error still creeping from -26 to -14 ps over its last 20 cycles, so its 22.8 ps was read on the tail too. The deck now runs its whole 2 us, four of the slowest tail's time constants at ss_hot after the overshoot, and the bench still fails if the error moves by more than 2% of the step inside the last 20 cycles.
 
-**CI budget against the cost of the rows.** A further look at the match bench found two cuts and confirmed the earlier limits. On the edge deck of sample 1 at tt (lo point, run at -3.98 ps), the zero of the cycle's charge lay 0.02 ps from the 8 ps result with a 4 ps step, 0.88 ps away with 12 ps and 0.34 ps with 16 ps, and Gear integration moved it by 1.1 to 3.6 ps at 12 to 24 ps, so the step stays (scratch copies of that deck from the CI run of commit de8e8b4, schematic). Ending the window early and fitting the idle current's tail with a constant and one exponential over the 2.5 ns before the cut missed the whole window's charge by up to 0.59 fC with the cut 6 ns after the cycle's start and 1.12 fC at 5 ns (54 saved runs over the three corners of the same CI run), because the counter's edges every 1.67 ns move the idle current, so the window stays 10 ns. The held-off oscillator under vctrl took about a quarter of the deck's load time, and a copy of its control input now stands in for it (commit e8d579b). The worst point is now searched one run at a time, so a point that the settled worst bounds needs no second run (commit 5a87a7f). Both gave the same worst of samples 1 and 2 at each corner to 0.04 ps, in 28 runs against 32 (`signoff sim signoff/nerquad.toml match --corner tt,ss_hot,ff_cold --samples 2 -j 2`, against the same samples of that CI run). In the CI run of commit 4939ba2 (2300 s, 232.2 CPU minutes, SIGNOFF FAIL on the R1 fault's noise run, see First kick on a settling start) the match bench took 74.9 CPU minutes against 90.8, the loop bench 59.3, settle 21.7, osc 17.3, the R1 fault's model runs 14.4, the model bench 13.7, cycles 10.7 and pump 9.9. What remains is set by the rows. Ninety samples of about four and a half 14.1 ns runs at the 8 ps step, the loop's three runs to the 2% rule with the 60 pF C1's tail, and the model bench again under the R1 fault together take about 150 CPU minutes, and the other benches, pytest and the builds about 80. 200 CPU minutes are therefore out of reach while static_phase_mismatch runs 30 samples at every corner and the loop settles to 2%, and ci_budget stays listed with its best figure.
+**CI budget against the cost of the rows.** A further look at the match bench found two cuts and confirmed the earlier limits. On the edge deck of sample 1 at tt (lo point, run at -3.98 ps), the zero of the cycle's charge lay 0.02 ps from the 8 ps result with a 4 ps step, 0.88 ps away with 12 ps and 0.34 ps with 16 ps, and Gear integration moved it by 1.1 to 3.6 ps at 12 to 24 ps, so the step stays (scratch copies of that deck from the CI run of commit de8e8b4, schematic). Ending the window early and fitting the idle current's tail with a constant and one exponential over the 2.5 ns before the cut missed the whole window's charge by up to 0.59 fC with the cut 6 ns after the cycle's start and 1.12 fC at 5 ns (54 saved runs over the three corners of the same CI run), because the counter's edges every 1.67 ns move the idle current, so the window stays 10 ns. The held-off oscillator under vctrl took about a quarter of the deck's load time, and a copy of its control input now stands in for it (commit e8d579b). The worst point is now searched one run at a time, so a point that the settled worst bounds needs no second run (commit 5a87a7f). Both gave the same worst of samples 1 and 2 at each corner to 0.04 ps, in 28 runs against 32 (`signoff sim signoff/nerquad.toml match --corner tt,ss_hot,ff_cold --samples 2 -j 2`, against the same samples of that CI run). In the CI run of commit 4939ba2 (2300 s, 232.2 CPU minutes, SIGNOFF FAIL on the R1 fault's noise run, see First kick on a settling start) the match bench took 74.9 CPU minutes against 90.8, the loop bench 59.3, settle 21.7, osc 17.3, the R1 fault's model runs 14.4, the model bench 13.7, cycles 10.7 and pump 9.9. What remains is set by the rows. Ninety samples of about four and a half 14.1 ns runs at the 8 ps step, the loop's three runs to the 2% rule with the 60 pF C1's tail, and the model bench again under the R1 fault together take about 150 CPU minutes, and the other benches, pytest and the builds about 85. 200 CPU minutes are therefore out of reach while static_phase_mismatch runs 30 samples at every corner and the loop settles to 2%, and ci_budget stays listed with its best figure.
 
 ## Crossings
 
