@@ -325,6 +325,18 @@ The entries below are the attempts on the first three of these misses, made on c
 
 **Tuning slope after these changes (stretch).** slope_spread_pct rose to 61.6% at ss_cold, 43.4% at ff_hot_low_vdd, 35.1% at sf, 36.1% at fs and 43.2% at tt_passives_high, and is 31.3, 30.6 and 34.95% at tt, ss_hot and ff_cold. Both changes of the tank raise it. In scratch sweeps of band 7 at ss_cold the all-MIM fixed capacitance alone gave 59.7% and with the 1.1 kOhm gate resistors 64.3%, against 56.2% before, most likely because a smaller swing on the gates spreads the varactor's C-V edge less over the window. The row stays a stretch miss, now also at sf and fs.
 
+The entries below are the attempts on the tuning slope, made on commit 3682e61, whose oscillator is that of commit 4939ba2. Its CI run gives slope_spread_pct 31.4, 30.6 and 35.1% at tt, ss_hot and ff_cold, so ff_cold now lies just over the limit as well, and kvco_mhz_per_v 77.8, 81.2 and 77.1 MHz/V. Scratch sweeps are the osc bench's own sweep of each band on a copy of spice/vco.spice, schematic. Full figures come from the osc bench at ss_cold in the crossing configuration (`python3 -m nerquad.crossings -j 1 --corner ss_cold --bench osc`, or `signoff sim` of the configuration it writes) and from `signoff sim signoff/nerquad.toml osc` at tt, ss_hot and ff_cold, on commit 3682e61 with each change.
+
+**Where the varactor's edge sits.** Scratch sweeps of the unchanged oscillator put the steepest part of every band near 1.1 V at ss_cold, near 0.72 V at ff_hot_low_vdd and at the centre of the window at tt, ss_hot and ff_cold. The tail, and with it the gates, sits at 1.29 to 1.30 V at ss_cold, 1.22 to 1.23 V at ff_hot_low_vdd, and 1.26, 1.29 and 1.22 V at tt, ss_hot and ff_cold. ss_cold and ss_hot share the tail voltage and the supply, yet their edges lie 0.25 V apart, so the edge mostly follows the varactor's own threshold, which rises at the slow corner and in the cold, and not the tail. At tt, ss_hot and ff_cold the edge is centred and the spread comes from its width alone, with the slope at 1.3 times the band's mean in the middle and at 0.55 of it at the window's ends.
+
+**Varactor gates on a supply divider.** The gate resistors were returned to a divider of the vco supply at 0.62 of vdd (res_high_po w = 0.35, l = 18.5 and 30.9, 51 kOhm and 35 uA, switched off by en at its bottom), which puts the gates 0.2 V below the tail at ss_cold. The osc bench reads the gates' offset from the tail as a shift of vctrl, so these runs took that offset from the divider node instead (a scratch change of nerquad/osc.py and benches/osc.sp, not kept). Scratch sweeps at ss_cold gave 27.0, 38.9 and 52.7% at 0.62, 0.66 and 0.70 of vdd. At 0.62 the osc bench gave 27.0% at ss_cold, but 41.9% at tt and 53.3% at ss_hot, and scratch sweeps gave 30.8% at ff_cold. A fraction of vdd is the same at ss_cold and ss_hot, so it moves both edges down by the same amount and cannot follow a threshold that differs between them. The other rows failed as well. The divider's 12 kOhm behind the gates sets gate_tau_ns to 28.1, 18.2 and 73.6 ns at ss_cold, tt and ss_hot, and drift_ppm rose to 303, 766 and 618 ppm. pushing_mhz_per_v was 54.6, 70.1 and 71.6 MHz/V at ss_cold, tt and ss_hot, and 70 MHz/V at ff_cold from the bench's two supply runs, because the gates now follow vdd. overlap_min_pct fell to 19.6% at ss_hot. At ff_cold the bench stopped at the control step, whose response was no longer a single pole. kvco_mhz_per_v was 87.2, 74.4 and 77.6 MHz/V at ss_cold, tt and ss_hot. Not kept.
+
+**Two varactor pairs at the tail and at 0.70 of it.** The varactor was split into two pairs of w = 40 (nf = 5), each with its own 24 um MIM coupling square (1.15 pF) and 2.2 kOhm gate resistors (w = 1, l = 5.5), which keeps the coupling ratio and the resistors' load on the tank. One pair is biased from the tail as before and the other from a divider on the tail at 0.70 (w = 1, l = 15.7 and 36.5, 18 kOhm and 70 uA), so that its edge lies about 0.38 V lower in vctrl. The osc bench at ss_cold gave 21.7% (35.1% with the divider at 0.80, scratch sweeps), with kvco 78.9 MHz/V. At tt and ff_cold the bench stopped on a tuning curve that was not monotonic, and scratch sweeps show why: the lower pair reaches inversion at the top of the window, where its capacitance rises again, and the slope of the top segment falls to -0.1 of the mean at ff_cold and -0.3 at ff_hot_low_vdd. At ss_hot the spread was 59.4% and overlap_min_pct 11.6%, under its 20% limit. The lower pair follows the tail through the divider's 3.8 kOhm, so gate_tau_ns rose to 7.5 and 10.5 ns, and drift_ppm to 319 ppm at ss_cold and 127 ppm at ss_hot. Not kept.
+
+**Shorter and longer varactor channels.** The varactor's area was kept at 28 um² a side while its length changed. Scratch sweeps at ss_cold gave 82.3% at l = 0.5 (w = 56) and 78.3% at l = 1 (w = 28), because the longer channels sharpen the C-V edge, which is what the comment on l = 0.35 in spice/vco.spice says. Shorter channels move the edge down instead: 25.5% at l = 0.25 (w = 112, nf = 14) and 40.2% at l = 0.15 (w = 186), where the edge has passed the bottom of the window. At l = 0.25 the osc bench gave 25.5% at ss_cold with drift_ppm 53.1 and kvco 80.5 MHz/V, but 46.6, 45.7 and 46.2% at tt, ss_hot and ff_cold, because the edge moves down by about the same amount at every corner. overlap_min_pct fell to 25.6% at tt and to 11.3% at ss_hot, under its limit. kvco fell to 65.8, 69.2 and 60.7 MHz/V at tt, ss_hot and ff_cold. drift_ppm, pushing and oxide stayed within their limits. Not kept.
+
+**What the slope needs.** Each of the three changes meets 35% at ss_cold only by moving the edge down at every corner, so it misses at the corners that were centred. The gates would have to sit about 0.2 V lower at ss_cold and about 0.15 V higher at ff_hot_low_vdd than at tt, ss_hot and ff_cold, which means a bias that follows a pfet_01v8 threshold at a constant current and is referred to vss, so that it adds no pushing. A second pair at a fixed offset cannot do it either, because any pair biased well below the tail reaches inversion at the top of the window at the fast corners. Such a bias would still leave ff_cold at about 35%, where the edge is centred but narrower than the window. The row stays a stretch miss.
+
 ## Drawn divider
 
 **Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards. Magic's full rules then found no error, and `signoff run signoff/cml_div2.toml` on commit 9a7a039 passed DRC in both the kit's KLayout deck and Magic.
