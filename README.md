@@ -14,43 +14,43 @@ ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─►
 
 ## Results
 
-Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit de8e8b4 with an empty HOME, 2026-12-22 (every row's figures the same as in the run of commit c4fb4cf), which runs `signoff run` on `signoff/cml_div2.toml` and `signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. cml_div2 is drawn, and every bench that holds it simulates its extraction with wiring capacitance, marked divider extracted. Figures marked model come from the loop model fitted at the same corner to the model bench's own runs, and the flow rows from the routed logic. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF PASS` for the divider and for the whole IP, with every row of the specification met at every corner, every planted fault caught, and the stretch misses and the CI budget listed in `signoff/pending`.
+Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit c26d4ac with an empty HOME, 2026-12-23 (every row's figures but the jitter, which moved by at most 0.0005 ps, the same as in the run of commit 4939ba2), which runs `signoff run` on `signoff/cml_div2.toml` and `signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. cml_div2 is drawn, and every bench that holds it simulates its extraction with wiring capacitance, marked divider extracted. Figures marked model come from the loop model fitted at the same corner to the model bench's own runs, and the flow rows from the routed logic. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF PASS` for the divider and for the whole IP, with every row of the specification met at every corner, every planted fault caught, and the stretch misses and the CI budget listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
-| lock and lock_tt, phase error over the 20 settled cycles | ≤ 50 ps | 0.97 | 1.38 | 2.69 | schematic, whole loop, divider extracted |
-| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 9.0 | 6.5 | 18.4 | schematic, whole loop, divider extracted |
-| loop_overshoot, past zero after a 300 ps step (project row) | ≤ 28 % | 13.7 | 11.1 | 15.1 | schematic, whole loop, divider extracted |
-| loop_settle, within 10% of the step about the fitted final value (project row) | ≤ 1000 ns | 600 | 440 | 510 | schematic, whole loop, divider extracted |
-| agreement, model against transistors after the step | ≤ 20 % | 5.0 | 3.5 | 6.0 | schematic and model, divider extracted |
-| power of the analog blocks in lock | ≤ 36 mW | 13.6 |  |  | schematic, whole loop, divider extracted |
-| bandwidth at the lock point | 1 to 3 MHz | 1.65 | 1.81 | 1.88 | model, divider extracted |
-| phase_margin at the lock point | ≥ 50° | 67.4 | 64.7 | 65.9 | model, divider extracted |
-| filter_fit, within a decade of crossover (project row) | ≤ 5 % | 0.35 | 0.94 | 0.51 | model against schematic .ac, divider extracted |
-| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.399 | 0.508 | 0.351 | model from schematic noise, divider extracted |
+| lock and lock_tt, phase error over the 20 settled cycles | ≤ 50 ps | 0.83 | 1.23 | 2.43 | schematic, whole loop, divider extracted |
+| lock_freq and lock_tt_freq, frequency error over the same cycles | ≤ 100 ppm | 7.9 | 5.5 | 16.0 | schematic, whole loop, divider extracted |
+| loop_overshoot, past zero after a 300 ps step (project row) | ≤ 28 % | 12.8 | 11.5 | 14.4 | schematic, whole loop, divider extracted |
+| loop_settle, within 10% of the step about the fitted final value (project row) | ≤ 1000 ns | 470 | 430 | 460 | schematic, whole loop, divider extracted |
+| agreement, model against transistors after the step | ≤ 20 % | 3.4 | 3.8 | 4.3 | schematic and model, divider extracted |
+| power of the analog blocks in lock | ≤ 36 mW | 15.6 |  |  | schematic, whole loop, divider extracted |
+| bandwidth at the lock point | 1 to 3 MHz | 1.94 | 1.88 | 2.06 | model, divider extracted |
+| phase_margin at the lock point | ≥ 50° | 64.9 | 64.6 | 65.3 | model, divider extracted |
+| filter_fit, within a decade of crossover (project row) | ≤ 5 % | 0.50 | 0.61 | 0.44 | model against schematic .ac, divider extracted |
+| jitter, random-jitter estimate, 10 kHz to 100 MHz | ≤ 1.5 ps (stretch 1.2) | 0.381 | 0.502 | 0.322 | model from schematic noise, divider extracted |
 | cold_start, band search through the logic ends in lock | 1 | 1 | 1 | 1 | logic on the model, divider extracted |
-| cold_lock_stretch, cold start to lock (stretch) | ≤ 20 us | 17.0 | 17.1 | 17.0 | logic on the model, divider extracted |
+| cold_lock_stretch, cold start to lock (stretch) | ≤ 20 us | 16.9 | 17.1 | 17.2 | logic on the model, divider extracted |
 | drift, window left after calibrating at one temperature end (stretch) | ≥ 0 mV | −1000 | −910 | −1090 | model, missed, divider extracted |
-| settle, phase error after settling | ≤ 50 ps | 5.4 | 2.4 | 0.5 | schematic receiver, PFD, pump and filter; behavioural oscillator and dividers |
-| settle_freq | ≤ 100 ppm | 15.6 | 1.7 | 2.3 | as settle |
+| settle, phase error after settling | ≤ 50 ps | 2.8 | 2.4 | 0.6 | schematic receiver, PFD, pump and filter; behavioural oscillator and dividers |
+| settle_freq | ≤ 100 ppm | 0.0 | 0.3 | 0.7 | as settle |
 | cycles_count, clk_i cycles in one fb cycle, ten cycles from lock | 24 | 24 | 24 | 24 | schematic, whole loop, divider extracted |
 | cycles_sign, pump corrects the way the error asks | 1 | 1 | 1 | 1 | schematic, whole loop, divider extracted |
-| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.228 | 2.193 | 2.277 | schematic, divider extracted |
-| osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.530 | 2.526 | 2.560 | schematic, divider extracted |
-| osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 39.1 | 27.8 | 48.7 | schematic, divider extracted |
-| osc_slope, tuning slope spread (stretch) | ≤ 35 % | 27.8 | 27.0 | 31.4 | schematic, divider extracted |
-| osc_drift, start drift at fixed vctrl, 20 ns to 1 us (project row) | ≤ 100 ppm | 28.4 | 53.3 | 28.9 | schematic, divider extracted |
-| osc_pushing, ±2.5% supply at the band centre (project row) | ≤ 60 MHz/V | 28.8 | 32.7 | 28.8 | schematic, divider extracted |
-| osc_oxide, largest gate-to-channel voltage (project row) | ≤ 1.89 V | 1.75 | 1.75 | 1.71 | schematic, divider extracted |
-| spur, reference spur | ≤ −40 dBc | −81.3 | −79.2 | −80.1 | schematic, divider extracted |
-| static_phase, worst of three vctrl points, receiver and counter edges | ≤ 20 ps | 5.86 | 8.02 | 4.46 | schematic, divider extracted |
-| static_phase_mismatch, worst of 30 mismatch samples (project row) | ≤ 20 ps | 13.45 | 18.38 | 10.63 | schematic |
+| osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.245 | 2.195 | 2.309 | schematic, divider extracted |
+| osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.556 | 2.527 | 2.609 | schematic, divider extracted |
+| osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 41.4 | 30.2 | 51.1 | schematic, divider extracted |
+| osc_slope, tuning slope spread (stretch) | ≤ 35 % | 31.37 | 30.61 | 35.10 | schematic, missed at ff_cold, divider extracted |
+| osc_drift, start drift at fixed vctrl, 20 ns to 1 us (project row) | ≤ 100 ppm | 21.3 | 3.4 | 18.5 | schematic, divider extracted |
+| osc_pushing, ±2.5% supply at the band centre (project row) | ≤ 60 MHz/V | 26.2 | 29.0 | 24.2 | schematic, divider extracted |
+| osc_oxide, largest gate-to-channel voltage (project row) | ≤ 1.89 V | 1.32 | 1.33 | 1.29 | schematic, divider extracted |
+| spur, reference spur | ≤ −40 dBc | −79.5 | −78.9 | −79.1 | schematic, divider extracted |
+| static_phase, worst of three vctrl points, receiver and counter edges | ≤ 20 ps | 5.87 | 8.02 | 4.46 | schematic, divider extracted |
+| static_phase_mismatch, worst of 30 mismatch samples (project row) | ≤ 20 ps | 13.49 | 18.38 | 10.64 | schematic |
 | lock_window, wrong up_late or dn_late flags (project row) | 0 | 0 | 0 | 0 | schematic, divider extracted |
-| quadrature, worst of 30 mismatch samples | ≤ 4 ps | 2.03 |  |  | schematic, divider extracted |
-| quadrature_corners | ≤ 4 ps | 0.366 | 0.363 | 0.355 | schematic, divider extracted |
-| quadrature_pins, worst of 30 mismatch samples (stretch) | ≤ 4 ps | 5.48 |  |  | schematic, missed, divider extracted |
-| duty, 30 mismatch samples | 45 to 55 % | 50.3 to 51.4 |  |  | schematic, divider extracted |
-| duty_corners | 45 to 55 % | 50.8 | 51.3 | 50.1 | schematic, divider extracted |
+| quadrature, worst of 30 mismatch samples | ≤ 4 ps | 1.89 |  |  | schematic, divider extracted |
+| quadrature_corners | ≤ 4 ps | 0.352 | 0.352 | 0.347 | schematic, divider extracted |
+| quadrature_pins, worst of 30 mismatch samples (stretch) | ≤ 4 ps | 3.48 |  |  | schematic, divider extracted |
+| duty, 30 mismatch samples | 45 to 55 % | 51.0 to 51.5 |  |  | schematic, divider extracted |
+| duty_corners | 45 to 55 % | 51.2 | 51.2 | 51.3 | schematic, divider extracted |
 | divide_chain, clk_i cycles per fb cycle (project row) | 12 | 12 | 12 | 12 | schematic |
 | ref_ok_delay (project row) | ≤ 100 ns | 38.0 | 49.6 | 29.4 | schematic |
 | ref_ok_steady, ref_ok glitches (project row) | 0 | 0 | 0 | 0 | schematic |
@@ -64,7 +64,7 @@ Every figure in this section comes from one CI run on this machine: `.ci/run` on
 | logic_bench, failures and unknown outputs of the cocotb cases | 0 | 0 |  |  | RTL in Icarus on the model |
 | logic_reset, unknown outputs after reset from unknown inputs | 0 | 0 |  |  | RTL in Icarus |
 
-The goal ip_power_mw, the analog power and the logic's, is 14.2 mW against 36. Stretch rows are printed and gate nothing, and their misses stand in `signoff/pending` with the crossing misses below. The planted faults (R1 ten times too small, the slave latch on the master's phase in the schematic and the layout, a band search that steps the wrong way, and the Q output route drawn three times as long as I) were each caught by the row they aim at in the same run.
+The goal ip_power_mw, the analog power and the logic's, is 16.3 mW against 36. Stretch rows are printed and gate nothing, and their misses stand in `signoff/pending` with the crossing misses below. The planted faults (R1 ten times too small, the slave latch on the master's phase in the schematic and the layout, a band search that steps the wrong way, and the Q output route drawn three times as long as I) were each caught by the row they aim at in the same run.
 
 ### Loop
 
@@ -72,17 +72,17 @@ The filter is R1 of four res_high_po units, C1 of 30 MIM units (60 pF), C2 and C
 
 The band search settles in band 3 at 1.121 V at tt, band 2 at 0.776 V at ss_hot and band 4 at 1.074 V at ff_cold, with vpark at 1.189, 1.129 and 1.249 V, the top of the range in which a lock point can lie (0.67 to 1.19 V at tt). The pump gives 486, 395 and 606 µA in its short pulses into tuning slopes of 65.6, 78.3 and 70.5 MHz/V at those lock points (model bench). The model takes the pump's currents from pulses with vpump held, the capacitance that each branch adds to vpump while it conducts from pulses into the real filter, and the delay by which the detector acts on the receiver's reference edge against the counter's feedback edge from runs with the real blocks.
 
-The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency from clk_i. The deck runs 89, 157 and 164 ppm slow of the model bench's curve at tt, ss_hot and ff_cold, because it starts the oscillator with cal low, so the run starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model takes the same offset. The reference is placed 300 ps from the first feedback edge. The run then goes on until the error has settled by the 2% rule: F + A·exp(−t/τ) is fitted to the last 40 cycles with τ the model's slowest closed-loop pole (358, 527 and 238 ns), and the run stops when the tail term is below 1% of the step, the fit matches its 40 cycles within 1% of the step and the last 20 cycles lie within 2% of the step from F. The lock figures are taken over those 20 cycles. Each run's cap is the model's own settling time at that corner plus 25 cycles.
+The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency from clk_i. The deck runs 138, 131 and 140 ppm slow of the model bench's curve at tt, ss_hot and ff_cold, because it starts the oscillator with cal low, so the run starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model takes the same offset. The reference is placed 300 ps from the first feedback edge. The run then goes on until the error has settled by the 2% rule: F + A·exp(−t/τ) is fitted to the last 40 cycles with τ the model's slowest closed-loop pole (387, 532 and 259 ns), and the run stops when the tail term is below 1% of the step, the fit matches its 40 cycles within 1% of the step and the last 20 cycles lie within 2% of the step from F. The lock figures are taken over those 20 cycles. Each run's cap is the model's own settling time at that corner plus 25 cycles.
 
 | Loop run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| length of the run on the deck, ns (its cap) | 1497 (1607) | 1697 (1847) | 1139 (1269) |
-| overshoot past zero, transistors and model, % of the step | 13.7, 16.8 | 11.1, 11.4 | 15.1, 19.6 |
-| within 10% of the step about F, transistors and model, ns | 600, 700 | 440, 570 | 510, 600 |
-| within 2% of the step about F, transistors and model, ns | 1210, 1230 | 1310, 1390 | 910, 960 |
-| settled error F, transistors and model, ps | −4.0, +3.4 | −4.4, −3.6 | −3.1, +5.1 |
+| length of the run on the deck, ns (its cap) | 1418 (1508) | 1679 (1829) | 1108 (1218) |
+| overshoot past zero, transistors and model, % of the step | 12.8, 14.8 | 11.5, 11.1 | 14.4, 17.4 |
+| within 10% of the step about F, transistors and model, ns | 470, 550 | 430, 540 | 460, 520 |
+| within 2% of the step about F, transistors and model, ns | 1100, 1150 | 1260, 1370 | 880, 930 |
+| settled error F, transistors and model, ps | −3.8, +0.3 | −4.1, −3.7 | −3.2, +2.6 |
 
-The loop does not ring: the error overshoots once and then decays on the tail of the R1-C1 zero. The transistors overshoot a little less than the model and settle a little sooner, and their records stay within 5.0, 3.5 and 6.0% of the step of the model's (agreement row). The settled errors of the two lie within 8 ps of each other, inside the static phase rows' figures. The Loop notes in `doc/failures.md` give the runs behind the pulsed pump, the skew and the conducting branches. Each step plot marks the 20 cycles of the lock figures, the stop and the cap.
+The loop does not ring: the error overshoots once and then decays on the tail of the R1-C1 zero. The transistors overshoot a little less than the model and settle a little sooner, and their records stay within 3.4, 3.8 and 4.3% of the step of the model's (agreement row). The settled errors of the two lie within 6 ps of each other, inside the static phase rows' figures. The Loop notes in `doc/failures.md` give the runs behind the pulsed pump, the skew and the conducting branches. Each step plot marks the 20 cycles of the lock figures, the stop and the cap.
 
 ![Phase-step response at tt, schematic and model](doc/plots/step_tt.png)
 
@@ -96,11 +96,11 @@ The loop does not ring: the error overshoots once and then decays on the tail of
 
 ### Static phase error
 
-Both static phase rows drive the detector from the reference receiver, fed through the reference's 50 Ohm and the pad, and from the modulo-3 counter, clocked by its TSPC stage, with the real filter and the oscillator's load on vctrl. Each point is the offset at which the first cycle's net charge is zero, at vctrl of 0.5 V, half the supply and 0.5 V below it, with C1 preset. static_phase is the worst of the three points on the nominal devices. static_phase_mismatch is the worst over 30 mismatch samples with fixed seeds at each corner (13.45, 18.38 and 10.63 ps at worst at tt, ss_hot and ff_cold, schematic).
+Both static phase rows drive the detector from the reference receiver, fed through the reference's 50 Ohm and the pad, and from the modulo-3 counter, clocked by its TSPC stage, with the real filter and, on vctrl, a copy of the oscillator's control input (its varactors, coupling capacitors and gate resistors, with the tank and tail held where the oscillator rests when held off). Each point is the offset at which the first cycle's net charge is zero, at vctrl of 0.5 V, half the supply and 0.5 V below it, with C1 preset. static_phase is the worst of the three points on the nominal devices. static_phase_mismatch is the worst over 30 mismatch samples with fixed seeds at each corner (13.49, 18.38 and 10.64 ps at worst at tt, ss_hot and ff_cold, schematic).
 
 ### Drift over temperature
 
-A part calibrated at one end of the temperature range cannot hold lock at the other. The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so the stretch row drift prints the whole window short (−1000, −910 and −1090 mV) with the band falling 154.5, 131.1 and 139.4 MHz short (model). CTRL.auto_recal searches again after a loss of lock. The cause and the proposed fix are in the design review (C1).
+A part calibrated at one end of the temperature range cannot hold lock at the other. The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so the stretch row drift prints the whole window short (−1000, −910 and −1090 mV) with the band falling 130.5, 97.1 and 131.7 MHz short (model). CTRL.auto_recal searches again after a loss of lock. The drift's split by part and three attempts at it are in `doc/failures.md` (Temperature drift by part and the entries after it), and the design review's C1 row sums them.
 
 ### Drawn divider
 
@@ -114,9 +114,9 @@ cml_div2 is the one drawn block. `layout/cml_div2.tcl` places the kit's own nfet
 | DRC, the kit's KLayout deck and Magic's full rules | no violation | same run |
 | LVS in netgen | 19 devices and 9 ports match | same run |
 | wiring capacitance | 245.9 fF | extracted, same run |
-| quadrature_extracted, worst of 30 mismatch samples | 2.03 ps (≤ 4) | extracted, same run |
-| quadrature_extracted_corners, nominal devices | 0.355 to 0.366 ps over the three corners (≤ 4) | extracted, same run |
-| quadrature_extracted_pins, worst of 30 samples (stretch) | 5.48 ps (≤ 4), missed | extracted divider, schematic buffers, same run |
+| quadrature_extracted, worst of 30 mismatch samples | 1.89 ps (≤ 4) | extracted, same run |
+| quadrature_extracted_corners, nominal devices | 0.347 to 0.352 ps over the three corners (≤ 4) | extracted, same run |
+| quadrature_extracted_pins, worst of 30 samples (stretch) | 3.48 ps (≤ 4) | extracted divider, schematic buffers, same run |
 | highest frequency it divides at ss_hot | 6.25 GHz, against 8.25 GHz for the schematic | scratch divider decks with the clock raised in steps of 0.25 GHz, commit 194dc7f, extracted before the fingers were merged |
 
 ### Logic flow
@@ -129,17 +129,17 @@ The random-jitter estimate at clk_i, in ps rms from 10 kHz to 100 MHz, by source
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| oscillator tail current | 0.248 | 0.214 | 0.232 |
-| pump | 0.229 | 0.372 | 0.177 |
-| oscillator tank and core | 0.126 | 0.129 | 0.113 |
-| dividers | 0.101 | 0.167 | 0.085 |
-| reference crystal | 0.086 | 0.088 | 0.091 |
-| loop filter | 0.067 | 0.090 | 0.054 |
-| output buffer | 0.053 | 0.063 | 0.052 |
-| varactor gate bias | 0.047 | 0.055 | 0.041 |
-| bias | 0.036 | 0.067 | 0.030 |
-| reference receiver | 0.034 | 0.050 | 0.033 |
-| total | 0.399 | 0.508 | 0.351 |
+| pump | 0.249 | 0.378 | 0.184 |
+| oscillator tail current | 0.192 | 0.191 | 0.183 |
+| oscillator tank and core | 0.115 | 0.125 | 0.104 |
+| dividers | 0.107 | 0.169 | 0.088 |
+| reference crystal | 0.091 | 0.090 | 0.094 |
+| loop filter | 0.075 | 0.092 | 0.058 |
+| bias | 0.050 | 0.070 | 0.034 |
+| varactor gate bias | 0.049 | 0.053 | 0.041 |
+| output buffer | 0.037 | 0.044 | 0.036 |
+| reference receiver | 0.036 | 0.051 | 0.034 |
+| total | 0.381 | 0.502 | 0.322 |
 
 ![Phase noise at clk_i by source at tt, model from schematic noise](doc/plots/phase_noise_tt.png)
 
@@ -250,18 +250,17 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 
 ## Run times
 
-| What | Figure | Run |
+| What | Final code (CI run of commit c26d4ac) | Budget run (CI run of commit 4939ba2) |
 |---|---|---|
-| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 2651 s (44 min) | CI run of commit de8e8b4 |
-| CI CPU time (bash `times`: the shell's children, user and system) | 267.2 + 4.5 CPU minutes | same run |
-| signoff's spec and faults stages for the whole IP, wall | 1908 s and 631 s | same run |
-| ngspice CPU of the match bench, 30 samples a corner | 29.9, 27.0 and 33.9 CPU minutes at tt, ss_hot and ff_cold | same run |
-| ngspice CPU of the loop bench, characterisation and the run | 71.7 CPU minutes in all | same run |
-| ngspice CPU of the whole-transistor run alone | 1314 s at tt (1497 ns), 1462 s at ss_hot (1697 ns), 1119 s at ff_cold (1139 ns) | same run |
-| the same run's ngspice CPU at 500 ns, to compare machines | 453, 404 and 506 s | same run |
-| ngspice CPU of the model bench | 15.4 CPU minutes, and 14.9 again under the R1 fault | same run |
-| ngspice CPU of the settle, osc, cycles and pump benches, three corners each | 26.1, 18.9, 13.1 and 11.2 CPU minutes | same run |
-| CPU of the event-driven model for the same runs | 0.05 to 0.07 s | same run |
-| CI wall and CPU time with static_phase_mismatch at tt only and the divider's schematic | 2077 s and 163.9 CPU minutes (match bench 22.8) | CI run of commit 6881877 |
+| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 3210 s (54 min) | 2300 s (38 min) |
+| CI CPU time (bash `times`: the shell's children, user and system) | 261.9 + 4.8 CPU minutes | 227.9 + 4.3 CPU minutes |
+| signoff's spec and faults stages for the whole IP, wall | 2400 s and 671 s | 1639 s and 561 s |
+| ngspice CPU of the match bench, 30 samples a corner | 23.0, 23.3 and 30.3 CPU minutes at tt, ss_hot and ff_cold | 19.7, 24.0 and 31.1 |
+| ngspice CPU of the loop bench, characterisation and the run | 72.4 CPU minutes | 59.3 |
+| ngspice CPU of the whole-transistor run alone | 1272 s at tt (1418 ns), 1503 s at ss_hot (1679 ns), 1147 s at ff_cold (1108 ns) | 1028, 1291 and 917 s (1418, 1679 and 1108 ns) |
+| the same run's ngspice CPU at 500 ns, to compare machines | 488, 481 and 568 s | 353, 357 and 392 s |
+| ngspice CPU of the model bench, and again under the R1 fault | 16.9 and 16.3 CPU minutes | 13.7 and 14.4 |
+| ngspice CPU of the settle, osc, cycles and pump benches, three corners each | 28.7, 20.9, 15.4 and 11.6 CPU minutes | 21.7, 17.3, 10.7 and 9.9 |
+| CPU of the event-driven model for the loop runs | 0.05 to 0.08 s | 0.05 to 0.07 s |
 
-CI stays inside its 120 minutes on this 8-core machine, but it is over the 200 CPU-minutes of its budget (design review, L13), which `signoff/pending` lists as ci_budget. Since the run of commit 6881877 the mismatch row runs at three corners, the settling run takes its whole 2 us, and the benches that hold the divider simulate its extraction, which took a third more CPU before its fingers were merged and about a tenth more after. The match bench's CPU for the same 30 samples at tt moved from 22.8 to 29.9 CPU minutes between the two runs, with the rest of CI beside it. At 500 ns the whole-transistor run took 404 to 506 CPU s, against 433.7 s in the clean-clone run at the review. CI has not been run on a 2-core machine.
+CI stays inside its 120 minutes on this 8-core machine, but it is over the 200 CPU minutes of its budget (design review, L13), which `signoff/pending` lists as ci_budget with the reason. The run of commit c26d4ac holds the final code and the results above. For most of its spec stage it ran beside up to four other single-thread simulations of the same session on the 8 cores, which raises each simulation's CPU time (one edge deck took 16 to 19 CPU s with twelve simulations on the 8 cores, against 10.5 CPU s alone, scratch runs), so its CPU figures read high. The run of commit 4939ba2 gives the budget figure. It ran alone but for a 7-minute oscillator run at its start, and its code differs from the final code only in the noise run's kick start (20 ns in place of 9 ns, about 3 CPU s a corner). It failed its R1 fault on that noise run, which commit c26d4ac mended, and that fault's model run at ff_cold stopped there, so its faults stage took a little less than a whole one. At 500 ns the whole-transistor run took 353 to 392 CPU s in that run, against 433.7 s in the clean-clone run at the review. CI has not been run on a 2-core machine. At the review's measured rate of about CPU minutes divided by 1.9, the budget run would take about 122 minutes there.

@@ -68,40 +68,40 @@ When the reference stops, clk_cfg stops with it. ref_ok falls within 100 ns, the
 
 ## Electrical characteristics
 
-The figures below come from one CI run: `.ci/run` on a clean clone of commit de8e8b4, 2026-12-22, which gave the same figures as the run of commit c4fb4cf, with the sign-off configurations `signoff/nerquad.toml` and `signoff/cml_div2.toml`. Schematic figures are transistor simulations of the SPICE netlists. Where the kind says "divider extracted", the bench simulated the drawn divider's extraction with its wiring capacitance and the other blocks from their netlists with estimated wire loads. Model figures come from the loop model fitted at each corner to the model bench's schematic runs, and the logic figures from the routed netlist of the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). Mismatch figures use 30 samples with fixed seeds, at tt unless the row is at every corner.
+The figures below come from one CI run: `.ci/run` on a clean clone of commit c26d4ac, 2026-12-23, which gave the same figures as the run of commit 4939ba2 but for the jitter (at most 0.0005 ps apart), with the sign-off configurations `signoff/nerquad.toml` and `signoff/cml_div2.toml`. Schematic figures are transistor simulations of the SPICE netlists. Where the kind says "divider extracted", the bench simulated the drawn divider's extraction with its wiring capacitance and the other blocks from their netlists with estimated wire loads. Model figures come from the loop model fitted at each corner to the model bench's schematic runs, and the logic figures from the routed netlist of the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). Mismatch figures use 30 samples with fixed seeds, at tt unless the row is at every corner.
 
 | Parameter | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
 | **Frequency range** | | | | | |
-| lowest band frequency in the control window | ≤ 2.34 GHz | 2.228 | 2.193 | 2.277 | schematic, divider extracted |
-| highest band frequency in the control window | ≥ 2.46 GHz | 2.530 | 2.526 | 2.560 | schematic, divider extracted |
-| smallest overlap of adjacent bands | ≥ 20 % | 39.1 | 27.8 | 48.7 | schematic, divider extracted |
-| tuning slope spread (stretch) | ≤ 35 % | 27.8 | 27.0 | 31.4 | schematic, divider extracted |
-| frequency pushing, ±2.5% supply | ≤ 60 MHz/V | 28.8 | 32.7 | 28.8 | schematic, divider extracted |
-| start drift at fixed vctrl, 20 ns to 1 us | ≤ 100 ppm | 28.4 | 53.3 | 28.9 | schematic, divider extracted |
+| lowest band frequency in the control window | ≤ 2.34 GHz | 2.245 | 2.195 | 2.309 | schematic, divider extracted |
+| highest band frequency in the control window | ≥ 2.46 GHz | 2.556 | 2.527 | 2.609 | schematic, divider extracted |
+| smallest overlap of adjacent bands | ≥ 20 % | 41.4 | 30.2 | 51.1 | schematic, divider extracted |
+| tuning slope spread (stretch) | ≤ 35 % | 31.37 | 30.61 | 35.10 | schematic, divider extracted, missed at ff_cold |
+| frequency pushing, ±2.5% supply | ≤ 60 MHz/V | 26.2 | 29.0 | 24.2 | schematic, divider extracted |
+| start drift at fixed vctrl, 20 ns to 1 us | ≤ 100 ppm | 21.3 | 3.4 | 18.5 | schematic, divider extracted |
 | **Loop** | | | | | |
-| loop bandwidth at the lock point | 1 to 3 MHz | 1.65 | 1.81 | 1.88 | model |
-| phase margin at the lock point | ≥ 50° | 67.4 | 64.7 | 65.9 | model |
-| overshoot past zero after a 300 ps phase step | ≤ 28 % | 13.7 | 11.1 | 15.1 | schematic, divider extracted |
-| settling within 10% of the step | ≤ 1000 ns | 600 | 440 | 510 | schematic, divider extracted |
-| phase error in lock, 20 settled cycles | ≤ 50 ps | 0.97 | 1.38 | 2.69 | schematic, divider extracted |
-| frequency error in lock | ≤ 100 ppm | 9.0 | 6.5 | 18.4 | schematic, divider extracted |
-| cold start to lock, band search included | ≤ 20 us | 17.0 | 17.1 | 17.0 | logic on the model |
+| loop bandwidth at the lock point | 1 to 3 MHz | 1.94 | 1.88 | 2.06 | model |
+| phase margin at the lock point | ≥ 50° | 64.9 | 64.6 | 65.3 | model |
+| overshoot past zero after a 300 ps phase step | ≤ 28 % | 12.8 | 11.5 | 14.4 | schematic, divider extracted |
+| settling within 10% of the step | ≤ 1000 ns | 470 | 430 | 460 | schematic, divider extracted |
+| phase error in lock, 20 settled cycles | ≤ 50 ps | 0.83 | 1.23 | 2.43 | schematic, divider extracted |
+| frequency error in lock | ≤ 100 ppm | 7.9 | 5.5 | 16.0 | schematic, divider extracted |
+| cold start to lock, band search included | ≤ 20 us | 16.9 | 17.1 | 17.2 | logic on the model |
 | **Clock quality** | | | | | |
-| random-jitter estimate at clk_i, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.399 | 0.508 | 0.351 | model from schematic noise |
-| reference spur | ≤ −40 dBc | −81.3 | −79.2 | −80.1 | schematic, divider extracted |
-| static phase error, nominal devices | ≤ 20 ps | 5.86 | 8.02 | 4.46 | schematic, divider extracted |
-| static phase error, worst of 30 mismatch samples | ≤ 20 ps | 13.45 | 18.38 | 10.63 | schematic |
-| I to Q quadrature error, worst of 30 mismatch samples | ≤ 4 ps | 2.03 |  |  | schematic, divider extracted |
-| I to Q quadrature error, nominal devices | ≤ 4 ps | 0.366 | 0.363 | 0.355 | schematic, divider extracted |
-| quadrature error at clk_i and clk_q, worst of 30 samples (stretch) | ≤ 4 ps | 5.48 |  |  | schematic, divider extracted |
-| duty cycle at clk_i, 30 mismatch samples | 45 to 55 % | 50.3 to 51.4 |  |  | schematic, divider extracted |
-| duty cycle at clk_i, nominal devices | 45 to 55 % | 50.8 | 51.3 | 50.1 | schematic, divider extracted |
+| random-jitter estimate at clk_i, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.381 | 0.502 | 0.322 | model from schematic noise |
+| reference spur | ≤ −40 dBc | −79.5 | −78.9 | −79.1 | schematic, divider extracted |
+| static phase error, nominal devices | ≤ 20 ps | 5.87 | 8.02 | 4.46 | schematic, divider extracted |
+| static phase error, worst of 30 mismatch samples | ≤ 20 ps | 13.49 | 18.38 | 10.64 | schematic |
+| I to Q quadrature error, worst of 30 mismatch samples | ≤ 4 ps | 1.89 |  |  | schematic, divider extracted |
+| I to Q quadrature error, nominal devices | ≤ 4 ps | 0.352 | 0.352 | 0.347 | schematic, divider extracted |
+| quadrature error at clk_i and clk_q, worst of 30 samples (stretch) | ≤ 4 ps | 3.48 |  |  | schematic, divider extracted |
+| duty cycle at clk_i, 30 mismatch samples | 45 to 55 % | 51.0 to 51.5 |  |  | schematic, divider extracted |
+| duty cycle at clk_i, nominal devices | 45 to 55 % | 51.2 | 51.2 | 51.3 | schematic, divider extracted |
 | **Supply** | | | | | |
-| analog power in lock | ≤ 36 mW | 13.6 |  |  | schematic, divider extracted |
+| analog power in lock | ≤ 36 mW | 15.6 |  |  | schematic, divider extracted |
 | logic power, routed, 50 MHz | ≤ 1 mW | 0.64 |  |  | routed logic |
 
-The oscillator has eight bands of about 2.6%, one 1.5% step apart, and the band search picks the band whose lock point lies nearest vpark, band 3 at 1.121 V at tt, band 2 at 0.776 V at ss_hot, band 4 at 1.074 V at ff_cold (model bench). The tuning slope at those lock points is 65.6, 78.3 and 70.5 MHz/V, and the pump gives 486, 395 and 606 µA in its pulses.
+The oscillator has eight bands of about 2.6%, one 1.5% step apart, and the band search picks the band whose lock point lies nearest vpark, band 3 at 0.835 V at tt, band 2 at 0.769 V at ss_hot, band 5 at 0.967 V at ff_cold (model bench). The tuning slope at those lock points is 79.4, 81.6 and 78.5 MHz/V, and the pump gives 481, 395 and 605 µA in its pulses.
 
 ### Jitter by source
 
@@ -109,17 +109,17 @@ The random-jitter estimate at clk_i in ps rms from 10 kHz to 100 MHz, model from
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| oscillator tail current | 0.248 | 0.214 | 0.232 |
-| pump | 0.229 | 0.372 | 0.177 |
-| oscillator tank and core | 0.126 | 0.129 | 0.113 |
-| dividers | 0.101 | 0.167 | 0.085 |
-| reference crystal | 0.086 | 0.088 | 0.091 |
-| loop filter | 0.067 | 0.090 | 0.054 |
-| output buffer | 0.053 | 0.063 | 0.052 |
-| varactor gate bias | 0.047 | 0.055 | 0.041 |
-| bias | 0.036 | 0.067 | 0.030 |
-| reference receiver | 0.034 | 0.050 | 0.033 |
-| total | 0.399 | 0.508 | 0.351 |
+| pump | 0.249 | 0.378 | 0.184 |
+| oscillator tail current | 0.192 | 0.191 | 0.183 |
+| oscillator tank and core | 0.115 | 0.125 | 0.104 |
+| dividers | 0.107 | 0.169 | 0.088 |
+| reference crystal | 0.091 | 0.090 | 0.094 |
+| loop filter | 0.075 | 0.092 | 0.058 |
+| bias | 0.050 | 0.070 | 0.034 |
+| varactor gate bias | 0.049 | 0.053 | 0.041 |
+| output buffer | 0.037 | 0.044 | 0.036 |
+| reference receiver | 0.036 | 0.051 | 0.034 |
+| total | 0.381 | 0.502 | 0.322 |
 
 ![Phase noise at clk_i by source at tt](plots/phase_noise_tt.png)
 
@@ -131,20 +131,20 @@ Supply power of each block in lock in mW, averaged over 50 ns of a run of the wh
 |---|---|---|---|
 | ref_rx | 0.10 | 0.08 | 0.13 |
 | pfd | 0.37 | 0.34 | 0.40 |
-| charge_pump | 1.46 | 1.19 | 1.88 |
+| charge_pump | 1.48 | 1.20 | 1.88 |
 | loop_filter | 0.00 | 0.00 | 0.00 |
-| vco | 2.94 | 2.61 | 3.11 |
-| cml_div2 | 2.85 | 2.48 | 3.06 |
-| out_buffer_i | 2.40 | 2.03 | 2.95 |
-| out_buffer_q | 2.40 | 2.03 | 2.95 |
+| vco | 2.95 | 2.61 | 3.12 |
+| cml_div2 | 2.79 | 2.42 | 3.02 |
+| out_buffer_i | 3.45 | 3.00 | 3.97 |
+| out_buffer_q | 3.45 | 3.00 | 3.97 |
 | tspc_div2_1 | 0.06 | 0.06 | 0.07 |
 | tspc_div2_2 | 0.03 | 0.03 | 0.03 |
 | div3 | 0.04 | 0.04 | 0.05 |
 | tspc_div2_q | 0.05 | 0.05 | 0.05 |
 | bias | 0.84 | 0.69 | 1.04 |
-| total | 13.57 | 11.63 | 15.73 |
+| total | 15.62 | 13.52 | 17.73 |
 
-The figures come from `signoff sim signoff/nerquad.toml power --corner tt,ss_hot,ff_cold` on commit e4127de, with the divider's extraction before its fingers were merged, which gives the same oscillator to 0.1 MHz. Their totals lie within 0.5% of the loop bench's power at each corner. The sign-off runs the power bench only on request, since no row judges it.
+The figures come from `signoff sim signoff/nerquad.toml power --corner tt,ss_hot,ff_cold -j 3` on commit bae88fa, whose circuits are those of the CI run of commit c26d4ac, started at the lock points that the model bench of the CI run of commit 4939ba2 printed. The total at tt equals the loop bench's power of the CI run of commit c26d4ac to 0.01 mW. The sign-off runs the power bench only on request, since no row judges it.
 
 ## Plots
 
@@ -160,9 +160,9 @@ The figures come from `signoff sim signoff/nerquad.toml power --corner tt,ss_hot
 
 | Part | Area | Source |
 |---|---|---|
-| cml_div2, drawn | 1541.6 µm² | signoff run of `signoff/cml_div2.toml` in the CI run of commit c4fb4cf |
-| nerquad_logic, routed | 22916 µm² of core, 780 cells | flow bench (stock OpenROAD flow on sky130hd) in the CI run of commit c4fb4cf |
-| the other analog blocks | about 0.22 mm², an estimate | `python3 -m nerquad.area` on commit c4fb4cf, three times the devices' drawn area |
+| cml_div2, drawn | 1541.6 µm² | signoff run of `signoff/cml_div2.toml` in the CI run of commit c26d4ac |
+| nerquad_logic, routed | 22916 µm² of core, 780 cells | flow bench (stock OpenROAD flow on sky130hd) in the CI run of commit c26d4ac |
+| the other analog blocks | about 0.22 mm², an estimate | `python3 -m nerquad.area` on commit c26d4ac, three times the devices' drawn area |
 | coil | not estimated | |
 
 The estimate sums each block's drawn device areas from its netlist (MOS gate and diffusion, resistor bodies, MIM plates) and multiplies them by three for spacing and wiring, a first estimate that gives 0.95 of the drawn divider's area. It counts MIM at the same factor, which likely overstates the filter and the pump, whose area is mostly MIM. The coil is not estimated, because its netlist is a lumped model with no outer dimension.
@@ -171,7 +171,6 @@ The estimate sums each block's drawn device areas from its netlist (MOS gate and
 
 Every row of the specification that the sign-off judges is met at tt, ss_hot and ff_cold. The misses below gate nothing in CI, and each stands in `signoff/pending` with its run.
 
-- Temperature drift (stretch row drift). The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so a part calibrated at one temperature end cannot hold lock at the other. Set CTRL.auto_recal, and the logic searches again after a loss of lock. MIM fixed capacitors and a tail reference that falls with temperature are the proposed fix.
-- Quadrature at the CMOS pins over mismatch (stretch rows quadrature_pins and quadrature_extracted_pins). The worst of 30 samples is 5.48 ps at tt on the extracted divider against 4 ps, while the divider's own outputs meet 4 ps (2.03 ps), so the excess comes after the divider, in the CML-to-CMOS buffers.
-- Crossing corners, run outside CI on the oscillator of an earlier commit: the start drift passes 100 ppm at five crossings, the top of band 0 falls to 2.439 GHz at ff, 85 °C and 1.71 V, the bank switches' oxide sees 1.967 V with low resistors, and the tuning slope spreads over 35% at three crossings. Each has a proposed fix in the pending list.
-- CI budget. CI takes 272 CPU minutes against a budget of 200, mostly in the mismatch runs of the static phase error at three corners and the whole-transistor loop runs.
+- Temperature drift (stretch row drift). The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so a part calibrated at one temperature end cannot hold lock at the other (the band falls 131, 97 and 132 MHz short at tt, ss_hot and ff_cold). Set CTRL.auto_recal, and the logic searches again after a loss of lock. Three attempts at the oscillator are recorded in `doc/failures.md`. The best met the row at tt but took the start drift at ss_hot past its row, so it is not in the design.
+- Tuning slope spread (stretch row osc_slope). It is 35.10% at ff_cold against 35%, and 35.1 to 61.6% at five crossing corners. The varactor's tuning edge is narrower than the control window and moves with its own threshold. Three attempts are recorded, and none held the other oscillator rows.
+- CI budget. CI takes about 232 CPU minutes against a budget of 200. The mismatch runs of the static phase error at three corners, the whole-transistor loop runs and the loop model's fault run account for about 150 of them.
