@@ -246,7 +246,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - On a fresh clone with an empty HOME, make stopped with no module named scipy and the plots with no matplotlib, because only .ci/run built the Python environment.
      - moderate
      - make builds build/venv from requirements.txt when it is missing or older than requirements.txt, puts it first on PATH for the benches, and keeps HOME, caches and matplotlib's folder inside build when HOME is missing. .ci/run removes build/venv and lets make test build it.
-     - make pytest on a fresh clone with env -i and no HOME (379 passed); make on a fresh clone of commit 0221aa4 under env -i with no environment (built from requirements.txt with Python 3.13, then the layout, the model and the loop at tt and the plots, exit 0); make test in every clean-clone .ci/run, which removes build/venv first
+     - make pytest on a fresh clone with env -i and no HOME (379 passed); make on fresh clones of commits 0221aa4 and f87a3b3 under env -i with no environment (built from requirements.txt with Python 3.13, then the layout, the model and the loop at tt and the plots, exit 0 each); make test in every clean-clone .ci/run, which removes build/venv first
    * - Q1
      - A final value taken as the mean of the last 20 cycles fires the 2% rule on the flat tail with 12 to 34 ps still to go.
      - serious
