@@ -98,6 +98,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 **Tail noise in the jitter.** The first random-jitter estimate was 3.73 ps at tt, 3.31 ps at ss_hot and 3.59 ps at ff_cold, with 3.69, 3.24 and 3.56 ps of it from the tail (model bench on the model branch at commit 5fd0e00, schematic noise). The frequency falls by 82 to 95 MHz for each mA of tail current, and the tail's gate followed its diode directly, so the noise of the reference mirror, multiplied five times into the tail diode, reached the tank unfiltered inside the loop band. A low-pass on the tail gate (about 400 kOhm of res_high_po and 60 pF, a pole near 6 kHz) now takes that noise off, and the mirror feeds the diode 80 uA in place of 320 uA, a twentieth of the tail. The filter would hold the tail off for tens of microseconds after en, so two switches bypass it while cal is high, and the gate follows the diode within about 0.2 us of the bias. A first version with res_xhigh_po gave 0.43 ps at tt in a scratch estimate with a hand-set loop (tail 0.22 ps). The version on main gives 0.390 ps at tt, 0.498 ps at ss_hot and 0.343 ps at ff_cold (model bench at each corner, code of commit e18b9dd, schematic), and every osc row still holds at the three corners (osc bench, schematic).
 
+**Fixed MIM counted with the devices.** With a quarter of the fixed tank capacitance moved to MIM (commit 2116491), the osc bench's tank breakdown took the new MIM as what was left after the varactor, bank and load, so tank_devices_ff held 134 fF of MIM and tank_mim_pct left it out. The breakdown now reads the fixed MIM from its own currents, prints it as tank_fixed_mim_ff (133.6 fF at tt) and counts it in the MIM share (23.4% at tt, `signoff sim signoff/nerquad.toml osc --corner tt` on commit 4939ba2, schematic). These figures are printed and judged by no row.
+
 **Temperature drift by part.** At tt and 1.8 V, band 2 at vctrl 0.9 V ran at 2.5149 GHz at -40 C and 2.3583 GHz at 85 C, 156.6 MHz apart, and the tank's capacitance grew from 994.6 to 1130.4 fF (scratch copies of the osc deck on commit 0221aa4, with an ammeter on every device terminal at the tank and each part's capacitance taken from its current at the oscillation tone, schematic). The cross-coupled pfets gave +98.4 fF, the nfet_01v8_lvt gate capacitors +37.7 fF, the nfet pair +5.3 fF, the divider +1.3 fF and the wiring with the coil's oxide branch +1.3 fF, while the bank gave -0.1 fF and the varactor -8.1 fF. The kit's MIM has no temperature coefficient, and the coil model has none either. The beta multiplier's 15.2 uA at -40 C became 23.9 uA at 85 C, so the core drew 1.25 and 1.94 mA. With the oscillator's reference forced to 15.19 uA at 85 C the band ran at 2.4200 GHz, so the tail current carried 62 MHz of the drift (the pfet pair's +42.6 fF of it) and the devices at fixed current carried 95 MHz (pfets +55.9 fF, gate capacitors +37.8 fF, varactor -20.2 fF). At fixed current the pfets' inversion charge still grows as their mobility falls, so a current that falls as the mobility does can take out most of both of the pfets' shares. With MIM in place of the gate capacitors, the reference had to fall to 10 uA at 85 C, 0.66 of its value at -40 C, for the band to hold its frequency (2.4906 against 2.4918 GHz).
 
 **Oscillator reference that falls with temperature.** Every run of the three attempts was on commit 0221aa4 with the attempt's changes uncommitted. The first attempt fed the oscillator from its own reference in the bias block, the gate-source voltage of a wide nfet_01v8_lvt in weak inversion across 23.5 kOhm of n-diffusion, with the beta multiplier's start-up and power-down. It gives 24.3, 19.9 and 16.7 uA at -40, 27 and 85 C at tt, and 17.3 uA at ss_hot and 23.8 uA at ff_cold. The bias rows held (startup 681, 912 and 492 ns at tt, ss_hot and ff_cold, icp_r1 unchanged, `signoff sim signoff/nerquad.toml bias --corner tt,ss_hot,ff_cold`). In the scratch decks band 2 at 0.9 V then drifted by -26 MHz. The model bench at tt gave bands 1 to 4 drifting by -36.7 to -46.6 MHz at the window edges, and drift_margin_mv stayed at -1000 mV with a shortfall of 27.5 MHz, for band 1 calibrated at 85 C and cooled to -40 C (`signoff sim signoff/nerquad.toml model --corner tt -j 2`, bias change alone, schematic). Bandwidth, phase margin, oscillator gain and jitter were 1.638 MHz, 67.4 degrees, 65.0 MHz/V and 0.367 ps. In the scratch decks the pfets' share fell to +16.4 fF, and the nfet gate capacitors' +31.7 fF, which no current moves, was then the largest, against -26.1 fF from the varactor. The osc bench at tt gave bands from 2.2275 to 2.5299 GHz, an overlap of 39.1%, 63.6 MHz/V at the lock point, pushing of 15.6 MHz/V against 28.8 on main, 1.755 V of oxide and a start drift of 27.0 ppm (`signoff sim signoff/nerquad.toml osc --corner tt -j 1` on a copy of the worktree with this change, schematic, divider extracted).
