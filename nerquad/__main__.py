@@ -5,6 +5,7 @@ import sys
 
 BENCHES = {
     "osc": "nerquad.osc",
+    "osc_top": "nerquad.osc",
     "pump": "nerquad.pump",
     "match": "nerquad.pump",
     "model": "nerquad.characterise",

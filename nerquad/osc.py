@@ -562,11 +562,25 @@ def _tank(corner, folder, table, freq, vcm, start, stop):
     return parts
 
 
+def top(corner, folder):
+    """Highest frequency of band 0, the highest band, inside the window, from the osc bench's sweep."""
+    points, _ = _sweep(corner, folder, 0, CURVE_POINTS)
+    best = max(points, key=lambda point: point.freq)
+    print(f"band 0: highest {best.freq / 1e9:.4f} GHz at {best.vctrl:.3f} V", flush=True)
+    return best.freq
+
+
 def main(bench):
     corner = Corner()
     folder = corner.folder
     low, high = corner.window
-    print(f"{bench} bench at {corner.name}: window {low:.2f} V to {high:.2f} V", flush=True)
+    print(f"{bench} bench at {corner.name}, {corner.vdd:.2f} V, {corner.temp:.0f} C: "
+          f"window {low:.2f} V to {high:.2f} V", flush=True)
+
+    # sweep band 0 alone for the short bench
+    if bench == "osc_top":
+        emit("band0_max_ghz", top(corner, folder) / 1e9)
+        return 0
 
     # sweep every band over the window
     sweeps, stress = {}, {}

@@ -284,3 +284,28 @@ def test_a_band_swept_twice_in_one_folder_runs_once(monkeypatch, tmp_path):
     assert again is first
     assert other is not first and probed is not first
     assert len(runs) == 3
+
+
+@pytest.mark.parametrize("turn", [1.3, 0.6])
+def test_top_of_band_0_is_the_highest_point_of_its_sweep(monkeypatch, turn):
+    print(f"band 0 peaking at {turn} V and falling either side: its highest frequency, and band 0 alone swept")
+    swept = []
+
+    def sweep(corner, folder, band, points, probe=0):
+        swept.append(band)
+        volts = np.linspace(0.4, 1.4, points)
+        return [osc.Point(band, vctrl, 2.45e9 - 50e6 * (vctrl - turn) ** 2, 0.0, 0.5, 2e-3, 0.75)
+                for vctrl in volts], None
+
+    monkeypatch.setattr(osc, "_sweep", sweep)
+    assert osc.top(Window(), "unused") == pytest.approx(2.45e9, abs=1.0)
+    assert swept == [0]
+
+
+def test_top_of_band_0_fails_when_the_sweep_fails(monkeypatch):
+    def sweep(corner, folder, band, points, probe=0):
+        raise SimulationError("band 0: 3 cycles, the oscillator has stopped")
+
+    monkeypatch.setattr(osc, "_sweep", sweep)
+    with pytest.raises(SimulationError):
+        osc.top(Window(), "unused")
