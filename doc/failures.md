@@ -343,6 +343,14 @@ The entries below are the attempts on the tuning slope, made on commit 3682e61, 
 
 **What the slope needs.** Each of the three changes meets 35% at ss_cold only by moving the edge down at every corner, so it misses at the corners that were centred. The gates would have to sit about 0.2 V lower at ss_cold and about 0.15 V higher at ff_hot_low_vdd than at tt, ss_hot and ff_cold, which means a bias that follows a pfet_01v8 threshold at a constant current and is referred to vss, so that it adds no pushing. A second pair at a fixed offset cannot do it either, because any pair biased well below the tail reaches inversion at the top of the window at the fast corners. Such a bias would still leave ff_cold at about 35%, where the edge is centred but narrower than the window. The row stays a stretch miss.
 
+**Top of band 0 at ff and 85 C with low resistors.** At ff_cold's process, resistors and capacitors and 85 C, band 0 topped out at 2.4383 GHz at 1.71 V and 2.4338 GHz at 1.89 V, against 2.46 (`signoff sim signoff/nerquad.toml osc_top --corner ff_cold` on commit 7a4f9c3, schematic, divider extracted). The oscillator's tail mirrored the beta multiplier's current, which is 1.65 times its typical value there, because that current goes as the inverse square of the resistor. More tail current gives more swing, and more swing more of the core's capacitance. From typical to low R and C at ff, 1.89 V and 85 C, the oscillator deck that found the fault (with the divider and both buffers) drew 11.67 mA against 9.36 mA, its differential swing was 1.24 V against 0.99 V, and the top of band 0 lay 20 MHz lower. The fixed capacitance had been sized at ff, 85 C and 1.71 V with typical R and C only, and no sign-off or crossing corner held ff and 85 C with low R and C, so the row osc_high_fast_hot and its short bench osc_top now do. Three attempts follow, each on commit 7a4f9c3 with its changes uncommitted; a change that made a listed miss (drift, osc_slope) worse by more than a tenth was left out.
+
+**Tail reference of a gate-source voltage in weak inversion.** The first attempt fed the tail mirror from the gate-source voltage of a wide nfet_01v8_lvt in weak inversion over a resistor alone, which follows the resistor once, not twice, and falls with temperature. It met the top of band 0, but the slope spread at ff_hot_low_vdd rose to 49.96%, against the 43.4% listed in signoff/pending (osc bench at that crossing, `python3 -m nerquad.crossings --corner ff_hot_low_vdd --bench osc`, schematic). Left out.
+
+**The same reference in moderate inversion with more current.** The second attempt took the device into moderate inversion with more current. At ss_cold the pushing rose to 104.9 MHz/V, against its limit of 60, and the smallest overlap fell to 9.9%, against 20, and the slope spread at sf rose to 40.0%, against the 35.1% listed (osc bench at those crossings, schematic). Left out.
+
+**A mix of the bias current and a gate-source voltage over a resistor.** The kept reference adds 3/8 of the bias current to the current of a low-Vt gate-source voltage in moderate inversion over 32 kOhm (16 uA at tt), about 23 uA in all, and mirrors it 1:1 into the old cascode mirror. It rises 1.27 times from tt to ff, 85 C and low resistors, where the bias current rises 1.66 times (operating points of the bias block and the oscillator at 1.8 V, scratch decks, schematic). The fixed gate went from w = 224 to 212. Band 0 then tops out at 2.4773 GHz at 1.71 V and 2.4730 GHz at 1.89 V (`signoff sim signoff/nerquad.toml osc_top --corner ff_cold`). At tt, ss_hot and ff_cold the osc bench gives bands from 2.2494, 2.2083 and 2.2917 GHz to 2.5560, 2.5423 and 2.5740 GHz, overlaps of 39.2, 29.0 and 47.0%, slope spreads of 27.0, 28.2 and 31.5%, start drifts of 6.6, 2.2 and 10.8 ppm, pushing of 34.6, 34.2 and 36.9 MHz/V and oxide of 1.41, 1.37 and 1.47 V, with the tail at 1.94, 1.68 and 2.26 mA (`signoff sim signoff/nerquad.toml osc --corner tt,ss_hot,ff_cold`, schematic, divider extracted), so osc_slope is now met at all three. The model bench gives 1.747, 1.456 and 1.726 MHz, 65.2, 68.2 and 64.5 degrees, 0.376, 0.473 and 0.334 ps and a cold lock in 17.5, 17.2 and 17.9 us; drift_margin_mv stays at -1000, -910 and -1090 mV, with the band now 80.6, 84.4 and 72.7 MHz short, against 130.5, 97.1 and 131.7 MHz. At the crossings the slope spread is 58.2% at ss_cold, 44.9% at ff_hot_low_vdd, 37.4% at sf, 26.8% at fs and 31.3 and 32.1% with low and high passives, each within a tenth of its listed figure, and every other osc row holds (osc bench at each crossing, before the last change of xvgscopy's junction areas). The bottom of band 7 at ss, -40 C and low R and C, which no corner held before, is 2.3481 GHz at 1.71 V, above the 2.34 GHz of osc_low, and 2.3397 GHz at 1.89 V, against 2.3714 and 2.3675 GHz on commit 7a4f9c3 (scratch sweeps of band 7); the crossing ss_cold_passives_low now runs it, and signoff/pending lists it. This was kept.
+
 ## Drawn divider
 
 **Unused gate heads below metal1's area.** At l = 0.15 the kit's nfet_01v8 generator gives alternate fingers their poly contact at the bottom and the others at the top, and puts a 0.29 by 0.23 um metal1 head on each. The latch joins each pair of fingers in poly above their shared drain and wires only the top heads, so the bottom heads of fingers 2 to 8 stayed alone at 0.067 um², under the 0.083 um² of met1.6. Magic's full rules on the first build of layout/cml_div2.tcl found 24 such heads (72 boxes), 4 in each of the six pair rows. The script now extends each unused bottom head 0.09 um downwards. Magic's full rules then found no error, and `signoff run signoff/cml_div2.toml` on commit 9a7a039 passed DRC in both the kit's KLayout deck and Magic.
