@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added five cases (R1 to R5). The first transistor loop was then read and simulated as it landed, which gave cases L1 to L14, and the plan changed for them was reviewed once more, which gave P1 to P5. The design after the three corners were closed was read and simulated again, which gave C1 to C13, and the plan changed for them was reviewed, which gave Q1 to Q4. F1 is a fault found after those reviews. This table keeps each case, its fix and what covers it now. Runs named "every corner" are the sign-off benches at tt, ss_hot and ff_cold.
+The plan was reviewed before design work by reviewers who had only the specification, the plan and the locked limits. They worked concrete cases through it and reported the faults they could show. A second reading of the plan added five cases (R1 to R5). The first transistor loop was then read and simulated as it landed, which gave cases L1 to L14, and the plan changed for them was reviewed once more, which gave P1 to P5. The design after the three corners were closed was read and simulated again, which gave C1 to C13, and the plan changed for them was reviewed, which gave Q1 to Q4. F1 and F2 are faults found after those reviews. This table keeps each case, its fix and what covers it now. Runs named "every corner" are the sign-off benches at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - The tail reference adds a gate-source voltage over a resistor to 3/8 of the bias current.
      - row osc_high_fast_hot, osc_top bench
+   * - F2
+     - With dfrtp_1's layout parasitics, clock-to-Q at ss_hot ends after the start chains; mismatch samples exceed 20 ps at tt and ss_hot.
+     - moderate
+     - None yet; the documents qualify static_phase_mismatch.
+     - README and datasheet
 
 The drawn divider
 -----------------

@@ -24,7 +24,8 @@ xreset pfd_clear endb vss vss vdd vdd resetb sky130_fd_sc_hd__and2b_2
 * up output
 * The kit flop's clock-to-Q delay varies by 15 ps or more from sample to sample at ss_hot, so up starts
 * on a delayed copy of ref instead, and ends on endf. qup only enables the gate.
-* four slow inverters delay ref by 0.45 ns at tt, 0.15 to 0.2 ns beyond clock-to-Q at the corners
+* four slow inverters delay ref by 0.45 ns at tt, 0.15 to 0.2 ns beyond clock-to-Q at the corners with the kit's
+* plain flop netlist; with the flop's layout parasitics its clock-to-Q at ss_hot ends after this chain
 * Only the devices that drive rulate's rising edge are wide, for low delay mismatch. The others only
 * reset the chain within the cycle.
 xruc1n rud1 ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -44,7 +44,7 @@ Every figure in this section comes from one CI run on this machine: `.ci/run` on
 | osc_oxide, largest gate-to-channel voltage (project row) | ≤ 1.89 V | 1.32 | 1.33 | 1.29 | schematic, divider extracted |
 | spur, reference spur | ≤ −40 dBc | −79.5 | −78.9 | −79.1 | schematic, divider extracted |
 | static_phase, worst of three vctrl points, receiver and counter edges | ≤ 20 ps | 5.87 | 8.02 | 4.46 | schematic, divider extracted |
-| static_phase_mismatch, worst of 30 mismatch samples (project row) | ≤ 20 ps | 13.49 | 18.38 | 10.64 | schematic |
+| static_phase_mismatch, worst of 30 mismatch samples (project row) | ≤ 20 ps | 13.49 | 18.38 | 10.64 | schematic, the kit's plain flip-flop netlists; with the flip-flops' layout parasitics, samples fail 20 ps at tt and ss_hot (see Static phase error) |
 | lock_window, wrong up_late or dn_late flags (project row) | 0 | 0 | 0 | 0 | schematic, divider extracted |
 | quadrature, worst of 30 mismatch samples | ≤ 4 ps | 1.89 |  |  | schematic, divider extracted |
 | quadrature_corners | ≤ 4 ps | 0.352 | 0.352 | 0.347 | schematic, divider extracted |
@@ -96,7 +96,9 @@ The loop does not ring: the error overshoots once and then decays on the tail of
 
 ### Static phase error
 
-Both static phase rows drive the detector from the reference receiver, fed through the reference's 50 Ohm and the pad, and from the modulo-3 counter, clocked by its TSPC stage, with the real filter and, on vctrl, a copy of the oscillator's control input (its varactors, coupling capacitors and gate resistors, with the tank and tail held where the oscillator rests when held off). Each point is the offset at which the first cycle's net charge is zero, at vctrl of 0.5 V, half the supply and 0.5 V below it, with C1 preset. static_phase is the worst of the three points on the nominal devices. static_phase_mismatch is the worst over 30 mismatch samples with fixed seeds at each corner (13.49, 18.38 and 10.64 ps at worst at tt, ss_hot and ff_cold, schematic).
+Both static phase rows drive the detector from the reference receiver, fed through the reference's 50 Ohm and the pad, and from the modulo-3 counter, clocked by its TSPC stage, with the real filter and, on vctrl, a copy of the oscillator's control input (its varactors, coupling capacitors and gate resistors, with the tank and tail held where the oscillator rests when held off). Each point is the offset at which the first cycle's net charge is zero, at vctrl of 0.5 V, half the supply and 0.5 V below it, with C1 preset. static_phase is the worst of the three points on the nominal devices. static_phase_mismatch is the worst over 30 mismatch samples with fixed seeds at each corner (13.49, 18.38 and 10.64 ps at worst at tt, ss_hot and ff_cold, schematic), as the sign-off runs it.
+
+That row is met only with the PFD's flip-flops simulated from the kit's plain cell netlists, which carry no junction areas and no wiring. With the flip-flops' layout parasitics (the kit's extracted view of sky130_fd_sc_hd__dfrtp_1), their clock-to-Q at ss_hot ends after the start chains, so up and dn start on the flops' Q rather than on the delayed copies of the edges, the flops' delay spread sets the offset, and mismatch samples fail 20 ps at tt and ss_hot. No requirement of the specification is missed by this: its static phase error row names no mismatch, and static_phase on nominal devices holds.
 
 ### Drift over temperature
 

@@ -91,7 +91,7 @@ The figures below come from one CI run: `.ci/run` on a clean clone of commit c26
 | random-jitter estimate at clk_i, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.381 | 0.502 | 0.322 | model from schematic noise |
 | reference spur | ≤ −40 dBc | −79.5 | −78.9 | −79.1 | schematic, divider extracted |
 | static phase error, nominal devices | ≤ 20 ps | 5.87 | 8.02 | 4.46 | schematic, divider extracted |
-| static phase error, worst of 30 mismatch samples | ≤ 20 ps | 13.49 | 18.38 | 10.64 | schematic |
+| static phase error, worst of 30 mismatch samples | ≤ 20 ps | 13.49 | 18.38 | 10.64 | schematic, the kit's plain flip-flop netlists; fails at tt and ss_hot with the flip-flops' layout parasitics (see below) |
 | I to Q quadrature error, worst of 30 mismatch samples | ≤ 4 ps | 1.89 |  |  | schematic, divider extracted |
 | I to Q quadrature error, nominal devices | ≤ 4 ps | 0.352 | 0.352 | 0.347 | schematic, divider extracted |
 | quadrature error at clk_i and clk_q, worst of 30 samples (stretch) | ≤ 4 ps | 3.48 |  |  | schematic, divider extracted |
@@ -173,4 +173,5 @@ Every row of the specification that the sign-off judges is met at tt, ss_hot and
 
 - Temperature drift (stretch row drift). The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so a part calibrated at one temperature end cannot hold lock at the other (the band falls 131, 97 and 132 MHz short at tt, ss_hot and ff_cold). Set CTRL.auto_recal, and the logic searches again after a loss of lock. Three attempts at the oscillator are recorded in `doc/failures.md`. The best met the row at tt but took the start drift at ss_hot past its row, so it is not in the design.
 - Tuning slope spread (stretch row osc_slope). It is 35.10% at ff_cold against 35%, and 35.1 to 61.6% at five crossing corners. The varactor's tuning edge is narrower than the control window and moves with its own threshold. Three attempts are recorded, and none held the other oscillator rows.
+- Static phase error over mismatch with the flip-flops' layout parasitics. The worst of 30 mismatch samples meets 20 ps only with the PFD's flip-flops simulated from the kit's plain cell netlists. With their layout parasitics, the flip-flops' clock-to-Q at ss_hot ends after the start chains, so up and dn start on the flops, and samples exceed 20 ps at tt and ss_hot. The specification's static phase error row, on nominal devices, holds.
 - CI budget. CI takes about 232 CPU minutes against a budget of 200. The mismatch runs of the static phase error at three corners, the whole-transistor loop runs and the loop model's fault run account for about 150 of them.
