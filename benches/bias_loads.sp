@@ -1,17 +1,18 @@
 * Nerquad bias next stages
 
-* oscillator reference
+* oscillator reference and tail mirror
 .subckt vco_bias_load vdd vss ibias
-* the oscillator's gate-source device, w=40 l=1 low-Vt
-xvgs ibias ref_x vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* the oscillator's follower, w=20 l=1 low-Vt
-xfollow ref_drain ibias ref_x vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* the oscillator's 32 kOhm resistor
-xrset ref_x vss vss sky130_fd_pr__res_high_po w=1 l=95
-* the oscillator's 3/8 copy of the bias current
-xvgscopy ref_drain ref_x vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-* the oscillator's pfet mirror diode, which sets the follower's drain
-xrefp ref_drain ref_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* the oscillator's reference cascode, w=4 l=1
+xrefcas ref_gate ibias ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the oscillator's reference, w=4 l=1
+xref ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the oscillator's 14.5 kOhm gate resistor
+xrefres ibias ref_gate vss sky130_fd_pr__res_high_po w=1 l=40
+* the oscillator's four-unit mirror and its cascode
+xmircas tail_diode ibias mirror_mid vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirror mirror_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* the oscillator's tail diode, which sets the mirror's drain
+xtaildiode tail_diode tail_diode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
 .ends vco_bias_load
 
 * divider bias diode and latch tails

@@ -270,8 +270,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - F1
      - Band 0 topped out at 2.434 to 2.438 GHz at ff, 85 °C, low R and C.
      - moderate
-     - The tail reference adds a gate-source voltage over a resistor to 3/8 of the bias current.
-     - row osc_high_fast_hot, osc_top bench
+     - None kept: each tail reference tried broke a row elsewhere (design failures, Crossings).
+     - row osc_high_fast_hot, unmet, in signoff/pending
    * - F2
      - With dfrtp_1's layout parasitics, clock-to-Q at ss_hot ends after the start chains; mismatch samples exceed 20 ps at tt and ss_hot.
      - moderate

@@ -1,34 +1,15 @@
 * Nerquad LC oscillator
 
 .subckt vco vdd vss osc_p osc_n vctrl band0 band1 band2 en cal ibias
-* tail reference
-* The bias block's 20 uA rises by a factor near 1.65 from typical to low resistors at ff, and the tail,
-* the swing and with them the tank's capacitance follow it, which took the top of band 0 below 2.46 GHz.
-* The reference here is a mix: 3/8 of the bias current, plus a gate-source voltage over a resistor, which
-* follows the resistor only once and falls with temperature. About 23 uA at tt.
-* low-Vt, in moderate inversion at the 20 uA of ibias, about 0.5 V of gate-source voltage at tt
-xvgs ibias ref_x vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* follower, it closes the loop that holds xvgs at the bias current and drives the resistor
-xfollow ref_drain ibias ref_x vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* about 32 kOhm at tt, 16 uA
-xrset ref_x vss vss sky130_fd_pr__res_high_po w=1 l=95
-* 3/8 of the bias current, which sets the share that follows the beta multiplier
-xvgscopy ref_drain ref_x vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-* 1:1 pfet mirror, the size of the bias block's own output devices
-xrefp ref_drain ref_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xrefout ref_in ref_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* minimum size, en low holds the pfet mirror off
-xrefoff ref_drain en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* mirror the reference through a cascode
+* mirror the 20 uA reference through a cascode
 * The resistor puts the lower reference device's drain near 0.25 V, and the mirror below the cascode sees
 * the same drain voltage, so the mirror's current moves by under 0.2% for a 5% supply step.
-xrefcas ref_gate ref_in ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefcas ref_gate ibias ref_mid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 14.5 kOhm at tt
-xrefres ref_in ref_gate vss sky130_fd_pr__res_high_po w=1 l=40
-* 4 units of the reference, about 95 uA into the tail diode at tt
-xmircas tail_diode ref_in mirror_mid vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xrefres ibias ref_gate vss sky130_fd_pr__res_high_po w=1 l=40
+* 4 units of the reference, 80 uA into the tail diode
+xmircas tail_diode ibias mirror_mid vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmirror mirror_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * tail source at the top
@@ -36,7 +17,7 @@ xmirror mirror_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.3
 * and the supply reaches the tank only through the source's output resistance.
 * a twentieth of the tail, three of its fingers
 xtaildiode tail_diode tail_diode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
-* 1.9 mA at tt, at a saturation voltage near 0.2 V
+* 1.6 mA at a saturation voltage near 0.2 V, which leaves 0.1 V of margin at ss_hot and 1.67 V
 xtail tail tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=1 nf=60 ad=174 as=179.8 pd=1217.4 ps=1257.98
 * minimum size, en low holds the tail off
 xtailoff tail_diode en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,7 +48,7 @@ xcalinvn cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * The nfet width sets the tank's DC level near 0.75 V, where the divider's clock pair still switches at ss_hot.
 xnp osc_p osc_n vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xnn osc_n osc_p vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-* Low-Vt pfets in their own well on the tail, about 0.55 V of source-gate voltage, which sets the tail near 1.3 V at tt.
+* Low-Vt pfets in their own well on the tail, about 0.55 V of source-gate voltage, which sets the tail near 1.3 V.
 * Wider pfets cut the tail voltage further but make the frequency follow the tail current more.
 xpp osc_p osc_n tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 xpn osc_n osc_p tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
@@ -75,18 +56,18 @@ xpn osc_n osc_p tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2
 * fixed tank capacitance
 * Gate on each side, which leaves inversion at the bottom of each cycle, but the tank's DC level is referred
 * to vss, so the supply does not move it.
-* w = 212 of the first 308, because the gate grows from ss and cold to ff and hot, and more of it takes the
-* top of band 0 below 2.46 GHz at ff and 85 C. MIM takes the place of the rest, since its own corner moves
-* every band and all-MIM fixed capacitance put the bottom of band 7 at 2.349 GHz at ff_cold.
-xfixp vss osc_p vss vss sky130_fd_pr__nfet_01v8_lvt w=212 l=0.5 nf=30 ad=30.74 as=32.79 pd=220.7 ps=235.42
-xfixn vss osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=212 l=0.5 nf=30 ad=30.74 as=32.79 pd=220.7 ps=235.42
-* about 0.27 pF, which with the gate above places the bands between the top of band 0 at ff and 85 C and the
-* bottom of band 7 at ss and -40 C
+* w = 224 of the first 308, because the gate grows from ss and cold to ff and hot and took the top of band 0
+* below 2.46 GHz at ff, 85 C and 1.71 V. MIM takes the place of the rest, since its own corner moves every band
+* and all-MIM fixed capacitance put the bottom of band 7 at 2.349 GHz at ff_cold.
+xfixp vss osc_p vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=0.5 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86
+xfixn vss osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=224 l=0.5 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86
+* about 0.27 pF, which puts the top of band 0 at ff_hot_low_vdd and the bottom of band 7 at ss_cold 6 to 8 MHz
+* inside their limits
 xfixmimp osc_p vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 xfixmimn osc_n vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 
 * bias the varactor gates from the tail
-* The tail sits at 1.22 to 1.48 V over the corners, where the window spans the varactor's
+* The tail sits at 1.23 to 1.3 V over the corners, where the window spans the varactor's
 * accumulation-to-depletion edge, and it is referred to vss, so the supply moves it only through the tail current.
 * about 1.1 kOhm, so the gates follow the tail's drop as the swing builds in about 3 ns, which keeps the
 * start drift under 100 ppm at 20 ns; they cost the tank about a tenth of its swing

@@ -640,7 +640,7 @@ def subcircuit_devices(path, name, kind="x"):
 
 
 COPIES = [
-    ("vco_bias_load", "spice/vco.spice", "vco", ["xvgs", "xfollow", "xrset", "xvgscopy", "xrefp"]),
+    ("vco_bias_load", "spice/vco.spice", "vco", ["xrefcas", "xref", "xrefres", "xmircas", "xmirror", "xtaildiode"]),
     ("cml_div2_bias_load", "spice/cml_div2.spice", "cml_div2", ["xbias"]),
     ("cml_div2_bias_load", "spice/cml_div2.spice", "cml_div2_latch", ["xtail"]),
     ("out_buffer_bias_load", "spice/out_buffer.spice", "out_buffer", ["xbias", "xtail"]),
