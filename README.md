@@ -14,7 +14,7 @@ ref_in ─► ref_rx ─ref─► pfd ─up, dn─► charge_pump ─vpump─►
 
 ## Results
 
-Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit c26d4ac with an empty HOME, 2026-12-23 (every row's figures but the jitter, which moved by at most 0.0005 ps, the same as in the run of commit 4939ba2), which runs `signoff run` on `signoff/cml_div2.toml` and `signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. cml_div2 is drawn, and every bench that holds it simulates its extraction with wiring capacitance, marked divider extracted. Figures marked model come from the loop model fitted at the same corner to the model bench's own runs, and the flow rows from the routed logic. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF PASS` for the divider and for the whole IP, with every row of the specification met at every corner, every planted fault caught, and the stretch misses and the CI budget listed in `signoff/pending`.
+Every figure in this section comes from one CI run on this machine: `.ci/run` on a clean clone of commit 836ead5 with an empty HOME, 2026-12-23, which runs `signoff run` on `signoff/cml_div2.toml` and `signoff/nerquad.toml` on 8 cores. Figures marked schematic are transistor simulations of the SPICE netlists with junction areas and estimated wire loads. cml_div2 is drawn, and every bench that holds it simulates its extraction with wiring capacitance, marked divider extracted. Figures marked model come from the loop model fitted at the same corner to the model bench's own runs, and the flow rows from the routed logic. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). The run ended `SIGNOFF PASS` for the divider and `SIGNOFF OPEN` for the whole IP, which is not a sign-off: every row of the specification is met at every corner but osc_high_fast_hot, the top of band 0 at ff_cold's process, resistors and capacitors taken to 85 °C, which is missed and listed in `signoff/pending` with the stretch misses and the CI budget. Every planted fault was caught.
 
 | Row | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
@@ -37,6 +37,7 @@ Every figure in this section comes from one CI run on this machine: `.ci/run` on
 | cycles_sign, pump corrects the way the error asks | 1 | 1 | 1 | 1 | schematic, whole loop, divider extracted |
 | osc_low, lowest band frequency in the window | ≤ 2.34 GHz | 2.245 | 2.195 | 2.309 | schematic, divider extracted |
 | osc_high, highest band frequency in the window | ≥ 2.46 GHz | 2.556 | 2.527 | 2.609 | schematic, divider extracted |
+| osc_high_fast_hot, top of band 0 at ff_cold's process, resistors and capacitors at 85 °C, 1.71 and 1.89 V (project row) | ≥ 2.46 GHz |  |  | 2.4383 and 2.4338, missed | schematic, divider extracted |
 | osc_overlap, smallest overlap of adjacent bands | ≥ 20 % | 41.4 | 30.2 | 51.1 | schematic, divider extracted |
 | osc_slope, tuning slope spread (stretch) | ≤ 35 % | 31.37 | 30.61 | 35.10 | schematic, missed at ff_cold, divider extracted |
 | osc_drift, start drift at fixed vctrl, 20 ns to 1 us (project row) | ≤ 100 ppm | 21.3 | 3.4 | 18.5 | schematic, divider extracted |
@@ -70,7 +71,7 @@ The goal ip_power_mw, the analog power and the logic's, is 16.3 mW against 36. S
 
 The filter is R1 of four res_high_po units, C1 of 30 MIM units (60 pF), C2 and C3 of 12 µm MIM squares and R3 between vpump and vctrl. The zero was placed by the overshoot row at the lowest tuning slope that a lock point can have, 0.78 of nominal, over a skew of +5 to +15 ps, where the model gives at most 26.3% (design review, Q2).
 
-The band search settles in band 3 at 1.121 V at tt, band 2 at 0.776 V at ss_hot and band 4 at 1.074 V at ff_cold, with vpark at 1.189, 1.129 and 1.249 V, the top of the range in which a lock point can lie (0.67 to 1.19 V at tt). The pump gives 486, 395 and 606 µA in its short pulses into tuning slopes of 65.6, 78.3 and 70.5 MHz/V at those lock points (model bench). The model takes the pump's currents from pulses with vpump held, the capacitance that each branch adds to vpump while it conducts from pulses into the real filter, and the delay by which the detector acts on the receiver's reference edge against the counter's feedback edge from runs with the real blocks.
+The band search settles in band 3 at 0.835 V at tt, band 2 at 0.769 V at ss_hot and band 5 at 0.967 V at ff_cold, with vpark at 1.189, 1.130 and 1.249 V, the top of the range in which a lock point can lie (0.70 to 1.19 V at tt). The pump gives 481, 395 and 605 µA in its short pulses into tuning slopes of 79.4, 81.6 and 78.5 MHz/V at those lock points (model bench). The model takes the pump's currents from pulses with vpump held, the capacitance that each branch adds to vpump while it conducts from pulses into the real filter, and the delay by which the detector acts on the receiver's reference edge against the counter's feedback edge from runs with the real blocks.
 
 The loop bench first runs the deck for 45 ns with the pump idle and measures the oscillator's own frequency from clk_i. The deck runs 138, 131 and 140 ppm slow of the model bench's curve at tt, ss_hot and ff_cold, because it starts the oscillator with cal low, so the run starts at the vctrl where the deck's own oscillator runs at 2.4 GHz, and the model takes the same offset. The reference is placed 300 ps from the first feedback edge. The run then goes on until the error has settled by the 2% rule: F + A·exp(−t/τ) is fitted to the last 40 cycles with τ the model's slowest closed-loop pole (387, 532 and 259 ns), and the run stops when the tail term is below 1% of the step, the fit matches its 40 cycles within 1% of the step and the last 20 cycles lie within 2% of the step from F. The lock figures are taken over those 20 cycles. Each run's cap is the model's own settling time at that corner plus 25 cycles.
 
@@ -147,12 +148,10 @@ The random-jitter estimate at clk_i, in ps rms from 10 kHz to 100 MHz, by source
 
 ### Crossings
 
-`make crossings` ran each block's shortest bench once at ss_cold, ff_hot_low_vdd, sf, fs and tt with low and with high passives, outside CI, on the blocks of commit b23f3e7 (schematic; the table is in `doc/crossings.md`, generated by that run). The bias, reference receiver, PFD, pump, divider, buffers and counter chain met every row at every crossing, and the oscillator missed four rows. Two blocks have changed since, and their benches were run again at every crossing:
+`make crossings` ran each block's shortest bench once at ss_cold, ff_hot_low_vdd, sf, fs, tt with low and with high passives, and ss at −40 °C and 1.71 V with low passives (ss_cold_passives_low), outside CI, on the blocks of commit 836ead5 (schematic, divider extracted; the table is in `doc/crossings.md`, generated by that run, which ran beside the CI run). The bias, reference receiver, PFD, pump, divider, buffers and counter chain met every row at every crossing, and so did the oscillator but for two rows:
 
-- The oscillator of commit 2116491 (off bank plates on a divider at 0.70 of the tail, 1.1 kOhm gate resistors, a quarter of the fixed capacitance in MIM) meets the start drift (at most 62.6 ppm, at ss_cold), the top of band 0 (2.466 GHz at ff_hot_low_vdd) and the oxide (at most 1.488 V, at tt_passives_low) at every crossing (osc bench, schematic, `python3 -m nerquad.crossings --corner NAME --bench osc`).
-- The output buffers of commit eba60ac meet quadrature_corners (0.031 to 0.045 ps) and duty_corners (50.31 to 51.22%) at every crossing (divider and buffer benches, schematic, commit c26d4ac).
-
-The stretch row osc_slope still misses at five crossings, with 61.6% at ss_cold, 43.4% at ff_hot_low_vdd, 43.2% at tt_passives_high, 35.1% at sf and 36.1% at fs against 35%, and is listed in `signoff/pending` with its cause.
+- The bottom of band 7 lies at 2.379 GHz at ss_cold_passives_low, above the 2.34 GHz of osc_low, so the low end of the range is not covered at that corner. It is listed in `signoff/pending` as a find.
+- The stretch row osc_slope misses at six crossings, with 61.45% at ss_cold, 59.14% at ss_cold_passives_low, 43.46% at ff_hot_low_vdd, 43.21% at tt_passives_high, 36.11% at fs and 35.10% at sf against 35%, and is listed in `signoff/pending` with its cause.
 
 The datasheet, `doc/datasheet.md`, gives the pins, registers, calibration sequence, electrical characteristics, power by block and area as a user guide.
 
@@ -219,6 +218,7 @@ Every bench feeds its clocks through a source impedance with real edges and load
 | Bench | Blocks | Figures |
 |---|---|---|
 | osc | vco, coil, cml_div2 as load, bias | band edges on the corner's own window, overlap, slope spread, start drift, pushing, oxide stress, tuning pole, tank capacitance by part |
+| osc_top | as osc | the top of band 0 alone, for the row at ff_cold's process, resistors and capacitors at 85 °C and both supply ends |
 | pump | ref_rx, div3, pfd, charge_pump, loop_filter, vco, bias | static phase error at three vctrl points, reference spur, lock window faults, pump currents and output admittance, detector characteristic over ±10 ns and the loop model's detector against it |
 | match | ref_rx, div3, tspc_div2, pfd, charge_pump, loop_filter, vco as load, bias | static phase error over 30 mismatch samples at every corner |
 | divider, buffer | cml_div2, out_buffer, tspc_div2 as load | quadrature error at the divider and at the pins, duty cycle, clocked at the tank's own levels |
@@ -252,17 +252,20 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 
 ## Run times
 
-| What | Final code (CI run of commit c26d4ac) | Budget run (CI run of commit 4939ba2) |
+| What | Final code (CI run of commit 836ead5) | Budget run (CI run of commit 4939ba2) |
 |---|---|---|
-| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 3210 s (54 min) | 2300 s (38 min) |
-| CI CPU time (bash `times`: the shell's children, user and system) | 261.9 + 4.8 CPU minutes | 227.9 + 4.3 CPU minutes |
-| signoff's spec and faults stages for the whole IP, wall | 2400 s and 671 s | 1639 s and 561 s |
-| ngspice CPU of the match bench, 30 samples a corner | 23.0, 23.3 and 30.3 CPU minutes at tt, ss_hot and ff_cold | 19.7, 24.0 and 31.1 |
-| ngspice CPU of the loop bench, characterisation and the run | 72.4 CPU minutes | 59.3 |
-| ngspice CPU of the whole-transistor run alone | 1272 s at tt (1418 ns), 1503 s at ss_hot (1679 ns), 1147 s at ff_cold (1108 ns) | 1028, 1291 and 917 s (1418, 1679 and 1108 ns) |
-| the same run's ngspice CPU at 500 ns, to compare machines | 488, 481 and 568 s | 353, 357 and 392 s |
-| ngspice CPU of the model bench, and again under the R1 fault | 16.9 and 16.3 CPU minutes | 13.7 and 14.4 |
-| ngspice CPU of the settle, osc, cycles and pump benches, three corners each | 28.7, 20.9, 15.4 and 11.6 CPU minutes | 21.7, 17.3, 10.7 and 9.9 |
-| CPU of the event-driven model for the loop runs | 0.05 to 0.08 s | 0.05 to 0.07 s |
+| CI wall time, `.ci/run` on a clean clone with an empty HOME, 8 cores | 3266 s (54 min) | 2300 s (38 min) |
+| CI CPU time (bash `times`: the shell's children, user and system) | 282.1 + 5.1 CPU minutes | 227.9 + 4.3 CPU minutes |
+| signoff's spec and faults stages for the whole IP, wall | 2448 s and 688 s | 1639 s and 561 s |
+| ngspice CPU of the match bench, 30 samples a corner | 26.3, 27.1 and 36.9 CPU minutes at tt, ss_hot and ff_cold | 19.7, 24.0 and 31.1 |
+| ngspice CPU of the loop bench, characterisation and the run | 77.4 CPU minutes | 59.3 |
+| ngspice CPU of the whole-transistor run alone | 1459 s at tt (1418 ns), 1621 s at ss_hot (1679 ns), 1177 s at ff_cold (1108 ns) | 1028, 1291 and 917 s (1418, 1679 and 1108 ns) |
+| the same run's ngspice CPU at 500 ns, to compare machines | 477, 444 and 500 s | 353, 357 and 392 s |
+| ngspice CPU of the model bench, and again under the R1 fault | 16.0 and 16.7 CPU minutes | 13.7 and 14.4 |
+| ngspice CPU of the settle, osc, cycles and pump benches, three corners each | 14.8, 21.2, 8.2 and 12.3 CPU minutes | 21.7, 17.3, 10.7 and 9.9 |
+| ngspice CPU of the osc_top bench, two supplies | 0.5 CPU minutes | not in that run |
+| CPU of the event-driven model for the loop runs | 0.06 to 0.07 s | 0.05 to 0.07 s |
 
-CI stays inside its 120 minutes on this 8-core machine, but it is over the 200 CPU minutes of its budget (design review, L13), which `signoff/pending` lists as ci_budget with the reason. The run of commit c26d4ac holds the final code and the results above. For most of its spec stage it ran beside up to four other single-thread simulations of the same session on the 8 cores, which raises each simulation's CPU time (one edge deck took 16 to 19 CPU s with twelve simulations on the 8 cores, against 10.5 CPU s alone, scratch runs), so its CPU figures read high. The run of commit 4939ba2 gives the budget figure. It ran alone but for a 7-minute oscillator run at its start, and its code differs from the final code only in the noise run's kick start (20 ns in place of 9 ns, about 3 CPU s a corner). It failed its R1 fault on that noise run, which commit c26d4ac mended, and that fault's model run at ff_cold stopped there, so its faults stage took a little less than a whole one. At 500 ns the whole-transistor run took 353 to 392 CPU s in that run, against 433.7 s in the clean-clone run at the review. CI has not been run on a 2-core machine. At the review's measured rate of about CPU minutes divided by 1.9, the budget run would take about 122 minutes there.
+CI stays inside its 120 minutes on this 8-core machine, but it is over the 200 CPU minutes of its budget (design review, L13), which `signoff/pending` lists as ci_budget with the reason. The run of commit 836ead5 holds the final code and the results above. Its circuits are those of commit c26d4ac, and it gave the same figures to the printed digits. It ran beside `make crossings` with two jobs for its whole length, so ten single-thread simulations shared the 8 cores for most of it, which raises each simulation's CPU time (one edge deck took 16 to 19 CPU s with twelve simulations on the 8 cores, against 10.5 CPU s alone, scratch runs), and its CPU figures read high. The run of commit 4939ba2 gives the budget figure. It ran alone but for a 7-minute oscillator run at its start, and its code differs from the final code only in the noise run's kick start (20 ns in place of 9 ns, about 3 CPU s a corner) and the osc_top bench (0.5 CPU minutes in the final run). It failed its R1 fault on that noise run, which commit c26d4ac mended, and that fault's model run at ff_cold stopped there, so its faults stage took a little less than a whole one. CI has not been run on a 2-core machine. At the review's measured rate of about CPU minutes divided by 1.9, the budget run would take about 122 minutes there.
+
+The loop bench may run for up to 150 minutes (its time-out in `signoff/nerquad.toml`), where it had 60. The CI run of commit 7a4f9c3 ran on a machine about twice as slow (519.7 + 6.7 CPU minutes) and measured no loop figure at tt, so its goal ip_power_mw found no power figure and that run failed. On a machine of that speed a run of the loop bench alone did not end at tt and ss_hot within 60 minutes.

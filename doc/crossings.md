@@ -12,6 +12,7 @@ Each block's shortest bench is run once at the corners below, which lie inside t
 | fs | fs | 1.8 | 27 | typical |
 | tt_passives_low | tt | 1.8 | 27 | low |
 | tt_passives_high | tt | 1.8 | 27 | high |
+| ss_cold_passives_low | ss | 1.71 | -40 | low |
 
 | Block | Bench |
 |---|---|
@@ -27,22 +28,23 @@ Each block's shortest bench is run once at the corners below, which lie inside t
 | tspc_div2 | chain |
 | div3 | chain |
 
-| Row | Limit | ss_cold | ff_hot_low_vdd | sf | fs | tt_passives_low | tt_passives_high |
-|---|---|---|---|---|---|---|---|
-| osc_low | at most 2.34 GHz | 2.332, met | 2.166, met | 2.27, met | 2.19, met | 2.232, met | 2.216, met |
-| osc_high | at least 2.46 GHz | 2.693, met | 2.439, missed | 2.591, met | 2.481, met | 2.484, met | 2.577, met |
-| osc_overlap | at least 20 % | 34.92, met | 31.14, met | 36.08, met | 40.81, met | 42.48, met | 32.39, met |
-| osc_slope | at most 35 % | 56.16, missed (stretch) | 40.45, missed (stretch) | 31.34, met (stretch) | 33.61, met (stretch) | 27.86, met (stretch) | 38.63, missed (stretch) |
-| spur | at most -40 dBc | -71.68, met | -84.52, met | -78.21, met | -82.81, met | -79.35, met | -81.4, met |
-| static_phase | at most 20 ps | 7.325, met | 10.7, met | 9.514, met | 7.652, met | 7.822, met | 8.047, met |
-| quadrature_corners | at most 4 ps | 0.02767, met | 0.03967, met | 0.04367, met | 0.03667, met | 0.04967, met | 0.03967, met |
-| duty_corners | 45 to 55 % | 49.93, met | 50.09, met | 49.64, met | 51.41, met | 50.76, met | 50.39, met |
-| lock_window | at most 0 | 0, met | 0, met | 0, met | 0, met | 0, met | 0, met |
-| divide_chain | exactly 12 | 12, met | 12, met | 12, met | 12, met | 12, met | 12, met |
-| ref_ok_delay | at most 100 ns | 39.89, met | 40.19, met | 35.23, met | 41.11, met | 28.85, met | 48.34, met |
-| icp_r1 | 0.188 to 0.212 V | 0.1891, met | 0.1917, met | 0.2002, met | 0.2011, met | 0.2006, met | 0.2007, met |
-| bias_startup | at most 2000 ns | 632.6, met | 666.6, met | 650.1, met | 648.1, met | 579.7, met | 714, met |
-| ref_ok_steady | at most 0 | 0, met | 0, met | 0, met | 0, met | 0, met | 0, met |
-| osc_drift | at most 100 ppm | 217.7, missed | 214.6, missed | 187.3, missed | 116.5, missed | 35.79, met | 159.5, missed |
-| osc_pushing | at most 60 MHz/V | 7.551, met | 33.94, met | 29.91, met | 24.25, met | 45.6, met | 19.79, met |
-| osc_oxide | at most 1.89 V | 1.72, met | 1.705, met | 1.809, met | 1.704, met | 1.967, missed | 1.617, met |
+| Row | Limit | ss_cold | ff_hot_low_vdd | sf | fs | tt_passives_low | tt_passives_high | ss_cold_passives_low |
+|---|---|---|---|---|---|---|---|---|
+| osc_low | at most 2.34 GHz | 2.332, met | 2.187, met | 2.288, met | 2.206, met | 2.268, met | 2.216, met | 2.379, missed |
+| osc_high | at least 2.46 GHz | 2.703, met | 2.466, met | 2.622, met | 2.5, met | 2.536, met | 2.574, met | 2.684, met |
+| osc_overlap | at least 20 % | 38.03, met | 33.09, met | 38.91, met | 42.53, met | 45.88, met | 34.1, met | 38.79, met |
+| osc_slope | at most 35 % | 61.45, missed (stretch) | 43.46, missed (stretch) | 35.1, missed (stretch) | 36.11, missed (stretch) | 28.73, met (stretch) | 43.21, missed (stretch) | 59.14, missed (stretch) |
+| spur | at most -40 dBc | -70.99, met | -82.59, met | -78.22, met | -81.83, met | -78.74, met | -80.64, met | -70.64, met |
+| static_phase | at most 20 ps | 9.135, met | 8.279, met | 8.455, met | 5.737, met | 5.894, met | 6.15, met | 9.107, met |
+| quadrature_corners | at most 4 ps | 0.03067, met | 0.03667, met | 0.04467, met | 0.03867, met | 0.04467, met | 0.03867, met | 0.02967, met |
+| duty_corners | 45 to 55 % | 50.31, met | 50.38, met | 50.87, met | 51.22, met | 51.22, met | 51.03, met | 49.79, met |
+| lock_window | at most 0 | 0, met | 0, met | 0, met | 0, met | 0, met | 0, met | 0, met |
+| divide_chain | exactly 12 | 12, met | 12, met | 12, met | 12, met | 12, met | 12, met | 12, met |
+| ref_ok_delay | at most 100 ns | 39.9, met | 40.19, met | 35.23, met | 41.11, met | 28.85, met | 48.35, met | 30.37, met |
+| icp_r1 | 0.188 to 0.212 V | 0.1891, met | 0.1917, met | 0.2002, met | 0.2011, met | 0.2006, met | 0.2007, met | 0.1889, met |
+| bias_startup | at most 2000 ns | 731.4, met | 698.8, met | 698.2, met | 668.8, met | 529.6, met | 848.4, met | 575.3, met |
+| filter_park | at most 2000 ns | 759.4, met | 720.8, met | 726.2, met | 688.8, met | 549.6, met | 872.4, met | 603.3, met |
+| ref_ok_steady | at most 0 | 0, met | 0, met | 0, met | 0, met | 0, met | 0, met | 0, met |
+| osc_drift | at most 100 ppm | 61.79, met | 14, met | 43.72, met | 7.221, met | 2.653, met | 53.15, met | 67.74, met |
+| osc_pushing | at most 60 MHz/V | 7.266, met | 30.08, met | 23.89, met | 20.52, met | 39.53, met | 17.01, met | 24.95, met |
+| osc_oxide | at most 1.89 V | 1.335, met | 1.279, met | 1.384, met | 1.276, met | 1.488, met | 1.237, met | 1.427, met |

@@ -68,13 +68,14 @@ When the reference stops, clk_cfg stops with it. ref_ok falls within 100 ns, the
 
 ## Electrical characteristics
 
-The figures below come from one CI run: `.ci/run` on a clean clone of commit c26d4ac, 2026-12-23, which gave the same figures as the run of commit 4939ba2 but for the jitter (at most 0.0005 ps apart), with the sign-off configurations `signoff/nerquad.toml` and `signoff/cml_div2.toml`. Schematic figures are transistor simulations of the SPICE netlists. Where the kind says "divider extracted", the bench simulated the drawn divider's extraction with its wiring capacitance and the other blocks from their netlists with estimated wire loads. Model figures come from the loop model fitted at each corner to the model bench's schematic runs, and the logic figures from the routed netlist of the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). Mismatch figures use 30 samples with fixed seeds, at tt unless the row is at every corner.
+The figures below come from one CI run: `.ci/run` on a clean clone of commit 836ead5, 2026-12-23, with the sign-off configurations `signoff/nerquad.toml` and `signoff/cml_div2.toml`. Schematic figures are transistor simulations of the SPICE netlists. Where the kind says "divider extracted", the bench simulated the drawn divider's extraction with its wiring capacitance and the other blocks from their netlists with estimated wire loads. Model figures come from the loop model fitted at each corner to the model bench's schematic runs, and the logic figures from the routed netlist of the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 85 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C). Mismatch figures use 30 samples with fixed seeds, at tt unless the row is at every corner.
 
 | Parameter | Limit | tt | ss_hot | ff_cold | Kind |
 |---|---|---|---|---|---|
 | **Frequency range** | | | | | |
 | lowest band frequency in the control window | ≤ 2.34 GHz | 2.245 | 2.195 | 2.309 | schematic, divider extracted |
 | highest band frequency in the control window | ≥ 2.46 GHz | 2.556 | 2.527 | 2.609 | schematic, divider extracted |
+| highest band frequency at ff_cold's process, resistors and capacitors at 85 °C | ≥ 2.46 GHz |  |  | 2.438 at 1.71 V, 2.434 at 1.89 V | schematic, divider extracted, missed |
 | smallest overlap of adjacent bands | ≥ 20 % | 41.4 | 30.2 | 51.1 | schematic, divider extracted |
 | tuning slope spread (stretch) | ≤ 35 % | 31.37 | 30.61 | 35.10 | schematic, divider extracted, missed at ff_cold |
 | frequency pushing, ±2.5% supply | ≤ 60 MHz/V | 26.2 | 29.0 | 24.2 | schematic, divider extracted |
@@ -144,7 +145,7 @@ Supply power of each block in lock in mW, averaged over 50 ns of a run of the wh
 | bias | 0.84 | 0.69 | 1.04 |
 | total | 15.62 | 13.52 | 17.73 |
 
-The figures come from `signoff sim signoff/nerquad.toml power --corner tt,ss_hot,ff_cold -j 3` on commit bae88fa, whose circuits are those of the CI run of commit c26d4ac, started at the lock points that the model bench of the CI run of commit 4939ba2 printed. The total at tt equals the loop bench's power of the CI run of commit c26d4ac to 0.01 mW. The sign-off runs the power bench only on request, since no row judges it.
+The figures come from `signoff sim signoff/nerquad.toml power --corner tt,ss_hot,ff_cold -j 3` on commit bae88fa, whose circuits are those of the CI runs of commits c26d4ac and 836ead5, started at the lock points that the model bench of the CI run of commit 4939ba2 printed. The total at tt equals the loop bench's power of the CI run of commit c26d4ac to 0.01 mW. The sign-off runs the power bench only on request, since no row judges it.
 
 ## Plots
 
@@ -160,8 +161,8 @@ The figures come from `signoff sim signoff/nerquad.toml power --corner tt,ss_hot
 
 | Part | Area | Source |
 |---|---|---|
-| cml_div2, drawn | 1541.6 µm² | signoff run of `signoff/cml_div2.toml` in the CI run of commit c26d4ac |
-| nerquad_logic, routed | 22916 µm² of core, 780 cells | flow bench (stock OpenROAD flow on sky130hd) in the CI run of commit c26d4ac |
+| cml_div2, drawn | 1541.6 µm² | signoff run of `signoff/cml_div2.toml` in the CI run of commit 836ead5 |
+| nerquad_logic, routed | 22916 µm² of core, 780 cells | flow bench (stock OpenROAD flow on sky130hd) in the CI run of commit 836ead5 |
 | the other analog blocks | about 0.22 mm², an estimate | `python3 -m nerquad.area` on commit c26d4ac, three times the devices' drawn area |
 | coil | not estimated | |
 
@@ -173,6 +174,6 @@ Every row of the specification that the sign-off judges is met at tt, ss_hot and
 
 - Top of band 0 at fast transistors, 85 °C and low resistors and capacitors (row osc_high_fast_hot). The frequency range of the specification's first row is covered at every corner but this one, where band 0 reaches only 2.438 GHz at 1.71 V and 2.434 GHz at 1.89 V against 2.46 GHz, so the top 23 to 26 MHz of the range is not reached there. The 2.4 GHz lock point is still reached. The oscillator's tail follows the bias current, which is highest with low resistors; three attempts at another tail reference each broke a different row and were not kept.
 - Temperature drift (stretch row drift). The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so a part calibrated at one temperature end cannot hold lock at the other (the band falls 131, 97 and 132 MHz short at tt, ss_hot and ff_cold). Set CTRL.auto_recal, and the logic searches again after a loss of lock. Three attempts at the oscillator are recorded in `doc/failures.md`. The best met the row at tt but took the start drift at ss_hot past its row, so it is not in the design.
-- Tuning slope spread (stretch row osc_slope). It is 35.10% at ff_cold against 35%, and 35.1 to 61.6% at five crossing corners. The varactor's tuning edge is narrower than the control window and moves with its own threshold. Three attempts are recorded, and none held the other oscillator rows.
+- Tuning slope spread (stretch row osc_slope). It is 35.10% at ff_cold against 35%, and 35.10 to 61.45% at six crossing corners. The varactor's tuning edge is narrower than the control window and moves with its own threshold. Three attempts are recorded, and none held the other oscillator rows.
 - Static phase error over mismatch with the flip-flops' layout parasitics. The worst of 30 mismatch samples meets 20 ps only with the PFD's flip-flops simulated from the kit's plain cell netlists. With their layout parasitics, the flip-flops' clock-to-Q at ss_hot ends after the start chains, so up and dn start on the flops, and samples exceed 20 ps at tt and ss_hot. The specification's static phase error row, on nominal devices, holds.
-- CI budget. CI takes about 232 CPU minutes against a budget of 200. The mismatch runs of the static phase error at three corners, the whole-transistor loop runs and the loop model's fault run account for about 150 of them.
+- CI budget. CI takes about 232 CPU minutes against a budget of 200 (CI run of commit 4939ba2, alone; 287 in the CI run of commit 836ead5, beside other simulations). The mismatch runs of the static phase error at three corners, the whole-transistor loop runs and the loop model's fault run account for about 150 of them.
