@@ -268,4 +268,4 @@ The model bench characterises the oscillator, the pump, the PFD's both-on time a
 
 CI stays inside its 120 minutes on this 8-core machine, but it is over the 200 CPU minutes of its budget (design review, L13), which `signoff/pending` lists as ci_budget with the reason. The run of commit 836ead5 holds the final code and the results above. Its circuits are those of commit c26d4ac, and it gave the same figures to the printed digits. It ran beside `make crossings` with two jobs for its whole length, so ten single-thread simulations shared the 8 cores for most of it. A second clean-clone CI run, of commit 2b844be (documents and the pending list changed, no circuit), ran alone and still took 296.5 + 5.2 CPU minutes in 2992 s, so on this machine the CPU time moved between runs by more than the sharing explains. The run of commit 4939ba2 gives the budget figure. It ran alone but for a 7-minute oscillator run at its start, and its code differs from the final code only in the noise run's kick start (20 ns in place of 9 ns, about 3 CPU s a corner) and the osc_top bench (0.5 CPU minutes in the final run). It failed its R1 fault on that noise run, which commit c26d4ac mended, and that fault's model run at ff_cold stopped there, so its faults stage took a little less than a whole one. CI has not been run on a 2-core machine. At the review's measured rate of about CPU minutes divided by 1.9, the budget run would take about 122 minutes there.
 
-The loop bench may run for up to 150 minutes (its time-out in `signoff/nerquad.toml`), where it had 60. The CI run of commit 7a4f9c3 ran on a machine about twice as slow (519.7 + 6.7 CPU minutes) and measured no loop figure at tt, so its goal ip_power_mw found no power figure and that run failed. On a machine of that speed a run of the loop bench alone did not end at tt and ss_hot within 60 minutes.
+The loop bench may run for up to 150 minutes (its time-out in `signoff/nerquad.toml`); on a machine about twice as slow as this one it needs more than 60 at tt and ss_hot (design failures, Loop run past its time-out).

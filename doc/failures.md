@@ -299,6 +299,8 @@ The stock flow itself needed no fix. Its first run on sky130hd left 0 violations
 
 **CI budget against the cost of the rows.** A further look at the match bench found two cuts and confirmed the earlier limits. On the edge deck of sample 1 at tt (lo point, run at -3.98 ps), the zero of the cycle's charge lay 0.02 ps from the 8 ps result with a 4 ps step, 0.88 ps away with 12 ps and 0.34 ps with 16 ps, and Gear integration moved it by 1.1 to 3.6 ps at 12 to 24 ps, so the step stays (scratch copies of that deck from the CI run of commit de8e8b4, schematic). Ending the window early and fitting the idle current's tail with a constant and one exponential over the 2.5 ns before the cut missed the whole window's charge by up to 0.59 fC with the cut 6 ns after the cycle's start and 1.12 fC at 5 ns (54 saved runs over the three corners of the same CI run), because the counter's edges every 1.67 ns move the idle current, so the window stays 10 ns. The held-off oscillator under vctrl took about a quarter of the deck's load time, and a copy of its control input now stands in for it (commit e8d579b). The worst point is now searched one run at a time, so a point that the settled worst bounds needs no second run (commit 5a87a7f). Both gave the same worst of samples 1 and 2 at each corner to 0.04 ps, in 28 runs against 32 (`signoff sim signoff/nerquad.toml match --corner tt,ss_hot,ff_cold --samples 2 -j 2`, against the same samples of that CI run). In the CI run of commit 4939ba2 (2300 s, 232.2 CPU minutes, SIGNOFF FAIL on the R1 fault's noise run, see First kick on a settling start) the match bench took 74.9 CPU minutes against 90.8, the loop bench 59.3, settle 21.7, osc 17.3, the R1 fault's model runs 14.4, the model bench 13.7, cycles 10.7 and pump 9.9. What remains is set by the rows. Ninety samples of about four and a half 14.1 ns runs at the 8 ps step, the loop's three runs to the 2% rule with the 60 pF C1's tail, and the model bench again under the R1 fault together take about 150 CPU minutes, and the other benches, pytest and the builds about 85. 200 CPU minutes are therefore out of reach while static_phase_mismatch runs 30 samples at every corner and the loop settles to 2%, and ci_budget stays listed with its best figure.
 
+**Loop run past its time-out.** The CI run of commit 7a4f9c3 ran on a machine about twice as slow as the one of the recorded runs (519.7 + 6.7 CPU minutes against 261.9 + 4.8 for the same benches in the CI run of commit c26d4ac). Its loop bench gave no figure at tt, so the goal ip_power_mw found no power and the run failed (exit 2 after 6042 s). At that speed a run of the loop bench alone did not end at tt and ss_hot within the 60 minutes the bench then had. The bench's time-out is now 150 minutes; the run's own length is still set by the 2% rule and its cap, in simulated time.
+
 ## Crossings
 
 The crossing runs of `make crossings` (doc/crossings.md) gave the misses below, all in the oscillator, on the blocks of commit b23f3e7. The bias, reference receiver, divider, buffer and counter chain meet every row at every crossing. The figures are schematic, from the osc bench of that run, and the causes come from scratch copies of its decks with more nodes saved.
@@ -343,13 +345,13 @@ The entries below are the attempts on the tuning slope, made on commit 3682e61, 
 
 **What the slope needs.** Each of the three changes meets 35% at ss_cold only by moving the edge down at every corner, so it misses at the corners that were centred. The gates would have to sit about 0.2 V lower at ss_cold and about 0.15 V higher at ff_hot_low_vdd than at tt, ss_hot and ff_cold, which means a bias that follows a pfet_01v8 threshold at a constant current and is referred to vss, so that it adds no pushing. A second pair at a fixed offset cannot do it either, because any pair biased well below the tail reaches inversion at the top of the window at the fast corners. Such a bias would still leave ff_cold at about 35%, where the edge is centred but narrower than the window. The row stays a stretch miss.
 
-**Top of band 0 at ff and 85 C with low resistors.** At ff_cold's process, resistors and capacitors and 85 C, band 0 topped out at 2.4383 GHz at 1.71 V and 2.4338 GHz at 1.89 V, against 2.46 (`signoff sim signoff/nerquad.toml osc_top --corner ff_cold` on commit 7a4f9c3, schematic, divider extracted). The oscillator's tail mirrored the beta multiplier's current, which is 1.65 times its typical value there, because that current goes as the inverse square of the resistor. More tail current gives more swing, and more swing more of the core's capacitance. From typical to low R and C at ff, 1.89 V and 85 C, the oscillator deck that found the fault (with the divider and both buffers) drew 11.67 mA against 9.36 mA, its differential swing was 1.24 V against 0.99 V, and the top of band 0 lay 20 MHz lower. The fixed capacitance had been sized at ff, 85 C and 1.71 V with typical R and C only, and no sign-off or crossing corner held ff and 85 C with low R and C, so the row osc_high_fast_hot and its short bench osc_top now do. Three attempts follow, each on commit 7a4f9c3 with its changes uncommitted; a change that made a listed miss (drift, osc_slope) worse by more than a tenth, or broke a row where it held, was left out.
+**Top of band 0 at ff and 85 C with low resistors.** At ff_cold's process, resistors and capacitors and 85 C, band 0 topped out at 2.4383 GHz at 1.71 V and 2.4338 GHz at 1.89 V, against 2.46 (`signoff sim signoff/nerquad.toml osc_top --corner ff_cold` on commit 7a4f9c3, schematic, divider extracted). The oscillator's tail mirrored the beta multiplier's current, which is 1.65 times its typical value there, because that current goes as the inverse square of the resistor. More tail current gives more swing, and more swing more of the core's capacitance. From typical to low R and C at ff, 1.89 V and 85 C, the oscillator deck that found the fault (with the divider and both buffers) drew 11.67 mA against 9.36 mA, its differential swing was 1.24 V against 0.99 V, and the top of band 0 lay 20 MHz lower (figures of the fault's report, not run again here). The fixed capacitance had been sized at ff, 85 C and 1.71 V with typical R and C only, and no sign-off or crossing corner held ff and 85 C with low R and C, so the row osc_high_fast_hot and its short bench osc_top now do. Three attempts follow, each on commit 7a4f9c3 with its changes uncommitted; a change that made a listed miss (drift, osc_slope) worse by more than a tenth, or broke a row where it held, was left out.
 
 **Tail reference of a gate-source voltage in weak inversion.** The first attempt fed the tail mirror from the gate-source voltage of a wide nfet_01v8_lvt in weak inversion over a resistor alone, which follows the resistor once, not twice, and falls with temperature. It met the top of band 0, but the slope spread at ff_hot_low_vdd rose to 49.96%, against the 43.4% listed in signoff/pending (osc bench at that crossing, `python3 -m nerquad.crossings --corner ff_hot_low_vdd --bench osc`, schematic). Left out.
 
 **The same reference in moderate inversion with more current.** The second attempt took the device into moderate inversion with more current. At ss_cold the pushing rose to 104.9 MHz/V, against its limit of 60, and the smallest overlap fell to 9.9%, against 20, and the slope spread at sf rose to 40.0%, against the 35.1% listed (osc bench at those crossings, schematic). Left out.
 
-**A mix of the bias current and a gate-source voltage over a resistor.** The third attempt fed the old cascode mirror, through a 1:1 pfet mirror, with 3/8 of the bias current plus the current of a low-Vt gate-source voltage in moderate inversion over 32 kOhm (16 uA at tt), about 23 uA in all, and took the fixed gate from w = 224 to 212. The reference rose 1.27 times from tt to ff, 85 C and low resistors, where the bias current rises 1.66 times (operating points of the bias block and the oscillator at 1.8 V, scratch decks, schematic). Band 0 then topped out at 2.4773 GHz at 1.71 V and 2.4730 GHz at 1.89 V (`signoff sim signoff/nerquad.toml osc_top --corner ff_cold`, schematic, divider extracted). At tt, ss_hot and ff_cold the osc bench met every row, with slope spreads of 27.0, 28.2 and 31.5%, and the whole loop on transistors met every row at all three corners (`signoff sim signoff/nerquad.toml loop --corner tt,ss_hot,ff_cold`: lock within 1.24, 4.99 and 1.67 ps, overshoot 13.4, 12.2 and 16.7%, settling in 550, 730 and 580 ns). The crossing run (`make crossings` on the circuits of commit bfceff9) then showed what it broke: at ss, -40 C, 1.71 V and low resistors and capacitors (the crossing ss_cold_passives_low, added for the bottom of band 7 there) the start drift was 146.4 ppm and the pushing 83.9 MHz/V, against 67.7 ppm and 24.9 MHz/V with the old oscillator at the same corner (osc bench, `python3 -m nerquad.crossings --corner ss_cold_passives_low --bench osc`, on commit 7a4f9c3 with that corner added). The gate-source voltage is highest there, and the low resistor turns it into the most current, so the core drew 2.29 mA against 1.63 mA, and the tail source kept only 0.046 V above its saturation voltage (0.180 V with the old oscillator): at 1.71 V its current then follows the supply. The same mix scaled down through the pfet mirror kept that margin only by starving the fast and hot corners. At 0.85 (fixed gate w = 212) the crossing still gave 122.7 ppm of start drift. At 0.78 (fixed gate w = 228) it gave 88.2 ppm and 34.4 MHz/V, and band 0 reached 2.4689 GHz at 1.89 V, but the slope spread rose to 60.2% at ff_hot_low_vdd, 39.0% at ss_hot and 36.2% at tt, against the 43.4 and 35.1% listed (osc bench at those corners on a copy of the worktree), because less current lowers the tail and with it the varactor gates' bias. None of these was kept, and the oscillator is that of commit 7a4f9c3.
+**A mix of the bias current and a gate-source voltage over a resistor.** The third attempt fed the old cascode mirror, through a 1:1 pfet mirror, with 3/8 of the bias current plus the current of a low-Vt gate-source voltage in moderate inversion over 32 kOhm (16 uA at tt), about 23 uA in all, and took the fixed gate from w = 224 to 212. The reference rose 1.27 times from tt to ff, 85 C and low resistors, where the bias current rises 1.66 times (operating points of the bias block and the oscillator at 1.8 V, scratch decks, schematic). Band 0 then topped out at 2.4773 GHz at 1.71 V and 2.4730 GHz at 1.89 V (`signoff sim signoff/nerquad.toml osc_top --corner ff_cold`, schematic, divider extracted). At tt, ss_hot and ff_cold the osc bench met every row, with slope spreads of 27.0, 28.2 and 31.5% (`signoff sim signoff/nerquad.toml osc --corner tt,ss_hot,ff_cold`, run in an earlier session on the same circuit, whose run folder was not kept), and the whole loop on transistors met every row at all three corners (`signoff sim signoff/nerquad.toml loop --corner tt,ss_hot,ff_cold`: lock within 1.24, 4.99 and 1.67 ps, overshoot 13.4, 12.2 and 16.7%, settling in 550, 730 and 580 ns). The crossing run (`make crossings` on the circuits of commit bfceff9) then showed what it broke: at ss, -40 C, 1.71 V and low resistors and capacitors (the crossing ss_cold_passives_low, added for the bottom of band 7 there) the start drift was 146.4 ppm and the pushing 83.9 MHz/V, against 67.7 ppm and 24.9 MHz/V with the old oscillator at the same corner (osc bench, `python3 -m nerquad.crossings --corner ss_cold_passives_low --bench osc`, on commit 7a4f9c3 with that corner added). The gate-source voltage is highest there, and the low resistor turns it into the most current, so the core drew 2.29 mA against 1.63 mA, and the tail source kept only 0.046 V above its saturation voltage (0.180 V with the old oscillator): at 1.71 V its current then follows the supply. The same mix scaled down through the pfet mirror kept that margin only by starving the fast and hot corners. At 0.85 (fixed gate w = 212) the crossing still gave 122.7 ppm of start drift. At 0.78 (fixed gate w = 228) it gave 88.2 ppm and 34.4 MHz/V, and band 0 reached 2.4689 GHz at 1.89 V, but the slope spread rose to 60.2% at ff_hot_low_vdd, 39.0% at ss_hot and 36.2% at tt, against the 43.4 and 35.1% listed (osc bench at those corners on a copy of the worktree), because less current lowers the tail and with it the varactor gates' bias. None of these was kept, and the oscillator is that of commit 7a4f9c3.
 
 **What the top of band 0 needs.** The tail current has to stay near its typical value with low resistors, while the ss, cold and 1.71 V corner must not get more of it than now and the fast and hot corners must not get less. Every mix of the beta multiplier's current (as 1/R squared, rising with temperature) and a gate-source voltage over a resistor (as 1/R, falling with temperature) rises with low resistors, and a share large enough to hold band 0 at ff and 85 C also raises the current at ss and -40 C. A reference of twice the gate-source term less the bias current would be first-order free of the resistor, but it falls steeply with temperature and has not been simulated. The row stays unmet and is listed in signoff/pending.
 
