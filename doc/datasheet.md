@@ -172,7 +172,7 @@ The estimate sums each block's drawn device areas from its netlist (MOS gate and
 
 Every row of the specification that the sign-off judges is met at tt, ss_hot and ff_cold, but for one: osc_high_fast_hot takes ff_cold's process, resistors and capacitors to 85 °C at 1.71 and 1.89 V, and is missed there, so the sign-off ends open, not passed. The other misses below gate nothing in CI. Each stands in `signoff/pending` with its run.
 
-- Top of band 0 at fast transistors, 85 °C and low resistors and capacitors (row osc_high_fast_hot). The frequency range of the specification's first row is not covered at fast transistors and 85 °C, where band 0 falls short of 2.46 GHz (2.438 GHz at 1.71 V and 2.434 GHz at 1.89 V with low resistors and capacitors, so the top 23 to 26 MHz of the range is not reached there), nor at its low end at slow transistors, −40 °C and 1.71 V with low resistors and capacitors, where band 7 reaches down only to 2.379 GHz (crossing run of commit 836ead5, schematic). The 2.4 GHz lock point is still reached. The oscillator's tail follows the bias current, which is highest with low resistors; three attempts at another tail reference each broke a different row and were not kept.
+- Top of band 0 at fast transistors, 85 °C and low resistors and capacitors (row osc_high_fast_hot). The frequency range of the specification's first row is not covered at fast transistors and 85 °C, where band 0 falls short of 2.46 GHz (2.438 GHz at 1.71 V and 2.434 GHz at 1.89 V with low resistors and capacitors, so the top 23 to 26 MHz of the range is not reached; osc_top bench in the CI run of commit c6ff6e6, schematic, divider extracted), nor at its low end at slow transistors, −40 °C and 1.71 V with low resistors and capacitors, where band 7 reaches down only to 2.379 GHz (crossing run of commit 836ead5, schematic). The 2.4 GHz lock point is still reached. The oscillator's tail follows the bias current, which is highest with low resistors; three attempts at another tail reference each broke a different row and were not kept.
 - Temperature drift (stretch row drift). The bands move by about four band steps from −40 to 85 °C, more than the control window tunes, so a part calibrated at one temperature end cannot hold lock at the other (the band falls 131, 97 and 132 MHz short at tt, ss_hot and ff_cold). Set CTRL.auto_recal, and the logic searches again after a loss of lock. Three attempts at the oscillator are recorded in `doc/failures.md`. The best met the row at tt but took the start drift at ss_hot past its row, so it is not in the design.
 - Tuning slope spread (stretch row osc_slope). It is 35.10% at ff_cold against 35%, and 35.10 to 61.45% at six crossing corners. The varactor's tuning edge is narrower than the control window and moves with its own threshold. Three attempts are recorded, and none held the other oscillator rows.
 - Static phase error over mismatch with the flip-flops' layout parasitics. The worst of 30 mismatch samples meets 20 ps only with the PFD's flip-flops simulated from the kit's plain cell netlists. With their layout parasitics, the flip-flops' clock-to-Q at ss_hot ends after the start chains, so up and dn start on the flops, and samples exceed 20 ps at tt and ss_hot. The specification's static phase error row, on nominal devices, holds.
